@@ -2,4 +2,111 @@
 // main.rs : oblique-trace command line
 // ---------------------------------------------------------------------------
 
-fn main() {}
+use std::path::PathBuf;
+use std::process::ExitCode;
+
+use anyhow::Result;
+use clap::{Parser, Subcommand, ValueEnum};
+
+use oblique_trace::characterise::flow;
+use oblique_trace::pad::netlist::OutOfBin;
+use oblique_trace::{ibis, pending, playback, spice};
+
+#[derive(Parser)]
+#[command(name = "oblique-trace", version, about = "IBIS models of the sky130 GPIO pad from ngspice")]
+struct Cli {
+    #[command(subcommand)]
+    command: Verb,
+}
+
+#[derive(Clone, Copy, ValueEnum)]
+enum OutOfBinChoice {
+    Substitute,
+    Remove,
+}
+
+#[derive(Subcommand)]
+enum Verb {
+    /// Run the corner and mode sweeps and write the .ibs files
+    Characterise {
+        #[arg(long, default_value = "config/default.toml")]
+        config: PathBuf,
+        #[arg(long, default_value = "signoff/gpio.limits.toml")]
+        limits: PathBuf,
+        #[arg(long, default_value = "config/kit.toml")]
+        kit: PathBuf,
+        #[arg(long, default_value = "config/package.toml")]
+        package: PathBuf,
+        #[arg(long)]
+        jobs: Option<usize>,
+        /// What the preparation does with a device that fits no model bin
+        #[arg(long, value_enum, default_value = "substitute")]
+        out_of_bin: OutOfBinChoice,
+    },
+    /// Parse an .ibs file and apply the rule check
+    Check { file: PathBuf },
+    /// Play a written file back against the transistor pad at one corner
+    Verify {
+        #[arg(long)]
+        corner: String,
+        #[arg(long)]
+        ibs: PathBuf,
+        #[arg(long, default_value = "signoff/gpio.limits.toml")]
+        limits: PathBuf,
+        #[arg(long, default_value = "config/kit.toml")]
+        kit: PathBuf,
+        #[arg(long)]
+        jobs: Option<usize>,
+    },
+    /// Fail when the pending list holds an accuracy figure
+    Pending {
+        #[arg(default_value = "signoff/pending")]
+        file: PathBuf,
+    },
+    /// Run one job file in this process
+    Worker { job: PathBuf },
+}
+
+fn run(cli: Cli) -> Result<()> {
+    let root = std::env::current_dir()?;
+    match cli.command {
+        Verb::Characterise { config, limits, kit, package, jobs, out_of_bin } => {
+            let run_label = format!("oblique-trace characterise --config {}", config.display());
+            flow::characterise(&flow::Options {
+                root,
+                config,
+                limits,
+                kit,
+                package,
+                workers: jobs.unwrap_or_else(spice::worker::default_workers),
+                out_of_bin: match out_of_bin {
+                    OutOfBinChoice::Substitute => OutOfBin::Substitute,
+                    OutOfBinChoice::Remove => OutOfBin::Remove,
+                },
+                run_label,
+            })?;
+            Ok(())
+        }
+        Verb::Check { file } => ibis::check_file(&file),
+        Verb::Verify { corner, ibs, limits, kit, jobs } => playback::verify::verify(&playback::verify::Options {
+            root,
+            corner,
+            ibs,
+            limits,
+            kit,
+            workers: jobs.unwrap_or_else(spice::worker::default_workers),
+        }),
+        Verb::Pending { file } => pending::check_file(&file),
+        Verb::Worker { job } => spice::worker::run_job_file(&job),
+    }
+}
+
+fn main() -> ExitCode {
+    match run(Cli::parse()) {
+        Ok(()) => ExitCode::SUCCESS,
+        Err(error) => {
+            eprintln!("oblique-trace: {error:#}");
+            ExitCode::FAILURE
+        }
+    }
+}

@@ -3,3 +3,256 @@
 // ---------------------------------------------------------------------------
 
 pub mod model;
+pub mod parser;
+pub mod rules;
+pub mod writer;
+
+pub use parser::{ParseError, parse};
+pub use rules::{RuleFailure, check, missing_optional};
+pub use writer::write;
+
+use model::{ReceiverThresholds, ThresholdLevels};
+
+/// Parses a file and applies the rule check; keywords still to be built are
+/// listed, and every failure is an error.
+pub fn check_file(path: &std::path::Path) -> anyhow::Result<()> {
+    let text = std::fs::read_to_string(path)
+        .map_err(|e| anyhow::anyhow!("{} cannot be read: {e}", path.display()))?;
+    let file = parse(&text).map_err(|e| anyhow::anyhow!("{}: {e}", path.display()))?;
+    let name = path.file_name().map(|n| n.to_string_lossy().to_string());
+    let failures = check(&file, name.as_deref());
+    for keyword in &file.unknown_keywords {
+        println!("unknown keyword {} at line {}", keyword.0, keyword.1);
+    }
+    for missing in missing_optional(&file) {
+        println!("not written: {missing}");
+    }
+    if !failures.is_empty() {
+        for failure in &failures {
+            println!("rule {failure}");
+        }
+        anyhow::bail!("{} breaks {} rules", path.display(), failures.len());
+    }
+    println!("{}: {} models, rule check passed", path.display(), file.models.len());
+    Ok(())
+}
+
+/// Absolute receiver levels: Vth plus each offset, the Vinl offsets being negative
+/// (IBIS keyword overview, Model Statement section, Receiver Thresholds).
+pub fn threshold_levels(thresholds: &ReceiverThresholds) -> ThresholdLevels {
+    ThresholdLevels {
+        vinh_ac: thresholds.vth + thresholds.vinh_ac,
+        vinh_dc: thresholds.vth + thresholds.vinh_dc,
+        vinl_ac: thresholds.vth + thresholds.vinl_ac,
+        vinl_dc: thresholds.vth + thresholds.vinl_dc,
+    }
+}
+
+// ---------------------------------------------------------------------------
+// Tests and shared test data
+// ---------------------------------------------------------------------------
+
+#[cfg(test)]
+mod tests {
+    use std::fmt::Debug;
+
+    use super::model::*;
+    use super::*;
+
+    #[test]
+    fn ddr2_threshold_levels() {
+        let file = parse(include_str!("../../tests/cases/ibis/ddr2_thresholds.ibs")).unwrap();
+        assert_eq!(check(&file, Some("ddr2_thresholds.ibs")), vec![]);
+        let thresholds = file.model("ddr2_in").unwrap().receiver_thresholds.unwrap();
+        let levels = threshold_levels(&thresholds);
+        let expected = [
+            (levels.vinh_ac, 1.150),
+            (levels.vinh_dc, 1.025),
+            (levels.vinl_ac, 0.650),
+            (levels.vinl_dc, 0.775),
+        ];
+        for (level, value) in expected {
+            assert!((level - value).abs() < 1e-9, "{level} against {value}");
+        }
+    }
+
+    /// Debug text and its numbers
+    fn split_numbers(text: &str) -> (String, Vec<f64>) {
+        let characters: Vec<char> = text.chars().collect();
+        let mut words = String::new();
+        let mut numbers = Vec::new();
+        let mut index = 0;
+        while index < characters.len() {
+            let previous = index.checked_sub(1).map(|before| characters[before]);
+            let starts_number = characters[index].is_ascii_digit()
+                || (characters[index] == '-'
+                    && characters.get(index + 1).is_some_and(char::is_ascii_digit));
+            let after_word =
+                previous.is_some_and(|before| before.is_alphanumeric() || before == '_');
+            if !starts_number || after_word {
+                words.push(characters[index]);
+                index += 1;
+                continue;
+            }
+            let start = index;
+            index += 1;
+            while index < characters.len() {
+                let character = characters[index];
+                let exponent_sign = "+-".contains(character) && characters[index - 1] == 'e';
+                if !(character.is_ascii_digit() || ".e".contains(character) || exponent_sign) {
+                    break;
+                }
+                index += 1;
+            }
+            let token: String = characters[start..index].iter().collect();
+            numbers.push(token.parse().unwrap());
+            words.push('#');
+        }
+        (words, numbers)
+    }
+
+    /// Debug texts equal within 1e-5 relative
+    pub(super) fn assert_close(expected: &impl Debug, actual: &impl Debug) {
+        let (expected_words, expected_numbers) = split_numbers(&format!("{expected:?}"));
+        let (actual_words, actual_numbers) = split_numbers(&format!("{actual:?}"));
+        assert_eq!(expected_words, actual_words);
+        assert_eq!(expected_numbers.len(), actual_numbers.len());
+        for (index, (wanted, got)) in expected_numbers.iter().zip(&actual_numbers).enumerate() {
+            assert!(
+                (wanted - got).abs() <= 1e-5 * wanted.abs(),
+                "number {index}: {wanted} read back as {got}"
+            );
+        }
+    }
+
+    fn distinct(seed: f64) -> Tmm {
+        Tmm::new(seed * 1.000_013_7, seed * 0.873_421_9, seed * 1.137_954_3)
+    }
+
+    pub(super) fn iv_table(rows: usize, scale: f64) -> IvTable {
+        let rows = (0..rows)
+            .map(|index| {
+                let voltage = -1.8 + 5.4 * index as f64 / rows.max(2) as f64 + 1.234_567e-4;
+                let current = scale * (voltage + 2.0).powi(2) * 1.357_913e-3;
+                IvRow {
+                    voltage,
+                    current: [Some(current), Some(current * 0.81), Some(current * 1.23)],
+                }
+            })
+            .collect();
+        IvTable { rows }
+    }
+
+    pub(super) fn waveform(rows: usize, rising: bool, fixture: f64) -> Waveform {
+        let rows = (0..rows)
+            .map(|index| {
+                let time = index as f64 * 2.345_678_9e-11;
+                let edge = 1.8 * (1.0 - (-(index as f64) / 7.3).exp());
+                let voltage = if rising { edge + 0.012_345 } else { 1.812_345 - edge };
+                VtRow { time, voltage: [Some(voltage), Some(voltage * 0.91), Some(voltage * 1.07)] }
+            })
+            .collect();
+        Waveform {
+            r_fixture: 50.0 + fixture,
+            v_fixture: fixture,
+            v_fixture_min: Some(fixture * 0.9 + 0.001),
+            v_fixture_max: Some(fixture * 1.1 + 0.002),
+            l_fixture: Some(1.234_567_8e-9),
+            c_fixture: Some(2.345_678_9e-12),
+            rows,
+        }
+    }
+
+    /// Every keyword, distinct column values
+    pub(super) fn full_file() -> IbisFile {
+        let mut pulldown = iv_table(24, 1.0);
+        pulldown.rows[5].current[1] = None;
+        let model = Model {
+            name: "gpio_io".to_string(),
+            model_type: ModelType::Io,
+            polarity: "Non-Inverting".to_string(),
+            enable: Some("Active-High".to_string()),
+            vinl: Some(0.612_345_67),
+            vinh: Some(1.187_654_3),
+            c_comp: distinct(1.987_654_3e-12),
+            c_comp_corners: Some(CcompCorners {
+                typ: "tt".to_string(),
+                min: Some("ss".to_string()),
+                max: None,
+            }),
+            vmeas: Some(0.901_234_5),
+            cref: Some(1.5e-11),
+            rref: Some(5.012_345e1),
+            vref: Some(0.899_876_5),
+            temperature_range: Some(Tmm::new(27.0, 100.0, -40.0)),
+            voltage_range: Some(distinct(1.8)),
+            pullup: Some(iv_table(31, -0.93)),
+            pulldown: Some(pulldown),
+            gnd_clamp: Some(iv_table(17, -0.37)),
+            power_clamp: Some(iv_table(13, 0.41)),
+            ramp: Some(Ramp {
+                dv_r: [Some((1.08, 2.345_678e-10)), Some((0.97, 3.456_789e-10)), None],
+                dv_f: [Some((1.09, 2.123_456e-10)), None, Some((1.21, 1.654_321e-10))],
+                r_load: 5.0e1,
+            }),
+            rising_waveforms: vec![waveform(40, true, 0.0), waveform(45, true, 1.8)],
+            falling_waveforms: vec![waveform(42, false, 1.8)],
+            receiver_thresholds: Some(ReceiverThresholds {
+                vth: 0.9,
+                vinh_ac: 0.21,
+                vinh_dc: 0.11,
+                vinl_ac: -0.22,
+                vinl_dc: -0.12,
+            }),
+            model_spec: vec![
+                ("Vinh".to_string(), distinct(1.17)),
+                ("Vinl".to_string(), distinct(0.63)),
+            ],
+        };
+        let component = Component {
+            name: "sky130_gpio_pad".to_string(),
+            manufacturer: "SkyWater open PDK".to_string(),
+            package: Package {
+                r_pkg: distinct(0.213_4),
+                l_pkg: distinct(2.134_5e-9),
+                c_pkg: distinct(8.765_4e-13),
+            },
+            pins: vec![
+                Pin { name: "1".into(), signal: "PAD".into(), model: "gpio_io".into() },
+                Pin { name: "2".into(), signal: "VDDIO".into(), model: "POWER".into() },
+                Pin { name: "3".into(), signal: "VSSIO".into(), model: "GND".into() },
+            ],
+            pin_mapping: vec![
+                PinMapping {
+                    pin: "1".into(),
+                    pulldown_ref: "VSSIO".into(),
+                    pullup_ref: "VDDIO".into(),
+                    gnd_clamp_ref: Some("VSSIO_Q".into()),
+                    power_clamp_ref: None,
+                },
+                PinMapping {
+                    pin: "2".into(),
+                    pulldown_ref: "NC".into(),
+                    pullup_ref: "VDDIO".into(),
+                    gnd_clamp_ref: None,
+                    power_clamp_ref: None,
+                },
+            ],
+        };
+        IbisFile {
+            ibis_ver: "5.1".to_string(),
+            file_name: "full_model.ibs".to_string(),
+            file_rev: "1.0".to_string(),
+            date: Some("2024-05-01".to_string()),
+            source: Some(
+                "ngspice transient and DC sweeps\nsky130 tt, ss and ff corners".to_string(),
+            ),
+            notes: Some("Typ, min and max columns hold the tt, ss and ff corners.".to_string()),
+            disclaimer: Some("Test data only.".to_string()),
+            copyright: Some("Copyright 2024 oblique-trace authors".to_string()),
+            components: vec![component],
+            models: vec![model],
+            unknown_keywords: Vec::new(),
+        }
+    }
+}

@@ -1,3 +1,7 @@
 // ---------------------------------------------------------------------------
-// mod.rs : pad
+// mod.rs : pad pins, drive modes, corners and netlist
 // ---------------------------------------------------------------------------
+
+pub mod corners;
+pub mod modes;
+pub mod netlist;

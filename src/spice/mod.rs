@@ -1,3 +1,9 @@
 // ---------------------------------------------------------------------------
-// mod.rs : spice
+// mod.rs : ngspice engine, cache, decks and workers
 // ---------------------------------------------------------------------------
+
+pub mod cache;
+pub mod deck;
+pub mod ffi;
+pub mod session;
+pub mod worker;

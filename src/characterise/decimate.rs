@@ -1,0 +1,275 @@
+// ---------------------------------------------------------------------------
+// decimate.rs : piecewise-linear decimation under a local bound
+// ---------------------------------------------------------------------------
+
+use anyhow::{Result, bail};
+
+// ---------------------------------------------------------------------------
+// Decimation
+// ---------------------------------------------------------------------------
+
+/// Kept row indices
+pub fn decimate(
+    axis: &[f64],
+    columns: &[&[f64]],
+    floor: f64,
+    relative: f64,
+    max_rows: usize,
+) -> Result<Vec<usize>> {
+    check_input(axis, columns, floor, relative)?;
+    let last = axis.len() - 1;
+    let mut kept = vec![0];
+    let mut start = 0;
+    while start < last {
+        // extend while the bound holds
+        let mut end = start + 1;
+        while end < last && segment_holds(axis, columns, floor, relative, start, end + 1) {
+            end += 1;
+        }
+        kept.push(end);
+        if kept.len() > max_rows {
+            bail!(
+                "decimation needs more than {max_rows} rows \
+                 ({} rows reach only {} of {})",
+                kept.len(),
+                axis[end],
+                axis[last]
+            );
+        }
+        start = end;
+    }
+    Ok(kept)
+}
+
+fn segment_holds(
+    axis: &[f64],
+    columns: &[&[f64]],
+    floor: f64,
+    relative: f64,
+    start: usize,
+    end: usize,
+) -> bool {
+    let span = axis[end] - axis[start];
+    columns.iter().all(|column| {
+        (start + 1..end).all(|index| {
+            let fraction = (axis[index] - axis[start]) / span;
+            let line = column[start] + (column[end] - column[start]) * fraction;
+            (line - column[index]).abs() < (relative * column[index].abs()).max(floor)
+        })
+    })
+}
+
+// ---------------------------------------------------------------------------
+// Input checks
+// ---------------------------------------------------------------------------
+
+fn check_input(axis: &[f64], columns: &[&[f64]], floor: f64, relative: f64) -> Result<()> {
+    if axis.len() < 2 {
+        bail!("decimation needs at least 2 points, got {}", axis.len());
+    }
+    if columns.is_empty() {
+        bail!("decimation needs at least one column");
+    }
+    if let Some(index) = axis.iter().position(|value| !value.is_finite()) {
+        bail!("decimation axis value at point {index} is not finite");
+    }
+    if let Some(index) = axis.windows(2).position(|pair| pair[1] <= pair[0]) {
+        bail!(
+            "decimation axis not strictly increasing at point {}",
+            index + 1
+        );
+    }
+    for (number, column) in columns.iter().enumerate() {
+        if column.len() != axis.len() {
+            bail!(
+                "column {number} has {} points, axis has {}",
+                column.len(),
+                axis.len()
+            );
+        }
+        if let Some(index) = column.iter().position(|value| !value.is_finite()) {
+            bail!("column {number} value at point {index} is not finite");
+        }
+    }
+    if !floor.is_finite() || floor <= 0.0 {
+        bail!("decimation floor must be positive and finite, got {floor}");
+    }
+    if !relative.is_finite() || relative < 0.0 {
+        bail!("decimation relative bound must be non-negative and finite, got {relative}");
+    }
+    Ok(())
+}
+
+// ---------------------------------------------------------------------------
+// Tests
+// ---------------------------------------------------------------------------
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    const SATURATION: f64 = 1e-11;
+    const EMISSION: f64 = 1.2;
+    const THERMAL: f64 = 0.025852;
+    const SERIES: f64 = 5.0;
+    const DRIVER_PEAK: f64 = 0.04;
+
+    // diode with series resistance
+    fn diode_current(voltage: f64) -> f64 {
+        if voltage >= 0.0 {
+            return 0.0;
+        }
+        let residual = |current: f64| {
+            SATURATION * (((-voltage - current * SERIES) / (EMISSION * THERMAL)).exp() - 1.0)
+                - current
+        };
+        let (mut lower, mut upper) = (0.0, -voltage / SERIES);
+        for _ in 0..200 {
+            let middle = 0.5 * (lower + upper);
+            if residual(middle) > 0.0 {
+                lower = middle;
+            } else {
+                upper = middle;
+            }
+        }
+        0.5 * (lower + upper)
+    }
+
+    fn knee() -> (Vec<f64>, Vec<f64>) {
+        let voltage: Vec<f64> = (0..=360).map(|step| -3.6 + 0.01 * step as f64).collect();
+        let current = voltage
+            .iter()
+            .map(|voltage| diode_current(*voltage))
+            .collect();
+        (voltage, current)
+    }
+
+    fn interpolated(axis: &[f64], column: &[f64], kept: &[usize], index: usize) -> f64 {
+        let segment = kept
+            .windows(2)
+            .find(|pair| pair[0] <= index && index <= pair[1])
+            .unwrap();
+        let (start, end) = (segment[0], segment[1]);
+        let fraction = (axis[index] - axis[start]) / (axis[end] - axis[start]);
+        column[start] + (column[end] - column[start]) * fraction
+    }
+
+    fn worst_ratio(axis: &[f64], column: &[f64], kept: &[usize], floor: f64, relative: f64) -> f64 {
+        (0..axis.len())
+            .map(|index| {
+                let error = (interpolated(axis, column, kept, index) - column[index]).abs();
+                error / (relative * column[index].abs()).max(floor)
+            })
+            .fold(0.0, f64::max)
+    }
+
+    fn index_of(axis: &[f64], voltage: f64) -> usize {
+        axis.iter()
+            .position(|value| (value - voltage).abs() < 1e-6)
+            .unwrap()
+    }
+
+    #[test]
+    fn knee_meets_local_bound_everywhere() {
+        let (voltage, current) = knee();
+        let floor = 0.005 * DRIVER_PEAK;
+        let kept = decimate(&voltage, &[&current], floor, 0.005, 100).unwrap();
+        assert_eq!(kept[0], 0);
+        assert_eq!(*kept.last().unwrap(), voltage.len() - 1);
+        assert!(kept.len() < 40, "kept {} rows", kept.len());
+        assert!(worst_ratio(&voltage, &current, &kept, floor, 0.005) < 1.0);
+        let in_knee = kept
+            .iter()
+            .filter(|index| (-0.8..=-0.5).contains(&voltage[**index]))
+            .count();
+        assert!(in_knee >= 5, "only {in_knee} rows in the knee");
+    }
+
+    #[test]
+    fn absolute_floor_alone_loses_knee() {
+        let (voltage, current) = knee();
+        let local_floor = 0.005 * DRIVER_PEAK;
+        let local = decimate(&voltage, &[&current], local_floor, 0.005, 100).unwrap();
+        let coarse = decimate(&voltage, &[&current], 0.02 * DRIVER_PEAK, 0.0, 100).unwrap();
+        let half = index_of(&voltage, -0.5);
+        let local_error = (interpolated(&voltage, &current, &local, half) - current[half]).abs();
+        let coarse_error = (interpolated(&voltage, &current, &coarse, half) - current[half]).abs();
+        let local_bound = (0.005 * current[half].abs()).max(local_floor);
+        assert!(local_error < local_bound);
+        assert!(
+            coarse_error > 2.5 * local_bound,
+            "error at -0.5 V only {coarse_error} A"
+        );
+        assert!(coarse_error > 5.0 * current[half].abs());
+        assert!(worst_ratio(&voltage, &current, &coarse, local_floor, 0.005) > 1.0);
+        let in_knee = |kept: &[usize]| {
+            kept.iter()
+                .filter(|index| (-0.8..=-0.5).contains(&voltage[**index]))
+                .count()
+        };
+        assert!(in_knee(&coarse) < in_knee(&local));
+    }
+
+    #[test]
+    fn every_column_bounds_the_segment() {
+        let axis: Vec<f64> = (0..=100).map(|step| step as f64 * 0.01).collect();
+        let straight: Vec<f64> = axis.iter().map(|value| 2.0 * value + 1.0).collect();
+        let bent: Vec<f64> = axis.iter().map(|value| (value - 0.5).abs()).collect();
+        assert_eq!(
+            decimate(&axis, &[&straight], 1e-6, 0.0, 10).unwrap(),
+            vec![0, 100]
+        );
+        let both = decimate(&axis, &[&straight, &bent], 1e-6, 0.0, 10).unwrap();
+        assert_eq!(both, vec![0, 50, 100]);
+        let reversed = decimate(&axis, &[&bent, &straight], 1e-6, 0.0, 10).unwrap();
+        assert_eq!(reversed, vec![0, 50, 100]);
+    }
+
+    #[test]
+    fn deviation_just_inside_and_past_floor() {
+        let axis = [0.0, 1.0, 2.0];
+        let inside = [0.0, 0.0099, 0.0];
+        assert_eq!(
+            decimate(&axis, &[&inside], 0.01, 0.0, 3).unwrap(),
+            vec![0, 2]
+        );
+        let at_floor = [0.0, 0.01, 0.0];
+        assert_eq!(
+            decimate(&axis, &[&at_floor], 0.01, 0.0, 3).unwrap(),
+            vec![0, 1, 2]
+        );
+        let past = [0.0, 0.0101, 0.0];
+        assert_eq!(
+            decimate(&axis, &[&past], 0.01, 0.0, 3).unwrap(),
+            vec![0, 1, 2]
+        );
+    }
+
+    #[test]
+    fn row_limit_exact_and_just_exceeded() {
+        let (voltage, current) = knee();
+        let floor = 0.005 * DRIVER_PEAK;
+        let needed = decimate(&voltage, &[&current], floor, 0.005, usize::MAX)
+            .unwrap()
+            .len();
+        assert!(decimate(&voltage, &[&current], floor, 0.005, needed).is_ok());
+        assert!(decimate(&voltage, &[&current], floor, 0.005, needed - 1).is_err());
+    }
+
+    #[test]
+    fn garbled_input_rejected() {
+        let axis = [0.0, 1.0, 2.0];
+        let column = [0.0, 1.0, 4.0];
+        assert!(decimate(&[], &[&[]], 0.01, 0.005, 10).is_err());
+        assert!(decimate(&axis, &[], 0.01, 0.005, 10).is_err());
+        assert!(decimate(&axis, &[&[0.0, 1.0]], 0.01, 0.005, 10).is_err());
+        assert!(decimate(&axis, &[&[0.0, f64::NAN, 4.0]], 0.01, 0.005, 10).is_err());
+        assert!(decimate(&[0.0, 2.0, 1.0], &[&column], 0.01, 0.005, 10).is_err());
+        assert!(decimate(&[0.0, 1.0, 1.0], &[&column], 0.01, 0.005, 10).is_err());
+        assert!(decimate(&[0.0, f64::NAN, 2.0], &[&column], 0.01, 0.005, 10).is_err());
+        assert!(decimate(&axis, &[&column], 0.0, 0.005, 10).is_err());
+        assert!(decimate(&axis, &[&column], f64::NAN, 0.005, 10).is_err());
+        assert!(decimate(&axis, &[&column], 0.01, -0.005, 10).is_err());
+        assert!(decimate(&axis, &[&column], 0.01, 0.005, 1).is_err());
+    }
+}

@@ -1,0 +1,80 @@
+// ---------------------------------------------------------------------------
+// modes.rs : drive modes of the GPIO pad
+// ---------------------------------------------------------------------------
+
+use anyhow::{Result, anyhow};
+
+use crate::ibis::model::ModelType;
+
+/// One drive mode: DM[2:0], SLOW and the IBIS model it becomes.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Mode {
+    pub name: &'static str,
+    pub dm: [bool; 3],
+    pub slow: bool,
+    pub model_type: ModelType,
+}
+
+const fn mode(name: &'static str, dm: [bool; 3], slow: bool, model_type: ModelType) -> Mode {
+    Mode { name, dm, slow, model_type }
+}
+
+// DM written as DM[2], DM[1], DM[0]
+pub const MODES: [Mode; 13] = [
+    mode("gpio_strong", [true, true, false], false, ModelType::Io),
+    mode("gpio_strong_slow", [true, true, false], true, ModelType::Io),
+    mode("gpio_weak", [true, true, true], false, ModelType::Io),
+    mode("gpio_weak_slow", [true, true, true], true, ModelType::Io),
+    mode("gpio_pullup", [false, true, false], false, ModelType::Io),
+    mode("gpio_pullup_slow", [false, true, false], true, ModelType::Io),
+    mode("gpio_pulldown", [false, true, true], false, ModelType::Io),
+    mode("gpio_pulldown_slow", [false, true, true], true, ModelType::Io),
+    mode("gpio_open_drain", [true, false, false], false, ModelType::IoOpenDrain),
+    mode("gpio_open_drain_slow", [true, false, false], true, ModelType::IoOpenDrain),
+    mode("gpio_open_source", [true, false, true], false, ModelType::IoOpenSource),
+    mode("gpio_open_source_slow", [true, false, true], true, ModelType::IoOpenSource),
+    mode("gpio_input", [false, false, true], false, ModelType::Input),
+];
+
+pub fn find(name: &str) -> Result<Mode> {
+    MODES
+        .iter()
+        .copied()
+        .find(|m| m.name == name)
+        .ok_or_else(|| anyhow!("drive mode {name} is not one of the pad's modes"))
+}
+
+/// The alters that set DM, SLOW, OE_N and OUT.
+pub fn alters(mode: &Mode, vcore: f64, oe_n: bool, out: bool) -> Vec<String> {
+    let level = |on: bool| if on { vcore } else { 0.0 };
+    vec![
+        format!("alter vdm2 dc={}", level(mode.dm[0])),
+        format!("alter vdm1 dc={}", level(mode.dm[1])),
+        format!("alter vdm0 dc={}", level(mode.dm[2])),
+        format!("alter vslow dc={}", level(mode.slow)),
+        format!("alter voen dc={}", level(oe_n)),
+        format!("alter vout dc={}", level(out)),
+    ]
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn strong_mode_sets_dm_110() {
+        let m = find("gpio_strong").unwrap();
+        let a = alters(&m, 1.8, false, true);
+        assert_eq!(a[0], "alter vdm2 dc=1.8");
+        assert_eq!(a[1], "alter vdm1 dc=1.8");
+        assert_eq!(a[2], "alter vdm0 dc=0");
+        assert_eq!(a[3], "alter vslow dc=0");
+        assert_eq!(a[4], "alter voen dc=0");
+        assert_eq!(a[5], "alter vout dc=1.8");
+    }
+
+    #[test]
+    fn unknown_mode_fails() {
+        assert!(find("gpio_turbo").is_err());
+    }
+}

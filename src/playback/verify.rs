@@ -1,0 +1,435 @@
+// ---------------------------------------------------------------------------
+// verify.rs : written file against the transistor pad at one corner
+// ---------------------------------------------------------------------------
+
+use std::path::{Path, PathBuf};
+
+use anyhow::{Context, Result, anyhow, bail};
+
+use super::figures::{self, ccomp_from_ramp, iv_error_pct, iv_local_error_pct, percent_error, worst};
+use super::interp::pwl;
+use crate::characterise::flow::bias_deck;
+use crate::config::{Kit, expand};
+use crate::ibis::model::{Column, IbisFile, IvTable, Model};
+use crate::ibis::{parser, rules};
+use crate::pad::corners::{self, Corner};
+use crate::pad::modes;
+use crate::pad::netlist::{self, OutOfBin};
+use crate::spice::session::Point;
+use crate::spice::worker::{self, Job, JobResult};
+
+// ---------------------------------------------------------------------------
+// Method constants
+// ---------------------------------------------------------------------------
+
+const OFFSET: f64 = 0.005;
+const STEP: f64 = 0.01;
+const SPAN: f64 = 7.2;
+const TABLE_LOW: f64 = -3.6;
+const RAMP_DELAY: f64 = 10e-9;
+const RAMP_TIME: f64 = 200e-9;
+const RAMP_HOLD: f64 = 20e-9;
+const RAMP_MAX_STEP: f64 = 1e-9;
+const LOCAL_FLOOR: f64 = 0.01;
+const SETTLE_SHARE: f64 = 0.01;
+
+pub struct Options {
+    pub root: PathBuf,
+    pub corner: String,
+    pub ibs: PathBuf,
+    pub limits: PathBuf,
+    pub kit: PathBuf,
+    pub workers: usize,
+}
+
+fn environment(name: &str) -> Result<String> {
+    std::env::var(name).map_err(|_| anyhow!("{name} is not set: verify runs as the playback bench of signoff"))
+}
+
+// ---------------------------------------------------------------------------
+// File columns and model lines
+// ---------------------------------------------------------------------------
+
+/// The column of the file that holds a corner, from its [Source] lines.
+pub fn column_of(file: &IbisFile, corner: &str) -> Result<Column> {
+    let source = file.source.as_deref().ok_or_else(|| anyhow!("the file has no [Source]"))?;
+    for line in source.lines() {
+        for column in Column::ALL {
+            let head = format!("Column {}: corner {} (", column.name(), corner);
+            if line.trim().starts_with(&head) {
+                return Ok(column);
+            }
+        }
+    }
+    bail!("the file's [Source] names no column for corner {corner}")
+}
+
+/// The model files that [Source] lists for a corner.
+pub fn source_model_files(file: &IbisFile, corner: &str) -> Result<Vec<PathBuf>> {
+    let source = file.source.as_deref().ok_or_else(|| anyhow!("the file has no [Source]"))?;
+    let head = format!("model {corner}: ");
+    let files: Vec<PathBuf> = source
+        .lines()
+        .filter_map(|l| l.trim().strip_prefix(&head))
+        .filter_map(|l| l.trim().strip_prefix(".include "))
+        .map(|p| PathBuf::from(expand(p.trim())))
+        .collect();
+    if files.is_empty() {
+        bail!("the file's [Source] lists no model lines for corner {corner}");
+    }
+    Ok(files)
+}
+
+/// Fails when the characterised model files differ from the header's.
+pub fn compare_model_files(file: &IbisFile, corner: &str, header: &str, header_folder: &Path) -> Result<()> {
+    let source = corners::canonical(&source_model_files(file, corner)?)?;
+    let handed = corners::canonical(&corners::included_files(header, header_folder))?;
+    if source != handed {
+        let only_source: Vec<String> =
+            source.iter().filter(|p| !handed.contains(p)).map(|p| p.display().to_string()).collect();
+        let only_header: Vec<String> =
+            handed.iter().filter(|p| !source.contains(p)).map(|p| p.display().to_string()).collect();
+        bail!(
+            "model lines of corner {corner} differ from the bench header: file only [{}], header only [{}]",
+            only_source.join(", "),
+            only_header.join(", ")
+        );
+    }
+    Ok(())
+}
+
+/// The C_comp of a corner: the column its fixed comment line names.
+pub fn ccomp_of(model: &Model, corner: &str) -> Result<f64> {
+    let names = model
+        .c_comp_corners
+        .as_ref()
+        .ok_or_else(|| anyhow!("model {} has no C_comp corner line", model.name))?;
+    let column = if names.typ == corner {
+        Column::Typ
+    } else if names.min.as_deref() == Some(corner) {
+        Column::Min
+    } else if names.max.as_deref() == Some(corner) {
+        Column::Max
+    } else {
+        bail!("the C_comp corner line of {} names no column for {corner}", model.name);
+    };
+    model.c_comp.column(column).ok_or_else(|| anyhow!("C_comp of {} is NA in the {corner} column", model.name))
+}
+
+/// PAD capacitance of the kit Liberty, in farads.
+pub fn liberty_pad_capacitance(text: &str) -> Result<f64> {
+    let unit_line = text
+        .lines()
+        .position(|l| l.contains("capacitive_load_unit"))
+        .ok_or_else(|| anyhow!("the Liberty has no capacitive_load_unit"))?;
+    let unit_text: String = text.lines().skip(unit_line).take(2).collect::<Vec<_>>().join(" ");
+    let scale = if unit_text.contains("\"pf\"") || unit_text.contains("\"pF\"") {
+        1e-12
+    } else if unit_text.contains("\"ff\"") || unit_text.contains("\"fF\"") {
+        1e-15
+    } else {
+        bail!("the Liberty's capacitive_load_unit is not pf or ff");
+    };
+    let start = text
+        .find("pin (PAD)")
+        .or_else(|| text.find("pin(PAD)"))
+        .ok_or_else(|| anyhow!("the Liberty has no pin PAD"))?;
+    let line = text[start..]
+        .lines()
+        .find(|l| l.trim().starts_with("capacitance"))
+        .ok_or_else(|| anyhow!("pin PAD of the Liberty has no capacitance"))?;
+    let value: f64 = line
+        .split(':')
+        .nth(1)
+        .map(|v| v.trim().trim_end_matches(';').trim())
+        .ok_or_else(|| anyhow!("garbled capacitance line `{line}`"))?
+        .parse()
+        .with_context(|| format!("garbled capacitance line `{line}`"))?;
+    Ok(value * scale)
+}
+
+// ---------------------------------------------------------------------------
+// Points
+// ---------------------------------------------------------------------------
+
+fn points(mode: &modes::Mode, corner: &Corner) -> Vec<Point> {
+    let start = ((corner.vio - SPAN) / STEP).round() * STEP + OFFSET;
+    let stop = SPAN - OFFSET;
+    let sweep = format!("dc vpad {start:.4} {stop:.4} {STEP}");
+    let mut points = Vec::new();
+    for (label, oe_n, out) in [("low", false, false), ("high", false, true), ("off", true, false)] {
+        points.push(Point {
+            label: format!("{}/{label}", mode.name),
+            alters: modes::alters(mode, corner.vcore, oe_n, out),
+            saves: vec!["vpad#branch".into()],
+            analysis: sweep.clone(),
+        });
+    }
+    let stop_time = RAMP_DELAY + RAMP_TIME + RAMP_HOLD;
+    points.push(Point {
+        label: format!("{}/ramp", mode.name),
+        alters: modes::alters(mode, corner.vcore, true, false),
+        saves: vec!["vpad#branch".into(), "v(pad)".into()],
+        analysis: format!("tran {RAMP_MAX_STEP:e} {stop_time:e} 0 {RAMP_MAX_STEP:e}"),
+    });
+    points
+}
+
+fn ramp_source(corner: &Corner) -> String {
+    format!(
+        "DC 0 AC 1 PWL(0 0 {:e} 0 {:e} {} {:e} {})",
+        RAMP_DELAY,
+        RAMP_DELAY + RAMP_TIME,
+        corner.vio,
+        RAMP_DELAY + RAMP_TIME + RAMP_HOLD,
+        corner.vio
+    )
+}
+
+// ---------------------------------------------------------------------------
+// Figures of one model
+// ---------------------------------------------------------------------------
+
+pub struct Spice {
+    pub voltage: Vec<f64>,
+    pub low: Vec<f64>,
+    pub high: Vec<f64>,
+    pub off: Vec<f64>,
+}
+
+fn sweep(result: &JobResult, label: &str) -> Result<(Vec<f64>, Vec<f64>)> {
+    let vectors = result.by_label(label)?;
+    let voltage = vectors.real("v-sweep")?.to_vec();
+    let current: Vec<f64> = vectors.real("vpad#branch")?.iter().map(|&b| figures::into_pad(b)).collect();
+    Ok((voltage, current))
+}
+
+fn column(table: &Option<IvTable>, column: Column, name: &str, model: &str) -> Result<Vec<(f64, f64)>> {
+    let table = table.as_ref().ok_or_else(|| anyhow!("model {model} has no {name}"))?;
+    let rows = table.column(column);
+    if rows.len() < 2 {
+        bail!("{name} of {model} has no {} column", column.name());
+    }
+    Ok(rows)
+}
+
+pub struct ModelFigures {
+    pub iv_error_pct: Vec<(String, f64)>,
+    pub iv_local_error_pct: Vec<(String, f64)>,
+}
+
+/// iv_error_pct for each table and iv_local_error_pct for each state.
+pub fn model_figures(model: &Model, col: Column, vio: f64, spice: &Spice) -> Result<ModelFigures> {
+    let name = &model.name;
+    let pulldown = column(&model.pulldown, col, "[Pulldown]", name)?;
+    let pullup = column(&model.pullup, col, "[Pullup]", name)?;
+    let gnd = column(&model.gnd_clamp, col, "[GND Clamp]", name)?;
+    let power = column(&model.power_clamp, col, "[POWER Clamp]", name)?;
+
+    let inside = |v: f64| v >= TABLE_LOW && v <= SPAN;
+    let mut pd_points = Vec::new();
+    let mut pu_points = Vec::new();
+    let mut gnd_points = Vec::new();
+    let mut power_points = Vec::new();
+    for k in 0..spice.voltage.len() {
+        let v = spice.voltage[k];
+        if inside(v) {
+            pd_points.push((v, spice.low[k] - spice.off[k]));
+            gnd_points.push((v, if v <= vio { spice.off[k] } else { 0.0 }));
+        }
+        if inside(vio - v) {
+            pu_points.push((vio - v, spice.high[k] - spice.off[k]));
+            power_points.push((vio - v, if v > vio { spice.off[k] } else { 0.0 }));
+        }
+    }
+    pu_points.reverse();
+    power_points.reverse();
+    let iv = vec![
+        (format!("{name}/pulldown"), iv_error_pct(&pulldown, &pd_points)?),
+        (format!("{name}/pullup"), iv_error_pct(&pullup, &pu_points)?),
+        (format!("{name}/gnd_clamp"), iv_error_pct(&gnd, &gnd_points)?),
+        (format!("{name}/power_clamp"), iv_error_pct(&power, &power_points)?),
+    ];
+
+    // summed tables as the playback evaluates them
+    let window: Vec<usize> = (0..spice.voltage.len())
+        .filter(|&k| spice.voltage[k] >= -1.0 && spice.voltage[k] <= vio + 1.0)
+        .collect();
+    let driver_peak = |current: &[f64]| -> f64 {
+        (0..spice.voltage.len())
+            .filter(|&k| spice.voltage[k] >= 0.0 && spice.voltage[k] <= vio)
+            .map(|k| (current[k] - spice.off[k]).abs())
+            .fold(0.0, f64::max)
+    };
+    let pd_peak = driver_peak(&spice.low);
+    let pu_peak = driver_peak(&spice.high);
+    let mut local = Vec::new();
+    for (state, current, floor) in [
+        ("low", &spice.low, LOCAL_FLOOR * pd_peak),
+        ("high", &spice.high, LOCAL_FLOOR * pu_peak),
+        ("off", &spice.off, LOCAL_FLOOR * pd_peak.min(pu_peak)),
+    ] {
+        let mut model_points = Vec::new();
+        let mut spice_points = Vec::new();
+        for &k in &window {
+            let v = spice.voltage[k];
+            let mut total = pwl(&gnd, v)? + pwl(&power, vio - v)?;
+            if state == "low" {
+                total += pwl(&pulldown, v)?;
+            }
+            if state == "high" {
+                total += pwl(&pullup, vio - v)?;
+            }
+            model_points.push((v, total));
+            spice_points.push((v, current[k]));
+        }
+        local.push((format!("{name}/{state}"), iv_local_error_pct(&model_points, &spice_points, floor)?));
+    }
+    Ok(ModelFigures { iv_error_pct: iv, iv_local_error_pct: local })
+}
+
+/// C_comp by the slow ramp, less the driver-off DC current.
+fn ramp_ccomp(result: &JobResult, label: &str, spice: &Spice, vio: f64) -> Result<f64> {
+    let vectors = result.by_label(label)?;
+    let time = vectors.real("time")?.to_vec();
+    let pad = vectors.real("v(pad)")?.to_vec();
+    let current: Vec<f64> = vectors.real("vpad#branch")?.iter().map(|&b| figures::into_pad(b)).collect();
+    let dc: Vec<(f64, f64)> = spice.voltage.iter().copied().zip(spice.off.iter().copied()).collect();
+    let dc_current = |v: f64| -> Result<f64> {
+        if v < dc[0].0 {
+            bail!("ramp voltage {v} V below the driver-off sweep");
+        }
+        pwl(&dc, v)
+    };
+    let c_comp = ccomp_from_ramp(&time, &pad, &current, dc_current, vio)?;
+
+    // settle check on the last sample
+    let last = *current.last().ok_or_else(|| anyhow!("ramp returned no sample"))?;
+    let ramp_current = c_comp * vio / RAMP_TIME;
+    let end_dc = pwl(&dc, *pad.last().unwrap())?;
+    if (last - end_dc).abs() > SETTLE_SHARE * ramp_current {
+        bail!(
+            "the C_comp ramp has not settled: last current {last:e} A against {end_dc:e} A DC (bound {:e} A)",
+            SETTLE_SHARE * ramp_current
+        );
+    }
+    Ok(c_comp)
+}
+
+// ---------------------------------------------------------------------------
+// Run
+// ---------------------------------------------------------------------------
+
+pub fn verify(options: &Options) -> Result<()> {
+    let header_path = PathBuf::from(environment("SIGNOFF_HEADER")?);
+    let netlist_path = PathBuf::from(environment("SIGNOFF_NETLIST")?);
+    let folder = PathBuf::from(environment("SIGNOFF_DIR")?);
+    if let Ok(handed) = std::env::var("SIGNOFF_CORNER") {
+        if handed != options.corner {
+            bail!("--corner {} differs from the bench corner {handed}", options.corner);
+        }
+    }
+    let corner_table = corners::read_corners(&options.limits)?;
+    let corner = corners::find(&corner_table, &options.corner)?.clone();
+    let kit = Kit::read(&options.kit)?;
+
+    // the file, read back by the parser
+    let text = std::fs::read_to_string(&options.ibs).with_context(|| format!("{} is missing", options.ibs.display()))?;
+    let file = parser::parse(&text).map_err(|e| anyhow!("{}: {e}", options.ibs.display()))?;
+    let file_name = options.ibs.file_name().map(|n| n.to_string_lossy().to_string());
+    let failures = rules::check(&file, file_name.as_deref());
+    if !failures.is_empty() {
+        bail!(
+            "{} breaks the rule check: {}",
+            options.ibs.display(),
+            failures.iter().map(|f| f.to_string()).collect::<Vec<_>>().join("; ")
+        );
+    }
+    let col = column_of(&file, &corner.name)?;
+
+    // model lines of the bench header
+    let header = std::fs::read_to_string(&header_path).with_context(|| format!("header {} is missing", header_path.display()))?;
+    compare_model_files(&file, &corner.name, &header, header_path.parent().unwrap_or(Path::new(".")))?;
+
+    // the bench netlist, with the characteriser's preparation
+    let fet_files: Vec<PathBuf> = corners::included_files(&header, header_path.parent().unwrap_or(Path::new(".")))
+        .into_iter()
+        .filter(|p| p.file_name().is_some_and(|n| n.to_string_lossy().starts_with("models_fet")))
+        .collect();
+    let bins = netlist::bins_from_files(&fet_files)?;
+    let prepared = folder.join("netlist.spice");
+    netlist::prepare_file(&netlist_path, &prepared, &kit.cell, &bins, OutOfBin::Substitute)?;
+    let deck = bias_deck(&options.root, &header, &prepared, &kit.cell, &corner, &ramp_source(&corner))?;
+
+    // one job a model
+    let mut jobs = Vec::new();
+    for model in &file.models {
+        let mode = modes::find(&model.name)?;
+        jobs.push(Job {
+            name: format!("verify_{}_{}", corner.name, mode.name),
+            corner: corner.name.clone(),
+            deck: deck.clone(),
+            cache: options.root.join("build/cache"),
+            points: points(&mode, &corner),
+        });
+    }
+    let results = worker::run_jobs(jobs, &folder.join("runs"), options.workers)?;
+
+    let liberty = std::fs::read_to_string(kit.liberty(&corner.name)?)?;
+    let kit_ccomp = liberty_pad_capacitance(&liberty)?;
+
+    let mut iv = Vec::new();
+    let mut local = Vec::new();
+    let mut ccomp = Vec::new();
+    let mut kit_error = Vec::new();
+    for (model, result) in file.models.iter().zip(&results) {
+        let name = &model.name;
+        let (voltage, low) = sweep(result, &format!("{name}/low"))?;
+        let (v_high, high) = sweep(result, &format!("{name}/high"))?;
+        let (v_off, off) = sweep(result, &format!("{name}/off"))?;
+        if v_high != voltage || v_off != voltage {
+            bail!("model {name}: the three sweeps differ in voltage");
+        }
+        let spice = Spice { voltage, low, high, off };
+        let f = model_figures(model, col, corner.vio, &spice)?;
+        iv.extend(f.iv_error_pct);
+        local.extend(f.iv_local_error_pct);
+
+        let file_ccomp = ccomp_of(model, &corner.name)?;
+        let ramp = ramp_ccomp(result, &format!("{name}/ramp"), &spice, corner.vio)?;
+        ccomp.push((name.clone(), percent_error(file_ccomp, ramp)?));
+        kit_error.push((name.clone(), percent_error(file_ccomp, kit_ccomp)?));
+        eprintln!(
+            "verify: {name} at {}: C_comp file {:.4} pF, ramp {:.4} pF, kit Liberty {:.4} pF",
+            corner.name,
+            file_ccomp * 1e12,
+            ramp * 1e12,
+            kit_ccomp * 1e12
+        );
+    }
+    for (label, values) in [("iv_error_pct", &iv), ("iv_local_error_pct", &local), ("ccomp_error_pct", &ccomp), ("kit_ccomp_error_pct", &kit_error)] {
+        for (name, value) in values.iter() {
+            eprintln!("verify: {label} {name} {value:.4}");
+        }
+        let (name, value) = worst(values)?;
+        println!("{label} = {value:.6}");
+        eprintln!("verify: worst {label} is {name}");
+    }
+    Ok(())
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn liberty_capacitance_is_read_with_its_unit() {
+        let text = "library (x) {\n capacitive_load_unit(1.000000, \\\n  \"pf\");\n pin (PAD) {\n direction : \"inout\";\n capacitance : 1.117215;\n }\n}\n";
+        assert!((liberty_pad_capacitance(text).unwrap() - 1.117215e-12).abs() < 1e-18);
+        let ff = text.replace("\"pf\"", "\"ff\"");
+        assert!((liberty_pad_capacitance(&ff).unwrap() - 1.117215e-15).abs() < 1e-21);
+        assert!(liberty_pad_capacitance(&text.replace("pin (PAD)", "pin (IN)")).is_err());
+        assert!(liberty_pad_capacitance(&text.replace("1.117215", "abc")).is_err());
+        assert!(liberty_pad_capacitance(&text.replace("capacitive_load_unit", "x")).is_err());
+    }
+}

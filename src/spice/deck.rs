@@ -1,0 +1,90 @@
+// ---------------------------------------------------------------------------
+// deck.rs : deck template rendering with strict placeholders
+// ---------------------------------------------------------------------------
+
+use std::collections::{BTreeMap, BTreeSet};
+use std::path::Path;
+
+use anyhow::{Context, Result, bail};
+
+pub type Values = BTreeMap<String, String>;
+
+/// Fills every `{name}` of a template. A placeholder without a value and a
+/// value without a placeholder are both errors.
+pub fn render(name: &str, template: &str, values: &Values) -> Result<String> {
+    if !template.starts_with('*') {
+        bail!("deck template {name} has no title line");
+    }
+    let mut out = String::with_capacity(template.len());
+    let mut used = BTreeSet::new();
+    let mut rest = template;
+    while let Some(open) = rest.find('{') {
+        out.push_str(&rest[..open]);
+        let after = &rest[open + 1..];
+        let close = after
+            .find('}')
+            .with_context(|| format!("deck template {name}: unclosed placeholder"))?;
+        let key = &after[..close];
+        if key.is_empty() || !key.chars().all(|c| c.is_ascii_alphanumeric() || c == '_') {
+            bail!("deck template {name}: `{{{key}}}` is not a placeholder name");
+        }
+        let value = values
+            .get(key)
+            .with_context(|| format!("deck template {name}: placeholder {{{key}}} is not filled"))?;
+        out.push_str(value);
+        used.insert(key.to_string());
+        rest = &after[close + 1..];
+    }
+    out.push_str(rest);
+    let unused: Vec<&String> = values.keys().filter(|k| !used.contains(*k)).collect();
+    if !unused.is_empty() {
+        bail!(
+            "deck template {name}: values {} are not used",
+            unused.iter().map(|s| s.as_str()).collect::<Vec<_>>().join(", ")
+        );
+    }
+    Ok(out)
+}
+
+pub fn render_file(path: &Path, values: &Values) -> Result<String> {
+    let template =
+        std::fs::read_to_string(path).with_context(|| format!("deck template {} is missing", path.display()))?;
+    render(&path.display().to_string(), &template, values)
+}
+
+pub fn values(pairs: &[(&str, String)]) -> Values {
+    pairs.iter().map(|(k, v)| (k.to_string(), v.clone())).collect()
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn fills_every_placeholder() {
+        let v = values(&[("vio", "3.3".into()), ("node", "pad".into())]);
+        assert_eq!(render("t", "* t\nV1 {node} 0 {vio}\n", &v).unwrap(), "* t\nV1 pad 0 3.3\n");
+    }
+
+    #[test]
+    fn unfilled_placeholder_fails() {
+        let v = values(&[("vio", "3.3".into())]);
+        let e = render("t", "* t\nV1 {node} 0 {vio}\n", &v).unwrap_err().to_string();
+        assert!(e.contains("{node}"), "{e}");
+    }
+
+    #[test]
+    fn unused_value_fails() {
+        let v = values(&[("vio", "3.3".into()), ("spare", "1".into())]);
+        let e = render("t", "* t\nV1 a 0 {vio}\n", &v).unwrap_err().to_string();
+        assert!(e.contains("spare"), "{e}");
+    }
+
+    #[test]
+    fn garbled_template_fails() {
+        let v = values(&[]);
+        assert!(render("t", "* t\nV1 a 0 {vio\n", &v).is_err());
+        assert!(render("t", "* t\nV1 a 0 {v io}\n", &v).is_err());
+        assert!(render("t", "V1 a 0 1\n", &v).is_err());
+    }
+}
