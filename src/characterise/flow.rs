@@ -28,6 +28,7 @@ pub const TABLE_RANGE: (f64, f64) = (-3.6, 7.2);
 pub const AC_FREQUENCY: f64 = 1e6;
 pub const BIAS_POINTS: usize = 21;
 pub const DECIMATION_RELATIVE: f64 = 0.005;
+pub const DECIMATION_FLOOR_SHARE: f64 = 0.01;
 pub const MAX_IV_ROWS: usize = 100;
 pub const RREF: f64 = 50.0;
 
@@ -52,6 +53,16 @@ pub struct CornerDeck {
     pub model_lines: Vec<ModelLine>,
     pub changes: Vec<Change>,
     pub deck: String,
+}
+
+/// One run folder a configuration, so that runs of two configurations
+/// never share a worker folder.
+fn runs_folder(options: &Options) -> Result<PathBuf> {
+    let stem = options
+        .config
+        .file_stem()
+        .ok_or_else(|| anyhow!("configuration {} has no file name", options.config.display()))?;
+    Ok(options.root.join("build/runs").join(stem))
 }
 
 pub fn model_text(lines: &[ModelLine], corner: &Corner) -> String {
@@ -97,7 +108,7 @@ fn corner_deck(options: &Options, kit: &Kit, corner: &Corner) -> Result<CornerDe
         })
         .collect();
     let bins = netlist::bins_from_files(&fet_files)?;
-    let folder = options.root.join("build/runs/prepared").join(&corner.name);
+    let folder = runs_folder(options)?.join("prepared").join(&corner.name);
     std::fs::create_dir_all(&folder)?;
     let prepared = folder.join("netlist.spice");
     let changes = netlist::prepare_file(&kit.netlist, &prepared, &kit.cell, &bins, options.out_of_bin)?;
@@ -282,11 +293,14 @@ fn build_model(mode: &Mode, columns: &Columns, extracted: [Option<&Extracted>; 3
     let typ = extracted[0].ok_or_else(|| anyhow!("mode {} has no typ extraction", mode.name))?;
     let typ_corner = columns.corners[0].unwrap();
 
-    // floors from the typ driver peaks between 0 and Vio
+    // Bound each row at 0.5% of max(|I|, 1% of the driver peak between 0 and
+    // Vio): the same form as iv_local_error_pct with a quarter of its bound,
+    // because a floor of 0.5% of the peak itself allows a local error of 50%
+    // where the current is 1% of the peak.
     let pulldown_peak = iv::driver_peak(&typ.tables.pulldown, 0.0, typ_corner.vio)?;
     let pullup_peak = iv::driver_peak(&typ.tables.pullup, 0.0, typ_corner.vio)?;
-    let pulldown_floor = DECIMATION_RELATIVE * pulldown_peak;
-    let pullup_floor = DECIMATION_RELATIVE * pullup_peak;
+    let pulldown_floor = DECIMATION_RELATIVE * DECIMATION_FLOOR_SHARE * pulldown_peak;
+    let pullup_floor = DECIMATION_RELATIVE * DECIMATION_FLOOR_SHARE * pullup_peak;
     let clamp_floor = pulldown_floor.min(pullup_floor);
 
     let pick = |f: fn(&iv::DriverTables) -> &Vec<(f64, f64)>| -> [Option<&[(f64, f64)]>; 3] {
@@ -441,7 +455,7 @@ pub fn characterise(options: &Options) -> Result<Vec<PathBuf>> {
             });
         }
     }
-    let results = worker::run_jobs(jobs, &options.root.join("build/runs"), options.workers)?;
+    let results = worker::run_jobs(jobs, &runs_folder(options)?, options.workers)?;
     let version = results.first().map(|r| r.done.version.clone()).unwrap_or_default();
     let simulated: usize = results.iter().map(|r| r.done.simulated).sum();
     eprintln!("characterise: {} jobs, {simulated} points simulated, the rest from the cache", results.len());
@@ -532,9 +546,9 @@ fn build_file(
         format!("C_comp is the driver-off charge over 0 to Vio divided by Vio, from AC at {BIAS_POINTS} bias points."),
         "Its min column holds the least and its max column the greatest value over the corners,".to_string(),
         "and the comment line under C_comp names the corner of each column.".to_string(),
-        "[GND Clamp] and [POWER Clamp] hold the driver-off current split at the pad voltage Vio.".to_string(),
-        "[Package] values are supplied inputs and were not measured.".to_string(),
-        format!("Models of the netlist were characterised from {} as the kit ships it.", kit.cell),
+        "The GND and POWER clamp tables hold the driver-off current split at the pad voltage Vio.".to_string(),
+        "Package values are supplied inputs and were not measured.".to_string(),
+        format!("The pad is simulated from the kit netlist of {}, prepared as below.", kit.cell),
     ];
     for change in changes {
         notes.push(format!("Substitution: {change}."));

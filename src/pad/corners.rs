@@ -149,9 +149,9 @@ pub fn model_lines(library: &Path, corner: &Corner) -> Result<Vec<ModelLine>> {
             let relative = line[".include".len()..].trim().trim_matches(['"', '\'']);
             let swapped = swap_rescap(relative, corner);
             let path = folder.join(&swapped);
-            if !path.exists() {
-                bail!("corner {}: model file {} is missing", corner.name, path.display());
-            }
+            let path = path
+                .canonicalize()
+                .with_context(|| format!("corner {}: model file {} is missing", corner.name, path.display()))?;
             lines.push(ModelLine::Include(path));
         }
     }

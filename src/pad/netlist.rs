@@ -22,13 +22,16 @@ pub struct Bin {
 
 pub type Bins = BTreeMap<String, Vec<Bin>>;
 
-/// Reads `.model NAME_model.N` bins of the kit's subcircuit-wrapped
-/// devices from model files.
+/// Reads the bins of the kit's subcircuit-wrapped devices: each device
+/// subcircuit names its inner model, whose `.model NAME.N` cards carry
+/// lmin, lmax, wmin and wmax.
 pub fn read_bins(texts: &[String]) -> Bins {
-    let mut bins = Bins::new();
+    let mut model_bins: BTreeMap<String, Vec<Bin>> = BTreeMap::new();
+    let mut device_model: BTreeMap<String, String> = BTreeMap::new();
     for text in texts {
         let mut current: Option<(String, BTreeMap<String, f64>)> = None;
-        let flush = |current: &mut Option<(String, BTreeMap<String, f64>)>, bins: &mut Bins| {
+        let mut device: Option<String> = None;
+        let flush = |current: &mut Option<(String, BTreeMap<String, f64>)>, bins: &mut BTreeMap<String, Vec<Bin>>| {
             if let Some((name, values)) = current.take() {
                 if let (Some(&lmin), Some(&lmax), Some(&wmin), Some(&wmax)) =
                     (values.get("lmin"), values.get("lmax"), values.get("wmin"), values.get("wmax"))
@@ -38,15 +41,24 @@ pub fn read_bins(texts: &[String]) -> Bins {
             }
         };
         for line in text.lines() {
-            let t = line.trim();
-            let lower = t.to_ascii_lowercase();
-            if lower.starts_with(".model") {
-                flush(&mut current, &mut bins);
+            let lower = line.trim().to_ascii_lowercase();
+            if lower.starts_with(".subckt") {
+                flush(&mut current, &mut model_bins);
+                device = lower.split_whitespace().nth(1).map(|s| s.to_string());
+            } else if lower.starts_with(".ends") {
+                flush(&mut current, &mut model_bins);
+                device = None;
+            } else if lower.starts_with('m') {
+                flush(&mut current, &mut model_bins);
+                if let (Some(d), Some(model)) = (device.as_ref(), lower.split_whitespace().nth(5)) {
+                    device_model.entry(d.clone()).or_insert_with(|| model.to_string());
+                }
+            } else if lower.starts_with(".model") {
+                flush(&mut current, &mut model_bins);
                 let name = lower.split_whitespace().nth(1).unwrap_or("");
                 if let Some((base, bin)) = name.rsplit_once('.') {
                     if bin.chars().all(|c| c.is_ascii_digit()) {
-                        let device = base.strip_suffix("_model").unwrap_or(base).to_string();
-                        current = Some((device, BTreeMap::new()));
+                        current = Some((base.to_string(), BTreeMap::new()));
                     }
                 }
             } else if lower.starts_with('+') {
@@ -61,12 +73,15 @@ pub fn read_bins(texts: &[String]) -> Bins {
                     }
                 }
             } else if !lower.starts_with('*') && !lower.is_empty() {
-                flush(&mut current, &mut bins);
+                flush(&mut current, &mut model_bins);
             }
         }
-        flush(&mut current, &mut bins);
+        flush(&mut current, &mut model_bins);
     }
-    bins
+    device_model
+        .into_iter()
+        .filter_map(|(device, model)| model_bins.get(&model).map(|b| (device, b.clone())))
+        .collect()
 }
 
 fn fits(bins: &[Bin], l: f64, w: f64) -> bool {
@@ -307,10 +322,20 @@ mod tests {
     use super::*;
 
     const MODELS: &str = "\
+.subckt  sky130_fd_pr__esd_nfet_g5v0d10v5 d g s b mult=1
+Msky130_fd_pr__esd_nfet_g5v0d10v5 d g s b sky130_fd_pr__esd_nfet_g5v0d10v5_model l = {l} w = {w}
 .model sky130_fd_pr__esd_nfet_g5v0d10v5_model.0 nmos
 + lmin = 5.45e-07 lmax = 1.05e-06 wmin = 17.495e-06 wmax = 1.05e-04
-.model sky130_fd_pr__nfet_g5v0d10v5_model.0 nmos
-+ lmin = 5e-07 lmax = 1e-06 wmin = 4.2e-06 wmax = 7e-06
+.ends sky130_fd_pr__esd_nfet_g5v0d10v5
+.subckt  sky130_fd_pr__nfet_g5v0d10v5  d g s b  mult=1
+Msky130_fd_pr__nfet_g5v0d10v5  d g s b nhv_model l = {l} w = {w}
+.ends sky130_fd_pr__nfet_g5v0d10v5
+.model nhv_model.1 nmos
++ level = 54 lmin = 8E-6 lmax = 2.02E-5 wmin = 2E-5
++ wmax = 1.01E-3 version = 4.5
+.model nhv_model.2 nmos
++ level = 54 lmin = 5e-07 lmax = 1e-06 wmin = 4.2e-06
++ wmax = 7e-06 version = 4.5
 ";
 
     const NETLIST: &str = "\
@@ -335,7 +360,8 @@ Xlocal G PAD 0 0 local
     fn bins_are_read() {
         let b = bins();
         assert_eq!(b["sky130_fd_pr__esd_nfet_g5v0d10v5"][0].wmin, 17.495e-6);
-        assert_eq!(b["sky130_fd_pr__nfet_g5v0d10v5"][0].lmax, 1e-6);
+        assert_eq!(b["sky130_fd_pr__nfet_g5v0d10v5"].len(), 2);
+        assert_eq!(b["sky130_fd_pr__nfet_g5v0d10v5"][1].lmax, 1e-6);
     }
 
     #[test]

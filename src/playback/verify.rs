@@ -213,6 +213,22 @@ fn column(table: &Option<IvTable>, column: Column, name: &str, model: &str) -> R
     Ok(rows)
 }
 
+/// The table with its end rows held out to `low` and `high`, as ngspice's
+/// pwl() holds them in playback, so that a table short of the swept range
+/// is judged on its values.
+pub fn held(table: &[(f64, f64)], low: f64, high: f64) -> Vec<(f64, f64)> {
+    let mut out = table.to_vec();
+    if let (Some(&first), Some(&last)) = (table.first(), table.last()) {
+        if low < first.0 {
+            out.insert(0, (low, first.1));
+        }
+        if high > last.0 {
+            out.push((high, last.1));
+        }
+    }
+    out
+}
+
 pub struct ModelFigures {
     pub iv_error_pct: Vec<(String, f64)>,
     pub iv_local_error_pct: Vec<(String, f64)>,
@@ -244,6 +260,15 @@ pub fn model_figures(model: &Model, col: Column, vio: f64, spice: &Spice) -> Res
     }
     pu_points.reverse();
     power_points.reverse();
+    let span = |points: &[(f64, f64)]| {
+        (points.first().map(|p| p.0).unwrap_or(TABLE_LOW), points.last().map(|p| p.0).unwrap_or(SPAN))
+    };
+    let (low, high) = span(&pd_points);
+    let pulldown = held(&pulldown, low - 1.0, high + 1.0);
+    let gnd = held(&gnd, low - 1.0, high + 1.0);
+    let (low, high) = span(&pu_points);
+    let pullup = held(&pullup, low - 1.0, high + 1.0);
+    let power = held(&power, low - 1.0, high + 1.0);
     let iv = vec![
         (format!("{name}/pulldown"), iv_error_pct(&pulldown, &pd_points)?),
         (format!("{name}/pullup"), iv_error_pct(&pullup, &pu_points)?),
@@ -421,6 +446,14 @@ pub fn verify(options: &Options) -> Result<()> {
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    #[test]
+    fn short_table_is_held_at_its_end_rows() {
+        let table = [(0.0, 1.0), (1.0, 3.0)];
+        let h = held(&table, -2.0, 4.0);
+        assert_eq!(h, vec![(-2.0, 1.0), (0.0, 1.0), (1.0, 3.0), (4.0, 3.0)]);
+        assert_eq!(held(&table, 0.5, 0.7), table.to_vec());
+    }
 
     #[test]
     fn liberty_capacitance_is_read_with_its_unit() {

@@ -1,0 +1,145 @@
+Design review findings
+======================
+
+The table below holds the findings of the design review of the architecture
+(R1 to R12) and the cases of the second review of the plan that held for it
+(S1 to S5). Each row gives the failing case, its severity, the fix or the
+reason for none, and the test or run that covers it. A part that is not built
+yet is named as such and stands on ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - C_comp from the schematic netlist is about half the kit Liberty's PAD
+       capacitance, and every own check uses the same netlist.
+     - high
+     - kit_ccomp_error_pct is printed by the playback bench; C_comp stands on
+       the pending list with its measured error until the C-only extraction
+       is in use, when the 10% bound is added.
+     - ``playback`` bench at tt (kit_ccomp_error_pct printed); the extraction
+       is not built yet (``brief:extracted_netlist``).
+   * - R2
+     - Vio-referenced tables of a fixed pad sweep have no common voltage
+       column over the corners.
+     - high
+     - Each corner is swept from Vio - 7.2 V to 7.2 V, and every table is cut
+       to -3.6 V to 7.2 V in its own reference.
+     - Unit tests of ``iv::split`` (range covered in both references, short
+       sweep rejected); rule-check tests of end rows in every column; the
+       written file passing ``oblique-trace check``. The ss and ff columns are
+       not built yet.
+   * - R3
+     - C_comp written by corner breaks the min, typ, max order.
+     - high
+     - Min holds the least and max the greatest value, and a fixed comment
+       line names each column's corner. Verification reads that line and
+       fails without it.
+     - Parser tests of the comment line and of a file without it; rule-check
+       tests of C_comp order in both directions; ``verify::ccomp_of``. The ss
+       and ff corners are not built yet.
+   * - R4
+     - A clamp table held only above Vio is extrapolated down to 0 V.
+     - medium
+     - Both clamp tables span the whole range, zero beyond the split at Vio.
+     - ``iv::split`` tests (sum equals the driver-off current, split point at
+       Vio); the hand check of a linear driver with diode-law clamps;
+       iv_local_error_pct at tt.
+   * - R5
+     - A 2% of peak bound keeps no row in the clamp knee.
+     - medium to high
+     - Decimation under a local bound (0.5% of the current, floor 0.5% of the
+       driver peak) and iv_local_error_pct from -1 V to Vio + 1 V.
+     - Decimation test on a synthetic diode knee; iv_local_error_pct at tt.
+   * - R6
+     - rank_agrees cannot fail with the CI sample of the plan.
+     - medium
+     - gpio_weak joins the sample, pull-ups are ranked, loadline_error_pct
+       bounds each current, and the swap_mode_tables fault plants a swap.
+     - Not built yet (``brief:loadline_ranking``,
+       ``brief:fault_swap_mode_tables``).
+   * - R7
+     - The kit's ss and ff library sections carry nominal resistors.
+     - medium
+     - Each corner's model lines are built from the section's include files
+       with the corner's res and cap files swapped in, listed in [Source], and
+       the playback bench fails when they differ from the header's.
+     - ``corners`` unit tests (high files swapped in, typ files kept, missing
+       section fails); the model-line comparison in the ``playback`` bench at
+       tt.
+   * - R8
+     - Open-drain and open-source models have a zero [Ramp] swing and a zero
+       determinant.
+     - high
+     - Fixtures to the undriven rail, a single coefficient by least squares,
+       and an absolute determinant floor.
+     - Not built yet (``brief:mode_open_drain``, ``brief:mode_open_source``).
+   * - R9
+     - cargo fails with an empty HOME.
+     - high
+     - ``.ci/run`` sets RUSTUP_HOME, keeps CARGO_HOME outside the clone, and
+       builds tests in the release profile.
+     - ``.ci/run`` on a clean clone with an empty HOME.
+   * - R10
+     - Faults re-run every transistor deck when the reference package comes
+       from the file under test.
+     - high
+     - Results are cached by content; a fault's build rewrites the file from
+       the cache, and the bench's transistor runs are cache hits.
+     - The CI run time of ``signoff run`` with three faults. Reference nets
+       are not built yet.
+   * - R11
+     - Verification and characterisation budgets were undercounted.
+     - medium
+     - One circuit load per job with points set by ``alter``; transient step
+       limits and windows bounded by count; a settle check on the last sample.
+     - The C_comp ramp of the ``playback`` bench fails when its last sample
+       has not settled; the CI wall time. Waveform windows are not built yet.
+   * - R12
+     - Most committed models would never be played back.
+     - high
+     - ``make models`` plays back every model at every corner.
+     - Not built yet (``brief:make_models_signoff``).
+   * - S1
+     - Open-drain and open-source models get a timing load at Vmeas, which
+       they never cross.
+     - high
+     - Open-drain models take Vref = Vio and open-source models Vref = 0, with
+       Rref such that both end levels straddle Vmeas, and the rule check
+       tests that they do.
+     - Not built yet; the rule is in the pending rows of both modes.
+   * - S2
+     - A cache key without the altered values returns one mode's result for
+       another.
+     - high
+     - The key holds every alter of the point, and every alter is applied
+       before each uncached analysis.
+     - ``cache::tests::key_holds_every_alter``; ``Session::run`` applies the
+       full alter list of each point.
+   * - S3
+     - Sign-off rows judge only the CI sample, so a bad committed model ships.
+     - high
+     - ``make models`` ends with ``signoff run`` on the complete committed
+       files, and a release needs its SIGNOFF PASS.
+     - Not built yet (``brief:make_models_signoff``).
+   * - S4
+     - A single midpoint crossing passes a wrong edge rate and overshoot.
+     - medium
+     - Rows for far-end 20 to 80% time and overshoot against the transistor
+       run, and a crossing allowance based on time after the pad's own
+       midpoint crossing.
+     - Not built yet (``brief:edge_shape``).
+   * - S5
+     - Vinl and Vinh are written with no check.
+     - medium
+     - A hand check of the threshold extraction on an ideal hysteresis buffer
+       whose unequal trip points differ at each corner, and a sense check that
+       fails on exchanged sweeps or an inverted output.
+     - ``thresholds`` unit tests; the hand-check pad's trips in
+       ``tests/hand_check.rs``.

@@ -1,0 +1,1 @@
+* oblique-trace hand-check: no device models

@@ -1,0 +1,34 @@
+# oblique-trace
+
+oblique-trace characterises the sky130 GPIO pad `sky130_fd_io__top_gpiov2` from the kit's SPICE netlist in ngspice and writes IBIS 5.1 driver models for signing off board links. It drives ngspice in-process through the libngspice shared API, reads every written file back with its own parser and rule check, and plays the file back against the transistor pad.
+
+## 1 Design
+
+The characteriser loads the pad once per corner and drive mode in a worker process, sweeps it with `alter` and analysis commands, and stores every simulated vector in a content-addressed cache under `build/cache/`. The extraction turns the vectors into I-V tables, C_comp and input thresholds, and the writer produces the `.ibs` file. Verification reads that file with the parser, simulates the transistor pad at points the characteriser never saw, and prints the figures that `signoff` judges.
+
+The table below lists the commands.
+
+| Command | Job |
+|---|---|
+| `oblique-trace characterise --config FILE` | run the sweeps of a configuration and write its `.ibs` files |
+| `oblique-trace check FILE.ibs` | parse a file and apply the rule check |
+| `oblique-trace verify --corner NAME --ibs FILE` | play a file back against the transistor pad (the `playback` bench of `signoff`) |
+| `oblique-trace pending` | fail when `signoff/pending` holds an accuracy figure |
+| `oblique-trace worker JOB` | run one job file in its own process |
+
+The method, with its measured figures, is described in `doc/method.md`. The findings of the design review and the runs that cover them are listed in `doc/design_review.rst`.
+
+## 2 Set-up
+
+The two commands below build and run the project from its root.
+
+| Command | Effect |
+|---|---|
+| `make models` | builds the tool and characterises with the default configuration (`config/default.toml`), writing `models/sky130_gpio.ibs` |
+| `make test` | runs the unit and integration tests, characterises the CI sample into `build/models/`, checks it, and runs `signoff run signoff/gpio.toml` |
+
+The project needs the following tools of the machine: a Rust toolchain, ngspice 45 built as the shared library libngspice, the sky130A kit under `$PDK_ROOT`, and `signoff`. `signoff` is the project's sign-off tool. Only a run whose last line is SIGNOFF PASS is signed off.
+
+## 3 Open items
+
+`signoff/pending` lists every figure not met yet and every mode, corner, fault and part not built yet, each with its reason. CI prints it, and no release is made while it holds a row.
