@@ -1,95 +1,90 @@
 // ---------------------------------------------------------------------------
-// ccomp.rs : C_comp from AC pad capacitance at bias points
+// ccomp.rs : C_comp from the charge of a falling pad ramp
 // ---------------------------------------------------------------------------
 
 use anyhow::{Result, bail};
-use std::f64::consts::PI;
 
-const BIAS_TOLERANCE: f64 = 1e-9;
+/// Least share of Vio that the ramp must sweep.
+const SWING_SHARE: f64 = 0.99;
+
+/// Voltage within which a ramp end meets a sweep end.
+const END_TOLERANCE: f64 = 1e-6;
 
 // ---------------------------------------------------------------------------
-// AC capacitance
+// Driver-off DC current
 // ---------------------------------------------------------------------------
 
-/// Branch current at 1 V AC
-pub fn capacitance_from_branch(branch_imag: f64, frequency: f64) -> Result<f64> {
-    if !frequency.is_finite() || frequency <= 0.0 {
-        bail!("AC frequency must be positive and finite, got {frequency}");
+/// Linear interpolation of the driver-off DC current, no extrapolation.
+fn dc_current(dc: &[(f64, f64)], v: f64) -> Result<f64> {
+    let (first, last) = (dc[0], dc[dc.len() - 1]);
+    if (v - first.0).abs() <= END_TOLERANCE {
+        return Ok(first.1);
     }
-    if !branch_imag.is_finite() {
-        bail!("AC branch current imaginary part is not finite");
+    if (v - last.0).abs() <= END_TOLERANCE {
+        return Ok(last.1);
     }
-    // Negate: ngspice reports current into VPAD's positive terminal, out of the pad
-    let capacitance = -branch_imag / (2.0 * PI * frequency);
-    if capacitance <= 0.0 {
-        bail!("pad capacitance {capacitance} F is not positive; check the branch current sign");
+    let k = dc.partition_point(|(x, _)| *x < v);
+    if k == 0 {
+        bail!("pad voltage {v} V lies below the driver-off sweep");
     }
-    Ok(capacitance)
+    if k == dc.len() {
+        bail!("pad voltage {v} V lies above the driver-off sweep");
+    }
+    let ((x0, y0), (x1, y1)) = (dc[k - 1], dc[k]);
+    Ok(y0 + (y1 - y0) * (v - x0) / (x1 - x0))
 }
 
 // ---------------------------------------------------------------------------
 // Charge over the swing
 // ---------------------------------------------------------------------------
 
-/// Evenly spaced over 0..Vio
-pub fn bias_points(vio: f64, count: usize) -> Result<Vec<f64>> {
-    if !vio.is_finite() || vio <= 0.0 {
-        bail!("Vio must be positive and finite, got {vio}");
+/// C_comp as the charge drawn over a slow ramp of the pad from Vio down to
+/// 0 V, less the driver-off DC current, divided by the swing. The ramp runs
+/// downwards so that the method differs from the rising ramp of
+/// verification; over a full swing both see the same state changes.
+pub fn ccomp_from_falling_ramp(
+    time: &[f64],
+    pad: &[f64],
+    current_into_pad: &[f64],
+    dc: &[(f64, f64)],
+    vio: f64,
+) -> Result<f64> {
+    if time.len() < 3 || time.len() != pad.len() || time.len() != current_into_pad.len() {
+        bail!("ramp vectors are short or of unequal length");
     }
-    if count < 2 {
-        bail!("C_comp needs at least 2 bias points, got {count}");
+    if dc.len() < 2 || dc.windows(2).any(|w| w[1].0 <= w[0].0) {
+        bail!("driver-off sweep is short or its voltage does not increase");
     }
-    let steps = (count - 1) as f64;
-    Ok((0..count).map(|step| step as f64 / steps * vio).collect())
+    if !(vio.is_finite() && vio > 0.0) {
+        bail!("Vio {vio} V is not a supply");
+    }
+    if time.windows(2).any(|w| w[1] <= w[0]) {
+        bail!("ramp time does not increase");
+    }
+    if pad.windows(2).any(|w| w[1] > w[0] + 1e-9) {
+        bail!("pad voltage rises during the falling ramp");
+    }
+    let values = time.iter().chain(pad).chain(current_into_pad);
+    if values.clone().any(|x| !x.is_finite()) {
+        bail!("ramp holds a value that is not finite");
+    }
+    let swing = pad[0] - pad[pad.len() - 1];
+    if swing < SWING_SHARE * vio {
+        bail!("ramp swings {swing} V, less than {SWING_SHARE} of Vio {vio} V");
+    }
+    let mut charge = 0.0;
+    let mut previous = current_into_pad[0] - dc_current(dc, pad[0])?;
+    for k in 1..time.len() {
+        let present = current_into_pad[k] - dc_current(dc, pad[k])?;
+        charge += (previous + present) / 2.0 * (time[k] - time[k - 1]);
+        previous = present;
+    }
+    let c_comp = -charge / swing;
+    if c_comp <= 0.0 {
+        bail!("ramp charge {charge} C gives no positive C_comp: the current sense is wrong");
+    }
+    Ok(c_comp)
 }
-
-/// Mean C over the swing
-pub fn ccomp_from_bias_points(bias: &[f64], capacitance: &[f64], vio: f64) -> Result<f64> {
-    if !vio.is_finite() || vio <= 0.0 {
-        bail!("Vio must be positive and finite, got {vio}");
-    }
-    if bias.len() < 2 {
-        bail!("C_comp needs at least 2 bias points, got {}", bias.len());
-    }
-    if capacitance.len() != bias.len() {
-        bail!(
-            "{} capacitances for {} bias points",
-            capacitance.len(),
-            bias.len()
-        );
-    }
-    if let Some(index) = bias.iter().position(|value| !value.is_finite()) {
-        bail!("bias point {index} is not finite");
-    }
-    if let Some(index) = capacitance
-        .iter()
-        .position(|value| !value.is_finite() || *value <= 0.0)
-    {
-        bail!(
-            "capacitance {} F at bias point {index} is not positive and finite",
-            capacitance[index]
-        );
-    }
-    if let Some(index) = bias.windows(2).position(|pair| pair[1] <= pair[0]) {
-        bail!("bias points not strictly increasing at point {}", index + 1);
-    }
-    let (first, last) = (bias[0], bias[bias.len() - 1]);
-    if first.abs() > BIAS_TOLERANCE || (last - vio).abs() > BIAS_TOLERANCE {
-        bail!("bias points {first}..{last} V do not span 0..{vio} V");
-    }
-    let charge: f64 = bias
-        .windows(2)
-        .zip(capacitance.windows(2))
-        .map(|(voltage, capacitance)| {
-            0.5 * (capacitance[0] + capacitance[1]) * (voltage[1] - voltage[0])
-        })
-        .sum();
-    Ok(charge / vio)
-}
-
-// ---------------------------------------------------------------------------
-// Tests
-// ---------------------------------------------------------------------------
 
 #[cfg(test)]
 mod tests {
@@ -97,95 +92,73 @@ mod tests {
 
     const VIO: f64 = 3.3;
 
-    #[test]
-    fn capacitor_branch_gives_capacitance() {
-        let frequency = 1e6;
-        let branch_imag = -2.0 * PI * frequency * 2e-12;
-        let capacitance = capacitance_from_branch(branch_imag, frequency).unwrap();
-        assert!((capacitance - 2e-12).abs() < 1e-18);
+    /// 2 pF with 1 Mohm leakage, ramped from Vio to 0 in 100 ns
+    fn ramp(capacitance: f64) -> (Vec<f64>, Vec<f64>, Vec<f64>, Vec<(f64, f64)>) {
+        let slope = -VIO / 100e-9;
+        let mut time = Vec::new();
+        let mut pad = Vec::new();
+        let mut current = Vec::new();
+        for k in 0..=240 {
+            let t = k as f64 * 0.5e-9;
+            let (v, dvdt) = if t < 10e-9 {
+                (VIO, 0.0)
+            } else if t < 110e-9 {
+                (VIO + slope * (t - 10e-9), slope)
+            } else {
+                (0.0, 0.0)
+            };
+            time.push(t);
+            pad.push(v);
+            current.push(capacitance * dvdt + v / 1e6);
+        }
+        let dc = (0..=340).map(|k| (k as f64 * 0.01 - 0.05, (k as f64 * 0.01 - 0.05) / 1e6)).collect();
+        (time, pad, current, dc)
     }
 
     #[test]
-    fn wrong_sign_or_frequency_rejected() {
-        assert!(capacitance_from_branch(2.0 * PI * 1e6 * 2e-12, 1e6).is_err());
-        assert!(capacitance_from_branch(0.0, 1e6).is_err());
-        assert!(capacitance_from_branch(-1e-5, 0.0).is_err());
-        assert!(capacitance_from_branch(-1e-5, -1e6).is_err());
-        assert!(capacitance_from_branch(-1e-5, f64::NAN).is_err());
-        assert!(capacitance_from_branch(-1e-5, f64::INFINITY).is_err());
-        assert!(capacitance_from_branch(f64::NAN, 1e6).is_err());
+    fn two_picofarads_with_leakage() {
+        let (t, v, i, dc) = ramp(2e-12);
+        let c = ccomp_from_falling_ramp(&t, &v, &i, &dc, VIO).unwrap();
+        assert!((c - 2e-12).abs() < 0.002e-12, "{c}");
     }
 
     #[test]
-    fn bias_points_span_swing() {
-        let points = bias_points(VIO, 21).unwrap();
-        assert_eq!(points.len(), 21);
-        assert_eq!(points[0], 0.0);
-        assert!((points[1] - VIO / 20.0).abs() < 1e-15);
-        assert!((points[10] - VIO / 2.0).abs() < 1e-15);
-        assert_eq!(points[20], VIO);
-        assert_eq!(bias_points(VIO, 2).unwrap(), vec![0.0, VIO]);
+    fn swapped_sense_fails() {
+        let (t, v, i, dc) = ramp(2e-12);
+        let flipped: Vec<f64> = i.iter().map(|x| -x).collect();
+        assert!(ccomp_from_falling_ramp(&t, &v, &flipped, &dc, VIO).is_err());
     }
 
     #[test]
-    fn too_few_bias_points_rejected() {
-        assert!(bias_points(VIO, 1).is_err());
-        assert!(bias_points(VIO, 0).is_err());
-        assert!(bias_points(0.0, 21).is_err());
-        assert!(bias_points(f64::NAN, 21).is_err());
+    fn short_swing_fails_just_past_its_limit() {
+        let (t, v, i, dc) = ramp(2e-12);
+        let short: Vec<f64> = v.iter().map(|x| x * 0.985 + VIO * 0.015).collect();
+        assert!(ccomp_from_falling_ramp(&t, &short, &i, &dc, VIO).is_err());
+        let enough: Vec<f64> = v.iter().map(|x| x * 0.995 + VIO * 0.005).collect();
+        assert!(ccomp_from_falling_ramp(&t, &enough, &i, &dc, VIO).is_ok());
     }
 
     #[test]
-    fn constant_capacitance_gives_itself() {
-        let bias = bias_points(VIO, 21).unwrap();
-        let capacitance = vec![2e-12; 21];
-        let ccomp = ccomp_from_bias_points(&bias, &capacitance, VIO).unwrap();
-        assert!((ccomp - 2e-12).abs() < 1e-24);
+    fn garbled_input_fails() {
+        let (t, v, i, dc) = ramp(2e-12);
+        assert!(ccomp_from_falling_ramp(&t[..2], &v[..2], &i[..2], &dc, VIO).is_err());
+        assert!(ccomp_from_falling_ramp(&t, &v[1..], &i, &dc, VIO).is_err());
+        let mut nan = i.clone();
+        nan[5] = f64::NAN;
+        assert!(ccomp_from_falling_ramp(&t, &v, &nan, &dc, VIO).is_err());
+        let rising: Vec<f64> = v.iter().rev().copied().collect();
+        assert!(ccomp_from_falling_ramp(&t, &rising, &i, &dc, VIO).is_err());
+        assert!(ccomp_from_falling_ramp(&t, &v, &i, &dc[10..], VIO).is_err(), "sweep must cover 0 V");
+        assert!(ccomp_from_falling_ramp(&t, &v, &i, &dc, 0.0).is_err());
     }
 
     #[test]
-    fn linear_capacitance_gives_mean() {
-        let bias = [0.0, 1.0, 2.5, VIO];
-        let capacitance: Vec<f64> = bias
-            .iter()
-            .map(|voltage| 1e-12 + 0.5e-12 * voltage)
-            .collect();
-        let ccomp = ccomp_from_bias_points(&bias, &capacitance, VIO).unwrap();
-        assert!((ccomp - (1e-12 + 0.25e-12 * VIO)).abs() < 1e-24);
-    }
-
-    #[test]
-    fn unequal_capacitance_weighted_by_interval() {
-        let bias = [0.0, 1.0, VIO];
-        let ccomp = ccomp_from_bias_points(&bias, &[1e-12, 3e-12, 5e-12], VIO).unwrap();
-        let charge = 0.5 * (1e-12 + 3e-12) * 1.0 + 0.5 * (3e-12 + 5e-12) * (VIO - 1.0);
-        assert!((ccomp - charge / VIO).abs() < 1e-24);
-    }
-
-    #[test]
-    fn span_within_tolerance_accepted() {
-        let capacitance = [2e-12, 2e-12, 2e-12];
-        assert!(ccomp_from_bias_points(&[5e-10, 1.0, VIO - 5e-10], &capacitance, VIO).is_ok());
-    }
-
-    #[test]
-    fn span_just_short_rejected() {
-        let capacitance = [2e-12, 2e-12, 2e-12];
-        assert!(ccomp_from_bias_points(&[2e-9, 1.0, VIO], &capacitance, VIO).is_err());
-        assert!(ccomp_from_bias_points(&[0.0, 1.0, VIO - 2e-9], &capacitance, VIO).is_err());
-        assert!(ccomp_from_bias_points(&[0.0, 1.0, VIO + 2e-9], &capacitance, VIO).is_err());
-    }
-
-    #[test]
-    fn garbled_bias_points_rejected() {
-        assert!(ccomp_from_bias_points(&[], &[], VIO).is_err());
-        assert!(ccomp_from_bias_points(&[0.0], &[2e-12], VIO).is_err());
-        assert!(ccomp_from_bias_points(&[0.0, VIO], &[2e-12], VIO).is_err());
-        assert!(ccomp_from_bias_points(&[0.0, 2.0, 1.0, VIO], &[2e-12; 4], VIO).is_err());
-        assert!(ccomp_from_bias_points(&[0.0, 1.0, 1.0, VIO], &[2e-12; 4], VIO).is_err());
-        assert!(ccomp_from_bias_points(&[0.0, f64::NAN, VIO], &[2e-12; 3], VIO).is_err());
-        assert!(ccomp_from_bias_points(&[0.0, 1.0, VIO], &[2e-12, f64::NAN, 2e-12], VIO).is_err());
-        assert!(ccomp_from_bias_points(&[0.0, 1.0, VIO], &[2e-12, -1e-12, 2e-12], VIO).is_err());
-        assert!(ccomp_from_bias_points(&[0.0, 1.0, VIO], &[2e-12; 3], 0.0).is_err());
+    fn dc_current_interpolates_off_the_grid_and_in_the_last_interval() {
+        let dc = [(0.0, 1.0), (1.0, 4.0), (3.0, -2.0)];
+        assert!((dc_current(&dc, 0.25).unwrap() - 1.75).abs() < 1e-12);
+        assert!((dc_current(&dc, 2.5).unwrap() + 0.5).abs() < 1e-12);
+        assert!(dc_current(&dc, 3.01).is_err());
+        assert_eq!(dc_current(&dc, 3.0 + 5e-7).unwrap(), -2.0);
+        assert!(dc_current(&dc, -0.01).is_err());
     }
 }

@@ -110,11 +110,12 @@ fn state() -> MutexGuard<'static, State> {
         .unwrap_or_else(|poisoned| poisoned.into_inner())
 }
 
-/// Output lines that fail the command they belong to.
-const FAILURE_PATTERNS: [&str; 14] = [
+/// Output lines that fail the command they belong to. A failed gmin
+/// stepping is followed by source stepping, so only the last resort's
+/// failure ends a point.
+const FAILURE_PATTERNS: [&str; 13] = [
     "error",
     "timestep too small",
-    "gmin stepping failed",
     "source stepping failed",
     "transient op failed",
     "no convergence",
@@ -373,7 +374,8 @@ mod tests {
     fn failure_lines_are_recognised() {
         assert!(is_failure("Error: no such device vfoo"));
         assert!(is_failure("doAnalyses: TRAN:  Timestep too small; time = 1e-9"));
-        assert!(is_failure("Warning: Gmin stepping failed"));
+        assert!(is_failure("Warning: source stepping failed"));
+        assert!(!is_failure("Warning: Dynamic gmin stepping failed"));
         assert!(!is_failure("Warning: Model issue on line 1787"));
         assert!(!is_failure("Reference value :  1.00000e+00"));
     }
