@@ -2,8 +2,8 @@ Design review findings
 ======================
 
 The table below holds the findings of the design review of the architecture
-(R1 to R12) and the cases of the second review of the plan that held for it
-(S1 to S5). Each row gives the failing case, its severity, the fix or the
+(R1 to R12), the cases of the second review of the plan that held for it
+(S1 to S5), and the findings of the project's own runs (F1 and F2). Each row gives the failing case, its severity, the fix or the
 reason for none, and the test or run that covers it. A part that is not built
 yet is named as such and stands on ``signoff/pending``.
 
@@ -54,8 +54,8 @@ yet is named as such and stands on ``signoff/pending``.
    * - R5
      - A 2% of peak bound keeps no row in the clamp knee.
      - medium to high
-     - Decimation under a local bound (0.5% of the current, floor 0.5% of the
-       driver peak) and iv_local_error_pct from -1 V to Vio + 1 V.
+     - Decimation under a local bound and iv_local_error_pct from -1 V to
+       Vio + 1 V. The bound was tightened by F1.
      - Decimation test on a synthetic diode knee; iv_local_error_pct at tt.
    * - R6
      - rank_agrees cannot fail with the CI sample of the plan.
@@ -143,3 +143,19 @@ yet is named as such and stands on ``signoff/pending``.
        fails on exchanged sweeps or an inverted output.
      - ``thresholds`` unit tests; the hand-check pad's trips in
        ``tests/hand_check.rs``.
+   * - F1
+     - A decimation floor of 0.5% of the driver peak allows a local error of
+       50% where the current is 1% of the peak; the first verification at tt
+       gave iv_local_error_pct = 46.4.
+     - high
+     - Each row is bound at 0.5% of max(|I|, 1% of the driver peak), the form
+       of iv_local_error_pct with a quarter of its bound.
+     - iv_local_error_pct at tt in the ``playback`` bench.
+   * - F2
+     - C_comp from AC at 21 bias points misses the charge of internal state
+       changes along the swing: 0.5957 pF against 0.6153 pF by a rising
+       ramp at tt, ccomp_error_pct 3.18.
+     - high
+     - C_comp is the charge of a slow falling ramp less the DC current; the
+       verification keeps its rising ramp and its own code.
+     - ccomp_error_pct at tt; the 2 pF hand checks.

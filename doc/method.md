@@ -1,0 +1,88 @@
+# oblique-trace method
+
+## 1 Design
+
+The GPIO pad `sky130_fd_io__top_gpiov2` is simulated from the kit's SPICE netlist in ngspice 45 through libngspice. One worker process loads the pad once per corner and drive mode and runs every point of the job in that loaded circuit, with the mode, data and pad source set by `alter` before each analysis. Every point is stored in a content-addressed cache, whose key holds the ngspice version, the cache format, the deck with each included file replaced by the hash of its content, the full list of alters, the saved vectors and the analysis line.
+
+The table below lists what is built in this release.
+
+| Part | State |
+|---|---|
+| corners | tt (typ column); min and max columns are NA |
+| drive modes | gpio_strong (DM = 110, SLOW = 0) |
+| keywords | every File Header, Component and Model keyword of the IBIS keyword overview except [Ramp], [Rising Waveform] and [Falling Waveform] |
+| verification | iv_error_pct, iv_local_error_pct, ccomp_error_pct, kit_ccomp_error_pct |
+
+Every other mode, corner and keyword stands on `signoff/pending`.
+
+## 2 Bias and netlist
+
+The pad is biased as a GPIO in normal operation, as the deck `decks/gpio_bias.sp` states pin by pin. DM[2:0], SLOW, OE_N and OUT are voltage sources set per point, and the pad is driven by the source `VPAD`. Current into the pad is the negative of the branch current `i(vpad)`.
+
+The kit netlist is prepared in a copy in the run folder. Every device below the cell whose model is a subcircuit-wrapped kit device is checked against the bins of the corner's model files. A device that fits no bin is an error, except the ESD nfet of `sky130_fd_io__signal_5_sym_hv_local_5term` (W = 5.4 um, L = 0.6 um, below the least bin width of 17.5 um), which is simulated as `sky130_fd_pr__nfet_g5v0d10v5` of the same size. The substitution is named in the file's [Notes]. The same preparation is applied to the netlist that `signoff` hands the playback bench.
+
+The effect of the substitution was measured once against the netlist with that device removed. The table below gives the figures at tt (runs of 2026-12-19: `oblique-trace characterise --config config/ci.toml` and `oblique-trace characterise --config config/esd_removed.toml --out-of-bin remove`, both with C_comp by the AC method of that day).
+
+| Figure | Substituted | Removed | Difference |
+|---|---|---|---|
+| C_comp (AC method, 21 bias points) | 0.5957 pF | 0.5923 pF | 0.0034 pF (0.6%) |
+| driver-off current at -1 V | -0.332986 A | -0.332746 A | 0.24 mA (0.07%) |
+| driver-off current at Vio + 1 V | 0.0838195 A | 0.0838195 A | below 1e-7 A |
+
+## 3 I-V tables
+
+Three DC sweeps of the pad are run in each mode: driver low (OE_N = 0, OUT = 0), driver high (OE_N = 0, OUT = Vcore) and driver off (OE_N = Vcore). Each runs from Vio - 7.2 V to 7.2 V at 10 mV. The driver-off current is subtracted from the other two, so [Pulldown] and [Pullup] hold the driver alone. The driver-off current is split at the pad voltage Vio into [GND Clamp] (at and below Vio) and [POWER Clamp] (above Vio), and both tables span the whole range with zero current beyond the split. [Pullup] and [POWER Clamp] are tabulated against Vio minus the pad voltage. Every table is cut to -3.6 V to 7.2 V in its own reference.
+
+Each table is reduced to at most 100 rows by a greedy piecewise-linear decimation. At every swept point the interpolation error stays below 0.5% of max(|I|, 1% of the driver's peak current between 0 and Vio). The bound has the form of iv_local_error_pct with a quarter of its 2% bound. Note that the floor of 0.5% of the peak current itself, as first planned, allows a local error of 50% where the current is 1% of the peak, and the first verification run at tt gave iv_local_error_pct = 46.4 with it.
+
+## 4 C_comp
+
+C_comp is the charge drawn by the pad over a swing between 0 and Vio divided by Vio, with the driver off (OE_N = Vcore). The characteriser takes it from a linear ramp of the pad from Vio down to 0 V in 2 us, followed by a hold of 10 us at 0 V, with the driver-off DC current of the rising threshold sweep subtracted. The hold is long because internal nodes of the pad relax with time constants near 1 us, and their charge belongs to the swing. The run fails when the current of its last sample differs from the DC current by more than 0.1% of the ramp current.
+
+The first method, AC analyses at 21 bias points, was dropped because it misses charge. The small-signal capacitance at fixed bias points cannot see the charge of internal state changes along the swing (the input buffer switching at its trip point and a further step near 1 V). The table below gives the figures of the runs of 2026-12-19 at tt that showed it.
+
+| Method | C_comp |
+|---|---|
+| AC at 1 MHz, 21 bias points | 0.5957 pF |
+| AC at 1 MHz, 81 bias points | 0.5854 pF |
+| AC at 10 kHz, 81 bias points | 0.5885 pF |
+| rising ramp, 200 ns | 0.6153 pF |
+| rising ramp, 2 us | 0.6158 pF |
+| AC at 1 MHz, 81 bias points, input buffer disabled (INP_DIS = 1) | 0.5718 pF |
+| rising ramp, 200 ns, 2 us and 20 us, input buffer disabled | 0.5934, 0.5936, 0.5939 pF |
+
+These ramps were held for 20 ns or a tenth of the ramp time after the swing, which the settle rule below was added for. The ramp figures do not move with the ramp time over two decades, so the charge is a quasi-static property of the swing that the bias-point method misses. Verification measures C_comp a second way, by a rising ramp of 500 ns and a hold of 10 us with its own code and the same settle rule, and compares the file's value (ccomp_error_pct).
+
+C_comp is written with min holding the least and max the greatest value over the corners, and a comment line of fixed form under C_comp names the corner of each column.
+
+## 5 Input thresholds
+
+The pad is swept from 0 V to Vio and back at 10 mV with the driver off and the input buffer enabled, and IN is observed. The rising trip point is the pad voltage at which IN crosses Vcore/2 on the rising sweep, and the falling trip point the one on the falling sweep. The sweeps must run in the stated directions and IN must rise with the pad, or the extraction fails. Vinh is the highest rising trip point and Vinl the lowest falling trip point over the file's corners.
+
+## 6 Verification
+
+`oblique-trace verify` runs as the playback bench of `signoff`. It reads the written file with the parser, applies the rule check, and fails when the model files that [Source] lists for the corner differ from the header that `signoff` hands it. It prepares the bench netlist as above and sweeps the transistor pad on a grid offset by 5 mV from the characterisation grid, so every point lies between table rows and none was simulated by the characteriser. Its sign rule, interpolation and figure code are its own.
+
+The table below gives the figures that verify prints.
+
+| Figure | Definition | Bound |
+|---|---|---|
+| iv_error_pct | worst over the four tables of abs(I_file - I_spice) over the table's peak current, in %, between -3.6 V and 7.2 V in the table's reference; a table short of that range is held at its end rows, as pwl() holds it | 2 |
+| iv_local_error_pct | worst over the driver-low, driver-high and driver-off states of abs(I_sum - I_spice) over max(abs(I_spice), 1% of the driver's peak current between 0 and Vio), in %, from -1 V to Vio + 1 V, where I_sum is the sum of the tables that state uses | 2 |
+| ccomp_error_pct | abs(file C_comp of the corner - C_comp of a rising 500 ns ramp) over the latter, in % | 3 |
+| kit_ccomp_error_pct | abs(file C_comp - PAD capacitance of the kit Liberty at the matching corner) over the latter, in % | reported |
+
+## 7 Hand checks
+
+The figures are compared with hand calculations by the tests listed below.
+
+| Figure | Second source | Test |
+|---|---|---|
+| I-V split and sign | a pad of a 50 ohm pull-down, a 40 ohm pull-up and diode-law clamps, whose currents are known in closed form | `tests/hand_check.rs` |
+| C_comp | a plain 2 pF capacitor at the same pad, and a synthetic 2 pF ramp with leakage | `tests/hand_check.rs`, `ccomp` unit tests |
+| Vinl and Vinh | an ideal hysteresis buffer with unequal trip points that differ at each corner | `thresholds` unit tests |
+| iv_error_pct, C_comp by ramp | a 50 ohm table against closed-form points, a table off by a factor of 2, a 2 pF ramp with a swapped sign | `figures` unit tests |
+
+## 8 Measured figures
+
+The figures of this release are given in `reports/tt_gpio_strong.md` with the run that made them.
