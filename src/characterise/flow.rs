@@ -151,14 +151,7 @@ pub fn points(root: &Path, mode: &Mode, corner: &Corner) -> Result<Vec<Point>> {
             ("step", format!("{SWEEP_STEP}")),
         ],
     )?;
-    for (label, oe_n, out) in [("low", false, false), ("high", false, true), ("off", true, false)] {
-        points.push(Point {
-            label: format!("{}/{label}", mode.name),
-            alters: modes::alters(mode, corner.vcore, oe_n, out),
-            saves: vec!["vpad#branch".into()],
-            analysis: sweep.clone(),
-        });
-    }
+    points.extend(modes::state_sweeps(mode, corner.vcore, &sweep));
     let stop = RAMP_DELAY + RAMP_TIME + RAMP_HOLD;
     points.push(Point {
         label: format!("{}/ramp", mode.name),

@@ -1,9 +1,9 @@
 // ---------------------------------------------------------------------------
-// mod.rs : characterise
+// mod.rs : I-V tables, C_comp and thresholds from sweeps
 // ---------------------------------------------------------------------------
 
 pub mod ccomp;
 pub mod decimate;
+pub mod flow;
 pub mod iv;
 pub mod thresholds;
-pub mod flow;

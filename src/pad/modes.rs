@@ -5,6 +5,7 @@
 use anyhow::{Result, anyhow};
 
 use crate::ibis::model::ModelType;
+use crate::spice::session::Point;
 
 /// One drive mode: DM[2:0], SLOW and the IBIS model it becomes.
 #[derive(Debug, Clone, Copy, PartialEq)]
@@ -57,6 +58,20 @@ pub fn alters(mode: &Mode, vcore: f64, oe_n: bool, out: bool) -> Vec<String> {
     ]
 }
 
+/// The driver low, driver high and driver-off sweeps of one mode, each
+/// labelled MODE/STATE and saving the pad source current.
+pub fn state_sweeps(mode: &Mode, vcore: f64, analysis: &str) -> Vec<Point> {
+    [("low", false, false), ("high", false, true), ("off", true, false)]
+        .into_iter()
+        .map(|(state, oe_n, out)| Point {
+            label: format!("{}/{state}", mode.name),
+            alters: alters(mode, vcore, oe_n, out),
+            saves: vec!["vpad#branch".into()],
+            analysis: analysis.to_string(),
+        })
+        .collect()
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;
@@ -71,6 +86,16 @@ mod tests {
         assert_eq!(a[3], "alter vslow dc=0");
         assert_eq!(a[4], "alter voen dc=0");
         assert_eq!(a[5], "alter vout dc=1.8");
+    }
+
+    #[test]
+    fn state_sweeps_set_oe_n_and_out() {
+        let m = find("gpio_strong").unwrap();
+        let points = state_sweeps(&m, 1.8, "dc vpad 0 1 0.1");
+        assert_eq!(points[0].label, "gpio_strong/low");
+        assert_eq!(&points[0].alters[4..], ["alter voen dc=0", "alter vout dc=0"]);
+        assert_eq!(&points[1].alters[4..], ["alter voen dc=0", "alter vout dc=1.8"]);
+        assert_eq!(&points[2].alters[4..], ["alter voen dc=1.8", "alter vout dc=0"]);
     }
 
     #[test]

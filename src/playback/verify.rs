@@ -8,7 +8,7 @@ use anyhow::{Context, Result, anyhow, bail};
 
 use super::figures::{self, ccomp_from_ramp, iv_error_pct, iv_local_error_pct, percent_error, worst};
 use super::interp::pwl;
-use crate::characterise::flow::bias_deck;
+use crate::characterise::flow::{analysis, bias_deck};
 use crate::config::{Kit, expand};
 use crate::ibis::model::{Column, IbisFile, IvTable, Model};
 use crate::ibis::{parser, rules};
@@ -152,27 +152,31 @@ pub fn liberty_pad_capacitance(text: &str) -> Result<f64> {
 // Points
 // ---------------------------------------------------------------------------
 
-fn points(mode: &modes::Mode, corner: &Corner) -> Vec<Point> {
+fn points(root: &Path, mode: &modes::Mode, corner: &Corner) -> Result<Vec<Point>> {
     let start = ((corner.vio - SPAN) / STEP).round() * STEP + OFFSET;
     let stop = SPAN - OFFSET;
-    let sweep = format!("dc vpad {start:.4} {stop:.4} {STEP}");
-    let mut points = Vec::new();
-    for (label, oe_n, out) in [("low", false, false), ("high", false, true), ("off", true, false)] {
-        points.push(Point {
-            label: format!("{}/{label}", mode.name),
-            alters: modes::alters(mode, corner.vcore, oe_n, out),
-            saves: vec!["vpad#branch".into()],
-            analysis: sweep.clone(),
-        });
-    }
+    let sweep = analysis(
+        root,
+        "iv_sweep.sp",
+        &[("start", format!("{start:.4}")), ("stop", format!("{stop:.4}")), ("step", format!("{STEP}"))],
+    )?;
+    let mut points = modes::state_sweeps(mode, corner.vcore, &sweep);
     let stop_time = RAMP_DELAY + RAMP_TIME + RAMP_HOLD;
     points.push(Point {
         label: format!("{}/ramp", mode.name),
         alters: modes::alters(mode, corner.vcore, true, false),
         saves: vec!["vpad#branch".into(), "v(pad)".into()],
-        analysis: format!("tran {RAMP_MAX_STEP:e} {stop_time:e} 0 {RAMP_MAX_STEP:e}"),
+        analysis: analysis(
+            root,
+            "ccomp_ramp.sp",
+            &[
+                ("step", format!("{RAMP_MAX_STEP:e}")),
+                ("stop", format!("{stop_time:e}")),
+                ("max_step", format!("{RAMP_MAX_STEP:e}")),
+            ],
+        )?,
     });
-    points
+    Ok(points)
 }
 
 fn ramp_source(corner: &Corner) -> String {
@@ -213,7 +217,7 @@ fn column(table: &Option<IvTable>, column: Column, name: &str, model: &str) -> R
     Ok(rows)
 }
 
-/// The table with its end rows held out to `low` and `high`, as ngspice's
+/// The table extended to `low` and `high` at its end values, as ngspice's
 /// pwl() holds them in playback, so that a table short of the swept range
 /// is judged on its values.
 pub fn held(table: &[(f64, f64)], low: f64, high: f64) -> Vec<(f64, f64)> {
@@ -395,7 +399,7 @@ pub fn verify(options: &Options) -> Result<()> {
             corner: corner.name.clone(),
             deck: deck.clone(),
             cache: options.root.join("build/cache"),
-            points: points(&mode, &corner),
+            points: points(&options.root, &mode, &corner)?,
         });
     }
     let results = worker::run_jobs(jobs, &folder.join("runs"), options.workers)?;
@@ -446,6 +450,58 @@ pub fn verify(options: &Options) -> Result<()> {
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    use crate::ibis::model::{CcompCorners, Tmm};
+
+    fn file_with_source(source: &str) -> IbisFile {
+        let text = include_str!("../../tests/cases/ibis/c_comp_corners.ibs");
+        let mut file = parser::parse(text).unwrap();
+        file.source = Some(source.to_string());
+        file
+    }
+
+    #[test]
+    fn column_is_read_from_source() {
+        let file = file_with_source("Column typ: corner tt (tt, res typ).\nColumn min: corner ss (ss, res high).");
+        assert_eq!(column_of(&file, "ss").unwrap(), Column::Min);
+        assert_eq!(column_of(&file, "tt").unwrap(), Column::Typ);
+        assert!(column_of(&file, "ff").is_err());
+    }
+
+    #[test]
+    fn model_files_must_equal_the_header() {
+        let dir = std::env::temp_dir().join(format!("oblique-verify-{}", std::process::id()));
+        std::fs::create_dir_all(&dir).unwrap();
+        for name in ["a.spice", "b.spice", "c.spice"] {
+            std::fs::write(dir.join(name), "* m\n").unwrap();
+        }
+        let source = format!(
+            "model tt: .param x=1\nmodel tt: .include {}\nmodel tt: .include {}",
+            dir.join("a.spice").display(),
+            dir.join("b.spice").display()
+        );
+        let file = file_with_source(&source);
+        let same = format!("* tt\n.include {}\n.include {}\n", dir.join("a.spice").display(), dir.join("b.spice").display());
+        compare_model_files(&file, "tt", &same, &dir).unwrap();
+        let other = same.replace("b.spice", "c.spice");
+        let e = compare_model_files(&file, "tt", &other, &dir).unwrap_err().to_string();
+        assert!(e.contains("c.spice") && e.contains("b.spice"), "{e}");
+        assert!(compare_model_files(&file, "ss", &same, &dir).is_err(), "no model lines for ss");
+    }
+
+    #[test]
+    fn ccomp_of_reads_the_named_column() {
+        let text = include_str!("../../tests/cases/ibis/c_comp_corners.ibs");
+        let mut model = parser::parse(text).unwrap().models[0].clone();
+        model.c_comp = Tmm::new(1.0e-12, 0.9e-12, 1.2e-12);
+        model.c_comp_corners =
+            Some(CcompCorners { typ: "tt".into(), min: Some("ff".into()), max: Some("ss".into()) });
+        assert_eq!(ccomp_of(&model, "ss").unwrap(), 1.2e-12);
+        assert_eq!(ccomp_of(&model, "ff").unwrap(), 0.9e-12);
+        assert!(ccomp_of(&model, "nokit_corner").is_err());
+        model.c_comp_corners = None;
+        assert!(ccomp_of(&model, "tt").is_err(), "a file without the corner line fails");
+    }
 
     #[test]
     fn short_table_is_held_at_its_end_rows() {
