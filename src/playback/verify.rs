@@ -27,9 +27,9 @@ const STEP: f64 = 0.01;
 const SPAN: f64 = 7.2;
 const TABLE_LOW: f64 = -3.6;
 const RAMP_DELAY: f64 = 10e-9;
-const RAMP_TIME: f64 = 500e-9;
-const RAMP_HOLD: f64 = 10e-6;
-const RAMP_MAX_STEP: f64 = 5e-9;
+const RAMP_TIME: f64 = 1e-6;
+const RAMP_HOLD: f64 = 20e-6;
+const RAMP_MAX_STEP: f64 = 10e-9;
 const LOCAL_FLOOR: f64 = 0.01;
 const SETTLE_SHARE: f64 = 0.001;
 

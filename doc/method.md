@@ -21,13 +21,13 @@ The pad is biased as a GPIO in normal operation, as the deck `decks/gpio_bias.sp
 
 The kit netlist is prepared in a copy in the run folder. Every device below the cell whose model is a subcircuit-wrapped kit device is checked against the bins of the corner's model files. A device that fits no bin is an error, except the ESD nfet of `sky130_fd_io__signal_5_sym_hv_local_5term` (W = 5.4 um, L = 0.6 um, below the least bin width of 17.5 um), which is simulated as `sky130_fd_pr__nfet_g5v0d10v5` of the same size. The substitution is named in the file's [Notes]. The same preparation is applied to the netlist that `signoff` hands the playback bench.
 
-The effect of the substitution was measured once against the netlist with that device removed. The table below gives the figures at tt (runs of 2026-12-19: `oblique-trace characterise --config config/ci.toml` and `oblique-trace characterise --config config/esd_removed.toml --out-of-bin remove`, both with C_comp by the AC method of that day).
+The effect of the substitution was measured once against the netlist with that device removed. The table below gives the figures at tt from the runs of 2026-12-19 `oblique-trace characterise --config config/ci.toml` and `oblique-trace characterise --config config/esd_removed.toml --out-of-bin remove`, with C_comp by the falling ramp of section 4 and the currents read from the driver-off sweeps.
 
 | Figure | Substituted | Removed | Difference |
 |---|---|---|---|
-| C_comp (AC method, 21 bias points) | 0.5957 pF | 0.5923 pF | 0.0034 pF (0.6%) |
+| C_comp | 0.6107 pF | 0.6070 pF | 0.0037 pF (0.6%) |
 | driver-off current at -1 V | -0.332986 A | -0.332746 A | 0.24 mA (0.07%) |
-| driver-off current at Vio + 1 V | 0.0838195 A | 0.0838195 A | below 1e-7 A |
+| driver-off current at Vio + 1 V | 0.08381949 A | 0.08381949 A | below 1e-8 A |
 
 ## 3 I-V tables
 
@@ -37,7 +37,7 @@ Each table is reduced to at most 100 rows by a greedy piecewise-linear decimatio
 
 ## 4 C_comp
 
-C_comp is the charge drawn by the pad over a swing between 0 and Vio divided by Vio, with the driver off (OE_N = Vcore). The characteriser takes it from a linear ramp of the pad from Vio down to 0 V in 2 us, followed by a hold of 10 us at 0 V, with the driver-off DC current of the rising threshold sweep subtracted. The hold is long because internal nodes of the pad relax with time constants near 1 us, and their charge belongs to the swing. The run fails when the current of its last sample differs from the DC current by more than 0.1% of the ramp current.
+C_comp is the charge drawn by the pad over a swing between 0 and Vio divided by Vio, with the driver off (OE_N = Vcore). The characteriser takes it from a linear ramp of the pad from Vio down to 0 V in 2 us, followed by a hold of 20 us at 0 V, with the driver-off DC current of the rising threshold sweep subtracted. The hold is long because internal nodes of the pad relax with time constants near 1 us, and their charge belongs to the swing. The run fails when the current of its last sample differs from the DC current by more than 0.1% of the ramp current.
 
 The first method, AC analyses at 21 bias points, was dropped because it misses charge. The small-signal capacitance at fixed bias points cannot see the charge of internal state changes along the swing (the input buffer switching at its trip point and a further step near 1 V). The table below gives the figures of the runs of 2026-12-19 at tt that showed it.
 
@@ -51,7 +51,7 @@ The first method, AC analyses at 21 bias points, was dropped because it misses c
 | AC at 1 MHz, 81 bias points, input buffer disabled (INP_DIS = 1) | 0.5718 pF |
 | rising ramp, 200 ns, 2 us and 20 us, input buffer disabled | 0.5934, 0.5936, 0.5939 pF |
 
-These ramps were held for 20 ns or a tenth of the ramp time after the swing, which the settle rule below was added for. The ramp figures do not move with the ramp time over two decades, so the charge is a quasi-static property of the swing that the bias-point method misses. Verification measures C_comp a second way, by a rising ramp of 500 ns and a hold of 10 us with its own code and the same settle rule, and compares the file's value (ccomp_error_pct).
+These ramps were held for between 20 ns and 10 us after the swing, with no settle rule; the rule below was added after them. The ramp figures do not move with the ramp time over two decades, so the charge is a quasi-static property of the swing that the bias-point method misses. Verification measures C_comp a second way, by a rising ramp of 1 us and a hold of 20 us with its own code and the same settle rule, and compares the file's value (ccomp_error_pct).
 
 C_comp is written with min holding the least and max the greatest value over the corners, and a comment line of fixed form under C_comp names the corner of each column.
 
@@ -69,7 +69,7 @@ The table below gives the figures that verify prints.
 |---|---|---|
 | iv_error_pct | worst over the four tables of abs(I_file - I_spice) over the table's peak current, in %, between -3.6 V and 7.2 V in the table's reference; a table short of that range is held at its end rows, as pwl() holds it | 2 |
 | iv_local_error_pct | worst over the driver-low, driver-high and driver-off states of abs(I_sum - I_spice) over max(abs(I_spice), 1% of the driver's peak current between 0 and Vio), in %, from -1 V to Vio + 1 V, where I_sum is the sum of the tables that state uses | 2 |
-| ccomp_error_pct | abs(file C_comp of the corner - C_comp of a rising 500 ns ramp) over the latter, in % | 3 |
+| ccomp_error_pct | abs(file C_comp of the corner - C_comp of a rising 1 us ramp) over the latter, in % | 3 |
 | kit_ccomp_error_pct | abs(file C_comp - PAD capacitance of the kit Liberty at the matching corner) over the latter, in % | reported |
 
 ## 7 Hand checks

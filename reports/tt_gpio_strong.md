@@ -6,7 +6,7 @@ The figures below come from the runs listed in this table, made on this machine 
 
 | Run | Command | Work |
 |---|---|---|
-| characterisation | `make ci-models` (`oblique-trace characterise --config config/ci.toml`) | one worker: 3 DC sweeps of 1111 points, one falling C_comp ramp, 2 threshold sweeps |
+| characterisation | `make ci-models` (`oblique-trace characterise --config config/ci.toml`) | one worker: 3 DC sweeps of 1111 points, one falling C_comp ramp of 2 us with a 20 us hold, 2 threshold sweeps |
 | sign-off | `signoff run signoff/gpio.toml` | playback bench at tt (one worker), then the three planted faults |
 | committed sample | `make models` | the same model from the cache, written to `models/sky130_gpio.ibs` |
 
@@ -20,7 +20,7 @@ The table below gives the values of the written file at tt.
 | [Pullup] rows | 32 |
 | [GND Clamp] rows | 39 |
 | [POWER Clamp] rows | 45 |
-| C_comp | 0.6105 pF |
+| C_comp | 0.6107 pF |
 | Vinl | 1.315 V |
 | Vinh | 1.915 V |
 
@@ -32,10 +32,10 @@ The table below gives the figures that the playback bench printed in the sign-of
 |---|---|---|---|
 | iv_error_pct | 0.487 | 2 | [Pullup] |
 | iv_local_error_pct | 1.148 | 2 | driver off |
-| ccomp_error_pct | 0.745 | 3 | C_comp by ramp 0.6150 pF |
-| kit_ccomp_error_pct | 45.36 | reported | kit Liberty PAD capacitance 1.1172 pF |
+| ccomp_error_pct | 0.809 | 3 | C_comp by ramp 0.6156 pF |
+| kit_ccomp_error_pct | 45.34 | reported | kit Liberty PAD capacitance 1.1172 pF |
 
-The sign-off run ended in SIGNOFF PASS, with spec 3 of 3 items passed in 174 s.
+The sign-off run ended in SIGNOFF PASS, with spec 3 of 3 items passed in 157 s.
 
 ## 4 Planted faults
 
@@ -43,11 +43,11 @@ Each fault was planted by `signoff` in a copy of the project, rebuilt and rewrit
 
 | Fault | iv_error_pct | iv_local_error_pct | ccomp_error_pct | Caught by |
 |---|---|---|---|---|
-| sign_flip | 199.9 | 201.1 | 0.745 | iv_error_pct |
-| pullup_absolute | 167.7 | 10005 | 0.745 | iv_error_pct |
-| ccomp_with_package | 0.487 | 1.148 | 80.55 | ccomp_error_pct |
+| sign_flip | 199.9 | 201.1 | 0.809 | iv_error_pct |
+| pullup_absolute | 167.7 | 10005 | 0.809 | iv_error_pct |
+| ccomp_with_package | 0.487 | 1.148 | 80.41 | ccomp_error_pct |
 
-The three faults together took 33 s, because every transistor run of the copies was a cache hit.
+The three faults together took 29 s, because every transistor run of the copies was a cache hit.
 
 ## 5 Cost
 
