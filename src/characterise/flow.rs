@@ -152,17 +152,7 @@ pub fn points(root: &Path, mode: &Mode, corner: &Corner) -> Result<Vec<Point>> {
         ],
     )?;
     points.extend(modes::state_sweeps(mode, corner.vcore, &sweep));
-    let stop = RAMP_DELAY + RAMP_TIME + RAMP_HOLD;
-    points.push(Point {
-        label: format!("{}/ramp", mode.name),
-        alters: modes::alters(mode, corner.vcore, true, false),
-        saves: vec!["vpad#branch".into(), "v(pad)".into()],
-        analysis: analysis(
-            root,
-            "ccomp_ramp.sp",
-            &[("step", format!("{RAMP_MAX_STEP:e}")), ("stop", format!("{stop:e}")), ("max_step", format!("{RAMP_MAX_STEP:e}"))],
-        )?,
-    });
+    points.push(ramp_point(root, mode, corner, RAMP_MAX_STEP, RAMP_DELAY + RAMP_TIME + RAMP_HOLD)?);
     for (label, start, stop, step) in [("up", 0.0, corner.vio, SWEEP_STEP), ("down", corner.vio, 0.0, -SWEEP_STEP)] {
         points.push(Point {
             label: format!("{}/{label}", mode.name),
@@ -176,6 +166,20 @@ pub fn points(root: &Path, mode: &Mode, corner: &Corner) -> Result<Vec<Point>> {
         });
     }
     Ok(points)
+}
+
+/// The driver-off transient of a pad ramp, labelled MODE/ramp.
+pub fn ramp_point(root: &Path, mode: &Mode, corner: &Corner, max_step: f64, stop: f64) -> Result<Point> {
+    Ok(Point {
+        label: format!("{}/ramp", mode.name),
+        alters: modes::alters(mode, corner.vcore, true, false),
+        saves: vec!["vpad#branch".into(), "v(pad)".into()],
+        analysis: analysis(
+            root,
+            "ccomp_ramp.sp",
+            &[("step", format!("{max_step:e}")), ("stop", format!("{stop:e}")), ("max_step", format!("{max_step:e}"))],
+        )?,
+    })
 }
 
 // ---------------------------------------------------------------------------

@@ -8,7 +8,7 @@ use anyhow::{Context, Result, anyhow, bail};
 
 use super::figures::{self, ccomp_from_ramp, iv_error_pct, iv_local_error_pct, percent_error, worst};
 use super::interp::pwl;
-use crate::characterise::flow::{analysis, bias_deck};
+use crate::characterise::flow::{analysis, bias_deck, ramp_point};
 use crate::config::{Kit, expand};
 use crate::ibis::model::{Column, IbisFile, IvTable, Model};
 use crate::ibis::{parser, rules};
@@ -161,27 +161,13 @@ fn points(root: &Path, mode: &modes::Mode, corner: &Corner) -> Result<Vec<Point>
         &[("start", format!("{start:.4}")), ("stop", format!("{stop:.4}")), ("step", format!("{STEP}"))],
     )?;
     let mut points = modes::state_sweeps(mode, corner.vcore, &sweep);
-    let stop_time = RAMP_DELAY + RAMP_TIME + RAMP_HOLD;
-    points.push(Point {
-        label: format!("{}/ramp", mode.name),
-        alters: modes::alters(mode, corner.vcore, true, false),
-        saves: vec!["vpad#branch".into(), "v(pad)".into()],
-        analysis: analysis(
-            root,
-            "ccomp_ramp.sp",
-            &[
-                ("step", format!("{RAMP_MAX_STEP:e}")),
-                ("stop", format!("{stop_time:e}")),
-                ("max_step", format!("{RAMP_MAX_STEP:e}")),
-            ],
-        )?,
-    });
+    points.push(ramp_point(root, mode, corner, RAMP_MAX_STEP, RAMP_DELAY + RAMP_TIME + RAMP_HOLD)?);
     Ok(points)
 }
 
 fn ramp_source(corner: &Corner) -> String {
     format!(
-        "DC 0 AC 1 PWL(0 0 {:e} 0 {:e} {} {:e} {})",
+        "DC 0 PWL(0 0 {:e} 0 {:e} {} {:e} {})",
         RAMP_DELAY,
         RAMP_DELAY + RAMP_TIME,
         corner.vio,
