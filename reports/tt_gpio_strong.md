@@ -51,4 +51,4 @@ The three faults together took 29 s, because every transistor run of the copies 
 
 ## 5 Cost
 
-The characterisation job took about 2.5 minutes of one core, most of it the circuit load (about 50 s) and the three 1111-point sweeps. The CI wall time of a clean clone is given in the closing note of the issue, from the run of `.ci/run` that preceded the submission.
+The characterisation job took about 2.5 minutes of one core, most of it the circuit load (about 50 s) and the three 1111-point sweeps. A run of `.ci/run` on a clean clone with an empty HOME, on this machine of 8 cores on 2026-12-19, took 426 s of wall time with an empty cache, of which `signoff run` took about 200 s (spec 168 s, faults 31 s).
