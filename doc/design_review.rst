@@ -145,8 +145,8 @@ yet is named as such and stands on ``signoff/pending``.
        ``tests/hand_check.rs``.
    * - F1
      - A decimation floor of 0.5% of the driver peak allows a local error of
-       50% where the current is 1% of the peak; the first verification at tt
-       gave iv_local_error_pct = 46.4.
+       50% where the current is 1% of the peak; the first ``signoff run`` at
+       tt on 2026-12-19 gave iv_local_error_pct = 46.4.
      - high
      - Each row is bound at 0.5% of max(|I|, 1% of the driver peak), the form
        of iv_local_error_pct with a quarter of its bound.
@@ -154,7 +154,7 @@ yet is named as such and stands on ``signoff/pending``.
    * - F2
      - C_comp from AC at 21 bias points misses the charge of internal state
        changes along the swing: 0.5957 pF against 0.6153 pF by a rising
-       ramp at tt, ccomp_error_pct 3.18.
+       ramp at tt, ccomp_error_pct 3.18 (``signoff run`` of 2026-12-19).
      - high
      - C_comp is the charge of a slow falling ramp less the DC current; the
        verification keeps its rising ramp and its own code.

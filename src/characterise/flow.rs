@@ -471,7 +471,10 @@ pub fn characterise(options: &Options) -> Result<Vec<PathBuf>> {
         }
     }
     let results = worker::run_jobs(jobs, &runs_folder(options)?, options.workers)?;
-    let version = results.first().map(|r| r.done.version.clone()).unwrap_or_default();
+    let version = results
+        .first()
+        .map(|r| r.done.version.clone())
+        .ok_or_else(|| anyhow!("no job ran, so the ngspice version is unknown"))?;
     let simulated: usize = results.iter().map(|r| r.done.simulated).sum();
     eprintln!("characterise: {} jobs, {simulated} points simulated, the rest from the cache", results.len());
 
@@ -536,12 +539,17 @@ pub fn characterise(options: &Options) -> Result<Vec<PathBuf>> {
     Ok(written)
 }
 
-fn today() -> String {
-    let output = std::process::Command::new("date").arg("+%Y-%m-%d").output();
-    match output {
-        Ok(o) if o.status.success() => String::from_utf8_lossy(&o.stdout).trim().to_string(),
-        _ => "date unknown".into(),
+/// The date of the characterisation run for [Date]; a run without one fails.
+fn today() -> Result<String> {
+    let output = std::process::Command::new("date")
+        .arg("+%Y-%m-%d")
+        .output()
+        .context("the date of the run cannot be read")?;
+    let date = String::from_utf8_lossy(&output.stdout).trim().to_string();
+    if !output.status.success() || date.is_empty() {
+        bail!("the date of the run cannot be read");
     }
+    Ok(date)
 }
 
 fn build_file(
@@ -601,7 +609,7 @@ fn build_file(
         ibis_ver: "5.1".into(),
         file_name: file.name.clone(),
         file_rev: "0.1".into(),
-        date: Some(today()),
+        date: Some(today()?),
         source: Some(source),
         notes: Some(notes.join("\n")),
         disclaimer: Some("Models are simulated from the kit's netlist and device models and carry their limits.".into()),

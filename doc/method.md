@@ -33,13 +33,13 @@ The effect of the substitution was measured once against the netlist with that d
 
 Three DC sweeps of the pad are run in each mode: driver low (OE_N = 0, OUT = 0), driver high (OE_N = 0, OUT = Vcore) and driver off (OE_N = Vcore). Each runs from Vio - 7.2 V to 7.2 V at 10 mV. The driver-off current is subtracted from the other two, so [Pulldown] and [Pullup] hold the driver alone. The driver-off current is split at the pad voltage Vio into [GND Clamp] (at and below Vio) and [POWER Clamp] (above Vio), and both tables span the whole range with zero current beyond the split. [Pullup] and [POWER Clamp] are tabulated against Vio minus the pad voltage. Every table is cut to -3.6 V to 7.2 V in its own reference.
 
-Each table is reduced to at most 100 rows by a greedy piecewise-linear decimation. At every swept point the interpolation error stays below 0.5% of max(|I|, 1% of the driver's peak current between 0 and Vio). The bound has the form of iv_local_error_pct with a quarter of its 2% bound. Note that the floor of 0.5% of the peak current itself, as first planned, allows a local error of 50% where the current is 1% of the peak, and the first verification run at tt gave iv_local_error_pct = 46.4 with it.
+Each table is reduced to at most 100 rows by a greedy piecewise-linear decimation. At every swept point the interpolation error stays below 0.5% of max(|I|, 1% of the driver's peak current between 0 and Vio). The bound has the form of iv_local_error_pct with a quarter of its 2% bound. Note that the floor of 0.5% of the peak current itself, as first planned, allows a local error of 50% where the current is 1% of the peak, and the first `signoff run` at tt on 2026-12-19 gave iv_local_error_pct = 46.4 with it.
 
 ## 4 C_comp
 
 C_comp is the charge drawn by the pad over a swing between 0 and Vio divided by Vio, with the driver off (OE_N = Vcore). The characteriser takes it from a linear ramp of the pad from Vio down to 0 V in 2 us, followed by a hold of 20 us at 0 V, with the driver-off DC current of the rising threshold sweep subtracted. The hold is long because internal nodes of the pad relax with time constants near 1 us, and their charge belongs to the swing. The run fails when the current of its last sample differs from the DC current by more than 0.1% of the ramp current.
 
-The first method, AC analyses at 21 bias points, was dropped because it misses charge. The small-signal capacitance at fixed bias points cannot see the charge of internal state changes along the swing (the input buffer switching at its trip point and a further step near 1 V). The table below gives the figures of the runs of 2026-12-19 at tt that showed it.
+The first method, AC analyses at 21 bias points, was dropped because it misses charge. The small-signal capacitance at fixed bias points cannot see the charge of internal state changes along the swing (the input buffer switching at its trip point and a further step near 1 V). The table below gives the figures at tt of the runs that showed it, all of 2026-12-19. The rows for 21 bias points and for the 200 ns ramp are the characterisation and the playback bench of that day's `signoff run`. The other rows come from job files run by `oblique-trace worker` on the bias deck of that day, which were not kept in the project.
 
 | Method | C_comp |
 |---|---|
