@@ -925,6 +925,15 @@ mod tests {
     }
 
     #[test]
+    fn date_read_on_its_line_or_the_next() {
+        let one_line = DDR2.replacen("[Date]          2024-05-01", "[Date] 2024-05-01", 1);
+        let next_line = DDR2.replacen("[Date]          2024-05-01", "[Date]\n2024-05-01", 1);
+        assert_ne!(one_line, next_line);
+        assert_eq!(parse(&one_line).unwrap().date.as_deref(), Some("2024-05-01"));
+        assert_eq!(parse(&next_line).unwrap().date.as_deref(), Some("2024-05-01"));
+    }
+
+    #[test]
     fn missing_end_rejected() {
         let text = DDR2.replace("[End]", "");
         assert!(parse(&text).unwrap_err().message.contains("[End]"));

@@ -146,7 +146,9 @@ fn write_header(lines: &mut Vec<String>, file: &IbisFile) -> Result<()> {
     lines.push(keyword_argument("IBIS Ver", &file.ibis_ver)?);
     lines.push(keyword_argument("File Name", &file.file_name)?);
     lines.push(keyword_argument("File Rev", &file.file_rev)?);
-    write_text(lines, "Date", &file.date)?;
+    if let Some(date) = &file.date {
+        lines.push(keyword_argument("Date", date)?);
+    }
     write_text(lines, "Source", &file.source)?;
     write_text(lines, "Notes", &file.notes)?;
     write_text(lines, "Disclaimer", &file.disclaimer)?;
@@ -398,6 +400,24 @@ mod tests {
         file.file_name = "Gpio.ibs".to_string();
         assert!(write(&file).is_err());
         file.file_name = "gpio.txt".to_string();
+        assert!(write(&file).is_err());
+    }
+
+    #[test]
+    fn date_is_written_on_its_keyword_line() {
+        let text = write(&full_file()).unwrap();
+        let lines: Vec<&str> = text.lines().collect();
+        let k = lines.iter().position(|l| l.starts_with("[Date]")).unwrap();
+        assert_eq!(lines[k], "[Date] 2024-05-01");
+        assert!(lines[k + 1].starts_with("[Source]"), "the line after [Date] is {}", lines[k + 1]);
+    }
+
+    #[test]
+    fn date_of_two_lines_is_refused() {
+        let mut file = full_file();
+        file.date = Some("2024-05-01\n2024-05-02".to_string());
+        assert!(write(&file).is_err());
+        file.date = Some(" ".to_string());
         assert!(write(&file).is_err());
     }
 
