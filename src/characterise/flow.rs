@@ -11,10 +11,10 @@ use super::{ccomp, decimate, iv, thresholds};
 use crate::config::{FileColumns, Kit, PackageValues, RunConfig, portable};
 use crate::ibis::model::*;
 use crate::ibis::{parser, rules, writer};
+use crate::pad::bench::{analysis, bias_deck, ramp_point};
 use crate::pad::corners::{self, Corner, ModelLine};
 use crate::pad::modes::{self, Mode};
 use crate::pad::netlist::{self, Change, OutOfBin};
-use crate::spice::deck;
 use crate::spice::session::Point;
 use crate::spice::worker::{self, Job, JobResult};
 
@@ -72,31 +72,6 @@ pub fn model_text(lines: &[ModelLine], corner: &Corner) -> String {
     let mut text: Vec<String> = lines.iter().map(|l| l.spice()).collect();
     text.push(format!(".temp {}", corner.temp));
     text.join("\n")
-}
-
-/// Renders the pad bias deck around a prepared netlist.
-pub fn bias_deck(root: &Path, models: &str, netlist: &Path, cell: &str, corner: &Corner, pad_source: &str) -> Result<String> {
-    deck::render_file(
-        &root.join("decks/gpio_bias.sp"),
-        &deck::values(&[
-            ("models", models.to_string()),
-            ("netlist", netlist.display().to_string()),
-            ("cell", cell.to_string()),
-            ("vio", format!("{}", corner.vio)),
-            ("vcore", format!("{}", corner.vcore)),
-            ("pad_source", pad_source.to_string()),
-        ]),
-    )
-}
-
-/// The analysis line of a one-line analysis template.
-pub fn analysis(root: &Path, template: &str, values: &[(&str, String)]) -> Result<String> {
-    let text = deck::render_file(&root.join("decks").join(template), &deck::values(values))?;
-    let lines: Vec<&str> = text.lines().skip(1).filter(|l| !l.trim().is_empty()).collect();
-    if lines.len() != 1 {
-        bail!("analysis template {template} must hold one analysis line");
-    }
-    Ok(lines[0].to_string())
 }
 
 fn corner_deck(options: &Options, kit: &Kit, corner: &Corner) -> Result<CornerDeck> {
@@ -166,20 +141,6 @@ pub fn points(root: &Path, mode: &Mode, corner: &Corner) -> Result<Vec<Point>> {
         });
     }
     Ok(points)
-}
-
-/// The driver-off transient of a pad ramp, labelled MODE/ramp.
-pub fn ramp_point(root: &Path, mode: &Mode, corner: &Corner, max_step: f64, stop: f64) -> Result<Point> {
-    Ok(Point {
-        label: format!("{}/ramp", mode.name),
-        alters: modes::alters(mode, corner.vcore, true, false),
-        saves: vec!["vpad#branch".into(), "v(pad)".into()],
-        analysis: analysis(
-            root,
-            "ccomp_ramp.sp",
-            &[("step", format!("{max_step:e}")), ("stop", format!("{stop:e}")), ("max_step", format!("{max_step:e}"))],
-        )?,
-    })
 }
 
 // ---------------------------------------------------------------------------

@@ -1,7 +1,8 @@
 // ---------------------------------------------------------------------------
-// mod.rs : pad pins, drive modes, corners and netlist
+// mod.rs : pad benches, drive modes, corners and netlist
 // ---------------------------------------------------------------------------
 
+pub mod bench;
 pub mod corners;
 pub mod modes;
 pub mod netlist;

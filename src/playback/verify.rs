@@ -8,10 +8,10 @@ use anyhow::{Context, Result, anyhow, bail};
 
 use super::figures::{self, ccomp_from_ramp, iv_error_pct, iv_local_error_pct, percent_error, worst};
 use super::interp::pwl;
-use crate::characterise::flow::{analysis, bias_deck, ramp_point};
 use crate::config::{Kit, expand};
 use crate::ibis::model::{Column, IbisFile, IvTable, Model};
 use crate::ibis::{parser, rules};
+use crate::pad::bench::{analysis, bias_deck, ramp_point};
 use crate::pad::corners::{self, Corner};
 use crate::pad::modes;
 use crate::pad::netlist::{self, OutOfBin};
@@ -80,7 +80,7 @@ pub fn source_model_files(file: &IbisFile, corner: &str) -> Result<Vec<PathBuf>>
     Ok(files)
 }
 
-/// Fails when the characterised model files differ from the header's.
+/// Fails when the model files of [Source] differ from the header's.
 pub fn compare_model_files(file: &IbisFile, corner: &str, header: &str, header_folder: &Path) -> Result<()> {
     let source = corners::canonical(&source_model_files(file, corner)?)?;
     let handed = corners::canonical(&corners::included_files(header, header_folder))?;
@@ -366,7 +366,7 @@ pub fn verify(options: &Options) -> Result<()> {
     let header = std::fs::read_to_string(&header_path).with_context(|| format!("header {} is missing", header_path.display()))?;
     compare_model_files(&file, &corner.name, &header, header_path.parent().unwrap_or(Path::new(".")))?;
 
-    // the bench netlist, with the characteriser's preparation
+    // the bench netlist, prepared as for the model run
     let fet_files: Vec<PathBuf> = corners::included_files(&header, header_path.parent().unwrap_or(Path::new(".")))
         .into_iter()
         .filter(|p| p.file_name().is_some_and(|n| n.to_string_lossy().starts_with("models_fet")))
