@@ -28,7 +28,11 @@ fn characterise(config: &str) -> IbisFile {
         .args(["--package", "config/package.toml", "--jobs", "1"])
         .output()
         .unwrap();
-    assert!(output.status.success(), "{}", String::from_utf8_lossy(&output.stderr));
+    let stderr = String::from_utf8_lossy(&output.stderr);
+    assert!(output.status.success(), "{stderr}");
+    let job = "job tt_gpio_strong (corner tt, modes gpio_strong)";
+    assert!(stderr.contains(&format!("{job}: 6 points, ")), "no start line in:\n{stderr}");
+    assert!(stderr.lines().any(|l| l.starts_with(&format!("{job}: done, ")) && l.contains(" s, analyses ")), "no end line in:\n{stderr}");
     let text = std::fs::read_to_string(root().join("build/tests/hand/hand_linear_pad.ibs")).unwrap();
     parse(&text).unwrap()
 }
@@ -102,7 +106,7 @@ fn missing_libngspice_fails_clearly() {
     std::fs::write(
         &job,
         format!(
-            "name = \"nolib\"\ncorner = \"tt\"\ncache = \"{}\"\ndeck = \"* t\\nR1 a 0 1\\n.end\\n\"\npoints = []\n",
+            "name = \"nolib\"\ncorner = \"tt\"\nmodes = []\ncache = \"{}\"\ndeck = \"* t\\nR1 a 0 1\\n.end\\n\"\npoints = []\n",
             folder.join("cache").display()
         ),
     )
@@ -122,7 +126,7 @@ fn failing_point_names_job_and_point() {
     std::fs::write(
         &job,
         format!(
-            "name = \"badpoint\"\ncorner = \"tt\"\ncache = \"{}\"\ndeck = \"* t\\nV1 a 0 1\\nR1 a 0 1k\\n.end\\n\"\n\
+            "name = \"badpoint\"\ncorner = \"tt\"\nmodes = [\"gpio_strong\"]\ncache = \"{}\"\ndeck = \"* t\\nV1 a 0 1\\nR1 a 0 1k\\n.end\\n\"\n\
              [[points]]\nlabel = \"gpio_strong/low\"\nalters = [\"alter vnothere dc=1\"]\nsaves = []\nanalysis = \"op\"\n",
             folder.join("cache").display()
         ),

@@ -425,6 +425,7 @@ pub fn characterise(options: &Options) -> Result<Vec<PathBuf>> {
             jobs.push(Job {
                 name: format!("{}_{}", deck.corner.name, mode.name),
                 corner: deck.corner.name.clone(),
+                modes: vec![mode.name.to_string()],
                 deck: deck.deck.clone(),
                 cache: cache.clone(),
                 points: points(&options.root, mode, &deck.corner)?,
@@ -437,7 +438,12 @@ pub fn characterise(options: &Options) -> Result<Vec<PathBuf>> {
         .map(|r| r.done.version.clone())
         .ok_or_else(|| anyhow!("no job ran, so the ngspice version is unknown"))?;
     let simulated: usize = results.iter().map(|r| r.done.simulated).sum();
-    eprintln!("characterise: {} jobs, {simulated} points simulated, the rest from the cache", results.len());
+    let load: f64 = results.iter().map(|r| r.done.load_seconds).sum();
+    let analyses: f64 = results.iter().map(|r| r.done.analysis_seconds).sum();
+    eprintln!(
+        "characterise: {} jobs, {simulated} points simulated, the rest from the cache; load {load:.1} s, analyses {analyses:.1} s",
+        results.len()
+    );
 
     let mut extracted: BTreeMap<(String, String), Extracted> = BTreeMap::new();
     for result in &results {

@@ -383,6 +383,7 @@ pub fn verify(options: &Options) -> Result<()> {
         jobs.push(Job {
             name: format!("verify_{}_{}", corner.name, mode.name),
             corner: corner.name.clone(),
+            modes: vec![mode.name.to_string()],
             deck: deck.clone(),
             cache: options.root.join("build/cache"),
             points: points(&options.root, &mode, &corner)?,

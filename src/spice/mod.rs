@@ -5,5 +5,6 @@
 pub mod cache;
 pub mod deck;
 pub mod ffi;
+pub mod progress;
 pub mod session;
 pub mod worker;

@@ -2,15 +2,19 @@
 // worker.rs : job files, worker processes and cached runs
 // ---------------------------------------------------------------------------
 
+use std::collections::VecDeque;
 use std::fs;
+use std::io::{BufRead, BufReader, Write};
 use std::path::{Path, PathBuf};
-use std::process::Command;
+use std::process::{Command, Stdio};
+use std::time::Instant;
 
 use anyhow::{Context, Result, anyhow, bail};
 use rayon::prelude::*;
 use serde::{Deserialize, Serialize};
 
 use super::cache::{self, Cache};
+use super::progress::{Event, Reporter};
 use super::session::{Point, Session, Vectors};
 
 // ---------------------------------------------------------------------------
@@ -22,6 +26,7 @@ use super::session::{Point, Session, Vectors};
 pub struct Job {
     pub name: String,
     pub corner: String,
+    pub modes: Vec<String>,
     pub deck: String,
     pub cache: PathBuf,
     pub points: Vec<Point>,
@@ -32,6 +37,9 @@ pub struct Done {
     pub version: String,
     pub keys: Vec<String>,
     pub simulated: usize,
+    pub load_seconds: f64,
+    pub analysis_seconds: f64,
+    pub total_seconds: f64,
 }
 
 pub struct JobResult {
@@ -75,30 +83,44 @@ pub fn run_job_file(path: &Path) -> Result<()> {
 }
 
 pub fn run_job(job: &Job, folder: &Path) -> Result<Done> {
+    let start = Instant::now();
     let cache = Cache::new(&job.cache)?;
     let normalised = cache::normalise_deck(&job.deck, folder)
         .with_context(|| format!("job {} (corner {}): deck includes", job.name, job.corner))?;
     let mut session = Session::start()?;
     let version = session.version().to_string();
-    let mut keys = Vec::new();
-    let mut simulated = 0;
-    for point in &job.points {
-        let key = cache::key(&version, &normalised, point);
-        if cache.load(&key).is_none() {
-            if !session.is_loaded() {
-                session
-                    .load(&job.deck)
-                    .with_context(|| format!("job {} (corner {}): loading the deck", job.name, job.corner))?;
-            }
-            let vectors = session.run(point).with_context(|| {
-                format!("job {} (corner {}), point {}: `{}`", job.name, job.corner, point.label, point.analysis)
-            })?;
-            cache.store(&key, &vectors)?;
-            simulated += 1;
+    let keys: Vec<String> = job.points.iter().map(|point| cache::key(&version, &normalised, point)).collect();
+    let missing: Vec<usize> = (0..keys.len()).filter(|&k| cache.load(&keys[k]).is_none()).collect();
+    eprintln!("{}", Event::Start { simulate: missing.len(), cached: keys.len() - missing.len() }.line());
+
+    let mut load_seconds = 0.0;
+    let mut analysis_seconds = 0.0;
+    for (count, &k) in missing.iter().enumerate() {
+        let point = &job.points[k];
+        if !session.is_loaded() {
+            let load = Instant::now();
+            session
+                .load(&job.deck)
+                .with_context(|| format!("job {} (corner {}): loading the deck", job.name, job.corner))?;
+            load_seconds = load.elapsed().as_secs_f64();
         }
-        keys.push(key);
+        let analysis = Instant::now();
+        let vectors = session.run(point).with_context(|| {
+            format!("job {} (corner {}), point {}: `{}`", job.name, job.corner, point.label, point.analysis)
+        })?;
+        let seconds = analysis.elapsed().as_secs_f64();
+        analysis_seconds += seconds;
+        cache.store(&keys[k], &vectors)?;
+        eprintln!("{}", Event::Point { index: count + 1, seconds, label: point.label.clone() }.line());
     }
-    Ok(Done { version, keys, simulated })
+    Ok(Done {
+        version,
+        keys,
+        simulated: missing.len(),
+        load_seconds,
+        analysis_seconds,
+        total_seconds: start.elapsed().as_secs_f64(),
+    })
 }
 
 // ---------------------------------------------------------------------------
@@ -109,6 +131,7 @@ pub fn run_job(job: &Job, folder: &Path) -> Result<Done> {
 /// processes, `workers` at a time.
 pub fn run_jobs(jobs: Vec<Job>, runs: &Path, workers: usize) -> Result<Vec<JobResult>> {
     let executable = std::env::current_exe()?;
+    let reporter = Reporter::new();
     let pool = rayon::ThreadPoolBuilder::new().num_threads(workers.max(1)).build()?;
     pool.install(|| {
         jobs.into_par_iter()
@@ -119,30 +142,60 @@ pub fn run_jobs(jobs: Vec<Job>, runs: &Path, workers: usize) -> Result<Vec<JobRe
                 let job_path = folder.join("job.toml");
                 fs::write(&job_path, toml::to_string(&job)?)?;
                 fs::write(folder.join("deck.sp"), &job.deck)?;
-                let output = Command::new(&executable)
+
+                // worker output to its log; events of standard error to the reporter
+                let mut log = fs::File::create(folder.join("worker.log"))?;
+                let mut child = Command::new(&executable)
                     .arg("worker")
                     .arg(&job_path)
                     .env("OMP_NUM_THREADS", "1")
-                    .output()
+                    .stdout(Stdio::from(log.try_clone()?))
+                    .stderr(Stdio::piped())
+                    .spawn()
                     .with_context(|| format!("cannot start a worker for job {}", job.name))?;
-                fs::write(folder.join("worker.log"), [&output.stdout[..], &output.stderr[..]].concat())?;
-                if !output.status.success() {
-                    let stderr = String::from_utf8_lossy(&output.stderr);
-                    let tail: Vec<&str> = stderr.lines().rev().take(8).collect();
+                let stderr = child.stderr.take().ok_or_else(|| anyhow!("worker for job {} has no standard error", job.name))?;
+                let mut progress = reporter.job(&job);
+                let mut tail: VecDeque<String> = VecDeque::new();
+                let mut garbled = None;
+                let mut reader = BufReader::new(stderr);
+                let mut bytes = Vec::new();
+                while reader.read_until(b'\n', &mut bytes)? > 0 {
+                    let line = String::from_utf8_lossy(&bytes).trim_end().to_string();
+                    bytes.clear();
+                    writeln!(log, "{line}")?;
+                    match Event::parse(&line) {
+                        Ok(Some(event)) => progress.event(&event),
+                        Ok(None) => {
+                            tail.push_back(line);
+                            if tail.len() > 8 {
+                                tail.pop_front();
+                            }
+                        }
+                        Err(error) => {
+                            garbled.get_or_insert(error);
+                        }
+                    }
+                }
+                let status = child.wait()?;
+                if !status.success() {
                     bail!(
-                        "worker for job {} failed ({}):\n{}",
+                        "worker for job {} failed ({status}):\n{}",
                         job.name,
-                        output.status,
-                        tail.into_iter().rev().collect::<Vec<_>>().join("\n")
+                        tail.into_iter().collect::<Vec<_>>().join("\n")
                     );
+                }
+                if let Some(error) = garbled {
+                    return Err(error.context(format!("worker for job {}", job.name)));
                 }
                 let done: Done = toml::from_str(
                     &fs::read_to_string(folder.join("done.toml"))
                         .with_context(|| format!("worker for job {} wrote no result", job.name))?,
-                )?;
+                )
+                .with_context(|| format!("worker for job {}: done.toml is garbled", job.name))?;
                 if done.keys.len() != job.points.len() {
                     bail!("worker for job {} returned {} keys for {} points", job.name, done.keys.len(), job.points.len());
                 }
+                progress.end(&done);
                 let cache = job.cache.clone();
                 Ok(JobResult { job, done, cache })
             })

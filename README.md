@@ -6,6 +6,8 @@ oblique-trace characterises the sky130 GPIO pad `sky130_fd_io__top_gpiov2` from 
 
 The characteriser loads the pad once per corner and drive mode in a worker process, sweeps it with `alter` and analysis commands, and stores every simulated vector in a content-addressed cache under `build/cache/`. The extraction turns the vectors into I-V tables, C_comp and input thresholds, and the writer produces the `.ibs` file. Verification reads that file with the parser, simulates the transistor pad at points the characteriser never saw, and prints the figures that `signoff` judges.
 
+Each worker job prints a line when it starts, with its corner, modes, the points to simulate and the points found in the cache, and a line when it ends, with the seconds spent loading the circuit and running analyses. Where standard error is a terminal, the points of each job are shown as a progress bar instead of a line each. The same seconds are recorded in the job's `done.toml` under `build/runs/`.
+
 The table below lists the commands.
 
 | Command | Job |
@@ -28,6 +30,8 @@ The two commands below build and run the project from its root.
 | `make test` | runs the unit and integration tests, characterises the CI sample into `build/models/`, checks it, and runs `signoff run signoff/gpio.toml` |
 
 The project needs the following tools of the machine: a Rust toolchain, ngspice 45 built as the shared library libngspice, the sky130A kit under `$PDK_ROOT`, and `signoff`. `signoff` is the project's sign-off tool. Only a run whose last line is SIGNOFF PASS is signed off.
+
+The specification's part of the sign-off (kind, kit, corners and the bounds of the [[spec]] rows) is `signoff/gpio.limits.toml`, an unchanged copy of the locked specification, and `signoff run` fails when the two differ. Benches, the cell and the planted faults are in `signoff/gpio.toml`. A corner or [[spec]] row that a new part brings is added to `signoff/gpio.toml` and moves into the locked file at the next review.
 
 ## 3 Open items
 

@@ -4,6 +4,8 @@
 
 The GPIO pad `sky130_fd_io__top_gpiov2` is simulated from the kit's SPICE netlist in ngspice 45 through libngspice. One worker process loads the pad once per corner and drive mode and runs every point of the job in that loaded circuit, with the mode, data and pad source set by `alter` before each analysis. Every point is stored in a content-addressed cache, whose key holds the ngspice version, the cache format, the deck with each included file replaced by the hash of its content, the full list of alters, the saved vectors and the analysis line.
 
+Each job runs in its own worker process and run folder under `build/runs/`. The worker looks every point up in the cache before it starts, loads the circuit only for the first point that misses, and records in the job's `done.toml` the seconds spent loading the circuit (zero for a job found whole in the cache), the seconds spent in the simulated points from their first `alter` to their vectors, and the wall seconds of the whole job. The difference between the last and the first two is the overhead of the session, its start and the cache. The parent prints a line for each job when it starts and when it ends with these figures.
+
 The table below lists what is built in this release.
 
 | Part | State |
