@@ -51,4 +51,13 @@ The three faults together took 29 s, because every transistor run of the copies 
 
 ## 5 Cost
 
-The characterisation job took about 2.5 minutes of one core, most of it the circuit load (about 50 s) and the three 1111-point sweeps. A run of `.ci/run` on a clean clone with an empty HOME, on this machine of 8 cores on 2026-12-19, took 426 s of wall time with an empty cache, of which `signoff run` took about 200 s (spec 168 s, faults 31 s).
+The first characterisation job took about 2.5 minutes of one core. A run of `.ci/run` on a clean clone with an empty HOME, on this machine of 8 cores on 2026-12-19, took 426 s of wall time with an empty cache, of which `signoff run` took about 200 s (spec 168 s, faults 31 s).
+
+The jobs now record their seconds in `done.toml`. The table below gives them for a later run of `.ci/run` on a clean clone with an empty HOME and an empty cache, on the same machine on 2026-12-19, made at the change that added the records. That run took 187 s of wall time, and its `signoff run` spent 63 s on spec and 23 s on faults.
+
+| Job | Points simulated | Load (s) | Analyses (s) | Total (s) |
+|---|---|---|---|---|
+| tt_gpio_strong (characterisation) | 6 | 13.6 | 55.2 | 68.9 |
+| verify_tt_gpio_strong (playback bench) | 4 | 13.3 | 48.8 | 62.2 |
+
+The three DC sweeps of 1111 points took 9.6 to 10.1 s each, the C_comp ramps 17.8 s (falling, 2 us) and 19.1 s (rising, 1 us), and the threshold sweeps 3.7 and 4.0 s. The load of the pad with the model library took 13.3 to 13.6 s, against the 35 s that architecture section 2.5 gives. The session start and the cache took 0.1 s of each job.
