@@ -157,24 +157,34 @@ pub fn run_jobs(jobs: Vec<Job>, runs: &Path, workers: usize) -> Result<Vec<JobRe
                 let mut progress = reporter.job(&job);
                 let mut tail: VecDeque<String> = VecDeque::new();
                 let mut garbled = None;
-                let mut reader = BufReader::new(stderr);
-                let mut bytes = Vec::new();
-                while reader.read_until(b'\n', &mut bytes)? > 0 {
-                    let line = String::from_utf8_lossy(&bytes).trim_end().to_string();
-                    bytes.clear();
-                    writeln!(log, "{line}")?;
-                    match Event::parse(&line) {
-                        Ok(Some(event)) => progress.event(&event),
-                        Ok(None) => {
-                            tail.push_back(line);
-                            if tail.len() > 8 {
-                                tail.pop_front();
+                let read = || -> Result<()> {
+                    let mut reader = BufReader::new(stderr);
+                    let mut bytes = Vec::new();
+                    while reader.read_until(b'\n', &mut bytes)? > 0 {
+                        let line = String::from_utf8_lossy(&bytes).trim_end().to_string();
+                        bytes.clear();
+                        writeln!(log, "{line}")?;
+                        match Event::parse(&line) {
+                            Ok(Some(event)) => progress.event(&event),
+                            Ok(None) => {
+                                tail.push_back(line);
+                                if tail.len() > 8 {
+                                    tail.pop_front();
+                                }
+                            }
+                            Err(error) => {
+                                garbled.get_or_insert(error);
                             }
                         }
-                        Err(error) => {
-                            garbled.get_or_insert(error);
-                        }
                     }
+                    Ok(())
+                };
+
+                // stop and reap the worker when its output cannot be read or logged
+                if let Err(error) = read() {
+                    let _ = child.kill();
+                    let _ = child.wait();
+                    return Err(error.context(format!("worker for job {}: its output could not be read", job.name)));
                 }
                 let status = child.wait()?;
                 if !status.success() {
