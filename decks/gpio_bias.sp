@@ -1,5 +1,6 @@
 * oblique-trace gpio pad bias: sky130_fd_io__top_gpiov2 as a GPIO in normal operation
-.option scale=1e-6
+* rshunt gives floating metal of an extraction a DC path to ground
+.option scale=1e-6 rshunt=1e12
 {models}
 .include {netlist}
 

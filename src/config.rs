@@ -5,7 +5,7 @@
 use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 
-use anyhow::{Context, Result, bail};
+use anyhow::{Context, Result, anyhow, bail};
 use serde::Deserialize;
 
 use crate::ibis::model::Tmm;
@@ -48,31 +48,86 @@ fn existing(text: &str, what: &str) -> Result<PathBuf> {
 // ---------------------------------------------------------------------------
 
 #[derive(Deserialize)]
+#[serde(deny_unknown_fields)]
 struct KitFile {
     cell: String,
     netlist: String,
+    schematic: Option<String>,
     library: String,
     #[serde(default)]
     liberty: BTreeMap<String, String>,
+    extraction: Option<ExtractionFile>,
+}
+
+#[derive(Deserialize)]
+#[serde(deny_unknown_fields)]
+struct ExtractionFile {
+    layout: String,
+    search: Vec<String>,
+    magicrc: String,
+}
+
+/// The kit layout and Magic set-up of a C-only extraction, which writes
+/// the kit's `netlist`.
+#[derive(Debug, Clone)]
+pub struct Extraction {
+    pub layout: PathBuf,
+    pub search: Vec<PathBuf>,
+    pub magicrc: PathBuf,
 }
 
 #[derive(Debug, Clone)]
 pub struct Kit {
     pub cell: String,
     pub netlist: PathBuf,
+    pub schematic: PathBuf,
     pub library: PathBuf,
     pub liberty: BTreeMap<String, String>,
+    pub extraction: Option<Extraction>,
 }
 
 impl Kit {
     pub fn read(path: &Path) -> Result<Kit> {
         let file: KitFile = read(path, "kit configuration")?;
+        let extraction = match &file.extraction {
+            Some(e) => {
+                if e.search.is_empty() {
+                    bail!("kit configuration {}: the extraction names no search folder", path.display());
+                }
+                Some(Extraction {
+                    layout: existing(&e.layout, "kit layout")?,
+                    search: e.search.iter().map(|s| existing(s, "layout search folder")).collect::<Result<_>>()?,
+                    magicrc: existing(&e.magicrc, "Magic set-up")?,
+                })
+            }
+            None => None,
+        };
+
+        // an extracted netlist is written by the extraction, so it may not exist yet
+        let netlist = match extraction {
+            Some(_) => PathBuf::from(expand(&file.netlist)),
+            None => existing(&file.netlist, "kit netlist")?,
+        };
+        let schematic = match &file.schematic {
+            Some(s) => existing(s, "kit schematic")?,
+            None if extraction.is_some() => bail!("kit configuration {}: an extraction needs the schematic for its ports", path.display()),
+            None => netlist.clone(),
+        };
         Ok(Kit {
             cell: file.cell,
-            netlist: existing(&file.netlist, "kit netlist")?,
+            netlist,
+            schematic,
             library: existing(&file.library, "kit model library")?,
             liberty: file.liberty,
+            extraction,
         })
+    }
+
+    /// PAD capacitance of the kit Liberty of a corner, in farads.
+    pub fn pad_capacitance(&self, corner: &str) -> Result<f64> {
+        let path = self.liberty(corner)?;
+        let text = std::fs::read_to_string(&path).with_context(|| format!("kit Liberty {} is missing", path.display()))?;
+        liberty_pad_capacitance(&text).with_context(|| format!("kit Liberty {}", path.display()))
     }
 
     pub fn liberty(&self, corner: &str) -> Result<PathBuf> {
@@ -82,6 +137,38 @@ impl Kit {
             .with_context(|| format!("no kit Liberty is named for corner {corner}"))?;
         existing(text, "kit Liberty")
     }
+}
+
+/// PAD capacitance of the kit Liberty, in farads.
+pub fn liberty_pad_capacitance(text: &str) -> Result<f64> {
+    let unit_line = text
+        .lines()
+        .position(|l| l.contains("capacitive_load_unit"))
+        .ok_or_else(|| anyhow!("the Liberty has no capacitive_load_unit"))?;
+    let unit_text: String = text.lines().skip(unit_line).take(2).collect::<Vec<_>>().join(" ");
+    let scale = if unit_text.contains("\"pf\"") || unit_text.contains("\"pF\"") {
+        1e-12
+    } else if unit_text.contains("\"ff\"") || unit_text.contains("\"fF\"") {
+        1e-15
+    } else {
+        bail!("the Liberty's capacitive_load_unit is not pf or ff");
+    };
+    let start = text
+        .find("pin (PAD)")
+        .or_else(|| text.find("pin(PAD)"))
+        .ok_or_else(|| anyhow!("the Liberty has no pin PAD"))?;
+    let line = text[start..]
+        .lines()
+        .find(|l| l.trim().starts_with("capacitance"))
+        .ok_or_else(|| anyhow!("pin PAD of the Liberty has no capacitance"))?;
+    let value: f64 = line
+        .split(':')
+        .nth(1)
+        .map(|v| v.trim().trim_end_matches(';').trim())
+        .ok_or_else(|| anyhow!("garbled capacitance line `{line}`"))?
+        .parse()
+        .with_context(|| format!("garbled capacitance line `{line}`"))?;
+    Ok(value * scale)
 }
 
 // ---------------------------------------------------------------------------
@@ -183,5 +270,48 @@ mod tests {
         std::fs::write(&path, "cell = \"x\"\nnetlist = \"/nokit/cells.spice\"\nlibrary = \"/nokit/lib.spice\"\n").unwrap();
         let e = Kit::read(&path).unwrap_err().to_string();
         assert!(e.contains("kit netlist"), "{e}");
+    }
+
+    #[test]
+    fn extraction_needs_its_layout_and_schematic() {
+        let dir = std::env::temp_dir().join(format!("oblique-kitext-{}", std::process::id()));
+        std::fs::create_dir_all(&dir).unwrap();
+        let present = dir.join("present.spice");
+        std::fs::write(&present, "* present\n").unwrap();
+        let p = present.display();
+        let d = dir.display();
+        let path = dir.join("kit.toml");
+        let good = format!(
+            "cell = \"x\"\nnetlist = \"{d}/out.spice\"\nschematic = \"{p}\"\nlibrary = \"{p}\"\n\
+             [extraction]\nlayout = \"{p}\"\nsearch = [\"{d}\"]\nmagicrc = \"{p}\"\n"
+        );
+        std::fs::write(&path, &good).unwrap();
+        let kit = Kit::read(&path).unwrap();
+        assert_eq!(kit.netlist, dir.join("out.spice"));
+        assert_eq!(kit.schematic, present);
+        assert!(kit.extraction.is_some());
+
+        for (from, to, what) in [
+            (format!("layout = \"{p}\""), "layout = \"/nokit/x.mag\"".to_string(), "kit layout"),
+            (format!("search = [\"{d}\"]"), "search = [\"/nokit/mag\"]".to_string(), "layout search folder"),
+            (format!("search = [\"{d}\"]"), "search = []".to_string(), "no search folder"),
+            (format!("schematic = \"{p}\"\n"), String::new(), "needs the schematic"),
+            (format!("magicrc = \"{p}\""), "magic_rc = \"x\"".to_string(), "garbled"),
+        ] {
+            std::fs::write(&path, good.replace(&from, &to)).unwrap();
+            let e = format!("{:#}", Kit::read(&path).unwrap_err());
+            assert!(e.contains(what), "{what}: {e}");
+        }
+    }
+
+    #[test]
+    fn liberty_capacitance_is_read_with_its_unit() {
+        let text = "library (x) {\n capacitive_load_unit(1.000000, \\\n  \"pf\");\n pin (PAD) {\n direction : \"inout\";\n capacitance : 1.117215;\n }\n}\n";
+        assert!((liberty_pad_capacitance(text).unwrap() - 1.117215e-12).abs() < 1e-18);
+        let ff = text.replace("\"pf\"", "\"ff\"");
+        assert!((liberty_pad_capacitance(&ff).unwrap() - 1.117215e-15).abs() < 1e-21);
+        assert!(liberty_pad_capacitance(&text.replace("pin (PAD)", "pin (IN)")).is_err());
+        assert!(liberty_pad_capacitance(&text.replace("1.117215", "abc")).is_err());
+        assert!(liberty_pad_capacitance(&text.replace("capacitive_load_unit", "x")).is_err());
     }
 }

@@ -10,7 +10,7 @@ use clap::{Parser, Subcommand, ValueEnum};
 
 use oblique_trace::characterise::flow;
 use oblique_trace::pad::netlist::OutOfBin;
-use oblique_trace::{ibis, pending, playback, spice};
+use oblique_trace::{config, ibis, pad, pending, playback, spice};
 
 #[derive(Parser)]
 #[command(name = "oblique-trace", version, about = "IBIS models of the sky130 GPIO pad from ngspice")]
@@ -33,6 +33,9 @@ enum Verb {
         config: PathBuf,
         #[arg(long, default_value = "signoff/gpio.limits.toml")]
         limits: PathBuf,
+        /// Sign-off configuration whose [[spec]] rows bound the kit comparison
+        #[arg(long, default_value = "signoff/gpio.toml")]
+        spec: PathBuf,
         #[arg(long, default_value = "config/kit.toml")]
         kit: PathBuf,
         #[arg(long, default_value = "config/package.toml")]
@@ -42,6 +45,22 @@ enum Verb {
         /// What the preparation does with a device that fits no model bin
         #[arg(long, value_enum, default_value = "substitute")]
         out_of_bin: OutOfBinChoice,
+    },
+    /// Extract the kit layout into the netlist that the kit configuration names
+    Extract {
+        #[arg(long, default_value = "config/kit.toml")]
+        kit: PathBuf,
+    },
+    /// Time one load of the pad and one 12 ns transient at a corner
+    Cost {
+        #[arg(long, default_value = "tt")]
+        corner: String,
+        #[arg(long, default_value = "config/ci.toml")]
+        config: PathBuf,
+        #[arg(long, default_value = "signoff/gpio.limits.toml")]
+        limits: PathBuf,
+        #[arg(long, default_value = "config/kit.toml")]
+        kit: PathBuf,
     },
     /// Parse an .ibs file and apply the rule check
     Check { file: PathBuf },
@@ -70,12 +89,13 @@ enum Verb {
 fn run(cli: Cli) -> Result<()> {
     let root = std::env::current_dir()?;
     match cli.command {
-        Verb::Characterise { config, limits, kit, package, jobs, out_of_bin } => {
+        Verb::Characterise { config, limits, spec, kit, package, jobs, out_of_bin } => {
             let run_label = format!("oblique-trace characterise --config {}", config.display());
             flow::characterise(&flow::Options {
                 root,
                 config,
                 limits,
+                spec,
                 kit,
                 package,
                 workers: jobs.unwrap_or_else(spice::worker::default_workers),
@@ -85,6 +105,40 @@ fn run(cli: Cli) -> Result<()> {
                 },
                 run_label,
             })?;
+            Ok(())
+        }
+        Verb::Extract { kit } => {
+            let kit = config::Kit::read(&kit)?;
+            let layout = pad::extract::extract(&root, &kit)?;
+            eprintln!(
+                "extract: {} {}: {} devices, {} capacitors, {:.1} s",
+                if layout.reused { "reused" } else { "wrote" },
+                layout.netlist.display(),
+                layout.devices,
+                layout.capacitors,
+                layout.seconds
+            );
+            Ok(())
+        }
+        Verb::Cost { corner, config, limits, kit } => {
+            let options = flow::Options {
+                root,
+                config,
+                spec: limits.clone(),
+                limits,
+                package: PathBuf::from("config/package.toml"),
+                kit: kit.clone(),
+                workers: 1,
+                out_of_bin: OutOfBin::Substitute,
+                run_label: String::new(),
+            };
+            let cost = flow::cost(&options, &corner)?;
+            println!(
+                "cost {} {corner}: load {:.1} s, 12 ns transient {:.1} s",
+                kit.display(),
+                cost.load_seconds,
+                cost.transient_seconds
+            );
             Ok(())
         }
         Verb::Check { file } => ibis::check_file(&file),

@@ -23,7 +23,7 @@ fn binary() -> Command {
 fn characterise(config: &str) -> IbisFile {
     let output = binary()
         .args(["characterise", "--config", config])
-        .args(["--limits", "tests/cases/hand/limits.toml"])
+        .args(["--limits", "tests/cases/hand/limits.toml", "--spec", "tests/cases/hand/limits.toml"])
         .args(["--kit", "tests/cases/hand/kit.toml"])
         .args(["--package", "config/package.toml", "--jobs", "1"])
         .output()

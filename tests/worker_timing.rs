@@ -69,3 +69,43 @@ fn done_file_without_seconds_is_refused() {
     let text = "version = \"ngspice-45\"\nkeys = []\nsimulated = 0\n";
     assert!(toml::from_str::<Done>(text).is_err());
 }
+
+#[test]
+fn cost_simulates_its_transient_from_an_empty_cache_each_time() {
+    let run = || {
+        let output = Command::new(env!("CARGO_BIN_EXE_oblique-trace"))
+            .current_dir(root())
+            .args(["cost", "--config", "tests/cases/hand/run.toml", "--limits", "tests/cases/hand/limits.toml"])
+            .args(["--kit", "tests/cases/hand/kit.toml"])
+            .output()
+            .unwrap();
+        let stdout = String::from_utf8_lossy(&output.stdout).to_string();
+        assert!(output.status.success(), "{}", String::from_utf8_lossy(&output.stderr));
+        let line = stdout.lines().find(|l| l.starts_with("cost ")).unwrap_or_else(|| panic!("no cost line in:\n{stdout}"));
+        let seconds: Vec<f64> = line
+            .split(|c: char| c == ' ' || c == ',')
+            .zip(line.split(|c: char| c == ' ' || c == ',').skip(1))
+            .filter(|(_, unit)| *unit == "s")
+            .map(|(value, _)| value.parse().unwrap())
+            .collect();
+        assert_eq!(seconds.len(), 2, "{line}");
+        seconds
+    };
+    // the hand pad loads and runs in less than 0.05 s, so its printed seconds read 0.0
+    for _ in 0..2 {
+        assert!(run().iter().all(|s| *s >= 0.0));
+        let done = std::fs::read_to_string(root().join("build/runs/run/cost_kit/cost_tt/done.toml")).unwrap();
+        let done: Done = toml::from_str(&done).unwrap();
+        assert_eq!(done.simulated, 1);
+        assert!(done.load_seconds > 0.0 && done.analysis_seconds > 0.0, "{done:?}");
+    }
+
+    // a corner that the table does not hold fails
+    let output = Command::new(env!("CARGO_BIN_EXE_oblique-trace"))
+        .current_dir(root())
+        .args(["cost", "--corner", "nokit_corner", "--config", "tests/cases/hand/run.toml"])
+        .args(["--limits", "tests/cases/hand/limits.toml", "--kit", "tests/cases/hand/kit.toml"])
+        .output()
+        .unwrap();
+    assert!(!output.status.success());
+}

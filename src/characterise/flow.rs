@@ -13,6 +13,7 @@ use crate::ibis::model::*;
 use crate::ibis::{parser, rules, writer};
 use crate::pad::bench::{analysis, bias_deck, ramp_point};
 use crate::pad::corners::{self, Corner, ModelLine};
+use crate::pad::extract::extract as extract_layout;
 use crate::pad::modes::{self, Mode};
 use crate::pad::netlist::{self, Change, OutOfBin};
 use crate::spice::session::Point;
@@ -43,6 +44,7 @@ pub struct Options {
     pub root: PathBuf,
     pub config: PathBuf,
     pub limits: PathBuf,
+    pub spec: PathBuf,
     pub kit: PathBuf,
     pub package: PathBuf,
     pub workers: usize,
@@ -74,7 +76,18 @@ pub fn model_text(lines: &[ModelLine], corner: &Corner) -> String {
     text.join("\n")
 }
 
-fn corner_deck(options: &Options, kit: &Kit, corner: &Corner) -> Result<CornerDeck> {
+fn ramp_source(corner: &Corner) -> String {
+    format!(
+        "DC 0 PWL(0 {vio} {:e} {vio} {:e} 0 {:e} 0)",
+        RAMP_DELAY,
+        RAMP_DELAY + RAMP_TIME,
+        RAMP_DELAY + RAMP_TIME + RAMP_HOLD,
+        vio = corner.vio
+    )
+}
+
+/// The deck of a corner around a netlist prepared in `runs/prepared/CORNER`.
+fn corner_deck(options: &Options, kit: &Kit, corner: &Corner, pad_source: &str, runs: &Path) -> Result<CornerDeck> {
     let model_lines = corners::model_lines(&kit.library, corner)?;
     let fet_files: Vec<PathBuf> = model_lines
         .iter()
@@ -86,24 +99,11 @@ fn corner_deck(options: &Options, kit: &Kit, corner: &Corner) -> Result<CornerDe
         })
         .collect();
     let bins = netlist::bins_from_files(&fet_files)?;
-    let folder = runs_folder(options)?.join("prepared").join(&corner.name);
+    let folder = runs.join("prepared").join(&corner.name);
     std::fs::create_dir_all(&folder)?;
     let prepared = folder.join("netlist.spice");
     let changes = netlist::prepare_file(&kit.netlist, &prepared, &kit.cell, &bins, options.out_of_bin)?;
-    let deck = bias_deck(
-        &options.root,
-        &model_text(&model_lines, corner),
-        &prepared,
-        &kit.cell,
-        corner,
-        &format!(
-            "DC 0 PWL(0 {vio} {:e} {vio} {:e} 0 {:e} 0)",
-            RAMP_DELAY,
-            RAMP_DELAY + RAMP_TIME,
-            RAMP_DELAY + RAMP_TIME + RAMP_HOLD,
-            vio = corner.vio
-        ),
-    )?;
+    let deck = bias_deck(&options.root, &model_text(&model_lines, corner), &prepared, &kit.cell, corner, pad_source)?;
     Ok(CornerDeck { corner: corner.clone(), model_lines, changes, deck })
 }
 
@@ -358,9 +358,14 @@ pub fn source_text(info: &SourceInfo) -> String {
     let mut lines = vec![
         format!("Simulated in {} (libngspice) by oblique-trace {}.", info.version, env!("CARGO_PKG_VERSION")),
         format!("Netlist: {}, cell {}.", portable(&info.kit.netlist), info.kit.cell),
+    ];
+    if let Some(setup) = &info.kit.extraction {
+        lines.push(format!("Extracted C-only by decks/extract_c.tcl from the layout {}.", portable(&setup.layout)));
+    }
+    lines.extend([
         format!("Model library: {}.", portable(&info.kit.library)),
         format!("Corner table: {}.", info.limits.display()),
-    ];
+    ]);
     let names = [Some(&info.columns.typ), info.columns.min.as_ref(), info.columns.max.as_ref()];
     for (column, name) in ["typ", "min", "max"].iter().zip(names) {
         if let Some(name) = name {
@@ -392,6 +397,17 @@ pub fn characterise(options: &Options) -> Result<Vec<PathBuf>> {
     let corner_table = corners::read_corners(&options.limits)?;
     let kit = Kit::read(&options.kit)?;
     let package = PackageValues::read(&options.package)?;
+    if kit.extraction.is_some() {
+        let layout = extract_layout(&options.root, &kit)?;
+        eprintln!(
+            "characterise: {} {}: {} devices, {} capacitors{}",
+            if layout.reused { "reused the extraction" } else { "extracted" },
+            layout.netlist.display(),
+            layout.devices,
+            layout.capacitors,
+            if layout.reused { String::new() } else { format!(", {:.1} s", layout.seconds) }
+        );
+    }
     let modes: Vec<Mode> = run.modes.iter().map(|m| modes::find(m)).collect::<Result<_>>()?;
     for mode in &modes {
         if mode.model_type != ModelType::Io {
@@ -414,7 +430,10 @@ pub fn characterise(options: &Options) -> Result<Vec<PathBuf>> {
     }
     let decks: Vec<CornerDeck> = needed
         .iter()
-        .map(|name| corner_deck(options, &kit, corners::find(&corner_table, name)?))
+        .map(|name| {
+            let corner = corners::find(&corner_table, name)?;
+            corner_deck(options, &kit, corner, &ramp_source(corner), &runs_folder(options)?)
+        })
         .collect::<Result<_>>()?;
 
     // one job a corner and mode
@@ -456,7 +475,9 @@ pub fn characterise(options: &Options) -> Result<Vec<PathBuf>> {
     }
 
     // files
+    let bound = spec_bound(&options.root, &options.spec, KIT_CCOMP_FIGURE)?;
     let output = options.root.join(&run.output);
+    let _ = std::fs::remove_dir_all(output.join("withheld"));
     std::fs::create_dir_all(&output)?;
     let mut written = Vec::new();
     for file in &run.files {
@@ -476,7 +497,7 @@ pub fn characterise(options: &Options) -> Result<Vec<PathBuf>> {
             .collect();
         let changes: Vec<String> = file_decks
             .first()
-            .map(|d| d.changes.iter().map(|c| c.describe()).collect())
+            .map(|d| d.changes.iter().map(|c| format!("Substitution: {}.", c.describe())).collect())
             .unwrap_or_default();
         let source = source_text(&SourceInfo {
             version: &version,
@@ -485,25 +506,225 @@ pub fn characterise(options: &Options) -> Result<Vec<PathBuf>> {
             decks: file_decks,
             columns: file,
         });
-        let ibis = build_file(file, &kit, &package, models, source, &changes, &options.run_label)?;
-        let text = writer::write(&ibis)?;
-        let path = output.join(&file.name);
-        std::fs::write(&path, &text)?;
+        // models whose C_comp misses the kit bound are withheld
+        let mut kit_ccomp = BTreeMap::new();
+        if bound.is_some() {
+            for corner in columns.corners.iter().flatten() {
+                if kit.liberty.contains_key(&corner.name) {
+                    kit_ccomp.insert(corner.name.clone(), kit.pad_capacitance(&corner.name)?);
+                } else {
+                    eprintln!(
+                        "characterise: {}: kit_ccomp_error_pct is not compared at {}, for which the kit configuration names no Liberty",
+                        file.name, corner.name
+                    );
+                }
+            }
+        }
+        let (kept, withheld) = match bound {
+            Some(bound) => split_by_kit_ccomp(models, &kit_ccomp, bound)?,
+            None => (models, Vec::new()),
+        };
+        for w in &withheld {
+            eprintln!("characterise: {}: {}", file.name, w.describe());
+        }
 
-        // read back with the parser and apply the rule check
-        let parsed = parser::parse(&text).map_err(|e| anyhow!("{}: {e}", path.display()))?;
-        let failures = rules::check(&parsed, Some(&file.name));
-        if !failures.is_empty() {
+        let mut outputs = Vec::new();
+        if !kept.is_empty() {
+            outputs.push((output.join(&file.name), kept, Vec::new()));
+        }
+        if !withheld.is_empty() {
+            let notes = withheld.iter().map(|w| format!("Withheld from {}: {}.", file.name, w.describe())).collect();
+            let models = withheld.iter().map(|w| w.model.clone()).collect();
+            outputs.push((output.join("withheld").join(&file.name), models, notes));
+        }
+        for (path, models, withheld_notes) in outputs {
+            let ibis = build_file(file, &kit, &package, models, source.clone(), &changes, &withheld_notes, &options.run_label)?;
+            let text = writer::write(&ibis)?;
+            if let Some(parent) = path.parent() {
+                std::fs::create_dir_all(parent)?;
+            }
+            std::fs::write(&path, &text)?;
+
+            // read back with the parser and apply the rule check
+            let parsed = parser::parse(&text).map_err(|e| anyhow!("{}: {e}", path.display()))?;
+            let failures = rules::check(&parsed, Some(&file.name));
+            if !failures.is_empty() {
+                bail!(
+                    "{} breaks the rule check: {}",
+                    path.display(),
+                    failures.iter().map(|f| f.to_string()).collect::<Vec<_>>().join("; ")
+                );
+            }
+            eprintln!("characterise: wrote {}", path.display());
+            written.push(path);
+        }
+        let release = output.join(&file.name);
+        if !withheld.is_empty() && !written.contains(&release) {
+            let _ = std::fs::remove_file(&release);
             bail!(
-                "{} breaks the rule check: {}",
-                path.display(),
-                failures.iter().map(|f| f.to_string()).collect::<Vec<_>>().join("; ")
+                "{} is not written: every model misses a bound ({}); the withheld models are in {}",
+                file.name,
+                withheld.iter().map(|w| w.describe()).collect::<Vec<_>>().join("; "),
+                output.join("withheld").join(&file.name).display()
             );
         }
-        eprintln!("characterise: wrote {}", path.display());
-        written.push(path);
     }
     Ok(written)
+}
+
+// ---------------------------------------------------------------------------
+// Kit comparison
+// ---------------------------------------------------------------------------
+
+pub const KIT_CCOMP_FIGURE: &str = "playback.kit_ccomp_error_pct";
+
+/// The tightest `max` of a figure over the [[spec]] rows of a sign-off
+/// configuration and the files it includes, paths taken from the root.
+pub fn spec_bound(root: &Path, path: &Path, figure: &str) -> Result<Option<f64>> {
+    let mut bound: Option<f64> = None;
+    let mut files = vec![path.to_path_buf()];
+    let mut seen = Vec::new();
+    while let Some(file) = files.pop() {
+        if seen.contains(&file) {
+            continue;
+        }
+        let full = root.join(&file);
+        let text = std::fs::read_to_string(&full).with_context(|| format!("sign-off configuration {} is missing", full.display()))?;
+        let table: toml::Table = toml::from_str(&text).with_context(|| format!("sign-off configuration {} is garbled", full.display()))?;
+        if let Some(include) = table.get("include") {
+            let include = include.as_str().with_context(|| format!("{}: include is not a path", full.display()))?;
+            files.push(PathBuf::from(include));
+        }
+        if let Some(rows) = table.get("spec") {
+            let rows = rows.as_array().with_context(|| format!("{}: spec is not a list of rows", full.display()))?;
+            for row in rows {
+                if row.get("figure").and_then(|f| f.as_str()) != Some(figure) {
+                    continue;
+                }
+                if let Some(max) = row.get("max") {
+                    let max = max
+                        .as_float()
+                        .or_else(|| max.as_integer().map(|i| i as f64))
+                        .with_context(|| format!("{}: the max of {figure} is not a number", full.display()))?;
+                    bound = Some(bound.map_or(max, |b: f64| b.min(max)));
+                }
+            }
+        }
+        seen.push(file);
+    }
+    Ok(bound)
+}
+
+/// A model left out of a file, with the kit comparison it missed.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Withheld {
+    pub model: Model,
+    pub corner: String,
+    pub c_comp: f64,
+    pub kit: f64,
+    pub error_pct: f64,
+    pub bound_pct: f64,
+}
+
+impl Withheld {
+    pub fn describe(&self) -> String {
+        format!(
+            "{} misses kit_ccomp_error_pct at {}, {:.2} % against at most {} % (C_comp {:.4} pF, kit Liberty {:.4} pF)",
+            self.model.name,
+            self.corner,
+            self.error_pct,
+            self.bound_pct,
+            self.c_comp * 1e12,
+            self.kit * 1e12
+        )
+    }
+}
+
+/// Splits models into those whose C_comp lies within `bound_pct` of the
+/// kit's PAD capacitance at every corner of the C_comp corner line that
+/// the kit has a Liberty for, and those withheld at their worst corner.
+pub fn split_by_kit_ccomp(models: Vec<Model>, kit: &BTreeMap<String, f64>, bound_pct: f64) -> Result<(Vec<Model>, Vec<Withheld>)> {
+    let mut kept = Vec::new();
+    let mut withheld = Vec::new();
+    for model in models {
+        let names = model
+            .c_comp_corners
+            .clone()
+            .ok_or_else(|| anyhow!("model {} has no C_comp corner line", model.name))?;
+        let mut worst: Option<(String, f64, f64, f64)> = None;
+        for (column, corner) in [(Column::Typ, Some(names.typ)), (Column::Min, names.min), (Column::Max, names.max)] {
+            let Some(corner) = corner else { continue };
+            let Some(&kit_value) = kit.get(&corner) else { continue };
+            let c_comp = model
+                .c_comp
+                .column(column)
+                .ok_or_else(|| anyhow!("C_comp of {} is NA in the {corner} column", model.name))?;
+            if kit_value <= 0.0 {
+                bail!("the kit's PAD capacitance at {corner} is not positive");
+            }
+            let error = 100.0 * (c_comp - kit_value).abs() / kit_value;
+            if worst.as_ref().is_none_or(|w| error > w.3) {
+                worst = Some((corner, c_comp, kit_value, error));
+            }
+        }
+        match worst {
+            Some((corner, c_comp, kit, error_pct)) if error_pct > bound_pct => {
+                withheld.push(Withheld { model, corner, c_comp, kit, error_pct, bound_pct })
+            }
+            _ => kept.push(model),
+        }
+    }
+    Ok((kept, withheld))
+}
+
+// ---------------------------------------------------------------------------
+// Cost
+// ---------------------------------------------------------------------------
+
+pub const COST_STOP: f64 = 12e-9;
+pub const COST_MAX_STEP: f64 = 10e-12;
+
+/// Seconds of one job that loads the pad and runs one transient.
+#[derive(Debug, Clone, Copy)]
+pub struct Cost {
+    pub load_seconds: f64,
+    pub transient_seconds: f64,
+}
+
+/// Loads the pad at a corner and runs a 12 ns transient with a 10 ps step
+/// limit, in which the pad source falls from Vio to 0 V over 10 ns with the
+/// driver off, from an empty cache so that both are simulated.
+pub fn cost(options: &Options, corner_name: &str) -> Result<Cost> {
+    let corner_table = corners::read_corners(&options.limits)?;
+    let corner = corners::find(&corner_table, corner_name)?;
+    let kit = Kit::read(&options.kit)?;
+    if kit.extraction.is_some() {
+        extract_layout(&options.root, &kit)?;
+    }
+    let kit_name = options.kit.file_stem().map(|s| s.to_string_lossy().into_owned()).unwrap_or_default();
+    let folder = runs_folder(options)?.join(format!("cost_{kit_name}"));
+    let source = format!("DC 0 PWL(0 {vio} 1e-9 {vio} 11e-9 0)", vio = corner.vio);
+    let deck = corner_deck(options, &kit, corner, &source, &folder)?;
+    let mode = modes::find("gpio_strong")?;
+    let mut point = ramp_point(&options.root, &mode, corner, COST_MAX_STEP, COST_STOP)?;
+    point.label = "cost/transient".into();
+
+    let cache = folder.join("cache");
+    let _ = std::fs::remove_dir_all(&cache);
+    let job = Job {
+        name: format!("cost_{}", corner.name),
+        corner: corner.name.clone(),
+        modes: vec![mode.name.to_string()],
+        deck: deck.deck,
+        cache,
+        points: vec![point],
+    };
+    let results = worker::run_jobs(vec![job], &folder, 1)?;
+    let done = &results.first().ok_or_else(|| anyhow!("the cost job gave no result"))?.done;
+    if done.simulated != 1 {
+        bail!("the cost job simulated {} points, not 1", done.simulated);
+    }
+    Ok(Cost { load_seconds: done.load_seconds, transient_seconds: done.analysis_seconds })
 }
 
 /// The date of the characterisation run for [Date]; a run without one fails.
@@ -526,6 +747,7 @@ fn build_file(
     models: Vec<Model>,
     source: String,
     changes: &[String],
+    withheld: &[String],
     run_label: &str,
 ) -> Result<IbisFile> {
     let first = models.first().ok_or_else(|| anyhow!("file {} has no model", file.name))?;
@@ -538,11 +760,18 @@ fn build_file(
         "and the comment line under C_comp names the corner of each column.".to_string(),
         "The GND and POWER clamp tables hold the driver-off current split at the pad voltage Vio.".to_string(),
         "Package values are supplied inputs and were not measured.".to_string(),
-        format!("The pad is simulated from the kit netlist of {}, prepared as below.", kit.cell),
+        match &kit.extraction {
+            Some(setup) => format!(
+                "The pad is simulated from a C-only extraction by Magic of the kit layout {} (junction areas and wiring capacitance, no wiring resistance, capacitors of zero value left out), prepared as below.",
+                portable(&setup.layout)
+            ),
+            None => format!("The pad is simulated from the kit netlist of {}, prepared as below.", kit.cell),
+        },
     ];
-    for change in changes {
-        notes.push(format!("Substitution: {change}."));
-    }
+    notes.extend(changes.iter().cloned());
+    notes.push("Every node is tied to ground through 1e12 ohm (rshunt), so that floating metal has a DC path.".into());
+    notes.push("The measured effects of the preparation are given in the oblique-trace method, section 2.2.".into());
+    notes.extend(withheld.iter().cloned());
     if file.min.is_none() {
         notes.push("The min and max columns are NA: only the typ corner was characterised.".into());
     }
@@ -579,7 +808,7 @@ fn build_file(
         date: Some(today()?),
         source: Some(source),
         notes: Some(notes.join("\n")),
-        disclaimer: Some("Models are simulated from the kit's netlist and device models and carry their limits.".into()),
+        disclaimer: Some("Models are simulated from the kit's design data and device models and carry their limits.".into()),
         copyright: Some("Licensed under the Apache License, Version 2.0, as the kit it is derived from.".into()),
         components: vec![Component {
             name: "sky130_gpio".into(),
@@ -591,4 +820,85 @@ fn build_file(
         models,
         unknown_keywords: Vec::new(),
     })
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    use crate::ibis::parser;
+
+    fn model(name: &str, typ: f64, min: f64, max: f64) -> Model {
+        let text = include_str!("../../tests/cases/ibis/c_comp_corners.ibs");
+        let mut model = parser::parse(text).unwrap().models[0].clone();
+        model.name = name.into();
+        model.c_comp = Tmm::new(typ, min, max);
+        model.c_comp_corners = Some(CcompCorners { typ: "tt".into(), min: Some("ff".into()), max: Some("ss".into()) });
+        model
+    }
+
+    fn kit(pairs: &[(&str, f64)]) -> BTreeMap<String, f64> {
+        pairs.iter().map(|(k, v)| (k.to_string(), *v)).collect()
+    }
+
+    #[test]
+    fn model_just_past_the_bound_is_withheld() {
+        let kit = kit(&[("tt", 1.0e-12)]);
+        let inside = model("inside", 1.0999e-12, 0.5e-12, 3e-12);
+        let outside = model("outside", 1.1001e-12, 0.5e-12, 3e-12);
+        let (kept, withheld) = split_by_kit_ccomp(vec![inside, outside], &kit, 10.0).unwrap();
+        assert_eq!(kept.iter().map(|m| m.name.as_str()).collect::<Vec<_>>(), ["inside"]);
+        assert_eq!(withheld.len(), 1);
+        assert_eq!((withheld[0].model.name.as_str(), withheld[0].corner.as_str()), ("outside", "tt"));
+        assert!((withheld[0].error_pct - 10.01).abs() < 1e-9);
+        assert!(withheld[0].describe().contains("10.01 % against at most 10 %"));
+
+        // below the kit by the same share
+        let low = model("low", 0.8999e-12, 0.5e-12, 3e-12);
+        assert_eq!(split_by_kit_ccomp(vec![low], &kit, 10.0).unwrap().1.len(), 1);
+    }
+
+    #[test]
+    fn worst_corner_is_named_in_either_order() {
+        // ss off by 20 %, tt by 5 %: the order of the kit's corners does not matter
+        let m = model("m", 1.05e-12, 0.9e-12, 1.44e-12);
+        for pairs in [[("tt", 1.0e-12), ("ss", 1.2e-12)], [("ss", 1.2e-12), ("tt", 1.0e-12)]] {
+            let (_, withheld) = split_by_kit_ccomp(vec![m.clone()], &kit(&pairs), 10.0).unwrap();
+            assert_eq!(withheld[0].corner, "ss");
+            assert!((withheld[0].error_pct - 20.0).abs() < 1e-9);
+        }
+        let swapped = model("m", 1.25e-12, 0.9e-12, 1.2e-12);
+        let (_, withheld) = split_by_kit_ccomp(vec![swapped], &kit(&[("tt", 1.0e-12), ("ss", 1.2e-12)]), 10.0).unwrap();
+        assert_eq!(withheld[0].corner, "tt");
+    }
+
+    #[test]
+    fn corners_without_a_kit_view_are_not_compared() {
+        let m = model("m", 5e-12, 5e-12, 5e-12);
+        let (kept, withheld) = split_by_kit_ccomp(vec![m], &kit(&[("nokit_corner", 1e-12)]), 10.0).unwrap();
+        assert_eq!((kept.len(), withheld.len()), (1, 0));
+    }
+
+    #[test]
+    fn garbled_models_and_kit_values_fail() {
+        let mut m = model("m", 1e-12, 1e-12, 1e-12);
+        m.c_comp_corners = None;
+        assert!(split_by_kit_ccomp(vec![m], &kit(&[("tt", 1e-12)]), 10.0).is_err());
+        let mut na = model("m", 1e-12, 1e-12, 1e-12);
+        na.c_comp = Tmm { typ: 1e-12, min: None, max: None };
+        assert!(split_by_kit_ccomp(vec![na], &kit(&[("ss", 1e-12)]), 10.0).is_err());
+        let m = model("m", 1e-12, 1e-12, 1e-12);
+        assert!(split_by_kit_ccomp(vec![m], &kit(&[("tt", 0.0)]), 10.0).is_err());
+    }
+
+    #[test]
+    fn spec_bound_takes_the_tightest_row_over_included_files() {
+        let root = PathBuf::from(env!("CARGO_MANIFEST_DIR"));
+        let path = Path::new("tests/cases/spec/kit_bound.toml");
+        assert_eq!(spec_bound(&root, path, KIT_CCOMP_FIGURE).unwrap(), Some(7.5));
+        assert_eq!(spec_bound(&root, path, "playback.ccomp_error_pct").unwrap(), Some(3.0));
+        assert_eq!(spec_bound(&root, path, "playback.crossing_ratio").unwrap(), None);
+        assert!(spec_bound(&root, Path::new("tests/cases/spec/absent.toml"), KIT_CCOMP_FIGURE).is_err());
+        assert!(spec_bound(&root, Path::new("tests/cases/ibis/garbled_row.ibs"), KIT_CCOMP_FIGURE).is_err());
+    }
 }

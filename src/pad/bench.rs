@@ -62,12 +62,12 @@ mod tests {
 
     use crate::spice::cache;
 
-    // keys that these functions gave in the characterise module, before the move
-    const RAMP_KEY: &str = "51c77c397eafa4a06afee516ce7e59ac346587ce1062c18e55b551ea84e715ab";
-    const SWEEP_KEY: &str = "d7920d54014fc038ebdaa1ff542c0df9441ac88bdccbd068c3aa69d0cabc51b2";
+    // keys of the bias deck with rshunt; a change of a deck or of the key format moves them
+    const RAMP_KEY: &str = "b7aac0a24980279befa6926b8e55c0ffd103c209921a340c52e46f4382a632e0";
+    const SWEEP_KEY: &str = "6a83b9ab0eeae3273d3b36a2c54f9fa5985e4439cc8cfcc39e4afa67c25a554d";
 
     #[test]
-    fn cache_keys_are_unchanged_by_the_move() {
+    fn cache_keys_of_one_point_are_pinned() {
         let root = PathBuf::from(env!("CARGO_MANIFEST_DIR"));
         let corner = Corner {
             name: "tt".into(),

@@ -1,8 +1,9 @@
 // ---------------------------------------------------------------------------
-// mod.rs : pad benches, drive modes, corners and netlist
+// mod.rs : pad benches, modes, corners, netlist and extraction
 // ---------------------------------------------------------------------------
 
 pub mod bench;
 pub mod corners;
+pub mod extract;
 pub mod modes;
 pub mod netlist;

@@ -393,4 +393,20 @@ Xlocal G PAD 0 0 local
     fn missing_cell_fails() {
         assert!(prepare(NETLIST, "nokit_cell", &bins(), OutOfBin::Substitute).is_err());
     }
+
+    #[test]
+    fn substitution_reaches_the_bench_netlist_of_the_extraction() {
+        let root = std::path::PathBuf::from(env!("CARGO_MANIFEST_DIR"));
+        let source = root.join("tests/fixtures/bench/signoff_extracted.spice");
+        let folder = root.join("build/tests/netlist");
+        std::fs::create_dir_all(&folder).unwrap();
+        let dest = folder.join("bench.spice");
+        let changes = prepare_file(&source, &dest, "sky130_fd_io__top_gpiov2", &bins(), OutOfBin::Substitute).unwrap();
+        assert_eq!(changes.len(), 1);
+        assert_eq!((changes[0].instance.as_str(), changes[0].w), ("X520", 5.57));
+        let text = std::fs::read_to_string(&dest).unwrap();
+        assert!(text.contains("X520 VSSD VSSD net_3_36_188_405 VSSD sky130_fd_pr__nfet_g5v0d10v5 ad=3.767"), "{text}");
+        assert!(text.contains("X22 PAD net_68_11_149_19 VSSIO VSSIO sky130_fd_pr__nfet_g5v0d10v5"));
+        assert!(prepare_file(&folder.join("absent.spice"), &dest, "sky130_fd_io__top_gpiov2", &bins(), OutOfBin::Substitute).is_err());
+    }
 }

@@ -8,7 +8,7 @@ use anyhow::{Context, Result, anyhow, bail};
 
 use super::figures::{self, ccomp_from_ramp, iv_error_pct, iv_local_error_pct, percent_error, worst};
 use super::interp::pwl;
-use crate::config::{Kit, expand};
+use crate::config::{Kit, expand, liberty_pad_capacitance};
 use crate::ibis::model::{Column, IbisFile, IvTable, Model};
 use crate::ibis::{parser, rules};
 use crate::pad::bench::{analysis, bias_deck, ramp_point};
@@ -114,38 +114,6 @@ pub fn ccomp_of(model: &Model, corner: &str) -> Result<f64> {
         bail!("the C_comp corner line of {} names no column for {corner}", model.name);
     };
     model.c_comp.column(column).ok_or_else(|| anyhow!("C_comp of {} is NA in the {corner} column", model.name))
-}
-
-/// PAD capacitance of the kit Liberty, in farads.
-pub fn liberty_pad_capacitance(text: &str) -> Result<f64> {
-    let unit_line = text
-        .lines()
-        .position(|l| l.contains("capacitive_load_unit"))
-        .ok_or_else(|| anyhow!("the Liberty has no capacitive_load_unit"))?;
-    let unit_text: String = text.lines().skip(unit_line).take(2).collect::<Vec<_>>().join(" ");
-    let scale = if unit_text.contains("\"pf\"") || unit_text.contains("\"pF\"") {
-        1e-12
-    } else if unit_text.contains("\"ff\"") || unit_text.contains("\"fF\"") {
-        1e-15
-    } else {
-        bail!("the Liberty's capacitive_load_unit is not pf or ff");
-    };
-    let start = text
-        .find("pin (PAD)")
-        .or_else(|| text.find("pin(PAD)"))
-        .ok_or_else(|| anyhow!("the Liberty has no pin PAD"))?;
-    let line = text[start..]
-        .lines()
-        .find(|l| l.trim().starts_with("capacitance"))
-        .ok_or_else(|| anyhow!("pin PAD of the Liberty has no capacitance"))?;
-    let value: f64 = line
-        .split(':')
-        .nth(1)
-        .map(|v| v.trim().trim_end_matches(';').trim())
-        .ok_or_else(|| anyhow!("garbled capacitance line `{line}`"))?
-        .parse()
-        .with_context(|| format!("garbled capacitance line `{line}`"))?;
-    Ok(value * scale)
 }
 
 // ---------------------------------------------------------------------------
@@ -496,16 +464,5 @@ mod tests {
         let h = held(&table, -2.0, 4.0);
         assert_eq!(h, vec![(-2.0, 1.0), (0.0, 1.0), (1.0, 3.0), (4.0, 3.0)]);
         assert_eq!(held(&table, 0.5, 0.7), table.to_vec());
-    }
-
-    #[test]
-    fn liberty_capacitance_is_read_with_its_unit() {
-        let text = "library (x) {\n capacitive_load_unit(1.000000, \\\n  \"pf\");\n pin (PAD) {\n direction : \"inout\";\n capacitance : 1.117215;\n }\n}\n";
-        assert!((liberty_pad_capacitance(text).unwrap() - 1.117215e-12).abs() < 1e-18);
-        let ff = text.replace("\"pf\"", "\"ff\"");
-        assert!((liberty_pad_capacitance(&ff).unwrap() - 1.117215e-15).abs() < 1e-21);
-        assert!(liberty_pad_capacitance(&text.replace("pin (PAD)", "pin (IN)")).is_err());
-        assert!(liberty_pad_capacitance(&text.replace("1.117215", "abc")).is_err());
-        assert!(liberty_pad_capacitance(&text.replace("capacitive_load_unit", "x")).is_err());
     }
 }

@@ -9,37 +9,49 @@ use anyhow::{Context, Result, bail};
 
 pub type Values = BTreeMap<String, String>;
 
-/// Fills every `{name}` of a template. A placeholder without a value and a
-/// value without a placeholder are both errors.
+/// Fills every `{name}` of a SPICE deck template. A placeholder without a
+/// value and a value without a placeholder are both errors.
 pub fn render(name: &str, template: &str, values: &Values) -> Result<String> {
     if !template.starts_with('*') {
         bail!("deck template {name} has no title line");
     }
+    fill(name, template, values, '{', '}')
+}
+
+/// Fills every `@name@` of a Tcl script template, whose own braces stay.
+pub fn render_script(name: &str, template: &str, values: &Values) -> Result<String> {
+    if !template.starts_with('#') {
+        bail!("script template {name} has no comment banner");
+    }
+    fill(name, template, values, '@', '@')
+}
+
+fn fill(name: &str, template: &str, values: &Values, open_mark: char, close_mark: char) -> Result<String> {
     let mut out = String::with_capacity(template.len());
     let mut used = BTreeSet::new();
     let mut rest = template;
-    while let Some(open) = rest.find('{') {
+    while let Some(open) = rest.find(open_mark) {
         out.push_str(&rest[..open]);
-        let after = &rest[open + 1..];
+        let after = &rest[open + open_mark.len_utf8()..];
         let close = after
-            .find('}')
-            .with_context(|| format!("deck template {name}: unclosed placeholder"))?;
+            .find(close_mark)
+            .with_context(|| format!("template {name}: unclosed placeholder"))?;
         let key = &after[..close];
         if key.is_empty() || !key.chars().all(|c| c.is_ascii_alphanumeric() || c == '_') {
-            bail!("deck template {name}: `{{{key}}}` is not a placeholder name");
+            bail!("template {name}: `{open_mark}{key}{close_mark}` is not a placeholder name");
         }
         let value = values
             .get(key)
-            .with_context(|| format!("deck template {name}: placeholder {{{key}}} is not filled"))?;
+            .with_context(|| format!("template {name}: placeholder {open_mark}{key}{close_mark} is not filled"))?;
         out.push_str(value);
         used.insert(key.to_string());
-        rest = &after[close + 1..];
+        rest = &after[close + close_mark.len_utf8()..];
     }
     out.push_str(rest);
     let unused: Vec<&String> = values.keys().filter(|k| !used.contains(*k)).collect();
     if !unused.is_empty() {
         bail!(
-            "deck template {name}: values {} are not used",
+            "template {name}: values {} are not used",
             unused.iter().map(|s| s.as_str()).collect::<Vec<_>>().join(", ")
         );
     }
@@ -86,5 +98,21 @@ mod tests {
         assert!(render("t", "* t\nV1 a 0 {vio\n", &v).is_err());
         assert!(render("t", "* t\nV1 a 0 {v io}\n", &v).is_err());
         assert!(render("t", "V1 a 0 1\n", &v).is_err());
+    }
+
+    #[test]
+    fn script_keeps_its_braces() {
+        let v = values(&[("cell", "top".into())]);
+        let text = render_script("s", "# s\nif {[catch {load @cell@}]} { puts x }\n", &v).unwrap();
+        assert_eq!(text, "# s\nif {[catch {load top}]} { puts x }\n");
+    }
+
+    #[test]
+    fn garbled_script_fails() {
+        let v = values(&[("cell", "top".into())]);
+        assert!(render_script("s", "# s\nload @cell\n", &v).is_err());
+        assert!(render_script("s", "# s\nload @other@\n", &v).is_err());
+        assert!(render_script("s", "load @cell@\n", &v).is_err());
+        assert!(render_script("s", "# s\nload top\n", &v).is_err());
     }
 }

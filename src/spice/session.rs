@@ -111,8 +111,10 @@ fn state() -> MutexGuard<'static, State> {
 }
 
 /// Output lines that fail the command they belong to. A failed gmin
-/// stepping is followed by source stepping, so only the last resort's
-/// failure ends a point.
+/// stepping is followed by source stepping, so only the latter ends a
+/// point. Source stepping failure stands even when ngspice 45 goes on to
+/// a transient operating point, because a DC sweep then reports that
+/// point, solved at the source's DC value, as its first point.
 const FAILURE_PATTERNS: [&str; 13] = [
     "error",
     "timestep too small",
