@@ -3,7 +3,7 @@ Design review findings
 
 The table below holds the findings of the design review of the architecture
 (R1 to R12), the cases of the second review of the plan that held for it
-(S1 to S5), and the findings of the project's own runs (F1 and F2). Each row gives the failing case, its severity, the fix or the
+(S1 to S5), and the findings of the project's own runs (F1 to F3). Each row gives the failing case, its severity, the fix or the
 reason for none, and the test or run that covers it. A part that is not built
 yet is named as such and stands on ``signoff/pending``.
 
@@ -20,11 +20,20 @@ yet is named as such and stands on ``signoff/pending``.
      - C_comp from the schematic netlist is about half the kit Liberty's PAD
        capacitance, and every own check uses the same netlist.
      - high
-     - kit_ccomp_error_pct is printed by the playback bench; C_comp stands on
-       the pending list with its measured error until the C-only extraction
-       is in use, when the 10% bound is added.
-     - ``playback`` bench at tt (kit_ccomp_error_pct printed); the extraction
-       is not built yet (``brief:extracted_netlist``).
+     - The pad is characterised on a C-only extraction of the kit layout by
+       Magic (``decks/extract_c.tcl``), and the playback bench simulates the
+       extraction that ``signoff run`` hands it. kit_ccomp_error_pct has a
+       spec row of at most 10%, and the characteriser withholds a model that
+       misses it. Both extractions give about 1.99 pF at tt, 78% above the
+       kit Liberty's 1.117 pF, so gpio_strong is withheld and no file is
+       written until the review settles the bound.
+     - Runs of 2026-12-19: ``oblique-trace characterise --config
+       config/ci.toml`` (C_comp 1.9937 pF, kit_ccomp_error_pct 78.45) and
+       the ``playback`` bench of ``signoff run --only spec`` on the withheld
+       model (ramp 1.9874 pF, ccomp_error_pct 0.32);
+       ``tests/junction_cap.rs`` (one drain's junction against the kit's
+       model parameters); ``brief:model_gpio_strong`` and
+       ``brief:signoff_extract`` stand on ``signoff/pending``.
    * - R2
      - Vio-referenced tables of a fixed pad sweep have no common voltage
        column over the corners.
@@ -159,3 +168,16 @@ yet is named as such and stands on ``signoff/pending``.
      - C_comp is the charge of a slow falling ramp less the DC current; the
        verification keeps its rising ramp and its own code.
      - ccomp_error_pct at tt; the 2 pF hand checks.
+   * - F3
+     - On the extraction that ``signoff run`` hands the bench, the first point
+       of the driver-low sweep (pad at -3.895 V) did not converge: gmin and
+       source stepping failed. ngspice 45 then solved a transient operating
+       point at the source's DC value of 0 V and reported it as the sweep's
+       first point (-31.2 uA in place of 4.06 A).
+     - high
+     - The bias deck sets ``rshunt = 1e12``, which converged the same sweep
+       at its first point (4.06088 A, against 4.060881 A on the project's own
+       extraction). A source stepping failure still fails the point, with or
+       without the transient operating point after it.
+     - The ``playback`` bench at tt on signoff's extraction (2026-12-19);
+       ``session`` unit test of failure lines.

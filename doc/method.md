@@ -2,7 +2,7 @@
 
 ## 1 Design
 
-The GPIO pad `sky130_fd_io__top_gpiov2` is simulated from the kit's SPICE netlist in ngspice 45 through libngspice. One worker process loads the pad once per corner and drive mode and runs every point of the job in that loaded circuit, with the mode, data and pad source set by `alter` before each analysis. Every point is stored in a content-addressed cache, whose key holds the ngspice version, the cache format, the deck with each included file replaced by the hash of its content, the full list of alters, the saved vectors and the analysis line.
+The GPIO pad `sky130_fd_io__top_gpiov2` is simulated from a C-only extraction of the kit's layout in ngspice 45 through libngspice. One worker process loads the pad once per corner and drive mode and runs every point of the job in that loaded circuit, with the mode, data and pad source set by `alter` before each analysis. Every point is stored in a content-addressed cache, whose key holds the ngspice version, the cache format, the deck with each included file replaced by the hash of its content, the full list of alters, the saved vectors and the analysis line.
 
 Each job runs in its own worker process and run folder under `build/runs/`. The worker looks every point up in the cache before it starts, loads the circuit only for the first point that misses, and records in the job's `done.toml` the seconds spent loading the circuit (zero for a job found whole in the cache), the seconds spent in the simulated points from their first `alter` to their vectors, and the wall seconds of the whole job. The difference between the last and the first two is the overhead of the session, its start and the cache. The parent prints a line for each job when it starts and when it ends with these figures.
 
@@ -10,10 +10,11 @@ The table below lists what is built in this release.
 
 | Part | State |
 |---|---|
+| netlist | C-only extraction of the kit layout by Magic; the kit's schematic netlist for comparison runs |
 | corners | tt (typ column); min and max columns are NA |
 | drive modes | gpio_strong (DM = 110, SLOW = 0) |
 | keywords | every File Header, Component and Model keyword of the IBIS keyword overview except [Ramp], [Rising Waveform] and [Falling Waveform] |
-| verification | iv_error_pct, iv_local_error_pct, ccomp_error_pct, kit_ccomp_error_pct |
+| verification | iv_error_pct, iv_local_error_pct, ccomp_error_pct, kit_ccomp_error_pct (bound of 10%, which gpio_strong misses at tt, so it is withheld) |
 
 Every other mode, corner and keyword stands on `signoff/pending`.
 
@@ -21,15 +22,44 @@ Every other mode, corner and keyword stands on `signoff/pending`.
 
 The pad is biased as a GPIO in normal operation, as the deck `decks/gpio_bias.sp` states pin by pin. DM[2:0], SLOW, OE_N and OUT are voltage sources set per point, and the pad is driven by the source `VPAD`. Current into the pad is the negative of the branch current `i(vpad)`.
 
-The kit netlist is prepared in a copy in the run folder. Every device below the cell whose model is a subcircuit-wrapped kit device is checked against the bins of the corner's model files. A device that fits no bin is an error, except the ESD nfet of `sky130_fd_io__signal_5_sym_hv_local_5term` (W = 5.4 um, L = 0.6 um, below the least bin width of 17.5 um), which is simulated as `sky130_fd_pr__nfet_g5v0d10v5` of the same size. The substitution is named in the file's [Notes]. The same preparation is applied to the netlist that `signoff` hands the playback bench.
+### 2.1 Extraction
 
-The effect of the substitution was measured once against the netlist with that device removed. The table below gives the figures at tt from the runs of 2026-12-19 `oblique-trace characterise --config config/ci.toml` and `oblique-trace characterise --config config/esd_removed.toml --out-of-bin remove`, with C_comp by the falling ramp of section 4 and the currents read from the driver-off sweeps.
+The pad is extracted from the kit's Magic layout (`libs.ref/sky130_fd_io/mag`) by the script `decks/extract_c.tcl`, which `oblique-trace extract` and every characterisation run before they simulate. Magic flattens the layout, makes the ports of the kit's schematic again on the top cell's labels, and extracts it with junction areas and perimeters and every coupling capacitance (`cthresh 0`), but no wiring resistance. Magic writes 7437 capacitors of zero value under `cthresh 0`, and these are left out of the netlist, because they only slow the matrix. The flat netlist is wrapped in a subcircuit of the schematic's name and port order, so the bias deck instantiates it as it did the schematic. A port of the schematic that the layout does not carry, a layout that Magic cannot read, or a script that stops before its end fails the extraction. The netlist is written to `build/extracted/` with a stamp that hashes the script, the Magic set-up, Magic's version and every `.mag` file of the kit's folder, and is extracted again only when one of them changes.
+
+`signoff extract` was meant to give this netlist. Its match of layout and schematic fails on two `res_generic_m1` of the layout (94 against 92 after merging): the annular metal shorts of the two local ESD clamps in the input path, whose inner end is an open metal piece in the layout, while the kit schematic ties it back to VDDIO_Q. `signoff` drops the schematic's pair as shorted dummies and keeps the layout's pair, and then writes no netlist. The project's own extraction stands in for the characteriser (`brief:signoff_extract` on the pending list). The playback bench simulates the extraction that `signoff run` hands it, so the model and its verification come from two extractions of the same layout.
+
+The table below compares the two extractions, from the runs of 2026-12-19 `oblique-trace extract` and `signoff run signoff/gpio.toml --only spec`.
+
+| Item | Own extraction | Extraction of `signoff run` |
+|---|---|---|
+| MOS devices | 1799 | 1799 |
+| `res_generic_m1`, `_po`, `_l1` | 130, 37, 0 | 135, 45, 8 |
+| capacitors | 11085 | 11237 |
+| capacitance at PAD | 0.5804 pF | 0.5763 pF |
+| total capacitance | 7.77 pF | 7.73 pF |
+
+The resistors that only one extraction holds are metal, poly and local-interconnect markers of a few milliohms. Single ngspice runs of the bench deck on both netlists (the own one before `rshunt` was added, that of `signoff` with it; the decks were not kept) gave the same driver-low current to five digits at -3.895 V, 0.105 V and 7.105 V.
+
+### 2.2 Preparation
+
+The netlist is prepared in a copy in the run folder. Every device below the cell whose model is a subcircuit-wrapped kit device is checked against the bins of the corner's model files. A device that fits no bin is an error, except the ESD nfet `sky130_fd_pr__esd_nfet_g5v0d10v5` of the local input protection (W = 5.57 um, L = 0.6 um in the layout and 5.4 um in the schematic, below the least bin width of 17.5 um), which is simulated as `sky130_fd_pr__nfet_g5v0d10v5` of the same size. The extraction has two such devices. Each substitution is named in the file's [Notes]. The same preparation is applied to the netlist that `signoff` hands the playback bench.
+
+The bias deck sets `rshunt = 1e12`, which ties every node to ground through 1 Tohm. The extraction holds 211 metal pieces that touch only capacitors (counted on the netlist of 2026-12-19), and without a DC path they make the operating point singular. The extraction that `signoff` hands the bench carries its own ties of 1e15 ohm, and on it the first point of the driver-low sweep converged only with `rshunt`.
+
+The effects of the substitution and of `rshunt` were measured once. The table below gives the figures at tt from the runs of 2026-12-19: `oblique-trace characterise --config config/ci.toml` (substituted, with `rshunt`), `oblique-trace characterise --config config/esd_removed.toml --out-of-bin remove` (removed, with `rshunt`), and for `rshunt` the first of these commands before it was added to the deck. On the schematic, `rshunt` is measured by `--config config/schematic.toml --kit config/kit_schematic.toml` against the committed sample of the previous release, which `make models` wrote from the schematic without it. Currents are read from the written tables.
 
 | Figure | Substituted | Removed | Difference |
 |---|---|---|---|
-| C_comp | 0.6107 pF | 0.6070 pF | 0.0037 pF (0.6%) |
-| driver-off current at -1 V | -0.332986 A | -0.332746 A | 0.24 mA (0.07%) |
-| driver-off current at Vio + 1 V | 0.08381949 A | 0.08381949 A | below 1e-8 A |
+| C_comp | 1.9937 pF | 1.9846 pF | 0.0091 pF (0.5%) |
+| [GND Clamp] at -1 V | -0.250026 A | -0.249735 A | 0.29 mA (0.1%) |
+| [POWER Clamp] at Vio + 1 V | 0.00679494 A | 0.00679494 A | below 1e-8 A |
+
+| Netlist | C_comp without `rshunt` | C_comp with `rshunt` |
+|---|---|---|
+| extraction, with its zero-value capacitors | 1.99396 pF | 1.99391 pF |
+| schematic | 0.6107 pF | 0.6100 pF |
+
+Leaving the zero-value capacitors out moved C_comp of the extraction from 1.99391 pF to 1.99370 pF (0.01%), and halved the time of each sweep and ramp (section 8).
 
 ## 3 I-V tables
 
@@ -41,7 +71,16 @@ Each table is reduced to at most 100 rows by a greedy piecewise-linear decimatio
 
 C_comp is the charge drawn by the pad over a swing between 0 and Vio divided by Vio, with the driver off (OE_N = Vcore). The characteriser takes it from a linear ramp of the pad from Vio down to 0 V in 2 us, followed by a hold of 20 us at 0 V, with the driver-off DC current of the rising threshold sweep subtracted. The hold is long because internal nodes of the pad relax with time constants near 1 us, and their charge belongs to the swing. The run fails when the current of its last sample differs from the DC current by more than 0.1% of the ramp current.
 
-The first method, AC analyses at 21 bias points, was dropped because it misses charge. The small-signal capacitance at fixed bias points cannot see the charge of internal state changes along the swing (the input buffer switching at its trip point and a further step near 1 V). The table below gives the figures at tt of the runs that showed it, all of 2026-12-19. The rows for 21 bias points and for the 200 ns ramp are the characterisation and the playback bench of that day's `signoff run`. The other rows come from job files run by `oblique-trace worker` on the bias deck of that day, which were not kept in the project.
+The table below gives C_comp at tt on the two netlists and the kit Liberty's PAD capacitance, from the runs of 2026-12-19 named in section 2.2. A single AC analysis at 1 MHz with the pad at 1.65 V (an ngspice run of the bias deck, not kept) split the extraction's figure: 0.92 pF with every extracted capacitor removed, so that only devices and their junctions remain, and 1.97 pF with all of them.
+
+| Source | C_comp |
+|---|---|
+| extraction, falling ramp of the characteriser | 1.9937 pF |
+| extraction of `signoff run`, rising ramp of the playback bench | 1.9874 pF |
+| schematic, falling ramp of the characteriser | 0.6100 pF |
+| kit Liberty, PAD capacitance at tt | 1.1172 pF |
+
+The first method, AC analyses at 21 bias points, was dropped because it misses charge. These figures are of the schematic netlist. The small-signal capacitance at fixed bias points cannot see the charge of internal state changes along the swing (the input buffer switching at its trip point and a further step near 1 V). The table below gives the figures at tt of the runs that showed it, all of 2026-12-19. The rows for 21 bias points and for the 200 ns ramp are the characterisation and the playback bench of that day's `signoff run`. The other rows come from job files run by `oblique-trace worker` on the bias deck of that day, which were not kept in the project.
 
 | Method | C_comp |
 |---|---|
@@ -72,7 +111,9 @@ The table below gives the figures that verify prints.
 | iv_error_pct | worst over the four tables of abs(I_file - I_spice) over the table's peak current, in %, between -3.6 V and 7.2 V in the table's reference; a table short of that range is held at its end rows, as pwl() holds it | 2 |
 | iv_local_error_pct | worst over the driver-low, driver-high and driver-off states of abs(I_sum - I_spice) over max(abs(I_spice), 1% of the driver's peak current between 0 and Vio), in %, from -1 V to Vio + 1 V, where I_sum is the sum of the tables that state uses | 2 |
 | ccomp_error_pct | abs(file C_comp of the corner - C_comp of a rising 1 us ramp) over the latter, in % | 3 |
-| kit_ccomp_error_pct | abs(file C_comp - PAD capacitance of the kit Liberty at the matching corner) over the latter, in % | reported |
+| kit_ccomp_error_pct | abs(file C_comp - PAD capacitance of the kit Liberty at the matching corner) over the latter, in % | 10 |
+
+The characteriser computes kit_ccomp_error_pct too, from the bound of the [[spec]] row in `signoff/gpio.toml` (or the configuration given by `--spec`) and the kit Liberty of every corner that the C_comp corner line names. A model that misses the bound at a corner is withheld: it is written to `withheld/` under the run's output folder, with a [Notes] line that names the corner, its error and the bound, and is left out of the file. A file none of whose models is within the bound is not written, and the run fails. gpio_strong misses the bound at tt (78.45%), so `sky130_gpio.ibs` is not written in this release.
 
 ## 7 Hand checks
 
@@ -84,6 +125,8 @@ The figures are compared with hand calculations by the tests listed below.
 | C_comp | a plain 2 pF capacitor at the same pad, and a synthetic 2 pF ramp with leakage | `tests/hand_check.rs`, `ccomp` unit tests |
 | Vinl and Vinh | an ideal hysteresis buffer with unequal trip points that differ at each corner | `thresholds` unit tests |
 | iv_error_pct, C_comp by ramp | a 50 ohm table against closed-form points, a table off by a factor of 2, a 2 pF ramp with a swapped sign | `figures` unit tests |
+| junction share of C_comp | the area, sidewall and gate-edge junction capacitance of one extracted pull-down drain (AD = 3.875 um2, PD = 6.55 um, W = 5 um) from the kit's BSIM4 parameters at 25 C, against an AC of that device with and without its AD and PD at 0.5, 1.65 and 3.3 V, within 0.1%; a doubled area, swapped sidewall and gate-edge coefficients, a twice-counted gate edge and missing temperature terms all fail | `tests/junction_cap.rs` |
+| extraction | two metal plates of a hand layout, in the schematic's port order, the larger plate with the larger capacitance to the substrate; a port the layout lacks and a garbled layout fail | `tests/extraction.rs` |
 
 ## 8 Measured figures
 

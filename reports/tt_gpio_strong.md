@@ -1,5 +1,7 @@
 # gpio_strong at tt: figures of the first release
 
+The figures of this report are of the kit's schematic netlist, before the pad was characterised on the extraction of its layout. The runs on the extraction are in `reports/extracted_netlist.md`.
+
 ## 1 Runs
 
 The figures below come from the runs listed in this table, made on this machine on 2026-12-19 with ngspice-45 (libngspice).
