@@ -408,5 +408,10 @@ Xlocal G PAD 0 0 local
         assert!(text.contains("X520 VSSD VSSD net_3_36_188_405 VSSD sky130_fd_pr__nfet_g5v0d10v5 ad=3.767"), "{text}");
         assert!(text.contains("X22 PAD net_68_11_149_19 VSSIO VSSIO sky130_fd_pr__nfet_g5v0d10v5"));
         assert!(prepare_file(&folder.join("absent.spice"), &dest, "sky130_fd_io__top_gpiov2", &bins(), OutOfBin::Substitute).is_err());
+
+        // a pad finger of the extraction outside every bin is named
+        let text = std::fs::read_to_string(&source).unwrap().replace("w=5 l=0.6", "w=5 l=2.0");
+        let e = prepare(&text, "sky130_fd_io__top_gpiov2", &bins(), OutOfBin::Substitute).unwrap_err().to_string();
+        assert!(e.contains("X22") && e.contains("fits no model bin"), "{e}");
     }
 }
