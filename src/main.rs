@@ -109,15 +109,7 @@ fn run(cli: Cli) -> Result<()> {
         }
         Verb::Extract { kit } => {
             let kit = config::Kit::read(&kit)?;
-            let layout = pad::extract::extract(&root, &kit)?;
-            eprintln!(
-                "extract: {} {}: {} devices, {} capacitors, {:.1} s",
-                if layout.reused { "reused" } else { "wrote" },
-                layout.netlist.display(),
-                layout.devices,
-                layout.capacitors,
-                layout.seconds
-            );
+            eprintln!("extract: netlist {}", pad::extract::extract(&root, &kit)?.describe());
             Ok(())
         }
         Verb::Cost { corner, config, limits, kit } => {

@@ -398,15 +398,7 @@ pub fn characterise(options: &Options) -> Result<Vec<PathBuf>> {
     let kit = Kit::read(&options.kit)?;
     let package = PackageValues::read(&options.package)?;
     if kit.extraction.is_some() {
-        let layout = extract_layout(&options.root, &kit)?;
-        eprintln!(
-            "characterise: {} {}: {} devices, {} capacitors{}",
-            if layout.reused { "reused the extraction" } else { "extracted" },
-            layout.netlist.display(),
-            layout.devices,
-            layout.capacitors,
-            if layout.reused { String::new() } else { format!(", {:.1} s", layout.seconds) }
-        );
+        eprintln!("characterise: netlist {}", extract_layout(&options.root, &kit)?.describe());
     }
     let modes: Vec<Mode> = run.modes.iter().map(|m| modes::find(m)).collect::<Result<_>>()?;
     for mode in &modes {

@@ -168,10 +168,17 @@ pub struct Extracted {
     pub seconds: f64,
 }
 
+impl Extracted {
+    pub fn describe(&self) -> String {
+        let how = if self.reused { "reused".to_string() } else { format!("extracted in {:.1} s", self.seconds) };
+        format!("{} ({how}): {} devices, {} capacitors", self.netlist.display(), self.devices, self.capacitors)
+    }
+}
+
 fn count(text: &str) -> (usize, usize) {
     let mut devices = 0;
     let mut capacitors = 0;
-    for line in text.lines() {
+    for line in text.lines().filter(|l| !l.starts_with("Xflat ")) {
         match line.chars().next().map(|c| c.to_ascii_uppercase()) {
             Some('C') => capacitors += 1,
             Some('X') | Some('R') | Some('M') | Some('D') => devices += 1,

@@ -23,7 +23,7 @@ The table below gives C_comp at tt on both netlists and its error against the ki
 | extraction of `signoff run` (playback bench, rising ramp) | 1.9874 pF | 77.89 |
 | kit schematic netlist (characteriser, falling ramp) | 0.6100 pF | 45.40 |
 
-The bound of kit_ccomp_error_pct is 10%, so gpio_strong is withheld and `sky130_gpio.ibs` is not written. The withheld model is written to `build/models/withheld/sky130_gpio.ibs` by CI and to `models/withheld/sky130_gpio.ibs` by `make models`. The two extractions agree with each other within 0.32%, and the extraction that the bench simulates is made by `signoff` itself, so the difference from the kit Liberty is not a fault of the project's extraction. An AC analysis at 1.65 V split the extracted figure into 0.92 pF of devices and junctions and 1.05 pF of wiring (method section 4).
+The bound of kit_ccomp_error_pct is 10%, so gpio_strong is withheld and `sky130_gpio.ibs` is not written. The withheld model is written to `build/models/withheld/sky130_gpio.ibs` by CI and to `models/withheld/sky130_gpio.ibs` by `make models`. The two extractions agree with each other within 0.32%, and the extraction that the bench simulates is made by `signoff` itself, so the difference from the kit Liberty is not a fault of the project's extraction. An AC analysis at 1.65 V split the extracted figure into 0.92 pF of devices and junctions and 1.05 pF of wiring (method section 4). Of the wiring, 0.58 pF are capacitors with a terminal on PAD itself, the largest to VDDIO (0.152 pF), VSSIO (0.121 pF) and VSSD (0.107 pF). The other 0.47 pF lie on nets that move with PAD, which were not split further.
 
 ## 3 Verification of the withheld model
 
