@@ -64,4 +64,4 @@ The table below gives the load and the 12 ns transient of architecture section 2
 
 The characterisation job on the extraction took 35.6 s to load and 216.7 s of analyses: 38.3 to 39.5 s for each DC sweep, 72.8 s for the C_comp ramp and 13.6 and 13.8 s for the threshold sweeps. On the schematic the same job took 13.5 s and 58.4 s. Magic's netlist first held 7437 capacitors of zero value, and with them the sweeps took 71.5 to 75.7 s, the ramp 127.3 s and the 12 ns transient 115.5 s. The playback bench on the extraction of `signoff run` took 26.0 s to load and 210.1 s of analyses.
 
-The CI budget of architecture section 7.2 (53 core-minutes, about 35 minutes on 2 cores) rests on a 12 ns transient of 25 s and a DC sweep of 20 s. With the extraction these become about 58 s and 39 s, so the characterisation and verification steps (34 core-minutes) grow by a factor of about 2, and the budget grows to about 87 core-minutes, or about 44 minutes on 2 cores, within the 60 minutes that CI allows. This is an estimate from the figures above and was not run. The sample of this release is one job of characterisation and one of verification at tt. A clean-clone run of `.ci/run` stops after the characterisation, because the file is not written.
+The CI budget of architecture section 7.2 (53 core-minutes, about 35 minutes on 2 cores) rests on a 12 ns transient of 25 s and a DC sweep of 20 s. With the extraction these become about 58 s and 39 s, so the characterisation and verification steps (34 core-minutes) grow by a factor of about 2, and the budget grows to about 87 core-minutes, or about 44 minutes on 2 cores, within the 60 minutes that CI allows. This is an estimate from the figures above and was not run. The sample of this release is one job of characterisation and one of verification at tt. A run of `.ci/run` on a clean clone with an empty HOME and an empty cache, on 2026-12-19 at the change that prints the pending list after a failed run, stopped after the characterisation with exit 2, because the file is not written. It took 274 s of wall time, in which 155 tests passed, the extraction took 13.5 s and the characterisation job 28.9 s of load and 200.0 s of analyses, with C_comp 1.9936 pF.
