@@ -26,7 +26,7 @@ The pad is biased as a GPIO in normal operation, as the deck `decks/gpio_bias.sp
 
 The pad is extracted from the kit's Magic layout (`libs.ref/sky130_fd_io/mag`) by the script `decks/extract_c.tcl`, which `oblique-trace extract` and every characterisation run before they simulate. Magic flattens the layout, makes the ports of the kit's schematic again on the top cell's labels, and extracts it with junction areas and perimeters and every coupling capacitance (`cthresh 0`), but no wiring resistance. Magic writes 7437 capacitors of zero value under `cthresh 0`, and these are left out of the netlist, because they only slow the matrix. The flat netlist is wrapped in a subcircuit of the schematic's name and port order, so the bias deck instantiates it as it did the schematic. A port of the schematic that the layout does not carry, a layout that Magic cannot read, or a script that stops before its end fails the extraction. The netlist is written to `build/extracted/` with a stamp that hashes the script, the Magic set-up, Magic's version and every `.mag` file of the kit's folder, and is extracted again only when one of them changes.
 
-`signoff extract` was meant to give this netlist. Its match of layout and schematic fails on two `res_generic_m1` of the layout (94 against 92 after merging): the annular metal shorts of the two local ESD clamps in the input path, whose inner end is an open metal piece in the layout, while the kit schematic ties it back to VDDIO_Q. `signoff` drops the schematic's pair as shorted dummies and keeps the layout's pair, and then writes no netlist. The project's own extraction stands in for the characteriser (`brief:signoff_extract` on the pending list). The playback bench simulates the extraction that `signoff run` hands it, so the model and its verification come from two extractions of the same layout.
+`signoff extract` was meant to give this netlist. Its match of layout and schematic fails on two `res_generic_m1` of the layout (94 against 92 after merging): the annular metal shorts of the two local ESD clamps in the input path, whose inner end is an open metal piece in the layout, while the kit schematic ties it back to VDDIO_Q. `signoff` drops the schematic's pair as shorted dummies and keeps the layout's pair, and then writes no netlist. With those two ends opened in a scratch copy of the schematic, which was not kept, the topology matched and the match stopped on six `res_generic_m2` markers of the strong pull-down, whose W is 0.26 um in the schematic and 0.65 um in the layout. The two views of the kit differ in these markers, and the kit's files are not edited. The project's own extraction stands in for the characteriser (`brief:signoff_extract` on the pending list). The playback bench simulates the extraction that `signoff run` hands it, so the model and its verification come from two extractions of the same layout.
 
 The table below compares the two extractions, from the runs of 2026-12-19 `oblique-trace extract` and `signoff run signoff/gpio.toml --only spec`.
 
