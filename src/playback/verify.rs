@@ -8,7 +8,7 @@ use anyhow::{Context, Result, anyhow, bail};
 
 use super::figures::{self, ccomp_from_ramp, iv_error_pct, iv_local_error_pct, percent_error, worst};
 use super::interp::pwl;
-use crate::config::{Kit, expand, liberty_pad_capacitance};
+use crate::config::{Kit, expand};
 use crate::ibis::model::{Column, IbisFile, IvTable, Model};
 use crate::ibis::{parser, rules};
 use crate::pad::bench::{analysis, bias_deck, ramp_point};
@@ -359,8 +359,7 @@ pub fn verify(options: &Options) -> Result<()> {
     }
     let results = worker::run_jobs(jobs, &folder.join("runs"), options.workers)?;
 
-    let liberty = std::fs::read_to_string(kit.liberty(&corner.name)?)?;
-    let kit_ccomp = liberty_pad_capacitance(&liberty)?;
+    let kit_ccomp = kit.pad_capacitance(&corner.name)?;
 
     let mut iv = Vec::new();
     let mut local = Vec::new();
