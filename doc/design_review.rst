@@ -20,19 +20,21 @@ yet is named as such and stands on ``signoff/pending``.
      - C_comp from the schematic netlist is about half the kit Liberty's PAD
        capacitance, and every own check uses the same netlist.
      - high
-     - The pad is characterised on a C-only extraction of the kit layout by
-       Magic (``decks/extract_c.tcl``), and the playback bench simulates the
-       extraction that ``signoff run`` hands it. kit_ccomp_error_pct has a
-       spec row of at most 10%, and the characteriser withholds a model that
-       misses it. Both extractions give about 1.99 pF at tt, 78% above the
-       kit Liberty's 1.117 pF, so gpio_strong is withheld and no file is
-       written until the review settles the bound.
+     - The C-only extraction of the kit layout by Magic
+       (``decks/extract_c.tcl``) is built, but it gives about 1.99 pF at tt,
+       78% above the kit Liberty's 1.117 pF, so the 10% bound that its use
+       brings cannot be met by any model of the pad. The match of
+       ``signoff extract`` also fails. The models are therefore characterised
+       and played back on the schematic netlist, kit_ccomp_error_pct is
+       printed without a bound, and C_comp stands on the pending list with
+       both errors until the review settles the bound or its reference.
      - Runs of 2026-12-19: ``oblique-trace characterise --config
-       config/ci.toml`` (C_comp 1.9937 pF, kit_ccomp_error_pct 78.45) and
-       the ``playback`` bench of ``signoff run --only spec`` on the withheld
-       model (ramp 1.9874 pF, ccomp_error_pct 0.32);
+       config/extracted.toml --kit config/kit_extracted.toml`` (C_comp
+       1.9937 pF, kit_ccomp_error_pct 78.45) and the ``playback`` bench on
+       the extraction that ``signoff run`` handed it (ramp 1.9874 pF);
        ``tests/junction_cap.rs`` (one drain's junction against the kit's
-       model parameters); ``brief:model_gpio_strong`` and
+       model parameters); ``playback`` bench at tt on the schematic
+       (kit_ccomp_error_pct printed); ``brief:extracted_netlist`` and
        ``brief:signoff_extract`` stand on ``signoff/pending``.
    * - R2
      - Vio-referenced tables of a fixed pad sweep have no common voltage

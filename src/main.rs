@@ -48,7 +48,7 @@ enum Verb {
     },
     /// Extract the kit layout into the netlist that the kit configuration names
     Extract {
-        #[arg(long, default_value = "config/kit.toml")]
+        #[arg(long, default_value = "config/kit_extracted.toml")]
         kit: PathBuf,
     },
     /// Time one load of the pad and one 12 ns transient at a corner

@@ -761,7 +761,7 @@ fn build_file(
         },
     ];
     notes.extend(changes.iter().cloned());
-    notes.push("Every node is tied to ground through 1e12 ohm (rshunt), so that floating metal has a DC path.".into());
+    notes.push("Every node is tied to ground through 1e12 ohm (rshunt), so that every node has a DC path.".into());
     notes.push("The measured effects of the preparation are given in the oblique-trace method, section 2.2.".into());
     notes.extend(withheld.iter().cloned());
     if file.min.is_none() {

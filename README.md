@@ -1,10 +1,10 @@
 # oblique-trace
 
-oblique-trace characterises the sky130 GPIO pad `sky130_fd_io__top_gpiov2` from a C-only extraction of the kit's layout in ngspice and writes IBIS 5.1 driver models for signing off board links. It drives ngspice in-process through the libngspice shared API, reads every written file back with its own parser and rule check, and plays the file back against the transistor pad.
+oblique-trace characterises the sky130 GPIO pad `sky130_fd_io__top_gpiov2` from the kit's schematic netlist in ngspice and writes IBIS 5.1 driver models for signing off board links. It drives ngspice in-process through the libngspice shared API, reads every written file back with its own parser and rule check, and plays the file back against the transistor pad.
 
 ## 1 Design
 
-The characteriser extracts the kit's Magic layout of the pad with junction areas and wiring capacitance (`decks/extract_c.tcl`), loads the pad once per corner and drive mode in a worker process, sweeps it with `alter` and analysis commands, and stores every simulated vector in a content-addressed cache under `build/cache/`. The vectors are turned into I-V tables, C_comp and input thresholds, and the writer produces the `.ibs` file. A model whose C_comp misses the bound of kit_ccomp_error_pct against the kit Liberty is withheld in a file of its own under `withheld/`, and a file that would hold no model is not written. Verification reads that file with the parser, simulates the transistor pad at points the characteriser never saw, and prints the figures that `signoff` judges.
+The characteriser prepares the kit's netlist of the pad, loads it once per corner and drive mode in a worker process, sweeps it with `alter` and analysis commands, and stores every simulated vector in a content-addressed cache under `build/cache/`. The vectors are turned into I-V tables, C_comp and input thresholds, and the writer produces the `.ibs` file. Where a [[spec]] row bounds kit_ccomp_error_pct, a model whose C_comp misses that bound against the kit Liberty is withheld in a file of its own under `withheld/`, and a file that would hold no model is not written. A C-only extraction of the kit's Magic layout (`decks/extract_c.tcl`) is characterised for comparison with `config/kit_extracted.toml`. Verification reads that file with the parser, simulates the transistor pad at points the characteriser never saw, and prints the figures that `signoff` judges.
 
 Each worker job prints a line when it starts, with its corner, modes, the points to simulate and the points found in the cache, and a line when it ends, with the seconds spent loading the circuit and running analyses. Where standard error is a terminal, the points of each job are shown as a progress bar instead of a line each. The same seconds are recorded in the job's `done.toml` under `build/runs/`.
 
@@ -13,7 +13,7 @@ The table below lists the commands.
 | Command | Job |
 |---|---|
 | `oblique-trace characterise --config FILE` | run the sweeps of a configuration and write its `.ibs` files |
-| `oblique-trace extract` | extract the kit layout into the netlist that `config/kit.toml` names (characterise does it first) |
+| `oblique-trace extract` | extract the kit layout into the netlist that `config/kit_extracted.toml` names (characterise does it first with that kit configuration) |
 | `oblique-trace cost --kit FILE` | time one load of the pad and one 12 ns transient with a 10 ps step limit at tt |
 | `oblique-trace check FILE.ibs` | parse a file and apply the rule check |
 | `oblique-trace verify --corner NAME --ibs FILE` | play a file back against the transistor pad (the `playback` bench of `signoff`) |
@@ -31,7 +31,7 @@ The two commands below build and run the project from its root.
 | `make models` | builds the tool and characterises with the default configuration (`config/default.toml`), writing `models/sky130_gpio.ibs` |
 | `make test` | runs the unit and integration tests, characterises the CI sample into `build/models/`, checks it, and runs `signoff run signoff/gpio.toml` |
 
-The project needs the following tools of the machine: a Rust toolchain, ngspice 45 built as the shared library libngspice, Magic 8.3, the sky130A kit under `$PDK_ROOT`, and `signoff`. `signoff` is the project's sign-off tool. Only a run whose last line is SIGNOFF PASS is signed off.
+The project needs the following tools of the machine: a Rust toolchain, ngspice 45 built as the shared library libngspice, Magic 8.3, the sky130A kit under `$PDK_ROOT`, and `signoff`. Magic is needed by the extraction and its tests. `signoff` is the project's sign-off tool. Only a run whose last line is SIGNOFF PASS is signed off.
 
 The specification's part of the sign-off (kind, kit, corners and the bounds of the [[spec]] rows) is `signoff/gpio.limits.toml`, an unchanged copy of the locked specification, and `signoff run` fails when the two differ. Benches, the cell and the planted faults are in `signoff/gpio.toml`. A corner or [[spec]] row that a new part brings is added to `signoff/gpio.toml` and moves into the locked file at the next review.
 
@@ -39,4 +39,4 @@ The specification's part of the sign-off (kind, kit, corners and the bounds of t
 
 `signoff/pending` lists every figure not met yet and every mode, corner, fault and part not built yet, each with its reason. CI prints it, and no release is made while it holds a row.
 
-In this release the only model, gpio_strong, is withheld: its C_comp from the extraction is 78% above the kit Liberty's PAD capacitance at tt, against a bound of 10% (`brief:model_gpio_strong`). `make models` and `make test` therefore stop after the characterisation with that message, and the withheld model is in `models/withheld/sky130_gpio.ibs`.
+In this release the models are characterised on the kit's schematic netlist, whose C_comp is 45% below the kit Liberty's PAD capacitance at tt. The C-only extraction of the kit layout gives 78% above it, so no netlist of the pad meets the bound of 10% that use of the extraction brings, and the match of `signoff extract` fails (`brief:extracted_netlist`, `brief:signoff_extract`).

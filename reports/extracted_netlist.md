@@ -2,6 +2,8 @@
 
 ## 1 Runs
 
+The extraction was the netlist of the models from 2026-12-19 until 2026-12-20, when the models returned to the kit's schematic netlist (method section 2.3), so the runs below are comparison runs. The configuration files of those runs have since been renamed: `config/kit.toml` of that day is now `config/kit_extracted.toml`, its `config/ci.toml` job is `config/extracted.toml`, and its `config/kit_schematic.toml` and `config/schematic.toml` are now `config/kit.toml` and `config/ci.toml`. On 2026-12-19 `signoff/gpio.toml` gave the cell its layout, which it no longer does.
+
 The figures below come from the runs in this table, made on this machine (8 cores) on 2026-12-19 with ngspice-45 (libngspice) and Magic 8.3.629. Up to three runs shared the machine at a time, so the seconds are those of a loaded machine.
 
 | Run | Command | Work |

@@ -1,6 +1,6 @@
 # gpio_strong at tt: figures of the first release
 
-The figures of this report are of the kit's schematic netlist, before the pad was characterised on the extraction of its layout. The runs on the extraction are in `reports/extracted_netlist.md`.
+The figures of this report are of the kit's schematic netlist, on which the models are characterised, in the first release. The runs on the extraction of the layout are in `reports/extracted_netlist.md`.
 
 ## 1 Runs
 
