@@ -19,8 +19,8 @@ VDM1  DM1  0 DC 0
 VDM0  DM0  0 DC 0
 VSLOW SLOW 0 DC 0
 VOEN  OE_N 0 DC {vcore}
-VOUT  OUT  0 DC 0
+VOUT  OUT  0 {out_source}
 
-* pad source
-VPAD PAD 0 {pad_source}
+* pad load
+{load}
 .end

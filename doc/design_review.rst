@@ -3,7 +3,7 @@ Design review findings
 
 The table below holds the findings of the design review of the architecture
 (R1 to R12), the cases of the second review of the plan that held for it
-(S1 to S5), and the findings of the project's own runs (F1 to F3). Each row gives the failing case, its severity, the fix or the
+(S1 to S5), and the findings of the project's own runs (F1 to F7). Each row gives the failing case, its severity, the fix or the
 reason for none, and the test or run that covers it. A part that is not built
 yet is named as such and stands on ``signoff/pending``.
 
@@ -102,21 +102,30 @@ yet is named as such and stands on ``signoff/pending``.
        from the file under test.
      - high
      - Results are cached by content; a fault's build rewrites the file from
-       the cache, and the bench's transistor runs are cache hits.
-     - The CI run time of ``signoff run`` with three faults. Reference nets
-       are not built yet.
+       the cache, and the bench's transistor runs are cache hits. The package
+       of the reference nets comes from ``config/package.toml`` by corner,
+       never from the file.
+     - The CI run time of ``signoff run`` with three faults, whose transistor
+       net runs are cache hits; ``nets`` and ``config`` unit tests of the
+       package column.
    * - R11
      - Verification and characterisation budgets were undercounted.
      - medium
      - One circuit load per job with points set by ``alter``; transient step
        limits and windows bounded by count; a settle check on the last sample.
      - The C_comp ramp of the ``playback`` bench fails when its last sample
-       has not settled; the CI wall time. Waveform windows are not built yet.
+       has not settled; every waveform and net run fails when its pad or far
+       end moves by more than 0.1% of its swing over the last 5% of its
+       window (``waveform`` and ``timing`` unit tests); windows from the
+       Elmore delay and flight time of each load, steps bounded by count
+       (``nets`` unit tests); the CI wall time.
    * - R12
      - Most committed models would never be played back.
      - high
      - ``make models`` plays back every model at every corner.
-     - Not built yet (``brief:make_models_signoff``).
+     - ``make models`` plays back both models on all five nets at tt through
+       ``signoff run --only spec``; the other corners are not built yet
+       (``brief:make_models_signoff``).
    * - S1
      - Open-drain and open-source models get a timing load at Vmeas, which
        they never cross.
@@ -183,3 +192,42 @@ yet is named as such and stands on ``signoff/pending``.
        without the transient operating point after it.
      - The ``playback`` bench at tt on signoff's extraction (2026-12-19);
        ``session`` unit test of failure lines.
+   * - F4
+     - Ku and Kd solved from two fixture waveforms that were decimated on
+       their own time columns were off the hand pad's known ramp after the
+       edge by 0.081 with a three-point dV/dt at the rows, and by 0.107 at
+       the middles of the merged intervals (hand check runs with 10 ns
+       windows and 5 ps steps).
+     - high
+     - The two fixtures of an edge share one decimated time column, and the
+       solver works at the middle of each interval, where both waveforms are
+       straight and dV/dt is the slope of the written table.
+     - ``tests/hand_check.rs`` (0.0035 off the interval means, 0.025 in the
+       intervals that hold a corner of the ramp); ``waveform`` unit tests of
+       the shared column.
+   * - F5
+     - The kit pad reaches about 80% of its swing into 50 ohm within 5 ns and
+       the rest with a time constant near 20 ns, so a 10 ns window failed the
+       settle check of the first waveform run.
+     - medium
+     - Windows start from an allowance of 150 ns, with a step limit of 20 ps
+       and at most 20000 steps.
+     - The settle check of every waveform and net run at tt.
+   * - F6
+     - On mid_term the kit pad falls with a shelf near 1.5 V, close to the
+       midway threshold, and the two-fixture Ku and Kd place the shelf of
+       this load lower, so the model crosses early.
+     - medium
+     - None in this release: the net is left out of the CI sample and its
+       figures stand on the pending list.
+     - ``make models`` (all five nets); ``brief:net_mid_term``.
+   * - F7
+     - With the end-level rule of the waveforms, the characteriser's own rule
+       check refuses the files of the planted faults sign_flip and
+       pullup_absolute, so their builds fail before the playback bench can
+       judge iv_error_pct, and ``signoff`` counts a failed build as no catch.
+     - medium
+     - The two [[fault]] entries run ``make ci-models`` as their command and
+       expect the rule name waveform-ends in its output. iv_error_pct against
+       a flipped sign and a factor of 2 stays in the ``figures`` unit tests.
+     - The faults check of ``signoff run`` in CI.

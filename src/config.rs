@@ -8,7 +8,7 @@ use std::path::{Path, PathBuf};
 use anyhow::{Context, Result, anyhow, bail};
 use serde::Deserialize;
 
-use crate::ibis::model::Tmm;
+use crate::ibis::model::{Column, Tmm};
 
 /// Expands `$PDK_ROOT` from the environment.
 pub fn expand(text: &str) -> String {
@@ -187,6 +187,8 @@ struct PackageFile {
     r_pkg: TmmEntry,
     l_pkg: TmmEntry,
     c_pkg: TmmEntry,
+    #[serde(default)]
+    corner: BTreeMap<String, String>,
 }
 
 #[derive(Debug, Clone, Copy, PartialEq)]
@@ -207,6 +209,24 @@ impl PackageValues {
             values.push(Tmm::new(entry.typ, entry.min, entry.max));
         }
         Ok(PackageValues { r_pkg: values[0], l_pkg: values[1], c_pkg: values[2] })
+    }
+
+    /// R_pkg, L_pkg and C_pkg of the column that `[corner]` gives a corner.
+    pub fn at_corner(path: &Path, corner: &str) -> Result<(f64, f64, f64)> {
+        let values = PackageValues::read(path)?;
+        let file: PackageFile = read(path, "package values")?;
+        let name = file
+            .corner
+            .get(corner)
+            .ok_or_else(|| anyhow!("package values {} give no column for corner {corner}", path.display()))?;
+        let column = match name.as_str() {
+            "typ" => Column::Typ,
+            "min" => Column::Min,
+            "max" => Column::Max,
+            other => bail!("package values {}: corner {corner} names column {other}, not typ, min or max", path.display()),
+        };
+        let pick = |tmm: Tmm| tmm.column(column).ok_or_else(|| anyhow!("package column {name} is empty"));
+        Ok((pick(values.r_pkg)?, pick(values.l_pkg)?, pick(values.c_pkg)?))
     }
 }
 
@@ -260,6 +280,23 @@ mod tests {
         std::fs::write(&path, "r_pkg = 1\n").unwrap();
         assert!(PackageValues::read(&path).is_err());
         assert!(PackageValues::read(&dir.join("absent.toml")).is_err());
+    }
+
+    #[test]
+    fn package_column_follows_the_corner() {
+        let dir = std::env::temp_dir().join(format!("oblique-package-corner-{}", std::process::id()));
+        std::fs::create_dir_all(&dir).unwrap();
+        let path = dir.join("package.toml");
+        let values = "r_pkg = {typ = 0.2, min = 0.1, max = 0.3}\nl_pkg = {typ = 2e-9, min = 1e-9, max = 3e-9}\nc_pkg = {typ = 5e-13, min = 4e-13, max = 6e-13}\n";
+        std::fs::write(&path, format!("{values}[corner]\ntt = \"typ\"\nss = \"min\"\nff = \"max\"\n")).unwrap();
+        assert_eq!(PackageValues::at_corner(&path, "tt").unwrap(), (0.2, 2e-9, 5e-13));
+        assert_eq!(PackageValues::at_corner(&path, "ss").unwrap(), (0.1, 1e-9, 4e-13));
+        assert_eq!(PackageValues::at_corner(&path, "ff").unwrap(), (0.3, 3e-9, 6e-13));
+        assert!(PackageValues::at_corner(&path, "nokit_corner").is_err());
+        std::fs::write(&path, format!("{values}[corner]\ntt = \"middle\"\n")).unwrap();
+        assert!(PackageValues::at_corner(&path, "tt").is_err());
+        std::fs::write(&path, values).unwrap();
+        assert!(PackageValues::at_corner(&path, "tt").is_err());
     }
 
     #[test]

@@ -74,6 +74,13 @@ enum Verb {
         limits: PathBuf,
         #[arg(long, default_value = "config/kit.toml")]
         kit: PathBuf,
+        #[arg(long, default_value = "config/package.toml")]
+        package: PathBuf,
+        #[arg(long, default_value = "config/nets.toml")]
+        nets: PathBuf,
+        /// Nets to play back: ci, all, or a comma-separated list
+        #[arg(long, default_value = "ci")]
+        net_choice: String,
         #[arg(long)]
         jobs: Option<usize>,
     },
@@ -134,12 +141,15 @@ fn run(cli: Cli) -> Result<()> {
             Ok(())
         }
         Verb::Check { file } => ibis::check_file(&file),
-        Verb::Verify { corner, ibs, limits, kit, jobs } => playback::verify::verify(&playback::verify::Options {
+        Verb::Verify { corner, ibs, limits, kit, package, nets, net_choice, jobs } => playback::verify::verify(&playback::verify::Options {
             root,
             corner,
             ibs,
             limits,
             kit,
+            package,
+            nets,
+            net_choice,
             workers: jobs.unwrap_or_else(spice::worker::default_workers),
         }),
         Verb::Pending { file } => pending::check_file(&file),

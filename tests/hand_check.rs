@@ -7,6 +7,7 @@ use std::process::Command;
 
 use oblique_trace::ibis::model::{Column, IbisFile};
 use oblique_trace::ibis::parse;
+use oblique_trace::playback::driver;
 
 const VIO: f64 = 3.3;
 
@@ -20,7 +21,11 @@ fn binary() -> Command {
     command
 }
 
+/// Tests of one configuration share its run folders, so they characterise one at a time.
+static RUN_FOLDERS: std::sync::Mutex<()> = std::sync::Mutex::new(());
+
 fn characterise(config: &str) -> IbisFile {
+    let _serial = RUN_FOLDERS.lock().unwrap_or_else(|e| e.into_inner());
     let output = binary()
         .args(["characterise", "--config", config])
         .args(["--limits", "tests/cases/hand/limits.toml", "--spec", "tests/cases/hand/limits.toml"])
@@ -96,6 +101,56 @@ fn linear_driver_with_diode_clamps() {
     // the written file passes the rule check
     let check = binary().args(["check", "build/tests/hand/hand_linear_pad.ibs"]).output().unwrap();
     assert!(check.status.success(), "{}", String::from_utf8_lossy(&check.stdout));
+}
+
+/// The pad switches 0.5 ns after OUT, over OUT's own 100 ps edge, so Ku
+/// rises from 0 to 1 between 0.45 and 0.55 ns after OUT's 50% crossing.
+fn known_ramp(t: f64) -> f64 {
+    ((t - 0.45e-9) / 0.1e-9).clamp(0.0, 1.0)
+}
+
+/// The solver works at the middle of each interval of the written rows,
+/// where it gives the interval's mean of Ku and Kd.
+fn interval_mean(from: f64, to: f64) -> f64 {
+    let steps = 1000;
+    (0..steps).map(|k| known_ramp(from + (to - from) * (k as f64 + 0.5) / steps as f64)).sum::<f64>() / steps as f64
+}
+
+#[test]
+fn switching_of_a_known_ramp() {
+    let file = characterise("tests/cases/hand/run.toml");
+    let model = file.model("gpio_strong").unwrap();
+
+    // An interval that holds a corner of the ramp is resolved to one step of
+    // the run (20 ps, a fifth of the ramp), so its mean may be off by half of
+    // the ramp's rise over that step; every other interval is held to 1%.
+    let corners = [0.45e-9, 0.55e-9];
+    let (mut worst, mut worst_corner): (f64, f64) = (0.0, 0.0);
+    for rising in [true, false] {
+        let c = driver::from_waveforms(model, Column::Typ, VIO, model.c_comp.typ, rising).unwrap();
+        let list = if rising { &model.rising_waveforms } else { &model.falling_waveforms };
+        let rows: Vec<f64> = list[0].rows.iter().map(|r| r.time).collect();
+        assert_eq!(c.ku.len(), rows.len() + 1, "the ends and one middle an interval");
+        for (k, (&(t, ku), &(_, kd))) in c.ku.iter().zip(&c.kd).enumerate() {
+            let (from, to) = if k == 0 || k == rows.len() { (t, t) } else { (rows[k - 1], rows[k]) };
+            let mean = if from == to { known_ramp(t) } else { interval_mean(from, to) };
+            let on = if rising { mean } else { 1.0 - mean };
+            let error = (ku - on).abs().max((kd - (1.0 - on)).abs());
+            if corners.iter().any(|&c| c > from && c < to) {
+                worst_corner = worst_corner.max(error);
+            } else {
+                worst = worst.max(error);
+            }
+        }
+    }
+    eprintln!("hand check: worst Ku or Kd error {worst:.4}, {worst_corner:.4} in an interval with a corner");
+    assert!(worst < 0.01, "Ku and Kd differ from the known ramp by {worst}");
+    assert!(worst_corner < 0.1, "Ku and Kd differ from the known ramp by {worst_corner} at a corner");
+
+    // [Ramp] of the same edge: written, rising and falling both positive
+    let ramp = model.ramp.as_ref().expect("[Ramp] written");
+    let (dv, dt) = ramp.dv_r[0].unwrap();
+    assert!(dv > 0.0 && dt > 0.0);
 }
 
 #[test]

@@ -7,16 +7,17 @@ use std::path::{Path, PathBuf};
 
 use anyhow::{Context, Result, anyhow, bail};
 
-use super::{ccomp, decimate, iv, thresholds};
+use super::{ccomp, decimate, iv, thresholds, waveform};
 use crate::config::{FileColumns, Kit, PackageValues, RunConfig, portable};
 use crate::ibis::model::*;
 use crate::ibis::{parser, rules, writer};
-use crate::pad::bench::{analysis, bias_deck, ramp_point};
+use crate::pad::bench::{OUT_DC, OUT_PULSE, analysis, bias_deck, edge_point, fixture_load, pad_source_load, ramp_point};
 use crate::pad::corners::{self, Corner, ModelLine};
 use crate::pad::extract::extract as extract_layout;
 use crate::pad::modes::{self, Mode};
 use crate::pad::netlist::{self, Change, OutOfBin};
 use crate::spice::session::Point;
+use crate::playback::nets::{self, DIE_ESTIMATE, DRIVER_ESTIMATE};
 use crate::spice::worker::{self, Job, JobResult};
 
 // ---------------------------------------------------------------------------
@@ -35,6 +36,8 @@ pub const DECIMATION_RELATIVE: f64 = 0.005;
 pub const DECIMATION_FLOOR_SHARE: f64 = 0.01;
 pub const MAX_IV_ROWS: usize = 100;
 pub const RREF: f64 = 50.0;
+pub const R_FIXTURE: f64 = 50.0;
+pub const LOCAL_WINDOW: f64 = 1.0;
 
 // ---------------------------------------------------------------------------
 // Options
@@ -58,6 +61,7 @@ pub struct CornerDeck {
     pub model_lines: Vec<ModelLine>,
     pub changes: Vec<Change>,
     pub deck: String,
+    pub edge_deck: String,
 }
 
 /// One run folder a configuration, so that runs of two configurations
@@ -103,8 +107,10 @@ fn corner_deck(options: &Options, kit: &Kit, corner: &Corner, pad_source: &str, 
     std::fs::create_dir_all(&folder)?;
     let prepared = folder.join("netlist.spice");
     let changes = netlist::prepare_file(&kit.netlist, &prepared, &kit.cell, &bins, options.out_of_bin)?;
-    let deck = bias_deck(&options.root, &model_text(&model_lines, corner), &prepared, &kit.cell, corner, pad_source)?;
-    Ok(CornerDeck { corner: corner.clone(), model_lines, changes, deck })
+    let models = model_text(&model_lines, corner);
+    let deck = bias_deck(&options.root, &models, &prepared, &kit.cell, corner, OUT_DC, &pad_source_load(pad_source))?;
+    let edge_deck = bias_deck(&options.root, &models, &prepared, &kit.cell, corner, OUT_PULSE, &fixture_load(&options.root)?)?;
+    Ok(CornerDeck { corner: corner.clone(), model_lines, changes, deck, edge_deck })
 }
 
 // ---------------------------------------------------------------------------
@@ -126,7 +132,12 @@ pub fn points(root: &Path, mode: &Mode, corner: &Corner) -> Result<Vec<Point>> {
             ("step", format!("{SWEEP_STEP}")),
         ],
     )?;
-    points.extend(modes::state_sweeps(mode, corner.vcore, &sweep));
+    let sweeps = modes::state_sweeps(mode, corner.vcore, &sweep);
+    if mode.model_type == ModelType::Input {
+        points.extend(sweeps.into_iter().filter(|p| p.label.ends_with("/off")));
+    } else {
+        points.extend(sweeps);
+    }
     points.push(ramp_point(root, mode, corner, RAMP_MAX_STEP, RAMP_DELAY + RAMP_TIME + RAMP_HOLD)?);
     for (label, start, stop, step) in [("up", 0.0, corner.vio, SWEEP_STEP), ("down", corner.vio, 0.0, -SWEEP_STEP)] {
         points.push(Point {
@@ -143,14 +154,90 @@ pub fn points(root: &Path, mode: &Mode, corner: &Corner) -> Result<Vec<Point>> {
     Ok(points)
 }
 
+fn edge_label(rising: bool) -> &'static str {
+    if rising { "rise" } else { "fall" }
+}
+
+/// One edge of a mode into the two fixtures at the die pad.
+pub fn edge_points(root: &Path, mode: &Mode, corner: &Corner, rising: bool) -> Result<Vec<Point>> {
+    let parallel = DRIVER_ESTIMATE * R_FIXTURE / (DRIVER_ESTIMATE + R_FIXTURE);
+    let (window, max_step) = nets::window(parallel * DIE_ESTIMATE, 0.0)?;
+    let edge = edge_label(rising);
+    [("gnd", 0.0), ("vio", corner.vio)]
+        .into_iter()
+        .map(|(fixture, v_fixture)| {
+            edge_point(
+                root,
+                mode,
+                corner,
+                &format!("{edge}_{fixture}"),
+                rising,
+                vec![format!("alter rfix = {R_FIXTURE:e}"), format!("alter vfix dc={v_fixture}")],
+                vec!["v(out)".into(), "v(pad)".into()],
+                window,
+                max_step,
+            )
+        })
+        .collect()
+}
+
 // ---------------------------------------------------------------------------
 // Extraction of one mode at one corner
 // ---------------------------------------------------------------------------
+
+/// Waveforms at the die pad and [Ramp] of one corner.
+pub struct Edges {
+    pub rising: Vec<(f64, Vec<(f64, f64)>)>,
+    pub falling: Vec<(f64, Vec<(f64, f64)>)>,
+    pub ramp_rising: (f64, f64),
+    pub ramp_falling: (f64, f64),
+}
 
 pub struct Extracted {
     pub tables: iv::DriverTables,
     pub c_comp: f64,
     pub trips: thresholds::Trips,
+    pub edges: Option<Edges>,
+}
+
+/// One run of an edge after the settle check on its last samples, with
+/// OUT's 50% crossing as its time zero.
+fn edge_run(result: &JobResult, label: &str) -> Result<(Vec<f64>, Vec<f64>, f64)> {
+    let vectors = result.by_label(label)?;
+    let time = vectors.real("time")?.to_vec();
+    let pad = vectors.real("v(pad)")?.to_vec();
+    let t0 = waveform::edge_reference(&time, vectors.real("v(out)")?).with_context(|| format!("edge {label}"))?;
+    waveform::settled_slope(&time, &pad, SETTLE_SHARE).with_context(|| format!("edge {label}"))?;
+    Ok((time, pad, t0))
+}
+
+/// The two fixtures of an edge on one decimated time column.
+fn edge_pair(result: &JobResult, name: &str, edge: &str, vio: f64) -> Result<Vec<(f64, Vec<(f64, f64)>)>> {
+    let gnd = edge_run(result, &format!("{name}/{edge}_gnd"))?;
+    let high = edge_run(result, &format!("{name}/{edge}_vio"))?;
+    let (time, columns) = waveform::shared_rows(
+        &[(&gnd.0, &gnd.1, gnd.2), (&high.0, &high.1, high.2)],
+        waveform::WAVEFORM_FLOOR_SHARE,
+        waveform::WAVEFORM_RELATIVE,
+        waveform::MAX_WAVEFORM_ROWS,
+    )
+    .with_context(|| format!("{edge} waveforms of {name}"))?;
+    let rows = |k: usize| time.iter().copied().zip(columns[k].iter().copied()).collect();
+    Ok(vec![(0.0, rows(0)), (vio, rows(1))])
+}
+
+/// The waveforms and [Ramp] of a mode from its rising and falling jobs.
+pub fn extract_edges(rise: &JobResult, fall: &JobResult, mode: &Mode, corner: &Corner) -> Result<Edges> {
+    let name = mode.name;
+    let rising = edge_pair(rise, name, "rise", corner.vio)?;
+    let falling = edge_pair(fall, name, "fall", corner.vio)?;
+
+    // [Ramp]: rising into R_load to ground, falling into R_load to Vio
+    let (rise_time, rise_pad, _) = edge_run(rise, &format!("{name}/rise_gnd"))?;
+    let (fall_time, fall_pad, _) = edge_run(fall, &format!("{name}/fall_vio"))?;
+    let ramp_rising = waveform::ramp(&rise_time, &rise_pad).with_context(|| format!("rising [Ramp] of {name}"))?;
+    let ramp_falling = waveform::ramp(&fall_time, &fall_pad).with_context(|| format!("falling [Ramp] of {name}"))?;
+    Ok(Edges { rising, falling, ramp_rising, ramp_falling })
 }
 
 fn sweep_currents(result: &JobResult, label: &str) -> Result<(Vec<f64>, Vec<f64>)> {
@@ -165,12 +252,17 @@ fn sweep_currents(result: &JobResult, label: &str) -> Result<(Vec<f64>, Vec<f64>
 
 pub fn extract(result: &JobResult, mode: &Mode, corner: &Corner) -> Result<Extracted> {
     let name = mode.name;
-    let (voltage, low) = sweep_currents(result, &format!("{name}/low"))?;
-    let (v_high, high) = sweep_currents(result, &format!("{name}/high"))?;
-    let (v_off, off) = sweep_currents(result, &format!("{name}/off"))?;
-    if v_high != voltage || v_off != voltage {
-        bail!("mode {name} at {}: the three sweeps differ in voltage", corner.name);
-    }
+    let (voltage, off) = sweep_currents(result, &format!("{name}/off"))?;
+    let (low, high) = if mode.model_type == ModelType::Input {
+        (off.clone(), off.clone())
+    } else {
+        let (v_low, low) = sweep_currents(result, &format!("{name}/low"))?;
+        let (v_high, high) = sweep_currents(result, &format!("{name}/high"))?;
+        if v_low != voltage || v_high != voltage {
+            bail!("mode {name} at {}: the three sweeps differ in voltage", corner.name);
+        }
+        (low, high)
+    };
     let tables = iv::split(&iv::Sweeps { voltage, low, high, off }, corner.vio, TABLE_RANGE)
         .with_context(|| format!("mode {name} at {}", corner.name))?;
 
@@ -203,7 +295,7 @@ pub fn extract(result: &JobResult, mode: &Mode, corner: &Corner) -> Result<Extra
     if (last - dc[0].1).abs() > bound {
         bail!("C_comp ramp of {name} at {} has not settled: last current {last:e} A, bound {bound:e} A", corner.name);
     }
-    Ok(Extracted { tables, c_comp, trips })
+    Ok(Extracted { tables, c_comp, trips, edges: None })
 }
 
 // ---------------------------------------------------------------------------
@@ -265,6 +357,11 @@ fn tmm_of(columns: &Columns, f: impl Fn(&Corner) -> f64) -> Tmm {
     }
 }
 
+/// Largest driver-off current from -1 V to Vio + 1 V, the clamps summed.
+pub fn input_clamp_peak(tables: &iv::DriverTables, vio: f64) -> Result<f64> {
+    Ok(iv::driver_peak(&tables.gnd_clamp, -LOCAL_WINDOW, vio)?.max(iv::driver_peak(&tables.power_clamp, -LOCAL_WINDOW, 0.0)?))
+}
+
 fn build_model(mode: &Mode, columns: &Columns, extracted: [Option<&Extracted>; 3]) -> Result<Model> {
     let typ = extracted[0].ok_or_else(|| anyhow!("mode {} has no typ extraction", mode.name))?;
     let typ_corner = columns.corners[0].unwrap();
@@ -273,8 +370,14 @@ fn build_model(mode: &Mode, columns: &Columns, extracted: [Option<&Extracted>; 3
     // Vio): the same form as iv_local_error_pct with a quarter of its bound,
     // because a floor of 0.5% of the peak itself allows a local error of 50%
     // where the current is 1% of the peak.
-    let pulldown_peak = iv::driver_peak(&typ.tables.pulldown, 0.0, typ_corner.vio)?;
-    let pullup_peak = iv::driver_peak(&typ.tables.pullup, 0.0, typ_corner.vio)?;
+    // An input has no driver: its floor is 1% of the clamp peak from -1 V to Vio + 1 V
+    let input = mode.model_type == ModelType::Input;
+    let (pulldown_peak, pullup_peak) = if input {
+        let peak = input_clamp_peak(&typ.tables, typ_corner.vio)?;
+        (peak, peak)
+    } else {
+        (iv::driver_peak(&typ.tables.pulldown, 0.0, typ_corner.vio)?, iv::driver_peak(&typ.tables.pullup, 0.0, typ_corner.vio)?)
+    };
     let pulldown_floor = DECIMATION_RELATIVE * DECIMATION_FLOOR_SHARE * pulldown_peak;
     let pullup_floor = DECIMATION_RELATIVE * DECIMATION_FLOOR_SHARE * pullup_peak;
     let clamp_floor = pulldown_floor.min(pullup_floor);
@@ -317,28 +420,54 @@ fn build_model(mode: &Mode, columns: &Columns, extracted: [Option<&Extracted>; 3
     let trips: Vec<thresholds::Trips> = extracted.iter().flatten().map(|e| e.trips).collect();
     let (vinl, vinh) = thresholds::guaranteed_levels(&trips)?;
 
+    // waveforms and [Ramp] of the typ corner
+    let (ramp, rising_waveforms, falling_waveforms) = match (&typ.edges, input) {
+        (_, true) => (None, Vec::new(), Vec::new()),
+        (None, false) => bail!("mode {} has no waveforms", mode.name),
+        (Some(edges), false) => {
+            if extracted[1].is_some() || extracted[2].is_some() {
+                bail!("mode {}: waveforms of the min and max columns are not built yet", mode.name);
+            }
+            let waveform = |(v_fixture, rows): &(f64, Vec<(f64, f64)>)| Waveform {
+                r_fixture: R_FIXTURE,
+                v_fixture: *v_fixture,
+                v_fixture_min: None,
+                v_fixture_max: None,
+                l_fixture: None,
+                c_fixture: Some(0.0),
+                rows: rows.iter().map(|&(time, v)| VtRow { time, voltage: [Some(v), None, None] }).collect(),
+            };
+            let ramp = Ramp {
+                dv_r: [Some(edges.ramp_rising), None, None],
+                dv_f: [Some(edges.ramp_falling), None, None],
+                r_load: R_FIXTURE,
+            };
+            (Some(ramp), edges.rising.iter().map(waveform).collect(), edges.falling.iter().map(waveform).collect())
+        }
+    };
+
     Ok(Model {
         name: mode.name.to_string(),
         model_type: mode.model_type,
         polarity: "Non-Inverting".into(),
-        enable: Some("Active-Low".into()),
+        enable: if input { None } else { Some("Active-Low".into()) },
         vinl: Some(vinl),
         vinh: Some(vinh),
         c_comp,
         c_comp_corners: Some(c_comp_corners),
-        vmeas: Some(typ_corner.vio / 2.0),
-        cref: Some(0.0),
-        rref: Some(RREF),
-        vref: Some(typ_corner.vio / 2.0),
+        vmeas: if input { None } else { Some(typ_corner.vio / 2.0) },
+        cref: if input { None } else { Some(0.0) },
+        rref: if input { None } else { Some(RREF) },
+        vref: if input { None } else { Some(typ_corner.vio / 2.0) },
         temperature_range: Some(tmm_of(columns, |c| c.temp)),
         voltage_range: Some(tmm_of(columns, |c| c.vio)),
-        pullup: Some(pullup),
-        pulldown: Some(pulldown),
+        pullup: if input { None } else { Some(pullup) },
+        pulldown: if input { None } else { Some(pulldown) },
         gnd_clamp: Some(gnd_clamp),
         power_clamp: Some(power_clamp),
-        ramp: None,
-        rising_waveforms: Vec::new(),
-        falling_waveforms: Vec::new(),
+        ramp,
+        rising_waveforms,
+        falling_waveforms,
         receiver_thresholds: None,
         model_spec: Vec::new(),
     })
@@ -402,8 +531,8 @@ pub fn characterise(options: &Options) -> Result<Vec<PathBuf>> {
     }
     let modes: Vec<Mode> = run.modes.iter().map(|m| modes::find(m)).collect::<Result<_>>()?;
     for mode in &modes {
-        if mode.model_type != ModelType::Io {
-            bail!("mode {}: only I/O models with both driven sides are built so far", mode.name);
+        if !matches!(mode.model_type, ModelType::Io | ModelType::Input) {
+            bail!("mode {}: only I/O models with both driven sides and input models are built so far", mode.name);
         }
     }
 
@@ -441,6 +570,19 @@ pub fn characterise(options: &Options) -> Result<Vec<PathBuf>> {
                 cache: cache.clone(),
                 points: points(&options.root, mode, &deck.corner)?,
             });
+            // one job an edge, so that the two run side by side
+            if mode.model_type != ModelType::Input {
+                for rising in [true, false] {
+                    jobs.push(Job {
+                        name: format!("{}_{}_{}", deck.corner.name, mode.name, edge_label(rising)),
+                        corner: deck.corner.name.clone(),
+                        modes: vec![mode.name.to_string()],
+                        deck: deck.edge_deck.clone(),
+                        cache: cache.clone(),
+                        points: edge_points(&options.root, mode, &deck.corner, rising)?,
+                    });
+                }
+            }
         }
     }
     let results = worker::run_jobs(jobs, &runs_folder(options)?, options.workers)?;
@@ -461,7 +603,12 @@ pub fn characterise(options: &Options) -> Result<Vec<PathBuf>> {
         let deck = decks.iter().find(|d| d.corner.name == result.job.corner).unwrap();
         for mode in &modes {
             if result.job.name == format!("{}_{}", deck.corner.name, mode.name) {
-                extracted.insert((deck.corner.name.clone(), mode.name.to_string()), extract(result, mode, &deck.corner)?);
+                let mut e = extract(result, mode, &deck.corner)?;
+                let edge_job = |rising| results.iter().find(|r| r.job.name == format!("{}_{}_{}", deck.corner.name, mode.name, edge_label(rising)));
+                if let (Some(rise), Some(fall)) = (edge_job(true), edge_job(false)) {
+                    e.edges = Some(extract_edges(rise, fall, mode, &deck.corner)?);
+                }
+                extracted.insert((deck.corner.name.clone(), mode.name.to_string()), e);
             }
         }
     }

@@ -7,3 +7,4 @@ pub mod decimate;
 pub mod flow;
 pub mod iv;
 pub mod thresholds;
+pub mod waveform;

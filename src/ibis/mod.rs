@@ -57,6 +57,7 @@ mod tests {
     use std::fmt::Debug;
 
     use super::model::*;
+    use super::rules::{Edge, end_levels};
     use super::*;
 
     #[test]
@@ -163,11 +164,39 @@ mod tests {
         }
     }
 
+    /// Each used waveform column stretched so its ends meet the solved levels
+    pub(super) fn settle_ends(model: &mut Model) {
+        let tables = model.clone();
+        let edges = [
+            (Edge::Rising, &mut model.rising_waveforms),
+            (Edge::Falling, &mut model.falling_waveforms),
+        ];
+        for (edge, list) in edges {
+            for waveform in list.iter_mut() {
+                for column in Column::ALL {
+                    let at = column as usize;
+                    let first = waveform.rows.first().and_then(|row| row.voltage[at]);
+                    let last = waveform.rows.last().and_then(|row| row.voltage[at]);
+                    let (Some(first), Some(last)) = (first, last) else {
+                        continue;
+                    };
+                    let [initial, target] = end_levels(&tables, waveform, edge, column).unwrap();
+                    let scale = (target - initial) / (last - first);
+                    for voltage in
+                        waveform.rows.iter_mut().filter_map(|row| row.voltage[at].as_mut())
+                    {
+                        *voltage = initial + (*voltage - first) * scale;
+                    }
+                }
+            }
+        }
+    }
+
     /// Every keyword, distinct column values
     pub(super) fn full_file() -> IbisFile {
         let mut pulldown = iv_table(24, 1.0);
         pulldown.rows[5].current[1] = None;
-        let model = Model {
+        let mut model = Model {
             name: "gpio_io".to_string(),
             model_type: ModelType::Io,
             polarity: "Non-Inverting".to_string(),
@@ -209,6 +238,7 @@ mod tests {
                 ("Vinl".to_string(), distinct(0.63)),
             ],
         };
+        settle_ends(&mut model);
         let component = Component {
             name: "sky130_gpio_pad".to_string(),
             manufacturer: "SkyWater open PDK".to_string(),

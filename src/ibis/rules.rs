@@ -11,6 +11,14 @@ const IV_ROW_LIMIT: usize = 100;
 const WAVEFORM_ROW_LIMIT: usize = 1000;
 const RESERVED_MODELS: [&str; 3] = ["POWER", "GND", "NC"];
 
+/// Share of the column's Vio a waveform end may miss its solved level by:
+/// room for 0.1% settling and 0.5% table decimation, too tight for a wrong
+/// fixture, edge or column.
+const WAVEFORM_END_SHARE: f64 = 0.01;
+/// Volts searched beyond -Vio and 2 Vio
+const LEVEL_MARGIN: f64 = 5.0;
+const BISECTION_STEPS: usize = 200;
+
 #[derive(Debug, Clone, PartialEq, Eq)]
 pub struct RuleFailure {
     pub rule: &'static str,
@@ -81,6 +89,7 @@ pub fn check(file: &IbisFile, actual_file_name: Option<&str>) -> Vec<RuleFailure
                 check_waveform(&mut failures, &place, waveform);
             }
         }
+        check_waveform_ends(&mut failures, model);
     }
     failures.0
 }
@@ -179,13 +188,18 @@ fn check_order(failures: &mut Failures, what: &str, tmm: &Tmm) {
 // Tables
 // ---------------------------------------------------------------------------
 
-fn check_model_tables(failures: &mut Failures, model: &Model) {
-    let (pulldown, pullup) = match model.model_type {
+/// Pulldown and pullup sides
+fn driver_sides(model_type: ModelType) -> (bool, bool) {
+    match model_type {
         ModelType::Io | ModelType::Output => (true, true),
         ModelType::IoOpenDrain => (true, false),
         ModelType::IoOpenSource => (false, true),
         ModelType::Input => (false, false),
-    };
+    }
+}
+
+fn check_model_tables(failures: &mut Failures, model: &Model) {
+    let (pulldown, pullup) = driver_sides(model.model_type);
     let kind = model.model_type.keyword();
     if pulldown && model.pulldown.is_none() {
         failures.add("model-tables", format!("{kind} model {} has no [Pulldown]", model.name));
@@ -246,14 +260,255 @@ fn check_waveform(failures: &mut Failures, place: &str, waveform: &Waveform) {
 }
 
 // ---------------------------------------------------------------------------
+// Waveform end levels
+// ---------------------------------------------------------------------------
+
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub(super) enum Edge {
+    Rising,
+    Falling,
+}
+
+impl Edge {
+    fn keyword(self) -> &'static str {
+        match self {
+            Edge::Rising => "Rising Waveform",
+            Edge::Falling => "Falling Waveform",
+        }
+    }
+}
+
+/// One column's tables as (abscissa, current) rows; an absent side is empty
+struct Driver {
+    vio: f64,
+    pulldown: Vec<(f64, f64)>,
+    pullup: Vec<(f64, f64)>,
+    gnd_clamp: Vec<(f64, f64)>,
+    power_clamp: Vec<(f64, f64)>,
+}
+
+impl Driver {
+    /// Current into the pad at V
+    fn current(&self, voltage: f64, pullup_on: bool) -> f64 {
+        let below_vio = self.vio - voltage;
+        let on = if pullup_on {
+            lookup(&self.pullup, below_vio)
+        } else {
+            lookup(&self.pulldown, voltage)
+        };
+        on + lookup(&self.gnd_clamp, voltage) + lookup(&self.power_clamp, below_vio)
+    }
+
+    /// Pad voltages where a table bends
+    fn breakpoints(&self) -> Vec<f64> {
+        let against_pad = self.pulldown.iter().chain(&self.gnd_clamp).map(|row| row.0);
+        let against_vio = self.pullup.iter().chain(&self.power_clamp).map(|row| self.vio - row.0);
+        against_pad.chain(against_vio).collect()
+    }
+}
+
+/// Linear between rows, end values held outside
+fn lookup(rows: &[(f64, f64)], at: f64) -> f64 {
+    let (Some(&first), Some(&last)) = (rows.first(), rows.last()) else {
+        return 0.0;
+    };
+    if at <= first.0 {
+        return first.1;
+    }
+    if at >= last.0 {
+        return last.1;
+    }
+    let upper = rows.partition_point(|row| row.0 < at).clamp(1, rows.len() - 1);
+    let (left, right) = (rows[upper - 1], rows[upper]);
+    left.1 + (right.1 - left.1) * (at - left.0) / (right.0 - left.0)
+}
+
+/// Column rows, typ where the column is NA throughout
+fn currents(keyword: &str, table: &IvTable, column: Column) -> Result<Vec<(f64, f64)>, String> {
+    let rows = table.column(column);
+    let rows = if rows.is_empty() { table.column(Column::Typ) } else { rows };
+    if rows.is_empty() {
+        return Err(format!("[{keyword}] has no currents"));
+    }
+    Ok(rows)
+}
+
+/// Typ where the column is NA
+fn column_vio(range: Tmm, column: Column) -> f64 {
+    range.column(column).unwrap_or(range.typ)
+}
+
+fn driver(model: &Model, column: Column) -> Result<Driver, String> {
+    let range = model.voltage_range.ok_or("no [Voltage Range]")?;
+    let vio = column_vio(range, column);
+    if !(vio.is_finite() && vio > 0.0) {
+        return Err(format!(
+            "[Voltage Range] {} value {vio} is no positive voltage",
+            column.name()
+        ));
+    }
+    let (pulldown_side, pullup_side) = driver_sides(model.model_type);
+    if !pulldown_side && !pullup_side {
+        return Err(format!("its type {} has no driver", model.model_type.keyword()));
+    }
+    let side = |keyword: &str, used: bool, table: &Option<IvTable>| match (used, table) {
+        (false, _) => Ok(Vec::new()),
+        (true, None) => Err(format!("no [{keyword}]")),
+        (true, Some(table)) => currents(keyword, table, column),
+    };
+    let clamp = |keyword: &str, table: &Option<IvTable>| {
+        table.as_ref().map_or(Ok(Vec::new()), |table| currents(keyword, table, column))
+    };
+    Ok(Driver {
+        vio,
+        pulldown: side("Pulldown", pulldown_side, &model.pulldown)?,
+        pullup: side("Pullup", pullup_side, &model.pullup)?,
+        gnd_clamp: clamp("GND Clamp", &model.gnd_clamp)?,
+        power_clamp: clamp("POWER Clamp", &model.power_clamp)?,
+    })
+}
+
+/// The one stable root of a falling balance
+fn solve_level(
+    balance: impl Fn(f64) -> f64,
+    mut grid: Vec<f64>,
+    low: f64,
+    high: f64,
+) -> Result<f64, String> {
+    grid.retain(|voltage| *voltage > low && *voltage < high);
+    grid.extend([low, high]);
+    grid.sort_by(f64::total_cmp);
+    grid.dedup();
+    let values: Vec<f64> = grid.iter().map(|&voltage| balance(voltage)).collect();
+    if values.iter().any(|value| !value.is_finite()) {
+        return Err("the tables give a current that is not finite".to_string());
+    }
+    let (first, last) = (values[0], values[values.len() - 1]);
+    if !(first > 0.0 && last < 0.0) {
+        return Err(format!(
+            "no sign change between {low:.4} V and {high:.4} V (balance {first:e} A, {last:e} A)"
+        ));
+    }
+
+    // one root per step falling through zero
+    let stable: Vec<usize> =
+        (1..grid.len()).filter(|&index| values[index - 1] > 0.0 && values[index] <= 0.0).collect();
+    if stable.len() > 1 {
+        let levels: Vec<String> =
+            stable.iter().map(|&index| format!("{:.4} V", grid[index])).collect();
+        return Err(format!("{} stable levels, near {}", stable.len(), levels.join(", ")));
+    }
+    let (mut below, mut above) = (grid[stable[0] - 1], grid[stable[0]]);
+    for _ in 0..BISECTION_STEPS {
+        let middle = 0.5 * (below + above);
+        if middle <= below || middle >= above {
+            break;
+        }
+        if balance(middle) > 0.0 {
+            below = middle;
+        } else {
+            above = middle;
+        }
+    }
+    Ok(0.5 * (below + above))
+}
+
+/// Initial and final DC levels of one column against the waveform's fixture
+pub(super) fn end_levels(
+    model: &Model,
+    waveform: &Waveform,
+    edge: Edge,
+    column: Column,
+) -> Result<[f64; 2], String> {
+    let driver = driver(model, column)?;
+    let resistance = waveform.r_fixture;
+    if !(resistance.is_finite() && resistance > 0.0) {
+        return Err(format!("R_fixture {resistance} is no positive resistance"));
+    }
+    let fixture = match column {
+        Column::Typ => None,
+        Column::Min => waveform.v_fixture_min,
+        Column::Max => waveform.v_fixture_max,
+    }
+    .unwrap_or(waveform.v_fixture);
+    if !fixture.is_finite() {
+        return Err(format!("V_fixture {fixture} is not finite"));
+    }
+    let level = |pullup_on: bool| {
+        let balance =
+            |voltage: f64| (fixture - voltage) / resistance - driver.current(voltage, pullup_on);
+        let low = -driver.vio - LEVEL_MARGIN;
+        let high = 2.0 * driver.vio + LEVEL_MARGIN;
+        solve_level(balance, driver.breakpoints(), low, high)
+    };
+    let rising = edge == Edge::Rising;
+    let initial = level(!rising).map_err(|message| format!("initial level: {message}"))?;
+    let last = level(rising).map_err(|message| format!("final level: {message}"))?;
+    Ok([initial, last])
+}
+
+fn check_waveform_ends(failures: &mut Failures, model: &Model) {
+    let edges =
+        [(Edge::Rising, &model.rising_waveforms), (Edge::Falling, &model.falling_waveforms)];
+    if edges.iter().all(|(_, list)| list.is_empty()) {
+        return;
+    }
+    if let Err(message) = driver(model, Column::Typ) {
+        failures.add("waveform-ends", format!("model {} has waveforms but {message}", model.name));
+        return;
+    }
+    for (edge, list) in edges {
+        for (index, waveform) in list.iter().enumerate() {
+            for column in Column::ALL {
+                let at = column as usize;
+                if waveform.rows.iter().all(|row| row.voltage[at].is_none()) {
+                    continue;
+                }
+                let place = format!(
+                    "[{}] {} of model {}, {} column",
+                    edge.keyword(),
+                    index + 1,
+                    model.name,
+                    column.name()
+                );
+                let levels = match end_levels(model, waveform, edge, column) {
+                    Ok(levels) => levels,
+                    Err(message) => {
+                        failures.add("waveform-ends", format!("{place}: {message}"));
+                        continue;
+                    }
+                };
+                let vio = model.voltage_range.map_or(f64::NAN, |range| column_vio(range, column));
+                let tolerance = WAVEFORM_END_SHARE * vio;
+                let rows = [waveform.rows.first(), waveform.rows.last()];
+                for ((end, row), solved) in ["initial", "final"].into_iter().zip(rows).zip(levels) {
+                    // NA ends fail the end-rows rule
+                    let Some(value) = row.and_then(|row| row.voltage[at]) else {
+                        continue;
+                    };
+                    if (value - solved).abs() > tolerance {
+                        let message = format!(
+                            "{place}: {end} level {value:.4} V, solved {solved:.4} V, \
+                             tolerance {tolerance:.4} V"
+                        );
+                        failures.add("waveform-ends", message);
+                    }
+                }
+            }
+        }
+    }
+}
+
+// ---------------------------------------------------------------------------
 // Tests
 // ---------------------------------------------------------------------------
 
 #[cfg(test)]
 mod tests {
     use super::*;
+    use crate::ibis::model::{IvRow, VtRow};
     use crate::ibis::parser::parse;
-    use crate::ibis::tests::{full_file, iv_table, waveform};
+    use crate::ibis::tests::{full_file, iv_table, settle_ends, waveform};
 
     fn rules(file: &IbisFile) -> Vec<&'static str> {
         check(file, None).into_iter().map(|failure| failure.rule).collect()
@@ -281,8 +536,10 @@ mod tests {
     fn waveform_row_limit() {
         let mut file = full_file();
         model(&mut file).rising_waveforms = vec![waveform(1000, true, 0.0)];
+        settle_ends(model(&mut file));
         assert_eq!(rules(&file), Vec::<&str>::new());
         model(&mut file).rising_waveforms = vec![waveform(1001, true, 0.0)];
+        settle_ends(model(&mut file));
         assert_eq!(rules(&file), vec!["table-length"]);
     }
 
@@ -311,6 +568,7 @@ mod tests {
         for row in &mut model(&mut file).gnd_clamp.as_mut().unwrap().rows {
             row.current[2] = None;
         }
+        settle_ends(model(&mut file));
         assert_eq!(rules(&file), Vec::<&str>::new());
     }
 
@@ -361,9 +619,10 @@ mod tests {
         let mut file = full_file();
         model(&mut file).model_type = ModelType::IoOpenDrain;
         model(&mut file).pullup = None;
+        settle_ends(model(&mut file));
         assert_eq!(rules(&file), Vec::<&str>::new());
         model(&mut file).model_type = ModelType::Output;
-        assert_eq!(rules(&file), vec!["model-tables"]);
+        assert_eq!(rules(&file), vec!["model-tables", "waveform-ends"]);
         let mut file = full_file();
         file.components[0].pins[0].model = "gpio_missing".to_string();
         assert_eq!(rules(&file), vec!["pin-model"]);
@@ -376,5 +635,188 @@ mod tests {
         model(&mut file).ramp = None;
         model(&mut file).falling_waveforms.clear();
         assert_eq!(missing_optional(&file), vec!["gpio_io [Ramp]", "gpio_io [Falling Waveform]"]);
+    }
+
+    const VIO: f64 = 3.3;
+
+    /// I = sense V / R over -10..20 V, one resistance a column
+    fn linear_table(resistances: [f64; 3], sense: f64) -> IvTable {
+        let row = |voltage: f64| IvRow {
+            voltage,
+            current: resistances.map(|resistance| Some(sense * voltage / resistance)),
+        };
+        IvTable { rows: vec![row(-10.0), row(20.0)] }
+    }
+
+    /// Pulldown 30, 40, 25 ohm; pullup 40, 50, 32 ohm; no clamps, no waveforms
+    fn linear_file(vio: Tmm) -> IbisFile {
+        let mut file = full_file();
+        let model = model(&mut file);
+        model.voltage_range = Some(vio);
+        model.pulldown = Some(linear_table([30.0, 40.0, 25.0], 1.0));
+        model.pullup = Some(linear_table([40.0, 50.0, 32.0], -1.0));
+        model.gnd_clamp = None;
+        model.power_clamp = None;
+        model.rising_waveforms.clear();
+        model.falling_waveforms.clear();
+        file
+    }
+
+    /// 50 ohm fixture; three rows from the initial to the final level
+    fn edge(fixture: Tmm, ends: [Option<[f64; 2]>; 3]) -> Waveform {
+        let row = |index: usize| VtRow {
+            time: index as f64 * 1e-9,
+            voltage: ends.map(|ends| {
+                ends.map(|[initial, last]| match index {
+                    0 => initial,
+                    1 => 0.5 * (initial + last),
+                    _ => last,
+                })
+            }),
+        };
+        Waveform {
+            r_fixture: 50.0,
+            v_fixture: fixture.typ,
+            v_fixture_min: fixture.min,
+            v_fixture_max: fixture.max,
+            l_fixture: None,
+            c_fixture: None,
+            rows: (0..3).map(row).collect(),
+        }
+    }
+
+    #[test]
+    fn waveform_ends_against_hand_calculation() {
+        // rising into 50 ohm to 0, then to Vio
+        let cases = [(0.0, [0.0, 1.833_333_33]), (VIO, [1.2375, VIO])];
+        let tolerance = 0.01 * VIO;
+        for (fixture, ends) in cases {
+            let mut file = linear_file(Tmm::typ_only(VIO));
+            let rising = edge(Tmm::typ_only(fixture), [Some(ends), None, None]);
+            let solved = end_levels(&file.models[0], &rising, Edge::Rising, Column::Typ).unwrap();
+            assert!(solved.iter().zip(ends).all(|(solved, hand)| (solved - hand).abs() < 1e-8));
+            for end in 0..2 {
+                for offset in [-1.001, -0.999, 0.999, 1.001] {
+                    let mut shifted = ends;
+                    shifted[end] += offset * tolerance;
+                    let waveform = edge(Tmm::typ_only(fixture), [Some(shifted), None, None]);
+                    model(&mut file).rising_waveforms = vec![waveform];
+                    let expected =
+                        if f64::abs(offset) > 1.0 { vec!["waveform-ends"] } else { vec![] };
+                    assert_eq!(rules(&file), expected, "end {end}, offset {offset}");
+                }
+            }
+
+            // swapped edge
+            model(&mut file).rising_waveforms = vec![rising.clone()];
+            model(&mut file).falling_waveforms = vec![rising];
+            assert_eq!(rules(&file), vec!["waveform-ends"; 2]);
+        }
+
+        // ends of the fixture to Vio, written with V_fixture 0
+        let mut file = linear_file(Tmm::typ_only(VIO));
+        model(&mut file).rising_waveforms =
+            vec![edge(Tmm::typ_only(0.0), [Some([1.2375, VIO]), None, None])];
+        let failures = check(&file, None);
+        assert_eq!(failures.len(), 2);
+        assert_eq!(
+            failures[1].to_string(),
+            "waveform-ends: [Rising Waveform] 1 of model gpio_io, typ column: \
+             final level 3.3000 V, solved 1.8333 V, tolerance 0.0330 V"
+        );
+    }
+
+    #[test]
+    fn clamps_hold_in_both_states() {
+        let parallel = |resistances: &[f64]| 1.0 / resistances.iter().map(|r| 1.0 / r).sum::<f64>();
+        let divider = |up: f64, down: f64| VIO * down / (up + down);
+        let mut file = linear_file(Tmm::typ_only(VIO));
+        model(&mut file).gnd_clamp = Some(linear_table([60.0; 3], 1.0));
+        model(&mut file).power_clamp = Some(linear_table([120.0; 3], -1.0));
+        // rising into 50 ohm to 0
+        let initial = divider(120.0, parallel(&[30.0, 60.0, 50.0]));
+        let last = divider(parallel(&[40.0, 120.0]), parallel(&[60.0, 50.0]));
+        assert!((initial - 0.351_06).abs() < 1e-5 && (last - 1.571_43).abs() < 1e-5);
+        let waveform = edge(Tmm::typ_only(0.0), [Some([initial, last]), None, None]);
+        let solved = end_levels(&file.models[0], &waveform, Edge::Rising, Column::Typ).unwrap();
+        assert!((solved[0] - initial).abs() < 1e-8 && (solved[1] - last).abs() < 1e-8);
+    }
+
+    #[test]
+    fn waveform_ends_per_column() {
+        let vio = Tmm::new(3.3, 3.0, 3.6);
+        // rising into 50 ohm to each column's Vio
+        let ends = [[3.3 * 30.0 / 80.0, 3.3], [3.0 * 40.0 / 90.0, 3.0], [3.6 * 25.0 / 75.0, 3.6]];
+        let mut file = linear_file(vio);
+        model(&mut file).rising_waveforms = vec![edge(vio, ends.map(Some))];
+        assert_eq!(rules(&file), Vec::<&str>::new());
+        let swapped = [Some(ends[0]), Some(ends[2]), Some(ends[1])];
+        model(&mut file).rising_waveforms = vec![edge(vio, swapped)];
+        assert_eq!(rules(&file), vec!["waveform-ends"; 4]);
+
+        // V_fixture 3.3 for every column
+        let ends = [ends[0], [3.3 * 40.0 / 90.0, 3.15], [1.1, 285.6 / 82.0]];
+        model(&mut file).rising_waveforms = vec![edge(Tmm::typ_only(3.3), ends.map(Some))];
+        assert_eq!(rules(&file), Vec::<&str>::new());
+    }
+
+    #[test]
+    fn open_drain_and_open_source_ends_held_by_fixture() {
+        let cases = [(ModelType::IoOpenDrain, 0.0), (ModelType::IoOpenSource, VIO)];
+        for (model_type, fixture) in cases {
+            let mut file = linear_file(Tmm::typ_only(VIO));
+            let waveform = edge(Tmm::typ_only(fixture), [Some([fixture; 2]), None, None]);
+            if model_type == ModelType::IoOpenDrain {
+                model(&mut file).rising_waveforms = vec![waveform];
+            } else {
+                model(&mut file).falling_waveforms = vec![waveform];
+            }
+            model(&mut file).model_type = model_type;
+            assert_eq!(rules(&file), Vec::<&str>::new());
+            model(&mut file).model_type = ModelType::Io;
+            assert_eq!(rules(&file), vec!["waveform-ends"]);
+        }
+    }
+
+    #[test]
+    fn waveform_ends_need_voltage_range_tables_and_fixture() {
+        let mut file = full_file();
+        model(&mut file).voltage_range = None;
+        assert_eq!(rules(&file), vec!["waveform-ends"]);
+        let mut file = full_file();
+        model(&mut file).pullup = None;
+        assert_eq!(rules(&file), vec!["model-tables", "waveform-ends"]);
+        let mut file = full_file();
+        model(&mut file).falling_waveforms[0].r_fixture = 0.0;
+        assert_eq!(rules(&file), vec!["waveform-ends"; 3]);
+        let mut file = full_file();
+        model(&mut file).model_type = ModelType::Input;
+        assert_eq!(rules(&file), vec!["waveform-ends"]);
+        model(&mut file).rising_waveforms.clear();
+        model(&mut file).falling_waveforms.clear();
+        assert_eq!(rules(&file), Vec::<&str>::new());
+    }
+
+    #[test]
+    fn waveform_ends_need_one_stable_level() {
+        let constant = IvTable {
+            rows: [-10.0, 20.0]
+                .map(|voltage| IvRow { voltage, current: [Some(-1.0), None, None] })
+                .to_vec(),
+        };
+        let snapback = IvTable {
+            rows: [(0.5, 0.1), (1.0, -0.1), (2.0, 0.1), (2.5, -0.1)]
+                .map(|(voltage, current)| IvRow { voltage, current: [Some(current), None, None] })
+                .to_vec(),
+        };
+        for (pulldown, wording) in [(constant, "no sign change"), (snapback, "3 stable levels")] {
+            let mut file = linear_file(Tmm::typ_only(VIO));
+            model(&mut file).pulldown = Some(pulldown);
+            let waveform = edge(Tmm::typ_only(0.0), [Some([0.0, 1.833_333_33]), None, None]);
+            model(&mut file).rising_waveforms = vec![waveform];
+            let failures = check(&file, None);
+            assert_eq!(failures.len(), 1);
+            assert!(failures[0].message.contains(wording), "{}", failures[0]);
+        }
     }
 }

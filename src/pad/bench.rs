@@ -11,8 +11,27 @@ use super::modes::{self, Mode};
 use crate::spice::deck;
 use crate::spice::session::Point;
 
-/// Renders the pad bias deck around a prepared netlist.
-pub fn bias_deck(root: &Path, models: &str, netlist: &Path, cell: &str, corner: &Corner, pad_source: &str) -> Result<String> {
+/// OUT of the DC and ramp decks, set by `alter vout dc=`
+pub const OUT_DC: &str = "DC 0";
+
+/// OUT of the edge decks: a flat pulse that each point sets by alter
+pub const OUT_PULSE: &str = "DC 0 PULSE(0 0 1e-9 1e-10 1e-10 1 2)";
+
+/// OUT edge of the edge points: delay and 0 to 100% time
+pub const OUT_DELAY: f64 = 1e-9;
+pub const OUT_EDGE: f64 = 100e-12;
+
+/// Renders the pad bias deck around a prepared netlist, with OUT's source
+/// and the lines that load the pad.
+pub fn bias_deck(
+    root: &Path,
+    models: &str,
+    netlist: &Path,
+    cell: &str,
+    corner: &Corner,
+    out_source: &str,
+    load: &str,
+) -> Result<String> {
     deck::render_file(
         &root.join("decks/gpio_bias.sp"),
         &deck::values(&[
@@ -21,9 +40,63 @@ pub fn bias_deck(root: &Path, models: &str, netlist: &Path, cell: &str, corner: 
             ("cell", cell.to_string()),
             ("vio", format!("{}", corner.vio)),
             ("vcore", format!("{}", corner.vcore)),
-            ("pad_source", pad_source.to_string()),
+            ("out_source", out_source.to_string()),
+            ("load", load.to_string()),
         ]),
     )
+}
+
+/// The load of the DC and ramp decks: the pad source.
+pub fn pad_source_load(source: &str) -> String {
+    format!("VPAD PAD 0 {source}")
+}
+
+/// The load of the waveform decks: the fixture at the die pad.
+pub fn fixture_load(root: &Path) -> Result<String> {
+    deck::render_file(
+        &root.join("decks/fixture.sp"),
+        &deck::values(&[("r_fixture", format!("{:e}", 50.0)), ("v_fixture", "0".to_string())]),
+    )
+}
+
+/// The alter of OUT's pulse for one edge to `level` and back never.
+pub fn out_edge_alter(rising: bool, vcore: f64) -> String {
+    let (from, to) = if rising { (0.0, vcore) } else { (vcore, 0.0) };
+    format!("alter @vout[pulse] = [ {from} {to} {OUT_DELAY:e} {OUT_EDGE:e} {OUT_EDGE:e} 1 2 ]")
+}
+
+/// The 50% time of OUT's edge.
+pub fn out_reference() -> f64 {
+    OUT_DELAY + OUT_EDGE / 2.0
+}
+
+/// An edge transient of a mode with the driver enabled, labelled
+/// MODE/LABEL, saving the named vectors.
+pub fn edge_point(
+    root: &Path,
+    mode: &Mode,
+    corner: &Corner,
+    label: &str,
+    rising: bool,
+    extra_alters: Vec<String>,
+    saves: Vec<String>,
+    window: f64,
+    max_step: f64,
+) -> Result<Point> {
+    let mut alters = modes::alters(mode, corner.vcore, false, !rising);
+    alters.push(out_edge_alter(rising, corner.vcore));
+    alters.extend(extra_alters);
+    let stop = OUT_DELAY + OUT_EDGE + window;
+    Ok(Point {
+        label: format!("{}/{label}", mode.name),
+        alters,
+        saves,
+        analysis: analysis(
+            root,
+            "edge_tran.sp",
+            &[("step", format!("{max_step:e}")), ("stop", format!("{stop:e}")), ("max_step", format!("{max_step:e}"))],
+        )?,
+    })
 }
 
 /// The analysis line of a one-line analysis template.
@@ -62,24 +135,16 @@ mod tests {
 
     use crate::spice::cache;
 
-    // keys of the bias deck with rshunt; a change of a deck or of the key format moves them
-    const RAMP_KEY: &str = "b7aac0a24980279befa6926b8e55c0ffd103c209921a340c52e46f4382a632e0";
-    const SWEEP_KEY: &str = "6a83b9ab0eeae3273d3b36a2c54f9fa5985e4439cc8cfcc39e4afa67c25a554d";
+    // keys of the bias deck with its load placeholder; a change of a deck or of the key format moves them
+    const RAMP_KEY: &str = "c1c0d297d1d40a75c716b707eb058705b56cdd21652c16bfcd4b9dc167ef67df";
+    const SWEEP_KEY: &str = "30c5578e13323969048f4eacb4068b1a8eac7b1aada2203b5ac99e23a86ab9c2";
 
     #[test]
     fn cache_keys_of_one_point_are_pinned() {
         let root = PathBuf::from(env!("CARGO_MANIFEST_DIR"));
-        let corner = Corner {
-            name: "tt".into(),
-            process: "tt".into(),
-            res: "typ".into(),
-            cap: "typ".into(),
-            vcore: 1.8,
-            vio: 3.3,
-            temp: 25.0,
-        };
+        let corner = crate::pad::corners::tt_for_tests();
         let netlist = root.join("tests/cases/hand/pad.spice");
-        let deck = bias_deck(&root, "* models\n.temp 25", &netlist, "hand_linear_pad", &corner, "DC 0").unwrap();
+        let deck = bias_deck(&root, "* models\n.temp 25", &netlist, "hand_linear_pad", &corner, OUT_DC, &pad_source_load("DC 0")).unwrap();
         let normalised = cache::normalise_deck(&deck, &root).unwrap();
         let mode = modes::find("gpio_strong").unwrap();
 

@@ -199,6 +199,20 @@ pub fn canonical(paths: &[PathBuf]) -> Result<Vec<PathBuf>> {
         .collect()
 }
 
+/// The tt corner of the locked limits, for unit tests.
+#[cfg(test)]
+pub fn tt_for_tests() -> Corner {
+    Corner {
+        name: "tt".into(),
+        process: "tt".into(),
+        res: "typ".into(),
+        cap: "typ".into(),
+        vcore: 1.8,
+        vio: 3.3,
+        temp: 25.0,
+    }
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;

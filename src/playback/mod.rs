@@ -2,6 +2,11 @@
 // mod.rs : read-back figures against the transistor pad
 // ---------------------------------------------------------------------------
 
+pub mod crossing;
+pub mod driver;
 pub mod figures;
 pub mod interp;
+pub mod kukd;
+pub mod nets;
+pub mod timing;
 pub mod verify;

@@ -8,10 +8,13 @@ use anyhow::{Context, Result, anyhow, bail};
 
 use super::figures::{self, ccomp_from_ramp, iv_error_pct, iv_local_error_pct, percent_error, worst};
 use super::interp::pwl;
-use crate::config::{Kit, expand};
-use crate::ibis::model::{Column, IbisFile, IvTable, Model};
+use super::crossing;
+use super::nets::{self, NetsFile};
+use super::timing;
+use crate::config::{Kit, PackageValues, expand};
+use crate::ibis::model::{Column, IbisFile, IvTable, Model, ModelType};
 use crate::ibis::{parser, rules};
-use crate::pad::bench::{analysis, bias_deck, ramp_point};
+use crate::pad::bench::{OUT_DC, OUT_PULSE, analysis, bias_deck, pad_source_load, ramp_point};
 use crate::pad::corners::{self, Corner};
 use crate::pad::modes;
 use crate::pad::netlist::{self, OutOfBin};
@@ -39,6 +42,9 @@ pub struct Options {
     pub ibs: PathBuf,
     pub limits: PathBuf,
     pub kit: PathBuf,
+    pub package: PathBuf,
+    pub nets: PathBuf,
+    pub net_choice: String,
     pub workers: usize,
 }
 
@@ -129,6 +135,9 @@ fn points(root: &Path, mode: &modes::Mode, corner: &Corner) -> Result<Vec<Point>
         &[("start", format!("{start:.4}")), ("stop", format!("{stop:.4}")), ("step", format!("{STEP}"))],
     )?;
     let mut points = modes::state_sweeps(mode, corner.vcore, &sweep);
+    if mode.model_type == ModelType::Input {
+        points.retain(|p| p.label.ends_with("/off"));
+    }
     points.push(ramp_point(root, mode, corner, RAMP_MAX_STEP, RAMP_DELAY + RAMP_TIME + RAMP_HOLD)?);
     Ok(points)
 }
@@ -162,7 +171,7 @@ fn sweep(result: &JobResult, label: &str) -> Result<(Vec<f64>, Vec<f64>)> {
     Ok((voltage, current))
 }
 
-fn column(table: &Option<IvTable>, column: Column, name: &str, model: &str) -> Result<Vec<(f64, f64)>> {
+pub fn column(table: &Option<IvTable>, column: Column, name: &str, model: &str) -> Result<Vec<(f64, f64)>> {
     let table = table.as_ref().ok_or_else(|| anyhow!("model {model} has no {name}"))?;
     let rows = table.column(column);
     if rows.len() < 2 {
@@ -271,6 +280,48 @@ pub fn model_figures(model: &Model, col: Column, vio: f64, spice: &Spice) -> Res
     Ok(ModelFigures { iv_error_pct: iv, iv_local_error_pct: local })
 }
 
+/// iv_error_pct of the clamp tables and iv_local_error_pct of the pad,
+/// for an input whose floor is 1% of the driver-off peak from -1 V to
+/// Vio + 1 V.
+pub fn input_figures(model: &Model, col: Column, vio: f64, spice: &Spice) -> Result<ModelFigures> {
+    let name = &model.name;
+    let gnd = column(&model.gnd_clamp, col, "[GND Clamp]", name)?;
+    let power = column(&model.power_clamp, col, "[POWER Clamp]", name)?;
+    let mut gnd_points = Vec::new();
+    let mut power_points = Vec::new();
+    for k in 0..spice.voltage.len() {
+        let v = spice.voltage[k];
+        if v >= TABLE_LOW && v <= SPAN {
+            gnd_points.push((v, if v <= vio { spice.off[k] } else { 0.0 }));
+        }
+        if vio - v >= TABLE_LOW && vio - v <= SPAN {
+            power_points.push((vio - v, if v > vio { spice.off[k] } else { 0.0 }));
+        }
+    }
+    power_points.reverse();
+    let (low, high) = (gnd_points.first().map(|p| p.0).unwrap_or(TABLE_LOW), gnd_points.last().map(|p| p.0).unwrap_or(SPAN));
+    let gnd = held(&gnd, low - 1.0, high + 1.0);
+    let (low, high) = (power_points.first().map(|p| p.0).unwrap_or(TABLE_LOW), power_points.last().map(|p| p.0).unwrap_or(SPAN));
+    let power = held(&power, low - 1.0, high + 1.0);
+    let iv = vec![
+        (format!("{name}/gnd_clamp"), iv_error_pct(&gnd, &gnd_points)?),
+        (format!("{name}/power_clamp"), iv_error_pct(&power, &power_points)?),
+    ];
+    let window: Vec<usize> = (0..spice.voltage.len())
+        .filter(|&k| spice.voltage[k] >= -1.0 && spice.voltage[k] <= vio + 1.0)
+        .collect();
+    let peak = window.iter().map(|&k| spice.off[k].abs()).fold(0.0, f64::max);
+    let mut model_points = Vec::new();
+    let mut spice_points = Vec::new();
+    for &k in &window {
+        let v = spice.voltage[k];
+        model_points.push((v, pwl(&gnd, v)? + pwl(&power, vio - v)?));
+        spice_points.push((v, spice.off[k]));
+    }
+    let local = vec![(format!("{name}/off"), iv_local_error_pct(&model_points, &spice_points, LOCAL_FLOOR * peak)?)];
+    Ok(ModelFigures { iv_error_pct: iv, iv_local_error_pct: local })
+}
+
 /// C_comp by the slow ramp, less the driver-off DC current.
 fn ramp_ccomp(result: &JobResult, label: &str, spice: &Spice, vio: f64) -> Result<f64> {
     let vectors = result.by_label(label)?;
@@ -342,22 +393,54 @@ pub fn verify(options: &Options) -> Result<()> {
     let bins = netlist::bins_from_files(&fet_files)?;
     let prepared = folder.join("netlist.spice");
     netlist::prepare_file(&netlist_path, &prepared, &kit.cell, &bins, OutOfBin::Substitute)?;
-    let deck = bias_deck(&options.root, &header, &prepared, &kit.cell, &corner, &ramp_source(&corner))?;
+    let deck = bias_deck(&options.root, &header, &prepared, &kit.cell, &corner, OUT_DC, &pad_source_load(&ramp_source(&corner)))?;
 
-    // one job a model
+    // nets behind the corner's package, which comes from the package values, never from the file
+    let net_file = NetsFile::read(&options.root.join(&options.nets))?;
+    let package = PackageValues::at_corner(&options.root.join(&options.package), &corner.name)?;
+    let load = nets::load_text(&net_file, package, corner.vio)?;
+    let net_deck = bias_deck(&options.root, &header, &prepared, &kit.cell, &corner, OUT_PULSE, &load)?;
+
+    // one DC job and one net job a model, then the behavioural jobs
+    let cache = options.root.join("build/cache");
     let mut jobs = Vec::new();
+    let mut net_runs = Vec::new();
+    let mut net_points = Vec::new();
+    let mut net_modes = Vec::new();
+    let mut patched = Vec::new();
     for model in &file.models {
         let mode = modes::find(&model.name)?;
+        let input = mode.model_type == ModelType::Input;
         jobs.push(Job {
             name: format!("verify_{}_{}", corner.name, mode.name),
             corner: corner.name.clone(),
             modes: vec![mode.name.to_string()],
             deck: deck.clone(),
-            cache: options.root.join("build/cache"),
+            cache: cache.clone(),
             points: points(&options.root, &mode, &corner)?,
         });
+        let chosen = net_file.select(&options.net_choice, input)?;
+        let runs = timing::runs(&net_file, &chosen, package, input)?;
+        net_points.extend(timing::transistor_points(&options.root, &net_file, &mode, &corner, &runs)?);
+        net_modes.push(mode.name.to_string());
+        let c_comp = ccomp_of(model, &corner.name)?;
+        let behavioural = timing::behavioural_jobs(&options.root, &net_file, model, col, &corner, c_comp, &load, &runs, &cache)?;
+        patched.push((model.name.clone(), behavioural.patched_rows));
+        jobs.extend(behavioural.jobs);
+        net_runs.push(runs);
     }
+
+    // one loaded transistor pad for every model and net of the corner
+    jobs.push(Job {
+        name: format!("verify_{}_nets", corner.name),
+        corner: corner.name.clone(),
+        modes: net_modes,
+        deck: net_deck,
+        cache: cache.clone(),
+        points: net_points,
+    });
     let results = worker::run_jobs(jobs, &folder.join("runs"), options.workers)?;
+    let result = |name: &str| results.iter().find(|r| r.job.name == name).ok_or_else(|| timing::no_result(name));
 
     let kit_ccomp = kit.pad_capacitance(&corner.name)?;
 
@@ -365,21 +448,31 @@ pub fn verify(options: &Options) -> Result<()> {
     let mut local = Vec::new();
     let mut ccomp = Vec::new();
     let mut kit_error = Vec::new();
-    for (model, result) in file.models.iter().zip(&results) {
+    for model in &file.models {
         let name = &model.name;
-        let (voltage, low) = sweep(result, &format!("{name}/low"))?;
-        let (v_high, high) = sweep(result, &format!("{name}/high"))?;
-        let (v_off, off) = sweep(result, &format!("{name}/off"))?;
-        if v_high != voltage || v_off != voltage {
-            bail!("model {name}: the three sweeps differ in voltage");
-        }
+        let result = result(&format!("verify_{}_{}", corner.name, name))?;
+        let (voltage, off) = sweep(&result, &format!("{name}/off"))?;
+        let (low, high) = if model.model_type == ModelType::Input {
+            (off.clone(), off.clone())
+        } else {
+            let (v_low, low) = sweep(&result, &format!("{name}/low"))?;
+            let (v_high, high) = sweep(&result, &format!("{name}/high"))?;
+            if v_low != voltage || v_high != voltage {
+                bail!("model {name}: the three sweeps differ in voltage");
+            }
+            (low, high)
+        };
         let spice = Spice { voltage, low, high, off };
-        let f = model_figures(model, col, corner.vio, &spice)?;
+        let f = if model.model_type == ModelType::Input {
+            input_figures(model, col, corner.vio, &spice)?
+        } else {
+            model_figures(model, col, corner.vio, &spice)?
+        };
         iv.extend(f.iv_error_pct);
         local.extend(f.iv_local_error_pct);
 
         let file_ccomp = ccomp_of(model, &corner.name)?;
-        let ramp = ramp_ccomp(result, &format!("{name}/ramp"), &spice, corner.vio)?;
+        let ramp = ramp_ccomp(&result, &format!("{name}/ramp"), &spice, corner.vio)?;
         ccomp.push((name.clone(), percent_error(file_ccomp, ramp)?));
         kit_error.push((name.clone(), percent_error(file_ccomp, kit_ccomp)?));
         eprintln!(
@@ -390,7 +483,47 @@ pub fn verify(options: &Options) -> Result<()> {
             kit_ccomp * 1e12
         );
     }
-    for (label, values) in [("iv_error_pct", &iv), ("iv_local_error_pct", &local), ("ccomp_error_pct", &ccomp), ("kit_ccomp_error_pct", &kit_error)] {
+
+    // crossing times on the nets
+    let mut ratios = Vec::new();
+    let mut ramp_ratios = Vec::new();
+    let mut errors_ps = Vec::new();
+    for (model, runs) in file.models.iter().zip(&net_runs) {
+        let spice = result(&format!("verify_{}_nets", corner.name))?;
+        for run in runs {
+            let label = timing::label_of(model, run);
+            let spice_vectors = spice.by_label(&label)?;
+            let waveform = result(&timing::behavioural_result_name(&corner.name, model, run, "waveform"))?.by_label(&label)?;
+            let c = timing::compare(&spice_vectors, &waveform, &run.far).with_context(|| format!("{label} at {}", corner.name))?;
+            eprintln!(
+                "verify: crossing {label}: transistor {:.1} ps, model {:.1} ps, ratio {:.3}",
+                c.spice * 1e12,
+                c.model * 1e12,
+                c.ratio
+            );
+            ratios.push((label.clone(), c.ratio));
+            errors_ps.push((label.clone(), (c.model - c.spice) * 1e12));
+            if model.model_type != ModelType::Input {
+                let ramp = result(&timing::behavioural_result_name(&corner.name, model, run, "ramp"))?.by_label(&label)?;
+                let r = timing::compare(&spice_vectors, &ramp, &run.far).with_context(|| format!("{label} [Ramp] only"))?;
+                eprintln!("verify: crossing {label} [Ramp] only: model {:.1} ps, ratio {:.3}", r.model * 1e12, r.ratio);
+                ramp_ratios.push((label, r.ratio));
+            }
+        }
+    }
+    for (name, rows) in &patched {
+        eprintln!("verify: {name}: {rows} rows of Ku and Kd taken from their neighbours");
+    }
+    eprintln!("verify: crossing errors at {} (model minus transistor, ps):\n{}", corner.name, crossing::histogram(&errors_ps, 8)?);
+
+    for (label, values) in [
+        ("iv_error_pct", &iv),
+        ("iv_local_error_pct", &local),
+        ("ccomp_error_pct", &ccomp),
+        ("kit_ccomp_error_pct", &kit_error),
+        ("crossing_ratio", &ratios),
+        ("ramp_crossing_ratio", &ramp_ratios),
+    ] {
         for (name, value) in values.iter() {
             eprintln!("verify: {label} {name} {value:.4}");
         }

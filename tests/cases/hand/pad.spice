@@ -2,6 +2,7 @@
 * Port order of sky130_fd_io__top_gpiov2. Currents into PAD in closed form:
 *   driver low   V / 50
 *   driver high  -(Vio - V) / 40
+* The driver switches as OUT moves 0.5 ns later: Kd = 1 - OUTD / 1.8 and Ku = OUTD / 1.8.
 *   GND clamp    -1e-6 * (exp(-V / 0.3) - 1)
 *   POWER clamp  1e-6 * (exp((V - Vio) / 0.3) - 1)
 .subckt hand_linear_pad AMUXBUS_A AMUXBUS_B ANALOG_EN ANALOG_POL ANALOG_SEL DM2 DM1 DM0
@@ -9,9 +10,13 @@
 + IN IN_H INP_DIS OE_N OUT PAD PAD_A_ESD_0_H PAD_A_ESD_1_H PAD_A_NOESD_H SLOW TIE_HI_ESD
 + TIE_LO_ESD VCCD VCCHIB VDDA VDDIO VDDIO_Q VSSA VSSD VSSIO VSSIO_Q VSWITCH VTRIP_SEL
 
+* OUT delayed by a matched ideal line
+TOUT  OUT  0 OUTD 0 Z0=50 TD=0.5n
+ROUTD OUTD 0 50
+
 * driver
-Bpd  PAD   VSSIO I = (v(OE_N) < 0.9 && v(OUT) < 0.9) ? v(PAD, VSSIO) / 50 : 0
-Bpu  VDDIO PAD   I = (v(OE_N) < 0.9 && v(OUT) > 0.9) ? v(VDDIO, PAD) / 40 : 0
+Bpd  PAD   VSSIO I = (v(OE_N) < 0.9) ? (1 - v(OUTD) / 1.8) * v(PAD, VSSIO) / 50 : 0
+Bpu  VDDIO PAD   I = (v(OE_N) < 0.9) ? v(OUTD) / 1.8 * v(VDDIO, PAD) / 40 : 0
 
 * clamps
 Bgnd VSSIO PAD   I = 1e-6 * (exp(v(VSSIO, PAD) / 0.3) - 1)

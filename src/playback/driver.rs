@@ -1,0 +1,259 @@
+// ---------------------------------------------------------------------------
+// driver.rs : behavioural driver decks from a written model
+// ---------------------------------------------------------------------------
+
+use std::path::Path;
+
+use anyhow::{Context, Result, anyhow, bail};
+
+use super::kukd::{self, Fixture, Tables};
+use super::verify::column;
+use crate::ibis::model::{Column, Model, Waveform};
+use crate::spice::deck;
+
+/// Share of the full swing between the 20% and 80% points of [Ramp]
+pub const RAMP_SHARE: f64 = 0.6;
+
+// ---------------------------------------------------------------------------
+// Text of tables and sources
+// ---------------------------------------------------------------------------
+
+fn points_text(points: &[(f64, f64)], what: &str, within: &str, between: &str, next_line: &str) -> Result<String> {
+    if points.len() < 2 {
+        bail!("{what} needs 2 points, got {}", points.len());
+    }
+    if let Some(k) = points.windows(2).position(|p| !(p[1].0 > p[0].0)) {
+        bail!("{what} abscissa not increasing at point {}", k + 1);
+    }
+    if points.iter().any(|(x, y)| !x.is_finite() || !y.is_finite()) {
+        bail!("{what} holds a value that is not finite");
+    }
+    let text: Vec<String> = points.iter().map(|(x, y)| format!("{x:e}{within}{y:e}")).collect();
+    Ok(text.chunks(4).map(|c| c.join(between)).collect::<Vec<_>>().join(next_line))
+}
+
+/// `x, y` pairs for a B-source pwl(), four to a line.
+pub fn pwl_pairs(table: &[(f64, f64)]) -> Result<String> {
+    points_text(table, "a pwl() table", ", ", ", ", ",\n+ ")
+}
+
+/// `t v` points for a PWL source, four to a line.
+pub fn pwl_points(points: &[(f64, f64)]) -> Result<String> {
+    points_text(points, "a PWL source", " ", " ", "\n+ ")
+}
+
+// ---------------------------------------------------------------------------
+// Switching coefficients
+// ---------------------------------------------------------------------------
+
+/// Ku and Kd against time from OUT's 50% crossing.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Coefficients {
+    pub ku: Vec<(f64, f64)>,
+    pub kd: Vec<(f64, f64)>,
+    pub patched_rows: usize,
+}
+
+fn waveform_column(waveform: &Waveform, col: Column) -> Result<Vec<(f64, f64)>> {
+    let rows: Vec<(f64, f64)> = waveform
+        .rows
+        .iter()
+        .filter_map(|r| r.voltage[col as usize].map(|v| (r.time, v)))
+        .collect();
+    if rows.len() < 2 {
+        bail!("a waveform has no {} column", col.name());
+    }
+    Ok(rows)
+}
+
+fn v_fixture(waveform: &Waveform, col: Column) -> f64 {
+    match col {
+        Column::Typ => waveform.v_fixture,
+        Column::Min => waveform.v_fixture_min.unwrap_or(waveform.v_fixture),
+        Column::Max => waveform.v_fixture_max.unwrap_or(waveform.v_fixture),
+    }
+}
+
+/// The solver's tables of a model column.
+pub fn tables(model: &Model, col: Column, vio: f64, c_comp: f64) -> Result<Tables> {
+    let name = &model.name;
+    Ok(Tables {
+        vio,
+        c_comp,
+        pullup: model.pullup.as_ref().map(|_| column(&model.pullup, col, "[Pullup]", name)).transpose()?,
+        pulldown: model.pulldown.as_ref().map(|_| column(&model.pulldown, col, "[Pulldown]", name)).transpose()?,
+        gnd_clamp: Some(column(&model.gnd_clamp, col, "[GND Clamp]", name)?),
+        power_clamp: Some(column(&model.power_clamp, col, "[POWER Clamp]", name)?),
+    })
+}
+
+/// Ku and Kd of one edge, solved from its two waveforms on their merged
+/// time rows.
+pub fn from_waveforms(model: &Model, col: Column, vio: f64, c_comp: f64, rising: bool) -> Result<Coefficients> {
+    let edge = format!("{} {}", model.name, if rising { "rising" } else { "falling" });
+    let list = if rising { &model.rising_waveforms } else { &model.falling_waveforms };
+    if list.len() != 2 {
+        bail!("{edge}: {} waveforms, the solver needs 2", list.len());
+    }
+    let first = waveform_column(&list[0], col).with_context(|| edge.clone())?;
+    let second = waveform_column(&list[1], col).with_context(|| edge.clone())?;
+
+    // merged rows over the span both waveforms cover
+    let end = first.last().unwrap().0.min(second.last().unwrap().0);
+    let start = first[0].0.max(second[0].0);
+    let mut rows: Vec<f64> =
+        first.iter().chain(&second).map(|r| r.0).filter(|&t| t >= start && t <= end).collect();
+    rows.sort_by(|a, b| a.partial_cmp(b).unwrap());
+    rows.dedup_by(|a, b| (*a - *b).abs() <= 1e-18);
+    if rows.len() < 2 {
+        bail!("{edge}: the two waveforms share no time span");
+    }
+
+    // Solve at the middle of each merged interval, where both waveforms are
+    // straight, so dV/dt is the exact slope of the written table; the ends
+    // take the slope of their own interval.
+    let mut time = vec![rows[0]];
+    time.extend(rows.windows(2).map(|p| 0.5 * (p[0] + p[1])));
+    time.push(rows[rows.len() - 1]);
+    let fixture = |waveform: &Waveform, table: &[(f64, f64)]| -> Result<Fixture> {
+        let at_rows = kukd::resample(table, &rows)?;
+        let slopes: Vec<f64> = rows.windows(2).zip(at_rows.windows(2)).map(|(t, v)| (v[1] - v[0]) / (t[1] - t[0])).collect();
+        let mut voltage = vec![at_rows[0]];
+        voltage.extend(at_rows.windows(2).map(|v| 0.5 * (v[0] + v[1])));
+        voltage.push(at_rows[at_rows.len() - 1]);
+        let mut slope = vec![slopes[0]];
+        slope.extend(slopes.iter().copied());
+        slope.push(slopes[slopes.len() - 1]);
+        Ok(Fixture { r_fixture: waveform.r_fixture, v_fixture: v_fixture(waveform, col), voltage, slope: Some(slope) })
+    };
+    let fixtures = [fixture(&list[0], &first)?, fixture(&list[1], &second)?];
+    let switching = kukd::solve(&edge, &tables(model, col, vio, c_comp)?, &time, [&fixtures[0], &fixtures[1]])?;
+    let pair = |k: Option<Vec<f64>>, what: &str| -> Result<Vec<(f64, f64)>> {
+        let k = k.ok_or_else(|| anyhow!("{edge}: no {what}"))?;
+        Ok(switching.time.iter().copied().zip(k).collect())
+    };
+    Ok(Coefficients {
+        ku: pair(switching.ku.clone(), "Ku")?,
+        kd: pair(switching.kd.clone(), "Kd")?,
+        patched_rows: switching.patched_rows,
+    })
+}
+
+/// Ku and Kd of a [Ramp]-only model: straight ramps over the full swing
+/// time, dt / 0.6, from OUT's 50% crossing.
+pub fn from_ramp(model: &Model, col: Column, rising: bool) -> Result<Coefficients> {
+    let ramp = model.ramp.as_ref().ok_or_else(|| anyhow!("model {} has no [Ramp]", model.name))?;
+    let entry = if rising { ramp.dv_r } else { ramp.dv_f }[col as usize];
+    let (dv, dt) = entry.ok_or_else(|| anyhow!("[Ramp] of {} has no {} column", model.name, col.name()))?;
+    if !(dv > 0.0 && dt > 0.0 && dt.is_finite()) {
+        bail!("[Ramp] of {} holds dV {dv} and dt {dt}", model.name);
+    }
+    let full = dt / RAMP_SHARE;
+    let up = vec![(0.0, 0.0), (full, 1.0)];
+    let down = vec![(0.0, 1.0), (full, 0.0)];
+    Ok(if rising {
+        Coefficients { ku: up, kd: down, patched_rows: 0 }
+    } else {
+        Coefficients { ku: down, kd: up, patched_rows: 0 }
+    })
+}
+
+// ---------------------------------------------------------------------------
+// Decks
+// ---------------------------------------------------------------------------
+
+fn shifted(points: &[(f64, f64)], by: f64) -> Vec<(f64, f64)> {
+    points.iter().map(|(t, k)| (t + by, *k)).collect()
+}
+
+/// The driver deck of one edge, its switching shifted to OUT's 50% time.
+pub fn driver_deck(
+    root: &Path,
+    model: &Model,
+    col: Column,
+    vio: f64,
+    c_comp: f64,
+    coefficients: &Coefficients,
+    reference: f64,
+    load: &str,
+) -> Result<String> {
+    let name = &model.name;
+    deck::render_file(
+        &root.join("decks/ibis_driver.sp"),
+        &deck::values(&[
+            ("vio", format!("{vio}")),
+            ("ku", pwl_points(&shifted(&coefficients.ku, reference))?),
+            ("kd", pwl_points(&shifted(&coefficients.kd, reference))?),
+            ("pullup", pwl_pairs(&column(&model.pullup, col, "[Pullup]", name)?)?),
+            ("pulldown", pwl_pairs(&column(&model.pulldown, col, "[Pulldown]", name)?)?),
+            ("gnd_clamp", pwl_pairs(&column(&model.gnd_clamp, col, "[GND Clamp]", name)?)?),
+            ("power_clamp", pwl_pairs(&column(&model.power_clamp, col, "[POWER Clamp]", name)?)?),
+            ("c_comp", format!("{c_comp:e}")),
+            ("load", load.to_string()),
+        ]),
+    )
+}
+
+/// The deck of an input model.
+pub fn input_deck(root: &Path, model: &Model, col: Column, vio: f64, c_comp: f64, load: &str) -> Result<String> {
+    let name = &model.name;
+    deck::render_file(
+        &root.join("decks/ibis_input.sp"),
+        &deck::values(&[
+            ("vio", format!("{vio}")),
+            ("gnd_clamp", pwl_pairs(&column(&model.gnd_clamp, col, "[GND Clamp]", name)?)?),
+            ("power_clamp", pwl_pairs(&column(&model.power_clamp, col, "[POWER Clamp]", name)?)?),
+            ("c_comp", format!("{c_comp:e}")),
+            ("load", load.to_string()),
+        ]),
+    )
+}
+
+// ---------------------------------------------------------------------------
+// Tests
+// ---------------------------------------------------------------------------
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    use crate::ibis::model::Ramp;
+
+    #[test]
+    fn pairs_wrap_and_refuse_bad_tables() {
+        let table: Vec<(f64, f64)> = (0..6).map(|k| (k as f64, 2.0 * k as f64 + 1.0)).collect();
+        let text = pwl_pairs(&table).unwrap();
+        assert_eq!(text.lines().count(), 2);
+        assert!(text.starts_with("0e0, 1e0, 1e0, 3e0"), "{text}");
+        assert!(text.contains("\n+ 4e0, 9e0, 5e0, 1.1e1"), "{text}");
+        assert!(pwl_pairs(&[(0.0, 1.0)]).is_err());
+        assert!(pwl_pairs(&[(1.0, 1.0), (1.0, 2.0)]).is_err());
+        assert!(pwl_pairs(&[(0.0, 1.0), (1.0, f64::NAN)]).is_err());
+        assert!(pwl_points(&[(2.0, 1.0), (1.0, 2.0)]).is_err());
+        assert_eq!(pwl_points(&[(0.0, 0.0), (1e-9, 1.0)]).unwrap(), "0e0 0e0 1e-9 1e0");
+    }
+
+    fn ramp_model(dv_r: (f64, f64), dv_f: (f64, f64)) -> Model {
+        let text = include_str!("../../tests/cases/ibis/c_comp_corners.ibs");
+        let mut model = crate::ibis::parser::parse(text).unwrap().models[0].clone();
+        model.ramp = Some(Ramp { dv_r: [Some(dv_r), None, None], dv_f: [Some(dv_f), None, None], r_load: 50.0 });
+        model
+    }
+
+    #[test]
+    fn ramp_coefficients_span_the_full_swing() {
+        // 20 to 80% in 0.6 ns rising and 0.3 ns falling: full swings of 1 ns and 0.5 ns
+        let model = ramp_model((1.98, 0.6e-9), (1.98, 0.3e-9));
+        let rise = from_ramp(&model, Column::Typ, true).unwrap();
+        assert!((rise.ku[1].0 - 1e-9).abs() < 1e-21 && rise.ku[1].1 == 1.0 && rise.kd[1].1 == 0.0);
+        let fall = from_ramp(&model, Column::Typ, false).unwrap();
+        assert!((fall.kd[1].0 - 0.5e-9).abs() < 1e-21 && fall.kd[1].1 == 1.0 && fall.ku[1].1 == 0.0);
+        assert!(from_ramp(&model, Column::Min, true).is_err(), "NA column");
+        assert!(from_ramp(&ramp_model((1.98, 0.0), (1.98, 0.3e-9)), Column::Typ, true).is_err());
+    }
+
+    #[test]
+    fn shift_moves_time_only() {
+        assert_eq!(shifted(&[(0.0, 0.25), (1e-9, 0.75)], 2e-9), vec![(2e-9, 0.25), (1e-9 + 2e-9, 0.75)]);
+    }
+}

@@ -1,0 +1,501 @@
+// ---------------------------------------------------------------------------
+// nets.rs : unseen playback nets, package and run windows
+// ---------------------------------------------------------------------------
+
+use std::collections::BTreeSet;
+use std::path::Path;
+
+use anyhow::{Context, Result, anyhow, bail};
+use serde::Deserialize;
+
+use crate::pad::bench::OUT_EDGE;
+
+// ---------------------------------------------------------------------------
+// Method constants
+// ---------------------------------------------------------------------------
+
+/// Selector resistance of the net in use, and of every other net
+pub const SELECTED: f64 = 1e-3;
+pub const DESELECTED: f64 = 1e12;
+
+/// Driver resistance and die capacitance assumed for a window; the settle
+/// check on the last sample fails a window that these make too short
+pub const DRIVER_ESTIMATE: f64 = 25.0;
+pub const DIE_ESTIMATE: f64 = 2e-12;
+
+/// Allowance for the pad's own delay and edge after OUT switches. The kit
+/// pad reaches about 80% of its swing into 50 ohm within 5 ns and the rest
+/// with a time constant near 20 ns, so the allowance covers seven of them.
+pub const DRIVER_ALLOWANCE: f64 = 150e-9;
+
+/// Window multiples of the Elmore delay and of the one-way flight time
+pub const ELMORE_MULTIPLE: f64 = 10.0;
+pub const FLIGHT_MULTIPLE: f64 = 20.0;
+
+/// Step limit: a fifth of OUT's edge, so that every edge the pad makes from
+/// it is resolved; a window may hold at most MAX_STEPS of them
+pub const EDGE_STEP: f64 = OUT_EDGE / 5.0;
+pub const MAX_STEPS: f64 = 20000.0;
+
+// ---------------------------------------------------------------------------
+// Configuration
+// ---------------------------------------------------------------------------
+
+#[derive(Debug, Clone, Copy, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Trace {
+    pub delay_per_m: f64,
+    pub r_per_m: f64,
+    pub section_m: f64,
+}
+
+#[derive(Debug, Clone, Deserialize, PartialEq)]
+#[serde(tag = "kind", rename_all = "lowercase", deny_unknown_fields)]
+pub enum Kind {
+    Termination { r: f64, v_share: f64 },
+    Line { series_r: f64, length_m: f64, z0: f64, receiver_c: f64 },
+    Rc { r: f64, c: f64, sections: usize, receiver_c: f64 },
+    Capacitor { c: f64 },
+}
+
+/// The net's own keys are checked by `Kind`, which takes all but `name`.
+#[derive(Debug, Clone, Deserialize)]
+pub struct Net {
+    pub name: String,
+    #[serde(flatten)]
+    pub kind: Kind,
+}
+
+#[derive(Debug, Clone, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Source {
+    pub r: f64,
+    pub net: String,
+}
+
+#[derive(Debug, Clone, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Sample {
+    pub output: Vec<String>,
+    pub input: Vec<String>,
+}
+
+#[derive(Debug, Clone, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct NetsFile {
+    pub trace: Trace,
+    #[serde(rename = "net")]
+    pub nets: Vec<Net>,
+    pub source: Source,
+    pub ci: Sample,
+}
+
+fn positive(value: f64, what: &str) -> Result<()> {
+    if !value.is_finite() || value <= 0.0 {
+        bail!("{what} must be positive and finite, got {value}");
+    }
+    Ok(())
+}
+
+impl NetsFile {
+    pub fn read(path: &Path) -> Result<NetsFile> {
+        let text = std::fs::read_to_string(path).with_context(|| format!("net configuration {} is missing", path.display()))?;
+        let file: NetsFile = toml::from_str(&text).with_context(|| format!("net configuration {} is garbled", path.display()))?;
+        file.check().with_context(|| format!("net configuration {}", path.display()))?;
+        Ok(file)
+    }
+
+    fn check(&self) -> Result<()> {
+        positive(self.trace.delay_per_m, "trace delay_per_m")?;
+        positive(self.trace.r_per_m, "trace r_per_m")?;
+        positive(self.trace.section_m, "trace section_m")?;
+        let mut names = BTreeSet::new();
+        for net in &self.nets {
+            if net.name.is_empty() || !net.name.chars().all(|c| c.is_ascii_alphanumeric() || c == '_') {
+                bail!("net name `{}` is not a SPICE name", net.name);
+            }
+            if !names.insert(net.name.clone()) {
+                bail!("net {} is listed twice", net.name);
+            }
+            let what = |field: &str| format!("net {} {field}", net.name);
+            match &net.kind {
+                Kind::Termination { r, v_share } => {
+                    positive(*r, &what("r"))?;
+                    if !(0.0..=1.0).contains(v_share) {
+                        bail!("{} must lie between 0 and 1, got {v_share}", what("v_share"));
+                    }
+                }
+                Kind::Line { series_r, length_m, z0, receiver_c } => {
+                    if !series_r.is_finite() || *series_r < 0.0 {
+                        bail!("{} must be zero or positive, got {series_r}", what("series_r"));
+                    }
+                    positive(*length_m, &what("length_m"))?;
+                    positive(*z0, &what("z0"))?;
+                    positive(*receiver_c, &what("receiver_c"))?;
+                }
+                Kind::Rc { r, c, sections, receiver_c } => {
+                    positive(*r, &what("r"))?;
+                    positive(*c, &what("c"))?;
+                    positive(*receiver_c, &what("receiver_c"))?;
+                    if *sections == 0 {
+                        bail!("{} must be at least 1", what("sections"));
+                    }
+                }
+                Kind::Capacitor { c } => positive(*c, &what("c"))?,
+            }
+        }
+        positive(self.source.r, "source r")?;
+        let source_net = self.net(&self.source.net)?;
+        if !matches!(source_net.kind, Kind::Line { .. }) {
+            bail!("source net {} is not a line", source_net.name);
+        }
+        for name in self.ci.output.iter().chain(&self.ci.input) {
+            self.net(name)?;
+        }
+        Ok(())
+    }
+
+    pub fn net(&self, name: &str) -> Result<&Net> {
+        self.nets.iter().find(|n| n.name == name).ok_or_else(|| anyhow!("net {name} is not in the net configuration"))
+    }
+
+    /// Every net, the CI sample, or a comma-separated list. An input model
+    /// takes the source net alone, which a list must name.
+    pub fn select(&self, choice: &str, input: bool) -> Result<Vec<&Net>> {
+        let names: Vec<String> = match choice {
+            "all" if input => vec![self.source.net.clone()],
+            "all" => self.nets.iter().map(|n| n.name.clone()).collect(),
+            "ci" if input => self.ci.input.clone(),
+            "ci" => self.ci.output.clone(),
+            list => {
+                let listed: Vec<String> = list.split(',').map(|s| s.trim().to_string()).collect();
+                for name in &listed {
+                    self.net(name)?;
+                }
+                if !input {
+                    listed
+                } else if listed.contains(&self.source.net) {
+                    vec![self.source.net.clone()]
+                } else {
+                    bail!("the input model is played back through {}, which the list {list} does not name", self.source.net);
+                }
+            }
+        };
+        if input {
+            if let Some(other) = names.iter().find(|n| **n != self.source.net) {
+                bail!("the input model is played back through {} alone, not {other}", self.source.net);
+            }
+        }
+        names.iter().map(|n| self.net(n)).collect()
+    }
+}
+
+// ---------------------------------------------------------------------------
+// Ladder sections
+// ---------------------------------------------------------------------------
+
+/// One series R and L followed by a shunt C; L is zero in an RC ladder.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Section {
+    pub r: f64,
+    pub l: f64,
+    pub c: f64,
+}
+
+pub fn line_sections(trace: &Trace, length_m: f64, z0: f64) -> Vec<Section> {
+    let count = (length_m / trace.section_m).round().max(1.0) as usize;
+    let piece = length_m / count as f64;
+    let delay = trace.delay_per_m * piece;
+    vec![Section { r: trace.r_per_m * piece, l: z0 * delay, c: delay / z0 }; count]
+}
+
+pub fn rc_sections(r: f64, c: f64, count: usize) -> Vec<Section> {
+    vec![Section { r: r / count as f64, l: 0.0, c: c / count as f64 }; count]
+}
+
+// ---------------------------------------------------------------------------
+// SPICE text
+// ---------------------------------------------------------------------------
+
+fn node(net: &str, suffix: &str) -> String {
+    format!("{net}_{suffix}")
+}
+
+/// Ladder lines from `from`; returns the last node.
+fn ladder(lines: &mut Vec<String>, prefix: &str, from: &str, sections: &[Section]) -> String {
+    let mut previous = from.to_string();
+    for (k, s) in sections.iter().enumerate() {
+        let next = node(prefix, &format!("{}", k + 1));
+        if s.l > 0.0 {
+            let middle = node(prefix, &format!("{}m", k + 1));
+            lines.push(format!("R{prefix}_{} {previous} {middle} {:e}", k + 1, s.r));
+            lines.push(format!("L{prefix}_{} {middle} {next} {:e}", k + 1, s.l));
+        } else {
+            lines.push(format!("R{prefix}_{} {previous} {next} {:e}", k + 1, s.r));
+        }
+        lines.push(format!("C{prefix}_{} {next} 0 {:e}", k + 1, s.c));
+        previous = next;
+    }
+    previous
+}
+
+/// The selector resistor of a net, as alters name it.
+pub fn selector(net: &str) -> String {
+    format!("rsel_{net}")
+}
+
+pub const INPUT_SELECTOR: &str = "rsel_input";
+pub const INPUT_SOURCE: &str = "vdrv";
+pub const INPUT_SOURCE_NODE: &str = "drv";
+
+/// Far-end node of an output net.
+pub fn far_end(net: &Net, trace: &Trace) -> String {
+    match &net.kind {
+        Kind::Termination { .. } | Kind::Capacitor { .. } => node(&net.name, "0"),
+        Kind::Line { length_m, z0, .. } => node(&net.name, &format!("{}", line_sections(trace, *length_m, *z0).len())),
+        Kind::Rc { sections, .. } => node(&net.name, &format!("{sections}")),
+    }
+}
+
+/// Package and every net behind its selector, all deselected.
+pub fn load_text(file: &NetsFile, package: (f64, f64, f64), vio: f64) -> Result<String> {
+    let (r_pkg, l_pkg, c_pkg) = package;
+    positive(r_pkg, "R_pkg")?;
+    positive(l_pkg, "L_pkg")?;
+    positive(c_pkg, "C_pkg")?;
+    let mut lines = vec![
+        "* package of the corner: R_pkg and L_pkg in series, C_pkg at the pin".to_string(),
+        format!("RPKG PAD PKG_A {r_pkg:e}"),
+        format!("LPKG PKG_A PIN {l_pkg:e}"),
+        format!("CPKG PIN 0 {c_pkg:e}"),
+    ];
+    for net in &file.nets {
+        let name = &net.name;
+        let start = node(name, "0");
+        lines.push(format!("* net {name}"));
+        lines.push(format!("RSEL_{name} PIN {start} {DESELECTED:e}"));
+        match &net.kind {
+            Kind::Termination { r, v_share } => {
+                lines.push(format!("RT_{name} {start} {} {r:e}", node(name, "t")));
+                lines.push(format!("VT_{name} {} 0 DC {:e}", node(name, "t"), v_share * vio));
+            }
+            Kind::Line { series_r, length_m, z0, receiver_c } => {
+                let mut from = start.clone();
+                if *series_r > 0.0 {
+                    from = node(name, "s");
+                    lines.push(format!("RS_{name} {start} {from} {series_r:e}"));
+                }
+                let end = ladder(&mut lines, name, &from, &line_sections(&file.trace, *length_m, *z0));
+                lines.push(format!("CR_{name} {end} 0 {receiver_c:e}"));
+            }
+            Kind::Rc { r, c, sections, receiver_c } => {
+                let end = ladder(&mut lines, name, &start, &rc_sections(*r, *c, *sections));
+                lines.push(format!("CR_{name} {end} 0 {receiver_c:e}"));
+            }
+            Kind::Capacitor { c } => lines.push(format!("CL_{name} {start} 0 {c:e}")),
+        }
+    }
+
+    // input drive: source, its resistance, then the source net towards the pin
+    let source = file.net(&file.source.net)?;
+    let Kind::Line { series_r, length_m, z0, .. } = &source.kind else {
+        bail!("source net {} is not a line", source.name);
+    };
+    lines.push(format!("* input drive through {}", source.name));
+    lines.push(format!("{INPUT_SOURCE} {INPUT_SOURCE_NODE} 0 DC 0 PULSE(0 0 1e-9 1e-10 1e-10 1 2)"));
+    lines.push(format!("RSRC_input {INPUT_SOURCE_NODE} input_a {:e}", file.source.r));
+    let mut from = "input_a".to_string();
+    if *series_r > 0.0 {
+        lines.push(format!("RS_input input_a input_s {series_r:e}"));
+        from = "input_s".into();
+    }
+    let end = ladder(&mut lines, "input", &from, &line_sections(&file.trace, *length_m, *z0));
+    lines.push(format!("RSEL_input {end} PIN {DESELECTED:e}"));
+    Ok(lines.join("\n"))
+}
+
+/// Alters that select one net, or the input drive, and deselect the rest.
+pub fn select_alters(file: &NetsFile, chosen: Option<&str>, input: bool) -> Vec<String> {
+    let mut alters: Vec<String> = file
+        .nets
+        .iter()
+        .map(|n| {
+            let value = if Some(n.name.as_str()) == chosen { SELECTED } else { DESELECTED };
+            format!("alter {} = {value:e}", selector(&n.name))
+        })
+        .collect();
+    alters.push(format!("alter {INPUT_SELECTOR} = {:e}", if input { SELECTED } else { DESELECTED }));
+    alters
+}
+
+// ---------------------------------------------------------------------------
+// Windows
+// ---------------------------------------------------------------------------
+
+/// Elmore delay of the package and net from a driver of DRIVER_ESTIMATE,
+/// and the one-way flight time of its ladder.
+pub fn time_constants(net: &Net, trace: &Trace, package: (f64, f64, f64)) -> (f64, f64) {
+    let (r_pkg, _, c_pkg) = package;
+    let mut nodes: Vec<(f64, f64)> = vec![(DRIVER_ESTIMATE, DIE_ESTIMATE), (DRIVER_ESTIMATE + r_pkg, c_pkg)];
+    let upstream = DRIVER_ESTIMATE + r_pkg;
+    let mut flight = 0.0;
+    let mut add_ladder = |nodes: &mut Vec<(f64, f64)>, from: f64, sections: &[Section], receiver: f64| {
+        let mut r = from;
+        for s in sections {
+            r += s.r;
+            nodes.push((r, s.c));
+            flight += (s.l * s.c).sqrt();
+        }
+        nodes.push((r, receiver));
+    };
+    match &net.kind {
+        Kind::Termination { r, .. } => {
+            // a resistive load is its own discharge path
+            nodes.iter_mut().for_each(|n| n.0 = n.0.min(*r));
+        }
+        Kind::Line { series_r, length_m, z0, receiver_c } => {
+            add_ladder(&mut nodes, upstream + series_r, &line_sections(trace, *length_m, *z0), *receiver_c)
+        }
+        Kind::Rc { r, c, sections, receiver_c } => {
+            add_ladder(&mut nodes, upstream, &rc_sections(*r, *c, *sections), *receiver_c)
+        }
+        Kind::Capacitor { c } => nodes.push((upstream, *c)),
+    }
+    let elmore = nodes.iter().map(|(r, c)| r * c).sum();
+    (elmore, flight)
+}
+
+/// Window after the edge and the step limit of a run.
+pub fn window(elmore: f64, flight: f64) -> Result<(f64, f64)> {
+    if !(elmore >= 0.0 && flight >= 0.0 && elmore.is_finite() && flight.is_finite()) {
+        bail!("time constants {elmore} s and {flight} s are not finite and positive");
+    }
+    let window = DRIVER_ALLOWANCE + ELMORE_MULTIPLE * elmore + FLIGHT_MULTIPLE * flight;
+    if window / EDGE_STEP > MAX_STEPS {
+        bail!("a window of {window:e} s needs more than {MAX_STEPS} steps of {EDGE_STEP:e} s");
+    }
+    Ok((window, EDGE_STEP))
+}
+
+// ---------------------------------------------------------------------------
+// Tests
+// ---------------------------------------------------------------------------
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn file() -> NetsFile {
+        let root = Path::new(env!("CARGO_MANIFEST_DIR"));
+        NetsFile::read(&root.join("config/nets.toml")).unwrap()
+    }
+
+    #[test]
+    fn line_sections_hold_z0_and_delay() {
+        let trace = Trace { delay_per_m: 6e-9, r_per_m: 3.3, section_m: 0.005 };
+        let s = line_sections(&trace, 0.10, 50.0);
+        assert_eq!(s.len(), 20);
+        let l: f64 = s.iter().map(|x| x.l).sum();
+        let c: f64 = s.iter().map(|x| x.c).sum();
+        assert!(((l / c).sqrt() - 50.0).abs() < 1e-9, "Z0 {}", (l / c).sqrt());
+        assert!(((l * c).sqrt() - 0.6e-9).abs() < 1e-18, "delay {}", (l * c).sqrt());
+        assert!((s.iter().map(|x| x.r).sum::<f64>() - 0.33).abs() < 1e-12);
+    }
+
+    #[test]
+    fn elmore_of_a_lumped_capacitor_is_rc() {
+        // 25 ohm into die 2 pF, then 25.2 ohm into 0.5 pF and 10 pF
+        let trace = Trace { delay_per_m: 6e-9, r_per_m: 3.3, section_m: 0.005 };
+        let net = Net { name: "cap".into(), kind: Kind::Capacitor { c: 10e-12 } };
+        let (elmore, flight) = time_constants(&net, &trace, (0.2, 2.5e-9, 0.5e-12));
+        let hand = 25.0 * 2e-12 + 25.2 * 0.5e-12 + 25.2 * 10e-12;
+        assert!((elmore - hand).abs() < 1e-18, "{elmore} against {hand}");
+        assert_eq!(flight, 0.0);
+    }
+
+    #[test]
+    fn elmore_of_an_rc_ladder() {
+        // two sections of 500 ohm and 10 pF, 2 pF at the end
+        let trace = Trace { delay_per_m: 6e-9, r_per_m: 3.3, section_m: 0.005 };
+        let net = Net { name: "rc".into(), kind: Kind::Rc { r: 1000.0, c: 20e-12, sections: 2, receiver_c: 2e-12 } };
+        let (elmore, _) = time_constants(&net, &trace, (0.2, 2.5e-9, 0.5e-12));
+        let hand = 25.0 * 2e-12 + 25.2 * 0.5e-12 + 525.2 * 10e-12 + 1025.2 * 10e-12 + 1025.2 * 2e-12;
+        assert!((elmore - hand).abs() < 1e-18, "{elmore} against {hand}");
+    }
+
+    #[test]
+    fn window_grows_with_flight_and_elmore() {
+        let (w, step) = window(1e-9, 2e-9).unwrap();
+        assert!((w - (150e-9 + 10e-9 + 40e-9)).abs() < 1e-18);
+        assert!((step - 20e-12).abs() < 1e-24);
+        // 400 ns is 20000 steps of 20 ps: just inside, and just past
+        assert!(window(25e-9 - 1e-12, 0.0).is_ok());
+        assert!(window(25e-9 + 1e-12, 0.0).is_err());
+        assert!(window(f64::NAN, 0.0).is_err());
+    }
+
+    #[test]
+    fn load_text_holds_every_net_deselected() {
+        let f = file();
+        let text = load_text(&f, (0.2, 2.5e-9, 0.5e-12), 3.3).unwrap();
+        for net in &f.nets {
+            assert!(text.contains(&format!("RSEL_{} PIN {}_0 1e12", net.name, net.name)), "{}", net.name);
+        }
+        assert!(text.contains("VT_mid_term mid_term_t 0 DC 1.65e0"), "{text}");
+        assert!(text.contains("RSEL_input input_20 PIN 1e12"));
+        assert!(text.contains("CR_open_30cm open_30cm_60 0 3e-12"));
+        assert_eq!(far_end(f.net("open_30cm").unwrap(), &f.trace), "open_30cm_60");
+        assert_eq!(far_end(f.net("rc_long").unwrap(), &f.trace), "rc_long_20");
+        assert_eq!(far_end(f.net("cap_10p").unwrap(), &f.trace), "cap_10p_0");
+        assert!(load_text(&f, (0.0, 2.5e-9, 0.5e-12), 3.3).is_err());
+    }
+
+    #[test]
+    fn selection_sets_one_net_and_the_rest_off() {
+        let f = file();
+        let alters = select_alters(&f, Some("series_10cm"), false);
+        assert!(alters.contains(&"alter rsel_series_10cm = 1e-3".to_string()));
+        assert!(alters.contains(&"alter rsel_mid_term = 1e12".to_string()));
+        assert!(alters.contains(&"alter rsel_input = 1e12".to_string()));
+        let input = select_alters(&f, None, true);
+        assert!(input.iter().filter(|a| a.ends_with("1e-3")).count() == 1);
+        assert!(input.contains(&"alter rsel_input = 1e-3".to_string()));
+    }
+
+    #[test]
+    fn net_choices() {
+        let f = file();
+        assert_eq!(f.select("ci", false).unwrap().len(), 2);
+        assert_eq!(f.select("all", false).unwrap().len(), 5);
+        assert_eq!(f.select("ci", true).unwrap()[0].name, "series_10cm");
+        assert!(f.select("rc_long", true).is_err(), "a list without the source net");
+        assert_eq!(f.select("mid_term,series_10cm", true).unwrap()[0].name, "series_10cm");
+        assert_eq!(f.select("mid_term,series_10cm", false).unwrap().len(), 2);
+        assert!(f.select("nokit_net", false).is_err());
+        assert!(f.select("series_10cm,nokit_net", true).is_err());
+    }
+
+    #[test]
+    fn garbled_net_files_fail() {
+        let root = Path::new(env!("CARGO_MANIFEST_DIR"));
+        let good = std::fs::read_to_string(root.join("config/nets.toml")).unwrap();
+        let dir = std::env::temp_dir().join(format!("oblique-nets-{}", std::process::id()));
+        std::fs::create_dir_all(&dir).unwrap();
+        let path = dir.join("nets.toml");
+        for bad in [
+            good.replace("z0         = 50.0", "z0         = -50.0"),
+            good.replace("v_share = 0.5", "v_share = 1.5"),
+            good.replace("sections   = 20", "sections   = 0"),
+            good.replace("kind = \"capacitor\"", "kind = \"inductor\""),
+            good.replace("name = \"cap_10p\"", "name = \"mid_term\""),
+            good.replace("input  = [\"series_10cm\"]", "input  = [\"nokit_net\"]"),
+            good.replace("net = \"series_10cm\"", "net = \"rc_long\""),
+            good.replace("[trace]", "[trace]\nspeed = 1"),
+            good.replace("c    = 10e-12", "c    = 10e-12\ncolour = 1"),
+        ] {
+            std::fs::write(&path, &bad).unwrap();
+            assert!(NetsFile::read(&path).is_err(), "accepted:\n{bad}");
+        }
+        assert!(NetsFile::read(&dir.join("absent.toml")).is_err());
+    }
+}

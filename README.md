@@ -4,7 +4,7 @@ oblique-trace characterises the sky130 GPIO pad `sky130_fd_io__top_gpiov2` from 
 
 ## 1 Design
 
-The characteriser prepares the kit's netlist of the pad, loads it once per corner and drive mode in a worker process, sweeps it with `alter` and analysis commands, and stores every simulated vector in a content-addressed cache under `build/cache/`. The vectors are turned into I-V tables, C_comp and input thresholds, and the writer produces the `.ibs` file. Where a [[spec]] row bounds kit_ccomp_error_pct, a model whose C_comp misses that bound against the kit Liberty is withheld in a file of its own under `withheld/`, and a file that would hold no model is not written. A C-only extraction of the kit's Magic layout (`decks/extract_c.tcl`) is characterised for comparison with `config/kit_extracted.toml`. Verification reads that file with the parser, simulates the transistor pad at points the characteriser never saw, and prints the figures that `signoff` judges.
+The characteriser prepares the kit's netlist of the pad, loads it once per corner and drive mode in a worker process, sweeps it with `alter` and analysis commands, and stores every simulated vector in a content-addressed cache under `build/cache/`. The vectors are turned into I-V tables, C_comp, input thresholds, [Rising Waveform] and [Falling Waveform] into two fixtures, and [Ramp], and the writer produces the `.ibs` file. Where a [[spec]] row bounds kit_ccomp_error_pct, a model whose C_comp misses that bound against the kit Liberty is withheld in a file of its own under `withheld/`, and a file that would hold no model is not written. A C-only extraction of the kit's Magic layout (`decks/extract_c.tcl`) is characterised for comparison with `config/kit_extracted.toml`. Verification reads that file with the parser, simulates the transistor pad at points the characteriser never saw, plays the file back in ngspice as a table-driven driver on nets the characteriser never saw, and prints the figures that `signoff` judges.
 
 Each worker job prints a line when it starts, with its corner, modes, the points to simulate and the points found in the cache, and a line when it ends, with the seconds spent loading the circuit and running analyses. Where standard error is a terminal, the points of each job are shown as a progress bar instead of a line each. The same seconds are recorded in the job's `done.toml` under `build/runs/`.
 
@@ -16,7 +16,7 @@ The table below lists the commands.
 | `oblique-trace extract` | extract the kit layout into the netlist that `config/kit_extracted.toml` names (characterise does it first with that kit configuration) |
 | `oblique-trace cost --kit FILE` | time one load of the pad and one 12 ns transient with a 10 ps step limit at tt |
 | `oblique-trace check FILE.ibs` | parse a file and apply the rule check |
-| `oblique-trace verify --corner NAME --ibs FILE` | play a file back against the transistor pad (the `playback` bench of `signoff`) |
+| `oblique-trace verify --corner NAME --ibs FILE --net-choice ci` | play a file back against the transistor pad on the CI nets, `all` nets or a list (the `playback` bench of `signoff`) |
 | `oblique-trace pending` | fail when `signoff/pending` holds an accuracy figure |
 | `oblique-trace worker JOB` | run one job file in its own process |
 
@@ -28,7 +28,7 @@ The two commands below build and run the project from its root.
 
 | Command | Effect |
 |---|---|
-| `make models` | builds the tool and characterises with the default configuration (`config/default.toml`), writing `models/sky130_gpio.ibs` |
+| `make models` | builds the tool, characterises with the default configuration (`config/default.toml`), writes `models/sky130_gpio.ibs`, and plays it back on all five nets with `signoff run --only spec`; it fails unless that run ends in SIGNOFF PARTIAL |
 | `make test` | runs the unit and integration tests, characterises the CI sample into `build/models/`, checks it, and runs `signoff run signoff/gpio.toml` |
 
 The project needs the following tools of the machine: a Rust toolchain, ngspice 45 built as the shared library libngspice, Magic 8.3, the sky130A kit under `$PDK_ROOT`, and `signoff`. Magic is needed by the extraction and its tests. `signoff` is the project's sign-off tool. Only a run whose last line is SIGNOFF PASS is signed off.
@@ -40,3 +40,5 @@ The specification's part of the sign-off (kind, kit, corners and the bounds of t
 `signoff/pending` lists every figure not met yet and every mode, corner, fault and part not built yet, each with its reason. CI prints it, and no release is made while it holds a row.
 
 In this release the models are characterised on the kit's schematic netlist, whose C_comp is 45% below the kit Liberty's PAD capacitance at tt. The C-only extraction of the kit layout gives 78% above it, so no netlist of the pad meets the bound of 10% that use of the extraction brings, and the match of `signoff extract` fails (`brief:extracted_netlist`, `brief:signoff_extract`).
+
+gpio_strong misses crossing_ratio on the mid_term net, which is therefore left out of the CI sample and played back by `make models` alone (`brief:net_mid_term`).

@@ -12,9 +12,9 @@ The table below lists what is built in this release.
 |---|---|
 | netlist | the kit's schematic netlist; a C-only extraction of the kit layout by Magic for comparison runs |
 | corners | tt (typ column); min and max columns are NA |
-| drive modes | gpio_strong (DM = 110, SLOW = 0) |
-| keywords | every File Header, Component and Model keyword of the IBIS keyword overview except [Ramp], [Rising Waveform] and [Falling Waveform] |
-| verification | iv_error_pct, iv_local_error_pct, ccomp_error_pct, kit_ccomp_error_pct (printed without a bound) |
+| drive modes | gpio_strong (DM = 110, SLOW = 0) and gpio_input (DM = 001, Model_type Input) |
+| keywords | every File Header, Component and Model keyword of the IBIS keyword overview, with [Ramp] and two [Rising Waveform] and [Falling Waveform] each for gpio_strong |
+| verification | iv_error_pct, iv_local_error_pct, ccomp_error_pct, crossing_ratio on unseen nets (with the [Ramp]-only ratio beside it), kit_ccomp_error_pct (printed without a bound) |
 
 Every other mode, corner and keyword stands on `signoff/pending`.
 
@@ -59,7 +59,7 @@ The effects of the substitution and of `rshunt` were measured once. The table be
 | extraction, with its zero-value capacitors | 1.99396 pF | 1.99391 pF |
 | schematic | 0.6107 pF | 0.6100 pF |
 
-Leaving the zero-value capacitors out moved C_comp of the extraction from 1.99391 pF to 1.99370 pF (0.01%), and halved the time of each sweep and ramp (section 8).
+Leaving the zero-value capacitors out moved C_comp of the extraction from 1.99391 pF to 1.99370 pF (0.01%), and halved the time of each sweep and ramp (section 9).
 
 ### 2.3 Netlist of the models
 
@@ -70,6 +70,8 @@ The models are characterised and played back on the kit's schematic netlist. The
 Three DC sweeps of the pad are run in each mode: driver low (OE_N = 0, OUT = 0), driver high (OE_N = 0, OUT = Vcore) and driver off (OE_N = Vcore). Each runs from Vio - 7.2 V to 7.2 V at 10 mV. The driver-off current is subtracted from the other two, so [Pulldown] and [Pullup] hold the driver alone. The driver-off current is split at the pad voltage Vio into [GND Clamp] (at and below Vio) and [POWER Clamp] (above Vio), and both tables span the whole range with zero current beyond the split. [Pullup] and [POWER Clamp] are tabulated against Vio minus the pad voltage. Every table is cut to -3.6 V to 7.2 V in its own reference.
 
 Each table is reduced to at most 100 rows by a greedy piecewise-linear decimation. At every swept point the interpolation error stays below 0.5% of max(|I|, 1% of the driver's peak current between 0 and Vio). The bound has the form of iv_local_error_pct with a quarter of its 2% bound. Note that the floor of 0.5% of the peak current itself, as first planned, allows a local error of 50% where the current is 1% of the peak, and the first `signoff run` at tt on 2026-12-19 gave iv_local_error_pct = 46.4 with it.
+
+An input model (gpio_input, DM = 001) has the driver-off sweep alone, which gives its [GND Clamp] and [POWER Clamp]. It has no driver, so the floor of its decimation bound is 1% of the largest driver-off current from -1 V to Vio + 1 V, and iv_local_error_pct takes the same floor.
 
 ## 4 C_comp
 
@@ -100,11 +102,25 @@ These ramps were held for between 20 ns and 10 us after the swing, with no settl
 
 C_comp is written with min holding the least and max the greatest value over the corners, and a comment line of fixed form under C_comp names the corner of each column.
 
-## 5 Input thresholds
+## 5 Waveforms and [Ramp]
+
+Each output model gets a [Rising Waveform] and a [Falling Waveform] into two fixtures at the die pad: R_fixture = 50 ohm to V_fixture = 0 V and to Vio, with C_fixture = 0. The waveforms include C_comp and exclude the package. They are simulated in a job of their own, whose deck is the bias deck with OUT as a pulse source and the fixture (`decks/fixture.sp`) in place of the pad source. Each point sets the mode, the fixture and OUT's edge by `alter`. OUT switches at 1 ns with an edge of 100 ps, and every waveform is timed from OUT's 50% crossing.
+
+The window of a run is an allowance of 150 ns for the pad's own edge, plus ten Elmore delays of the load from a 25 ohm driver and twenty one-way flight times of its ladder. The step limit is 20 ps, a fifth of OUT's edge, and a window that would need more than 20000 such steps fails. The allowance is long because the kit pad reaches about 80% of its swing into 50 ohm within 5 ns and the rest with a time constant near 20 ns: into 50 ohm to ground, the rising pad stood at 1.359 V after 20 ns and 1.509 V after 100 ns, against 1.512 V at DC (an ngspice run of the waveform deck at tt, not kept). A first window of 10 ns failed the settle check. The settle check fails a run whose pad moves by more than 0.1% of its swing over the last 5% of the window.
+
+The two fixtures of an edge share one time column. Their runs are merged from time zero onto the union of their samples and decimated together under the local bound of the I-V tables (0.5% of the value, with a floor of 0.5% of the smaller swing), at most 1000 rows. A shared column keeps the intervals of both waveforms aligned, which the solver of section 7.2 needs.
+
+[Ramp] is taken from the same runs before decimation: the rising edge into R_load to ground and the falling edge into R_load to Vio, between 20% and 80% of the swing from the first to the last sample, with R_load = 50 ohm. The slow part of the edge makes the 20 to 80% time long, so a [Ramp]-only model misplaces the fast part of the edge.
+
+The rule check holds the first and last row of each waveform column to the DC levels solved from the I-V tables against its fixture, within 1% of Vio.
+
+## 6 Input thresholds
 
 The pad is swept from 0 V to Vio and back at 10 mV with the driver off and the input buffer enabled, and IN is observed. The rising trip point is the pad voltage at which IN crosses Vcore/2 on the rising sweep, and the falling trip point the one on the falling sweep. The sweeps must run in the stated directions and IN must rise with the pad, or the extraction fails. Vinh is the highest rising trip point and Vinl the lowest falling trip point over the file's corners.
 
-## 6 Verification
+## 7 Verification
+
+### 7.1 I-V tables and C_comp
 
 `oblique-trace verify` runs as the playback bench of `signoff`. It reads the written file with the parser, applies the rule check, and fails when the model files that [Source] lists for the corner differ from the header that `signoff` hands it. It prepares the bench netlist as above and sweeps the transistor pad on a grid offset by 5 mV from the characterisation grid, so every point lies between table rows and none was simulated by the characteriser. Its sign rule, interpolation and figure code are its own.
 
@@ -116,10 +132,38 @@ The table below gives the figures that verify prints.
 | iv_local_error_pct | worst over the driver-low, driver-high and driver-off states of abs(I_sum - I_spice) over max(abs(I_spice), 1% of the driver's peak current between 0 and Vio), in %, from -1 V to Vio + 1 V, where I_sum is the sum of the tables that state uses | 2 |
 | ccomp_error_pct | abs(file C_comp of the corner - C_comp of a rising 1 us ramp) over the latter, in % | 3 |
 | kit_ccomp_error_pct | abs(file C_comp - PAD capacitance of the kit Liberty at the matching corner) over the latter, in % | none; printed (section 2.3) |
+| crossing_ratio | worst over nets, edges and models of abs(t_model - t_spice) / max(0.05 t_spice, 2 ps) (section 7.3) | 1 |
+| ramp_crossing_ratio | the same for the [Ramp]-only playback of each output model | none; printed |
 
 The characteriser computes kit_ccomp_error_pct too, from the bound of the [[spec]] row in `signoff/gpio.toml` (or the configuration given by `--spec`) and the kit Liberty of every corner that the C_comp corner line names. A model that misses the bound at a corner is withheld: it is written to `withheld/` under the run's output folder, with a [Notes] line that names the corner, its error and the bound, and is left out of the file. A file none of whose models is within the bound is not written, and the run fails. No row of `signoff/gpio.toml` bounds kit_ccomp_error_pct in this release (section 2.3), so no model is withheld. With the bound of 10% and the extraction, gpio_strong missed it at tt (78.45%) on 2026-12-19 and no file was written.
 
-## 7 Hand checks
+### 7.2 Playback driver
+
+The file is played back in ngspice as a table-driven driver (`decks/ibis_driver.sp`). Each I-V table becomes a B-source with `pwl()` of the pad voltage, or of Vio minus it for [Pullup] and [POWER Clamp], C_comp a capacitor at the pad, and Ku and Kd two PWL sources. An input model has the clamps and C_comp alone (`decks/ibis_input.sp`).
+
+Ku and Kd are solved in Rust from the two waveforms of each edge. The solver works at the middle of each interval of the shared time column and at its two ends. At the middle of an interval both waveforms are straight, so the pad voltage is the mean of its end rows and dV/dt is the slope of the written table, and the solution is the mean of Ku and Kd over the interval. At each such point the two fixture equations give a 2-by-2 system with the fixture current, less the clamp and C_comp currents, on the right-hand side. A point whose determinant is below 1e-3 of the largest takes Ku and Kd from its neighbours, and the count of such points is printed. An edge whose largest determinant is below 1e-12 A^2 fails. Ku and Kd are placed from OUT's 50% time of the transistor run.
+
+The [Ramp]-only playback uses the same deck with Ku and Kd as straight ramps over the full swing time, dt / 0.6, from OUT's 50% time. It is printed beside the waveform playback without a bound.
+
+### 7.3 Unseen nets and crossing times
+
+The nets are listed in `config/nets.toml`, and each follows the package of the corner, whose column `config/package.toml` gives for each corner (typ at tt). The package is R_pkg and L_pkg in series from the die pad to the pin, with C_pkg at the pin. The file under test never sets it, so the transistor runs stay the same under a fault and are found in the cache.
+
+| Net | Load behind the package |
+|---|---|
+| mid_term | 50 ohm to Vio/2 |
+| series_10cm | 33 ohm, then a 10 cm ladder of 50 ohm (20 sections of 5 mm, 6.0 ns/m, 3.3 ohm/m), then 5 pF |
+| open_30cm | a 30 cm ladder of 60 ohm (60 sections), unterminated, then 3 pF |
+| rc_long | an RC ladder of 1 kohm and 20 pF in 20 sections, then 2 pF |
+| cap_10p | 10 pF |
+
+All nets hang from the pin in one deck, each behind a selector resistor that `alter` sets to 1 mohm for the net in use and 1 Tohm for the rest. The transistor pad is loaded once a corner and model, and each point sets OUT's edge, the input source and every selector, so no point depends on the one before. The input model is driven through series_10cm from a 50 ohm source that steps from 0 V to Vio, or back, in 100 ps, and its pad is the far end. Windows and step limits follow the rule of section 5.
+
+For each net and edge, the threshold lies midway between the first and last samples of the transistor run's far end, and both runs are timed from OUT's 50% time, or the source's for an input, to the first crossing of that threshold. The transistor run must settle to 0.1% of its swing over the last 5% of its window. crossing_ratio is abs(t_model - t_spice) / max(0.05 t_spice, 2 ps), the worst over nets, edges and models. The crossing errors are printed as a histogram for the corner.
+
+CI plays back series_10cm and open_30cm for gpio_strong and series_10cm for gpio_input. `make models` plays back all five nets. gpio_strong misses crossing_ratio on mid_term, so that net is left out of the CI sample and stands on the pending list with its figures (`brief:net_mid_term`).
+
+## 8 Hand checks
 
 The figures are compared with hand calculations by the tests listed below.
 
@@ -130,8 +174,13 @@ The figures are compared with hand calculations by the tests listed below.
 | Vinl and Vinh | an ideal hysteresis buffer with unequal trip points that differ at each corner | `thresholds` unit tests |
 | iv_error_pct, C_comp by ramp | a 50 ohm table against closed-form points, a table off by a factor of 2, a 2 pF ramp with a swapped sign | `figures` unit tests |
 | junction share of C_comp | the area, sidewall and gate-edge junction capacitance of one extracted pull-down drain (AD = 3.875 um2, PD = 6.55 um, W = 5 um) from the kit's BSIM4 parameters at 25 C, against an AC of that device with and without its AD and PD at 0.5, 1.65 and 3.3 V, within 0.1%; a doubled area, swapped sidewall and gate-edge coefficients, a twice-counted gate edge and missing temperature terms all fail | `tests/junction_cap.rs` |
+| Ku and Kd | the hand pad's driver switches 0.5 ns after OUT over OUT's 100 ps edge; the solved Ku and Kd of both edges against the mean of that known ramp over each interval, within 0.01, and within 0.1 in an interval that holds a corner of the ramp, which the run resolves to one 20 ps step | `tests/hand_check.rs` |
+| Ku and Kd solver | a linear driver of 40 and 30 ohm with known switching, with and without 2 pF; a one-sided driver; determinants just below and above the floor | `kukd` unit tests |
+| crossing time | an RC edge whose 50% crossing is ln 2 RC after its delay; a model 110 ps and 130 ps late against a bound of 119 ps | `crossing` and `timing` unit tests |
+| [Ramp] | a straight edge of known slope, and an RC edge whose 20 to 80% time is RC ln 4 | `waveform` unit tests |
+| waveform end levels | a 30 ohm and 40 ohm linear driver into both fixtures, ends at 0, 1.8333, 1.2375 and 3.3 V | `rules` unit tests |
 | extraction | two metal plates of a hand layout, in the schematic's port order, the larger plate with the larger capacitance to the substrate; a port the layout lacks and a garbled layout fail | `tests/extraction.rs` |
 
-## 8 Measured figures
+## 9 Measured figures
 
 The figures of this release are given in `reports/tt_gpio_strong.md` with the run that made them.
