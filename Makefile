@@ -14,7 +14,7 @@ models: build
 	$(BINARY) characterise --config config/default.toml
 	$(BINARY) check models/sky130_gpio.ibs
 	signoff run signoff/gpio.toml --only spec -D ibs=models/sky130_gpio.ibs -D nets=all 2>&1 | tee build/signoff_models.out
-	grep -h '^verify: ' build/signoff/gpio/spec/playback/*/command.log > build/playback_models.log
+	grep -hv '^job ' build/signoff/gpio/spec/playback/*/command.log > build/playback_models.log
 	tail -n 1 build/signoff_models.out | grep -q '^SIGNOFF PARTIAL'
 
 ci-models: build

@@ -401,7 +401,7 @@ pub fn verify(options: &Options) -> Result<()> {
     let load = nets::load_text(&net_file, package, corner.vio)?;
     let net_deck = bias_deck(&options.root, &header, &prepared, &kit.cell, &corner, OUT_PULSE, &load)?;
 
-    // one DC job and one net job a model, then the behavioural jobs
+    // one DC job a model, one net job for the corner, and the behavioural jobs
     let cache = options.root.join("build/cache");
     let mut jobs = Vec::new();
     let mut net_runs = Vec::new();

@@ -183,4 +183,4 @@ The figures are compared with hand calculations by the tests listed below.
 
 ## 9 Measured figures
 
-The figures of this release are given in `reports/tt_gpio_strong.md` with the run that made them.
+The figures of the waveforms and the playback on the unseen nets are given in `reports/tt_playback.md`, those of the I-V tables and C_comp of the first release in `reports/tt_gpio_strong.md`, and those of the extraction in `reports/extracted_netlist.md`, each with the run that made it.
