@@ -82,7 +82,7 @@ The table below gives the other figures that the same playback printed.
 
 The transistor runs of the playback take 65 to 80 s for a net of 150 ns window at the 20 ps step limit, about 110 s for the input edges through series_10cm and about 150 s for rc_long, in the `make models` run above, where each net had a job of its own. The four edge runs of the characterisation took 65 to 76 s each.
 
-The table below gives the jobs of `.ci/run` on a clean clone of the change that added this report (commit "Report: the mid_term miss against the step limit"), beside `../shared` with an empty HOME and an empty cache, on 2026-12-20 with no other run on the machine. It ended with SIGNOFF PASS (lock 2 of 2, spec 4 of 4, faults 3 of 3) and exit 0 after 749 s of wall time.
+The table below gives the jobs of `.ci/run` on a clean clone of the change that added this report (commit "Report: the mid_term miss against the step limit"), beside the locked specification, with an empty HOME and an empty cache, on 2026-12-20 with no other run on the machine. It ended with SIGNOFF PASS (lock 2 of 2, spec 4 of 4, faults 3 of 3) and exit 0 after 749 s of wall time.
 
 | Job | Load (s) | Analyses (s) |
 |---|---|---|
@@ -92,4 +92,4 @@ The table below gives the jobs of `.ci/run` on a clean clone of the change that 
 | characterise tt_gpio_strong_fall (two fixtures) | 11.8 | 109.9 |
 | playback verify_tt_nets (series_10cm and open_30cm for gpio_strong, series_10cm for gpio_input, one load) | 13.7 | 530.0 |
 
-The spec check took 544 s and the faults 27 s, because the faults' transistor runs come from the cache. The one job of the corner's nets is the longest part, because the issue puts every net of a corner in one loaded circuit.
+The spec check took 544 s and the faults 27 s, because the faults' transistor runs come from the cache. The one job of the corner's nets is the longest part, because every net of a corner runs in one loaded circuit (method section 7.3).
