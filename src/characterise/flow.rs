@@ -211,8 +211,11 @@ fn edge_run(result: &JobResult, label: &str) -> Result<(Vec<f64>, Vec<f64>, f64)
     Ok((time, pad, t0))
 }
 
-/// The two fixtures of an edge on one decimated time column.
-fn edge_pair(result: &JobResult, name: &str, edge: &str, vio: f64) -> Result<Vec<(f64, Vec<(f64, f64)>)>> {
+type EdgeRun = (Vec<f64>, Vec<f64>, f64);
+
+/// The two fixtures of an edge on one decimated time column, with the
+/// runs to ground and to Vio.
+fn edge_pair(result: &JobResult, name: &str, edge: &str, vio: f64) -> Result<(Vec<(f64, Vec<(f64, f64)>)>, EdgeRun, EdgeRun)> {
     let gnd = edge_run(result, &format!("{name}/{edge}_gnd"))?;
     let high = edge_run(result, &format!("{name}/{edge}_vio"))?;
     let (time, columns) = waveform::shared_rows(
@@ -223,20 +226,18 @@ fn edge_pair(result: &JobResult, name: &str, edge: &str, vio: f64) -> Result<Vec
     )
     .with_context(|| format!("{edge} waveforms of {name}"))?;
     let rows = |k: usize| time.iter().copied().zip(columns[k].iter().copied()).collect();
-    Ok(vec![(0.0, rows(0)), (vio, rows(1))])
+    Ok((vec![(0.0, rows(0)), (vio, rows(1))], gnd, high))
 }
 
 /// The waveforms and [Ramp] of a mode from its rising and falling jobs.
 pub fn extract_edges(rise: &JobResult, fall: &JobResult, mode: &Mode, corner: &Corner) -> Result<Edges> {
     let name = mode.name;
-    let rising = edge_pair(rise, name, "rise", corner.vio)?;
-    let falling = edge_pair(fall, name, "fall", corner.vio)?;
+    let (rising, rise_gnd, _) = edge_pair(rise, name, "rise", corner.vio)?;
+    let (falling, _, fall_vio) = edge_pair(fall, name, "fall", corner.vio)?;
 
     // [Ramp]: rising into R_load to ground, falling into R_load to Vio
-    let (rise_time, rise_pad, _) = edge_run(rise, &format!("{name}/rise_gnd"))?;
-    let (fall_time, fall_pad, _) = edge_run(fall, &format!("{name}/fall_vio"))?;
-    let ramp_rising = waveform::ramp(&rise_time, &rise_pad).with_context(|| format!("rising [Ramp] of {name}"))?;
-    let ramp_falling = waveform::ramp(&fall_time, &fall_pad).with_context(|| format!("falling [Ramp] of {name}"))?;
+    let ramp_rising = waveform::ramp(&rise_gnd.0, &rise_gnd.1).with_context(|| format!("rising [Ramp] of {name}"))?;
+    let ramp_falling = waveform::ramp(&fall_vio.0, &fall_vio.1).with_context(|| format!("falling [Ramp] of {name}"))?;
     Ok(Edges { rising, falling, ramp_rising, ramp_falling })
 }
 

@@ -524,6 +524,11 @@ pub fn verify(options: &Options) -> Result<()> {
         ("crossing_ratio", &ratios),
         ("ramp_crossing_ratio", &ramp_ratios),
     ] {
+        // a file of input models alone has no [Ramp] to play back; the figure bounds nothing
+        if label == "ramp_crossing_ratio" && values.is_empty() && file.models.iter().all(|m| m.model_type == ModelType::Input) {
+            eprintln!("verify: ramp_crossing_ratio is not printed: the file holds no output model");
+            continue;
+        }
         for (name, value) in values.iter() {
             eprintln!("verify: {label} {name} {value:.4}");
         }
