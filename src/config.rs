@@ -56,6 +56,9 @@ struct KitFile {
     library: String,
     #[serde(default)]
     liberty: BTreeMap<String, String>,
+    #[serde(default)]
+    no_view: BTreeMap<String, String>,
+    lowest_temperature: f64,
     extraction: Option<ExtractionFile>,
 }
 
@@ -83,12 +86,19 @@ pub struct Kit {
     pub schematic: PathBuf,
     pub library: PathBuf,
     pub liberty: BTreeMap<String, String>,
+    /// Corners for which the kit publishes no Liberty view, with the reason
+    pub no_view: BTreeMap<String, String>,
+    /// Lowest temperature of any corner the kit characterises, in C
+    pub lowest_temperature: f64,
     pub extraction: Option<Extraction>,
 }
 
 impl Kit {
     pub fn read(path: &Path) -> Result<Kit> {
         let file: KitFile = read(path, "kit configuration")?;
+        if let Some(corner) = file.liberty.keys().find(|c| file.no_view.contains_key(*c)) {
+            bail!("kit configuration {}: corner {corner} has both a Liberty view and a reason for none", path.display());
+        }
         let extraction = match &file.extraction {
             Some(e) => {
                 if e.search.is_empty() {
@@ -119,6 +129,8 @@ impl Kit {
             schematic,
             library: existing(&file.library, "kit model library")?,
             liberty: file.liberty,
+            no_view: file.no_view,
+            lowest_temperature: file.lowest_temperature,
             extraction,
         })
     }
@@ -304,7 +316,7 @@ mod tests {
         let dir = std::env::temp_dir().join(format!("oblique-kitcfg-{}", std::process::id()));
         std::fs::create_dir_all(&dir).unwrap();
         let path = dir.join("kit.toml");
-        std::fs::write(&path, "cell = \"x\"\nnetlist = \"/nokit/cells.spice\"\nlibrary = \"/nokit/lib.spice\"\n").unwrap();
+        std::fs::write(&path, "cell = \"x\"\nnetlist = \"/nokit/cells.spice\"\nlibrary = \"/nokit/lib.spice\"\nlowest_temperature = -40\n").unwrap();
         let e = Kit::read(&path).unwrap_err().to_string();
         assert!(e.contains("kit netlist"), "{e}");
     }
@@ -319,7 +331,7 @@ mod tests {
         let d = dir.display();
         let path = dir.join("kit.toml");
         let good = format!(
-            "cell = \"x\"\nnetlist = \"{d}/out.spice\"\nschematic = \"{p}\"\nlibrary = \"{p}\"\n\
+            "cell = \"x\"\nnetlist = \"{d}/out.spice\"\nschematic = \"{p}\"\nlibrary = \"{p}\"\nlowest_temperature = -40\n\
              [extraction]\nlayout = \"{p}\"\nsearch = [\"{d}\"]\nmagicrc = \"{p}\"\n"
         );
         std::fs::write(&path, &good).unwrap();

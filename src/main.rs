@@ -31,9 +31,7 @@ enum Verb {
     Characterise {
         #[arg(long, default_value = "config/default.toml")]
         config: PathBuf,
-        #[arg(long, default_value = "signoff/gpio.limits.toml")]
-        limits: PathBuf,
-        /// Sign-off configuration whose [[spec]] rows bound the kit comparison
+        /// Sign-off configuration: its corners, with those of the file it includes, and the [[spec]] rows that bound the kit comparison
         #[arg(long, default_value = "signoff/gpio.toml")]
         spec: PathBuf,
         #[arg(long, default_value = "config/kit.toml")]
@@ -57,8 +55,8 @@ enum Verb {
         corner: String,
         #[arg(long, default_value = "config/ci.toml")]
         config: PathBuf,
-        #[arg(long, default_value = "signoff/gpio.limits.toml")]
-        limits: PathBuf,
+        #[arg(long, default_value = "signoff/gpio.toml")]
+        spec: PathBuf,
         #[arg(long, default_value = "config/kit.toml")]
         kit: PathBuf,
     },
@@ -70,8 +68,9 @@ enum Verb {
         corner: String,
         #[arg(long)]
         ibs: PathBuf,
-        #[arg(long, default_value = "signoff/gpio.limits.toml")]
-        limits: PathBuf,
+        /// Sign-off configuration whose corners, with those of the file it includes, are played back
+        #[arg(long, default_value = "signoff/gpio.toml")]
+        spec: PathBuf,
         #[arg(long, default_value = "config/kit.toml")]
         kit: PathBuf,
         #[arg(long, default_value = "config/package.toml")]
@@ -96,12 +95,11 @@ enum Verb {
 fn run(cli: Cli) -> Result<()> {
     let root = std::env::current_dir()?;
     match cli.command {
-        Verb::Characterise { config, limits, spec, kit, package, jobs, out_of_bin } => {
+        Verb::Characterise { config, spec, kit, package, jobs, out_of_bin } => {
             let run_label = format!("oblique-trace characterise --config {}", config.display());
             flow::characterise(&flow::Options {
                 root,
                 config,
-                limits,
                 spec,
                 kit,
                 package,
@@ -119,12 +117,11 @@ fn run(cli: Cli) -> Result<()> {
             eprintln!("extract: netlist {}", pad::extract::extract(&root, &kit)?.describe());
             Ok(())
         }
-        Verb::Cost { corner, config, limits, kit } => {
+        Verb::Cost { corner, config, spec, kit } => {
             let options = flow::Options {
                 root,
                 config,
-                spec: limits.clone(),
-                limits,
+                spec,
                 package: PathBuf::from("config/package.toml"),
                 kit: kit.clone(),
                 workers: 1,
@@ -141,11 +138,11 @@ fn run(cli: Cli) -> Result<()> {
             Ok(())
         }
         Verb::Check { file } => ibis::check_file(&file),
-        Verb::Verify { corner, ibs, limits, kit, package, nets, net_choice, jobs } => playback::verify::verify(&playback::verify::Options {
+        Verb::Verify { corner, ibs, spec, kit, package, nets, net_choice, jobs } => playback::verify::verify(&playback::verify::Options {
             root,
             corner,
             ibs,
-            limits,
+            spec,
             kit,
             package,
             nets,

@@ -28,7 +28,7 @@ fn characterise(config: &str) -> IbisFile {
     let _serial = RUN_FOLDERS.lock().unwrap_or_else(|e| e.into_inner());
     let output = binary()
         .args(["characterise", "--config", config])
-        .args(["--limits", "tests/cases/hand/limits.toml", "--spec", "tests/cases/hand/limits.toml"])
+        .args(["--spec", "tests/cases/hand/limits.toml"])
         .args(["--kit", "tests/cases/hand/kit.toml"])
         .args(["--package", "config/package.toml", "--jobs", "1"])
         .output()

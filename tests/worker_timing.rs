@@ -75,7 +75,7 @@ fn cost_simulates_its_transient_from_an_empty_cache_each_time() {
     let run = || {
         let output = Command::new(env!("CARGO_BIN_EXE_oblique-trace"))
             .current_dir(root())
-            .args(["cost", "--config", "tests/cases/hand/run.toml", "--limits", "tests/cases/hand/limits.toml"])
+            .args(["cost", "--config", "tests/cases/hand/run.toml", "--spec", "tests/cases/hand/limits.toml"])
             .args(["--kit", "tests/cases/hand/kit.toml"])
             .output()
             .unwrap();
@@ -104,7 +104,7 @@ fn cost_simulates_its_transient_from_an_empty_cache_each_time() {
     let output = Command::new(env!("CARGO_BIN_EXE_oblique-trace"))
         .current_dir(root())
         .args(["cost", "--corner", "nokit_corner", "--config", "tests/cases/hand/run.toml"])
-        .args(["--limits", "tests/cases/hand/limits.toml", "--kit", "tests/cases/hand/kit.toml"])
+        .args(["--spec", "tests/cases/hand/limits.toml", "--kit", "tests/cases/hand/kit.toml"])
         .output()
         .unwrap();
     assert!(!output.status.success());

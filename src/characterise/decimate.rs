@@ -8,7 +8,7 @@ use anyhow::{Result, bail};
 // Decimation
 // ---------------------------------------------------------------------------
 
-/// Kept row indices
+/// Kept row indices, one floor for every column
 pub fn decimate(
     axis: &[f64],
     columns: &[&[f64]],
@@ -16,14 +16,33 @@ pub fn decimate(
     relative: f64,
     max_rows: usize,
 ) -> Result<Vec<usize>> {
-    check_input(axis, columns, floor, relative)?;
+    decimate_floors(axis, columns, &vec![floor; columns.len()], relative, max_rows)
+}
+
+/// Kept row indices, each column under its own floor
+pub fn decimate_floors(
+    axis: &[f64],
+    columns: &[&[f64]],
+    floors: &[f64],
+    relative: f64,
+    max_rows: usize,
+) -> Result<Vec<usize>> {
+    if floors.len() != columns.len() {
+        bail!("decimation has {} columns and {} floors", columns.len(), floors.len());
+    }
+    for &floor in floors {
+        check_input(axis, columns, floor, relative)?;
+    }
+    if columns.is_empty() {
+        bail!("decimation needs at least one column");
+    }
     let last = axis.len() - 1;
     let mut kept = vec![0];
     let mut start = 0;
     while start < last {
         // extend while the bound holds
         let mut end = start + 1;
-        while end < last && segment_holds(axis, columns, floor, relative, start, end + 1) {
+        while end < last && segment_holds(axis, columns, floors, relative, start, end + 1) {
             end += 1;
         }
         kept.push(end);
@@ -44,13 +63,13 @@ pub fn decimate(
 fn segment_holds(
     axis: &[f64],
     columns: &[&[f64]],
-    floor: f64,
+    floors: &[f64],
     relative: f64,
     start: usize,
     end: usize,
 ) -> bool {
     let span = axis[end] - axis[start];
-    columns.iter().all(|column| {
+    columns.iter().zip(floors).all(|(column, &floor)| {
         (start + 1..end).all(|index| {
             let fraction = (axis[index] - axis[start]) / span;
             let line = column[start] + (column[end] - column[start]) * fraction;

@@ -46,7 +46,6 @@ pub const LOCAL_WINDOW: f64 = 1.0;
 pub struct Options {
     pub root: PathBuf,
     pub config: PathBuf,
-    pub limits: PathBuf,
     pub spec: PathBuf,
     pub kit: PathBuf,
     pub package: PathBuf,
@@ -524,7 +523,7 @@ pub fn source_text(info: &SourceInfo) -> String {
 
 pub fn characterise(options: &Options) -> Result<Vec<PathBuf>> {
     let run = RunConfig::read(&options.config)?;
-    let corner_table = corners::read_corners(&options.limits)?;
+    let corner_table = corners::read_corners(&options.spec)?;
     let kit = Kit::read(&options.kit)?;
     let package = PackageValues::read(&options.package)?;
     if kit.extraction.is_some() {
@@ -642,7 +641,7 @@ pub fn characterise(options: &Options) -> Result<Vec<PathBuf>> {
         let source = source_text(&SourceInfo {
             version: &version,
             kit: &kit,
-            limits: options.limits.strip_prefix(&options.root).unwrap_or(&options.limits),
+            limits: options.spec.strip_prefix(&options.root).unwrap_or(&options.spec),
             decks: file_decks,
             columns: file,
         });
@@ -835,7 +834,7 @@ pub struct Cost {
 /// limit, in which the pad source falls from Vio to 0 V over 10 ns with the
 /// driver off, from an empty cache so that both are simulated.
 pub fn cost(options: &Options, corner_name: &str) -> Result<Cost> {
-    let corner_table = corners::read_corners(&options.limits)?;
+    let corner_table = corners::read_corners(&options.spec)?;
     let corner = corners::find(&corner_table, corner_name)?;
     let kit = Kit::read(&options.kit)?;
     if kit.extraction.is_some() {

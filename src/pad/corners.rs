@@ -26,6 +26,7 @@ pub struct Corner {
 
 #[derive(Deserialize)]
 struct LimitsFile {
+    include: Option<String>,
     #[serde(rename = "corner", default)]
     corners: Vec<CornerEntry>,
 }
@@ -46,35 +47,49 @@ struct Params {
     vio: f64,
 }
 
-/// Reads the corner table of the signoff limits file.
+/// Reads the corner table of a sign-off configuration and the file it
+/// includes, whose relative paths are taken from the project root.
 pub fn read_corners(path: &Path) -> Result<Vec<Corner>> {
-    let text = std::fs::read_to_string(path).with_context(|| format!("corner table {} is missing", path.display()))?;
-    let file: LimitsFile = toml::from_str(&text).with_context(|| format!("corner table {} is garbled", path.display()))?;
-    if file.corners.is_empty() {
+    let mut entries = Vec::new();
+    let mut next = Some(path.to_path_buf());
+    let mut seen: Vec<PathBuf> = Vec::new();
+    while let Some(file) = next.take() {
+        if seen.contains(&file) {
+            bail!("corner table {} includes itself", file.display());
+        }
+        let text = std::fs::read_to_string(&file).with_context(|| format!("corner table {} is missing", file.display()))?;
+        let table: LimitsFile = toml::from_str(&text).with_context(|| format!("corner table {} is garbled", file.display()))?;
+        entries.extend(table.corners);
+        next = table.include.map(PathBuf::from);
+        seen.push(file);
+    }
+    if entries.is_empty() {
         bail!("corner table {} lists no corner", path.display());
     }
-    file.corners
-        .into_iter()
-        .map(|c| {
-            for (what, value) in [("res", &c.res), ("cap", &c.cap)] {
-                if !["typ", "low", "high"].contains(&value.as_str()) {
-                    bail!("corner {}: {what} = {value} is not typ, low or high", c.name);
-                }
+    let mut corners: Vec<Corner> = Vec::new();
+    for c in entries {
+        for (what, value) in [("res", &c.res), ("cap", &c.cap)] {
+            if !["typ", "low", "high"].contains(&value.as_str()) {
+                bail!("corner {}: {what} = {value} is not typ, low or high", c.name);
             }
-            if c.vdd <= 0.0 || c.params.vio <= c.vdd {
-                bail!("corner {}: Vcore {} V and Vio {} V are not a GPIO supply pair", c.name, c.vdd, c.params.vio);
-            }
-            Ok(Corner {
-                name: c.name,
-                process: c.process,
-                res: c.res,
-                cap: c.cap,
-                vcore: c.vdd,
-                vio: c.params.vio,
-                temp: c.temp,
-            })
-        })
-        .collect()
+        }
+        if c.vdd <= 0.0 || c.params.vio <= c.vdd {
+            bail!("corner {}: Vcore {} V and Vio {} V are not a GPIO supply pair", c.name, c.vdd, c.params.vio);
+        }
+        if corners.iter().any(|k| k.name == c.name) {
+            bail!("corner {} is listed twice in {} and the files it includes", c.name, path.display());
+        }
+        corners.push(Corner {
+            name: c.name,
+            process: c.process,
+            res: c.res,
+            cap: c.cap,
+            vcore: c.vdd,
+            vio: c.params.vio,
+            temp: c.temp,
+        });
+    }
+    Ok(corners)
 }
 
 pub fn find<'a>(corners: &'a [Corner], name: &str) -> Result<&'a Corner> {
@@ -290,5 +305,26 @@ mod tests {
         assert!(read_corners(&path).is_err());
         std::fs::write(&path, "[[corner]]\nname = \"tt\"\nprocess = \"tt\"\nres = \"typ\"\ncap = \"typ\"\nvdd = 1.8\ntemp = 25\nparams = {vio = 3.3}\n").unwrap();
         assert_eq!(read_corners(&path).unwrap()[0].vio, 3.3);
+    }
+
+    #[test]
+    fn corner_table_follows_its_include() {
+        let dir = kit("include");
+        let limits = dir.join("limits.toml");
+        let config = dir.join("config.toml");
+        let tt = "[[corner]]\nname = \"tt\"\nprocess = \"tt\"\nres = \"typ\"\ncap = \"typ\"\nvdd = 1.8\ntemp = 25\nparams = {vio = 3.3}\n";
+        let ss = "[[corner]]\nname = \"ss\"\nprocess = \"ss\"\nres = \"high\"\ncap = \"high\"\nvdd = 1.6\ntemp = 100\nparams = {vio = 3.0}\n";
+        std::fs::write(&limits, format!("kind = \"models\"\n{tt}")).unwrap();
+        std::fs::write(&config, format!("include = \"{}\"\n{ss}", limits.display())).unwrap();
+        let names: Vec<String> = read_corners(&config).unwrap().into_iter().map(|c| c.name).collect();
+        assert_eq!(names, ["ss", "tt"]);
+
+        // a corner given in both files, an include that is missing, and one that loops
+        std::fs::write(&config, format!("include = \"{}\"\n{tt}", limits.display())).unwrap();
+        assert!(read_corners(&config).unwrap_err().to_string().contains("listed twice"));
+        std::fs::write(&config, format!("include = \"{}\"\n{ss}", dir.join("nokit.toml").display())).unwrap();
+        assert!(read_corners(&config).is_err());
+        std::fs::write(&config, format!("include = \"{}\"\n{ss}", config.display())).unwrap();
+        assert!(read_corners(&config).unwrap_err().to_string().contains("includes itself"));
     }
 }

@@ -40,7 +40,7 @@ pub struct Options {
     pub root: PathBuf,
     pub corner: String,
     pub ibs: PathBuf,
-    pub limits: PathBuf,
+    pub spec: PathBuf,
     pub kit: PathBuf,
     pub package: PathBuf,
     pub nets: PathBuf,
@@ -363,7 +363,7 @@ pub fn verify(options: &Options) -> Result<()> {
             bail!("--corner {} differs from the bench corner {handed}", options.corner);
         }
     }
-    let corner_table = corners::read_corners(&options.limits)?;
+    let corner_table = corners::read_corners(&options.spec)?;
     let corner = corners::find(&corner_table, &options.corner)?.clone();
     let kit = Kit::read(&options.kit)?;
 

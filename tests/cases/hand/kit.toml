@@ -5,3 +5,4 @@
 cell = "hand_linear_pad"
 netlist = "tests/cases/hand/pad.spice"
 library = "tests/cases/hand/models.lib"
+lowest_temperature = -40
