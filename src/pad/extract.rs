@@ -342,6 +342,8 @@ C4 m2_1# VSS 0 $ **FLOATING
             schematic: PathBuf::from("nokit.spice"),
             library: PathBuf::from("nokit.lib"),
             liberty: Default::default(),
+            no_view: Default::default(),
+            lowest_temperature: -40.0,
             extraction: None,
         };
         let e = extract(Path::new("."), &kit).unwrap_err().to_string();
