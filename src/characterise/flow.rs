@@ -184,10 +184,12 @@ pub fn edge_points(root: &Path, mode: &Mode, corner: &Corner, rising: bool) -> R
 // Extraction of one mode at one corner
 // ---------------------------------------------------------------------------
 
-/// Waveforms at the die pad and [Ramp] of one corner.
+/// The four edge runs of one corner at the die pad, and its [Ramp].
 pub struct Edges {
-    pub rising: Vec<(f64, Vec<(f64, f64)>)>,
-    pub falling: Vec<(f64, Vec<(f64, f64)>)>,
+    pub rise_gnd: EdgeRun,
+    pub rise_vio: EdgeRun,
+    pub fall_gnd: EdgeRun,
+    pub fall_vio: EdgeRun,
     pub ramp_rising: (f64, f64),
     pub ramp_falling: (f64, f64),
 }
@@ -210,34 +212,68 @@ fn edge_run(result: &JobResult, label: &str) -> Result<(Vec<f64>, Vec<f64>, f64)
     Ok((time, pad, t0))
 }
 
-type EdgeRun = (Vec<f64>, Vec<f64>, f64);
+/// Time, pad voltage and time zero of one edge run.
+pub type EdgeRun = (Vec<f64>, Vec<f64>, f64);
 
-/// The two fixtures of an edge on one decimated time column, with the
-/// runs to ground and to Vio.
-fn edge_pair(result: &JobResult, name: &str, edge: &str, vio: f64) -> Result<(Vec<(f64, Vec<(f64, f64)>)>, EdgeRun, EdgeRun)> {
-    let gnd = edge_run(result, &format!("{name}/{edge}_gnd"))?;
-    let high = edge_run(result, &format!("{name}/{edge}_vio"))?;
-    let (time, columns) = waveform::shared_rows(
-        &[(&gnd.0, &gnd.1, gnd.2), (&high.0, &high.1, high.2)],
-        waveform::WAVEFORM_FLOOR_SHARE,
-        waveform::WAVEFORM_RELATIVE,
-        waveform::MAX_WAVEFORM_ROWS,
-    )
-    .with_context(|| format!("{edge} waveforms of {name}"))?;
-    let rows = |k: usize| time.iter().copied().zip(columns[k].iter().copied()).collect();
-    Ok((vec![(0.0, rows(0)), (vio, rows(1))], gnd, high))
-}
-
-/// The waveforms and [Ramp] of a mode from its rising and falling jobs.
-pub fn extract_edges(rise: &JobResult, fall: &JobResult, mode: &Mode, corner: &Corner) -> Result<Edges> {
+/// The edge runs and [Ramp] of a mode from its rising and falling jobs.
+pub fn extract_edges(rise: &JobResult, fall: &JobResult, mode: &Mode) -> Result<Edges> {
     let name = mode.name;
-    let (rising, rise_gnd, _) = edge_pair(rise, name, "rise", corner.vio)?;
-    let (falling, _, fall_vio) = edge_pair(fall, name, "fall", corner.vio)?;
+    let rise_gnd = edge_run(rise, &format!("{name}/rise_gnd"))?;
+    let rise_vio = edge_run(rise, &format!("{name}/rise_vio"))?;
+    let fall_gnd = edge_run(fall, &format!("{name}/fall_gnd"))?;
+    let fall_vio = edge_run(fall, &format!("{name}/fall_vio"))?;
 
     // [Ramp]: rising into R_load to ground, falling into R_load to Vio
     let ramp_rising = waveform::ramp(&rise_gnd.0, &rise_gnd.1).with_context(|| format!("rising [Ramp] of {name}"))?;
     let ramp_falling = waveform::ramp(&fall_vio.0, &fall_vio.1).with_context(|| format!("falling [Ramp] of {name}"))?;
-    Ok(Edges { rising, falling, ramp_rising, ramp_falling })
+    Ok(Edges { rise_gnd, rise_vio, fall_gnd, fall_vio, ramp_rising, ramp_falling })
+}
+
+/// The waveforms of one edge into both fixtures, every column on one
+/// decimated time column.
+fn edge_waveforms(columns: &Columns, edges: [Option<&Edges>; 3], rising: bool) -> Result<(Waveform, Waveform)> {
+    let mut runs: Vec<(&[f64], &[f64], f64)> = Vec::new();
+    let mut present = Vec::new();
+    for fixture in 0..2 {
+        for (k, e) in edges.iter().enumerate() {
+            let Some(e) = e else { continue };
+            let run = match (rising, fixture) {
+                (true, 0) => &e.rise_gnd,
+                (true, _) => &e.rise_vio,
+                (false, 0) => &e.fall_gnd,
+                (false, _) => &e.fall_vio,
+            };
+            runs.push((&run.0, &run.1, run.2));
+            present.push((fixture, k));
+        }
+    }
+    let (time, values) = waveform::shared_rows(
+        &runs,
+        waveform::WAVEFORM_FLOOR_SHARE,
+        waveform::WAVEFORM_RELATIVE,
+        waveform::MAX_WAVEFORM_ROWS,
+    )?;
+    let waveform = |fixture: usize| {
+        let mut rows: Vec<VtRow> = time.iter().map(|&time| VtRow { time, voltage: [None; 3] }).collect();
+        for (index, &(f, k)) in present.iter().enumerate() {
+            if f == fixture {
+                for (row, &v) in rows.iter_mut().zip(&values[index]) {
+                    row.voltage[k] = Some(v);
+                }
+            }
+        }
+        let level = |c: Option<&Corner>| c.map(|c| if fixture == 0 { 0.0 } else { c.vio });
+        Waveform {
+            r_fixture: R_FIXTURE,
+            v_fixture: level(columns.corners[0]).unwrap_or(0.0),
+            v_fixture_min: level(columns.corners[1]),
+            v_fixture_max: level(columns.corners[2]),
+            l_fixture: None,
+            c_fixture: Some(0.0),
+            rows,
+        }
+    };
+    Ok((waveform(0), waveform(1)))
 }
 
 fn sweep_currents(result: &JobResult, label: &str) -> Result<(Vec<f64>, Vec<f64>)> {
@@ -307,8 +343,8 @@ fn grid_key(v: f64) -> i64 {
 }
 
 /// Merges one table of up to three corners onto the typ voltage column and
-/// decimates it under the local bound.
-pub fn merge_table(columns: [Option<&[(f64, f64)]>; 3], floor: f64) -> Result<IvTable> {
+/// decimates it with each column under its own floor.
+pub fn merge_table(columns: [Option<&[(f64, f64)]>; 3], floors: [f64; 3]) -> Result<IvTable> {
     let typ = columns[0].ok_or_else(|| anyhow!("a table has no typ column"))?;
     let axis: Vec<f64> = typ.iter().map(|(v, _)| *v).collect();
     let mut values: Vec<Option<Vec<f64>>> = Vec::new();
@@ -316,6 +352,9 @@ pub fn merge_table(columns: [Option<&[(f64, f64)]>; 3], floor: f64) -> Result<Iv
         match column {
             None => values.push(None),
             Some(table) => {
+                if table.len() != axis.len() {
+                    bail!("a corner column has {} points and the typ column {}", table.len(), axis.len());
+                }
                 let map: BTreeMap<i64, f64> = table.iter().map(|(v, i)| (grid_key(*v), *i)).collect();
                 let merged = axis
                     .iter()
@@ -326,7 +365,8 @@ pub fn merge_table(columns: [Option<&[(f64, f64)]>; 3], floor: f64) -> Result<Iv
         }
     }
     let present: Vec<&[f64]> = values.iter().flatten().map(|v| v.as_slice()).collect();
-    let kept = decimate::decimate(&axis, &present, floor, DECIMATION_RELATIVE, MAX_IV_ROWS)?;
+    let present_floors: Vec<f64> = values.iter().zip(floors).filter(|(v, _)| v.is_some()).map(|(_, f)| f).collect();
+    let kept = decimate::decimate_floors(&axis, &present, &present_floors, DECIMATION_RELATIVE, MAX_IV_ROWS)?;
     let rows = kept
         .iter()
         .map(|&k| IvRow {
@@ -365,22 +405,33 @@ pub fn input_clamp_peak(tables: &iv::DriverTables, vio: f64) -> Result<f64> {
 fn build_model(mode: &Mode, columns: &Columns, extracted: [Option<&Extracted>; 3]) -> Result<Model> {
     let typ = extracted[0].ok_or_else(|| anyhow!("mode {} has no typ extraction", mode.name))?;
     let typ_corner = columns.corners[0].unwrap();
+    for k in 1..3 {
+        if extracted[k].is_some() != columns.corners[k].is_some() {
+            bail!("mode {}: the {} column has no extraction", mode.name, Column::ALL[k].name());
+        }
+    }
 
     // Bound each row at 0.5% of max(|I|, 1% of the driver peak between 0 and
-    // Vio): the same form as iv_local_error_pct with a quarter of its bound,
-    // because a floor of 0.5% of the peak itself allows a local error of 50%
-    // where the current is 1% of the peak.
+    // Vio) of its own column: the same form as iv_local_error_pct with a
+    // quarter of its bound, because a floor of 0.5% of the peak itself allows
+    // a local error of 50% where the current is 1% of the peak.
     // An input has no driver: its floor is 1% of the clamp peak from -1 V to Vio + 1 V
     let input = mode.model_type == ModelType::Input;
-    let (pulldown_peak, pullup_peak) = if input {
-        let peak = input_clamp_peak(&typ.tables, typ_corner.vio)?;
-        (peak, peak)
-    } else {
-        (iv::driver_peak(&typ.tables.pulldown, 0.0, typ_corner.vio)?, iv::driver_peak(&typ.tables.pullup, 0.0, typ_corner.vio)?)
-    };
-    let pulldown_floor = DECIMATION_RELATIVE * DECIMATION_FLOOR_SHARE * pulldown_peak;
-    let pullup_floor = DECIMATION_RELATIVE * DECIMATION_FLOOR_SHARE * pullup_peak;
-    let clamp_floor = pulldown_floor.min(pullup_floor);
+    let mut pulldown_floors = [1.0; 3];
+    let mut pullup_floors = [1.0; 3];
+    let mut clamp_floors = [1.0; 3];
+    for k in 0..3 {
+        let (Some(e), Some(corner)) = (extracted[k], columns.corners[k]) else { continue };
+        let (pulldown_peak, pullup_peak) = if input {
+            let peak = input_clamp_peak(&e.tables, corner.vio)?;
+            (peak, peak)
+        } else {
+            (iv::driver_peak(&e.tables.pulldown, 0.0, corner.vio)?, iv::driver_peak(&e.tables.pullup, 0.0, corner.vio)?)
+        };
+        pulldown_floors[k] = DECIMATION_RELATIVE * DECIMATION_FLOOR_SHARE * pulldown_peak;
+        pullup_floors[k] = DECIMATION_RELATIVE * DECIMATION_FLOOR_SHARE * pullup_peak;
+        clamp_floors[k] = pulldown_floors[k].min(pullup_floors[k]);
+    }
 
     let pick = |f: fn(&iv::DriverTables) -> &Vec<(f64, f64)>| -> [Option<&[(f64, f64)]>; 3] {
         [
@@ -389,10 +440,10 @@ fn build_model(mode: &Mode, columns: &Columns, extracted: [Option<&Extracted>; 3
             extracted[2].map(|e| f(&e.tables).as_slice()),
         ]
     };
-    let pulldown = merge_table(pick(|t| &t.pulldown), pulldown_floor).context("[Pulldown]")?;
-    let pullup = merge_table(pick(|t| &t.pullup), pullup_floor).context("[Pullup]")?;
-    let gnd_clamp = merge_table(pick(|t| &t.gnd_clamp), clamp_floor).context("[GND Clamp]")?;
-    let power_clamp = merge_table(pick(|t| &t.power_clamp), clamp_floor).context("[POWER Clamp]")?;
+    let pulldown = merge_table(pick(|t| &t.pulldown), pulldown_floors).context("[Pulldown]")?;
+    let pullup = merge_table(pick(|t| &t.pullup), pullup_floors).context("[Pullup]")?;
+    let gnd_clamp = merge_table(pick(|t| &t.gnd_clamp), clamp_floors).context("[GND Clamp]")?;
+    let power_clamp = merge_table(pick(|t| &t.power_clamp), clamp_floors).context("[POWER Clamp]")?;
 
     // C_comp: min holds the least, max the greatest, each named by corner
     let mut ccomps: Vec<(f64, &str)> = extracted
@@ -420,31 +471,39 @@ fn build_model(mode: &Mode, columns: &Columns, extracted: [Option<&Extracted>; 3
     let trips: Vec<thresholds::Trips> = extracted.iter().flatten().map(|e| e.trips).collect();
     let (vinl, vinh) = thresholds::guaranteed_levels(&trips)?;
 
-    // waveforms and [Ramp] of the typ corner
-    let (ramp, rising_waveforms, falling_waveforms) = match (&typ.edges, input) {
-        (_, true) => (None, Vec::new(), Vec::new()),
-        (None, false) => bail!("mode {} has no waveforms", mode.name),
-        (Some(edges), false) => {
-            if extracted[1].is_some() || extracted[2].is_some() {
-                bail!("mode {}: waveforms of the min and max columns are not built yet", mode.name);
+    // waveforms and [Ramp], every column
+    let (ramp, rising_waveforms, falling_waveforms) = if input {
+        (None, Vec::new(), Vec::new())
+    } else {
+        let mut edges: [Option<&Edges>; 3] = [None; 3];
+        for k in 0..3 {
+            if let Some(e) = extracted[k] {
+                edges[k] = Some(e.edges.as_ref().ok_or_else(|| anyhow!("mode {} has no waveforms in the {} column", mode.name, Column::ALL[k].name()))?);
             }
-            let waveform = |(v_fixture, rows): &(f64, Vec<(f64, f64)>)| Waveform {
-                r_fixture: R_FIXTURE,
-                v_fixture: *v_fixture,
-                v_fixture_min: None,
-                v_fixture_max: None,
-                l_fixture: None,
-                c_fixture: Some(0.0),
-                rows: rows.iter().map(|&(time, v)| VtRow { time, voltage: [Some(v), None, None] }).collect(),
-            };
-            let ramp = Ramp {
-                dv_r: [Some(edges.ramp_rising), None, None],
-                dv_f: [Some(edges.ramp_falling), None, None],
-                r_load: R_FIXTURE,
-            };
-            (Some(ramp), edges.rising.iter().map(waveform).collect(), edges.falling.iter().map(waveform).collect())
         }
+        let (rise_gnd, rise_vio) = edge_waveforms(columns, edges, true).context("[Rising Waveform]")?;
+        let (fall_gnd, fall_vio) = edge_waveforms(columns, edges, false).context("[Falling Waveform]")?;
+        let ramp = Ramp {
+            dv_r: edges.map(|e| e.map(|e| e.ramp_rising)),
+            dv_f: edges.map(|e| e.map(|e| e.ramp_falling)),
+            r_load: R_FIXTURE,
+        };
+        (Some(ramp), vec![rise_gnd, rise_vio], vec![fall_gnd, fall_vio])
     };
+
+    // [Model Spec]: each column at its own corner
+    let spec_of = |f: &dyn Fn(&Extracted, &Corner) -> f64| -> Tmm {
+        let value = |k: usize| extracted[k].zip(columns.corners[k]).map(|(e, c)| f(e, c));
+        Tmm { typ: value(0).unwrap(), min: value(1), max: value(2) }
+    };
+    let mut model_spec = vec![
+        ("Vinl".to_string(), spec_of(&|e, _| e.trips.falling)),
+        ("Vinh".to_string(), spec_of(&|e, _| e.trips.rising)),
+    ];
+    if !input {
+        model_spec.push(("Vmeas".to_string(), spec_of(&|_, c| c.vio / 2.0)));
+        model_spec.push(("Vref".to_string(), spec_of(&|_, c| c.vio / 2.0)));
+    }
 
     Ok(Model {
         name: mode.name.to_string(),
@@ -469,7 +528,7 @@ fn build_model(mode: &Mode, columns: &Columns, extracted: [Option<&Extracted>; 3
         rising_waveforms,
         falling_waveforms,
         receiver_thresholds: None,
-        model_spec: Vec::new(),
+        model_spec,
     })
 }
 
@@ -606,7 +665,7 @@ pub fn characterise(options: &Options) -> Result<Vec<PathBuf>> {
                 let mut e = extract(result, mode, &deck.corner)?;
                 let edge_job = |rising| results.iter().find(|r| r.job.name == format!("{}_{}_{}", deck.corner.name, mode.name, edge_label(rising)));
                 if let (Some(rise), Some(fall)) = (edge_job(true), edge_job(false)) {
-                    e.edges = Some(extract_edges(rise, fall, mode, &deck.corner)?);
+                    e.edges = Some(extract_edges(rise, fall, mode)?);
                 }
                 extracted.insert((deck.corner.name.clone(), mode.name.to_string()), e);
             }
@@ -677,7 +736,7 @@ pub fn characterise(options: &Options) -> Result<Vec<PathBuf>> {
             outputs.push((output.join("withheld").join(&file.name), models, notes));
         }
         for (path, models, withheld_notes) in outputs {
-            let ibis = build_file(file, &kit, &package, models, source.clone(), &changes, &withheld_notes, &options.run_label)?;
+            let ibis = build_file(file, &columns, &kit, &package, models, source.clone(), &changes, &withheld_notes, &options.run_label)?;
             let text = writer::write(&ibis)?;
             if let Some(parent) = path.parent() {
                 std::fs::create_dir_all(parent)?;
@@ -866,6 +925,34 @@ pub fn cost(options: &Options, corner_name: &str) -> Result<Cost> {
     Ok(Cost { load_seconds: done.load_seconds, transient_seconds: done.analysis_seconds })
 }
 
+/// The notes that name each column's corner and any column that lies
+/// below the kit's lowest corner temperature.
+fn column_notes(columns: &Columns, lowest_temperature: f64) -> Vec<String> {
+    let [typ, min, max] = columns.corners;
+    let typ = typ.expect("a file has a typ column");
+    let (Some(min), Some(max)) = (min, max) else {
+        return vec!["The min and max columns are NA: only the typ corner was characterised.".into()];
+    };
+    let mut notes = vec![
+        format!(
+            "Columns: typ is corner {}, min is corner {} (slow) and max is corner {} (fast), for the I-V tables, waveforms and [Ramp].",
+            typ.name, min.name, max.name
+        ),
+        "Vinl and Vinh under [Model] are the lowest falling and highest rising trip points over the three corners;".into(),
+        "[Model Spec] gives the levels of each column at its own corner.".into(),
+    ];
+    for (column, corner) in [("typ", typ), ("min", min), ("max", max)] {
+        if corner.temp < lowest_temperature {
+            notes.push(format!(
+                "The {column} column lies at {} C, below {} C, the lowest temperature at which the kit publishes a corner,",
+                corner.temp, lowest_temperature
+            ));
+            notes.push("so it is an extrapolation of the kit's device models.".into());
+        }
+    }
+    notes
+}
+
 /// The date of the characterisation run for [Date]; a run without one fails.
 fn today() -> Result<String> {
     let output = std::process::Command::new("date")
@@ -881,6 +968,7 @@ fn today() -> Result<String> {
 
 fn build_file(
     file: &FileColumns,
+    columns: &Columns,
     kit: &Kit,
     package: &PackageValues,
     models: Vec<Model>,
@@ -911,9 +999,7 @@ fn build_file(
     notes.push("Every node is tied to ground through 1e12 ohm (rshunt), so that every node has a DC path.".into());
     notes.push("The measured effects of the preparation are given in the oblique-trace method, section 2.2.".into());
     notes.extend(withheld.iter().cloned());
-    if file.min.is_none() {
-        notes.push("The min and max columns are NA: only the typ corner was characterised.".into());
-    }
+    notes.extend(column_notes(columns, kit.lowest_temperature));
     let mut pins = vec![Pin { name: "PAD".into(), signal: "PAD".into(), model: first.name.clone() }];
     pins.push(Pin { name: "VDDIO".into(), signal: "VDDIO".into(), model: "POWER".into() });
     pins.push(Pin { name: "VSSIO".into(), signal: "VSSIO".into(), model: "GND".into() });
