@@ -13,7 +13,7 @@ build:
 models: build
 	$(BINARY) characterise --config config/default.toml
 	$(BINARY) check models/sky130_gpio.ibs
-	signoff run signoff/gpio.toml --only spec -D ibs=models/sky130_gpio.ibs -D nets=all 2>&1 | tee build/signoff_models.out
+	signoff run signoff/gpio.toml --only spec -D ibs=models/sky130_gpio.ibs -D cold_ibs=models/sky130_gpio_m55.ibs -D nets=all 2>&1 | tee build/signoff_models.out
 	grep -hv '^job ' build/signoff/gpio/spec/playback/*/command.log > build/playback_models.log
 	tail -n 1 build/signoff_models.out | grep -q '^SIGNOFF PARTIAL'
 

@@ -62,12 +62,13 @@ enum Verb {
     },
     /// Parse an .ibs file and apply the rule check
     Check { file: PathBuf },
-    /// Play a written file back against the transistor pad at one corner
+    /// Play written files back against the transistor pad at one corner
     Verify {
         #[arg(long)]
         corner: String,
-        #[arg(long)]
-        ibs: PathBuf,
+        /// A written file; repeat for each, and every file whose [Source] names the corner is played back
+        #[arg(long, required = true)]
+        ibs: Vec<PathBuf>,
         /// Sign-off configuration whose corners, with those of the file it includes, are played back
         #[arg(long, default_value = "signoff/gpio.toml")]
         spec: PathBuf,

@@ -122,8 +122,9 @@ pub fn behavioural_points(root: &Path, file: &NetsFile, name: &str, input: bool,
         .collect()
 }
 
-/// Behavioural jobs of one model: for an output, one deck an edge for the
-/// waveform model and one for the [Ramp]-only model; for an input, one.
+/// Behavioural jobs of one model of a file: for an output, one deck an
+/// edge for the waveform model and one for the [Ramp]-only model; for an
+/// input, one. The file's stem keeps the job names of two files apart.
 pub struct Behavioural {
     pub jobs: Vec<Job>,
     pub patched_rows: usize,
@@ -133,6 +134,7 @@ pub struct Behavioural {
 pub fn behavioural_jobs(
     root: &Path,
     file: &NetsFile,
+    stem: &str,
     model: &Model,
     col: Column,
     corner: &Corner,
@@ -145,7 +147,7 @@ pub fn behavioural_jobs(
     let mut jobs = Vec::new();
     let mut patched_rows = 0;
     let job = |kind: &str, deck: String, points: Vec<Point>| Job {
-        name: format!("playback_{}_{}_{kind}", corner.name, model.name),
+        name: format!("playback_{}_{stem}_{}_{kind}", corner.name, model.name),
         corner: corner.name.clone(),
         modes: vec![model.name.clone()],
         deck,
@@ -211,12 +213,12 @@ pub fn compare(spice: &Vectors, model: &Vectors, far: &str) -> Result<Crossing> 
     Ok(Crossing { spice: t_spice, model: t_model, ratio: crossing::crossing_ratio(t_model, t_spice)? })
 }
 
-/// The behavioural job that holds a run of a model.
-pub fn behavioural_result_name(corner: &str, model: &Model, run: &Run, kind: &str) -> String {
+/// The behavioural job that holds a run of a model of a file.
+pub fn behavioural_result_name(corner: &str, stem: &str, model: &Model, run: &Run, kind: &str) -> String {
     if model.model_type == ModelType::Input {
-        format!("playback_{corner}_{}_input", model.name)
+        format!("playback_{corner}_{stem}_{}_input", model.name)
     } else {
-        format!("playback_{corner}_{}_{}_{kind}", model.name, edge_name(run.rising))
+        format!("playback_{corner}_{stem}_{}_{}_{kind}", model.name, edge_name(run.rising))
     }
 }
 
@@ -276,6 +278,18 @@ mod tests {
         assert!(points[0].alters.contains(&"alter @vdrv[pulse] = [ 0 3.3 1e-9 1e-10 1e-10 1 2 ]".to_string()));
         assert!(points[1].alters.contains(&"alter @vdrv[pulse] = [ 3.3 0 1e-9 1e-10 1e-10 1 2 ]".to_string()));
         assert!(points[0].alters.contains(&"alter voen dc=1.8".to_string()));
+    }
+
+    #[test]
+    fn behavioural_names_carry_the_file_stem() {
+        let text = include_str!("../../tests/cases/ibis/c_comp_corners.ibs");
+        let model = crate::ibis::parser::parse(text).unwrap().models[0].clone();
+        let f = file();
+        let run = runs(&f, &f.select("ci", true).unwrap(), (0.2, 2.5e-9, 0.5e-12), true).unwrap().remove(0);
+        let warm = behavioural_result_name("tt", "sky130_gpio", &model, &run, "waveform");
+        let cold = behavioural_result_name("tt", "sky130_gpio_m55", &model, &run, "waveform");
+        assert_eq!(warm, "playback_tt_sky130_gpio_gpio_in_input");
+        assert_ne!(warm, cold);
     }
 
     fn rc_run(far: &str, delay: f64, tau: f64, rising: bool, settled: bool) -> Vectors {

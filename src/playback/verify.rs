@@ -1,7 +1,8 @@
 // ---------------------------------------------------------------------------
-// verify.rs : written file against the transistor pad at one corner
+// verify.rs : written files against the transistor pad at one corner
 // ---------------------------------------------------------------------------
 
+use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 
 use anyhow::{Context, Result, anyhow, bail};
@@ -11,7 +12,7 @@ use super::interp::pwl;
 use super::crossing;
 use super::nets::{self, NetsFile};
 use super::timing;
-use crate::config::{Kit, PackageValues, expand};
+use crate::config::{Kit, OperatingPoint, PackageValues, expand};
 use crate::ibis::model::{Column, IbisFile, IvTable, Model, ModelType};
 use crate::ibis::{parser, rules};
 use crate::pad::bench::{OUT_DC, OUT_PULSE, analysis, bias_deck, pad_source_load, ramp_point};
@@ -35,11 +36,14 @@ const RAMP_HOLD: f64 = 20e-6;
 const RAMP_MAX_STEP: f64 = 10e-9;
 const LOCAL_FLOOR: f64 = 0.01;
 const SETTLE_SHARE: f64 = 0.001;
+const VOLTAGE_TOLERANCE: f64 = 1e-3;
+const TEMPERATURE_TOLERANCE: f64 = 0.01;
 
 pub struct Options {
     pub root: PathBuf,
     pub corner: String,
-    pub ibs: PathBuf,
+    /// Every file given; each is played back at the corners its [Source] names
+    pub ibs: Vec<PathBuf>,
     pub spec: PathBuf,
     pub kit: PathBuf,
     pub package: PathBuf,
@@ -56,18 +60,48 @@ fn environment(name: &str) -> Result<String> {
 // File columns and model lines
 // ---------------------------------------------------------------------------
 
-/// The column of the file that holds a corner, from its [Source] lines.
-pub fn column_of(file: &IbisFile, corner: &str) -> Result<Column> {
+/// The column of the file that holds a corner, from its [Source] lines,
+/// or None when [Source] names none.
+pub fn named_column(file: &IbisFile, corner: &str) -> Result<Option<Column>> {
     let source = file.source.as_deref().ok_or_else(|| anyhow!("the file has no [Source]"))?;
     for line in source.lines() {
         for column in Column::ALL {
             let head = format!("Column {}: corner {} (", column.name(), corner);
             if line.trim().starts_with(&head) {
-                return Ok(column);
+                return Ok(Some(column));
             }
         }
     }
-    bail!("the file's [Source] names no column for corner {corner}")
+    Ok(None)
+}
+
+/// The column of the file that holds a corner, from its [Source] lines.
+pub fn column_of(file: &IbisFile, corner: &str) -> Result<Column> {
+    named_column(file, corner)?.ok_or_else(|| anyhow!("the file's [Source] names no column for corner {corner}"))
+}
+
+/// The files played back at a corner, by index with their columns, and
+/// the others with the reason each is not.
+#[derive(Debug, PartialEq)]
+pub struct Selection {
+    pub played: Vec<(usize, Column)>,
+    pub skipped: Vec<(usize, String)>,
+}
+
+/// Every file whose [Source] names the corner; fails when none does.
+pub fn select_files(files: &[&IbisFile], corner: &str) -> Result<Selection> {
+    let mut selection = Selection { played: Vec::new(), skipped: Vec::new() };
+    for (index, file) in files.iter().enumerate() {
+        match named_column(file, corner).with_context(|| format!("file {}", file.file_name))? {
+            Some(column) => selection.played.push((index, column)),
+            None => selection.skipped.push((index, format!("its [Source] names no column for corner {corner}"))),
+        }
+    }
+    if selection.played.is_empty() {
+        let names: Vec<&str> = files.iter().map(|f| f.file_name.as_str()).collect();
+        bail!("no file given names corner {corner} in its [Source] (given: {})", names.join(", "));
+    }
+    Ok(selection)
 }
 
 /// The model files that [Source] lists for a corner.
@@ -151,6 +185,90 @@ fn ramp_source(corner: &Corner) -> String {
         RAMP_DELAY + RAMP_TIME + RAMP_HOLD,
         corner.vio
     )
+}
+
+// ---------------------------------------------------------------------------
+// Kit comparison
+// ---------------------------------------------------------------------------
+
+/// How kit_ccomp_error_pct is taken at a corner.
+#[derive(Debug, Clone, PartialEq)]
+pub enum KitComparison {
+    /// the file's C_comp of the corner against the view
+    FileCcomp,
+    /// a second C_comp ramp with Vio at the view's VDDIO, in V
+    RampAtVddio(f64),
+    /// the reason of the kit configuration's [no_view]
+    NotCompared(String),
+}
+
+/// Decides the kit comparison of a corner from the operating point of its
+/// kit view, or the reason the kit configuration gives for none.
+pub fn kit_comparison(corner: &Corner, view: Option<&OperatingPoint>, no_view: Option<&str>) -> Result<KitComparison> {
+    let name = &corner.name;
+    let view = match (view, no_view) {
+        (Some(view), None) => view,
+        (None, Some(reason)) => return Ok(KitComparison::NotCompared(reason.to_string())),
+        (Some(_), Some(_)) => bail!("corner {name} has both a kit Liberty view and a reason for none"),
+        (None, None) => bail!("corner {name} has neither a kit Liberty view nor a reason under [no_view] in the kit configuration"),
+    };
+    if (view.temperature - corner.temp).abs() > TEMPERATURE_TOLERANCE {
+        bail!(
+            "the kit Liberty of corner {name} lies at {} C and the corner at {} C: verify measures no C_comp at the view's temperature",
+            view.temperature,
+            corner.temp
+        );
+    }
+    if (view.vccd - corner.vcore).abs() > VOLTAGE_TOLERANCE {
+        bail!(
+            "the kit Liberty of corner {name} lies at VCCD {} V and the corner at Vcore {} V: verify measures no C_comp at the view's VCCD",
+            view.vccd,
+            corner.vcore
+        );
+    }
+    if (view.vddio - corner.vio).abs() <= VOLTAGE_TOLERANCE {
+        return Ok(KitComparison::FileCcomp);
+    }
+    if view.vddio <= corner.vcore {
+        bail!("the kit Liberty of corner {name} lies at VDDIO {} V, not above the corner's Vcore {} V", view.vddio, corner.vcore);
+    }
+    Ok(KitComparison::RampAtVddio(view.vddio))
+}
+
+fn kit_job_name(corner: &str) -> String {
+    format!("verify_{corner}_kit_vddio")
+}
+
+/// The job of the second C_comp measurement: the corner's bench with Vio
+/// at the view's VDDIO, and the driver-off sweep and C_comp ramp of each
+/// model.
+#[allow(clippy::too_many_arguments)]
+pub fn kit_vddio_job(
+    root: &Path,
+    header: &str,
+    prepared: &Path,
+    cell: &str,
+    corner: &Corner,
+    vddio: f64,
+    names: &[String],
+    cache: &Path,
+) -> Result<Job> {
+    let at_view = Corner { vio: vddio, ..corner.clone() };
+    let deck = bias_deck(root, header, prepared, cell, &at_view, OUT_DC, &pad_source_load(&ramp_source(&at_view)))?;
+    let mut kit_points = Vec::new();
+    for name in names {
+        let mode = modes::find(name)?;
+        let wanted = |p: &Point| p.label.ends_with("/off") || p.label.ends_with("/ramp");
+        kit_points.extend(points(root, &mode, &at_view)?.into_iter().filter(wanted));
+    }
+    Ok(Job {
+        name: kit_job_name(&corner.name),
+        corner: corner.name.clone(),
+        modes: names.to_vec(),
+        deck,
+        cache: cache.to_path_buf(),
+        points: kit_points,
+    })
 }
 
 // ---------------------------------------------------------------------------
@@ -323,12 +441,15 @@ pub fn input_figures(model: &Model, col: Column, vio: f64, spice: &Spice) -> Res
 }
 
 /// C_comp by the slow ramp, less the driver-off DC current.
-fn ramp_ccomp(result: &JobResult, label: &str, spice: &Spice, vio: f64) -> Result<f64> {
+fn ramp_ccomp(result: &JobResult, label: &str, voltage: &[f64], off: &[f64], vio: f64) -> Result<f64> {
     let vectors = result.by_label(label)?;
     let time = vectors.real("time")?.to_vec();
     let pad = vectors.real("v(pad)")?.to_vec();
     let current: Vec<f64> = vectors.real("vpad#branch")?.iter().map(|&b| figures::into_pad(b)).collect();
-    let dc: Vec<(f64, f64)> = spice.voltage.iter().copied().zip(spice.off.iter().copied()).collect();
+    let dc: Vec<(f64, f64)> = voltage.iter().copied().zip(off.iter().copied()).collect();
+    if dc.is_empty() {
+        bail!("{label}: the driver-off sweep is empty");
+    }
     let dc_current = |v: f64| -> Result<f64> {
         if v < dc[0].0 {
             bail!("ramp voltage {v} V below the driver-off sweep");
@@ -354,6 +475,64 @@ fn ramp_ccomp(result: &JobResult, label: &str, spice: &Spice, vio: f64) -> Resul
 // Run
 // ---------------------------------------------------------------------------
 
+/// One file given to verify, read back by the parser.
+struct Given {
+    path: PathBuf,
+    name: String,
+    stem: String,
+    file: IbisFile,
+}
+
+/// Reads each file with the parser and applies the rule check.
+fn read_files(paths: &[PathBuf]) -> Result<Vec<Given>> {
+    if paths.is_empty() {
+        bail!("verify needs at least one --ibs file");
+    }
+    let mut given: Vec<Given> = Vec::new();
+    for path in paths {
+        let text = std::fs::read_to_string(path).with_context(|| format!("{} is missing", path.display()))?;
+        let file = parser::parse(&text).map_err(|e| anyhow!("{}: {e}", path.display()))?;
+        let (Some(name), Some(stem)) = (path.file_name(), path.file_stem()) else {
+            bail!("--ibs {} names no file", path.display());
+        };
+        let name = name.to_string_lossy().to_string();
+        let stem = stem.to_string_lossy().to_string();
+        let failures = rules::check(&file, Some(&name));
+        if !failures.is_empty() {
+            bail!(
+                "{} breaks the rule check: {}",
+                path.display(),
+                failures.iter().map(|f| f.to_string()).collect::<Vec<_>>().join("; ")
+            );
+        }
+
+        // one stem a file
+        if let Some(other) = given.iter().find(|g| g.stem == stem) {
+            bail!("{} and {} share the stem {stem}, which names their playback jobs", other.path.display(), path.display());
+        }
+        given.push(Given { path: path.clone(), name, stem, file });
+    }
+    Ok(given)
+}
+
+/// A file played back at the corner, against its own column.
+struct Played<'a> {
+    given: &'a Given,
+    column: Column,
+    /// the file's name where several files are played back
+    prefix: String,
+}
+
+impl Played<'_> {
+    fn item(&self, name: &str) -> String {
+        format!("{}{name}", self.prefix)
+    }
+}
+
+fn describe_view(point: &OperatingPoint) -> String {
+    format!("at {} C, VCCD {:.2} V, VDDIO {:.2} V", point.temperature, point.vccd, point.vddio)
+}
+
 pub fn verify(options: &Options) -> Result<()> {
     let header_path = PathBuf::from(environment("SIGNOFF_HEADER")?);
     let netlist_path = PathBuf::from(environment("SIGNOFF_NETLIST")?);
@@ -367,26 +546,46 @@ pub fn verify(options: &Options) -> Result<()> {
     let corner = corners::find(&corner_table, &options.corner)?.clone();
     let kit = Kit::read(&options.kit)?;
 
-    // the file, read back by the parser
-    let text = std::fs::read_to_string(&options.ibs).with_context(|| format!("{} is missing", options.ibs.display()))?;
-    let file = parser::parse(&text).map_err(|e| anyhow!("{}: {e}", options.ibs.display()))?;
-    let file_name = options.ibs.file_name().map(|n| n.to_string_lossy().to_string());
-    let failures = rules::check(&file, file_name.as_deref());
-    if !failures.is_empty() {
-        bail!(
-            "{} breaks the rule check: {}",
-            options.ibs.display(),
-            failures.iter().map(|f| f.to_string()).collect::<Vec<_>>().join("; ")
-        );
+    // files naming the corner
+    let given = read_files(&options.ibs)?;
+    let files: Vec<&IbisFile> = given.iter().map(|g| &g.file).collect();
+    let selection = select_files(&files, &corner.name)?;
+    for (index, reason) in &selection.skipped {
+        eprintln!("verify: {} is not played back at {}: {reason}", given[*index].path.display(), corner.name);
     }
-    let col = column_of(&file, &corner.name)?;
+    let several = selection.played.len() > 1;
+    let played: Vec<Played> = selection
+        .played
+        .iter()
+        .map(|&(index, column)| Played {
+            given: &given[index],
+            column,
+            prefix: if several { format!("{}:", given[index].name) } else { String::new() },
+        })
+        .collect();
 
     // model lines of the bench header
     let header = std::fs::read_to_string(&header_path).with_context(|| format!("header {} is missing", header_path.display()))?;
-    compare_model_files(&file, &corner.name, &header, header_path.parent().unwrap_or(Path::new(".")))?;
+    let header_folder = header_path.parent().unwrap_or(Path::new("."));
+    for p in &played {
+        compare_model_files(&p.given.file, &corner.name, &header, header_folder)
+            .with_context(|| format!("{}", p.given.path.display()))?;
+    }
+
+    // models by name
+    let mut names: Vec<String> = Vec::new();
+    for model in played.iter().flat_map(|p| &p.given.file.models) {
+        if !names.contains(&model.name) {
+            names.push(model.name.clone());
+        }
+    }
+
+    // the corner's kit view
+    let view = if kit.liberty.contains_key(&corner.name) { Some(kit.view(&corner.name)?) } else { None };
+    let comparison = kit_comparison(&corner, view.as_ref().map(|v| &v.point), kit.no_view.get(&corner.name).map(String::as_str))?;
 
     // the bench netlist, prepared as for the model run
-    let fet_files: Vec<PathBuf> = corners::included_files(&header, header_path.parent().unwrap_or(Path::new(".")))
+    let fet_files: Vec<PathBuf> = corners::included_files(&header, header_folder)
         .into_iter()
         .filter(|p| p.file_name().is_some_and(|n| n.to_string_lossy().starts_with("models_fet")))
         .collect();
@@ -401,15 +600,13 @@ pub fn verify(options: &Options) -> Result<()> {
     let load = nets::load_text(&net_file, package, corner.vio)?;
     let net_deck = bias_deck(&options.root, &header, &prepared, &kit.cell, &corner, OUT_PULSE, &load)?;
 
-    // one DC job a model, one net job for the corner, and the behavioural jobs
+    // one DC job a model
     let cache = options.root.join("build/cache");
     let mut jobs = Vec::new();
-    let mut net_runs = Vec::new();
+    let mut net_runs: BTreeMap<String, Vec<timing::Run>> = BTreeMap::new();
     let mut net_points = Vec::new();
-    let mut net_modes = Vec::new();
-    let mut patched = Vec::new();
-    for model in &file.models {
-        let mode = modes::find(&model.name)?;
+    for name in &names {
+        let mode = modes::find(name)?;
         let input = mode.model_type == ModelType::Input;
         jobs.push(Job {
             name: format!("verify_{}_{}", corner.name, mode.name),
@@ -422,100 +619,162 @@ pub fn verify(options: &Options) -> Result<()> {
         let chosen = net_file.select(&options.net_choice, input)?;
         let runs = timing::runs(&net_file, &chosen, package, input)?;
         net_points.extend(timing::transistor_points(&options.root, &net_file, &mode, &corner, &runs)?);
-        net_modes.push(mode.name.to_string());
-        let c_comp = ccomp_of(model, &corner.name)?;
-        let behavioural = timing::behavioural_jobs(&options.root, &net_file, model, col, &corner, c_comp, &load, &runs, &cache)?;
-        patched.push((model.name.clone(), behavioural.patched_rows));
-        jobs.extend(behavioural.jobs);
-        net_runs.push(runs);
+        net_runs.insert(name.clone(), runs);
     }
+    let runs_of = |name: &str| net_runs.get(name).ok_or_else(|| anyhow!("model {name} has no nets to play back"));
 
     // one loaded transistor pad for every model and net of the corner
     jobs.push(Job {
         name: format!("verify_{}_nets", corner.name),
         corner: corner.name.clone(),
-        modes: net_modes,
+        modes: names.clone(),
         deck: net_deck,
         cache: cache.clone(),
         points: net_points,
     });
+
+    // behavioural jobs of each file
+    let mut patched = Vec::new();
+    for p in &played {
+        for model in &p.given.file.models {
+            let c_comp = ccomp_of(model, &corner.name)?;
+            let runs = runs_of(&model.name)?;
+            let behavioural =
+                timing::behavioural_jobs(&options.root, &net_file, &p.given.stem, model, p.column, &corner, c_comp, &load, runs, &cache)?;
+            patched.push((p.item(&model.name), behavioural.patched_rows));
+            jobs.extend(behavioural.jobs);
+        }
+    }
+
+    // C_comp at the view's VDDIO
+    if let KitComparison::RampAtVddio(vddio) = comparison {
+        jobs.push(kit_vddio_job(&options.root, &header, &prepared, &kit.cell, &corner, vddio, &names, &cache)?);
+    }
+    for (index, job) in jobs.iter().enumerate() {
+        if jobs[..index].iter().any(|j| j.name == job.name) {
+            bail!("two jobs of corner {} are named {}", corner.name, job.name);
+        }
+    }
     let results = worker::run_jobs(jobs, &folder.join("runs"), options.workers)?;
     let result = |name: &str| results.iter().find(|r| r.job.name == name).ok_or_else(|| timing::no_result(name));
 
-    let kit_ccomp = kit.pad_capacitance(&corner.name)?;
-
-    let mut iv = Vec::new();
-    let mut local = Vec::new();
-    let mut ccomp = Vec::new();
-    let mut kit_error = Vec::new();
-    for model in &file.models {
-        let name = &model.name;
-        let result = result(&format!("verify_{}_{}", corner.name, name))?;
-        let (voltage, off) = sweep(&result, &format!("{name}/off"))?;
-        let (low, high) = if model.model_type == ModelType::Input {
+    // sweeps and ramps by model
+    let mut sweeps: BTreeMap<String, Spice> = BTreeMap::new();
+    let mut ramps: BTreeMap<String, f64> = BTreeMap::new();
+    let mut kit_ramps: BTreeMap<String, f64> = BTreeMap::new();
+    for name in &names {
+        let mode = modes::find(name)?;
+        let dc = result(&format!("verify_{}_{name}", corner.name))?;
+        let (voltage, off) = sweep(dc, &format!("{name}/off"))?;
+        let (low, high) = if mode.model_type == ModelType::Input {
             (off.clone(), off.clone())
         } else {
-            let (v_low, low) = sweep(&result, &format!("{name}/low"))?;
-            let (v_high, high) = sweep(&result, &format!("{name}/high"))?;
+            let (v_low, low) = sweep(dc, &format!("{name}/low"))?;
+            let (v_high, high) = sweep(dc, &format!("{name}/high"))?;
             if v_low != voltage || v_high != voltage {
                 bail!("model {name}: the three sweeps differ in voltage");
             }
             (low, high)
         };
-        let spice = Spice { voltage, low, high, off };
-        let f = if model.model_type == ModelType::Input {
-            input_figures(model, col, corner.vio, &spice)?
-        } else {
-            model_figures(model, col, corner.vio, &spice)?
-        };
-        iv.extend(f.iv_error_pct);
-        local.extend(f.iv_local_error_pct);
+        ramps.insert(name.clone(), ramp_ccomp(dc, &format!("{name}/ramp"), &voltage, &off, corner.vio)?);
+        sweeps.insert(name.clone(), Spice { voltage, low, high, off });
+        if let KitComparison::RampAtVddio(vddio) = comparison {
+            let at_view = result(&kit_job_name(&corner.name))?;
+            let (voltage, off) = sweep(at_view, &format!("{name}/off"))?;
+            kit_ramps.insert(name.clone(), ramp_ccomp(at_view, &format!("{name}/ramp"), &voltage, &off, vddio)?);
+        }
+    }
 
-        let file_ccomp = ccomp_of(model, &corner.name)?;
-        let ramp = ramp_ccomp(&result, &format!("{name}/ramp"), &spice, corner.vio)?;
-        ccomp.push((name.clone(), percent_error(file_ccomp, ramp)?));
-        kit_error.push((name.clone(), percent_error(file_ccomp, kit_ccomp)?));
-        eprintln!(
-            "verify: {name} at {}: C_comp file {:.4} pF, ramp {:.4} pF, kit Liberty {:.4} pF",
-            corner.name,
-            file_ccomp * 1e12,
-            ramp * 1e12,
-            kit_ccomp * 1e12
-        );
+    // figures of each file
+    let mut iv = Vec::new();
+    let mut local = Vec::new();
+    let mut ccomp = Vec::new();
+    let mut kit_error = Vec::new();
+    for p in &played {
+        for model in &p.given.file.models {
+            let name = &model.name;
+            let spice = &sweeps[name];
+            let f = if model.model_type == ModelType::Input {
+                input_figures(model, p.column, corner.vio, spice)?
+            } else {
+                model_figures(model, p.column, corner.vio, spice)?
+            };
+            iv.extend(f.iv_error_pct.into_iter().map(|(item, value)| (p.item(&item), value)));
+            local.extend(f.iv_local_error_pct.into_iter().map(|(item, value)| (p.item(&item), value)));
+
+            let file_ccomp = ccomp_of(model, &corner.name)?;
+            let ramp = ramps[name];
+            ccomp.push((p.item(name), percent_error(file_ccomp, ramp)?));
+            let kit_text = match (&comparison, &view) {
+                (KitComparison::FileCcomp, Some(view)) => {
+                    kit_error.push((p.item(name), percent_error(file_ccomp, view.capacitance)?));
+                    format!("kit Liberty {:.4} pF {}", view.capacitance * 1e12, describe_view(&view.point))
+                }
+                (KitComparison::RampAtVddio(vddio), Some(view)) => format!(
+                    "ramp at VDDIO {vddio:.2} V {:.4} pF, kit Liberty {:.4} pF {}",
+                    kit_ramps[name] * 1e12,
+                    view.capacitance * 1e12,
+                    describe_view(&view.point)
+                ),
+                _ => "no kit Liberty".to_string(),
+            };
+            eprintln!(
+                "verify: {} at {}: C_comp file {:.4} pF, ramp {:.4} pF; {kit_text}",
+                p.item(name),
+                corner.name,
+                file_ccomp * 1e12,
+                ramp * 1e12
+            );
+        }
+    }
+
+    // Name the kit figure by model alone: the ramp at the view's VDDIO measures the pad, not a file.
+    if let (KitComparison::RampAtVddio(_), Some(view)) = (&comparison, &view) {
+        for name in &names {
+            kit_error.push((name.clone(), percent_error(kit_ramps[name], view.capacitance)?));
+        }
+    }
+    if let KitComparison::NotCompared(reason) = &comparison {
+        eprintln!("verify: kit_ccomp_error_pct is not compared at {}: {reason}", corner.name);
     }
 
     // crossing times on the nets
+    let spice = result(&format!("verify_{}_nets", corner.name))?;
     let mut ratios = Vec::new();
     let mut ramp_ratios = Vec::new();
     let mut errors_ps = Vec::new();
-    for (model, runs) in file.models.iter().zip(&net_runs) {
-        let spice = result(&format!("verify_{}_nets", corner.name))?;
-        for run in runs {
-            let label = timing::label_of(model, run);
-            let spice_vectors = spice.by_label(&label)?;
-            let waveform = result(&timing::behavioural_result_name(&corner.name, model, run, "waveform"))?.by_label(&label)?;
-            let c = timing::compare(&spice_vectors, &waveform, &run.far).with_context(|| format!("{label} at {}", corner.name))?;
-            eprintln!(
-                "verify: crossing {label}: transistor {:.1} ps, model {:.1} ps, ratio {:.3}",
-                c.spice * 1e12,
-                c.model * 1e12,
-                c.ratio
-            );
-            ratios.push((label.clone(), c.ratio));
-            errors_ps.push((label.clone(), (c.model - c.spice) * 1e12));
-            if model.model_type != ModelType::Input {
-                let ramp = result(&timing::behavioural_result_name(&corner.name, model, run, "ramp"))?.by_label(&label)?;
-                let r = timing::compare(&spice_vectors, &ramp, &run.far).with_context(|| format!("{label} [Ramp] only"))?;
-                eprintln!("verify: crossing {label} [Ramp] only: model {:.1} ps, ratio {:.3}", r.model * 1e12, r.ratio);
-                ramp_ratios.push((label, r.ratio));
+    for p in &played {
+        let stem = &p.given.stem;
+        for model in &p.given.file.models {
+            for run in runs_of(&model.name)? {
+                let label = timing::label_of(model, run);
+                let item = p.item(&label);
+                let spice_vectors = spice.by_label(&label)?;
+                let waveform = result(&timing::behavioural_result_name(&corner.name, stem, model, run, "waveform"))?.by_label(&label)?;
+                let c = timing::compare(&spice_vectors, &waveform, &run.far).with_context(|| format!("{item} at {}", corner.name))?;
+                eprintln!(
+                    "verify: crossing {item}: transistor {:.1} ps, model {:.1} ps, ratio {:.3}",
+                    c.spice * 1e12,
+                    c.model * 1e12,
+                    c.ratio
+                );
+                ratios.push((item.clone(), c.ratio));
+                errors_ps.push((item.clone(), (c.model - c.spice) * 1e12));
+                if model.model_type != ModelType::Input {
+                    let ramp = result(&timing::behavioural_result_name(&corner.name, stem, model, run, "ramp"))?.by_label(&label)?;
+                    let r = timing::compare(&spice_vectors, &ramp, &run.far).with_context(|| format!("{item} [Ramp] only"))?;
+                    eprintln!("verify: crossing {item} [Ramp] only: model {:.1} ps, ratio {:.3}", r.model * 1e12, r.ratio);
+                    ramp_ratios.push((item, r.ratio));
+                }
             }
         }
     }
-    for (name, rows) in &patched {
-        eprintln!("verify: {name}: {rows} rows of Ku and Kd taken from their neighbours");
+    for (item, rows) in &patched {
+        eprintln!("verify: {item}: {rows} rows of Ku and Kd taken from their neighbours");
     }
     eprintln!("verify: crossing errors at {} (model minus transistor, ps):\n{}", corner.name, crossing::histogram(&errors_ps, 8)?);
 
+    let inputs_only = played.iter().flat_map(|p| &p.given.file.models).all(|m| m.model_type == ModelType::Input);
     for (label, values) in [
         ("iv_error_pct", &iv),
         ("iv_local_error_pct", &local),
@@ -524,9 +783,12 @@ pub fn verify(options: &Options) -> Result<()> {
         ("crossing_ratio", &ratios),
         ("ramp_crossing_ratio", &ramp_ratios),
     ] {
-        // a file of input models alone has no [Ramp] to play back; the figure bounds nothing
-        if label == "ramp_crossing_ratio" && values.is_empty() && file.models.iter().all(|m| m.model_type == ModelType::Input) {
-            eprintln!("verify: ramp_crossing_ratio is not printed: the file holds no output model");
+        // files of input models alone have no [Ramp] to play back; the figure bounds nothing
+        if label == "ramp_crossing_ratio" && values.is_empty() && inputs_only {
+            eprintln!("verify: ramp_crossing_ratio is not printed: the files played back hold no output model");
+            continue;
+        }
+        if label == "kit_ccomp_error_pct" && matches!(comparison, KitComparison::NotCompared(_)) {
             continue;
         }
         for (name, value) in values.iter() {
@@ -593,6 +855,124 @@ mod tests {
         assert!(ccomp_of(&model, "nokit_corner").is_err());
         model.c_comp_corners = None;
         assert!(ccomp_of(&model, "tt").is_err(), "a file without the corner line fails");
+    }
+
+    fn named_file(name: &str, max_corner: &str) -> IbisFile {
+        let mut file = file_with_source(&format!(
+            "Column typ: corner tt (tt, res typ).\nColumn min: corner ss (ss, res high).\nColumn max: corner {max_corner} (ff, res low)."
+        ));
+        file.file_name = name.to_string();
+        file
+    }
+
+    #[test]
+    fn files_are_chosen_by_the_corners_their_source_names() {
+        let warm = named_file("sky130_gpio.ibs", "ff");
+        let cold = named_file("sky130_gpio_m55.ibs", "ff_m55");
+        for (files, warm_at, cold_at) in [(vec![&warm, &cold], 0, 1), (vec![&cold, &warm], 1, 0)] {
+            let tt = select_files(&files, "tt").unwrap();
+            assert_eq!(tt, Selection { played: vec![(0, Column::Typ), (1, Column::Typ)], skipped: vec![] });
+
+            let ff = select_files(&files, "ff").unwrap();
+            assert_eq!(ff.played, vec![(warm_at, Column::Max)]);
+            assert_eq!(ff.skipped.len(), 1);
+            assert_eq!(ff.skipped[0].0, cold_at);
+            assert!(ff.skipped[0].1.contains("no column for corner ff"), "{}", ff.skipped[0].1);
+
+            let m55 = select_files(&files, "ff_m55").unwrap();
+            assert_eq!(m55.played, vec![(cold_at, Column::Max)]);
+            assert_eq!(m55.skipped.iter().map(|s| s.0).collect::<Vec<_>>(), vec![warm_at]);
+
+            let e = select_files(&files, "nokit_corner").unwrap_err().to_string();
+            assert!(e.contains("nokit_corner") && e.contains("sky130_gpio.ibs") && e.contains("sky130_gpio_m55.ibs"), "{e}");
+        }
+
+        // no [Source] at all
+        let mut bare = named_file("bare.ibs", "ff");
+        bare.source = None;
+        assert!(select_files(&[&warm, &bare], "tt").is_err());
+    }
+
+    #[test]
+    fn files_sharing_a_stem_are_refused() {
+        let dir = std::env::temp_dir().join(format!("oblique-verify-stems-{}", std::process::id()));
+        let text = include_str!("../../tests/cases/ibis/c_comp_corners.ibs");
+        for folder in ["a", "b"] {
+            std::fs::create_dir_all(dir.join(folder)).unwrap();
+            std::fs::write(dir.join(folder).join("c_comp_corners.ibs"), text).unwrap();
+        }
+        let one = dir.join("a/c_comp_corners.ibs");
+        assert_eq!(read_files(std::slice::from_ref(&one)).unwrap()[0].stem, "c_comp_corners");
+        let e = read_files(&[one.clone(), dir.join("b/c_comp_corners.ibs")]).err().unwrap().to_string();
+        assert!(e.contains("share the stem c_comp_corners"), "{e}");
+        assert!(read_files(&[one, dir.join("nokit.ibs")]).is_err());
+        assert!(read_files(&[]).is_err());
+    }
+
+    fn ff() -> Corner {
+        Corner { name: "ff".into(), process: "ff".into(), res: "low".into(), cap: "low".into(), vcore: 1.95, vio: 3.6, temp: -40.0 }
+    }
+
+    fn view(temperature: f64, vccd: f64, vddio: f64) -> OperatingPoint {
+        OperatingPoint { temperature, vccd, vddio }
+    }
+
+    #[test]
+    fn kit_comparison_follows_the_view_s_operating_point() {
+        let tt = corners::tt_for_tests();
+        let compare = |corner: &Corner, point: OperatingPoint| kit_comparison(corner, Some(&point), None);
+
+        // view at the corner
+        assert_eq!(compare(&tt, view(25.0, 1.8, 3.3)).unwrap(), KitComparison::FileCcomp);
+        assert_eq!(compare(&tt, view(25.009, 1.8009, 3.3009)).unwrap(), KitComparison::FileCcomp);
+        assert_eq!(compare(&tt, view(24.991, 1.7991, 3.2991)).unwrap(), KitComparison::FileCcomp);
+
+        // VDDIO apart
+        assert_eq!(compare(&tt, view(25.0, 1.8, 3.3011)).unwrap(), KitComparison::RampAtVddio(3.3011));
+        assert_eq!(compare(&tt, view(25.0, 1.8, 3.2989)).unwrap(), KitComparison::RampAtVddio(3.2989));
+        assert_eq!(compare(&ff(), view(-40.0, 1.95, 5.5)).unwrap(), KitComparison::RampAtVddio(5.5));
+
+        // temperature or VCCD apart
+        let e = compare(&tt, view(25.011, 1.8, 3.3)).unwrap_err().to_string();
+        assert!(e.contains("25.011 C") && e.contains("temperature"), "{e}");
+        let e = compare(&ff(), view(-40.011, 1.95, 5.5)).unwrap_err().to_string();
+        assert!(e.contains("-40.011 C"), "{e}");
+        let e = compare(&tt, view(25.0, 1.8011, 3.3)).unwrap_err().to_string();
+        assert!(e.contains("VCCD 1.8011 V"), "{e}");
+        assert!(compare(&ff(), view(100.0, 1.95, 5.5)).is_err());
+        assert!(compare(&tt, view(25.0, 1.8, 1.2)).is_err(), "VDDIO below Vcore");
+
+        // no view
+        let reason = "the kit publishes no view of the pad below -40 C";
+        let m55 = Corner { name: "ff_m55".into(), temp: -55.0, ..ff() };
+        assert_eq!(kit_comparison(&m55, None, Some(reason)).unwrap(), KitComparison::NotCompared(reason.into()));
+        let e = kit_comparison(&m55, None, None).unwrap_err().to_string();
+        assert!(e.contains("ff_m55") && e.contains("neither"), "{e}");
+        assert!(kit_comparison(&tt, Some(&view(25.0, 1.8, 3.3)), Some(reason)).is_err());
+    }
+
+    #[test]
+    fn kit_job_biases_the_pad_at_the_view_s_vddio() {
+        let root = PathBuf::from(env!("CARGO_MANIFEST_DIR"));
+        let netlist = root.join("tests/cases/hand/pad.spice");
+        let names = vec!["gpio_strong".to_string(), "gpio_input".to_string()];
+        let cache = std::env::temp_dir().join("oblique-verify-kit-cache");
+        let job = kit_vddio_job(&root, "* models\n.temp -40", &netlist, "hand_linear_pad", &ff(), 5.5, &names, &cache).unwrap();
+        assert_eq!(job.name, "verify_ff_kit_vddio");
+        assert_eq!(job.modes, names);
+
+        // supplies and pad ramp
+        let line = |head: &str| job.deck.lines().find(|l| l.starts_with(head)).unwrap().to_string();
+        assert_eq!(line("VVIO"), "VVIO   VIO   0 DC 5.5");
+        assert_eq!(line("VVCORE"), "VVCORE VCORE 0 DC 1.95");
+        assert_eq!(line("VPAD"), format!("VPAD PAD 0 {}", ramp_source(&Corner { vio: 5.5, ..ff() })));
+        assert!(line("VPAD").starts_with("VPAD PAD 0 DC 0 PWL(0 0 1e-8 0 ") && line("VPAD").ends_with(" 5.5)"));
+
+        // driver-off sweep and ramp
+        let labels: Vec<&str> = job.points.iter().map(|p| p.label.as_str()).collect();
+        assert_eq!(labels, ["gpio_strong/off", "gpio_strong/ramp", "gpio_input/off", "gpio_input/ramp"]);
+        assert!(job.points[0].analysis.contains("-1.6950 7.1950"), "{}", job.points[0].analysis);
+        assert!(job.points[0].alters.contains(&"alter voen dc=1.95".to_string()));
     }
 
     #[test]

@@ -16,7 +16,7 @@ The table below lists the commands.
 | `oblique-trace extract` | extract the kit layout into the netlist that `config/kit_extracted.toml` names (characterise does it first with that kit configuration) |
 | `oblique-trace cost --kit FILE` | time one load of the pad and one 12 ns transient with a 10 ps step limit at tt |
 | `oblique-trace check FILE.ibs` | parse a file and apply the rule check |
-| `oblique-trace verify --corner NAME --ibs FILE --net-choice ci` | play a file back against the transistor pad on the CI nets, `all` nets or a list (the `playback` bench of `signoff`) |
+| `oblique-trace verify --corner NAME --ibs FILE [--ibs FILE ...] --net-choice ci` | play back every file whose [Source] names the corner against the transistor pad on the CI nets, `all` nets or a list (the `playback` bench of `signoff`) |
 | `oblique-trace pending` | fail when `signoff/pending` holds an accuracy figure |
 | `oblique-trace worker JOB` | run one job file in its own process |
 

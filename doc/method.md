@@ -122,7 +122,7 @@ The pad is swept from 0 V to Vio and back at 10 mV with the driver off and the i
 
 ### 7.1 I-V tables and C_comp
 
-`oblique-trace verify` runs as the playback bench of `signoff`. It reads the written file with the parser, applies the rule check, and fails when the model files that [Source] lists for the corner differ from the header that `signoff` hands it. It prepares the bench netlist as above and sweeps the transistor pad on a grid offset by 5 mV from the characterisation grid, so every point lies between table rows and none was simulated by the characteriser. Its sign rule, interpolation and figure code are its own.
+`oblique-trace verify` runs as the playback bench of `signoff`. It is given one or more files by `--ibs` and plays back every file whose [Source] names the bench's corner, each against its own column; a file that names no column for the corner is named on standard error, and the run fails when no file names it. It reads each file with the parser, applies the rule check, and fails when the model files that [Source] lists for the corner differ from the header that `signoff` hands it. The transistor runs are shared by the files, one DC job for each model and one job for the nets, and each figure is the worst over files, models, nets and edges. It prepares the bench netlist as above and sweeps the transistor pad on a grid offset by 5 mV from the characterisation grid, so every point lies between table rows and none was simulated by the characteriser. Its sign rule, interpolation and figure code are its own.
 
 The table below gives the figures that verify prints.
 
@@ -131,7 +131,7 @@ The table below gives the figures that verify prints.
 | iv_error_pct | worst over the four tables of abs(I_file - I_spice) over the table's peak current, in %, between -3.6 V and 7.2 V in the table's reference; a table short of that range is held at its end rows, as pwl() holds it | 2 |
 | iv_local_error_pct | worst over the driver-low, driver-high and driver-off states of abs(I_sum - I_spice) over max(abs(I_spice), 1% of the driver's peak current between 0 and Vio), in %, from -1 V to Vio + 1 V, where I_sum is the sum of the tables that state uses | 2 |
 | ccomp_error_pct | abs(file C_comp of the corner - C_comp of a rising 1 us ramp) over the latter, in % | 3 |
-| kit_ccomp_error_pct | abs(file C_comp - PAD capacitance of the kit Liberty at the matching corner) over the latter, in % | none; printed (section 2.3) |
+| kit_ccomp_error_pct | abs(C_comp - PAD capacitance of the kit Liberty of the corner) over the latter, in %, at the view's own operating point: the file's C_comp where the view's nom_temperature, VCCD and VDDIO equal the corner's (within 0.01 C and 1 mV); where only VDDIO differs, as at ff, whose view lies at 5.50 V, the C_comp of a second ramp with Vio at the view's VDDIO; not printed at a corner that the kit configuration names under [no_view], and a failure at any other corner | none; printed (section 2.3) |
 | crossing_ratio | worst over nets, edges and models of abs(t_model - t_spice) / max(0.05 t_spice, 2 ps) (section 7.3) | 1 |
 | ramp_crossing_ratio | the same for the [Ramp]-only playback of each output model | none; printed |
 
