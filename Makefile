@@ -13,7 +13,8 @@ build:
 models: build
 	$(BINARY) characterise --config config/default.toml
 	$(BINARY) check models/sky130_gpio.ibs
-	signoff run signoff/gpio.toml --only spec -D ibs=models/sky130_gpio.ibs -D cold_ibs=models/sky130_gpio_m55.ibs -D nets=all 2>&1 | tee build/signoff_models.out
+	$(BINARY) check models/sky130_gpio_m55.ibs
+	signoff run signoff/gpio.toml --only spec -D ibs=models/sky130_gpio.ibs -D ibs_m55=models/sky130_gpio_m55.ibs -D nets=all 2>&1 | tee build/signoff_models.out
 	grep -hv '^job ' build/signoff/gpio/spec/playback/*/command.log > build/playback_models.log
 	tail -n 1 build/signoff_models.out | grep -q '^SIGNOFF PARTIAL'
 
@@ -24,6 +25,7 @@ test: build
 	$(CARGO) test --release --locked
 	$(MAKE) ci-models
 	$(BINARY) check build/models/sky130_gpio.ibs
+	$(BINARY) check build/models/sky130_gpio_m55.ibs
 	$(BINARY) pending signoff/pending
 	signoff run signoff/gpio.toml 2>&1 | tee build/signoff.out
 	tail -n 1 build/signoff.out | grep -q '^SIGNOFF PASS'

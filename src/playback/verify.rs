@@ -52,6 +52,10 @@ pub struct Options {
     pub workers: usize,
 }
 
+fn nets_job(corner: &str, model: &str) -> String {
+    format!("verify_{corner}_{model}_nets")
+}
+
 fn environment(name: &str) -> Result<String> {
     std::env::var(name).map_err(|_| anyhow!("{name} is not set: verify runs as the playback bench of signoff"))
 }
@@ -604,7 +608,6 @@ pub fn verify(options: &Options) -> Result<()> {
     let cache = options.root.join("build/cache");
     let mut jobs = Vec::new();
     let mut net_runs: BTreeMap<String, Vec<timing::Run>> = BTreeMap::new();
-    let mut net_points = Vec::new();
     for name in &names {
         let mode = modes::find(name)?;
         let input = mode.model_type == ModelType::Input;
@@ -618,20 +621,19 @@ pub fn verify(options: &Options) -> Result<()> {
         });
         let chosen = net_file.select(&options.net_choice, input)?;
         let runs = timing::runs(&net_file, &chosen, package, input)?;
-        net_points.extend(timing::transistor_points(&options.root, &net_file, &mode, &corner, &runs)?);
+
+        // one loaded transistor pad a model for every net of the corner
+        jobs.push(Job {
+            name: nets_job(&corner.name, name),
+            corner: corner.name.clone(),
+            modes: vec![name.clone()],
+            deck: net_deck.clone(),
+            cache: cache.clone(),
+            points: timing::transistor_points(&options.root, &net_file, &mode, &corner, &runs)?,
+        });
         net_runs.insert(name.clone(), runs);
     }
     let runs_of = |name: &str| net_runs.get(name).ok_or_else(|| anyhow!("model {name} has no nets to play back"));
-
-    // one loaded transistor pad for every model and net of the corner
-    jobs.push(Job {
-        name: format!("verify_{}_nets", corner.name),
-        corner: corner.name.clone(),
-        modes: names.clone(),
-        deck: net_deck,
-        cache: cache.clone(),
-        points: net_points,
-    });
 
     // behavioural jobs of each file
     let mut patched = Vec::new();
@@ -739,13 +741,13 @@ pub fn verify(options: &Options) -> Result<()> {
     }
 
     // crossing times on the nets
-    let spice = result(&format!("verify_{}_nets", corner.name))?;
     let mut ratios = Vec::new();
     let mut ramp_ratios = Vec::new();
     let mut errors_ps = Vec::new();
     for p in &played {
         let stem = &p.given.stem;
         for model in &p.given.file.models {
+            let spice = result(&nets_job(&corner.name, &model.name))?;
             for run in runs_of(&model.name)? {
                 let label = timing::label_of(model, run);
                 let item = p.item(&label);
