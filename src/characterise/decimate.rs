@@ -291,4 +291,109 @@ mod tests {
         assert!(decimate(&axis, &[&column], 0.01, -0.005, 10).is_err());
         assert!(decimate(&axis, &[&column], 0.01, 0.005, 1).is_err());
     }
+
+    const RELATIVE: f64 = 0.005;
+    const KNEE_SHIFTS: [f64; 3] = [0.0, 0.9, 1.8];
+    const KNEE_SCALES: [f64; 3] = [1.0, 0.5, 2.0];
+    const KNEE_FLOORS: [f64; 3] = [0.005 * DRIVER_PEAK, 0.001 * DRIVER_PEAK, 0.02 * DRIVER_PEAK];
+
+    /// Three diode knees on one axis, each shifted, scaled and floored apart
+    fn three_knees() -> (Vec<f64>, [Vec<f64>; 3]) {
+        let (voltage, _) = knee();
+        let columns = [0, 1, 2].map(|number| {
+            let current =
+                |voltage: &f64| KNEE_SCALES[number] * diode_current(voltage + KNEE_SHIFTS[number]);
+            voltage.iter().map(current).collect()
+        });
+        (voltage, columns)
+    }
+
+    #[test]
+    fn three_knees_each_under_own_bound() {
+        let (voltage, columns) = three_knees();
+        let slices = [0, 1, 2].map(|number| columns[number].as_slice());
+        let together = decimate_floors(&voltage, &slices, &KNEE_FLOORS, RELATIVE, 100).unwrap();
+        assert_eq!(together[0], 0);
+        assert_eq!(*together.last().unwrap(), voltage.len() - 1);
+        for number in 0..3 {
+            let column = &columns[number];
+            let floor = KNEE_FLOORS[number];
+            let ratio = worst_ratio(&voltage, column, &together, floor, RELATIVE);
+            assert!(ratio < 1.0, "column {number}: error {ratio} of its bound");
+
+            let shift = KNEE_SHIFTS[number];
+            let knee = -0.8 - shift..=-0.5 - shift;
+            let in_knee = together.iter().filter(|index| knee.contains(&voltage[**index])).count();
+            assert!(in_knee >= 4, "column {number}: only {in_knee} rows in its knee");
+
+            let alone =
+                decimate_floors(&voltage, &[column.as_slice()], &[floor], RELATIVE, 100).unwrap();
+            assert!(
+                alone.len() < together.len(),
+                "column {number} alone keeps {} rows, the three together {}",
+                alone.len(),
+                together.len()
+            );
+        }
+    }
+
+    /// Value off `line` by `share` of the local bound at that value
+    fn off_line(line: f64, share: f64, above: bool, floor: f64) -> f64 {
+        let sign = if above { 1.0 } else { -1.0 };
+        let by_floor = line + sign * share * floor;
+        if RELATIVE * by_floor.abs() <= floor {
+            return by_floor;
+        }
+
+        // |value - line| = share * RELATIVE * |value|
+        let away_from_zero = above == (line > 0.0);
+        if away_from_zero {
+            line / (1.0 - share * RELATIVE)
+        } else {
+            line / (1.0 + share * RELATIVE)
+        }
+    }
+
+    #[test]
+    fn each_column_just_inside_and_past_its_bound() {
+        let axis = [0.0, 1.0, 2.0];
+        // held by the relative term, by the floor, by the relative term below zero
+        let straight = [[8.0, 10.0, 12.0], [-0.5, 0.0, 0.5], [-6.0, -4.0, -2.0]];
+        let floors = [0.01, 0.02, 0.001];
+        for number in 0..3 {
+            for above in [true, false] {
+                for (share, expected) in [(0.99, vec![0, 2]), (1.01, vec![0, 1, 2])] {
+                    let mut columns = straight;
+                    let line = straight[number][1];
+                    let value = off_line(line, share, above, floors[number]);
+                    columns[number][1] = value;
+
+                    let bound = (RELATIVE * value.abs()).max(floors[number]);
+                    let ratio = (value - line).abs() / bound;
+                    assert!((ratio - share).abs() < 1e-9, "ratio {ratio}, share {share}");
+
+                    let slices = columns.each_ref().map(|column| column.as_slice());
+                    let kept = decimate_floors(&axis, &slices, &floors, RELATIVE, 3).unwrap();
+                    let place = format!("column {number}, above {above}, share {share}");
+                    assert_eq!(kept, expected, "{place}");
+                }
+            }
+        }
+    }
+
+    #[test]
+    fn floor_count_must_match_columns() {
+        let axis = [0.0, 1.0, 2.0];
+        let column = [0.0, 1.0, 4.0];
+        let columns = [&column[..], &column[..], &column[..]];
+        for floors in [&[0.01, 0.01][..], &[0.01; 4][..], &[][..]] {
+            let error = decimate_floors(&axis, &columns, floors, RELATIVE, 10).unwrap_err();
+            let expected = format!("decimation has 3 columns and {} floors", floors.len());
+            assert_eq!(error.to_string(), expected);
+        }
+        assert!(decimate_floors(&axis, &columns, &[0.01; 3], RELATIVE, 10).is_ok());
+        assert!(decimate_floors(&axis, &columns, &[0.01, 0.0, 0.01], RELATIVE, 10).is_err());
+        assert!(decimate_floors(&axis, &columns, &[0.01, 0.01, f64::NAN], RELATIVE, 10).is_err());
+        assert!(decimate_floors(&axis, &[], &[], RELATIVE, 10).is_err());
+    }
 }

@@ -220,8 +220,16 @@ mod tests {
             gnd_clamp: Some(iv_table(17, -0.37)),
             power_clamp: Some(iv_table(13, 0.41)),
             ramp: Some(Ramp {
-                dv_r: [Some((1.08, 2.345_678e-10)), Some((0.97, 3.456_789e-10)), None],
-                dv_f: [Some((1.09, 2.123_456e-10)), None, Some((1.21, 1.654_321e-10))],
+                dv_r: [
+                    Some((1.08, 2.345_678e-10)),
+                    Some((0.97, 3.456_789e-10)),
+                    Some((1.19, 1.876_543e-10)),
+                ],
+                dv_f: [
+                    Some((1.09, 2.123_456e-10)),
+                    Some((0.98, 3.210_987e-10)),
+                    Some((1.21, 1.654_321e-10)),
+                ],
                 r_load: 5.0e1,
             }),
             rising_waveforms: vec![waveform(40, true, 0.0), waveform(45, true, 1.8)],

@@ -90,6 +90,9 @@ pub fn check(file: &IbisFile, actual_file_name: Option<&str>) -> Vec<RuleFailure
             }
         }
         check_waveform_ends(&mut failures, model);
+        check_c_comp_corners(&mut failures, model);
+        check_model_spec(&mut failures, model);
+        check_corner_columns(&mut failures, model);
     }
     failures.0
 }
@@ -181,6 +184,172 @@ fn check_order(failures: &mut Failures, what: &str, tmm: &Tmm) {
     }
     if let Some(max) = tmm.max.filter(|&max| max < tmm.typ) {
         failures.add("typ-min-max", format!("{what}: typ {:e} above max {max:e}", tmm.typ));
+    }
+}
+
+// ---------------------------------------------------------------------------
+// C_comp corner line
+// ---------------------------------------------------------------------------
+
+fn is_na(name: &str) -> bool {
+    name.eq_ignore_ascii_case("NA")
+}
+
+fn check_c_comp_corners(failures: &mut Failures, model: &Model) {
+    let Some(corners) = &model.c_comp_corners else {
+        return;
+    };
+    let place = format!("C_comp corner line of model {}", model.name);
+    if is_na(&corners.typ) {
+        failures.add("c-comp-corners", format!("{place} names no corner for typ"));
+    }
+
+    // Compare names ignoring case, as SPICE reads library section names.
+    let named: Vec<(Column, &str)> = [
+        (Column::Typ, Some(corners.typ.as_str())),
+        (Column::Min, corners.min.as_deref()),
+        (Column::Max, corners.max.as_deref()),
+    ]
+    .into_iter()
+    .filter_map(|(column, name)| name.filter(|name| !is_na(name)).map(|name| (column, name)))
+    .collect();
+    for (index, &(first, name)) in named.iter().enumerate() {
+        for &(second, other) in &named[index + 1..] {
+            if name.eq_ignore_ascii_case(other) {
+                let message = format!(
+                    "{place} names corner {name} in both the {} and {} columns",
+                    first.name(),
+                    second.name()
+                );
+                failures.add("c-comp-corners", message);
+            }
+        }
+    }
+}
+
+// ---------------------------------------------------------------------------
+// [Model Spec] levels
+// ---------------------------------------------------------------------------
+
+fn check_model_spec(failures: &mut Failures, model: &Model) {
+    let level = |name: &str| {
+        model.model_spec.iter().find(|(key, _)| key.eq_ignore_ascii_case(name)).map(|entry| entry.1)
+    };
+    let (vinl, vinh, vmeas) = (level("Vinl"), level("Vinh"), level("Vmeas"));
+    for column in Column::ALL {
+        let at = |tmm: Option<Tmm>| tmm.and_then(|tmm| tmm.column(column));
+        let (Some(low), Some(high)) = (at(vinl), at(vinh)) else {
+            continue;
+        };
+        let place = format!("[Model Spec] of model {}, {} column", model.name, column.name());
+        if !(low < high) {
+            let message = format!("{place}: Vinl {low} V not below Vinh {high} V");
+            failures.add("model-spec-levels", message);
+        }
+        if let Some(middle) = at(vmeas).filter(|&middle| !(low < middle && middle < high)) {
+            let message = format!(
+                "{place}: Vmeas {middle} V not strictly between Vinl {low} V and Vinh {high} V"
+            );
+            failures.add("model-spec-levels", message);
+        }
+    }
+}
+
+// ---------------------------------------------------------------------------
+// Corner columns
+// ---------------------------------------------------------------------------
+
+/// Columns with a number in any row
+fn filled(rows: impl Iterator<Item = [Option<f64>; 3]>) -> [bool; 3] {
+    rows.fold([false; 3], |filled, row| [0, 1, 2].map(|at| filled[at] || row[at].is_some()))
+}
+
+/// Each table and [Ramp] line, with the columns that hold a number
+fn column_parts(model: &Model) -> Vec<(String, [bool; 3])> {
+    let mut parts = Vec::new();
+    let tables = [
+        ("Pulldown", &model.pulldown),
+        ("Pullup", &model.pullup),
+        ("GND Clamp", &model.gnd_clamp),
+        ("POWER Clamp", &model.power_clamp),
+    ];
+    for (keyword, table) in tables {
+        if let Some(table) = table {
+            let columns = filled(table.rows.iter().map(|row| row.current));
+            parts.push((format!("[{keyword}] of model {}", model.name), columns));
+        }
+    }
+    if let Some(ramp) = &model.ramp {
+        for (name, slopes) in [("dV/dt_r", &ramp.dv_r), ("dV/dt_f", &ramp.dv_f)] {
+            let columns = slopes.map(|slope| slope.is_some());
+            parts.push((format!("[Ramp] {name} of model {}", model.name), columns));
+        }
+    }
+    let waveforms = [
+        ("Rising Waveform", &model.rising_waveforms),
+        ("Falling Waveform", &model.falling_waveforms),
+    ];
+    for (keyword, list) in waveforms {
+        for (index, waveform) in list.iter().enumerate() {
+            let columns = filled(waveform.rows.iter().map(|row| row.voltage));
+            parts.push((format!("[{keyword}] {} of model {}", index + 1, model.name), columns));
+        }
+    }
+    parts
+}
+
+/// Min and max columns present exactly where [Voltage Range] gives their Vio
+fn check_corner_columns(failures: &mut Failures, model: &Model) {
+    let Some(range) = model.voltage_range else {
+        return;
+    };
+    let corners = range.min.is_some() && range.max.is_some();
+    for (place, filled) in column_parts(model) {
+        for column in [Column::Min, Column::Max] {
+            let name = column.name();
+            match (range.column(column), filled[column as usize]) {
+                (Some(vio), false) if corners => {
+                    let message = format!(
+                        "{place}: {name} column holds no number, \
+                         but [Voltage Range] gives a {name} Vio of {vio} V"
+                    );
+                    failures.add("corner-columns", message);
+                }
+                (None, true) => {
+                    let message = format!(
+                        "{place}: {name} column holds numbers, \
+                         but [Voltage Range] {name} is NA, so no Vio is given for it"
+                    );
+                    failures.add("corner-columns", message);
+                }
+                _ => {}
+            }
+        }
+    }
+    if !corners {
+        return;
+    }
+
+    let waveforms = [
+        ("Rising Waveform", &model.rising_waveforms),
+        ("Falling Waveform", &model.falling_waveforms),
+    ];
+    for (keyword, list) in waveforms {
+        for (index, waveform) in list.iter().enumerate() {
+            let fixtures = [
+                ("V_fixture_min", waveform.v_fixture_min),
+                ("V_fixture_max", waveform.v_fixture_max),
+            ];
+            for (name, _) in fixtures.into_iter().filter(|(_, value)| value.is_none()) {
+                let message = format!(
+                    "[{keyword}] {} of model {}: {name} not given, \
+                     but [Voltage Range] has min and max",
+                    index + 1,
+                    model.name
+                );
+                failures.add("corner-columns", message);
+            }
+        }
     }
 }
 
@@ -506,7 +675,7 @@ fn check_waveform_ends(failures: &mut Failures, model: &Model) {
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::ibis::model::{IvRow, VtRow};
+    use crate::ibis::model::{CcompCorners, IvRow, VtRow};
     use crate::ibis::parser::parse;
     use crate::ibis::tests::{full_file, iv_table, settle_ends, waveform};
 
@@ -569,7 +738,7 @@ mod tests {
             row.current[2] = None;
         }
         settle_ends(model(&mut file));
-        assert_eq!(rules(&file), Vec::<&str>::new());
+        assert_eq!(rules(&file), vec!["corner-columns"]);
     }
 
     #[test]
@@ -648,7 +817,25 @@ mod tests {
         IvTable { rows: vec![row(-10.0), row(20.0)] }
     }
 
-    /// Pulldown 30, 40, 25 ohm; pullup 40, 50, 32 ohm; no clamps, no waveforms
+    /// One column emptied in every I-V table, [Ramp] line and waveform
+    fn blank_column(model: &mut Model, column: Column) {
+        let at = column as usize;
+        let tables =
+            [&mut model.pulldown, &mut model.pullup, &mut model.gnd_clamp, &mut model.power_clamp];
+        for table in tables.into_iter().flatten() {
+            table.rows.iter_mut().for_each(|row| row.current[at] = None);
+        }
+        if let Some(ramp) = &mut model.ramp {
+            ramp.dv_r[at] = None;
+            ramp.dv_f[at] = None;
+        }
+        for waveform in model.rising_waveforms.iter_mut().chain(&mut model.falling_waveforms) {
+            waveform.rows.iter_mut().for_each(|row| row.voltage[at] = None);
+        }
+    }
+
+    /// Pulldown 30, 40, 25 ohm; pullup 40, 50, 32 ohm; min and max NA where
+    /// Vio is; no clamps, no waveforms
     fn linear_file(vio: Tmm) -> IbisFile {
         let mut file = full_file();
         let model = model(&mut file);
@@ -659,6 +846,11 @@ mod tests {
         model.power_clamp = None;
         model.rising_waveforms.clear();
         model.falling_waveforms.clear();
+        for column in [Column::Min, Column::Max] {
+            if vio.column(column).is_none() {
+                blank_column(model, column);
+            }
+        }
         file
     }
 
@@ -754,10 +946,10 @@ mod tests {
         model(&mut file).rising_waveforms = vec![edge(vio, swapped)];
         assert_eq!(rules(&file), vec!["waveform-ends"; 4]);
 
-        // V_fixture 3.3 for every column
+        // V_fixture 3.3 for every column, V_fixture_min and V_fixture_max missing
         let ends = [ends[0], [3.3 * 40.0 / 90.0, 3.15], [1.1, 285.6 / 82.0]];
         model(&mut file).rising_waveforms = vec![edge(Tmm::typ_only(3.3), ends.map(Some))];
-        assert_eq!(rules(&file), Vec::<&str>::new());
+        assert_eq!(rules(&file), vec!["corner-columns"; 2]);
     }
 
     #[test]
@@ -818,5 +1010,366 @@ mod tests {
             assert_eq!(failures.len(), 1);
             assert!(failures[0].message.contains(wording), "{}", failures[0]);
         }
+    }
+
+    fn messages(file: &IbisFile, actual: &str) -> Vec<String> {
+        check(file, Some(actual)).iter().map(ToString::to_string).collect()
+    }
+
+    /// Tmm with one column replaced
+    fn with_column(tmm: Tmm, column: Column, value: Option<f64>) -> Tmm {
+        match column {
+            Column::Typ => Tmm { typ: value.unwrap(), ..tmm },
+            Column::Min => Tmm { min: value, ..tmm },
+            Column::Max => Tmm { max: value, ..tmm },
+        }
+    }
+
+    #[test]
+    fn c_comp_min_above_max_fails() {
+        let text = include_str!("../../tests/cases/ibis/c_comp_min_above_max.ibs");
+        let file = parse(text).unwrap();
+        assert_eq!(
+            messages(&file, "c_comp_min_above_max.ibs"),
+            vec![
+                "typ-min-max: C_comp of model gpio_in: min 2.3e-12 above typ 2e-12",
+                "typ-min-max: C_comp of model gpio_in: typ 2e-12 above max 1.8e-12",
+            ]
+        );
+
+        // min above max with typ below, above and between them; then in order
+        let cases = [
+            (Tmm::new(1.0e-12, 1.2e-12, 1.1e-12), vec!["typ-min-max"]),
+            (Tmm::new(1.0e-12, 0.9e-12, 0.8e-12), vec!["typ-min-max"]),
+            (Tmm::new(1.0e-12, 1.001e-12, 0.999e-12), vec!["typ-min-max"; 2]),
+            (Tmm::new(1.0e-12, 0.999e-12, 1.001e-12), vec![]),
+            (Tmm::new(1.0e-12, 1.0e-12, 1.0e-12), vec![]),
+        ];
+        for (c_comp, expected) in cases {
+            let mut file = full_file();
+            model(&mut file).c_comp = c_comp;
+            assert_eq!(rules(&file), expected, "C_comp {c_comp:?}");
+        }
+    }
+
+    fn corners(typ: &str, min: &str, max: &str) -> CcompCorners {
+        let optional = |name: &str| (name != "NA").then(|| name.to_string());
+        CcompCorners { typ: typ.to_string(), min: optional(min), max: optional(max) }
+    }
+
+    #[test]
+    fn c_comp_corner_named_once() {
+        let cases = [
+            (["tt", "ss", "ff"], 0),
+            (["tt", "ff", "ss"], 0),
+            (["tt", "ss", "NA"], 0),
+            (["tt", "NA", "NA"], 0),
+            (["tt", "na", "na"], 0),
+            (["tt", "ss", "ss"], 1),
+            (["tt", "tt", "ff"], 1),
+            (["tt", "ss", "tt"], 1),
+            (["tt", "SS", "ss"], 1),
+            (["tt", "nokit_corner", "nokit_corner"], 1),
+            (["tt", "tt", "tt"], 3),
+            (["NA", "ss", "ff"], 1),
+            (["na", "ss", "ss"], 2),
+        ];
+        for ([typ, min, max], count) in cases {
+            let mut file = full_file();
+            model(&mut file).c_comp_corners = Some(corners(typ, min, max));
+            assert_eq!(rules(&file), vec!["c-comp-corners"; count], "{typ} {min} {max}");
+        }
+
+        let text = include_str!("../../tests/cases/ibis/c_comp_corner_twice.ibs");
+        let file = parse(text).unwrap();
+        assert_eq!(
+            messages(&file, "c_comp_corner_twice.ibs"),
+            vec![
+                "c-comp-corners: C_comp corner line of model gpio_in \
+                 names corner ss in both the min and max columns"
+            ]
+        );
+        let fixed = text.replacen("max=ss", "max=ff", 1);
+        assert_eq!(check(&parse(&fixed).unwrap(), Some("c_comp_corner_twice.ibs")), vec![]);
+        let garbled = text.replacen(" max=ss", "", 1);
+        assert!(parse(&garbled).unwrap_err().message.contains("C_comp corners"));
+    }
+
+    fn set_spec(file: &mut IbisFile, rows: &[(&str, Tmm)]) {
+        model(file).model_spec = rows.iter().map(|&(name, tmm)| (name.to_string(), tmm)).collect();
+    }
+
+    const SPEC_VINL: Tmm = Tmm { typ: 0.6, min: Some(0.5), max: Some(0.7) };
+    const SPEC_VINH: Tmm = Tmm { typ: 1.2, min: Some(1.1), max: Some(1.3) };
+    const SPEC_VMEAS: Tmm = Tmm { typ: 0.9, min: Some(0.8), max: Some(1.0) };
+
+    #[test]
+    fn model_spec_vinl_below_vinh() {
+        let step = 1e-6;
+        for column in Column::ALL {
+            let high = SPEC_VINH.column(column).unwrap();
+            for (offset, count) in [(-step, 0), (0.0, 1), (step, 1)] {
+                let vinl = with_column(SPEC_VINL, column, Some(high + offset));
+                let mut file = full_file();
+                set_spec(&mut file, &[("Vinl", vinl), ("Vinh", SPEC_VINH)]);
+                let expected = vec!["model-spec-levels"; count];
+                assert_eq!(rules(&file), expected, "{} column, offset {offset}", column.name());
+            }
+        }
+
+        // both orders
+        let mut file = full_file();
+        set_spec(&mut file, &[("Vinl", SPEC_VINL), ("Vinh", SPEC_VINH)]);
+        assert_eq!(rules(&file), Vec::<&str>::new());
+        set_spec(&mut file, &[("Vinl", SPEC_VINH), ("Vinh", SPEC_VINL)]);
+        assert_eq!(rules(&file), vec!["model-spec-levels"; 3]);
+        assert_eq!(
+            check(&file, None)[1].to_string(),
+            "model-spec-levels: [Model Spec] of model gpio_io, min column: \
+             Vinl 1.1 V not below Vinh 0.5 V"
+        );
+    }
+
+    #[test]
+    fn model_spec_vmeas_between_vinl_and_vinh() {
+        let step = 1e-6;
+        for column in Column::ALL {
+            let low = SPEC_VINL.column(column).unwrap();
+            let high = SPEC_VINH.column(column).unwrap();
+            let cases = [
+                (low + step, 0),
+                (low, 1),
+                (low - step, 1),
+                (high - step, 0),
+                (high, 1),
+                (high + step, 1),
+            ];
+            for (middle, count) in cases {
+                let vmeas = with_column(SPEC_VMEAS, column, Some(middle));
+                let mut file = full_file();
+                set_spec(&mut file, &[("Vinl", SPEC_VINL), ("Vinh", SPEC_VINH), ("Vmeas", vmeas)]);
+                let expected = vec!["model-spec-levels"; count];
+                assert_eq!(rules(&file), expected, "{} column, Vmeas {middle}", column.name());
+            }
+        }
+    }
+
+    #[test]
+    fn model_spec_na_column_not_judged() {
+        let far = with_column(SPEC_VMEAS, Column::Min, Some(5.0));
+        let no_min = |tmm: Tmm| with_column(tmm, Column::Min, None);
+        let cases = [
+            vec![("Vinl", no_min(SPEC_VINL)), ("Vinh", SPEC_VINH), ("Vmeas", far)],
+            vec![("Vinl", SPEC_VINL), ("Vinh", no_min(SPEC_VINH)), ("Vmeas", far)],
+            vec![("Vinl", SPEC_VINL), ("Vinh", SPEC_VINH), ("Vmeas", no_min(far))],
+            vec![("Vinh", SPEC_VINH), ("Vmeas", far)],
+        ];
+        for rows in cases {
+            let mut file = full_file();
+            set_spec(&mut file, &rows);
+            assert_eq!(rules(&file), Vec::<&str>::new(), "{rows:?}");
+        }
+
+        // names in any case
+        let mut file = full_file();
+        set_spec(&mut file, &[("VINL", SPEC_VINL), ("vinh", SPEC_VINH), ("VMeas", far)]);
+        assert_eq!(rules(&file), vec!["model-spec-levels"]);
+    }
+
+    #[test]
+    fn model_spec_file_levels() {
+        let text = include_str!("../../tests/cases/ibis/model_spec_levels.ibs");
+        let name = "model_spec_levels.ibs";
+        assert_eq!(
+            messages(&parse(text).unwrap(), name),
+            vec![
+                "model-spec-levels: [Model Spec] of model gpio_io, min column: \
+                 Vmeas 1.95 V not strictly between Vinl 0.7 V and Vinh 1.9 V"
+            ]
+        );
+        let inside = text.replacen("1.65       1.95", "1.65       1.85", 1);
+        assert_eq!(messages(&parse(&inside).unwrap(), name), Vec::<String>::new());
+
+        // garbled rows
+        let row = "VINL            0.8        0.7        NA";
+        let broken = [
+            (row, "VINL 0.8 0.7"),
+            (row, "VINL NA 0.7 NA"),
+            (row, "VINL 0.8 abc NA"),
+            ("Vinh            2.0", "vinl            2.0"),
+        ];
+        for (original, garbled) in broken {
+            let text = text.replacen(original, garbled, 1);
+            assert!(parse(&text).is_err(), "{garbled}");
+        }
+    }
+
+    /// Pulldown, pullup, GND clamp or POWER clamp by index
+    fn iv_table_at(model: &mut Model, index: usize) -> &mut IvTable {
+        let tables =
+            [&mut model.pulldown, &mut model.pullup, &mut model.gnd_clamp, &mut model.power_clamp];
+        tables.into_iter().nth(index).unwrap().as_mut().unwrap()
+    }
+
+    #[test]
+    fn corner_columns_of_iv_tables() {
+        let keywords = ["Pulldown", "Pullup", "GND Clamp", "POWER Clamp"];
+        for (index, keyword) in keywords.into_iter().enumerate() {
+            for column in [Column::Min, Column::Max] {
+                let at = column as usize;
+
+                // NA in every row
+                let mut file = full_file();
+                let table = iv_table_at(model(&mut file), index);
+                table.rows.iter_mut().for_each(|row| row.current[at] = None);
+                settle_ends(model(&mut file));
+                let failures = check(&file, None);
+                assert_eq!(failures.len(), 1, "{keyword} {}: {failures:?}", column.name());
+                let expected = format!(
+                    "corner-columns: [{keyword}] of model gpio_io: {0} column holds no number, \
+                     but [Voltage Range] gives a {0} Vio of",
+                    column.name()
+                );
+                assert!(failures[0].to_string().starts_with(&expected), "{}", failures[0]);
+
+                // numbers in the end rows alone, then in the first row alone
+                let mut file = full_file();
+                let rows = &mut iv_table_at(model(&mut file), index).rows;
+                let last = rows.len() - 1;
+                rows[1..last].iter_mut().for_each(|row| row.current[at] = None);
+                settle_ends(model(&mut file));
+                assert_eq!(rules(&file), Vec::<&str>::new(), "{keyword} {}", column.name());
+                iv_table_at(model(&mut file), index).rows[last].current[at] = None;
+                settle_ends(model(&mut file));
+                assert_eq!(rules(&file), vec!["end-rows"], "{keyword} {}", column.name());
+            }
+        }
+    }
+
+    #[test]
+    fn corner_columns_of_waveforms_and_ramp() {
+        for column in [Column::Min, Column::Max] {
+            let at = column as usize;
+            let name = column.name();
+
+            // waveform column NA in the middle rows alone, then in every row
+            let mut file = full_file();
+            let rows = &mut model(&mut file).falling_waveforms[0].rows;
+            let last = rows.len() - 1;
+            rows[1..last].iter_mut().for_each(|row| row.voltage[at] = None);
+            assert_eq!(rules(&file), Vec::<&str>::new(), "{name}");
+            let rows = &mut model(&mut file).falling_waveforms[0].rows;
+            rows.iter_mut().for_each(|row| row.voltage[at] = None);
+            assert_eq!(
+                messages(&file, "full_model.ibs"),
+                vec![format!(
+                    "corner-columns: [Falling Waveform] 1 of model gpio_io: {name} column holds \
+                     no number, but [Voltage Range] gives a {name} Vio of {} V",
+                    file.models[0].voltage_range.unwrap().column(column).unwrap()
+                )]
+            );
+
+            // one [Ramp] line NA
+            for rising in [true, false] {
+                let mut file = full_file();
+                let ramp = model(&mut file).ramp.as_mut().unwrap();
+                let slopes = if rising { &mut ramp.dv_r } else { &mut ramp.dv_f };
+                slopes[at] = None;
+                let failures = check(&file, None);
+                assert_eq!(failures.len(), 1, "{name} {rising}: {failures:?}");
+                let line = if rising { "dV/dt_r" } else { "dV/dt_f" };
+                let expected = format!("[Ramp] {line} of model gpio_io: {name} column holds");
+                assert!(failures[0].message.starts_with(&expected), "{}", failures[0]);
+            }
+        }
+
+        // V_fixture_min and V_fixture_max
+        let mut file = full_file();
+        model(&mut file).rising_waveforms[1].v_fixture_min = None;
+        settle_ends(model(&mut file));
+        assert_eq!(
+            messages(&file, "full_model.ibs"),
+            vec![
+                "corner-columns: [Rising Waveform] 2 of model gpio_io: V_fixture_min not given, \
+                 but [Voltage Range] has min and max"
+            ]
+        );
+        model(&mut file).falling_waveforms[0].v_fixture_max = None;
+        settle_ends(model(&mut file));
+        assert_eq!(rules(&file), vec!["corner-columns"; 2]);
+        model(&mut file).falling_waveforms[0].v_fixture_min = None;
+        settle_ends(model(&mut file));
+        assert_eq!(rules(&file), vec!["corner-columns"; 3]);
+    }
+
+    #[test]
+    fn na_voltage_range_column_carries_no_numbers() {
+        let ramp_slope = Some((1.0, 2.0e-10));
+        for column in [Column::Min, Column::Max] {
+            let at = column as usize;
+            let name = column.name();
+            let mut file = full_file();
+            let range = model(&mut file).voltage_range.unwrap();
+            model(&mut file).voltage_range = Some(with_column(range, column, None));
+            settle_ends(model(&mut file));
+            assert_eq!(rules(&file), vec!["corner-columns"; 9], "{name}");
+            assert_eq!(
+                check(&file, None)[0].to_string(),
+                format!(
+                    "corner-columns: [Pulldown] of model gpio_io: {name} column holds numbers, \
+                     but [Voltage Range] {name} is NA, so no Vio is given for it"
+                )
+            );
+
+            // the other column alone
+            blank_column(model(&mut file), column);
+            assert_eq!(rules(&file), Vec::<&str>::new(), "{name}");
+
+            // one table or one [Ramp] line with numbers
+            let rows = &mut model(&mut file).power_clamp.as_mut().unwrap().rows;
+            let last = rows.len() - 1;
+            rows[0].current[at] = Some(0.0);
+            rows[last].current[at] = Some(1.0e-3);
+            assert_eq!(rules(&file), vec!["corner-columns"], "{name}");
+            blank_column(model(&mut file), column);
+            model(&mut file).ramp.as_mut().unwrap().dv_f[at] = ramp_slope;
+            assert_eq!(rules(&file), vec!["corner-columns"], "{name}");
+        }
+
+        // no corners with one Vio column, then none
+        for range in [with_column(Tmm::new(1.8, 1.6, 2.0), Column::Max, None), Tmm::typ_only(1.8)] {
+            let mut file = full_file();
+            model(&mut file).voltage_range = Some(range);
+            blank_column(model(&mut file), Column::Min);
+            blank_column(model(&mut file), Column::Max);
+            for waveform in &mut model(&mut file).rising_waveforms {
+                waveform.v_fixture_min = None;
+                waveform.v_fixture_max = None;
+            }
+            settle_ends(model(&mut file));
+            assert_eq!(rules(&file), Vec::<&str>::new(), "{range:?}");
+        }
+        let mut file = full_file();
+        model(&mut file).voltage_range = Some(Tmm::typ_only(1.8));
+        blank_column(model(&mut file), Column::Min);
+        blank_column(model(&mut file), Column::Max);
+        settle_ends(model(&mut file));
+        model(&mut file).ramp.as_mut().unwrap().dv_r[2] = ramp_slope;
+        assert_eq!(rules(&file), vec!["corner-columns"]);
+    }
+
+    #[test]
+    fn corner_columns_file() {
+        let text = include_str!("../../tests/cases/ibis/corner_na_column.ibs");
+        let file = parse(text).unwrap();
+        assert_eq!(
+            messages(&file, "corner_na_column.ibs"),
+            vec![
+                "corner-columns: [GND Clamp] of model gpio_in: max column holds no number, \
+                 but [Voltage Range] gives a max Vio of 1.98 V",
+                "corner-columns: [POWER Clamp] of model gpio_in_tt: min column holds numbers, \
+                 but [Voltage Range] min is NA, so no Vio is given for it",
+            ]
+        );
     }
 }

@@ -387,6 +387,16 @@ mod tests {
     }
 
     #[test]
+    fn ramp_with_na_columns_round_trip() {
+        let mut file = full_file();
+        let ramp = file.models[0].ramp.as_mut().unwrap();
+        ramp.dv_r[2] = None;
+        ramp.dv_f[1] = None;
+        let back = parse(&write(&file).unwrap()).unwrap();
+        assert_close(&file, &back);
+    }
+
+    #[test]
     fn number_format() {
         assert_eq!(number(1.23456789e-3).unwrap(), "1.234568e-03");
         assert_eq!(number(-45.0).unwrap(), "-4.500000e+01");
