@@ -4,6 +4,7 @@
 
 CARGO  ?= cargo
 BINARY := target/release/oblique-trace
+JOBS   ?= all
 
 .PHONY: build models ci-models test
 
@@ -19,7 +20,7 @@ models: build
 	tail -n 1 build/signoff_models.out | grep -q '^SIGNOFF PARTIAL'
 
 ci-models: build
-	$(BINARY) characterise --config config/ci.toml
+	$(BINARY) characterise --config config/ci.toml --jobs $(JOBS)
 
 test: build
 	$(CARGO) test --release --locked
@@ -27,5 +28,5 @@ test: build
 	$(BINARY) check build/models/sky130_gpio.ibs
 	$(BINARY) check build/models/sky130_gpio_m55.ibs
 	$(BINARY) pending signoff/pending
-	signoff run signoff/gpio.toml 2>&1 | tee build/signoff.out
+	signoff run signoff/gpio.toml -D jobs=$(JOBS) 2>&1 | tee build/signoff.out
 	tail -n 1 build/signoff.out | grep -q '^SIGNOFF PASS'

@@ -38,8 +38,9 @@ enum Verb {
         kit: PathBuf,
         #[arg(long, default_value = "config/package.toml")]
         package: PathBuf,
-        #[arg(long)]
-        jobs: Option<usize>,
+        /// Worker processes: a count, or all for one a core
+        #[arg(long, default_value = "all", value_parser = parse_jobs)]
+        jobs: usize,
         /// What the preparation does with a device that fits no model bin
         #[arg(long, value_enum, default_value = "substitute")]
         out_of_bin: OutOfBinChoice,
@@ -81,8 +82,9 @@ enum Verb {
         /// Nets to play back: ci, all, or a comma-separated list
         #[arg(long, default_value = "ci")]
         net_choice: String,
-        #[arg(long)]
-        jobs: Option<usize>,
+        /// Worker processes: a count, or all for one a core
+        #[arg(long, default_value = "all", value_parser = parse_jobs)]
+        jobs: usize,
     },
     /// Fail when the pending list holds an accuracy figure
     Pending {
@@ -91,6 +93,16 @@ enum Verb {
     },
     /// Run one job file in this process
     Worker { job: PathBuf },
+}
+
+fn parse_jobs(text: &str) -> Result<usize, String> {
+    match text {
+        "all" => Ok(spice::worker::default_workers()),
+        _ => match text.parse::<usize>() {
+            Ok(count) if count > 0 => Ok(count),
+            _ => Err(format!("`{text}` is not a positive count or all")),
+        },
+    }
 }
 
 fn run(cli: Cli) -> Result<()> {
@@ -104,7 +116,7 @@ fn run(cli: Cli) -> Result<()> {
                 spec,
                 kit,
                 package,
-                workers: jobs.unwrap_or_else(spice::worker::default_workers),
+                workers: jobs,
                 out_of_bin: match out_of_bin {
                     OutOfBinChoice::Substitute => OutOfBin::Substitute,
                     OutOfBinChoice::Remove => OutOfBin::Remove,
@@ -148,7 +160,7 @@ fn run(cli: Cli) -> Result<()> {
             package,
             nets,
             net_choice,
-            workers: jobs.unwrap_or_else(spice::worker::default_workers),
+            workers: jobs,
         }),
         Verb::Pending { file } => pending::check_file(&file),
         Verb::Worker { job } => spice::worker::run_job_file(&job),
@@ -161,6 +173,21 @@ fn main() -> ExitCode {
         Err(error) => {
             eprintln!("oblique-trace: {error:#}");
             ExitCode::FAILURE
+        }
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn job_count_is_a_positive_count_or_all() {
+        assert_eq!(parse_jobs("2"), Ok(2));
+        assert_eq!(parse_jobs("1"), Ok(1));
+        assert_eq!(parse_jobs("all"), Ok(spice::worker::default_workers()));
+        for bad in ["0", "-1", "two", "", "2.5"] {
+            assert!(parse_jobs(bad).is_err(), "{bad}");
         }
     }
 }

@@ -18,6 +18,7 @@ use crate::pad::modes::{self, Mode};
 use crate::pad::netlist::{self, Change, OutOfBin};
 use crate::spice::session::Point;
 use crate::playback::nets::{self, DIE_ESTIMATE, DRIVER_ESTIMATE};
+use crate::playback::verify::{KitComparison, kit_comparison};
 use crate::spice::worker::{self, Job, JobResult};
 
 // ---------------------------------------------------------------------------
@@ -108,7 +109,8 @@ fn corner_deck(options: &Options, kit: &Kit, corner: &Corner, pad_source: &str, 
     let changes = netlist::prepare_file(&kit.netlist, &prepared, &kit.cell, &bins, options.out_of_bin)?;
     let models = model_text(&model_lines, corner);
     let deck = bias_deck(&options.root, &models, &prepared, &kit.cell, corner, OUT_DC, &pad_source_load(pad_source))?;
-    let edge_deck = bias_deck(&options.root, &models, &prepared, &kit.cell, corner, OUT_PULSE, &fixture_load(&options.root)?)?;
+    let edge_load = format!("{}\n{}", fixture_load(&options.root)?, nets::breakpoint_source(nets::fine_span(0.0)?)?);
+    let edge_deck = bias_deck(&options.root, &models, &prepared, &kit.cell, corner, OUT_PULSE, &edge_load)?;
     Ok(CornerDeck { corner: corner.clone(), model_lines, changes, deck, edge_deck })
 }
 
@@ -138,18 +140,18 @@ pub fn points(root: &Path, mode: &Mode, corner: &Corner) -> Result<Vec<Point>> {
         points.extend(sweeps);
     }
     points.push(ramp_point(root, mode, corner, RAMP_MAX_STEP, RAMP_DELAY + RAMP_TIME + RAMP_HOLD)?);
-    for (label, start, stop, step) in [("up", 0.0, corner.vio, SWEEP_STEP), ("down", corner.vio, 0.0, -SWEEP_STEP)] {
-        points.push(Point {
-            label: format!("{}/{label}", mode.name),
-            alters: modes::alters(mode, corner.vcore, true, false),
-            saves: vec!["v(in)".into(), "vpad#branch".into()],
-            analysis: analysis(
-                root,
-                "iv_sweep.sp",
-                &[("start", format!("{start:.4}")), ("stop", format!("{stop:.4}")), ("step", format!("{step}"))],
-            )?,
-        });
-    }
+    // the falling trip is read from the C_comp ramp, because a falling DC
+    // sweep did not converge through the trip point at ff_m55
+    points.push(Point {
+        label: format!("{}/up", mode.name),
+        alters: modes::alters(mode, corner.vcore, true, false),
+        saves: vec!["v(in)".into(), "vpad#branch".into()],
+        analysis: analysis(
+            root,
+            "iv_sweep.sp",
+            &[("start", format!("{:.4}", 0.0)), ("stop", format!("{:.4}", corner.vio)), ("step", format!("{SWEEP_STEP}"))],
+        )?,
+    });
     Ok(points)
 }
 
@@ -160,7 +162,8 @@ fn edge_label(rising: bool) -> &'static str {
 /// One edge of a mode into the two fixtures at the die pad.
 pub fn edge_points(root: &Path, mode: &Mode, corner: &Corner, rising: bool) -> Result<Vec<Point>> {
     let parallel = DRIVER_ESTIMATE * R_FIXTURE / (DRIVER_ESTIMATE + R_FIXTURE);
-    let (window, max_step) = nets::window(parallel * DIE_ESTIMATE, 0.0)?;
+    let window = nets::window(parallel * DIE_ESTIMATE, 0.0)?;
+    nets::check_steps(window, nets::fine_span(0.0)?)?;
     let edge = edge_label(rising);
     [("gnd", 0.0), ("vio", corner.vio)]
         .into_iter()
@@ -174,7 +177,6 @@ pub fn edge_points(root: &Path, mode: &Mode, corner: &Corner, rising: bool) -> R
                 vec![format!("alter rfix = {R_FIXTURE:e}"), format!("alter vfix dc={v_fixture}")],
                 vec!["v(out)".into(), "v(pad)".into()],
                 window,
-                max_step,
             )
         })
         .collect()
@@ -276,6 +278,14 @@ fn edge_waveforms(columns: &Columns, edges: [Option<&Edges>; 3], rising: bool) -
     Ok((waveform(0), waveform(1)))
 }
 
+/// The pad and IN over the falling part of the C_comp ramp, from Vio to 0 V.
+pub fn falling_part(time: &[f64], pad: &[f64], input: &[f64]) -> (Vec<f64>, Vec<f64>) {
+    (0..time.len().min(pad.len()).min(input.len()))
+        .filter(|&k| time[k] >= RAMP_DELAY && time[k] <= RAMP_DELAY + RAMP_TIME)
+        .map(|k| (pad[k], input[k]))
+        .unzip()
+}
+
 fn sweep_currents(result: &JobResult, label: &str) -> Result<(Vec<f64>, Vec<f64>)> {
     let vectors = result.by_label(label)?;
     let voltage = vectors.real("v-sweep")?.to_vec();
@@ -303,15 +313,10 @@ pub fn extract(result: &JobResult, mode: &Mode, corner: &Corner) -> Result<Extra
         .with_context(|| format!("mode {name} at {}", corner.name))?;
 
     let up = result.by_label(&format!("{name}/up"))?;
-    let down = result.by_label(&format!("{name}/down"))?;
-    let trips = thresholds::trips(
-        up.real("v-sweep")?,
-        up.real("v(in)")?,
-        down.real("v-sweep")?,
-        down.real("v(in)")?,
-        corner.vcore / 2.0,
-    )
-    .with_context(|| format!("input buffer of {name} at {}", corner.name))?;
+    let ramp = result.by_label(&format!("{name}/ramp"))?;
+    let (down_pad, down_in) = falling_part(ramp.real("time")?, ramp.real("v(pad)")?, ramp.real("v(in)")?);
+    let trips = thresholds::trips(up.real("v-sweep")?, up.real("v(in)")?, &down_pad, &down_in, corner.vcore / 2.0)
+        .with_context(|| format!("input buffer of {name} at {}", corner.name))?;
 
     // C_comp from the falling ramp, less the driver-off current of the up sweep
     let dc: Vec<(f64, f64)> = up
@@ -320,7 +325,6 @@ pub fn extract(result: &JobResult, mode: &Mode, corner: &Corner) -> Result<Extra
         .copied()
         .zip(iv::into_pad(up.real("vpad#branch")?))
         .collect();
-    let ramp = result.by_label(&format!("{name}/ramp"))?;
     let time = ramp.real("time")?;
     let pad = ramp.real("v(pad)")?;
     let current = iv::into_pad(ramp.real("vpad#branch")?);
@@ -708,13 +712,19 @@ pub fn characterise(options: &Options) -> Result<Vec<PathBuf>> {
         let mut kit_ccomp = BTreeMap::new();
         if bound.is_some() {
             for corner in columns.corners.iter().flatten() {
-                if kit.liberty.contains_key(&corner.name) {
-                    kit_ccomp.insert(corner.name.clone(), kit.pad_capacitance(&corner.name)?);
-                } else {
-                    eprintln!(
-                        "characterise: {}: kit_ccomp_error_pct is not compared at {}, for which the kit configuration names no Liberty",
+                let view = if kit.liberty.contains_key(&corner.name) { Some(kit.view(&corner.name)?) } else { None };
+                let no_view = kit.no_view.get(&corner.name).map(|r| r.as_str());
+                match kit_comparison(corner, view.as_ref().map(|v| &v.point), no_view)? {
+                    KitComparison::FileCcomp => {
+                        kit_ccomp.insert(corner.name.clone(), view.map(|v| v.capacitance).unwrap_or_default());
+                    }
+                    KitComparison::RampAtVddio(vddio) => eprintln!(
+                        "characterise: {}: kit_ccomp_error_pct at {} is left to the playback bench, which measures C_comp at the view's VDDIO of {vddio} V",
                         file.name, corner.name
-                    );
+                    ),
+                    KitComparison::NotCompared(reason) => {
+                        eprintln!("characterise: {}: kit_ccomp_error_pct is not compared at {}: {reason}", file.name, corner.name)
+                    }
                 }
             }
         }
@@ -1114,6 +1124,18 @@ mod tests {
         assert!(split_by_kit_ccomp(vec![na], &kit(&[("ss", 1e-12)]), 10.0).is_err());
         let m = model("m", 1e-12, 1e-12, 1e-12);
         assert!(split_by_kit_ccomp(vec![m], &kit(&[("tt", 0.0)]), 10.0).is_err());
+    }
+
+    #[test]
+    fn falling_part_keeps_the_ramp_alone() {
+        let time = [0.0, 5e-9, RAMP_DELAY, RAMP_DELAY + 1e-6, RAMP_DELAY + RAMP_TIME, RAMP_DELAY + RAMP_TIME + 1e-6];
+        let pad = [3.3, 3.3, 3.3, 1.65, 0.0, 0.0];
+        let input = [1.8, 1.8, 1.8, 1.7, 0.0, 0.0];
+        let (down_pad, down_in) = falling_part(&time, &pad, &input);
+        assert_eq!(down_pad, vec![3.3, 1.65, 0.0]);
+        assert_eq!(down_in, vec![1.8, 1.7, 0.0]);
+        let (none, _) = falling_part(&time[..2], &pad[..2], &input[..2]);
+        assert!(none.is_empty());
     }
 
     #[test]

@@ -21,6 +21,10 @@ pub const OUT_PULSE: &str = "DC 0 PULSE(0 0 1e-9 1e-10 1e-10 1 2)";
 pub const OUT_DELAY: f64 = 1e-9;
 pub const OUT_EDGE: f64 = 100e-12;
 
+/// Output step of an edge run, and its step limit beyond the breakpoints
+pub const OUTPUT_STEP: f64 = OUT_EDGE;
+pub const TAIL_STEP: f64 = 1e-9;
+
 /// Renders the pad bias deck around a prepared netlist, with OUT's source
 /// and the lines that load the pad.
 pub fn bias_deck(
@@ -81,7 +85,6 @@ pub fn edge_point(
     extra_alters: Vec<String>,
     saves: Vec<String>,
     window: f64,
-    max_step: f64,
 ) -> Result<Point> {
     let mut alters = modes::alters(mode, corner.vcore, false, !rising);
     alters.push(out_edge_alter(rising, corner.vcore));
@@ -94,7 +97,7 @@ pub fn edge_point(
         analysis: analysis(
             root,
             "edge_tran.sp",
-            &[("step", format!("{max_step:e}")), ("stop", format!("{stop:e}")), ("max_step", format!("{max_step:e}"))],
+            &[("step", format!("{OUTPUT_STEP:e}")), ("stop", format!("{stop:e}")), ("max_step", format!("{TAIL_STEP:e}"))],
         )?,
     })
 }
@@ -114,7 +117,7 @@ pub fn ramp_point(root: &Path, mode: &Mode, corner: &Corner, max_step: f64, stop
     Ok(Point {
         label: format!("{}/ramp", mode.name),
         alters: modes::alters(mode, corner.vcore, true, false),
-        saves: vec!["vpad#branch".into(), "v(pad)".into()],
+        saves: vec!["vpad#branch".into(), "v(pad)".into(), "v(in)".into()],
         analysis: analysis(
             root,
             "ccomp_ramp.sp",
@@ -136,7 +139,7 @@ mod tests {
     use crate::spice::cache;
 
     // keys of the bias deck with its load placeholder; a change of a deck or of the key format moves them
-    const RAMP_KEY: &str = "c1c0d297d1d40a75c716b707eb058705b56cdd21652c16bfcd4b9dc167ef67df";
+    const RAMP_KEY: &str = "017ca0452b965ff8ebc96ff9ab0235516e0a6022045faa114003468ced133f06";
     const SWEEP_KEY: &str = "30c5578e13323969048f4eacb4068b1a8eac7b1aada2203b5ac99e23a86ab9c2";
 
     #[test]

@@ -11,7 +11,7 @@ use super::driver;
 use super::nets::{self, Net, NetsFile};
 use crate::characterise::waveform;
 use crate::ibis::model::{Column, Model, ModelType};
-use crate::pad::bench::{OUT_DELAY, OUT_EDGE, analysis, edge_point, out_reference};
+use crate::pad::bench::{OUT_DELAY, OUT_EDGE, OUTPUT_STEP, TAIL_STEP, analysis, edge_point, out_reference};
 use crate::pad::corners::Corner;
 use crate::pad::modes::{self, Mode};
 use crate::spice::session::{Point, Vectors};
@@ -32,7 +32,6 @@ pub struct Run {
     pub rising: bool,
     pub far: String,
     pub window: f64,
-    pub max_step: f64,
 }
 
 fn edge_name(rising: bool) -> &'static str {
@@ -42,10 +41,12 @@ fn edge_name(rising: bool) -> &'static str {
 /// The runs of a model: each chosen net and edge of an output, the source
 /// net and both edges of an input.
 pub fn runs(file: &NetsFile, chosen: &[&Net], package: (f64, f64, f64), input: bool) -> Result<Vec<Run>> {
+    let fine = nets::deck_fine_span(file, package)?;
     let mut runs = Vec::new();
     for net in chosen {
         let (elmore, flight) = nets::time_constants(net, &file.trace, package);
-        let (window, max_step) = nets::window(elmore, flight).with_context(|| format!("net {}", net.name))?;
+        let window = nets::window(elmore, flight).with_context(|| format!("net {}", net.name))?;
+        nets::check_steps(window, fine).with_context(|| format!("net {}", net.name))?;
         for rising in [true, false] {
             runs.push(Run {
                 label: format!("{}_{}", net.name, edge_name(rising)),
@@ -53,7 +54,6 @@ pub fn runs(file: &NetsFile, chosen: &[&Net], package: (f64, f64, f64), input: b
                 rising,
                 far: if input { "pad".into() } else { nets::far_end(net, &file.trace).to_lowercase() },
                 window,
-                max_step,
             });
         }
     }
@@ -74,7 +74,7 @@ fn tran(root: &Path, run: &Run) -> Result<String> {
     analysis(
         root,
         "edge_tran.sp",
-        &[("step", format!("{:e}", run.max_step)), ("stop", format!("{stop:e}")), ("max_step", format!("{:e}", run.max_step))],
+        &[("step", format!("{OUTPUT_STEP:e}")), ("stop", format!("{stop:e}")), ("max_step", format!("{TAIL_STEP:e}"))],
     )
 }
 
@@ -94,7 +94,7 @@ pub fn transistor_points(root: &Path, file: &NetsFile, mode: &Mode, corner: &Cor
         } else {
             let mut extra = vec![flat_drive()];
             extra.extend(nets::select_alters(file, Some(&run.net), false));
-            points.push(edge_point(root, mode, corner, &run.label, run.rising, extra, saves, run.window, run.max_step)?);
+            points.push(edge_point(root, mode, corner, &run.label, run.rising, extra, saves, run.window)?);
         }
     }
     Ok(points)
