@@ -948,8 +948,8 @@ fn column_notes(columns: &Columns, lowest_temperature: f64) -> Vec<String> {
             "Columns: typ is corner {}, min is corner {} (slow) and max is corner {} (fast), for the I-V tables, waveforms and [Ramp].",
             typ.name, min.name, max.name
         ),
-        "Vinl and Vinh under [Model] are the lowest falling and highest rising trip points over the three corners;".into(),
-        "[Model Spec] gives the levels of each column at its own corner.".into(),
+        "Vinl and Vinh under [Model] are the lowest falling and highest rising trip points over the three corners,".into(),
+        "and [Model Spec] gives the levels of each column at its own corner.".into(),
     ];
     for (column, corner) in [("typ", typ), ("min", min), ("max", max)] {
         if corner.temp < lowest_temperature {

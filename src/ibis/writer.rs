@@ -126,7 +126,17 @@ fn wrap(lines: &mut Vec<String>, text: &str) {
             word = tail;
         }
         if !current.is_empty() && current.len() + 1 + word.len() > LINE_LIMIT {
+            // carry the word before along, because a line that opens with [ reads as a keyword
+            let carried = match (word.starts_with('['), current.rfind(' ')) {
+                (true, Some(space)) => {
+                    let carried = current.split_off(space + 1);
+                    current.pop();
+                    carried
+                }
+                _ => String::new(),
+            };
             lines.push(std::mem::take(&mut current));
+            current = carried;
         }
         if !current.is_empty() {
             current.push(' ');
@@ -377,6 +387,18 @@ mod tests {
     use super::*;
     use crate::ibis::parser::parse;
     use crate::ibis::tests::{assert_close, full_file};
+
+    #[test]
+    fn wrapped_line_never_opens_with_a_bracket() {
+        for lead in 0..12 {
+            let text = format!("{}word{} the I-V tables, waveforms and [Ramp] of each column.", "x".repeat(lead), " word".repeat(14));
+            let mut lines = Vec::new();
+            wrap(&mut lines, &text);
+            assert!(lines.len() > 1);
+            assert!(lines.iter().all(|l| !l.starts_with('[') && l.len() <= LINE_LIMIT), "{lines:?}");
+            assert_eq!(lines.join(" "), text);
+        }
+    }
 
     #[test]
     fn round_trip_keeps_every_value() {

@@ -25,8 +25,9 @@ pub const DIE_ESTIMATE: f64 = 2e-12;
 
 /// Allowance for the pad's own delay and edge after OUT switches. The kit
 /// pad reaches about 80% of its swing into 50 ohm within 5 ns and the rest
-/// with a time constant near 20 ns, so the allowance covers seven of them.
-pub const DRIVER_ALLOWANCE: f64 = 150e-9;
+/// with a time constant near 30 ns at tt and 40 ns at ss, so the allowance
+/// covers seven of the slowest.
+pub const DRIVER_ALLOWANCE: f64 = 300e-9;
 
 /// Window multiples of the Elmore delay and of the one-way flight time
 pub const ELMORE_MULTIPLE: f64 = 10.0;
@@ -476,15 +477,15 @@ mod tests {
     #[test]
     fn window_grows_with_flight_and_elmore() {
         let w = window(1e-9, 2e-9).unwrap();
-        assert!((w - (150e-9 + 10e-9 + 40e-9)).abs() < 1e-18);
+        assert!((w - (300e-9 + 10e-9 + 40e-9)).abs() < 1e-18);
         assert!(window(f64::NAN, 0.0).is_err());
         assert!(window(0.0, -1e-9).is_err());
     }
 
     #[test]
     fn steps_are_counted_over_both_parts() {
-        // 10 ns of 50 ps and 150 ns of 1 ns: 350 steps
-        assert!(check_steps(160e-9, 10e-9).is_ok());
+        // 10 ns of 50 ps and 300 ns of 1 ns: 500 steps
+        assert!(check_steps(310e-9, 10e-9).is_ok());
         // 19999 and 20001 breakpoints of 50 ps
         assert!(check_steps(1e-6 - 50e-12, 1e-6 - 50e-12).is_ok());
         assert!(check_steps(1e-6 + 50e-12, 1e-6 + 50e-12).is_err());
