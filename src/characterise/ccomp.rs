@@ -86,6 +86,29 @@ pub fn ccomp_from_falling_ramp(
     Ok(c_comp)
 }
 
+// ---------------------------------------------------------------------------
+// Settle
+// ---------------------------------------------------------------------------
+
+/// Time-weighted mean of a current from `from` to the run's end.
+pub fn tail_mean(time: &[f64], current: &[f64], from: f64) -> Result<f64> {
+    if time.len() != current.len() {
+        bail!("{} times and {} currents", time.len(), current.len());
+    }
+    if time.iter().chain(current).any(|x| !x.is_finite()) || time.windows(2).any(|w| w[1] <= w[0]) {
+        bail!("the run's time column is not increasing or holds a value that is not finite");
+    }
+    let start = time.partition_point(|&t| t < from);
+    if time.len() < 2 || start + 2 > time.len() {
+        bail!("fewer than two samples after {from:e} s");
+    }
+    let mut area = 0.0;
+    for k in start..time.len() - 1 {
+        area += 0.5 * (current[k] + current[k + 1]) * (time[k + 1] - time[k]);
+    }
+    Ok(area / (time[time.len() - 1] - time[start]))
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;
@@ -160,5 +183,21 @@ mod tests {
         assert!(dc_current(&dc, 3.01).is_err());
         assert_eq!(dc_current(&dc, 3.0 + 5e-7).unwrap(), -2.0);
         assert!(dc_current(&dc, -0.01).is_err());
+    }
+
+    #[test]
+    fn tail_mean_removes_ringing_and_keeps_drift() {
+        let time: Vec<f64> = (0..=100).map(|k| k as f64 * 1e-8).collect();
+        let ringing: Vec<f64> = (0..=100).map(|k| 8.6e-9 + if k % 2 == 0 { 3e-9 } else { -3e-9 }).collect();
+        let mean = tail_mean(&time, &ringing, 0.5e-6).unwrap();
+        assert!((mean - 8.6e-9).abs() < 0.1e-9, "{mean:e}");
+        let drift: Vec<f64> = time.iter().map(|t| 1e-9 * t / 1e-8).collect();
+        let mean = tail_mean(&time, &drift, 0.9e-6).unwrap();
+        assert!((mean - 95e-9).abs() < 1e-12, "{mean:e}");
+        assert!(tail_mean(&time, &drift, 1.0e-6).is_err(), "one sample left");
+        assert!(tail_mean(&time, &drift[..50], 0.5e-6).is_err());
+        let mut garbled = drift.clone();
+        garbled[99] = f64::NAN;
+        assert!(tail_mean(&time, &garbled, 0.5e-6).is_err());
     }
 }

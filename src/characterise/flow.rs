@@ -25,7 +25,7 @@ use crate::spice::worker::{self, Job, JobResult};
 // Method constants
 // ---------------------------------------------------------------------------
 
-pub const SWEEP_STEP: f64 = 0.01;
+pub const SWEEP_STEP: f64 = 0.005;
 pub const SWEEP_SPAN: f64 = 7.2;
 pub const TABLE_RANGE: (f64, f64) = (-3.6, 7.2);
 pub const RAMP_DELAY: f64 = 10e-9;
@@ -33,6 +33,7 @@ pub const RAMP_TIME: f64 = 2e-6;
 pub const RAMP_HOLD: f64 = 20e-6;
 pub const RAMP_MAX_STEP: f64 = 10e-9;
 pub const SETTLE_SHARE: f64 = 0.001;
+pub const TAIL_SHARE: f64 = 0.05;
 pub const DECIMATION_RELATIVE: f64 = 0.005;
 pub const DECIMATION_FLOOR_SHARE: f64 = 0.01;
 pub const MAX_IV_ROWS: usize = 100;
@@ -330,10 +331,17 @@ pub fn extract(result: &JobResult, mode: &Mode, corner: &Corner) -> Result<Extra
     let current = iv::into_pad(ramp.real("vpad#branch")?);
     let c_comp = ccomp::ccomp_from_falling_ramp(time, pad, &current, &dc, corner.vio)
         .with_context(|| format!("C_comp of {name} at {}", corner.name))?;
-    let last = *current.last().ok_or_else(|| anyhow!("ramp of {name} returned no sample"))?;
+    // the mean over the hold's last 5%, because trapezoidal steps ring the capacitive current sample by sample
+    let end = *time.last().ok_or_else(|| anyhow!("ramp of {name} returned no sample"))?;
+    let last = ccomp::tail_mean(time, &current, end - TAIL_SHARE * RAMP_HOLD)
+        .with_context(|| format!("C_comp ramp of {name} at {}", corner.name))?;
     let bound = SETTLE_SHARE * c_comp * corner.vio / RAMP_TIME;
     if (last - dc[0].1).abs() > bound {
-        bail!("C_comp ramp of {name} at {} has not settled: last current {last:e} A, bound {bound:e} A", corner.name);
+        bail!(
+            "C_comp ramp of {name} at {} has not settled: mean current {last:e} A over the last 5% of the hold against {:e} A DC, bound {bound:e} A",
+            corner.name,
+            dc[0].1
+        );
     }
     Ok(Extracted { tables, c_comp, trips, edges: None })
 }

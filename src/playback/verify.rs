@@ -26,7 +26,8 @@ use crate::spice::worker::{self, Job, JobResult};
 // Method constants
 // ---------------------------------------------------------------------------
 
-const OFFSET: f64 = 0.005;
+// half the characterisation step, so every point lies between two swept points
+const OFFSET: f64 = 0.0025;
 const STEP: f64 = 0.01;
 const SPAN: f64 = 7.2;
 const TABLE_LOW: f64 = -3.6;
@@ -36,6 +37,7 @@ const RAMP_HOLD: f64 = 20e-6;
 const RAMP_MAX_STEP: f64 = 10e-9;
 const LOCAL_FLOOR: f64 = 0.01;
 const SETTLE_SHARE: f64 = 0.001;
+const SETTLE_TAIL: f64 = 0.05;
 const VOLTAGE_TOLERANCE: f64 = 1e-3;
 const TEMPERATURE_TOLERANCE: f64 = 0.01;
 
@@ -462,13 +464,22 @@ fn ramp_ccomp(result: &JobResult, label: &str, voltage: &[f64], off: &[f64], vio
     };
     let c_comp = ccomp_from_ramp(&time, &pad, &current, dc_current, vio)?;
 
-    // settle check on the last sample
-    let last = *current.last().ok_or_else(|| anyhow!("ramp returned no sample"))?;
+    // settle check on the mean of the hold's last 5%, over which trapezoidal steps ring
+    let end = *time.last().ok_or_else(|| anyhow!("ramp returned no sample"))?;
+    let first = time.partition_point(|&t| t < end - SETTLE_TAIL * RAMP_HOLD);
+    if first + 2 > time.len() {
+        bail!("the C_comp ramp has fewer than two samples in the last 5% of its hold");
+    }
+    let mut charge = 0.0;
+    for k in first..time.len() - 1 {
+        charge += 0.5 * (current[k] + current[k + 1]) * (time[k + 1] - time[k]);
+    }
+    let last = charge / (end - time[first]);
     let ramp_current = c_comp * vio / RAMP_TIME;
     let end_dc = pwl(&dc, *pad.last().unwrap())?;
     if (last - end_dc).abs() > SETTLE_SHARE * ramp_current {
         bail!(
-            "the C_comp ramp has not settled: last current {last:e} A against {end_dc:e} A DC (bound {:e} A)",
+            "the C_comp ramp has not settled: mean current {last:e} A over the last 5% of the hold against {end_dc:e} A DC (bound {:e} A)",
             SETTLE_SHARE * ramp_current
         );
     }
@@ -977,7 +988,7 @@ mod tests {
         // driver-off sweep and ramp
         let labels: Vec<&str> = job.points.iter().map(|p| p.label.as_str()).collect();
         assert_eq!(labels, ["gpio_strong/off", "gpio_strong/ramp", "gpio_input/off", "gpio_input/ramp"]);
-        assert!(job.points[0].analysis.contains("-1.6950 7.1950"), "{}", job.points[0].analysis);
+        assert!(job.points[0].analysis.contains("-1.6975 7.1975"), "{}", job.points[0].analysis);
         assert!(job.points[0].alters.contains(&"alter voen dc=1.95".to_string()));
     }
 
