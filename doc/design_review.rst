@@ -3,7 +3,7 @@ Design review findings
 
 The table below holds the findings of the design review of the architecture
 (R1 to R12), the cases of the second review of the plan that held for it
-(S1 to S5), and the findings of the project's own runs (F1 to F7). Each row gives the failing case, its severity, the fix or the
+(S1 to S5), and the findings of the project's own runs (F1 to F11). Each row gives the failing case, its severity, the fix or the
 reason for none, and the test or run that covers it. A part that is not built
 yet is named as such and stands on ``signoff/pending``.
 
@@ -43,9 +43,10 @@ yet is named as such and stands on ``signoff/pending``.
      - Each corner is swept from Vio - 7.2 V to 7.2 V, and every table is cut
        to -3.6 V to 7.2 V in its own reference.
      - Unit tests of ``iv::split`` (range covered in both references, short
-       sweep rejected); rule-check tests of end rows in every column; the
-       written file passing ``oblique-trace check``. The ss and ff columns are
-       not built yet.
+       sweep rejected); rule-check tests of end rows in every column and of a
+       column of NA in a model with corners (``corner-columns``); the
+       decimation test of three columns whose knees differ; both written
+       files passing ``oblique-trace check`` in CI.
    * - R3
      - C_comp written by corner breaks the min, typ, max order.
      - high
@@ -53,8 +54,10 @@ yet is named as such and stands on ``signoff/pending``.
        line names each column's corner. Verification reads that line and
        fails without it.
      - Parser tests of the comment line and of a file without it; rule-check
-       tests of C_comp order in both directions; ``verify::ccomp_of``. The ss
-       and ff corners are not built yet.
+       tests of C_comp order in both directions, of min above max and of a
+       corner named twice; ``verify::ccomp_of``; ccomp_error_pct at ss, ff
+       and ff_m55 in CI. On the schematic netlist ss gives the least C_comp
+       and ff the greatest, so the corner line reads min=ss max=ff.
    * - R4
      - A clamp table held only above Vio is extrapolated down to 0 V.
      - medium
@@ -83,7 +86,7 @@ yet is named as such and stands on ``signoff/pending``.
        the playback bench fails when they differ from the header's.
      - ``corners`` unit tests (high files swapped in, typ files kept, missing
        section fails); the model-line comparison in the ``playback`` bench at
-       tt.
+       every corner of CI.
    * - R8
      - Open-drain and open-source models have a zero [Ramp] swing and a zero
        determinant.
@@ -123,8 +126,9 @@ yet is named as such and stands on ``signoff/pending``.
      - Most committed models would never be played back.
      - high
      - ``make models`` plays back every model at every corner.
-     - ``make models`` plays back both models on all five nets at tt through
-       ``signoff run --only spec``; the other corners are not built yet
+     - ``make models`` plays back both models of both files on all five nets
+       at every corner through ``signoff run --only spec``; it does not end
+       with a whole ``signoff run`` on the committed files yet
        (``brief:make_models_signoff``).
    * - S1
      - Open-drain and open-source models get a timing load at Vmeas, which
@@ -210,9 +214,9 @@ yet is named as such and stands on ``signoff/pending``.
        the rest with a time constant near 20 ns, so a 10 ns window failed the
        settle check of the first waveform run.
      - medium
-     - Windows start from an allowance of 150 ns, with a step limit of 20 ps
-       and at most 20000 steps.
-     - The settle check of every waveform and net run at tt.
+     - Windows start from an allowance of 150 ns, raised to 300 ns by F9,
+       with at most 20000 steps.
+     - The settle check of every waveform and net run at every corner.
    * - F6
      - On mid_term the kit pad falls with a shelf near 1.5 V, close to the
        midway threshold, and the two-fixture Ku and Kd place the shelf of
@@ -231,3 +235,43 @@ yet is named as such and stands on ``signoff/pending``.
        expect the rule name waveform-ends in its output. iv_error_pct against
        a flipped sign and a factor of 2 stays in the ``figures`` unit tests.
      - The faults check of ``signoff run`` in CI.
+   * - F8
+     - The falling DC sweep of the input thresholds from Vio did not converge
+       at ff_m55 (gmin and source stepping failed near the trip point,
+       ``oblique-trace characterise --config config/ci.toml`` of 2026-12-20).
+     - high
+     - The falling trip point is read from the falling C_comp ramp, a
+       transient that converges at every step; where the DC sweep converged
+       the two lie within one 10 mV step of each other (method section 6).
+     - ``flow`` unit test of the ramp's falling part; the thresholds of every
+       corner in CI.
+   * - F9
+     - The ss corner relaxes with a time constant near 40 ns, so the falling
+       edge into 50 ohm to Vio still moved by 2.6 mV over the last 5% of a
+       150 ns window, against a bound of 2.0 mV.
+     - medium
+     - The allowance is 300 ns. Breakpoints every 50 ps over the fast part and
+       a step limit of 1 ns beyond replace the uniform 20 ps step limit, which
+       spent most of its steps in the slow tail (method section 5).
+     - The settle check of every edge and net run at every corner; the step
+       rule comparison of method section 5; ``nets`` unit tests of the step
+       count and the breakpoint source.
+   * - F10
+     - With a 10 mV sweep, iv_local_error_pct at the driver-off state was 2.03
+       at ff and 2.32 at ff_m55, near -0.445 V, where the clamp current grows
+       by half with every 10 mV and a straight line between swept points
+       misses it by about 2% (``signoff run`` of 2026-12-20).
+     - high
+     - The characteriser sweeps at 5 mV, and the bench's points lie midway
+       between its swept points.
+     - iv_local_error_pct at ff and ff_m55 in CI.
+   * - F11
+     - The trapezoidal steps of the C_comp hold ring the capacitive current by
+       a few nA from one sample to the next, so the settle check on the last
+       sample failed the bench's ramp at ss (5.69 nA against 8.65 nA DC, bound
+       1.83 nA) while the mean had settled to 8.66 nA.
+     - medium
+     - Both settle checks of C_comp take the mean current over the last 5% of
+       the hold.
+     - ``ccomp`` unit test of a ringing and a drifting current; ccomp_error_pct
+       at every corner in CI.

@@ -95,12 +95,25 @@ fn linear_driver_with_diode_clamps() {
     // C_comp of a plain 2 pF capacitor
     assert!((model.c_comp.typ - 2e-12).abs() < 0.01e-12, "C_comp {}", model.c_comp.typ);
 
-    // input trips of the 1.5 V comparator
-    assert!((model.vinh.unwrap() - 1.5).abs() < 0.01 && (model.vinl.unwrap() - 1.5).abs() < 0.01);
+    // input trips of the comparator at the folds of its transfer curve
+    let (vinl, vinh) = comparator_folds();
+    assert!((vinh - 1.7483).abs() < 1e-4 && (vinl - 1.5517).abs() < 1e-4, "folds {vinl} and {vinh}");
+    assert!((model.vinh.unwrap() - vinh).abs() < 0.01, "Vinh {:?} against {vinh}", model.vinh);
+    assert!((model.vinl.unwrap() - vinl).abs() < 0.01, "Vinl {:?} against {vinl}", model.vinl);
 
     // the written file passes the rule check
     let check = binary().args(["check", "build/tests/hand/hand_linear_pad.ibs"]).output().unwrap();
     assert!(check.status.success(), "{}", String::from_utf8_lossy(&check.stdout));
+}
+
+/// The hand pad's comparator y = (1 + tanh(k (v - 1.65 + h (y - 1/2)))) / 2
+/// jumps where dv/dy = 0, that is where 1 - (2y - 1)^2 = 2 / (h k); the
+/// rising pad leaves the low branch there, and the falling pad the high one.
+fn comparator_folds() -> (f64, f64) {
+    let (k, h, centre) = (40.0_f64, 0.3_f64, 1.65_f64);
+    let at = |y: f64| centre - h * (y - 0.5) + (2.0 * y - 1.0).atanh() / k;
+    let root = (1.0 - 2.0 / (h * k)).sqrt();
+    (at((1.0 + root) / 2.0), at((1.0 - root) / 2.0))
 }
 
 /// The pad switches 0.5 ns after OUT, over OUT's own 100 ps edge, so Ku

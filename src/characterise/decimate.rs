@@ -46,16 +46,20 @@ pub fn decimate_floors(
             end += 1;
         }
         kept.push(end);
-        if kept.len() > max_rows {
-            bail!(
-                "decimation needs more than {max_rows} rows \
-                 ({} rows reach only {} of {})",
-                kept.len(),
-                axis[end],
-                axis[last]
-            );
-        }
         start = end;
+    }
+
+    // drop each row whose neighbours' segment holds the bound without it
+    let mut index = 1;
+    while index + 1 < kept.len() {
+        if segment_holds(axis, columns, floors, relative, kept[index - 1], kept[index + 1]) {
+            kept.remove(index);
+        } else {
+            index += 1;
+        }
+    }
+    if kept.len() > max_rows {
+        bail!("decimation needs {} rows, more than {max_rows}", kept.len());
     }
     Ok(kept)
 }
@@ -395,5 +399,44 @@ mod tests {
         assert!(decimate_floors(&axis, &columns, &[0.01, 0.0, 0.01], RELATIVE, 10).is_err());
         assert!(decimate_floors(&axis, &columns, &[0.01, 0.01, f64::NAN], RELATIVE, 10).is_err());
         assert!(decimate_floors(&axis, &[], &[], RELATIVE, 10).is_err());
+    }
+
+    #[test]
+    fn rows_that_the_greedy_pass_needs_no_longer_are_dropped() {
+        // the forward pass alone, as a reference
+        let greedy = |axis: &[f64], column: &[f64]| {
+            let (mut kept, mut start) = (vec![0], 0);
+            while start < axis.len() - 1 {
+                let mut end = start + 1;
+                while end < axis.len() - 1 && segment_holds(axis, &[column], &[0.01], 0.0, start, end + 1) {
+                    end += 1;
+                }
+                kept.push(end);
+                start = end;
+            }
+            kept
+        };
+
+        // rough columns from a fixed linear congruential sequence
+        let mut state: u64 = 12345;
+        let mut fewer = 0;
+        for _ in 0..200 {
+            let axis: Vec<f64> = (0..40).map(|k| k as f64).collect();
+            let column: Vec<f64> = (0..40)
+                .map(|_| {
+                    state = state.wrapping_mul(6364136223846793005).wrapping_add(1442695040888963407);
+                    ((state >> 33) % 7) as f64 * 0.01
+                })
+                .collect();
+            let kept = decimate(&axis, &[&column], 0.01, 0.0, 100).unwrap();
+            assert_eq!((kept[0], *kept.last().unwrap()), (0, 39));
+            assert!(kept.windows(2).all(|k| segment_holds(&axis, &[&column], &[0.01], 0.0, k[0], k[1])));
+            let reference = greedy(&axis, &column);
+            assert!(kept.len() <= reference.len());
+            if kept.len() < reference.len() {
+                fewer += 1;
+            }
+        }
+        assert!(fewer > 0, "the removal pass dropped no row in 200 columns");
     }
 }

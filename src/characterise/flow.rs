@@ -11,7 +11,10 @@ use super::{ccomp, decimate, iv, thresholds, waveform};
 use crate::config::{FileColumns, Kit, PackageValues, RunConfig, portable};
 use crate::ibis::model::*;
 use crate::ibis::{parser, rules, writer};
-use crate::pad::bench::{OUT_DC, OUT_PULSE, analysis, bias_deck, edge_point, fixture_load, pad_source_load, ramp_point};
+use crate::pad::bench::{
+    FAST_STEP, FAST_WINDOW, OUT_DC, OUT_PULSE, OUTPUT_STEP, TAIL_STEP, analysis, bias_deck, edge_point, fixture_load, pad_source_load,
+    ramp_point,
+};
 use crate::pad::corners::{self, Corner, ModelLine};
 use crate::pad::extract::extract as extract_layout;
 use crate::pad::modes::{self, Mode};
@@ -32,8 +35,10 @@ pub const RAMP_DELAY: f64 = 10e-9;
 pub const RAMP_TIME: f64 = 2e-6;
 pub const RAMP_HOLD: f64 = 20e-6;
 pub const RAMP_MAX_STEP: f64 = 10e-9;
+pub const TRIP_STEP: f64 = 2e-9;
 pub const SETTLE_SHARE: f64 = 0.001;
 pub const TAIL_SHARE: f64 = 0.05;
+pub const JOIN_SHARE: f64 = 0.001;
 pub const DECIMATION_RELATIVE: f64 = 0.005;
 pub const DECIMATION_FLOOR_SHARE: f64 = 0.01;
 pub const MAX_IV_ROWS: usize = 100;
@@ -110,8 +115,7 @@ fn corner_deck(options: &Options, kit: &Kit, corner: &Corner, pad_source: &str, 
     let changes = netlist::prepare_file(&kit.netlist, &prepared, &kit.cell, &bins, options.out_of_bin)?;
     let models = model_text(&model_lines, corner);
     let deck = bias_deck(&options.root, &models, &prepared, &kit.cell, corner, OUT_DC, &pad_source_load(pad_source))?;
-    let edge_load = format!("{}\n{}", fixture_load(&options.root)?, nets::breakpoint_source(nets::fine_span(0.0)?)?);
-    let edge_deck = bias_deck(&options.root, &models, &prepared, &kit.cell, corner, OUT_PULSE, &edge_load)?;
+    let edge_deck = bias_deck(&options.root, &models, &prepared, &kit.cell, corner, OUT_PULSE, &fixture_load(&options.root)?)?;
     Ok(CornerDeck { corner: corner.clone(), model_lines, changes, deck, edge_deck })
 }
 
@@ -141,8 +145,13 @@ pub fn points(root: &Path, mode: &Mode, corner: &Corner) -> Result<Vec<Point>> {
         points.extend(sweeps);
     }
     points.push(ramp_point(root, mode, corner, RAMP_MAX_STEP, RAMP_DELAY + RAMP_TIME + RAMP_HOLD)?);
-    // the falling trip is read from the C_comp ramp, because a falling DC
-    // sweep did not converge through the trip point at ff_m55
+    // the falling trip comes from the pad ramp of C_comp without its hold, at a
+    // finer step, because a falling DC sweep did not converge through the
+    // trip point at ff_m55
+    let mut down = ramp_point(root, mode, corner, TRIP_STEP, RAMP_DELAY + RAMP_TIME)?;
+    down.label = format!("{}/down", mode.name);
+    down.saves = vec!["v(pad)".into(), "v(in)".into()];
+    points.push(down);
     points.push(Point {
         label: format!("{}/up", mode.name),
         alters: modes::alters(mode, corner.vcore, true, false),
@@ -164,23 +173,29 @@ fn edge_label(rising: bool) -> &'static str {
 pub fn edge_points(root: &Path, mode: &Mode, corner: &Corner, rising: bool) -> Result<Vec<Point>> {
     let parallel = DRIVER_ESTIMATE * R_FIXTURE / (DRIVER_ESTIMATE + R_FIXTURE);
     let window = nets::window(parallel * DIE_ESTIMATE, 0.0)?;
-    nets::check_steps(window, nets::fine_span(0.0)?)?;
+    nets::check_steps(window)?;
     let edge = edge_label(rising);
-    [("gnd", 0.0), ("vio", corner.vio)]
-        .into_iter()
-        .map(|(fixture, v_fixture)| {
-            edge_point(
+    let mut points = Vec::new();
+    for (fixture, v_fixture) in [("gnd", 0.0), ("vio", corner.vio)] {
+        // the full window for the tail, and the fast part at a uniform step
+        for (suffix, window, steps, options) in [
+            ("", window, (OUTPUT_STEP, TAIL_STEP), nets::TIGHT_OPTIONS),
+            ("_fast", FAST_WINDOW, (FAST_STEP, FAST_STEP), nets::DEFAULT_OPTIONS),
+        ] {
+            points.push(edge_point(
                 root,
                 mode,
                 corner,
-                &format!("{edge}_{fixture}"),
+                &format!("{edge}_{fixture}{suffix}"),
                 rising,
-                vec![format!("alter rfix = {R_FIXTURE:e}"), format!("alter vfix dc={v_fixture}")],
+                vec![format!("alter rfix = {R_FIXTURE:e}"), format!("alter vfix dc={v_fixture}"), options.to_string()],
                 vec!["v(out)".into(), "v(pad)".into()],
                 window,
-            )
-        })
-        .collect()
+                steps,
+            )?);
+        }
+    }
+    Ok(points)
 }
 
 // ---------------------------------------------------------------------------
@@ -207,10 +222,15 @@ pub struct Extracted {
 /// One run of an edge after the settle check on its last samples, with
 /// OUT's 50% crossing as its time zero.
 fn edge_run(result: &JobResult, label: &str) -> Result<(Vec<f64>, Vec<f64>, f64)> {
-    let vectors = result.by_label(label)?;
-    let time = vectors.real("time")?.to_vec();
-    let pad = vectors.real("v(pad)")?.to_vec();
-    let t0 = waveform::edge_reference(&time, vectors.real("v(out)")?).with_context(|| format!("edge {label}"))?;
+    let full = result.by_label(label)?;
+    let fast = result.by_label(&format!("{label}_fast"))?;
+    let (time, pad) = waveform::join(
+        (fast.real("time")?, fast.real("v(pad)")?),
+        (full.real("time")?, full.real("v(pad)")?),
+        JOIN_SHARE,
+    )
+    .with_context(|| format!("edge {label}"))?;
+    let t0 = waveform::edge_reference(fast.real("time")?, fast.real("v(out)")?).with_context(|| format!("edge {label}"))?;
     waveform::settled_slope(&time, &pad, SETTLE_SHARE).with_context(|| format!("edge {label}"))?;
     Ok((time, pad, t0))
 }
@@ -279,7 +299,7 @@ fn edge_waveforms(columns: &Columns, edges: [Option<&Edges>; 3], rising: bool) -
     Ok((waveform(0), waveform(1)))
 }
 
-/// The pad and IN over the falling part of the C_comp ramp, from Vio to 0 V.
+/// The pad and IN over the falling part of the pad ramp, from Vio to 0 V.
 pub fn falling_part(time: &[f64], pad: &[f64], input: &[f64]) -> (Vec<f64>, Vec<f64>) {
     (0..time.len().min(pad.len()).min(input.len()))
         .filter(|&k| time[k] >= RAMP_DELAY && time[k] <= RAMP_DELAY + RAMP_TIME)
@@ -314,8 +334,8 @@ pub fn extract(result: &JobResult, mode: &Mode, corner: &Corner) -> Result<Extra
         .with_context(|| format!("mode {name} at {}", corner.name))?;
 
     let up = result.by_label(&format!("{name}/up"))?;
-    let ramp = result.by_label(&format!("{name}/ramp"))?;
-    let (down_pad, down_in) = falling_part(ramp.real("time")?, ramp.real("v(pad)")?, ramp.real("v(in)")?);
+    let down = result.by_label(&format!("{name}/down"))?;
+    let (down_pad, down_in) = falling_part(down.real("time")?, down.real("v(pad)")?, down.real("v(in)")?);
     let trips = thresholds::trips(up.real("v-sweep")?, up.real("v(in)")?, &down_pad, &down_in, corner.vcore / 2.0)
         .with_context(|| format!("input buffer of {name} at {}", corner.name))?;
 
@@ -326,6 +346,7 @@ pub fn extract(result: &JobResult, mode: &Mode, corner: &Corner) -> Result<Extra
         .copied()
         .zip(iv::into_pad(up.real("vpad#branch")?))
         .collect();
+    let ramp = result.by_label(&format!("{name}/ramp"))?;
     let time = ramp.real("time")?;
     let pad = ramp.real("v(pad)")?;
     let current = iv::into_pad(ramp.real("vpad#branch")?);

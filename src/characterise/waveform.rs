@@ -265,6 +265,37 @@ pub fn vt_rows(
         .collect())
 }
 
+/// The fast run up to its end and the full run beyond, after a check that
+/// the full run lies within `share` of the swing of the fast run's value
+/// at the join.
+pub fn join(fast: (&[f64], &[f64]), full: (&[f64], &[f64]), share: f64) -> Result<(Vec<f64>, Vec<f64>)> {
+    check_waveform("fast run", fast.0, fast.1)?;
+    check_waveform("full run", full.0, full.1)?;
+    check_share("join share", share)?;
+    let end = fast.0[fast.0.len() - 1];
+    if full.0[full.0.len() - 1] <= end {
+        bail!("the full run ends at {} s, not after the fast run's end at {end} s", full.0[full.0.len() - 1]);
+    }
+    let at_end = pwl(&full.0.iter().copied().zip(full.1.iter().copied()).collect::<Vec<_>>(), end)?;
+    let swing = edge_swing("full run", full.1)?.abs();
+    let difference = (at_end - fast.1[fast.1.len() - 1]).abs();
+    if difference > share * swing {
+        bail!(
+            "the full run differs from the fast run by {difference:e} V at the join at {end:e} s, more than {share} of its swing {swing} V"
+        );
+    }
+    let mut time = fast.0.to_vec();
+    let mut pad = fast.1.to_vec();
+    for (t, v) in full.0.iter().zip(full.1) {
+        if *t > end {
+            time.push(*t);
+            pad.push(*v);
+        }
+    }
+    Ok((time, pad))
+}
+
+
 /// Several runs of one edge on one time column from each run's time zero,
 /// decimated for all columns at once. A shared column keeps the intervals
 /// of the two fixtures aligned, so that their slopes describe the same
@@ -744,5 +775,37 @@ mod tests {
         assert!(shared_rows(&[(&time, &pad, -0.5)], 0.005, 0.005, 1000).is_err(), "zero before the run");
         assert!(shared_rows(&[(&time, &[0.0, 0.0, 0.0], 0.0)], 0.005, 0.005, 1000).is_err(), "flat run");
         assert!(shared_rows(&[(&time, &[0.0, f64::NAN, 1.0], 0.0)], 0.005, 0.005, 1000).is_err());
+    }
+
+    #[test]
+    fn join_takes_the_fast_run_then_the_tail() {
+        // a full run from 0 to 1 V over 10 s, and a fast run to 2 s
+        let full_time: Vec<f64> = (0..=10).map(|k| k as f64).collect();
+        let full_pad: Vec<f64> = full_time.iter().map(|t| t / 10.0).collect();
+        let fast_time: Vec<f64> = (0..=8).map(|k| k as f64 * 0.25).collect();
+        let at = |offset: f64| -> Vec<f64> {
+            let mut pad: Vec<f64> = fast_time.iter().map(|t| t / 10.0).collect();
+            *pad.last_mut().unwrap() += offset;
+            pad
+        };
+        let (time, pad) = join((&fast_time, &at(0.0)), (&full_time, &full_pad), 0.001).unwrap();
+        assert_eq!(time.len(), 9 + 8);
+        assert_eq!(time[8], 2.0);
+        assert_eq!(time[9], 3.0);
+        assert_eq!(pad[16], 1.0);
+
+        // 0.1% of the 1 V swing at the join: just inside and just past, both ways
+        for sign in [1.0, -1.0] {
+            assert!(join((&fast_time, &at(sign * 0.00099)), (&full_time, &full_pad), 0.001).is_ok());
+            assert!(join((&fast_time, &at(sign * 0.00101)), (&full_time, &full_pad), 0.001).is_err());
+        }
+
+        // a full run that ends at the join, and garbled runs
+        assert!(join((&fast_time, &at(0.0)), (&full_time[..3], &full_pad[..3]), 0.001).is_err());
+        assert!(join((&fast_time, &at(0.0)), (&full_time, &full_pad[..5]), 0.001).is_err());
+        let mut nan = at(0.0);
+        nan[3] = f64::NAN;
+        assert!(join((&fast_time, &nan), (&full_time, &full_pad), 0.001).is_err());
+        assert!(join((&fast_time, &at(0.0)), (&full_time, &full_pad), -0.1).is_err());
     }
 }

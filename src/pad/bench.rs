@@ -21,9 +21,15 @@ pub const OUT_PULSE: &str = "DC 0 PULSE(0 0 1e-9 1e-10 1e-10 1 2)";
 pub const OUT_DELAY: f64 = 1e-9;
 pub const OUT_EDGE: f64 = 100e-12;
 
-/// Output step of an edge run, and its step limit beyond the breakpoints
+/// Output step and step limit of a full edge run, whose tightened error
+/// control resolves the edge and whose limit bounds the slow tail
 pub const OUTPUT_STEP: f64 = OUT_EDGE;
 pub const TAIL_STEP: f64 = 1e-9;
+
+/// Window and uniform step limit of the fast run of a waveform edge, a fifth
+/// of OUT's edge, which the switching coefficients are solved from
+pub const FAST_WINDOW: f64 = 20e-9;
+pub const FAST_STEP: f64 = OUT_EDGE / 5.0;
 
 /// Renders the pad bias deck around a prepared netlist, with OUT's source
 /// and the lines that load the pad.
@@ -85,6 +91,7 @@ pub fn edge_point(
     extra_alters: Vec<String>,
     saves: Vec<String>,
     window: f64,
+    steps: (f64, f64),
 ) -> Result<Point> {
     let mut alters = modes::alters(mode, corner.vcore, false, !rising);
     alters.push(out_edge_alter(rising, corner.vcore));
@@ -97,7 +104,7 @@ pub fn edge_point(
         analysis: analysis(
             root,
             "edge_tran.sp",
-            &[("step", format!("{OUTPUT_STEP:e}")), ("stop", format!("{stop:e}")), ("max_step", format!("{TAIL_STEP:e}"))],
+            &[("step", format!("{:e}", steps.0)), ("stop", format!("{stop:e}")), ("max_step", format!("{:e}", steps.1))],
         )?,
     })
 }
@@ -139,8 +146,8 @@ mod tests {
     use crate::spice::cache;
 
     // keys of the bias deck with its load placeholder; a change of a deck or of the key format moves them
-    const RAMP_KEY: &str = "017ca0452b965ff8ebc96ff9ab0235516e0a6022045faa114003468ced133f06";
-    const SWEEP_KEY: &str = "30c5578e13323969048f4eacb4068b1a8eac7b1aada2203b5ac99e23a86ab9c2";
+    const RAMP_KEY: &str = "63322c3862dd169378e4878d9d454d7bc567215e5f4d900cf9f5c5c1399ba066";
+    const SWEEP_KEY: &str = "2a9efca2848b1c8da2a7dedbe24767a0b1151bc8e6ec5d84c76306bf0ff07d62";
 
     #[test]
     fn cache_keys_of_one_point_are_pinned() {

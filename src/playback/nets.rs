@@ -8,7 +8,7 @@ use std::path::Path;
 use anyhow::{Context, Result, anyhow, bail};
 use serde::Deserialize;
 
-use crate::pad::bench::{OUT_DELAY, OUT_EDGE, TAIL_STEP};
+use crate::pad::bench::TAIL_STEP;
 
 // ---------------------------------------------------------------------------
 // Method constants
@@ -33,12 +33,14 @@ pub const DRIVER_ALLOWANCE: f64 = 300e-9;
 pub const ELMORE_MULTIPLE: f64 = 10.0;
 pub const FLIGHT_MULTIPLE: f64 = 20.0;
 
-/// Hold the steps over the fast part of a run with breakpoints every half
-/// of OUT's edge, because ngspice's own step control alone misplaced the
-/// pad's edge by tens of mV; the slow tail beyond is stepped at most every
-/// TAIL_STEP. A run may hold at most MAX_STEPS breakpoints and tail steps.
-pub const EDGE_PITCH: f64 = OUT_EDGE / 2.0;
-pub const FINE_ALLOWANCE: f64 = 10e-9;
+/// Step control of a full edge run: ngspice's truncation-error control,
+/// tightened from its defaults, resolves the fast part of the edge, and a
+/// step limit of TAIL_STEP bounds the slow tail. A run may hold at most
+/// MAX_STEPS steps of that limit. The fast run of a waveform keeps the
+/// defaults at its uniform step, because the tightened control spaced its
+/// samples unevenly and moved the hand check of Ku and Kd from 0.0035 to 0.035.
+pub const TIGHT_OPTIONS: &str = "option trtol=1 reltol=1e-4";
+pub const DEFAULT_OPTIONS: &str = "option trtol=7 reltol=1e-3";
 pub const MAX_STEPS: f64 = 20000.0;
 
 // ---------------------------------------------------------------------------
@@ -377,55 +379,16 @@ pub fn window(elmore: f64, flight: f64) -> Result<f64> {
     Ok(DRIVER_ALLOWANCE + ELMORE_MULTIPLE * elmore + FLIGHT_MULTIPLE * flight)
 }
 
-/// The fast part of a run after OUT's edge: the allowance and twenty
-/// one-way flights of its line.
-pub fn fine_span(flight: f64) -> Result<f64> {
-    if !(flight >= 0.0 && flight.is_finite()) {
-        bail!("flight time {flight} s is not finite and positive");
+/// Fails a run whose window holds more than MAX_STEPS steps of TAIL_STEP.
+pub fn check_steps(window: f64) -> Result<()> {
+    if !(window > 0.0 && window.is_finite()) {
+        bail!("window {window:e} s is not finite and positive");
     }
-    Ok(FINE_ALLOWANCE + FLIGHT_MULTIPLE * flight)
-}
-
-/// The fast part that a deck of every net of the file holds breakpoints for.
-pub fn deck_fine_span(file: &NetsFile, package: (f64, f64, f64)) -> Result<f64> {
-    let mut span = fine_span(0.0)?;
-    for net in &file.nets {
-        span = span.max(fine_span(time_constants(net, &file.trace, package).1)?);
-    }
-    Ok(span)
-}
-
-/// Fails a run whose breakpoints and tail steps exceed MAX_STEPS.
-pub fn check_steps(window: f64, fine: f64) -> Result<()> {
-    if !(window > 0.0 && fine > 0.0 && window.is_finite() && fine.is_finite()) {
-        bail!("window {window:e} s and fast part {fine:e} s are not finite and positive");
-    }
-    let count = fine.min(window) / EDGE_PITCH + (window - fine).max(0.0) / TAIL_STEP;
+    let count = window / TAIL_STEP;
     if count > MAX_STEPS {
-        bail!(
-            "a window of {window:e} s with a fast part of {fine:e} s needs {count:.0} steps, more than {MAX_STEPS}"
-        );
+        bail!("a window of {window:e} s holds {count:.0} steps of {TAIL_STEP:e} s, more than {MAX_STEPS}");
     }
     Ok(())
-}
-
-/// A source that sets a breakpoint every EDGE_PITCH from OUT's edge over
-/// the fast part, loaded by 1 kohm and connected to nothing else.
-pub fn breakpoint_source(fine: f64) -> Result<String> {
-    if !(fine > 0.0 && fine.is_finite()) {
-        bail!("fast part {fine:e} s is not finite and positive");
-    }
-    let count = ((OUT_EDGE + fine) / EDGE_PITCH).ceil() as usize;
-    if count as f64 > MAX_STEPS {
-        bail!("a fast part of {fine:e} s needs more than {MAX_STEPS} breakpoints");
-    }
-    let corners: Vec<String> =
-        (0..=count).map(|k| format!("{:e} {}", OUT_DELAY + k as f64 * EDGE_PITCH, k % 2)).collect();
-    let mut lines = vec!["* breakpoints over the fast part of the run".to_string(), "VBRK BRK 0 PWL(0 0".to_string()];
-    lines.extend(corners.chunks(8).map(|chunk| format!("+ {}", chunk.join(" "))));
-    lines.push("+ )".to_string());
-    lines.push("RBRK BRK 0 1e3".to_string());
-    Ok(lines.join("\n"))
 }
 
 // ---------------------------------------------------------------------------
@@ -483,47 +446,12 @@ mod tests {
     }
 
     #[test]
-    fn steps_are_counted_over_both_parts() {
-        // 10 ns of 50 ps and 300 ns of 1 ns: 500 steps
-        assert!(check_steps(310e-9, 10e-9).is_ok());
-        // 19999 and 20001 breakpoints of 50 ps
-        assert!(check_steps(1e-6 - 50e-12, 1e-6 - 50e-12).is_ok());
-        assert!(check_steps(1e-6 + 50e-12, 1e-6 + 50e-12).is_err());
-        // 20 breakpoints, then 19979 and 19981 tail steps of 1 ns
-        assert!(check_steps(19.980e-6, 1e-9).is_ok());
-        assert!(check_steps(19.982e-6, 1e-9).is_err());
-        assert!(check_steps(f64::NAN, 1e-9).is_err());
-        assert!(check_steps(1e-9, 0.0).is_err());
-    }
-
-    #[test]
-    fn fast_part_follows_the_longest_flight() {
-        let f = file();
-        let package = (0.2, 2.5e-9, 0.5e-12);
-        let longest = f.nets.iter().map(|n| time_constants(n, &f.trace, package).1).fold(0.0, f64::max);
-        assert!(longest > 0.0);
-        let span = deck_fine_span(&f, package).unwrap();
-        assert!((span - (10e-9 + 20.0 * longest)).abs() < 1e-18);
-        assert!(fine_span(f64::INFINITY).is_err());
-    }
-
-    #[test]
-    fn breakpoints_start_at_out_and_alternate() {
-        let text = breakpoint_source(1e-9).unwrap();
-        let numbers: Vec<f64> = text
-            .lines()
-            .filter(|l| l.starts_with("+ ") && !l.contains(')'))
-            .flat_map(|l| l[2..].split_whitespace().map(|x| x.parse::<f64>().unwrap()).collect::<Vec<_>>())
-            .collect();
-        let times: Vec<f64> = numbers.iter().step_by(2).copied().collect();
-        let values: Vec<f64> = numbers.iter().skip(1).step_by(2).copied().collect();
-        assert!((times[0] - OUT_DELAY).abs() < 1e-18);
-        assert!(times.windows(2).all(|w| ((w[1] - w[0]) - EDGE_PITCH).abs() < 1e-15));
-        assert!(*times.last().unwrap() >= OUT_DELAY + OUT_EDGE + 1e-9 - 1e-15);
-        assert!(values.windows(2).all(|w| w[0] != w[1]));
-        assert!(text.contains("VBRK BRK 0 PWL(0 0") && text.contains("RBRK BRK 0 1e3"));
-        assert!(breakpoint_source(0.0).is_err());
-        assert!(breakpoint_source(2e-6).is_err());
+    fn steps_are_counted_against_the_limit() {
+        // 19999 and 20001 steps of 1 ns
+        assert!(check_steps(19.999e-6).is_ok());
+        assert!(check_steps(20.001e-6).is_err());
+        assert!(check_steps(f64::NAN).is_err());
+        assert!(check_steps(0.0).is_err());
     }
 
     #[test]

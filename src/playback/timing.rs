@@ -41,12 +41,11 @@ fn edge_name(rising: bool) -> &'static str {
 /// The runs of a model: each chosen net and edge of an output, the source
 /// net and both edges of an input.
 pub fn runs(file: &NetsFile, chosen: &[&Net], package: (f64, f64, f64), input: bool) -> Result<Vec<Run>> {
-    let fine = nets::deck_fine_span(file, package)?;
     let mut runs = Vec::new();
     for net in chosen {
         let (elmore, flight) = nets::time_constants(net, &file.trace, package);
         let window = nets::window(elmore, flight).with_context(|| format!("net {}", net.name))?;
-        nets::check_steps(window, fine).with_context(|| format!("net {}", net.name))?;
+        nets::check_steps(window).with_context(|| format!("net {}", net.name))?;
         for rising in [true, false] {
             runs.push(Run {
                 label: format!("{}_{}", net.name, edge_name(rising)),
@@ -90,11 +89,12 @@ pub fn transistor_points(root: &Path, file: &NetsFile, mode: &Mode, corner: &Cor
             alters.push(format!("alter @vout[pulse] = [ 0 0 {OUT_DELAY:e} {OUT_EDGE:e} {OUT_EDGE:e} 1 2 ]"));
             alters.push(drive_alter(run.rising, corner.vio));
             alters.extend(nets::select_alters(file, None, true));
+            alters.push(nets::TIGHT_OPTIONS.to_string());
             points.push(Point { label: format!("{}/{}", mode.name, run.label), alters, saves, analysis: tran(root, run)? });
         } else {
-            let mut extra = vec![flat_drive()];
+            let mut extra = vec![flat_drive(), nets::TIGHT_OPTIONS.to_string()];
             extra.extend(nets::select_alters(file, Some(&run.net), false));
-            points.push(edge_point(root, mode, corner, &run.label, run.rising, extra, saves, run.window)?);
+            points.push(edge_point(root, mode, corner, &run.label, run.rising, extra, saves, run.window, (OUTPUT_STEP, TAIL_STEP))?);
         }
     }
     Ok(points)
@@ -112,6 +112,7 @@ pub fn behavioural_points(root: &Path, file: &NetsFile, name: &str, input: bool,
                 alters.push(flat_drive());
                 alters.extend(nets::select_alters(file, Some(&run.net), false));
             }
+            alters.push(nets::TIGHT_OPTIONS.to_string());
             Ok(Point {
                 label: format!("{name}/{}", run.label),
                 alters,

@@ -612,11 +612,7 @@ pub fn verify(options: &Options) -> Result<()> {
     // nets behind the corner's package, which comes from the package values, never from the file
     let net_file = NetsFile::read(&options.root.join(&options.nets))?;
     let package = PackageValues::at_corner(&options.root.join(&options.package), &corner.name)?;
-    let load = format!(
-        "{}\n{}",
-        nets::load_text(&net_file, package, corner.vio)?,
-        nets::breakpoint_source(nets::deck_fine_span(&net_file, package)?)?
-    );
+    let load = nets::load_text(&net_file, package, corner.vio)?;
     let net_deck = bias_deck(&options.root, &header, &prepared, &kit.cell, &corner, OUT_PULSE, &load)?;
 
     // one DC job a model

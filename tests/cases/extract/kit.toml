@@ -7,6 +7,9 @@ schematic = "tests/cases/extract/pad.spice"
 netlist   = "build/tests/extract/hand_pad_layout.spice"
 library   = "tests/cases/hand/models.lib"
 
+# lowest temperature of any corner that the kit characterises (C)
+lowest_temperature = -40
+
 [extraction]
 layout  = "tests/cases/extract/hand_pad_layout.mag"
 search  = ["tests/cases/extract"]

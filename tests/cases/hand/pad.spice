@@ -25,6 +25,11 @@ Bpwr PAD   VDDIO I = 1e-6 * (exp(v(PAD, VDDIO) / 0.3) - 1)
 * pad capacitance
 Cpad PAD VSSIO 2p
 
-* input buffer: trips at 1.5 V, output on VCCHIB
-Bin  IN VSSD V = v(VCCHIB) * (1 + tanh(40 * (v(PAD) - 1.5))) / 2
+* input buffer with hysteresis, output on VCCHIB: the feedback of IN moves the
+* 1.65 V threshold by 0.15 V each way, and a 1 ps filter breaks the algebraic
+* loop; it senses the pad with the driver off alone (OE_N high), so that it
+* stays still in the edge runs
+Bin  IN_RAW VSSD V = v(VCCHIB) * (1 + tanh(40 * (v(PAD) * v(OE_N) / v(VCCHIB) - 1.65 + 0.3 * (v(IN) / v(VCCHIB) - 0.5)))) / 2
+Rin  IN_RAW IN 1k
+Cin  IN VSSD 1f
 .ends hand_linear_pad

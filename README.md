@@ -1,10 +1,10 @@
 # oblique-trace
 
-oblique-trace characterises the sky130 GPIO pad `sky130_fd_io__top_gpiov2` from the kit's schematic netlist in ngspice and writes IBIS 5.1 driver models for signing off board links. It drives ngspice in-process through the libngspice shared API, reads every written file back with its own parser and rule check, and plays the file back against the transistor pad.
+oblique-trace characterises the sky130 GPIO pad `sky130_fd_io__top_gpiov2` from the kit's schematic netlist in ngspice and writes IBIS 5.1 driver models for signing off board links. `sky130_gpio.ibs` holds the corners tt, ss and ff in its typ, min and max columns, and `sky130_gpio_m55.ibs` the same models with ff_m55 at -55 C in its max column, an extrapolation below the kit's lowest corner temperature of -40 C. It drives ngspice in-process through the libngspice shared API, reads every written file back with its own parser and rule check, and plays the file back against the transistor pad.
 
 ## 1 Design
 
-The characteriser prepares the kit's netlist of the pad, loads it once per corner and drive mode in a worker process, sweeps it with `alter` and analysis commands, and stores every simulated vector in a content-addressed cache under `build/cache/`. The vectors are turned into I-V tables, C_comp, input thresholds, [Rising Waveform] and [Falling Waveform] into two fixtures, and [Ramp], and the writer produces the `.ibs` file. Where a [[spec]] row bounds kit_ccomp_error_pct, a model whose C_comp misses that bound against the kit Liberty is withheld in a file of its own under `withheld/`, and a file that would hold no model is not written. A C-only extraction of the kit's Magic layout (`decks/extract_c.tcl`) is characterised for comparison with `config/kit_extracted.toml`. Verification reads that file with the parser, simulates the transistor pad at points the characteriser never saw, plays the file back in ngspice as a table-driven driver on nets the characteriser never saw, and prints the figures that `signoff` judges.
+The characteriser prepares the kit's netlist of the pad, loads it once per corner and drive mode in a worker process (and once per corner and edge for the waveforms), sweeps it with `alter` and analysis commands, and stores every simulated vector in a content-addressed cache under `build/cache/`. The vectors are turned into I-V tables, C_comp, input thresholds, [Rising Waveform] and [Falling Waveform] into two fixtures, and [Ramp], and the writer produces the `.ibs` file. Where a [[spec]] row bounds kit_ccomp_error_pct, a model whose C_comp misses that bound against the kit Liberty is withheld in a file of its own under `withheld/`, and a file that would hold no model is not written. A C-only extraction of the kit's Magic layout (`decks/extract_c.tcl`) is characterised for comparison with `config/kit_extracted.toml`. Verification reads that file with the parser, simulates the transistor pad at points the characteriser never saw, plays the file back in ngspice as a table-driven driver on nets the characteriser never saw, and prints the figures that `signoff` judges.
 
 Each worker job prints a line when it starts, with its corner, modes, the points to simulate and the points found in the cache, and a line when it ends, with the seconds spent loading the circuit and running analyses. Where standard error is a terminal, the points of each job are shown as a progress bar instead of a line each. The same seconds are recorded in the job's `done.toml` under `build/runs/`.
 
@@ -12,11 +12,11 @@ The table below lists the commands.
 
 | Command | Job |
 |---|---|
-| `oblique-trace characterise --config FILE` | run the sweeps of a configuration and write its `.ibs` files |
+| `oblique-trace characterise --config FILE [--jobs N]` | run the sweeps of a configuration at every corner of its files and write its `.ibs` files, with N worker processes (all: one a core) |
 | `oblique-trace extract` | extract the kit layout into the netlist that `config/kit_extracted.toml` names (characterise does it first with that kit configuration) |
 | `oblique-trace cost --kit FILE` | time one load of the pad and one 12 ns transient with a 10 ps step limit at tt |
 | `oblique-trace check FILE.ibs` | parse a file and apply the rule check |
-| `oblique-trace verify --corner NAME --ibs FILE [--ibs FILE ...] --net-choice ci` | play back every file whose [Source] names the corner against the transistor pad on the CI nets, `all` nets or a list (the `playback` bench of `signoff`) |
+| `oblique-trace verify --corner NAME --ibs FILE [--ibs FILE ...] --net-choice ci [--jobs N]` | play back every file whose [Source] names the corner against the transistor pad on the CI nets, `all` nets or a list (the `playback` bench of `signoff`, which runs the four corners side by side) |
 | `oblique-trace pending` | fail when `signoff/pending` holds an accuracy figure |
 | `oblique-trace worker JOB` | run one job file in its own process |
 
@@ -28,12 +28,13 @@ The two commands below build and run the project from its root.
 
 | Command | Effect |
 |---|---|
-| `make models` | builds the tool, characterises with the default configuration (`config/default.toml`), writes `models/sky130_gpio.ibs`, and plays it back on all five nets with `signoff run --only spec`; it fails unless that run ends in SIGNOFF PARTIAL |
-| `make test` | runs the unit and integration tests, characterises the CI sample into `build/models/`, checks it, and runs `signoff run signoff/gpio.toml` |
+| `make models` | builds the tool, characterises with the default configuration (`config/default.toml`), writes `models/sky130_gpio.ibs` and `models/sky130_gpio_m55.ibs`, and plays both back on all five nets at every corner with `signoff run --only spec`; it fails unless that run ends in SIGNOFF PARTIAL |
+| `make test` | runs the unit and integration tests, characterises the CI sample into `build/models/` at every corner, checks both files, and runs `signoff run signoff/gpio.toml`; `JOBS=N` sets the worker processes of characterise and of each corner's playback bench |
+| `.ci/run [--jobs N]` | CI from a clean clone: installs what is missing, runs `make test` with `JOBS=N` (default all), and prints the bench's figures, its histograms and the pending list |
 
 The project needs the following tools of the machine: a Rust toolchain, ngspice 45 built as the shared library libngspice, Magic 8.3, the sky130A kit under `$PDK_ROOT`, and `signoff`. Magic is needed by the extraction and its tests. `signoff` is the project's sign-off tool. Only a run whose last line is SIGNOFF PASS is signed off.
 
-The specification's part of the sign-off (kind, kit, corners and the bounds of the [[spec]] rows) is `signoff/gpio.limits.toml`, an unchanged copy of the locked specification, and `signoff run` fails when the two differ. Benches, the cell and the planted faults are in `signoff/gpio.toml`. A corner or [[spec]] row that a new part brings is added to `signoff/gpio.toml` and moves into the locked file at the next review.
+The specification's part of the sign-off (kind, kit, the tt corner and the bounds of the [[spec]] rows) is `signoff/gpio.limits.toml`, an unchanged copy of the locked specification, and `signoff run` fails when the two differ. Benches, the cell, the planted faults and the corners ss, ff and ff_m55 are in `signoff/gpio.toml`, and the characteriser reads the corners of both files. A corner or [[spec]] row that a new part brings is added to `signoff/gpio.toml` and moves into the locked file at the next review.
 
 ## 3 Open items
 

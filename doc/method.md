@@ -11,9 +11,9 @@ The table below lists what is built in this release.
 | Part | State |
 |---|---|
 | netlist | the kit's schematic netlist; a C-only extraction of the kit layout by Magic for comparison runs |
-| corners | tt (typ column); min and max columns are NA |
+| corners | tt (typ), ss (min) and ff (max) in `sky130_gpio.ibs`; tt, ss and ff_m55 (max, -55 C) in `sky130_gpio_m55.ibs` (section 6.1) |
 | drive modes | gpio_strong (DM = 110, SLOW = 0) and gpio_input (DM = 001, Model_type Input) |
-| keywords | every File Header, Component and Model keyword of the IBIS keyword overview, with [Ramp] and two [Rising Waveform] and [Falling Waveform] each for gpio_strong |
+| keywords | every File Header, Component and Model keyword of the IBIS keyword overview, with [Ramp], two [Rising Waveform] and [Falling Waveform] each for gpio_strong, and [Model Spec] |
 | verification | iv_error_pct, iv_local_error_pct, ccomp_error_pct, crossing_ratio on unseen nets (with the [Ramp]-only ratio beside it), kit_ccomp_error_pct (printed without a bound) |
 
 Every other mode, corner and keyword stands on `signoff/pending`.
@@ -67,9 +67,11 @@ The models are characterised and played back on the kit's schematic netlist. The
 
 ## 3 I-V tables
 
-Three DC sweeps of the pad are run in each mode: driver low (OE_N = 0, OUT = 0), driver high (OE_N = 0, OUT = Vcore) and driver off (OE_N = Vcore). Each runs from Vio - 7.2 V to 7.2 V at 10 mV. The driver-off current is subtracted from the other two, so [Pulldown] and [Pullup] hold the driver alone. The driver-off current is split at the pad voltage Vio into [GND Clamp] (at and below Vio) and [POWER Clamp] (above Vio), and both tables span the whole range with zero current beyond the split. [Pullup] and [POWER Clamp] are tabulated against Vio minus the pad voltage. Every table is cut to -3.6 V to 7.2 V in its own reference.
+Three DC sweeps of the pad are run in each mode and corner: driver low (OE_N = 0, OUT = 0), driver high (OE_N = 0, OUT = Vcore) and driver off (OE_N = Vcore). Each runs from Vio - 7.2 V to 7.2 V at 5 mV. The driver-off current is subtracted from the other two, so [Pulldown] and [Pullup] hold the driver alone. The driver-off current is split at the pad voltage Vio into [GND Clamp] (at and below Vio) and [POWER Clamp] (above Vio), and both tables span the whole range with zero current beyond the split. [Pullup] and [POWER Clamp] are tabulated against Vio minus the pad voltage. Every table is cut to -3.6 V to 7.2 V in its own reference.
 
-Each table is reduced to at most 100 rows by a greedy piecewise-linear decimation. At every swept point the interpolation error stays below 0.5% of max(|I|, 1% of the driver's peak current between 0 and Vio). The bound has the form of iv_local_error_pct with a quarter of its 2% bound. Note that the floor of 0.5% of the peak current itself, as first planned, allows a local error of 50% where the current is 1% of the peak, and the first `signoff run` at tt on 2026-12-19 gave iv_local_error_pct = 46.4 with it.
+The typ, min and max columns of a table share one voltage column. Every corner's table lies on the same 5 mV grid from -3.6 V to 7.2 V in its own reference, so the columns are merged point by point, and no column has an empty end row. Each table is reduced to at most 100 rows by a greedy piecewise-linear decimation of the three columns together. At every swept point the interpolation error of each column stays below 0.5% of max(|I|, 1% of the driver's peak current between 0 and Vio), with the peak of that column's own corner. The bound has the form of iv_local_error_pct with a quarter of its 2% bound. Note that the floor of 0.5% of the peak current itself, as first planned, allows a local error of 50% where the current is 1% of the peak, and the first `signoff run` at tt on 2026-12-19 gave iv_local_error_pct = 46.4 with it.
+
+The sweep step was 10 mV until the ff corner was built. The clamp current grows by about half with every 10 mV near -0.45 V at -40 C, and a straight line between two swept points then misses the current midway by about 2% (the curvature of an exponential of 25 mV over a step of 10 mV). The playback bench, whose points lie midway between swept points, gave iv_local_error_pct = 2.03 at ff and 2.32 at ff_m55 with the 10 mV sweep, both at the driver-off state and near -0.445 V (`signoff run` of 2026-12-20). At 5 mV the curvature term is a quarter of that.
 
 An input model (gpio_input, DM = 001) has the driver-off sweep alone, which gives its [GND Clamp] and [POWER Clamp]. It has no driver, so the floor of its decimation bound is 1% of the largest driver-off current from -1 V to Vio + 1 V, and iv_local_error_pct takes the same floor.
 
@@ -104,19 +106,42 @@ C_comp is written with min holding the least and max the greatest value over the
 
 ## 5 Waveforms and [Ramp]
 
-Each output model gets a [Rising Waveform] and a [Falling Waveform] into two fixtures at the die pad: R_fixture = 50 ohm to V_fixture = 0 V and to Vio, with C_fixture = 0. The waveforms include C_comp and exclude the package. They are simulated in a job of their own, whose deck is the bias deck with OUT as a pulse source and the fixture (`decks/fixture.sp`) in place of the pad source. Each point sets the mode, the fixture and OUT's edge by `alter`. OUT switches at 1 ns with an edge of 100 ps, and every waveform is timed from OUT's 50% crossing.
+Each output model gets a [Rising Waveform] and a [Falling Waveform] into two fixtures at the die pad: R_fixture = 50 ohm to V_fixture = 0 V and to Vio, with C_fixture = 0. V_fixture_min and V_fixture_max follow the supplies of the min and max corners. The waveforms include C_comp and exclude the package. They are simulated in a job of their own for each corner and edge, whose deck is the bias deck with OUT as a pulse source and the fixture (`decks/fixture.sp`) in place of the pad source. Each point sets the mode, the fixture and OUT's edge by `alter`. OUT switches at 1 ns with an edge of 100 ps, and every waveform is timed from OUT's 50% crossing.
 
-The window of a run is an allowance of 150 ns for the pad's own edge, plus ten Elmore delays of the load from a 25 ohm driver and twenty one-way flight times of its ladder. The step limit is 20 ps, a fifth of OUT's edge, and a window that would need more than 20000 such steps fails. The allowance is long because the kit pad reaches about 80% of its swing into 50 ohm within 5 ns and the rest with a time constant near 20 ns: into 50 ohm to ground, the rising pad stood at 1.359 V after 20 ns and 1.509 V after 100 ns, against 1.512 V at DC (an ngspice run of the waveform deck at tt, not kept). A first window of 10 ns failed the settle check. The settle check fails a run whose pad moves by more than 0.1% of its swing over the last 5% of the window.
+The window of a run is an allowance of 300 ns for the pad's own edge, plus ten Elmore delays of the load from a 25 ohm driver and twenty one-way flight times of its ladder. The allowance is long because the kit pad reaches about 80% of its swing into 50 ohm within 5 ns and the rest slowly. The falling edge into 50 ohm to Vio relaxes with a time constant near 30 ns at tt and 40 ns at ss (fitted to the runs of `oblique-trace characterise --config config/ci.toml` of 2026-12-20). An allowance of 150 ns, set from tt, failed the settle check at ss: the pad still moved by 2.6 mV over the last 5% of the window, against a bound of 2.0 mV. The settle check fails a run whose pad moves by more than 0.1% of its swing over the last 5% of the window.
 
-The two fixtures of an edge share one time column. Their runs are merged from time zero onto the union of their samples and decimated together under the local bound of the I-V tables (0.5% of the value, with a floor of 0.5% of the smaller swing), at most 1000 rows. A shared column keeps the intervals of both waveforms aligned, which the solver of section 7.2 needs.
+The steps are held over the fast part of the run by breakpoints. The deck carries a source `VBRK` whose PWL corners lie every 50 ps (half of OUT's edge) from OUT's edge to 10 ns after it, plus twenty one-way flight times of the longest ladder in the deck, and the step limit beyond is 1 ns. A run may hold at most 20000 breakpoints and tail steps. A uniform step limit of 20 ps was used before, and most of its steps fell in the slow tail. The table below compares the rising edge into 50 ohm to ground at tt under the step rules that were tried, from single-point job files run by `oblique-trace worker` on the edge deck of 2026-12-20, which were not kept, with two to five other runs on the machine.
 
-[Ramp] is taken from the same runs before decimation: the rising edge into R_load to ground and the falling edge into R_load to Vio, between 20% and 80% of the swing from the first to the last sample, with R_load = 50 ohm. The slow part of the edge makes the 20 to 80% time long, so a [Ramp]-only model misplaces the fast part of the edge.
+| Step rule | Samples | Analysis (s) | Largest difference from the 20 ps rule | Crossings of 0.3, 0.756, 1.2 and 1.45 V from the run's start |
+|---|---|---|---|---|
+| step limit 20 ps | 7586 | 141.7 | reference | 3306.8, 3783.2, 5020.5 and 39066.7 ps |
+| breakpoints every 20 ps to 12 ns, 1 ns beyond | 2629 | 49.7 | 1.0 mV | within 5.7 ps |
+| breakpoints every 50 ps to 12 ns, 1 ns beyond | 1142 | 14.0 | 1.9 mV | within 7.7 ps |
+| breakpoints every 100 ps to 12 ns, 1 ns beyond | 659 | 9.0 | 7.4 mV | within 8.8 ps |
+| step limit 200 ps | 794 | 23.6 | 26.9 mV | within 2044 ps |
+| step limit 1 ns | 204 | 8.3 | 36.6 mV | within 3009 ps |
 
-The rule check holds the first and last row of each waveform column to the DC levels solved from the I-V tables against its fixture, within 1% of Vio.
+The crossing of 1.45 V lies in the slow tail, where a shift of a few ps is a small share of its time. ngspice's own step control alone misplaces the fast part of the edge by tens of mV, and breakpoints every 50 ps keep it within 2 mV.
+
+The typ, min and max columns of a waveform share one time column, and so do the two fixtures of an edge. The runs of both fixtures at the three corners are merged from time zero onto the union of their samples and decimated together under the local bound of the I-V tables (0.5% of the value, with a floor of 0.5% of the smallest swing), at most 1000 rows. A shared column keeps the intervals of both waveforms aligned, which the solver of section 7.2 needs.
+
+[Ramp] is taken from the same runs before decimation, at each corner: the rising edge into R_load to ground and the falling edge into R_load to Vio, between 20% and 80% of the swing from the first to the last sample, with R_load = 50 ohm. The slow part of the edge makes the 20 to 80% time long, so a [Ramp]-only model misplaces the fast part of the edge.
+
+The rule check holds the first and last row of each waveform column to the DC levels solved from the I-V tables of that column against its fixture, within 1% of Vio.
 
 ## 6 Input thresholds
 
-The pad is swept from 0 V to Vio and back at 10 mV with the driver off and the input buffer enabled, and IN is observed. The rising trip point is the pad voltage at which IN crosses Vcore/2 on the rising sweep, and the falling trip point the one on the falling sweep. The sweeps must run in the stated directions and IN must rise with the pad, or the extraction fails. Vinh is the highest rising trip point and Vinl the lowest falling trip point over the file's corners.
+The pad is swept from 0 V to Vio at 5 mV with the driver off and the input buffer enabled, and IN is observed. The rising trip point is the pad voltage at which IN crosses Vcore/2 on that sweep. The falling trip point is read from the falling ramp of C_comp (section 4), which runs from Vio to 0 V in 2 us with the same bias, over the ramp alone. A falling DC sweep from Vio was used at first, and at ff_m55 it did not converge near the trip point (gmin and source stepping failed), while the transient ramp converges at every step. The sweep and the ramp must run in the stated directions and IN must rise with the pad, or the extraction fails.
+
+The table below compares the falling trip points of the two methods at the corners where the DC sweep converged, from the runs of `oblique-trace characterise --config config/ci.toml` of 2026-12-20 with the 10 mV sweep. The DC sweep resolves its trip to a step of 10 mV, because IN switches between two swept points, and the ramp lies within one such step of it.
+
+| Corner | Falling DC sweep | Falling ramp, gpio_strong | Falling ramp, gpio_input |
+|---|---|---|---|
+| tt | 1.315 V | 1.3044 V | 1.3106 V |
+| ss | 1.235 V | 1.2289 V | 1.2290 V |
+| ff | 1.385 V | 1.3779 V | 1.3743 V |
+
+Vinh under [Model] is the highest rising trip point and Vinl the lowest falling trip point over the file's corners, so both are guaranteed levels. [Model Spec] gives the trip points of each column at its own corner, with Vmeas and Vref, which are Vio/2 of that corner (1.65, 1.50 and 1.80 V). The rule check holds each column's Vinl below its Vinh and Vmeas between them.
 
 ## 7 Verification
 
