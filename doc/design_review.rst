@@ -240,9 +240,10 @@ yet is named as such and stands on ``signoff/pending``.
        at ff_m55 (gmin and source stepping failed near the trip point,
        ``oblique-trace characterise --config config/ci.toml`` of 2026-12-20).
      - high
-     - The falling trip point is read from the falling C_comp ramp, a
-       transient that converges at every step; where the DC sweep converged
-       the two lie within one 10 mV step of each other (method section 6).
+     - The falling trip point is read from a transient ramp of the pad from
+       Vio to 0 V in 2 us at 2 ns steps, which converges at every step; where
+       the DC sweep converged, the C_comp ramp lay within one 10 mV step of it
+       (method section 6).
      - ``flow`` unit test of the ramp's falling part; the thresholds of every
        corner in CI.
    * - F9
@@ -250,12 +251,14 @@ yet is named as such and stands on ``signoff/pending``.
        edge into 50 ohm to Vio still moved by 2.6 mV over the last 5% of a
        150 ns window, against a bound of 2.0 mV.
      - medium
-     - The allowance is 300 ns. Breakpoints every 50 ps over the fast part and
-       a step limit of 1 ns beyond replace the uniform 20 ps step limit, which
-       spent most of its steps in the slow tail (method section 5).
-     - The settle check of every edge and net run at every corner; the step
-       rule comparison of method section 5; ``nets`` unit tests of the step
-       count and the breakpoint source.
+     - The allowance is 300 ns. Each edge runs twice: a fast run of 20 ns at a
+       uniform 20 ps step with ngspice's default error control, and a full run
+       at tightened control with a 1 ns limit, joined at 20 ns where they must
+       agree within 0.1% of the swing (method section 5).
+     - The settle check of every edge and net run at every corner; the
+       ``waveform`` unit test of the join; the step rule comparison of method
+       section 5; ``tests/hand_check.rs`` (Ku and Kd within 0.0035 of the
+       known ramp).
    * - F10
      - With a 10 mV sweep, iv_local_error_pct at the driver-off state was 2.03
        at ff and 2.32 at ff_m55, near -0.445 V, where the clamp current grows

@@ -8,6 +8,25 @@ use anyhow::{Result, bail};
 // Decimation
 // ---------------------------------------------------------------------------
 
+/// A table that needs more rows under its bound than the format allows.
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub struct RowLimit {
+    pub needed: usize,
+    pub limit: usize,
+}
+
+impl std::fmt::Display for RowLimit {
+    fn fmt(&self, formatter: &mut std::fmt::Formatter<'_>) -> std::fmt::Result {
+        write!(formatter, "decimation needs {} rows, more than {}", self.needed, self.limit)
+    }
+}
+
+impl std::error::Error for RowLimit {}
+
+/// Relative widening of the slope windows, so that rounding never drops a
+/// segment that the point-by-point check would keep
+const SLOPE_MARGIN: f64 = 1e-9;
+
 /// Kept row indices, one floor for every column
 pub fn decimate(
     axis: &[f64],
@@ -36,30 +55,49 @@ pub fn decimate_floors(
     if columns.is_empty() {
         bail!("decimation needs at least one column");
     }
-    let last = axis.len() - 1;
-    let mut kept = vec![0];
-    let mut start = 0;
-    while start < last {
-        // extend while the bound holds
-        let mut end = start + 1;
-        while end < last && segment_holds(axis, columns, floors, relative, start, end + 1) {
-            end += 1;
+    // fewest rows: a segment from i to j holds when its slope lies inside the
+    // slopes that every inner point allows, which narrow as j moves on
+    let count = axis.len();
+    let mut rows = vec![usize::MAX; count];
+    let mut previous = vec![0; count];
+    rows[0] = 1;
+    for i in 0..count - 1 {
+        if rows[i] == usize::MAX {
+            continue;
         }
-        kept.push(end);
-        start = end;
+        let mut windows = vec![(f64::NEG_INFINITY, f64::INFINITY); columns.len()];
+        for j in i + 1..count {
+            let span = axis[j] - axis[i];
+            let holds = columns.iter().zip(&windows).all(|(column, &(low, high))| {
+                let slope = (column[j] - column[i]) / span;
+                let margin = SLOPE_MARGIN * (slope.abs() + low.abs().min(high.abs()));
+                slope >= low - margin && slope <= high + margin
+            });
+            // the point-by-point check settles ties that rounding of the slopes leaves open
+            if holds && rows[i] + 1 < rows[j] && segment_holds(axis, columns, floors, relative, i, j) {
+                rows[j] = rows[i] + 1;
+                previous[j] = i;
+            }
+            let mut open = true;
+            for ((column, &floor), window) in columns.iter().zip(floors).zip(windows.iter_mut()) {
+                let bound = (relative * column[j].abs()).max(floor);
+                window.0 = window.0.max((column[j] - bound - column[i]) / span);
+                window.1 = window.1.min((column[j] + bound - column[i]) / span);
+                open &= window.0 <= window.1 + SLOPE_MARGIN * (window.0.abs() + window.1.abs());
+            }
+            if !open {
+                break;
+            }
+        }
     }
 
-    // drop each row whose neighbours' segment holds the bound without it
-    let mut index = 1;
-    while index + 1 < kept.len() {
-        if segment_holds(axis, columns, floors, relative, kept[index - 1], kept[index + 1]) {
-            kept.remove(index);
-        } else {
-            index += 1;
-        }
+    let mut kept = vec![count - 1];
+    while *kept.last().unwrap() != 0 {
+        kept.push(previous[*kept.last().unwrap()]);
     }
+    kept.reverse();
     if kept.len() > max_rows {
-        bail!("decimation needs {} rows, more than {max_rows}", kept.len());
+        return Err(RowLimit { needed: kept.len(), limit: max_rows }.into());
     }
     Ok(kept)
 }
@@ -276,7 +314,8 @@ mod tests {
             .unwrap()
             .len();
         assert!(decimate(&voltage, &[&current], floor, 0.005, needed).is_ok());
-        assert!(decimate(&voltage, &[&current], floor, 0.005, needed - 1).is_err());
+        let error = decimate(&voltage, &[&current], floor, 0.005, needed - 1).unwrap_err();
+        assert_eq!(error.downcast_ref::<RowLimit>(), Some(&RowLimit { needed, limit: needed - 1 }));
     }
 
     #[test]
@@ -402,7 +441,7 @@ mod tests {
     }
 
     #[test]
-    fn rows_that_the_greedy_pass_needs_no_longer_are_dropped() {
+    fn fewest_rows_never_exceed_a_greedy_pass() {
         // the forward pass alone, as a reference
         let greedy = |axis: &[f64], column: &[f64]| {
             let (mut kept, mut start) = (vec![0], 0);
@@ -437,6 +476,6 @@ mod tests {
                 fewer += 1;
             }
         }
-        assert!(fewer > 0, "the removal pass dropped no row in 200 columns");
+        assert!(fewer > 0, "no column needed fewer rows than the greedy pass");
     }
 }

@@ -307,6 +307,33 @@ pub fn falling_part(time: &[f64], pad: &[f64], input: &[f64]) -> (Vec<f64>, Vec<
         .unzip()
 }
 
+/// The reason a model is left out of a file: a table that needs more rows
+/// under the local bound than IBIS allows. Any other failure is no reason.
+pub fn left_out_reason(error: &anyhow::Error, mode: &str, file: &str) -> Option<String> {
+    error
+        .downcast_ref::<decimate::RowLimit>()
+        .map(|_| format!("{mode} is left out of {file} under the local decimation bound: {error:#}"))
+}
+
+/// A line of the figures of one mode and corner that the method compares
+/// between corners.
+pub fn summary(e: &Extracted, mode: &Mode, corner: &Corner) -> Result<String> {
+    let mut line = format!("{} at {}: C_comp {:.4} pF", mode.name, corner.name, e.c_comp * 1e12);
+    if mode.model_type != ModelType::Input {
+        let pulldown = crate::playback::interp::pwl(&e.tables.pulldown, corner.vio)?;
+        line.push_str(&format!(", [Pulldown] at Vio {:.4} mA", pulldown * 1e3));
+    }
+    if let Some(edges) = &e.edges {
+        line.push_str(&format!(
+            ", rising 20 to 80% into 50 ohm to ground {:.4} ns, falling into 50 ohm to Vio {:.4} ns",
+            edges.ramp_rising.1 * 1e9,
+            edges.ramp_falling.1 * 1e9
+        ));
+    }
+    line.push_str(&format!(", trips {:.4} V rising, {:.4} V falling", e.trips.rising, e.trips.falling));
+    Ok(line)
+}
+
 fn sweep_currents(result: &JobResult, label: &str) -> Result<(Vec<f64>, Vec<f64>)> {
     let vectors = result.by_label(label)?;
     let voltage = vectors.real("v-sweep")?.to_vec();
@@ -700,6 +727,7 @@ pub fn characterise(options: &Options) -> Result<Vec<PathBuf>> {
                 if let (Some(rise), Some(fall)) = (edge_job(true), edge_job(false)) {
                     e.edges = Some(extract_edges(rise, fall, mode)?);
                 }
+                eprintln!("characterise: {}", summary(&e, mode, &deck.corner)?);
                 extracted.insert((deck.corner.name.clone(), mode.name.to_string()), e);
             }
         }
@@ -716,11 +744,25 @@ pub fn characterise(options: &Options) -> Result<Vec<PathBuf>> {
         let columns = Columns {
             corners: [corner_of(Some(&file.typ))?, corner_of(file.min.as_ref())?, corner_of(file.max.as_ref())?],
         };
+        // a model whose table needs more rows than IBIS allows is left out and named
         let mut models = Vec::new();
+        let mut left_out = Vec::new();
         for mode in &modes {
             let pick = |c: Option<&Corner>| c.and_then(|c| extracted.get(&(c.name.clone(), mode.name.to_string())));
             let e = [pick(columns.corners[0]), pick(columns.corners[1]), pick(columns.corners[2])];
-            models.push(build_model(mode, &columns, e).with_context(|| format!("model {}", mode.name))?);
+            match build_model(mode, &columns, e) {
+                Ok(model) => models.push(model),
+                Err(error) => match left_out_reason(&error, mode.name, &file.name) {
+                    Some(reason) => {
+                        eprintln!("characterise: {reason}");
+                        left_out.push(format!("{reason}."));
+                    }
+                    None => return Err(error.context(format!("model {}", mode.name))),
+                },
+            }
+        }
+        if models.is_empty() {
+            bail!("{} is not written: {}", file.name, left_out.join(" "));
         }
         let file_decks: Vec<&CornerDeck> = decks
             .iter()
@@ -767,7 +809,7 @@ pub fn characterise(options: &Options) -> Result<Vec<PathBuf>> {
 
         let mut outputs = Vec::new();
         if !kept.is_empty() {
-            outputs.push((output.join(&file.name), kept, Vec::new()));
+            outputs.push((output.join(&file.name), kept, left_out.clone()));
         }
         if !withheld.is_empty() {
             let notes = withheld.iter().map(|w| format!("Withheld from {}: {}.", file.name, w.describe())).collect();
@@ -1153,6 +1195,18 @@ mod tests {
         assert!(split_by_kit_ccomp(vec![na], &kit(&[("ss", 1e-12)]), 10.0).is_err());
         let m = model("m", 1e-12, 1e-12, 1e-12);
         assert!(split_by_kit_ccomp(vec![m], &kit(&[("tt", 0.0)]), 10.0).is_err());
+    }
+
+    #[test]
+    fn only_a_row_limit_leaves_a_model_out() {
+        let limit: anyhow::Error = decimate::RowLimit { needed: 101, limit: 100 }.into();
+        let reason = left_out_reason(&limit.context("[POWER Clamp]"), "gpio_strong", "sky130_gpio_m55.ibs").unwrap();
+        assert_eq!(
+            reason,
+            "gpio_strong is left out of sky130_gpio_m55.ibs under the local decimation bound: [POWER Clamp]: decimation needs 101 rows, more than 100"
+        );
+        assert!(left_out_reason(&anyhow!("edge gpio_strong/rise_gnd has not settled"), "gpio_strong", "x.ibs").is_none());
+        assert!(left_out_reason(&anyhow!("decimation needs 101 rows, more than 100"), "gpio_strong", "x.ibs").is_none());
     }
 
     #[test]

@@ -110,18 +110,19 @@ Each output model gets a [Rising Waveform] and a [Falling Waveform] into two fix
 
 The window of a run is an allowance of 300 ns for the pad's own edge, plus ten Elmore delays of the load from a 25 ohm driver and twenty one-way flight times of its ladder. The allowance is long because the kit pad reaches about 80% of its swing into 50 ohm within 5 ns and the rest slowly. The falling edge into 50 ohm to Vio relaxes with a time constant near 30 ns at tt and 40 ns at ss (fitted to the runs of `oblique-trace characterise --config config/ci.toml` of 2026-12-20). An allowance of 150 ns, set from tt, failed the settle check at ss: the pad still moved by 2.6 mV over the last 5% of the window, against a bound of 2.0 mV. The settle check fails a run whose pad moves by more than 0.1% of its swing over the last 5% of the window.
 
-The steps are held over the fast part of the run by breakpoints. The deck carries a source `VBRK` whose PWL corners lie every 50 ps (half of OUT's edge) from OUT's edge to 10 ns after it, plus twenty one-way flight times of the longest ladder in the deck, and the step limit beyond is 1 ns. A run may hold at most 20000 breakpoints and tail steps. A uniform step limit of 20 ps was used before, and most of its steps fell in the slow tail. The table below compares the rising edge into 50 ohm to ground at tt under the step rules that were tried, from single-point job files run by `oblique-trace worker` on the edge deck of 2026-12-20, which were not kept, with two to five other runs on the machine.
+Each edge into each fixture is simulated twice, and the two runs are joined. The fast run spans 20 ns after OUT's edge with a uniform step limit of 20 ps (a fifth of OUT's edge) and ngspice's default error control (trtol = 7, reltol = 1e-3). The full run spans the whole window with a step limit of 1 ns and tightened error control (trtol = 1, reltol = 1e-4), set by the `option` command of each point. The waveform takes the fast run up to its end and the full run beyond, and the join fails when the two differ there by more than 0.1% of the swing. A run may hold at most 20000 steps of 1 ns. A single run at a uniform 20 ps spends most of its steps in the slow tail. The table below compares the rising edge into 50 ohm to ground at tt under the step rules that were tried, from single-point job files run by `oblique-trace worker` on the edge deck of 2026-12-20 with a 150 ns window, which were not kept, with two to five other runs on the machine. The crossings are timed from the run's start.
 
-| Step rule | Samples | Analysis (s) | Largest difference from the 20 ps rule | Crossings of 0.3, 0.756, 1.2 and 1.45 V from the run's start |
+| Step rule | Samples | Analysis (s) | Largest difference from the 20 ps rule | Crossings of 0.3, 0.756, 1.2 and 1.45 V |
 |---|---|---|---|---|
 | step limit 20 ps | 7586 | 141.7 | reference | 3306.8, 3783.2, 5020.5 and 39066.7 ps |
-| breakpoints every 20 ps to 12 ns, 1 ns beyond | 2629 | 49.7 | 1.0 mV | within 5.7 ps |
+| step limit 1 ns, tightened control | 420 | 14.2 | 1.5 mV | within 2.0 ps, and 14.8 ps at 1.45 V |
+| step limit 1 ns, trtol = 1 alone | 264 | 8.3 | 4.3 mV | within 5.9 ps, and 50.6 ps at 1.45 V |
+| step limit 1 ns, reltol = 1e-4 alone | 281 | 10.9 | 4.7 mV | within 8.0 ps, and 24.3 ps at 1.45 V |
+| step limit 1 ns, default control | 204 | 8.3 | 36.6 mV | within 1636 ps |
+| step limit 200 ps, default control | 794 | 23.6 | 26.9 mV | within 2044 ps |
 | breakpoints every 50 ps to 12 ns, 1 ns beyond | 1142 | 14.0 | 1.9 mV | within 7.7 ps |
-| breakpoints every 100 ps to 12 ns, 1 ns beyond | 659 | 9.0 | 7.4 mV | within 8.8 ps |
-| step limit 200 ps | 794 | 23.6 | 26.9 mV | within 2044 ps |
-| step limit 1 ns | 204 | 8.3 | 36.6 mV | within 3009 ps |
 
-The crossing of 1.45 V lies in the slow tail, where a shift of a few ps is a small share of its time. ngspice's own step control alone misplaces the fast part of the edge by tens of mV, and breakpoints every 50 ps keep it within 2 mV.
+The tightened full run lies within 0.07 mV of the 20 ps run at the join at 20 ns. It is not used for the fast part, because its samples are spaced unevenly, and the hand check of Ku and Kd (section 8) then gave 0.035 against 0.0035 at the uniform step. Breakpoints every 20 or 50 ps gave 0.024 and 0.147 in the same check, because ngspice restarts each breakpoint with small first-order steps.
 
 The typ, min and max columns of a waveform share one time column, and so do the two fixtures of an edge. The runs of both fixtures at the three corners are merged from time zero onto the union of their samples and decimated together under the local bound of the I-V tables (0.5% of the value, with a floor of 0.5% of the smallest swing), at most 1000 rows. A shared column keeps the intervals of both waveforms aligned, which the solver of section 7.2 needs.
 
@@ -131,11 +132,11 @@ The rule check holds the first and last row of each waveform column to the DC le
 
 ## 6 Input thresholds
 
-The pad is swept from 0 V to Vio at 5 mV with the driver off and the input buffer enabled, and IN is observed. The rising trip point is the pad voltage at which IN crosses Vcore/2 on that sweep. The falling trip point is read from the falling ramp of C_comp (section 4), which runs from Vio to 0 V in 2 us with the same bias, over the ramp alone. A falling DC sweep from Vio was used at first, and at ff_m55 it did not converge near the trip point (gmin and source stepping failed), while the transient ramp converges at every step. The sweep and the ramp must run in the stated directions and IN must rise with the pad, or the extraction fails.
+The pad is swept from 0 V to Vio at 5 mV with the driver off and the input buffer enabled, and IN is observed. The rising trip point is the pad voltage at which IN crosses Vcore/2 on that sweep. The falling trip point is read from a transient ramp of the pad from Vio to 0 V in 2 us, the pad source of C_comp (section 4) without its hold, with a step limit of 2 ns, so that the pad moves by at most 3.6 mV in a step. A falling DC sweep from Vio was used at first, and at ff_m55 it did not converge near the trip point (gmin and source stepping failed), while the transient ramp converges at every step. The sweep and the ramp must run in the stated directions and IN must rise with the pad, or the extraction fails.
 
-The table below compares the falling trip points of the two methods at the corners where the DC sweep converged, from the runs of `oblique-trace characterise --config config/ci.toml` of 2026-12-20 with the 10 mV sweep. The DC sweep resolves its trip to a step of 10 mV, because IN switches between two swept points, and the ramp lies within one such step of it.
+The table below compares the falling trip points of the DC sweep with those of the C_comp ramp itself (10 ns steps), at the corners where the DC sweep converged, from the runs of `oblique-trace characterise --config config/ci.toml` of 2026-12-20 with the 10 mV sweep. The DC sweep resolves its trip to a step of 10 mV, because IN switches between two swept points, and the ramp lies within one such step of it. The ramp at 2 ns steps replaced the C_comp ramp because the hand check of section 8 needs a finer step than 16.5 mV.
 
-| Corner | Falling DC sweep | Falling ramp, gpio_strong | Falling ramp, gpio_input |
+| Corner | Falling DC sweep | Falling C_comp ramp, gpio_strong | Falling C_comp ramp, gpio_input |
 |---|---|---|---|
 | tt | 1.315 V | 1.3044 V | 1.3106 V |
 | ss | 1.235 V | 1.2289 V | 1.2290 V |
@@ -172,7 +173,7 @@ The [Ramp]-only playback uses the same deck with Ku and Kd as straight ramps ove
 
 ### 7.3 Unseen nets and crossing times
 
-The nets are listed in `config/nets.toml`, and each follows the package of the corner, whose column `config/package.toml` gives for each corner (typ at tt). The package is R_pkg and L_pkg in series from the die pad to the pin, with C_pkg at the pin. The file under test never sets it, so the transistor runs stay the same under a fault and are found in the cache.
+The nets are listed in `config/nets.toml`, and each follows the package of the corner, whose column `config/package.toml` gives for each corner (typ at tt, min at ss, max at ff and ff_m55). The package is R_pkg and L_pkg in series from the die pad to the pin, with C_pkg at the pin. The file under test never sets it, so the transistor runs stay the same under a fault and are found in the cache.
 
 | Net | Load behind the package |
 |---|---|
@@ -182,11 +183,11 @@ The nets are listed in `config/nets.toml`, and each follows the package of the c
 | rc_long | an RC ladder of 1 kohm and 20 pF in 20 sections, then 2 pF |
 | cap_10p | 10 pF |
 
-All nets hang from the pin in one deck, each behind a selector resistor that `alter` sets to 1 mohm for the net in use and 1 Tohm for the rest. The transistor pad is loaded once a corner and model, and each point sets OUT's edge, the input source and every selector, so no point depends on the one before. The input model is driven through series_10cm from a 50 ohm source that steps from 0 V to Vio, or back, in 100 ps, and its pad is the far end. Windows and step limits follow the rule of section 5.
+All nets hang from the pin in one deck, each behind a selector resistor that `alter` sets to 1 mohm for the net in use and 1 Tohm for the rest. The transistor pad is loaded once a corner and model, and each point sets OUT's edge, the input source and every selector, so no point depends on the one before. The input model is driven through series_10cm from a 50 ohm source that steps from 0 V to Vio, or back, in 100 ps, and its pad is the far end. Windows follow the rule of section 5, and the transistor and behavioural runs of a net both use the step rule of its full run (tightened error control, 1 ns limit), which lay within 2 ps of the 20 ps rule at the crossings of the fast edge in the comparison of section 5.
 
 For each net and edge, the threshold lies midway between the first and last samples of the transistor run's far end, and both runs are timed from OUT's 50% time, or the source's for an input, to the first crossing of that threshold. The transistor run must settle to 0.1% of its swing over the last 5% of its window. crossing_ratio is abs(t_model - t_spice) / max(0.05 t_spice, 2 ps), the worst over nets, edges and models. The crossing errors are printed as a histogram for the corner.
 
-CI plays back series_10cm and open_30cm for gpio_strong and series_10cm for gpio_input. `make models` plays back all five nets. gpio_strong misses crossing_ratio on mid_term, so that net is left out of the CI sample and stands on the pending list with its figures (`brief:net_mid_term`).
+`signoff` runs the bench at the four corners side by side. At each corner the bench plays back every file whose [Source] names the corner: both files at tt and ss, `sky130_gpio.ibs` alone at ff and `sky130_gpio_m55.ibs` alone at ff_m55. CI plays back series_10cm and open_30cm for gpio_strong and series_10cm for gpio_input. `make models` plays back all five nets. gpio_strong misses crossing_ratio on mid_term, so that net is left out of the CI sample and stands on the pending list with its figures (`brief:net_mid_term`).
 
 ## 8 Hand checks
 
@@ -196,7 +197,7 @@ The figures are compared with hand calculations by the tests listed below.
 |---|---|---|
 | I-V split and sign | a pad of a 50 ohm pull-down, a 40 ohm pull-up and diode-law clamps, whose currents are known in closed form | `tests/hand_check.rs` |
 | C_comp | a plain 2 pF capacitor at the same pad, and a synthetic 2 pF ramp with leakage | `tests/hand_check.rs`, `ccomp` unit tests |
-| Vinl and Vinh | an ideal hysteresis buffer with unequal trip points that differ at each corner | `thresholds` unit tests |
+| Vinl and Vinh | an ideal hysteresis buffer with unequal trip points that differ at each corner; the hand pad's comparator, whose feedback gives it folds at 1.5517 V and 1.7483 V in closed form, within 0.01 V | `thresholds` unit tests, `tests/hand_check.rs` |
 | iv_error_pct, C_comp by ramp | a 50 ohm table against closed-form points, a table off by a factor of 2, a 2 pF ramp with a swapped sign | `figures` unit tests |
 | junction share of C_comp | the area, sidewall and gate-edge junction capacitance of one extracted pull-down drain (AD = 3.875 um2, PD = 6.55 um, W = 5 um) from the kit's BSIM4 parameters at 25 C, against an AC of that device with and without its AD and PD at 0.5, 1.65 and 3.3 V, within 0.1%; a doubled area, swapped sidewall and gate-edge coefficients, a twice-counted gate edge and missing temperature terms all fail | `tests/junction_cap.rs` |
 | Ku and Kd | the hand pad's driver switches 0.5 ns after OUT over OUT's 100 ps edge; the solved Ku and Kd of both edges against the mean of that known ramp over each interval, within 0.01, and within 0.1 in an interval that holds a corner of the ramp, which the run resolves to one 20 ps step | `tests/hand_check.rs` |
