@@ -3,7 +3,7 @@ Design review findings
 
 The table below holds the findings of the design review of the architecture
 (R1 to R12), the cases of the second review of the plan that held for it
-(S1 to S5), and the findings of the project's own runs (F1 to F11). Each row gives the failing case, its severity, the fix or the
+(S1 to S5), and the findings of the project's own runs (F1 to F12). Each row gives the failing case, its severity, the fix or the
 reason for none, and the test or run that covers it. A part that is not built
 yet is named as such and stands on ``signoff/pending``.
 
@@ -278,3 +278,17 @@ yet is named as such and stands on ``signoff/pending``.
        the hold.
      - ``ccomp`` unit test of a ringing and a drifting current; ccomp_error_pct
        at every corner in CI.
+   * - F12
+     - Three clamp knees at 25, 100 and -55 C do not fit in 100 rows under
+       the local bound at a 5 mV sweep: the [POWER Clamp] of gpio_strong with
+       tt, ss and ff_m55 needs 101 rows, both by a greedy pass and by the
+       fewest-row decimation.
+     - medium
+     - The decimation keeps the fewest rows that hold the bound (slope
+       windows, checked point by point), and a model whose table still
+       needs more than 100 rows is left out of that file and named in its
+       [Notes]; gpio_strong is left out of ``sky130_gpio_m55.ibs``.
+     - ``decimate`` unit tests (fewest rows against a greedy pass, the row
+       limit error); ``flow`` unit test of the reason; ``brief:m55_gpio_strong``
+       on ``signoff/pending``.
+

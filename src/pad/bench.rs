@@ -29,7 +29,7 @@ pub const TAIL_STEP: f64 = 1e-9;
 /// Window and uniform step limit of the fast run of a waveform edge, a fifth
 /// of OUT's edge, which the switching coefficients are solved from
 pub const FAST_WINDOW: f64 = 20e-9;
-pub const FAST_STEP: f64 = OUT_EDGE / 5.0;
+pub const FAST_STEP: f64 = 20e-12;
 
 /// Renders the pad bias deck around a prepared netlist, with OUT's source
 /// and the lines that load the pad.

@@ -8,7 +8,7 @@ use std::path::Path;
 use anyhow::{Context, Result, anyhow, bail};
 use serde::Deserialize;
 
-use crate::pad::bench::TAIL_STEP;
+use crate::pad::bench::{FAST_STEP, FAST_WINDOW, TAIL_STEP};
 
 // ---------------------------------------------------------------------------
 // Method constants
@@ -42,6 +42,7 @@ pub const FLIGHT_MULTIPLE: f64 = 20.0;
 pub const TIGHT_OPTIONS: &str = "option trtol=1 reltol=1e-4";
 pub const DEFAULT_OPTIONS: &str = "option trtol=7 reltol=1e-3";
 pub const MAX_STEPS: f64 = 20000.0;
+pub const FAST_MULTIPLE: f64 = 4.0;
 
 // ---------------------------------------------------------------------------
 // Configuration
@@ -379,6 +380,20 @@ pub fn window(elmore: f64, flight: f64) -> Result<f64> {
     Ok(DRIVER_ALLOWANCE + ELMORE_MULTIPLE * elmore + FLIGHT_MULTIPLE * flight)
 }
 
+/// Window of the fast run of a net edge, which must hold the far end's
+/// crossing: the fast run of a waveform plus four Elmore delays and four
+/// one-way flights.
+pub fn fast_window(elmore: f64, flight: f64) -> Result<f64> {
+    if !(elmore >= 0.0 && flight >= 0.0 && elmore.is_finite() && flight.is_finite()) {
+        bail!("time constants {elmore} s and {flight} s are not finite and positive");
+    }
+    let window = FAST_WINDOW + FAST_MULTIPLE * (elmore + flight);
+    if window / FAST_STEP > MAX_STEPS {
+        bail!("a fast run of {window:e} s holds more than {MAX_STEPS} steps of {FAST_STEP:e} s");
+    }
+    Ok(window)
+}
+
 /// Fails a run whose window holds more than MAX_STEPS steps of TAIL_STEP.
 pub fn check_steps(window: f64) -> Result<()> {
     if !(window > 0.0 && window.is_finite()) {
@@ -443,6 +458,16 @@ mod tests {
         assert!((w - (300e-9 + 10e-9 + 40e-9)).abs() < 1e-18);
         assert!(window(f64::NAN, 0.0).is_err());
         assert!(window(0.0, -1e-9).is_err());
+    }
+
+    #[test]
+    fn fast_window_follows_the_net() {
+        assert!((fast_window(0.0, 0.0).unwrap() - 20e-9).abs() < 1e-18);
+        assert!((fast_window(2e-9, 1e-9).unwrap() - 32e-9).abs() < 1e-18);
+        // 400 ns is 20000 steps of 20 ps: just inside, and just past
+        assert!(fast_window(95e-9 - 1e-12, 0.0).is_ok());
+        assert!(fast_window(95e-9 + 1e-12, 0.0).is_err());
+        assert!(fast_window(f64::NAN, 0.0).is_err());
     }
 
     #[test]

@@ -11,7 +11,7 @@ use super::driver;
 use super::nets::{self, Net, NetsFile};
 use crate::characterise::waveform;
 use crate::ibis::model::{Column, Model, ModelType};
-use crate::pad::bench::{OUT_DELAY, OUT_EDGE, OUTPUT_STEP, TAIL_STEP, analysis, edge_point, out_reference};
+use crate::pad::bench::{FAST_STEP, OUT_DELAY, OUT_EDGE, OUTPUT_STEP, TAIL_STEP, analysis, edge_point, out_reference};
 use crate::pad::corners::Corner;
 use crate::pad::modes::{self, Mode};
 use crate::spice::session::{Point, Vectors};
@@ -32,6 +32,7 @@ pub struct Run {
     pub rising: bool,
     pub far: String,
     pub window: f64,
+    pub fast_window: f64,
 }
 
 fn edge_name(rising: bool) -> &'static str {
@@ -46,6 +47,7 @@ pub fn runs(file: &NetsFile, chosen: &[&Net], package: (f64, f64, f64), input: b
         let (elmore, flight) = nets::time_constants(net, &file.trace, package);
         let window = nets::window(elmore, flight).with_context(|| format!("net {}", net.name))?;
         nets::check_steps(window).with_context(|| format!("net {}", net.name))?;
+        let fast_window = nets::fast_window(elmore, flight)?;
         for rising in [true, false] {
             runs.push(Run {
                 label: format!("{}_{}", net.name, edge_name(rising)),
@@ -53,6 +55,7 @@ pub fn runs(file: &NetsFile, chosen: &[&Net], package: (f64, f64, f64), input: b
                 rising,
                 far: if input { "pad".into() } else { nets::far_end(net, &file.trace).to_lowercase() },
                 window,
+                fast_window,
             });
         }
     }
@@ -68,39 +71,49 @@ fn flat_drive() -> String {
     format!("alter @{}[pulse] = [ 0 0 {OUT_DELAY:e} {OUT_EDGE:e} {OUT_EDGE:e} 1 2 ]", nets::INPUT_SOURCE)
 }
 
-fn tran(root: &Path, run: &Run) -> Result<String> {
-    let stop = OUT_DELAY + OUT_EDGE + run.window;
-    analysis(
-        root,
-        "edge_tran.sp",
-        &[("step", format!("{OUTPUT_STEP:e}")), ("stop", format!("{stop:e}")), ("max_step", format!("{TAIL_STEP:e}"))],
-    )
+/// The full run of a net edge, for its final level and settle check, and
+/// the fast run at a uniform step, for its crossing.
+fn tran(root: &Path, run: &Run, fast: bool) -> Result<String> {
+    let (window, step, max_step) = if fast { (run.fast_window, FAST_STEP, FAST_STEP) } else { (run.window, OUTPUT_STEP, TAIL_STEP) };
+    let stop = OUT_DELAY + OUT_EDGE + window;
+    analysis(root, "edge_tran.sp", &[("step", format!("{step:e}")), ("stop", format!("{stop:e}")), ("max_step", format!("{max_step:e}"))])
 }
 
-/// Points of the transistor pad; every point sets OUT, the input source
-/// and every selector, so no point depends on the one before.
+/// The label of the fast run of a net edge.
+pub fn fast_label(label: &str) -> String {
+    format!("{label}_fast")
+}
+
+/// Points of the transistor pad, a full and a fast run for each net edge;
+/// every point sets OUT, the input source and every selector, so no point
+/// depends on the one before.
 pub fn transistor_points(root: &Path, file: &NetsFile, mode: &Mode, corner: &Corner, runs: &[Run]) -> Result<Vec<Point>> {
     let input = mode.model_type == ModelType::Input;
     let mut points = Vec::new();
     for run in runs {
         let saves = vec!["v(out)".to_string(), "v(pad)".to_string(), format!("v({})", run.far), format!("v({})", nets::INPUT_SOURCE_NODE)];
-        if input {
-            let mut alters = modes::alters(mode, corner.vcore, true, false);
-            alters.push(format!("alter @vout[pulse] = [ 0 0 {OUT_DELAY:e} {OUT_EDGE:e} {OUT_EDGE:e} 1 2 ]"));
-            alters.push(drive_alter(run.rising, corner.vio));
-            alters.extend(nets::select_alters(file, None, true));
-            alters.push(nets::TIGHT_OPTIONS.to_string());
-            points.push(Point { label: format!("{}/{}", mode.name, run.label), alters, saves, analysis: tran(root, run)? });
-        } else {
-            let mut extra = vec![flat_drive(), nets::TIGHT_OPTIONS.to_string()];
-            extra.extend(nets::select_alters(file, Some(&run.net), false));
-            points.push(edge_point(root, mode, corner, &run.label, run.rising, extra, saves, run.window, (OUTPUT_STEP, TAIL_STEP))?);
+        for fast in [false, true] {
+            let label = if fast { fast_label(&run.label) } else { run.label.clone() };
+            if input {
+                let mut alters = modes::alters(mode, corner.vcore, true, false);
+                alters.push(format!("alter @vout[pulse] = [ 0 0 {OUT_DELAY:e} {OUT_EDGE:e} {OUT_EDGE:e} 1 2 ]"));
+                alters.push(drive_alter(run.rising, corner.vio));
+                alters.extend(nets::select_alters(file, None, true));
+                alters.push(nets::DEFAULT_OPTIONS.to_string());
+                points.push(Point { label: format!("{}/{label}", mode.name), alters, saves: saves.clone(), analysis: tran(root, run, fast)? });
+            } else {
+                let mut extra = vec![flat_drive(), nets::DEFAULT_OPTIONS.to_string()];
+                extra.extend(nets::select_alters(file, Some(&run.net), false));
+                let (window, steps) = if fast { (run.fast_window, (FAST_STEP, FAST_STEP)) } else { (run.window, (OUTPUT_STEP, TAIL_STEP)) };
+                points.push(edge_point(root, mode, corner, &label, run.rising, extra, saves.clone(), window, steps)?);
+            }
         }
     }
     Ok(points)
 }
 
-/// Points of a behavioural deck, whose switching is fixed in the deck.
+/// Points of a behavioural deck, whose switching is fixed in the deck: the
+/// fast run of each net edge, which its crossing is read from.
 pub fn behavioural_points(root: &Path, file: &NetsFile, name: &str, input: bool, runs: &[Run], vio: f64) -> Result<Vec<Point>> {
     runs.iter()
         .map(|run| {
@@ -112,12 +125,12 @@ pub fn behavioural_points(root: &Path, file: &NetsFile, name: &str, input: bool,
                 alters.push(flat_drive());
                 alters.extend(nets::select_alters(file, Some(&run.net), false));
             }
-            alters.push(nets::TIGHT_OPTIONS.to_string());
+            alters.push(nets::DEFAULT_OPTIONS.to_string());
             Ok(Point {
-                label: format!("{name}/{}", run.label),
+                label: format!("{name}/{}", fast_label(&run.label)),
                 alters,
                 saves: vec!["v(pad)".to_string(), format!("v({})", run.far)],
-                analysis: tran(root, run)?,
+                analysis: tran(root, run, true)?,
             })
         })
         .collect()
@@ -186,19 +199,23 @@ pub struct Crossing {
     pub ratio: f64,
 }
 
-/// The transistor run's far-end threshold and crossing time, after the
-/// settle check on its last samples.
-pub fn spice_crossing(vectors: &Vectors, far: &str) -> Result<(f64, Direction, f64)> {
-    let time = vectors.real("time")?;
-    let values = vectors.real(&format!("v({far})"))?;
-    let (first, last) = match (values.first(), values.last()) {
+/// The transistor runs' far-end threshold, midway between the fast run's
+/// first sample and the full run's last after the settle check on the full
+/// run, and the fast run's crossing time.
+pub fn spice_crossing(full: &Vectors, fast: &Vectors, far: &str) -> Result<(f64, Direction, f64)> {
+    let name = format!("v({far})");
+    let time = full.real("time")?;
+    let values = full.real(&name)?;
+    let fast_values = fast.real(&name)?;
+    let (first, last) = match (fast_values.first(), values.last()) {
         (Some(f), Some(l)) => (*f, *l),
         _ => bail!("the far end {far} has no samples"),
     };
     waveform::settled_slope(time, values, FAR_SETTLE_SHARE).with_context(|| format!("far end {far}"))?;
     let threshold = crossing::midway(first, last)?;
     let direction = if last > first { Direction::Rising } else { Direction::Falling };
-    let at = crossing::crossing(time, values, threshold, direction, out_reference())?;
+    let at = crossing::crossing(fast.real("time")?, fast_values, threshold, direction, out_reference())
+        .with_context(|| format!("far end {far} in the fast run"))?;
     Ok((threshold, direction, at - out_reference()))
 }
 
@@ -208,8 +225,9 @@ pub fn model_crossing(vectors: &Vectors, far: &str, threshold: f64, direction: D
     Ok(crossing::crossing(time, values, threshold, direction, out_reference())? - out_reference())
 }
 
-pub fn compare(spice: &Vectors, model: &Vectors, far: &str) -> Result<Crossing> {
-    let (threshold, direction, t_spice) = spice_crossing(spice, far)?;
+/// The model's fast run against the transistor's two runs.
+pub fn compare(full: &Vectors, fast: &Vectors, model: &Vectors, far: &str) -> Result<Crossing> {
+    let (threshold, direction, t_spice) = spice_crossing(full, fast, far)?;
     let t_model = model_crossing(model, far, threshold, direction)?;
     Ok(Crossing { spice: t_spice, model: t_model, ratio: crossing::crossing_ratio(t_model, t_spice)? })
 }
@@ -271,13 +289,17 @@ mod tests {
             assert!(p.alters.iter().any(|a| a.starts_with("alter @vdrv[pulse] = [ 0 0 ")));
             assert_eq!(p.alters.iter().filter(|a| a.starts_with("alter rsel_")).count(), f.nets.len() + 1);
         }
+        // a full and a fast run of each edge, the latter at a uniform 20 ps
+        assert_eq!(points.len(), 4);
         assert!(points[0].alters.contains(&"alter @vout[pulse] = [ 0 1.8 1e-9 1e-10 1e-10 1 2 ]".to_string()));
-        assert!(points[1].alters.contains(&"alter @vout[pulse] = [ 1.8 0 1e-9 1e-10 1e-10 1 2 ]".to_string()));
+        assert!(points[1].label.ends_with("_rise_fast") && points[1].analysis.ends_with(" 0 2e-11"), "{} {}", points[1].label, points[1].analysis);
+        assert!(points[2].alters.contains(&"alter @vout[pulse] = [ 1.8 0 1e-9 1e-10 1e-10 1 2 ]".to_string()));
+        assert!(points[2].analysis.ends_with(" 0 1e-9"), "{}", points[2].analysis);
         let input = modes::find("gpio_input").unwrap();
         let r = runs(&f, &f.select("ci", true).unwrap(), (0.2, 2.5e-9, 0.5e-12), true).unwrap();
         let points = transistor_points(root, &f, &input, &corner, &r).unwrap();
         assert!(points[0].alters.contains(&"alter @vdrv[pulse] = [ 0 3.3 1e-9 1e-10 1e-10 1 2 ]".to_string()));
-        assert!(points[1].alters.contains(&"alter @vdrv[pulse] = [ 3.3 0 1e-9 1e-10 1e-10 1 2 ]".to_string()));
+        assert!(points[2].alters.contains(&"alter @vdrv[pulse] = [ 3.3 0 1e-9 1e-10 1e-10 1 2 ]".to_string()));
         assert!(points[0].alters.contains(&"alter voen dc=1.8".to_string()));
     }
 
@@ -312,11 +334,11 @@ mod tests {
     fn crossing_of_an_rc_edge_is_its_delay_plus_ln2_tau() {
         // 1 ns delay, tau 2 ns: 50% at 1 + 1.386 ns from OUT's 50% time
         let spice = rc_run("far_1", 1e-9, 2e-9, true, true);
-        let (threshold, direction, t) = spice_crossing(&spice, "far_1").unwrap();
+        let (threshold, direction, t) = spice_crossing(&spice, &spice, "far_1").unwrap();
         assert!((threshold - 1.7).abs() < 1e-6 && direction == Direction::Rising);
         assert!((t - (1e-9 + 2e-9 * std::f64::consts::LN_2)).abs() < 2e-12, "{t}");
         let falling = rc_run("far_1", 1e-9, 2e-9, false, true);
-        let (_, direction, t_fall) = spice_crossing(&falling, "far_1").unwrap();
+        let (_, direction, t_fall) = spice_crossing(&falling, &falling, "far_1").unwrap();
         assert!(direction == Direction::Falling && (t_fall - t).abs() < 2e-12);
     }
 
@@ -324,19 +346,56 @@ mod tests {
     fn ratio_of_a_late_model_just_past_its_bound() {
         // t_spice 2.386 ns allows 119.3 ps; the model is 110 ps and 130 ps late
         let spice = rc_run("far_1", 1e-9, 2e-9, true, true);
-        let inside = compare(&spice, &rc_run("far_1", 1.11e-9, 2e-9, true, true), "far_1").unwrap();
-        let outside = compare(&spice, &rc_run("far_1", 1.13e-9, 2e-9, true, true), "far_1").unwrap();
+        let inside = compare(&spice, &spice, &rc_run("far_1", 1.11e-9, 2e-9, true, true), "far_1").unwrap();
+        let outside = compare(&spice, &spice, &rc_run("far_1", 1.13e-9, 2e-9, true, true), "far_1").unwrap();
         assert!(inside.ratio < 1.0 && outside.ratio > 1.0, "{} {}", inside.ratio, outside.ratio);
-        let early = compare(&spice, &rc_run("far_1", 0.87e-9, 2e-9, true, true), "far_1").unwrap();
+        let early = compare(&spice, &spice, &rc_run("far_1", 0.87e-9, 2e-9, true, true), "far_1").unwrap();
         assert!(early.ratio > 1.0 && early.model < early.spice);
     }
 
     #[test]
     fn unsettled_far_end_or_a_model_that_never_crosses_fails() {
-        assert!(spice_crossing(&rc_run("far_1", 1e-9, 2e-9, true, false), "far_1").is_err());
+        assert!(spice_crossing(&rc_run("far_1", 1e-9, 2e-9, true, false), &spice_fast(), "far_1").is_err());
         let spice = rc_run("far_1", 1e-9, 2e-9, true, true);
         let stuck = rc_run("far_1", 1e-9, 2e-9, false, true);
-        assert!(compare(&spice, &stuck, "far_1").is_err(), "a falling model never crosses the rising threshold");
-        assert!(compare(&spice, &spice, "far_2").is_err(), "missing far-end vector");
+        assert!(compare(&spice, &spice, &stuck, "far_1").is_err(), "a falling model never crosses the rising threshold");
+        assert!(compare(&spice, &spice, &spice, "far_2").is_err(), "missing far-end vector");
+    }
+
+    fn spice_fast() -> Vectors {
+        rc_run("far_1", 1e-9, 2e-9, true, true)
+    }
+
+    /// The first `count` samples of a run, as a fast run of that length.
+    fn cut(vectors: &Vectors, count: usize) -> Vectors {
+        use crate::spice::session::Vector;
+        let vectors = vectors
+            .vectors
+            .iter()
+            .map(|(name, v)| match v {
+                Vector::Real(x) => (name.clone(), Vector::Real(x[..count].to_vec())),
+                other => (name.clone(), other.clone()),
+            })
+            .collect();
+        Vectors { vectors }
+    }
+
+    #[test]
+    fn threshold_joins_the_fast_start_and_the_full_end() {
+        // a full run from 0.2 V to 3.2 V, a fast run of its first 20 ns
+        let full = rc_run("far_1", 1e-9, 2e-9, true, true);
+        let fast = cut(&full, 401);
+        let (threshold, _, t) = spice_crossing(&full, &fast, "far_1").unwrap();
+        assert!((threshold - 1.7).abs() < 1e-6);
+        assert!((t - (1e-9 + 2e-9 * std::f64::consts::LN_2)).abs() < 2e-12, "{t}");
+
+        // the fast run's start and the full run's end set it, in either sense
+        let falling = rc_run("far_1", 1e-9, 2e-9, false, true);
+        let (threshold, direction, _) = spice_crossing(&falling, &cut(&falling, 401), "far_1").unwrap();
+        assert!((threshold - 1.7).abs() < 1e-6 && direction == Direction::Falling);
+
+        // a fast run that ends before the crossing fails
+        let short = cut(&full, 30);
+        assert!(spice_crossing(&full, &short, "far_1").is_err());
     }
 }

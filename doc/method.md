@@ -11,7 +11,7 @@ The table below lists what is built in this release.
 | Part | State |
 |---|---|
 | netlist | the kit's schematic netlist; a C-only extraction of the kit layout by Magic for comparison runs |
-| corners | tt (typ), ss (min) and ff (max) in `sky130_gpio.ibs`; tt, ss and ff_m55 (max, -55 C) in `sky130_gpio_m55.ibs` (section 6.1) |
+| corners | tt (typ), ss (min) and ff (max) in `sky130_gpio.ibs`; tt, ss and ff_m55 (max, -55 C) in `sky130_gpio_m55.ibs` (section 10) |
 | drive modes | gpio_strong (DM = 110, SLOW = 0) and gpio_input (DM = 001, Model_type Input) |
 | keywords | every File Header, Component and Model keyword of the IBIS keyword overview, with [Ramp], two [Rising Waveform] and [Falling Waveform] each for gpio_strong, and [Model Spec] |
 | verification | iv_error_pct, iv_local_error_pct, ccomp_error_pct, crossing_ratio on unseen nets (with the [Ramp]-only ratio beside it), kit_ccomp_error_pct (printed without a bound) |
@@ -210,3 +210,18 @@ The figures are compared with hand calculations by the tests listed below.
 ## 9 Measured figures
 
 The figures of the waveforms and the playback on the unseen nets are given in `reports/tt_playback.md`, those of the I-V tables and C_comp of the first release in `reports/tt_gpio_strong.md`, and those of the extraction in `reports/extracted_netlist.md`, each with the run that made it.
+
+## 10 The -55 C file
+
+`sky130_gpio_m55.ibs` holds the models of `sky130_gpio.ibs` with the columns tt, ss and ff_m55. ff_m55 is the ff corner (1.95 V, Vio 3.60 V, low resistors and capacitors) at -55 C, below -40 C, the lowest temperature at which the kit publishes a corner. The kit's device models are used there as they are, so the max column is an extrapolation of them. The file's [Notes] say so, and its [Temperature Range] gives -55 C in the max column. The kit has no Liberty view of the pad below -40 C, so the playback bench prints no kit_ccomp_error_pct at ff_m55 and states that reason.
+
+gpio_strong is left out of this file. Its [POWER Clamp] with the columns tt, ss and ff_m55 needs 101 rows under the local bound of section 3, one more than IBIS allows, because the three clamp knees lie apart at 25, 100 and -55 C. With tt, ss and ff it fits in 99 rows. The file therefore holds gpio_input alone, and the row stands on the pending list (`brief:m55_gpio_strong`).
+
+The table below gives, for gpio_strong, the change from ff to ff_m55 of three figures, from the summary lines of `oblique-trace characterise --config config/ci.toml` of 2026-12-20. The rising 20 to 80% time ends in the slow part of the edge at these corners, so it moves more than the current of the driver.
+
+| Figure | ff (-40 C) | ff_m55 (-55 C) | Change |
+|---|---|---|---|
+| [Pulldown] current at Vio (3.60 V) | 103.07 mA | 105.75 mA | +2.6% |
+| C_comp | 0.6205 pF | 0.6195 pF | -0.16% |
+| rising 20 to 80% time into 50 ohm to ground | 5.258 ns | 3.624 ns | -31.1% |
+
