@@ -9,16 +9,13 @@ use anyhow::{Context, Result, anyhow, bail};
 use super::crossing::{self, Direction};
 use super::driver;
 use super::nets::{self, Net, NetsFile};
-use crate::characterise::waveform;
 use crate::ibis::model::{Column, Model, ModelType};
-use crate::pad::bench::{FAST_STEP, OUT_DELAY, OUT_EDGE, OUTPUT_STEP, TAIL_STEP, analysis, edge_point, out_reference};
+use crate::pad::bench::{FAST_STEP, OUT_DELAY, OUT_EDGE, analysis, edge_point, out_reference};
 use crate::pad::corners::Corner;
 use crate::pad::modes::{self, Mode};
 use crate::spice::session::{Point, Vectors};
 use crate::spice::worker::Job;
 
-/// The far end settles within this share of its swing over the window's tail
-pub const FAR_SETTLE_SHARE: f64 = 0.001;
 
 // ---------------------------------------------------------------------------
 // Runs
@@ -31,7 +28,6 @@ pub struct Run {
     pub net: String,
     pub rising: bool,
     pub far: String,
-    pub window: f64,
     pub fast_window: f64,
 }
 
@@ -45,16 +41,13 @@ pub fn runs(file: &NetsFile, chosen: &[&Net], package: (f64, f64, f64), input: b
     let mut runs = Vec::new();
     for net in chosen {
         let (elmore, flight) = nets::time_constants(net, &file.trace, package);
-        let window = nets::window(elmore, flight).with_context(|| format!("net {}", net.name))?;
-        nets::check_steps(window).with_context(|| format!("net {}", net.name))?;
-        let fast_window = nets::fast_window(elmore, flight)?;
+        let fast_window = nets::fast_window(elmore, flight).with_context(|| format!("net {}", net.name))?;
         for rising in [true, false] {
             runs.push(Run {
                 label: format!("{}_{}", net.name, edge_name(rising)),
                 net: net.name.clone(),
                 rising,
                 far: if input { "pad".into() } else { nets::far_end(net, &file.trace).to_lowercase() },
-                window,
                 fast_window,
             });
         }
@@ -71,49 +64,68 @@ fn flat_drive() -> String {
     format!("alter @{}[pulse] = [ 0 0 {OUT_DELAY:e} {OUT_EDGE:e} {OUT_EDGE:e} 1 2 ]", nets::INPUT_SOURCE)
 }
 
-/// The full run of a net edge, for its final level and settle check, and
-/// the fast run at a uniform step, for its crossing.
-fn tran(root: &Path, run: &Run, fast: bool) -> Result<String> {
-    let (window, step, max_step) = if fast { (run.fast_window, FAST_STEP, FAST_STEP) } else { (run.window, OUTPUT_STEP, TAIL_STEP) };
-    let stop = OUT_DELAY + OUT_EDGE + window;
-    analysis(root, "edge_tran.sp", &[("step", format!("{step:e}")), ("stop", format!("{stop:e}")), ("max_step", format!("{max_step:e}"))])
+/// The fast run of a net edge at a uniform step, which its crossing is read from.
+fn tran(root: &Path, run: &Run) -> Result<String> {
+    let stop = OUT_DELAY + OUT_EDGE + run.fast_window;
+    analysis(root, "edge_tran.sp", &[("step", format!("{FAST_STEP:e}")), ("stop", format!("{stop:e}")), ("max_step", format!("{FAST_STEP:e}"))])
 }
 
-/// The label of the fast run of a net edge.
-pub fn fast_label(label: &str) -> String {
-    format!("{label}_fast")
+/// The label of the final level of a net edge.
+pub fn final_label(label: &str) -> String {
+    format!("{label}_final")
 }
 
-/// Points of the transistor pad, a full and a fast run for each net edge;
-/// every point sets OUT, the input source and every selector, so no point
-/// depends on the one before.
+/// Points of the transistor pad: for each net edge the fast run and the
+/// operating point with the drive at its final value; every point sets OUT,
+/// the input source and every selector, so no point depends on the one before.
 pub fn transistor_points(root: &Path, file: &NetsFile, mode: &Mode, corner: &Corner, runs: &[Run]) -> Result<Vec<Point>> {
     let input = mode.model_type == ModelType::Input;
     let mut points = Vec::new();
     for run in runs {
         let saves = vec!["v(out)".to_string(), "v(pad)".to_string(), format!("v({})", run.far), format!("v({})", nets::INPUT_SOURCE_NODE)];
-        for fast in [false, true] {
-            let label = if fast { fast_label(&run.label) } else { run.label.clone() };
-            if input {
-                let mut alters = modes::alters(mode, corner.vcore, true, false);
-                alters.push(format!("alter @vout[pulse] = [ 0 0 {OUT_DELAY:e} {OUT_EDGE:e} {OUT_EDGE:e} 1 2 ]"));
-                alters.push(drive_alter(run.rising, corner.vio));
-                alters.extend(nets::select_alters(file, None, true));
-                alters.push(nets::DEFAULT_OPTIONS.to_string());
-                points.push(Point { label: format!("{}/{label}", mode.name), alters, saves: saves.clone(), analysis: tran(root, run, fast)? });
-            } else {
-                let mut extra = vec![flat_drive(), nets::DEFAULT_OPTIONS.to_string()];
-                extra.extend(nets::select_alters(file, Some(&run.net), false));
-                let (window, steps) = if fast { (run.fast_window, (FAST_STEP, FAST_STEP)) } else { (run.window, (OUTPUT_STEP, TAIL_STEP)) };
-                points.push(edge_point(root, mode, corner, &label, run.rising, extra, saves.clone(), window, steps)?);
-            }
+        let last = |level: f64| if run.rising { level } else { 0.0 };
+        if input {
+            let mut alters = modes::alters(mode, corner.vcore, true, false);
+            alters.push(format!("alter @vout[pulse] = [ 0 0 {OUT_DELAY:e} {OUT_EDGE:e} {OUT_EDGE:e} 1 2 ]"));
+            alters.extend(nets::select_alters(file, None, true));
+            alters.push(nets::DEFAULT_OPTIONS.to_string());
+            let mut fast = alters.clone();
+            fast.push(drive_alter(run.rising, corner.vio));
+            fast.push(format!("alter {} dc=0", nets::INPUT_SOURCE));
+            points.push(Point { label: format!("{}/{}", mode.name, run.label), alters: fast, saves: saves.clone(), analysis: tran(root, run)? });
+            let mut settled = alters;
+            settled.push(flat_at(nets::INPUT_SOURCE, last(corner.vio)));
+            settled.push(format!("alter {} dc={}", nets::INPUT_SOURCE, last(corner.vio)));
+            points.push(Point {
+                label: format!("{}/{}", mode.name, final_label(&run.label)),
+                alters: settled,
+                saves,
+                analysis: analysis(root, "final_op.sp", &[])?,
+            });
+        } else {
+            let mut extra = vec![flat_drive(), format!("alter {} dc=0", nets::INPUT_SOURCE), nets::DEFAULT_OPTIONS.to_string()];
+            extra.extend(nets::select_alters(file, Some(&run.net), false));
+            points.push(edge_point(root, mode, corner, &run.label, run.rising, extra.clone(), saves.clone(), run.fast_window, (FAST_STEP, FAST_STEP))?);
+            let mut settled = modes::alters(mode, corner.vcore, false, run.rising);
+            settled.push(flat_at("vout", last(corner.vcore)));
+            settled.extend(extra);
+            points.push(Point {
+                label: format!("{}/{}", mode.name, final_label(&run.label)),
+                alters: settled,
+                saves,
+                analysis: analysis(root, "final_op.sp", &[])?,
+            });
         }
     }
     Ok(points)
 }
 
+fn flat_at(source: &str, level: f64) -> String {
+    format!("alter @{source}[pulse] = [ {level} {level} {OUT_DELAY:e} {OUT_EDGE:e} {OUT_EDGE:e} 1 2 ]")
+}
+
 /// Points of a behavioural deck, whose switching is fixed in the deck: the
-/// fast run of each net edge, which its crossing is read from.
+/// fast run of each net edge.
 pub fn behavioural_points(root: &Path, file: &NetsFile, name: &str, input: bool, runs: &[Run], vio: f64) -> Result<Vec<Point>> {
     runs.iter()
         .map(|run| {
@@ -127,10 +139,10 @@ pub fn behavioural_points(root: &Path, file: &NetsFile, name: &str, input: bool,
             }
             alters.push(nets::DEFAULT_OPTIONS.to_string());
             Ok(Point {
-                label: format!("{name}/{}", fast_label(&run.label)),
+                label: format!("{name}/{}", run.label),
                 alters,
                 saves: vec!["v(pad)".to_string(), format!("v({})", run.far)],
-                analysis: tran(root, run, true)?,
+                analysis: tran(root, run)?,
             })
         })
         .collect()
@@ -199,19 +211,17 @@ pub struct Crossing {
     pub ratio: f64,
 }
 
-/// The transistor runs' far-end threshold, midway between the fast run's
-/// first sample and the full run's last after the settle check on the full
-/// run, and the fast run's crossing time.
-pub fn spice_crossing(full: &Vectors, fast: &Vectors, far: &str) -> Result<(f64, Direction, f64)> {
+/// The transistor's far-end threshold, midway between the fast run's first
+/// sample and the operating point with the drive at its final value, and
+/// the fast run's crossing time.
+pub fn spice_crossing(settled: &Vectors, fast: &Vectors, far: &str) -> Result<(f64, Direction, f64)> {
     let name = format!("v({far})");
-    let time = full.real("time")?;
-    let values = full.real(&name)?;
     let fast_values = fast.real(&name)?;
-    let (first, last) = match (fast_values.first(), values.last()) {
-        (Some(f), Some(l)) => (*f, *l),
-        _ => bail!("the far end {far} has no samples"),
+    let first = *fast_values.first().ok_or_else(|| anyhow!("the far end {far} has no samples"))?;
+    let last = match settled.real(&name)? {
+        [level] => *level,
+        other => bail!("the final level of {far} holds {} values, not one", other.len()),
     };
-    waveform::settled_slope(time, values, FAR_SETTLE_SHARE).with_context(|| format!("far end {far}"))?;
     let threshold = crossing::midway(first, last)?;
     let direction = if last > first { Direction::Rising } else { Direction::Falling };
     let at = crossing::crossing(fast.real("time")?, fast_values, threshold, direction, out_reference())
@@ -225,9 +235,9 @@ pub fn model_crossing(vectors: &Vectors, far: &str, threshold: f64, direction: D
     Ok(crossing::crossing(time, values, threshold, direction, out_reference())? - out_reference())
 }
 
-/// The model's fast run against the transistor's two runs.
-pub fn compare(full: &Vectors, fast: &Vectors, model: &Vectors, far: &str) -> Result<Crossing> {
-    let (threshold, direction, t_spice) = spice_crossing(full, fast, far)?;
+/// The model's fast run against the transistor's fast run and final level.
+pub fn compare(settled: &Vectors, fast: &Vectors, model: &Vectors, far: &str) -> Result<Crossing> {
+    let (threshold, direction, t_spice) = spice_crossing(settled, fast, far)?;
     let t_model = model_crossing(model, far, threshold, direction)?;
     Ok(Crossing { spice: t_spice, model: t_model, ratio: crossing::crossing_ratio(t_model, t_spice)? })
 }
@@ -270,7 +280,7 @@ mod tests {
         assert_eq!(r[0].label, "mid_term_rise");
         assert_eq!(r[1].label, "mid_term_fall");
         assert_eq!(r[5].far, "open_30cm_60");
-        assert!(r[4].window > r[0].window, "open_30cm waits longer than mid_term");
+        assert!(r[4].fast_window > r[0].fast_window, "open_30cm waits longer than mid_term");
         let input = runs(&f, &f.select("ci", true).unwrap(), (0.2, 2.5e-9, 0.5e-12), true).unwrap();
         assert_eq!(input.len(), 2);
         assert_eq!(input[0].far, "pad");
@@ -289,17 +299,21 @@ mod tests {
             assert!(p.alters.iter().any(|a| a.starts_with("alter @vdrv[pulse] = [ 0 0 ")));
             assert_eq!(p.alters.iter().filter(|a| a.starts_with("alter rsel_")).count(), f.nets.len() + 1);
         }
-        // a full and a fast run of each edge, the latter at a uniform 20 ps
+        // a fast run of each edge at a uniform 20 ps, and its final level with OUT held there
         assert_eq!(points.len(), 4);
         assert!(points[0].alters.contains(&"alter @vout[pulse] = [ 0 1.8 1e-9 1e-10 1e-10 1 2 ]".to_string()));
-        assert!(points[1].label.ends_with("_rise_fast") && points[1].analysis.ends_with(" 0 2e-11"), "{} {}", points[1].label, points[1].analysis);
+        assert!(points[0].analysis.ends_with(" 0 2e-11"), "{}", points[0].analysis);
+        assert!(points[1].label.ends_with("_rise_final") && points[1].analysis == "op", "{} {}", points[1].label, points[1].analysis);
+        assert!(points[1].alters.contains(&"alter vout dc=1.8".to_string()));
+        assert!(points[1].alters.contains(&"alter @vout[pulse] = [ 1.8 1.8 1e-9 1e-10 1e-10 1 2 ]".to_string()));
         assert!(points[2].alters.contains(&"alter @vout[pulse] = [ 1.8 0 1e-9 1e-10 1e-10 1 2 ]".to_string()));
-        assert!(points[2].analysis.ends_with(" 0 1e-9"), "{}", points[2].analysis);
+        assert!(points[3].alters.contains(&"alter vout dc=0".to_string()));
         let input = modes::find("gpio_input").unwrap();
         let r = runs(&f, &f.select("ci", true).unwrap(), (0.2, 2.5e-9, 0.5e-12), true).unwrap();
         let points = transistor_points(root, &f, &input, &corner, &r).unwrap();
         assert!(points[0].alters.contains(&"alter @vdrv[pulse] = [ 0 3.3 1e-9 1e-10 1e-10 1 2 ]".to_string()));
         assert!(points[2].alters.contains(&"alter @vdrv[pulse] = [ 3.3 0 1e-9 1e-10 1e-10 1 2 ]".to_string()));
+        assert!(points[1].alters.contains(&"alter vdrv dc=3.3".to_string()) && points[3].alters.contains(&"alter vdrv dc=0".to_string()));
         assert!(points[0].alters.contains(&"alter voen dc=1.8".to_string()));
     }
 
@@ -334,11 +348,11 @@ mod tests {
     fn crossing_of_an_rc_edge_is_its_delay_plus_ln2_tau() {
         // 1 ns delay, tau 2 ns: 50% at 1 + 1.386 ns from OUT's 50% time
         let spice = rc_run("far_1", 1e-9, 2e-9, true, true);
-        let (threshold, direction, t) = spice_crossing(&spice, &spice, "far_1").unwrap();
+        let (threshold, direction, t) = spice_crossing(&settled(&spice), &spice, "far_1").unwrap();
         assert!((threshold - 1.7).abs() < 1e-6 && direction == Direction::Rising);
         assert!((t - (1e-9 + 2e-9 * std::f64::consts::LN_2)).abs() < 2e-12, "{t}");
         let falling = rc_run("far_1", 1e-9, 2e-9, false, true);
-        let (_, direction, t_fall) = spice_crossing(&falling, &falling, "far_1").unwrap();
+        let (_, direction, t_fall) = spice_crossing(&settled(&falling), &falling, "far_1").unwrap();
         assert!(direction == Direction::Falling && (t_fall - t).abs() < 2e-12);
     }
 
@@ -346,20 +360,20 @@ mod tests {
     fn ratio_of_a_late_model_just_past_its_bound() {
         // t_spice 2.386 ns allows 119.3 ps; the model is 110 ps and 130 ps late
         let spice = rc_run("far_1", 1e-9, 2e-9, true, true);
-        let inside = compare(&spice, &spice, &rc_run("far_1", 1.11e-9, 2e-9, true, true), "far_1").unwrap();
-        let outside = compare(&spice, &spice, &rc_run("far_1", 1.13e-9, 2e-9, true, true), "far_1").unwrap();
+        let inside = compare(&settled(&spice), &spice, &rc_run("far_1", 1.11e-9, 2e-9, true, true), "far_1").unwrap();
+        let outside = compare(&settled(&spice), &spice, &rc_run("far_1", 1.13e-9, 2e-9, true, true), "far_1").unwrap();
         assert!(inside.ratio < 1.0 && outside.ratio > 1.0, "{} {}", inside.ratio, outside.ratio);
-        let early = compare(&spice, &spice, &rc_run("far_1", 0.87e-9, 2e-9, true, true), "far_1").unwrap();
+        let early = compare(&settled(&spice), &spice, &rc_run("far_1", 0.87e-9, 2e-9, true, true), "far_1").unwrap();
         assert!(early.ratio > 1.0 && early.model < early.spice);
     }
 
     #[test]
-    fn unsettled_far_end_or_a_model_that_never_crosses_fails() {
-        assert!(spice_crossing(&rc_run("far_1", 1e-9, 2e-9, true, false), &spice_fast(), "far_1").is_err());
+    fn a_model_that_never_crosses_or_a_garbled_final_level_fails() {
+        assert!(spice_crossing(&rc_run("far_1", 1e-9, 2e-9, true, false), &spice_fast(), "far_1").is_err(), "a final level of many values");
         let spice = rc_run("far_1", 1e-9, 2e-9, true, true);
         let stuck = rc_run("far_1", 1e-9, 2e-9, false, true);
-        assert!(compare(&spice, &spice, &stuck, "far_1").is_err(), "a falling model never crosses the rising threshold");
-        assert!(compare(&spice, &spice, &spice, "far_2").is_err(), "missing far-end vector");
+        assert!(compare(&settled(&spice), &spice, &stuck, "far_1").is_err(), "a falling model never crosses the rising threshold");
+        assert!(compare(&settled(&spice), &spice, &spice, "far_2").is_err(), "missing far-end vector");
     }
 
     fn spice_fast() -> Vectors {
@@ -380,22 +394,42 @@ mod tests {
         Vectors { vectors }
     }
 
+    /// The last sample of each vector, as an operating point gives it.
+    fn settled(vectors: &Vectors) -> Vectors {
+        use crate::spice::session::Vector;
+        let vectors = vectors
+            .vectors
+            .iter()
+            .filter(|(name, _)| name != "time")
+            .map(|(name, v)| match v {
+                Vector::Real(x) => (name.clone(), Vector::Real(vec![*x.last().unwrap()])),
+                other => (name.clone(), other.clone()),
+            })
+            .collect();
+        Vectors { vectors }
+    }
+
     #[test]
-    fn threshold_joins_the_fast_start_and_the_full_end() {
-        // a full run from 0.2 V to 3.2 V, a fast run of its first 20 ns
+    fn threshold_joins_the_fast_start_and_the_final_level() {
+        // a run from 0.2 V to 3.2 V, a fast run of its first 20 ns
         let full = rc_run("far_1", 1e-9, 2e-9, true, true);
         let fast = cut(&full, 401);
-        let (threshold, _, t) = spice_crossing(&full, &fast, "far_1").unwrap();
+        let (threshold, _, t) = spice_crossing(&settled(&full), &fast, "far_1").unwrap();
         assert!((threshold - 1.7).abs() < 1e-6);
         assert!((t - (1e-9 + 2e-9 * std::f64::consts::LN_2)).abs() < 2e-12, "{t}");
 
-        // the fast run's start and the full run's end set it, in either sense
+        // the final level sets it, in either sense: a final level of 2.2 V moves it to 1.2 V
+        let mut low = settled(&full);
+        if let crate::spice::session::Vector::Real(x) = &mut low.vectors[0].1 {
+            x[0] = 2.2;
+        }
+        assert!((spice_crossing(&low, &fast, "far_1").unwrap().0 - 1.2).abs() < 1e-6);
         let falling = rc_run("far_1", 1e-9, 2e-9, false, true);
-        let (threshold, direction, _) = spice_crossing(&falling, &cut(&falling, 401), "far_1").unwrap();
+        let (threshold, direction, _) = spice_crossing(&settled(&falling), &cut(&falling, 401), "far_1").unwrap();
         assert!((threshold - 1.7).abs() < 1e-6 && direction == Direction::Falling);
 
-        // a fast run that ends before the crossing fails
-        let short = cut(&full, 30);
-        assert!(spice_crossing(&full, &short, "far_1").is_err());
+        // a fast run that ends before the crossing, and a final level of two values, fail
+        assert!(spice_crossing(&settled(&full), &cut(&full, 30), "far_1").is_err());
+        assert!(spice_crossing(&cut(&full, 2), &fast, "far_1").is_err());
     }
 }

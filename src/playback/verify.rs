@@ -762,11 +762,10 @@ pub fn verify(options: &Options) -> Result<()> {
             for run in runs_of(&model.name)? {
                 let label = timing::label_of(model, run);
                 let item = p.item(&label);
-                let fast = timing::fast_label(&label);
-                let spice_vectors = spice.by_label(&label)?;
-                let spice_fast = spice.by_label(&fast)?;
-                let waveform = result(&timing::behavioural_result_name(&corner.name, stem, model, run, "waveform"))?.by_label(&fast)?;
-                let c = timing::compare(&spice_vectors, &spice_fast, &waveform, &run.far).with_context(|| format!("{item} at {}", corner.name))?;
+                let spice_settled = spice.by_label(&timing::final_label(&label))?;
+                let spice_fast = spice.by_label(&label)?;
+                let waveform = result(&timing::behavioural_result_name(&corner.name, stem, model, run, "waveform"))?.by_label(&label)?;
+                let c = timing::compare(&spice_settled, &spice_fast, &waveform, &run.far).with_context(|| format!("{item} at {}", corner.name))?;
                 eprintln!(
                     "verify: crossing {item}: transistor {:.1} ps, model {:.1} ps, ratio {:.3}",
                     c.spice * 1e12,
@@ -776,8 +775,8 @@ pub fn verify(options: &Options) -> Result<()> {
                 ratios.push((item.clone(), c.ratio));
                 errors_ps.push((item.clone(), (c.model - c.spice) * 1e12));
                 if model.model_type != ModelType::Input {
-                    let ramp = result(&timing::behavioural_result_name(&corner.name, stem, model, run, "ramp"))?.by_label(&fast)?;
-                    let r = timing::compare(&spice_vectors, &spice_fast, &ramp, &run.far).with_context(|| format!("{item} [Ramp] only"))?;
+                    let ramp = result(&timing::behavioural_result_name(&corner.name, stem, model, run, "ramp"))?.by_label(&label)?;
+                    let r = timing::compare(&spice_settled, &spice_fast, &ramp, &run.far).with_context(|| format!("{item} [Ramp] only"))?;
                     eprintln!("verify: crossing {item} [Ramp] only: model {:.1} ps, ratio {:.3}", r.model * 1e12, r.ratio);
                     ramp_ratios.push((item, r.ratio));
                 }

@@ -102,7 +102,14 @@ The first method, AC analyses at 21 bias points, was dropped because it misses c
 
 These ramps were held for between 20 ns and 10 us after the swing, with no settle rule; the rule below was added after them. The ramp figures do not move with the ramp time over two decades, so the charge is a quasi-static property of the swing that the bias-point method misses. Verification measures C_comp a second way, by a rising ramp of 1 us and a hold of 20 us with its own code and the same settle rule, and compares the file's value (ccomp_error_pct).
 
-C_comp is written with min holding the least and max the greatest value over the corners, and a comment line of fixed form under C_comp names the corner of each column.
+C_comp is written with min holding the least and max the greatest value over the corners, and a comment line of fixed form under C_comp names the corner of each column. The table below gives C_comp at each corner from the summary lines of `oblique-trace characterise --config config/ci.toml` of 2026-12-20. On the schematic netlist ss gives the least value and ff the greatest, against the kit Liberty, whose PAD capacitance is greatest at ss, so the corner line of `sky130_gpio.ibs` reads `typ=tt min=ss max=ff`.
+
+| Corner | gpio_strong | gpio_input | kit Liberty PAD capacitance |
+|---|---|---|---|
+| tt | 0.6100 pF | 0.6106 pF | 1.1172 pF (tt, 1.80 V, 3.30 V, 25 C) |
+| ss | 0.6036 pF | 0.6037 pF | 1.1630 pF (ss, 1.60 V, 3.00 V, 100 C) |
+| ff | 0.6205 pF | 0.6196 pF | 1.0478 pF (ff, 1.95 V, 5.50 V, -40 C) |
+| ff_m55 | 0.6195 pF | 0.6201 pF | no view below -40 C |
 
 ## 5 Waveforms and [Ramp]
 
@@ -148,7 +155,7 @@ Vinh under [Model] is the highest rising trip point and Vinl the lowest falling 
 
 ### 7.1 I-V tables and C_comp
 
-`oblique-trace verify` runs as the playback bench of `signoff`. It is given one or more files by `--ibs` and plays back every file whose [Source] names the bench's corner, each against its own column; a file that names no column for the corner is named on standard error, and the run fails when no file names it. It reads each file with the parser, applies the rule check, and fails when the model files that [Source] lists for the corner differ from the header that `signoff` hands it. The transistor runs are shared by the files, one DC job for each model and one job for the nets, and each figure is the worst over files, models, nets and edges. It prepares the bench netlist as above and sweeps the transistor pad on a grid offset by 5 mV from the characterisation grid, so every point lies between table rows and none was simulated by the characteriser. Its sign rule, interpolation and figure code are its own.
+`oblique-trace verify` runs as the playback bench of `signoff`. It is given one or more files by `--ibs` and plays back every file whose [Source] names the bench's corner, each against its own column; a file that names no column for the corner is named on standard error, and the run fails when no file names it. It reads each file with the parser, applies the rule check, and fails when the model files that [Source] lists for the corner differ from the header that `signoff` hands it. The transistor runs are shared by the files, one DC job and one nets job for each model, and each figure is the worst over files, models, nets and edges. It prepares the bench netlist as above and sweeps the transistor pad at 10 mV on a grid offset by 2.5 mV from the 5 mV characterisation grid, so every point lies midway between two swept points and none was simulated by the characteriser. Its sign rule, interpolation and figure code are its own.
 
 The table below gives the figures that verify prints.
 
@@ -183,9 +190,9 @@ The nets are listed in `config/nets.toml`, and each follows the package of the c
 | rc_long | an RC ladder of 1 kohm and 20 pF in 20 sections, then 2 pF |
 | cap_10p | 10 pF |
 
-All nets hang from the pin in one deck, each behind a selector resistor that `alter` sets to 1 mohm for the net in use and 1 Tohm for the rest. The transistor pad is loaded once a corner and model, and each point sets OUT's edge, the input source and every selector, so no point depends on the one before. The input model is driven through series_10cm from a 50 ohm source that steps from 0 V to Vio, or back, in 100 ps, and its pad is the far end. Windows follow the rule of section 5, and the transistor and behavioural runs of a net both use the step rule of its full run (tightened error control, 1 ns limit), which lay within 2 ps of the 20 ps rule at the crossings of the fast edge in the comparison of section 5.
+All nets hang from the pin in one deck, each behind a selector resistor that `alter` sets to 1 mohm for the net in use and 1 Tohm for the rest. The transistor pad is loaded once a corner and model, and each point sets OUT's edge, the input source and every selector, so no point depends on the one before. The input model is driven through series_10cm from a 50 ohm source that steps from 0 V to Vio, or back, in 100 ps, and its pad is the far end. Each net edge of the transistor pad is simulated in a fast run and solved at its final state. The fast run spans 20 ns plus four Elmore delays and four one-way flights of the net at a uniform 20 ps step with ngspice's default error control, and gives the crossing. The final level is the operating point with OUT, or the input source, held at its final value (`decks/final_op.sp`). The behavioural model is simulated over the same fast run. A full transient of each net over the window of section 5 was tried first. At the default error control with a 1 ns limit, one edge of open_30cm took 390 to 520 s, because the unterminated line rings for the whole window, and at tightened control one edge through series_10cm took 490 s (`signoff run` of 2026-12-20).
 
-For each net and edge, the threshold lies midway between the first and last samples of the transistor run's far end, and both runs are timed from OUT's 50% time, or the source's for an input, to the first crossing of that threshold. The transistor run must settle to 0.1% of its swing over the last 5% of its window. crossing_ratio is abs(t_model - t_spice) / max(0.05 t_spice, 2 ps), the worst over nets, edges and models. The crossing errors are printed as a histogram for the corner.
+For each net and edge, the threshold lies midway between the first sample of the transistor's fast run and its final level at the far end, and both fast runs are timed from OUT's 50% time, or the source's for an input, to the first crossing of that threshold. A fast run that ends before the crossing fails. crossing_ratio is abs(t_model - t_spice) / max(0.05 t_spice, 2 ps), the worst over nets, edges and models. The crossing errors are printed as a histogram for the corner.
 
 `signoff` runs the bench at the four corners side by side. At each corner the bench plays back every file whose [Source] names the corner: both files at tt and ss, `sky130_gpio.ibs` alone at ff and `sky130_gpio_m55.ibs` alone at ff_m55. CI plays back series_10cm and open_30cm for gpio_strong and series_10cm for gpio_input. `make models` plays back all five nets. gpio_strong misses crossing_ratio on mid_term, so that net is left out of the CI sample and stands on the pending list with its figures (`brief:net_mid_term`).
 
