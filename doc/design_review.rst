@@ -3,7 +3,7 @@ Design review findings
 
 The table below holds the findings of the design review of the architecture
 (R1 to R12), the cases of the second review of the plan that held for it
-(S1 to S5), and the findings of the project's own runs (F1 to F12). Each row gives the failing case, its severity, the fix or the
+(S1 to S5), and the findings of the project's own runs (F1 to F13). Each row gives the failing case, its severity, the fix or the
 reason for none, and the test or run that covers it. A part that is not built
 yet is named as such and stands on ``signoff/pending``.
 
@@ -291,4 +291,18 @@ yet is named as such and stands on ``signoff/pending``.
      - ``decimate`` unit tests (fewest rows against a greedy pass, the row
        limit error); ``flow`` unit test of the reason; ``brief:m55_gpio_strong``
        on ``signoff/pending``.
+   * - F13
+     - A full transient of each net over the 300 ns window was too slow for
+       CI: one edge of open_30cm took 390 to 520 s at the default error
+       control, because the unterminated line rings for the whole window,
+       and one edge through series_10cm took 490 s at tightened control
+       (``signoff run`` of 2026-12-20).
+     - medium
+     - The crossing comes from a fast run of 20 ns plus four Elmore delays and
+       four flights at a uniform 20 ps step, and the final level from the
+       operating point at the final drive; a fast run that ends before the
+       crossing fails.
+     - ``timing`` unit tests (threshold from the fast run's start and the
+       final level, a short fast run, a final level of many values); the CI
+       wall time.
 
