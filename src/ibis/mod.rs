@@ -33,7 +33,8 @@ pub fn check_file(path: &std::path::Path) -> anyhow::Result<()> {
         }
         anyhow::bail!("{} breaks {} rules", path.display(), failures.len());
     }
-    println!("{}: {} models, rule check passed", path.display(), file.models.len());
+    let count = file.models.len();
+    println!("{}: {count} model{}, rule check passed", path.display(), if count == 1 { "" } else { "s" });
     Ok(())
 }
 

@@ -43,3 +43,5 @@ The specification's part of the sign-off (kind, kit, the tt corner and the bound
 In this release the models are characterised on the kit's schematic netlist, whose C_comp is 45% below the kit Liberty's PAD capacitance at tt. The C-only extraction of the kit layout gives 78% above it, so no netlist of the pad meets the bound of 10% that use of the extraction brings, and the match of `signoff extract` fails (`brief:extracted_netlist`, `brief:signoff_extract`).
 
 gpio_strong misses crossing_ratio on the mid_term net, which is therefore left out of the CI sample and played back by `make models` alone (`brief:net_mid_term`).
+
+gpio_strong is left out of `sky130_gpio_m55.ibs`, because its [POWER Clamp] with the columns tt, ss and ff_m55 needs 101 rows under the local bound of the method, more than the 100 that IBIS allows (`brief:m55_gpio_strong`). That file holds gpio_input alone.
