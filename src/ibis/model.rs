@@ -185,6 +185,18 @@ pub struct Model {
     pub model_spec: Vec<(String, Tmm)>,
 }
 
+impl Model {
+    /// The four I-V tables by keyword, in the order the file writes them.
+    pub fn iv_tables(&self) -> [(&'static str, &Option<IvTable>); 4] {
+        [
+            ("Pulldown", &self.pulldown),
+            ("Pullup", &self.pullup),
+            ("GND Clamp", &self.gnd_clamp),
+            ("POWER Clamp", &self.power_clamp),
+        ]
+    }
+}
+
 // ---------------------------------------------------------------------------
 // Component
 // ---------------------------------------------------------------------------

@@ -64,12 +64,7 @@ pub fn check(file: &IbisFile, actual_file_name: Option<&str>) -> Vec<RuleFailure
     for model in &file.models {
         check_order(&mut failures, &format!("C_comp of model {}", model.name), &model.c_comp);
         check_model_tables(&mut failures, model);
-        let tables = [
-            ("Pulldown", &model.pulldown),
-            ("Pullup", &model.pullup),
-            ("GND Clamp", &model.gnd_clamp),
-            ("POWER Clamp", &model.power_clamp),
-        ];
+        let tables = model.iv_tables();
         for (keyword, table) in tables {
             if let Some(table) = table {
                 check_iv_table(
@@ -267,12 +262,7 @@ fn filled(rows: impl Iterator<Item = [Option<f64>; 3]>) -> [bool; 3] {
 /// Each table and [Ramp] line, with the columns that hold a number
 fn column_parts(model: &Model) -> Vec<(String, [bool; 3])> {
     let mut parts = Vec::new();
-    let tables = [
-        ("Pulldown", &model.pulldown),
-        ("Pullup", &model.pullup),
-        ("GND Clamp", &model.gnd_clamp),
-        ("POWER Clamp", &model.power_clamp),
-    ];
+    let tables = model.iv_tables();
     for (keyword, table) in tables {
         if let Some(table) = table {
             let columns = filled(table.rows.iter().map(|row| row.current));

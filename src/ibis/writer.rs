@@ -257,12 +257,7 @@ fn write_model(lines: &mut Vec<String>, model: &Model) -> Result<()> {
     if let Some(range) = &model.voltage_range {
         lines.push(columns("[Voltage Range]", &tmm_cells(range)?));
     }
-    let tables = [
-        ("Pulldown", &model.pulldown),
-        ("Pullup", &model.pullup),
-        ("GND Clamp", &model.gnd_clamp),
-        ("POWER Clamp", &model.power_clamp),
-    ];
+    let tables = model.iv_tables();
     for (keyword, table) in tables {
         if let Some(table) = table {
             write_iv_table(lines, keyword, table)?;
