@@ -12,9 +12,9 @@ The table below lists what is built in this release.
 |---|---|
 | netlist | the kit's schematic netlist; a C-only extraction of the kit layout by Magic for comparison runs |
 | corners | tt (typ), ss (min) and ff (max) in `sky130_gpio.ibs`; tt, ss and ff_m55 (max, -55 C) in `sky130_gpio_m55.ibs` (section 10) |
-| drive modes | gpio_strong (DM = 110, SLOW = 0) and gpio_input (DM = 001, Model_type Input) |
+| drive modes | gpio_strong (DM = 110, SLOW = 0) and gpio_input (DM = 001, Model_type Input); gpio_strong is left out of `sky130_gpio_m55.ibs` (section 10) |
 | keywords | every File Header, Component and Model keyword of the IBIS keyword overview, with [Ramp], two [Rising Waveform] and [Falling Waveform] each for gpio_strong, and [Model Spec] |
-| verification | iv_error_pct, iv_local_error_pct, ccomp_error_pct, crossing_ratio on unseen nets (with the [Ramp]-only ratio beside it), kit_ccomp_error_pct (printed without a bound) |
+| verification | iv_error_pct, iv_local_error_pct, ccomp_error_pct, crossing_ratio on unseen nets (with the [Ramp]-only ratio beside it), kit_ccomp_error_pct (printed without a bound), at every corner against the column that the corner fills |
 
 Every other mode, corner and keyword stands on `signoff/pending`.
 
@@ -216,7 +216,7 @@ The figures are compared with hand calculations by the tests listed below.
 
 ## 9 Measured figures
 
-The figures of the waveforms and the playback on the unseen nets are given in `reports/tt_playback.md`, those of the I-V tables and C_comp of the first release in `reports/tt_gpio_strong.md`, and those of the extraction in `reports/extracted_netlist.md`, each with the run that made it.
+The figures of every corner, with the crossing histograms and the CI wall times, are given in `reports/corners.md`. The figures of the waveforms and the playback on the unseen nets at tt before the corners were built are given in `reports/tt_playback.md`, those of the I-V tables and C_comp of the first release in `reports/tt_gpio_strong.md`, and those of the extraction in `reports/extracted_netlist.md`, each with the run that made it.
 
 ## 10 The -55 C file
 
