@@ -270,6 +270,7 @@ fn edge_waveforms(columns: &Columns, edges: [Option<&Edges>; 3], rising: bool) -
             present.push((fixture, k));
         }
     }
+    let typ = columns.corners[0].ok_or_else(|| anyhow!("a waveform has no typ column"))?;
     let (time, values) = waveform::shared_rows(
         &runs,
         waveform::WAVEFORM_FLOOR_SHARE,
@@ -288,7 +289,7 @@ fn edge_waveforms(columns: &Columns, edges: [Option<&Edges>; 3], rising: bool) -
         let level = |c: Option<&Corner>| c.map(|c| if fixture == 0 { 0.0 } else { c.vio });
         Waveform {
             r_fixture: R_FIXTURE,
-            v_fixture: level(columns.corners[0]).unwrap_or(0.0),
+            v_fixture: if fixture == 0 { 0.0 } else { typ.vio },
             v_fixture_min: level(columns.corners[1]),
             v_fixture_max: level(columns.corners[2]),
             l_fixture: None,
@@ -787,7 +788,8 @@ pub fn characterise(options: &Options) -> Result<Vec<PathBuf>> {
                 let no_view = kit.no_view.get(&corner.name).map(|r| r.as_str());
                 match kit_comparison(corner, view.as_ref().map(|v| &v.point), no_view)? {
                     KitComparison::FileCcomp => {
-                        kit_ccomp.insert(corner.name.clone(), view.map(|v| v.capacitance).unwrap_or_default());
+                        let view = view.ok_or_else(|| anyhow!("corner {} is compared with a kit view it does not have", corner.name))?;
+                        kit_ccomp.insert(corner.name.clone(), view.capacitance);
                     }
                     KitComparison::RampAtVddio(vddio) => eprintln!(
                         "characterise: {}: kit_ccomp_error_pct at {} is left to the playback bench, which measures C_comp at the view's VDDIO of {vddio} V",
