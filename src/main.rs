@@ -31,7 +31,7 @@ enum Verb {
     Characterise {
         #[arg(long, default_value = "config/default.toml")]
         config: PathBuf,
-        /// Sign-off configuration: its corners, with those of the file it includes, and the [[spec]] rows that bound the kit comparison
+        /// Sign-off configuration: its corners, with those of the file it includes
         #[arg(long, default_value = "signoff/gpio.toml")]
         spec: PathBuf,
         #[arg(long, default_value = "config/kit.toml")]
@@ -47,7 +47,7 @@ enum Verb {
     },
     /// Extract the kit layout into the netlist that the kit configuration names
     Extract {
-        #[arg(long, default_value = "config/kit_extracted.toml")]
+        #[arg(long, default_value = "config/kit.toml")]
         kit: PathBuf,
     },
     /// Time one load of the pad and one 12 ns transient at a corner

@@ -21,7 +21,6 @@ use crate::pad::modes::{self, Mode};
 use crate::pad::netlist::{self, Change, OutOfBin};
 use crate::spice::session::Point;
 use crate::playback::nets::{self, DIE_ESTIMATE, DRIVER_ESTIMATE};
-use crate::playback::verify::{KitComparison, kit_comparison};
 use crate::spice::worker::{self, Job, JobResult};
 
 // ---------------------------------------------------------------------------
@@ -597,6 +596,7 @@ pub struct SourceInfo<'a> {
     pub version: &'a str,
     pub kit: &'a Kit,
     pub limits: &'a Path,
+    pub netlist_hash: &'a str,
     pub decks: Vec<&'a CornerDeck>,
     pub columns: &'a FileColumns,
 }
@@ -607,6 +607,7 @@ pub fn source_text(info: &SourceInfo) -> String {
     let mut lines = vec![
         format!("Simulated in {} (libngspice) by oblique-trace {}.", info.version, env!("CARGO_PKG_VERSION")),
         format!("Netlist: {}, cell {}.", portable(&info.kit.netlist), info.kit.cell),
+        format!("{}{}.", netlist::HASH_HEAD, info.netlist_hash),
     ];
     if let Some(setup) = &info.kit.extraction {
         lines.push(format!("Extracted C-only by decks/extract_c.tcl from the layout {}.", portable(&setup.layout)));
@@ -649,6 +650,7 @@ pub fn characterise(options: &Options) -> Result<Vec<PathBuf>> {
     if kit.extraction.is_some() {
         eprintln!("characterise: netlist {}", extract_layout(&options.root, &kit)?.describe());
     }
+    let netlist_hash = netlist::content_hash(&kit.netlist)?;
     let modes: Vec<Mode> = run.modes.iter().map(|m| modes::find(m)).collect::<Result<_>>()?;
     for mode in &modes {
         if !matches!(mode.model_type, ModelType::Io | ModelType::Input) {
@@ -735,9 +737,7 @@ pub fn characterise(options: &Options) -> Result<Vec<PathBuf>> {
     }
 
     // files
-    let bound = spec_bound(&options.root, &options.spec, KIT_CCOMP_FIGURE)?;
     let output = options.root.join(&run.output);
-    let _ = std::fs::remove_dir_all(output.join("withheld"));
     std::fs::create_dir_all(&output)?;
     let mut written = Vec::new();
     for file in &run.files {
@@ -777,185 +777,29 @@ pub fn characterise(options: &Options) -> Result<Vec<PathBuf>> {
             version: &version,
             kit: &kit,
             limits: options.spec.strip_prefix(&options.root).unwrap_or(&options.spec),
+            netlist_hash: &netlist_hash,
             decks: file_decks,
             columns: file,
         });
-        // models whose C_comp misses the kit bound are withheld
-        let mut kit_ccomp = BTreeMap::new();
-        if bound.is_some() {
-            for corner in columns.corners.iter().flatten() {
-                let view = if kit.liberty.contains_key(&corner.name) { Some(kit.view(&corner.name)?) } else { None };
-                let no_view = kit.no_view.get(&corner.name).map(|r| r.as_str());
-                match kit_comparison(corner, view.as_ref().map(|v| &v.point), no_view)? {
-                    KitComparison::FileCcomp => {
-                        let view = view.ok_or_else(|| anyhow!("corner {} is compared with a kit view it does not have", corner.name))?;
-                        kit_ccomp.insert(corner.name.clone(), view.capacitance);
-                    }
-                    KitComparison::RampAtVddio(vddio) => eprintln!(
-                        "characterise: {}: kit_ccomp_error_pct at {} is left to the playback bench, which measures C_comp at the view's VDDIO of {vddio} V",
-                        file.name, corner.name
-                    ),
-                    KitComparison::NotCompared(reason) => {
-                        eprintln!("characterise: {}: kit_ccomp_error_pct is not compared at {}: {reason}", file.name, corner.name)
-                    }
-                }
-            }
-        }
-        let (kept, withheld) = match bound {
-            Some(bound) => split_by_kit_ccomp(models, &kit_ccomp, bound)?,
-            None => (models, Vec::new()),
-        };
-        for w in &withheld {
-            eprintln!("characterise: {}: {}", file.name, w.describe());
-        }
+        let path = output.join(&file.name);
+        let ibis = build_file(file, &columns, &kit, &package, models, source, &changes, &left_out, &options.run_label)?;
+        let text = writer::write(&ibis)?;
+        std::fs::write(&path, &text)?;
 
-        let mut outputs = Vec::new();
-        if !kept.is_empty() {
-            outputs.push((output.join(&file.name), kept, left_out.clone()));
-        }
-        if !withheld.is_empty() {
-            let notes = withheld.iter().map(|w| format!("Withheld from {}: {}.", file.name, w.describe())).collect();
-            let models = withheld.iter().map(|w| w.model.clone()).collect();
-            outputs.push((output.join("withheld").join(&file.name), models, notes));
-        }
-        for (path, models, withheld_notes) in outputs {
-            let ibis = build_file(file, &columns, &kit, &package, models, source.clone(), &changes, &withheld_notes, &options.run_label)?;
-            let text = writer::write(&ibis)?;
-            if let Some(parent) = path.parent() {
-                std::fs::create_dir_all(parent)?;
-            }
-            std::fs::write(&path, &text)?;
-
-            // read back with the parser and apply the rule check
-            let parsed = parser::parse(&text).map_err(|e| anyhow!("{}: {e}", path.display()))?;
-            let failures = rules::check(&parsed, Some(&file.name));
-            if !failures.is_empty() {
-                bail!(
-                    "{} breaks the rule check: {}",
-                    path.display(),
-                    failures.iter().map(|f| f.to_string()).collect::<Vec<_>>().join("; ")
-                );
-            }
-            eprintln!("characterise: wrote {}", path.display());
-            written.push(path);
-        }
-        let release = output.join(&file.name);
-        if !withheld.is_empty() && !written.contains(&release) {
-            let _ = std::fs::remove_file(&release);
+        // read back with the parser and apply the rule check
+        let parsed = parser::parse(&text).map_err(|e| anyhow!("{}: {e}", path.display()))?;
+        let failures = rules::check(&parsed, Some(&file.name));
+        if !failures.is_empty() {
             bail!(
-                "{} is not written: every model misses a bound ({}); the withheld models are in {}",
-                file.name,
-                withheld.iter().map(|w| w.describe()).collect::<Vec<_>>().join("; "),
-                output.join("withheld").join(&file.name).display()
+                "{} breaks the rule check: {}",
+                path.display(),
+                failures.iter().map(|f| f.to_string()).collect::<Vec<_>>().join("; ")
             );
         }
+        eprintln!("characterise: wrote {}", path.display());
+        written.push(path);
     }
     Ok(written)
-}
-
-// ---------------------------------------------------------------------------
-// Kit comparison
-// ---------------------------------------------------------------------------
-
-pub const KIT_CCOMP_FIGURE: &str = "playback.kit_ccomp_error_pct";
-
-/// The tightest `max` of a figure over the [[spec]] rows of a sign-off
-/// configuration and the files it includes, paths taken from the root.
-pub fn spec_bound(root: &Path, path: &Path, figure: &str) -> Result<Option<f64>> {
-    let mut bound: Option<f64> = None;
-    let mut files = vec![path.to_path_buf()];
-    let mut seen = Vec::new();
-    while let Some(file) = files.pop() {
-        if seen.contains(&file) {
-            continue;
-        }
-        let full = root.join(&file);
-        let text = std::fs::read_to_string(&full).with_context(|| format!("sign-off configuration {} is missing", full.display()))?;
-        let table: toml::Table = toml::from_str(&text).with_context(|| format!("sign-off configuration {} is garbled", full.display()))?;
-        if let Some(include) = table.get("include") {
-            let include = include.as_str().with_context(|| format!("{}: include is not a path", full.display()))?;
-            files.push(PathBuf::from(include));
-        }
-        if let Some(rows) = table.get("spec") {
-            let rows = rows.as_array().with_context(|| format!("{}: spec is not a list of rows", full.display()))?;
-            for row in rows {
-                if row.get("figure").and_then(|f| f.as_str()) != Some(figure) {
-                    continue;
-                }
-                if let Some(max) = row.get("max") {
-                    let max = max
-                        .as_float()
-                        .or_else(|| max.as_integer().map(|i| i as f64))
-                        .with_context(|| format!("{}: the max of {figure} is not a number", full.display()))?;
-                    bound = Some(bound.map_or(max, |b: f64| b.min(max)));
-                }
-            }
-        }
-        seen.push(file);
-    }
-    Ok(bound)
-}
-
-/// A model left out of a file, with the kit comparison it missed.
-#[derive(Debug, Clone, PartialEq)]
-pub struct Withheld {
-    pub model: Model,
-    pub corner: String,
-    pub c_comp: f64,
-    pub kit: f64,
-    pub error_pct: f64,
-    pub bound_pct: f64,
-}
-
-impl Withheld {
-    pub fn describe(&self) -> String {
-        format!(
-            "{} misses kit_ccomp_error_pct at {}, {:.2} % against at most {} % (C_comp {:.4} pF, kit Liberty {:.4} pF)",
-            self.model.name,
-            self.corner,
-            self.error_pct,
-            self.bound_pct,
-            self.c_comp * 1e12,
-            self.kit * 1e12
-        )
-    }
-}
-
-/// Splits models into those whose C_comp lies within `bound_pct` of the
-/// kit's PAD capacitance at every corner of the C_comp corner line that
-/// the kit has a Liberty for, and those withheld at their worst corner.
-pub fn split_by_kit_ccomp(models: Vec<Model>, kit: &BTreeMap<String, f64>, bound_pct: f64) -> Result<(Vec<Model>, Vec<Withheld>)> {
-    let mut kept = Vec::new();
-    let mut withheld = Vec::new();
-    for model in models {
-        let names = model
-            .c_comp_corners
-            .clone()
-            .ok_or_else(|| anyhow!("model {} has no C_comp corner line", model.name))?;
-        let mut worst: Option<(String, f64, f64, f64)> = None;
-        for (column, corner) in [(Column::Typ, Some(names.typ)), (Column::Min, names.min), (Column::Max, names.max)] {
-            let Some(corner) = corner else { continue };
-            let Some(&kit_value) = kit.get(&corner) else { continue };
-            let c_comp = model
-                .c_comp
-                .column(column)
-                .ok_or_else(|| anyhow!("C_comp of {} is NA in the {corner} column", model.name))?;
-            if kit_value <= 0.0 {
-                bail!("the kit's PAD capacitance at {corner} is not positive");
-            }
-            let error = 100.0 * (c_comp - kit_value).abs() / kit_value;
-            if worst.as_ref().is_none_or(|w| error > w.3) {
-                worst = Some((corner, c_comp, kit_value, error));
-            }
-        }
-        match worst {
-            Some((corner, c_comp, kit, error_pct)) if error_pct > bound_pct => {
-                withheld.push(Withheld { model, corner, c_comp, kit, error_pct, bound_pct })
-            }
-            _ => kept.push(model),
-        }
-    }
-    Ok((kept, withheld))
 }
 
 // ---------------------------------------------------------------------------
@@ -1057,7 +901,7 @@ fn build_file(
     models: Vec<Model>,
     source: String,
     changes: &[String],
-    withheld: &[String],
+    left_out: &[String],
     run_label: &str,
 ) -> Result<IbisFile> {
     let first = models.first().ok_or_else(|| anyhow!("file {} has no model", file.name))?;
@@ -1081,7 +925,7 @@ fn build_file(
     notes.extend(changes.iter().cloned());
     notes.push("Every node is tied to ground through 1e12 ohm (rshunt), so that every node has a DC path.".into());
     notes.push("The measured effects of the preparation are given in the oblique-trace method, section 2.2.".into());
-    notes.extend(withheld.iter().cloned());
+    notes.extend(left_out.iter().cloned());
     notes.extend(column_notes(columns, kit.lowest_temperature));
     let mut pins = vec![Pin { name: "PAD".into(), signal: "PAD".into(), model: first.name.clone() }];
     pins.push(Pin { name: "VDDIO".into(), signal: "VDDIO".into(), model: "POWER".into() });
@@ -1136,69 +980,6 @@ mod tests {
 
     use crate::ibis::parser;
 
-    fn model(name: &str, typ: f64, min: f64, max: f64) -> Model {
-        let text = include_str!("../../tests/cases/ibis/c_comp_corners.ibs");
-        let mut model = parser::parse(text).unwrap().models[0].clone();
-        model.name = name.into();
-        model.c_comp = Tmm::new(typ, min, max);
-        model.c_comp_corners = Some(CcompCorners { typ: "tt".into(), min: Some("ff".into()), max: Some("ss".into()) });
-        model
-    }
-
-    fn kit(pairs: &[(&str, f64)]) -> BTreeMap<String, f64> {
-        pairs.iter().map(|(k, v)| (k.to_string(), *v)).collect()
-    }
-
-    #[test]
-    fn model_just_past_the_bound_is_withheld() {
-        let kit = kit(&[("tt", 1.0e-12)]);
-        let inside = model("inside", 1.0999e-12, 0.5e-12, 3e-12);
-        let outside = model("outside", 1.1001e-12, 0.5e-12, 3e-12);
-        let (kept, withheld) = split_by_kit_ccomp(vec![inside, outside], &kit, 10.0).unwrap();
-        assert_eq!(kept.iter().map(|m| m.name.as_str()).collect::<Vec<_>>(), ["inside"]);
-        assert_eq!(withheld.len(), 1);
-        assert_eq!((withheld[0].model.name.as_str(), withheld[0].corner.as_str()), ("outside", "tt"));
-        assert!((withheld[0].error_pct - 10.01).abs() < 1e-9);
-        assert!(withheld[0].describe().contains("10.01 % against at most 10 %"));
-
-        // below the kit by the same share
-        let low = model("low", 0.8999e-12, 0.5e-12, 3e-12);
-        assert_eq!(split_by_kit_ccomp(vec![low], &kit, 10.0).unwrap().1.len(), 1);
-    }
-
-    #[test]
-    fn worst_corner_is_named_in_either_order() {
-        // ss off by 20 %, tt by 5 %: the order of the kit's corners does not matter
-        let m = model("m", 1.05e-12, 0.9e-12, 1.44e-12);
-        for pairs in [[("tt", 1.0e-12), ("ss", 1.2e-12)], [("ss", 1.2e-12), ("tt", 1.0e-12)]] {
-            let (_, withheld) = split_by_kit_ccomp(vec![m.clone()], &kit(&pairs), 10.0).unwrap();
-            assert_eq!(withheld[0].corner, "ss");
-            assert!((withheld[0].error_pct - 20.0).abs() < 1e-9);
-        }
-        let swapped = model("m", 1.25e-12, 0.9e-12, 1.2e-12);
-        let (_, withheld) = split_by_kit_ccomp(vec![swapped], &kit(&[("tt", 1.0e-12), ("ss", 1.2e-12)]), 10.0).unwrap();
-        assert_eq!(withheld[0].corner, "tt");
-    }
-
-    #[test]
-    fn corners_without_a_kit_view_are_not_compared() {
-        let m = model("m", 5e-12, 5e-12, 5e-12);
-        let (kept, withheld) = split_by_kit_ccomp(vec![m], &kit(&[("nokit_corner", 1e-12)]), 10.0).unwrap();
-        assert_eq!((kept.len(), withheld.len()), (1, 0));
-    }
-
-    #[test]
-    fn garbled_models_and_kit_values_fail() {
-        let mut m = model("m", 1e-12, 1e-12, 1e-12);
-        m.c_comp_corners = None;
-        assert!(split_by_kit_ccomp(vec![m], &kit(&[("tt", 1e-12)]), 10.0).is_err());
-        let mut na = model("m", 1e-12, 1e-12, 1e-12);
-        na.c_comp = Tmm { typ: 1e-12, min: None, max: None };
-        assert!(split_by_kit_ccomp(vec![na], &kit(&[("ss", 1e-12)]), 10.0).is_err());
-        let m = model("m", 1e-12, 1e-12, 1e-12);
-        assert!(split_by_kit_ccomp(vec![m], &kit(&[("tt", 0.0)]), 10.0).is_err());
-    }
-
     #[test]
     fn only_a_row_limit_leaves_a_model_out() {
         let limit: anyhow::Error = decimate::RowLimit { needed: 101, limit: 100 }.into();
@@ -1221,16 +1002,5 @@ mod tests {
         assert_eq!(down_in, vec![1.8, 1.7, 0.0]);
         let (none, _) = falling_part(&time[..2], &pad[..2], &input[..2]);
         assert!(none.is_empty());
-    }
-
-    #[test]
-    fn spec_bound_takes_the_tightest_row_over_included_files() {
-        let root = PathBuf::from(env!("CARGO_MANIFEST_DIR"));
-        let path = Path::new("tests/cases/spec/kit_bound.toml");
-        assert_eq!(spec_bound(&root, path, KIT_CCOMP_FIGURE).unwrap(), Some(7.5));
-        assert_eq!(spec_bound(&root, path, "playback.ccomp_error_pct").unwrap(), Some(3.0));
-        assert_eq!(spec_bound(&root, path, "playback.crossing_ratio").unwrap(), None);
-        assert!(spec_bound(&root, Path::new("tests/cases/spec/absent.toml"), KIT_CCOMP_FIGURE).is_err());
-        assert!(spec_bound(&root, Path::new("tests/cases/ibis/garbled_row.ibs"), KIT_CCOMP_FIGURE).is_err());
     }
 }

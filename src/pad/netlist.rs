@@ -309,6 +309,15 @@ pub fn bins_from_files(paths: &[std::path::PathBuf]) -> Result<Bins> {
     Ok(read_bins(&texts))
 }
 
+/// Head of the [Source] line that holds the SHA-256 of the netlist
+pub const HASH_HEAD: &str = "Netlist SHA-256: ";
+
+/// SHA-256 of a netlist file as it is given, before preparation.
+pub fn content_hash(path: &Path) -> Result<String> {
+    let bytes = std::fs::read(path).with_context(|| format!("netlist {} is missing", path.display()))?;
+    Ok(crate::spice::cache::sha256_hex(&bytes))
+}
+
 /// Prepares a netlist file into `dest`.
 pub fn prepare_file(source: &Path, dest: &Path, cell: &str, bins: &Bins, mode: OutOfBin) -> Result<Vec<Change>> {
     let text = std::fs::read_to_string(source).with_context(|| format!("netlist {} is missing", source.display()))?;

@@ -126,6 +126,56 @@ pub fn source_model_files(file: &IbisFile, corner: &str) -> Result<Vec<PathBuf>>
     Ok(files)
 }
 
+/// The netlist that [Source] names, with the SHA-256 of its content.
+pub fn source_netlist(file: &IbisFile) -> Result<(String, String)> {
+    let source = file.source.as_deref().ok_or_else(|| anyhow!("the file has no [Source]"))?;
+    let lines: Vec<&str> = source.lines().map(str::trim).collect();
+    let name = lines
+        .iter()
+        .find_map(|l| l.strip_prefix("Netlist: "))
+        .and_then(|l| l.split(", cell ").next())
+        .ok_or_else(|| anyhow!("the file's [Source] names no netlist"))?;
+    let hash = lines
+        .iter()
+        .find_map(|l| l.strip_prefix(netlist::HASH_HEAD))
+        .map(|h| h.trim_end_matches('.'))
+        .ok_or_else(|| anyhow!("the file's [Source] gives no SHA-256 of its netlist"))?;
+    if hash.len() != 64 || !hash.chars().all(|c| c.is_ascii_hexdigit()) {
+        bail!("the file's [Source] gives a garbled SHA-256 of its netlist: {hash}");
+    }
+    Ok((name.to_string(), hash.to_ascii_lowercase()))
+}
+
+/// Fails when the bench was handed another netlist than the one the file
+/// was characterised on, so that a model is only judged on its own netlist.
+pub fn compare_netlist(file: &IbisFile, handed: &Path) -> Result<()> {
+    let (name, hash) = source_netlist(file)?;
+    let handed_hash = netlist::content_hash(handed)?;
+    if handed_hash != hash {
+        bail!(
+            "the file was characterised on the netlist {name} (SHA-256 {}), and the bench was handed {} (SHA-256 {})",
+            &hash[..12],
+            handed.display(),
+            &handed_hash[..12]
+        );
+    }
+    Ok(())
+}
+
+/// Prepares the handed netlist as the characteriser prepares its own: the
+/// kit's model bins come from the fet files that the header includes.
+pub fn prepare_netlist(header: &str, header_folder: &Path, handed: &Path, prepared: &Path, cell: &str) -> Result<Vec<netlist::Change>> {
+    let fet_files: Vec<PathBuf> = corners::included_files(header, header_folder)
+        .into_iter()
+        .filter(|p| p.file_name().is_some_and(|n| n.to_string_lossy().starts_with("models_fet")))
+        .collect();
+    if fet_files.is_empty() {
+        bail!("the bench header includes no models_fet file, so the netlist's model bins cannot be checked");
+    }
+    let bins = netlist::bins_from_files(&fet_files)?;
+    netlist::prepare_file(handed, prepared, cell, &bins, OutOfBin::Substitute)
+}
+
 /// Fails when the model files of [Source] differ from the header's.
 pub fn compare_model_files(file: &IbisFile, corner: &str, header: &str, header_folder: &Path) -> Result<()> {
     let source = corners::canonical(&source_model_files(file, corner)?)?;
@@ -585,6 +635,7 @@ pub fn verify(options: &Options) -> Result<()> {
     for p in &played {
         compare_model_files(&p.given.file, &corner.name, &header, header_folder)
             .with_context(|| format!("{}", p.given.path.display()))?;
+        compare_netlist(&p.given.file, &netlist_path).with_context(|| format!("{}", p.given.path.display()))?;
     }
 
     // models by name
@@ -600,13 +651,10 @@ pub fn verify(options: &Options) -> Result<()> {
     let comparison = kit_comparison(&corner, view.as_ref().map(|v| &v.point), kit.no_view.get(&corner.name).map(String::as_str))?;
 
     // the bench netlist, prepared as for the model run
-    let fet_files: Vec<PathBuf> = corners::included_files(&header, header_folder)
-        .into_iter()
-        .filter(|p| p.file_name().is_some_and(|n| n.to_string_lossy().starts_with("models_fet")))
-        .collect();
-    let bins = netlist::bins_from_files(&fet_files)?;
     let prepared = folder.join("netlist.spice");
-    netlist::prepare_file(&netlist_path, &prepared, &kit.cell, &bins, OutOfBin::Substitute)?;
+    for change in prepare_netlist(&header, header_folder, &netlist_path, &prepared, &kit.cell)? {
+        eprintln!("verify: substitution: {}", change.describe());
+    }
     let deck = bias_deck(&options.root, &header, &prepared, &kit.cell, &corner, OUT_DC, &pad_source_load(&ramp_source(&corner)))?;
 
     // nets behind the corner's package, which comes from the package values, never from the file
@@ -826,6 +874,87 @@ mod tests {
         let mut file = parser::parse(text).unwrap();
         file.source = Some(source.to_string());
         file
+    }
+
+    fn scratch(name: &str) -> PathBuf {
+        let dir = std::env::temp_dir().join(format!("oblique-verify-{name}-{}", std::process::id()));
+        std::fs::create_dir_all(&dir).unwrap();
+        dir
+    }
+
+    const EXCERPT: &str = "tests/fixtures/extraction/excerpt.spice";
+    const SCHEMATIC: &str = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_io/spice/sky130_fd_io.spice";
+
+    fn made_on(path: &Path) -> IbisFile {
+        let hash = netlist::content_hash(path).unwrap();
+        file_with_source(&format!("Netlist: {}, cell sky130_fd_io__top_gpiov2.\n{}{hash}.", path.display(), netlist::HASH_HEAD))
+    }
+
+    #[test]
+    fn a_file_is_judged_on_its_own_netlist_alone() {
+        let excerpt = PathBuf::from(env!("CARGO_MANIFEST_DIR")).join(EXCERPT);
+        let schematic = PathBuf::from(expand(SCHEMATIC));
+        compare_netlist(&made_on(&excerpt), &excerpt).unwrap();
+        compare_netlist(&made_on(&schematic), &schematic).unwrap();
+
+        // made on the schematic, handed the extraction, and the reverse
+        let e = format!("{:#}", compare_netlist(&made_on(&schematic), &excerpt).unwrap_err());
+        assert!(e.contains("sky130_fd_io.spice") && e.contains("excerpt.spice"), "{e}");
+        let e = format!("{:#}", compare_netlist(&made_on(&excerpt), &schematic).unwrap_err());
+        assert!(e.contains("excerpt.spice") && e.contains("sky130_fd_io.spice"), "{e}");
+
+        // one byte more is another netlist
+        let dir = scratch("netlist");
+        let longer = dir.join("excerpt.spice");
+        std::fs::write(&longer, format!("{}\n", std::fs::read_to_string(&excerpt).unwrap())).unwrap();
+        assert!(compare_netlist(&made_on(&excerpt), &longer).is_err());
+    }
+
+    #[test]
+    fn a_source_without_a_netlist_hash_fails() {
+        let excerpt = PathBuf::from(env!("CARGO_MANIFEST_DIR")).join(EXCERPT);
+        let hash = netlist::content_hash(&excerpt).unwrap();
+        let no_hash = file_with_source("Netlist: x.spice, cell c.");
+        assert!(format!("{:#}", compare_netlist(&no_hash, &excerpt).unwrap_err()).contains("SHA-256"));
+        let no_name = file_with_source(&format!("{}{hash}.", netlist::HASH_HEAD));
+        assert!(format!("{:#}", compare_netlist(&no_name, &excerpt).unwrap_err()).contains("names no netlist"));
+        let short = file_with_source(&format!("Netlist: x.spice, cell c.\n{}{}.", netlist::HASH_HEAD, &hash[..63]));
+        assert!(format!("{:#}", compare_netlist(&short, &excerpt).unwrap_err()).contains("garbled"));
+        assert!(compare_netlist(&made_on(&excerpt), Path::new("tests/cases/nokit/absent.spice")).is_err());
+    }
+
+    /// The bench header of a corner, with the kit's model lines.
+    fn kit_header(corner: &str) -> String {
+        let root = PathBuf::from(env!("CARGO_MANIFEST_DIR"));
+        let table = corners::read_corners(&root.join("signoff/gpio.limits.toml")).unwrap();
+        let corner = corners::find(&table, corner).unwrap();
+        let library = PathBuf::from(expand("$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice"));
+        corners::model_lines(&library, corner).unwrap().iter().map(|l| l.spice()).collect::<Vec<_>>().join("\n")
+    }
+
+    #[test]
+    fn bench_preparation_substitutes_the_extraction_s_esd_nfet() {
+        let excerpt = PathBuf::from(env!("CARGO_MANIFEST_DIR")).join(EXCERPT);
+        let dir = scratch("prepare");
+        let prepared = dir.join("netlist.spice");
+        let header = kit_header("tt");
+        let changes = prepare_netlist(&header, Path::new("/"), &excerpt, &prepared, "sky130_fd_io__top_gpiov2").unwrap();
+        let names: Vec<&str> = changes.iter().map(|c| c.instance.as_str()).collect();
+        assert_eq!(names, ["X469", "X1474"]);
+        assert!(changes.iter().all(|c| c.replacement.as_deref() == Some("sky130_fd_pr__nfet_g5v0d10v5") && c.w == 5.57));
+        let text = std::fs::read_to_string(&prepared).unwrap();
+        assert!(!text.contains("esd_nfet") && text.contains("X469 VSSD VSSD"));
+
+        // a pfet narrower than every bin is named, and nothing is substituted for it
+        let narrow = dir.join("narrow.spice");
+        let source = std::fs::read_to_string(&excerpt).unwrap();
+        assert!(source.contains("sky130_fd_pr__pfet_g5v0d10v5 ad=0.265 pd=2.53 as=0.14 ps=1.28 w=1 l=0.6"));
+        std::fs::write(&narrow, source.replace("ps=1.28 w=1 l=0.6", "ps=1.28 w=0.05 l=0.6")).unwrap();
+        let e = format!("{:#}", prepare_netlist(&header, Path::new("/"), &narrow, &prepared, "sky130_fd_io__top_gpiov2").unwrap_err());
+        assert!(e.contains("X0") && e.contains("sky130_fd_pr__pfet_g5v0d10v5") && e.contains("fits no model bin"), "{e}");
+
+        // a header without the fet models cannot check the bins
+        assert!(prepare_netlist(".param x=1", Path::new("/"), &excerpt, &prepared, "sky130_fd_io__top_gpiov2").is_err());
     }
 
     #[test]
