@@ -68,7 +68,13 @@ struct ExtractionFile {
     layout: String,
     search: Vec<String>,
     magicrc: String,
+    lump_below: Option<f64>,
+    lump_effect: Option<String>,
 }
+
+/// Largest threshold of the coupling reduction, far above any wiring
+/// coupling of the pad, so that a value in the wrong unit is refused
+pub const MAX_LUMP_BELOW: f64 = 1e-12;
 
 /// The kit layout and Magic set-up of a C-only extraction, which writes
 /// the kit's `netlist`.
@@ -77,6 +83,10 @@ pub struct Extraction {
     pub layout: PathBuf,
     pub search: Vec<PathBuf>,
     pub magicrc: PathBuf,
+    /// Coupling capacitors below this value, in farads, are lumped to ground
+    pub lump_below: Option<f64>,
+    /// The measured effect of that reduction, for the file's [Notes]
+    pub lump_effect: Option<String>,
 }
 
 #[derive(Debug, Clone)]
@@ -104,10 +114,27 @@ impl Kit {
                 if e.search.is_empty() {
                     bail!("kit configuration {}: the extraction names no search folder", path.display());
                 }
+                if let Some(value) = e.lump_below {
+                    if !(value > 0.0 && value <= MAX_LUMP_BELOW) {
+                        bail!(
+                            "kit configuration {}: lump_below = {value:e} F lies outside (0, {MAX_LUMP_BELOW:e}] F",
+                            path.display()
+                        );
+                    }
+                }
+                match (&e.lump_below, e.lump_effect.as_deref().map(str::trim)) {
+                    (Some(_), None | Some("")) => {
+                        bail!("kit configuration {}: lump_below needs lump_effect, the measured effect of the reduction", path.display())
+                    }
+                    (None, Some(_)) => bail!("kit configuration {}: lump_effect is given without lump_below", path.display()),
+                    _ => {}
+                }
                 Some(Extraction {
                     layout: existing(&e.layout, "kit layout")?,
                     search: e.search.iter().map(|s| existing(s, "layout search folder")).collect::<Result<_>>()?,
                     magicrc: existing(&e.magicrc, "Magic set-up")?,
+                    lump_below: e.lump_below,
+                    lump_effect: e.lump_effect.clone(),
                 })
             }
             None => None,
@@ -458,7 +485,27 @@ mod tests {
         let kit = Kit::read(&path).unwrap();
         assert_eq!(kit.netlist, dir.join("out.spice"));
         assert_eq!(kit.schematic, present);
-        assert!(kit.extraction.is_some());
+        assert!(kit.extraction.as_ref().is_some_and(|e| e.lump_below.is_none()));
+
+        // the coupling threshold lies in (0, 1 pF]
+        let magicrc = format!("magicrc = \"{p}\"");
+        let effect = "lump_effect = \"C_comp 0.1% lower\"";
+        for (value, accepted) in [("1e-15", true), ("1e-12", true), ("1.001e-12", false), ("0", false), ("-1e-15", false), ("1", false)] {
+            std::fs::write(&path, good.replace(&magicrc, &format!("{magicrc}\nlump_below = {value}\n{effect}"))).unwrap();
+            match Kit::read(&path) {
+                Ok(kit) => assert!(accepted && kit.extraction.unwrap().lump_below == Some(value.parse().unwrap()), "{value}"),
+                Err(e) => assert!(!accepted && format!("{e:#}").contains("lump_below"), "{value}: {e:#}"),
+            }
+        }
+        std::fs::write(&path, good.replace(&magicrc, &format!("{magicrc}\nlump_below = \"1f\"\n{effect}"))).unwrap();
+        assert!(Kit::read(&path).is_err());
+
+        // the reduction and its measured effect come together
+        for (extra, what) in [("lump_below = 1e-15", "needs lump_effect"), ("lump_below = 1e-15\nlump_effect = \" \"", "needs lump_effect"), (effect, "without lump_below")] {
+            std::fs::write(&path, good.replace(&magicrc, &format!("{magicrc}\n{extra}"))).unwrap();
+            let e = format!("{:#}", Kit::read(&path).unwrap_err());
+            assert!(e.contains(what), "{extra}: {e}");
+        }
 
         for (from, to, what) in [
             (format!("layout = \"{p}\""), "layout = \"/nokit/x.mag\"".to_string(), "kit layout"),

@@ -7,12 +7,14 @@ use std::path::Path;
 use anyhow::{Context, Result, bail};
 
 /// Every bounded accuracy figure of the verification and the interconnect.
-pub const ACCURACY_FIGURES: [&str; 8] = [
+pub const ACCURACY_FIGURES: [&str; 10] = [
     "iv_error_pct",
     "iv_local_error_pct",
     "ccomp_error_pct",
     "kit_ccomp_error_pct",
+    "kit_median_error_pct",
     "crossing_ratio",
+    "far_slew_ratio",
     "loadline_error_pct",
     "rank_agrees",
     "twopole_crossing_error_pct",
@@ -96,6 +98,8 @@ mod tests {
             "brief:crossing_ratio",
             "gpio:spec:playback.ccomp_error_pct/tt",
             "gpio:goals:kit_ccomp_error_pct",
+            "brief:kit_median_error_pct",
+            "gpio:spec:playback.far_slew_ratio/ss",
         ] {
             let rows = parse(&format!("{key}  some reason\n")).unwrap();
             assert_eq!(accuracy_rows(&rows).len(), 1, "{key}");

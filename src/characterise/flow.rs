@@ -922,6 +922,14 @@ fn build_file(
             None => format!("The pad is simulated from the kit netlist of {}, prepared as below.", kit.cell),
         },
     ];
+    if let Some(setup) = &kit.extraction {
+        if let (Some(threshold), Some(effect)) = (setup.lump_below, &setup.lump_effect) {
+            notes.push(format!(
+                "Coupling capacitors below {threshold:e} F are lumped to ground at both nodes, so that every node keeps its total capacitance."
+            ));
+            notes.push(format!("Measured effect against the full extraction: {}", effect.trim()));
+        }
+    }
     notes.extend(changes.iter().cloned());
     notes.push("Every node is tied to ground through 1e12 ohm (rshunt), so that every node has a DC path.".into());
     notes.push("The measured effects of the preparation are given in the oblique-trace method, section 2.2.".into());
@@ -977,8 +985,6 @@ fn build_file(
 #[cfg(test)]
 mod tests {
     use super::*;
-
-    use crate::ibis::parser;
 
     #[test]
     fn only_a_row_limit_leaves_a_model_out() {

@@ -114,6 +114,97 @@ pub fn wrap(magic: &str, cell: &str, schematic_ports: &[String], header: &[Strin
 }
 
 // ---------------------------------------------------------------------------
+// Coupling reduction
+// ---------------------------------------------------------------------------
+
+/// What the coupling reduction did.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Lumped {
+    pub capacitors: usize,
+    pub kept: usize,
+    pub nodes: usize,
+    pub farads: f64,
+}
+
+/// A SPICE value with an optional scale letter, as Magic writes it.
+pub fn spice_value(word: &str) -> Result<f64> {
+    let lower = word.to_ascii_lowercase();
+    let (number, scale) = if let Some(n) = lower.strip_suffix("meg") {
+        (n, 1e6)
+    } else {
+        match lower.chars().last() {
+            Some('f') => (&lower[..lower.len() - 1], 1e-15),
+            Some('p') => (&lower[..lower.len() - 1], 1e-12),
+            Some('n') => (&lower[..lower.len() - 1], 1e-9),
+            Some('u') => (&lower[..lower.len() - 1], 1e-6),
+            Some('m') => (&lower[..lower.len() - 1], 1e-3),
+            Some('k') => (&lower[..lower.len() - 1], 1e3),
+            Some('g') => (&lower[..lower.len() - 1], 1e9),
+            _ => (lower.as_str(), 1.0),
+        }
+    };
+    match number.parse::<f64>() {
+        Ok(v) if v.is_finite() => Ok(v * scale),
+        _ => bail!("`{word}` is not a SPICE value"),
+    }
+}
+
+/// Moves every capacitor below `threshold` between two nodes other than
+/// ground in subcircuit `flat` to ground at both of its nodes, so that the
+/// total capacitance of every node is kept. Each node gets one capacitor
+/// to ground, placed before the subcircuit's `.ends`.
+pub fn lump_coupling(text: &str, flat: &str, threshold: f64) -> Result<(String, Lumped)> {
+    let mut out: Vec<String> = Vec::new();
+    let mut to_ground: Vec<(String, f64)> = Vec::new();
+    let mut index_of: std::collections::HashMap<String, usize> = std::collections::HashMap::new();
+    let mut inside = false;
+    let mut done = false;
+    let mut lumped = Lumped { capacitors: 0, kept: 0, nodes: 0, farads: 0.0 };
+    for (number, line) in text.lines().enumerate() {
+        let words: Vec<&str> = line.split('$').next().unwrap_or("").split_whitespace().collect();
+        let head = words.first().map(|w| w.to_ascii_lowercase()).unwrap_or_default();
+        if head == ".subckt" && words.get(1).is_some_and(|w| w.eq_ignore_ascii_case(flat)) {
+            inside = true;
+        } else if inside && head == ".ends" {
+            for (index, (node, farads)) in to_ground.iter().enumerate() {
+                out.push(format!("Clump{index} {node} 0 {farads:.6e}"));
+            }
+            lumped.nodes = to_ground.len();
+            inside = false;
+            done = true;
+        } else if inside && head.starts_with('c') {
+            if words.len() != 4 {
+                bail!("line {}: capacitor `{line}` does not have two nodes and a value", number + 1);
+            }
+            let value = spice_value(words[3]).with_context(|| format!("line {}", number + 1))?;
+            let ground = |node: &str| node == "0";
+            if value < threshold && !ground(words[1]) && !ground(words[2]) {
+                for node in [words[1], words[2]] {
+                    match index_of.get(node) {
+                        Some(&k) => to_ground[k].1 += value,
+                        None => {
+                            index_of.insert(node.to_string(), to_ground.len());
+                            to_ground.push((node.to_string(), value));
+                        }
+                    }
+                }
+                lumped.capacitors += 1;
+                lumped.farads += value;
+                continue;
+            }
+            lumped.kept += 1;
+        }
+        out.push(line.to_string());
+    }
+    if !done {
+        bail!("the netlist has no subcircuit {flat} closed by .ends");
+    }
+    let mut text = out.join("\n");
+    text.push('\n');
+    Ok((text, lumped))
+}
+
+// ---------------------------------------------------------------------------
 // Stamp
 // ---------------------------------------------------------------------------
 
@@ -124,6 +215,7 @@ fn stamp(root: &Path, setup: &Extraction, ports: &[String], magic_version: &str)
     hasher.update(FORMAT.as_bytes());
     hasher.update(magic_version.as_bytes());
     hasher.update(ports.join(" ").as_bytes());
+    hasher.update(format!("lump_below {:?}", setup.lump_below).as_bytes());
     for path in [root.join(SCRIPT), setup.magicrc.clone(), setup.layout.clone()] {
         hasher.update(std::fs::read(&path).with_context(|| format!("extraction input {} is missing", path.display()))?);
     }
@@ -140,6 +232,11 @@ fn stamp(root: &Path, setup: &Extraction, ports: &[String], magic_version: &str)
         }
     }
     Ok(hasher.finalize().iter().map(|b| format!("{b:02x}")).collect())
+}
+
+/// The full extraction beside a reduced netlist: `NAME.full.spice`.
+pub fn full_netlist(netlist: &Path) -> PathBuf {
+    netlist.with_extension("full.spice")
 }
 
 fn magic_version() -> Result<String> {
@@ -263,6 +360,24 @@ pub fn extract(root: &Path, kit: &Kit) -> Result<Extracted> {
     if let Some(parent) = kit.netlist.parent() {
         std::fs::create_dir_all(parent)?;
     }
+    let text = match setup.lump_below {
+        Some(threshold) => {
+            let full = full_netlist(&kit.netlist);
+            std::fs::write(&full, &text)?;
+            let (reduced, lumped) = lump_coupling(&text, &flat_name(&kit.cell), threshold)
+                .with_context(|| format!("coupling reduction of {}", full.display()))?;
+            format!(
+                "* {} coupling capacitors below {threshold:e} F ({:.4} pF in all) are lumped to ground at both nodes,\n\
+                 * so that each of {} nodes keeps its total; {} capacitors are kept. Full extraction: {}.\n{reduced}",
+                lumped.capacitors,
+                lumped.farads * 1e12,
+                lumped.nodes,
+                lumped.kept,
+                full.file_name().map(|n| n.to_string_lossy().into_owned()).unwrap_or_default()
+            )
+        }
+        None => text,
+    };
     std::fs::write(&kit.netlist, &text)?;
     std::fs::write(&stamp_path, format!("{stamp}\n"))?;
     let (devices, capacitors) = count(&text);
@@ -272,6 +387,8 @@ pub fn extract(root: &Path, kit: &Kit) -> Result<Extracted> {
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    use std::collections::BTreeMap;
 
     const MAGIC: &str = "\
 * NGSPICE file created from x.ext - technology: sky130A
@@ -332,6 +449,73 @@ C4 m2_1# VSS 0 $ **FLOATING
     fn garbled_magic_netlist_fails() {
         assert!(wrap(&MAGIC.replace("top_flat", "other"), "top", &ports("IN PAD VDD VSS"), &[]).is_err());
         assert!(wrap(&MAGIC.replace(".ends", ""), "top", &ports("IN PAD VDD VSS"), &[]).is_err());
+    }
+
+    const COUPLED: &str = "\
+* header
+.subckt top_flat A B C VSS
+C0 A B 0.4f
+C1 A C 2f
+C2 B C 0.999999f $ **FLOATING
+C3 A 0 0.3f
+C4 C VSS 1e-16
+X0 A B VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
+.ends
+.subckt top A B C VSS
+Xflat A B C VSS top_flat
+.ends top
+";
+
+    /// Capacitance of every node to anything, from the capacitor lines.
+    fn totals(text: &str) -> BTreeMap<String, f64> {
+        let mut totals = BTreeMap::new();
+        for line in text.lines().filter(|l| l.starts_with('C')) {
+            let w: Vec<&str> = line.split('$').next().unwrap().split_whitespace().collect();
+            let value = spice_value(w[3]).unwrap();
+            for node in [w[1], w[2]].into_iter().filter(|n| *n != "0") {
+                *totals.entry(node.to_string()).or_insert(0.0) += value;
+            }
+        }
+        totals
+    }
+
+    #[test]
+    fn coupling_below_the_threshold_moves_to_ground_and_keeps_each_total() {
+        let (text, lumped) = lump_coupling(COUPLED, "top_flat", 1e-15).unwrap();
+        assert_eq!(lumped, Lumped { capacitors: 3, kept: 2, nodes: 4, farads: 0.4e-15 + 0.999999e-15 + 1e-16 });
+        assert!(!text.contains("C0 ") && !text.contains("C2 ") && !text.contains("C4 "));
+        assert!(text.contains("C1 A C 2f") && text.contains("C3 A 0 0.3f"));
+        let before = totals(COUPLED);
+        let after = totals(&text);
+        assert_eq!(before.keys().collect::<Vec<_>>(), after.keys().collect::<Vec<_>>());
+        for (node, value) in &before {
+            assert!((after[node] - value).abs() < 1e-24, "{node}: {} against {value}", after[node]);
+        }
+
+        // the lumped capacitors stand inside the flat subcircuit
+        let ends = text.find(".ends\n").unwrap();
+        assert!(text[..ends].contains("Clump0 A 0 4.000000e-16"), "{text}");
+        assert!(text[ends..].contains("Xflat A B C VSS top_flat"));
+    }
+
+    #[test]
+    fn a_capacitor_at_the_threshold_is_kept() {
+        let (text, lumped) = lump_coupling(COUPLED, "top_flat", 0.999999e-15).unwrap();
+        assert_eq!((lumped.capacitors, lumped.kept), (2, 3));
+        assert!(text.contains("C2 B C 0.999999f"));
+        let (_, all) = lump_coupling(COUPLED, "top_flat", 1e-12).unwrap();
+        assert_eq!((all.capacitors, all.kept), (4, 1));
+    }
+
+    #[test]
+    fn garbled_capacitors_and_subcircuits_fail() {
+        assert!(lump_coupling(&COUPLED.replace("0.4f", "0.4q"), "top_flat", 1e-15).is_err());
+        assert!(lump_coupling(&COUPLED.replace("C0 A B 0.4f", "C0 A 0.4f"), "top_flat", 1e-15).is_err());
+        assert!(lump_coupling(COUPLED, "nokit_flat", 1e-15).is_err());
+        assert!(lump_coupling(&COUPLED.replacen(".ends\n", "", 1).replace(".ends top", ""), "top_flat", 1e-15).is_err());
+        assert_eq!(spice_value("2.5meg").unwrap(), 2.5e6);
+        assert_eq!(spice_value("1e-16").unwrap(), 1e-16);
+        assert!(spice_value("f").is_err() && spice_value("inf").is_err());
     }
 
     #[test]
