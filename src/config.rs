@@ -1,5 +1,5 @@
 // ---------------------------------------------------------------------------
-// config.rs : kit, package and run configuration files
+// config.rs : kit, package, run and sign-off configuration files
 // ---------------------------------------------------------------------------
 
 use std::collections::BTreeMap;
@@ -392,6 +392,50 @@ impl RunConfig {
     }
 }
 
+// ---------------------------------------------------------------------------
+// Sign-off bounds
+// ---------------------------------------------------------------------------
+
+/// Figure of the kit C_comp bound
+pub const KIT_CCOMP_FIGURE: &str = "playback.kit_ccomp_error_pct";
+
+/// The tightest `max` of a figure over the [[spec]] rows of a sign-off
+/// configuration and the files it includes, paths taken from the root.
+pub fn spec_bound(root: &Path, path: &Path, figure: &str) -> Result<Option<f64>> {
+    let mut bound: Option<f64> = None;
+    let mut files = vec![path.to_path_buf()];
+    let mut seen = Vec::new();
+    while let Some(file) = files.pop() {
+        if seen.contains(&file) {
+            continue;
+        }
+        let full = root.join(&file);
+        let text = std::fs::read_to_string(&full).with_context(|| format!("sign-off configuration {} is missing", full.display()))?;
+        let table: toml::Table = toml::from_str(&text).with_context(|| format!("sign-off configuration {} is garbled", full.display()))?;
+        if let Some(include) = table.get("include") {
+            let include = include.as_str().with_context(|| format!("{}: include is not a path", full.display()))?;
+            files.push(PathBuf::from(include));
+        }
+        if let Some(rows) = table.get("spec") {
+            let rows = rows.as_array().with_context(|| format!("{}: spec is not a list of rows", full.display()))?;
+            for row in rows {
+                if row.get("figure").and_then(|f| f.as_str()) != Some(figure) {
+                    continue;
+                }
+                if let Some(max) = row.get("max") {
+                    let max = max
+                        .as_float()
+                        .or_else(|| max.as_integer().map(|i| i as f64))
+                        .with_context(|| format!("{}: the max of {figure} is not a number", full.display()))?;
+                    bound = Some(bound.map_or(max, |b: f64| b.min(max)));
+                }
+            }
+        }
+        seen.push(file);
+    }
+    Ok(bound)
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;
@@ -528,5 +572,16 @@ mod tests {
             assert!(e.contains(what), "{what}: {e}");
         }
         assert!(liberty_operating_point("").is_err());
+    }
+
+    #[test]
+    fn spec_bound_takes_the_tightest_row_over_included_files() {
+        let root = PathBuf::from(env!("CARGO_MANIFEST_DIR"));
+        let path = Path::new("tests/cases/spec/kit_bound.toml");
+        assert_eq!(spec_bound(&root, path, KIT_CCOMP_FIGURE).unwrap(), Some(7.5));
+        assert_eq!(spec_bound(&root, path, "playback.ccomp_error_pct").unwrap(), Some(3.0));
+        assert_eq!(spec_bound(&root, path, "playback.crossing_ratio").unwrap(), None);
+        assert!(spec_bound(&root, Path::new("tests/cases/spec/absent.toml"), KIT_CCOMP_FIGURE).is_err());
+        assert!(spec_bound(&root, Path::new("tests/cases/ibis/garbled_row.ibs"), KIT_CCOMP_FIGURE).is_err());
     }
 }

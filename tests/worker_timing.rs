@@ -6,7 +6,7 @@ use std::path::PathBuf;
 use std::process::Command;
 
 use oblique_trace::spice::session::Point;
-use oblique_trace::spice::worker::{Done, Job};
+use oblique_trace::spice::job::{Done, Job};
 
 fn root() -> PathBuf {
     PathBuf::from(env!("CARGO_MANIFEST_DIR"))

@@ -8,7 +8,8 @@ use std::path::{Path, PathBuf};
 use anyhow::{Context, Result, anyhow, bail};
 
 use super::{ccomp, decimate, iv, thresholds, waveform};
-use crate::config::{FileColumns, Kit, PackageValues, RunConfig, portable};
+use crate::config::{FileColumns, KIT_CCOMP_FIGURE, Kit, PackageValues, RunConfig, portable, spec_bound};
+use crate::ibis::interp::pwl;
 use crate::ibis::model::*;
 use crate::ibis::{parser, rules, writer};
 use crate::pad::bench::{
@@ -17,12 +18,13 @@ use crate::pad::bench::{
 };
 use crate::pad::corners::{self, Corner, ModelLine};
 use crate::pad::extract::extract as extract_layout;
+use crate::pad::kit::{KitComparison, kit_comparison};
 use crate::pad::modes::{self, Mode};
 use crate::pad::netlist::{self, Change, OutOfBin};
+use crate::pad::window::{self, DEFAULT_OPTIONS, DIE_ESTIMATE, DRIVER_ESTIMATE, TIGHT_OPTIONS};
+use crate::spice::job::Job;
 use crate::spice::session::Point;
-use crate::playback::nets::{self, DIE_ESTIMATE, DRIVER_ESTIMATE};
-use crate::playback::verify::{KitComparison, kit_comparison};
-use crate::spice::worker::{self, Job, JobResult};
+use crate::spice::worker::{self, JobResult};
 
 // ---------------------------------------------------------------------------
 // Method constants
@@ -172,15 +174,15 @@ fn edge_label(rising: bool) -> &'static str {
 /// One edge of a mode into the two fixtures at the die pad.
 pub fn edge_points(root: &Path, mode: &Mode, corner: &Corner, rising: bool) -> Result<Vec<Point>> {
     let parallel = DRIVER_ESTIMATE * R_FIXTURE / (DRIVER_ESTIMATE + R_FIXTURE);
-    let window = nets::window(parallel * DIE_ESTIMATE, 0.0)?;
-    nets::check_steps(window)?;
+    let full = window::window(parallel * DIE_ESTIMATE, 0.0)?;
+    window::check_steps(full)?;
     let edge = edge_label(rising);
     let mut points = Vec::new();
     for (fixture, v_fixture) in [("gnd", 0.0), ("vio", corner.vio)] {
         // the full window for the tail, and the fast part at a uniform step
         for (suffix, window, steps, options) in [
-            ("", window, (OUTPUT_STEP, TAIL_STEP), nets::TIGHT_OPTIONS),
-            ("_fast", FAST_WINDOW, (FAST_STEP, FAST_STEP), nets::DEFAULT_OPTIONS),
+            ("", full, (OUTPUT_STEP, TAIL_STEP), TIGHT_OPTIONS),
+            ("_fast", FAST_WINDOW, (FAST_STEP, FAST_STEP), DEFAULT_OPTIONS),
         ] {
             points.push(edge_point(
                 root,
@@ -321,7 +323,7 @@ pub fn left_out_reason(error: &anyhow::Error, mode: &str, file: &str) -> Option<
 pub fn summary(e: &Extracted, mode: &Mode, corner: &Corner) -> Result<String> {
     let mut line = format!("{} at {}: C_comp {:.4} pF", mode.name, corner.name, e.c_comp * 1e12);
     if mode.model_type != ModelType::Input {
-        let pulldown = crate::playback::interp::pwl(&e.tables.pulldown, corner.vio)?;
+        let pulldown = pwl(&e.tables.pulldown, corner.vio)?;
         line.push_str(&format!(", [Pulldown] at Vio {:.4} mA", pulldown * 1e3));
     }
     if let Some(edges) = &e.edges {
@@ -792,7 +794,7 @@ pub fn characterise(options: &Options) -> Result<Vec<PathBuf>> {
                         kit_ccomp.insert(corner.name.clone(), view.capacitance);
                     }
                     KitComparison::RampAtVddio(vddio) => eprintln!(
-                        "characterise: {}: kit_ccomp_error_pct at {} is left to the playback bench, which measures C_comp at the view's VDDIO of {vddio} V",
+                        "characterise: {}: kit_ccomp_error_pct at {} is left to verify, which measures C_comp at the view's VDDIO of {vddio} V",
                         file.name, corner.name
                     ),
                     KitComparison::NotCompared(reason) => {
@@ -856,45 +858,6 @@ pub fn characterise(options: &Options) -> Result<Vec<PathBuf>> {
 // ---------------------------------------------------------------------------
 // Kit comparison
 // ---------------------------------------------------------------------------
-
-pub const KIT_CCOMP_FIGURE: &str = "playback.kit_ccomp_error_pct";
-
-/// The tightest `max` of a figure over the [[spec]] rows of a sign-off
-/// configuration and the files it includes, paths taken from the root.
-pub fn spec_bound(root: &Path, path: &Path, figure: &str) -> Result<Option<f64>> {
-    let mut bound: Option<f64> = None;
-    let mut files = vec![path.to_path_buf()];
-    let mut seen = Vec::new();
-    while let Some(file) = files.pop() {
-        if seen.contains(&file) {
-            continue;
-        }
-        let full = root.join(&file);
-        let text = std::fs::read_to_string(&full).with_context(|| format!("sign-off configuration {} is missing", full.display()))?;
-        let table: toml::Table = toml::from_str(&text).with_context(|| format!("sign-off configuration {} is garbled", full.display()))?;
-        if let Some(include) = table.get("include") {
-            let include = include.as_str().with_context(|| format!("{}: include is not a path", full.display()))?;
-            files.push(PathBuf::from(include));
-        }
-        if let Some(rows) = table.get("spec") {
-            let rows = rows.as_array().with_context(|| format!("{}: spec is not a list of rows", full.display()))?;
-            for row in rows {
-                if row.get("figure").and_then(|f| f.as_str()) != Some(figure) {
-                    continue;
-                }
-                if let Some(max) = row.get("max") {
-                    let max = max
-                        .as_float()
-                        .or_else(|| max.as_integer().map(|i| i as f64))
-                        .with_context(|| format!("{}: the max of {figure} is not a number", full.display()))?;
-                    bound = Some(bound.map_or(max, |b: f64| b.min(max)));
-                }
-            }
-        }
-        seen.push(file);
-    }
-    Ok(bound)
-}
 
 /// A model left out of a file, with the kit comparison it missed.
 #[derive(Debug, Clone, PartialEq)]
@@ -1221,16 +1184,5 @@ mod tests {
         assert_eq!(down_in, vec![1.8, 1.7, 0.0]);
         let (none, _) = falling_part(&time[..2], &pad[..2], &input[..2]);
         assert!(none.is_empty());
-    }
-
-    #[test]
-    fn spec_bound_takes_the_tightest_row_over_included_files() {
-        let root = PathBuf::from(env!("CARGO_MANIFEST_DIR"));
-        let path = Path::new("tests/cases/spec/kit_bound.toml");
-        assert_eq!(spec_bound(&root, path, KIT_CCOMP_FIGURE).unwrap(), Some(7.5));
-        assert_eq!(spec_bound(&root, path, "playback.ccomp_error_pct").unwrap(), Some(3.0));
-        assert_eq!(spec_bound(&root, path, "playback.crossing_ratio").unwrap(), None);
-        assert!(spec_bound(&root, Path::new("tests/cases/spec/absent.toml"), KIT_CCOMP_FIGURE).is_err());
-        assert!(spec_bound(&root, Path::new("tests/cases/ibis/garbled_row.ibs"), KIT_CCOMP_FIGURE).is_err());
     }
 }

@@ -2,9 +2,10 @@
 // waveform.rs : V-T tables and [Ramp] from transient runs
 // ---------------------------------------------------------------------------
 
-use super::decimate::decimate;
-use crate::playback::interp::pwl;
 use anyhow::{Result, bail};
+
+use super::decimate::decimate;
+use crate::ibis::interp::pwl;
 
 // ---------------------------------------------------------------------------
 // Method constants

@@ -2,6 +2,7 @@
 // mod.rs : IBIS model types, writer, parser and rule check
 // ---------------------------------------------------------------------------
 
+pub mod interp;
 pub mod model;
 pub mod parser;
 pub mod rules;

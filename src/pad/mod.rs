@@ -1,9 +1,11 @@
 // ---------------------------------------------------------------------------
-// mod.rs : pad benches, modes, corners, netlist and extraction
+// mod.rs : pad benches, run windows, corners, kit and netlist
 // ---------------------------------------------------------------------------
 
 pub mod bench;
 pub mod corners;
 pub mod extract;
+pub mod kit;
 pub mod modes;
 pub mod netlist;
+pub mod window;

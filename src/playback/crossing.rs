@@ -191,7 +191,7 @@ pub fn histogram(errors_ps: &[(String, f64)], bins: usize) -> Result<String> {
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::playback::interp::pwl;
+    use crate::ibis::interp::pwl;
 
     const RC: f64 = 1e-9;
 

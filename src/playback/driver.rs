@@ -7,8 +7,7 @@ use std::path::Path;
 use anyhow::{Context, Result, anyhow, bail};
 
 use super::kukd::{self, Fixture, Tables};
-use super::verify::column;
-use crate::ibis::model::{Column, Model, Waveform};
+use crate::ibis::model::{Column, IvTable, Model, Waveform};
 use crate::spice::deck;
 
 /// Share of the full swing between the 20% and 80% points of [Ramp]
@@ -52,6 +51,16 @@ pub struct Coefficients {
     pub ku: Vec<(f64, f64)>,
     pub kd: Vec<(f64, f64)>,
     pub patched_rows: usize,
+}
+
+/// One column of a model table, two rows at least
+pub fn column(table: &Option<IvTable>, column: Column, name: &str, model: &str) -> Result<Vec<(f64, f64)>> {
+    let table = table.as_ref().ok_or_else(|| anyhow!("model {model} has no {name}"))?;
+    let rows = table.column(column);
+    if rows.len() < 2 {
+        bail!("{name} of {model} has no {} column", column.name());
+    }
+    Ok(rows)
 }
 
 fn waveform_column(waveform: &Waveform, col: Column) -> Result<Vec<(f64, f64)>> {

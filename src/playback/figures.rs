@@ -2,8 +2,9 @@
 // figures.rs : model against SPICE error figures
 // ---------------------------------------------------------------------------
 
-use super::interp::pwl;
 use anyhow::{Result, bail};
+
+use crate::ibis::interp::pwl;
 
 const VOLTAGE_MATCH: f64 = 1e-9;
 

@@ -4,7 +4,7 @@
 
 use anyhow::{Context, Result, bail};
 
-use super::interp::pwl;
+use crate::ibis::interp::pwl;
 
 // ---------------------------------------------------------------------------
 // Method constants

@@ -5,7 +5,6 @@
 pub mod crossing;
 pub mod driver;
 pub mod figures;
-pub mod interp;
 pub mod kukd;
 pub mod nets;
 pub mod timing;

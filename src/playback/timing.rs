@@ -13,8 +13,9 @@ use crate::ibis::model::{Column, Model, ModelType};
 use crate::pad::bench::{FAST_STEP, OUT_DELAY, OUT_EDGE, analysis, edge_point, out_reference};
 use crate::pad::corners::Corner;
 use crate::pad::modes::{self, Mode};
+use crate::pad::window::{self, DEFAULT_OPTIONS};
+use crate::spice::job::Job;
 use crate::spice::session::{Point, Vectors};
-use crate::spice::worker::Job;
 
 
 // ---------------------------------------------------------------------------
@@ -41,7 +42,7 @@ pub fn runs(file: &NetsFile, chosen: &[&Net], package: (f64, f64, f64), input: b
     let mut runs = Vec::new();
     for net in chosen {
         let (elmore, flight) = nets::time_constants(net, &file.trace, package);
-        let fast_window = nets::fast_window(elmore, flight).with_context(|| format!("net {}", net.name))?;
+        let fast_window = window::fast_window(elmore, flight).with_context(|| format!("net {}", net.name))?;
         for rising in [true, false] {
             runs.push(Run {
                 label: format!("{}_{}", net.name, edge_name(rising)),
@@ -88,7 +89,7 @@ pub fn transistor_points(root: &Path, file: &NetsFile, mode: &Mode, corner: &Cor
             let mut alters = modes::alters(mode, corner.vcore, true, false);
             alters.push(format!("alter @vout[pulse] = [ 0 0 {OUT_DELAY:e} {OUT_EDGE:e} {OUT_EDGE:e} 1 2 ]"));
             alters.extend(nets::select_alters(file, None, true));
-            alters.push(nets::DEFAULT_OPTIONS.to_string());
+            alters.push(DEFAULT_OPTIONS.to_string());
             let mut fast = alters.clone();
             fast.push(drive_alter(run.rising, corner.vio));
             fast.push(format!("alter {} dc=0", nets::INPUT_SOURCE));
@@ -103,7 +104,7 @@ pub fn transistor_points(root: &Path, file: &NetsFile, mode: &Mode, corner: &Cor
                 analysis: analysis(root, "final_op.sp", &[])?,
             });
         } else {
-            let mut extra = vec![flat_drive(), format!("alter {} dc=0", nets::INPUT_SOURCE), nets::DEFAULT_OPTIONS.to_string()];
+            let mut extra = vec![flat_drive(), format!("alter {} dc=0", nets::INPUT_SOURCE), DEFAULT_OPTIONS.to_string()];
             extra.extend(nets::select_alters(file, Some(&run.net), false));
             points.push(edge_point(root, mode, corner, &run.label, run.rising, extra.clone(), saves.clone(), run.fast_window, (FAST_STEP, FAST_STEP))?);
             let mut settled = modes::alters(mode, corner.vcore, false, run.rising);
@@ -137,7 +138,7 @@ pub fn behavioural_points(root: &Path, file: &NetsFile, name: &str, input: bool,
                 alters.push(flat_drive());
                 alters.extend(nets::select_alters(file, Some(&run.net), false));
             }
-            alters.push(nets::DEFAULT_OPTIONS.to_string());
+            alters.push(DEFAULT_OPTIONS.to_string());
             Ok(Point {
                 label: format!("{name}/{}", run.label),
                 alters,

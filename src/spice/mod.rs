@@ -5,6 +5,7 @@
 pub mod cache;
 pub mod deck;
 pub mod ffi;
+pub mod job;
 pub mod progress;
 pub mod session;
 pub mod worker;

@@ -7,7 +7,7 @@ use std::io::IsTerminal;
 use anyhow::{Result, anyhow, bail};
 use indicatif::{MultiProgress, ProgressBar, ProgressStyle};
 
-use super::worker::{Done, Job};
+use super::job::{Done, Job};
 
 // ---------------------------------------------------------------------------
 // Events of a worker

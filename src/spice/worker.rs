@@ -11,36 +11,15 @@ use std::time::Instant;
 
 use anyhow::{Context, Result, anyhow, bail};
 use rayon::prelude::*;
-use serde::{Deserialize, Serialize};
 
 use super::cache::{self, Cache};
+use super::job::{Done, Job};
 use super::progress::{Event, Reporter};
-use super::session::{Point, Session, Vectors};
+use super::session::{Session, Vectors};
 
 // ---------------------------------------------------------------------------
-// Job
+// Results
 // ---------------------------------------------------------------------------
-
-/// One loaded circuit and the points swept in it.
-#[derive(Debug, Clone, Serialize, Deserialize)]
-pub struct Job {
-    pub name: String,
-    pub corner: String,
-    pub modes: Vec<String>,
-    pub deck: String,
-    pub cache: PathBuf,
-    pub points: Vec<Point>,
-}
-
-#[derive(Debug, Clone, Serialize, Deserialize)]
-pub struct Done {
-    pub version: String,
-    pub keys: Vec<String>,
-    pub simulated: usize,
-    pub load_seconds: f64,
-    pub analysis_seconds: f64,
-    pub total_seconds: f64,
-}
 
 pub struct JobResult {
     pub job: Job,

@@ -1,5 +1,5 @@
 // ---------------------------------------------------------------------------
-// interp.rs : linear table interpolation for model playback
+// interp.rs : piecewise-linear lookup in model tables
 // ---------------------------------------------------------------------------
 
 use anyhow::{Result, bail};
