@@ -9,6 +9,7 @@ use anyhow::{Context, Result, anyhow, bail};
 
 use super::{ccomp, decimate, iv, thresholds, waveform};
 use crate::config::{FileColumns, Kit, PackageValues, RunConfig, portable};
+use crate::ibis::interp::pwl;
 use crate::ibis::model::*;
 use crate::ibis::{parser, rules, writer};
 use crate::pad::bench::{
@@ -19,9 +20,10 @@ use crate::pad::corners::{self, Corner, ModelLine};
 use crate::pad::extract::extract as extract_layout;
 use crate::pad::modes::{self, Mode};
 use crate::pad::netlist::{self, Change, OutOfBin};
+use crate::pad::window::{self, DEFAULT_OPTIONS, DIE_ESTIMATE, DRIVER_ESTIMATE, TIGHT_OPTIONS};
+use crate::spice::job::Job;
 use crate::spice::session::Point;
-use crate::playback::nets::{self, DIE_ESTIMATE, DRIVER_ESTIMATE};
-use crate::spice::worker::{self, Job, JobResult};
+use crate::spice::worker::{self, JobResult};
 
 // ---------------------------------------------------------------------------
 // Method constants
@@ -171,15 +173,15 @@ fn edge_label(rising: bool) -> &'static str {
 /// One edge of a mode into the two fixtures at the die pad.
 pub fn edge_points(root: &Path, mode: &Mode, corner: &Corner, rising: bool) -> Result<Vec<Point>> {
     let parallel = DRIVER_ESTIMATE * R_FIXTURE / (DRIVER_ESTIMATE + R_FIXTURE);
-    let window = nets::window(parallel * DIE_ESTIMATE, 0.0)?;
-    nets::check_steps(window)?;
+    let full = window::window(parallel * DIE_ESTIMATE, 0.0)?;
+    window::check_steps(full)?;
     let edge = edge_label(rising);
     let mut points = Vec::new();
     for (fixture, v_fixture) in [("gnd", 0.0), ("vio", corner.vio)] {
         // the full window for the tail, and the fast part at a uniform step
         for (suffix, window, steps, options) in [
-            ("", window, (OUTPUT_STEP, TAIL_STEP), nets::TIGHT_OPTIONS),
-            ("_fast", FAST_WINDOW, (FAST_STEP, FAST_STEP), nets::DEFAULT_OPTIONS),
+            ("", full, (OUTPUT_STEP, TAIL_STEP), TIGHT_OPTIONS),
+            ("_fast", FAST_WINDOW, (FAST_STEP, FAST_STEP), DEFAULT_OPTIONS),
         ] {
             points.push(edge_point(
                 root,
@@ -320,7 +322,7 @@ pub fn left_out_reason(error: &anyhow::Error, mode: &str, file: &str) -> Option<
 pub fn summary(e: &Extracted, mode: &Mode, corner: &Corner) -> Result<String> {
     let mut line = format!("{} at {}: C_comp {:.4} pF", mode.name, corner.name, e.c_comp * 1e12);
     if mode.model_type != ModelType::Input {
-        let pulldown = crate::playback::interp::pwl(&e.tables.pulldown, corner.vio)?;
+        let pulldown = pwl(&e.tables.pulldown, corner.vio)?;
         line.push_str(&format!(", [Pulldown] at Vio {:.4} mA", pulldown * 1e3));
     }
     if let Some(edges) = &e.edges {
