@@ -9,9 +9,8 @@ use std::time::Instant;
 
 use anyhow::{Context, Result, anyhow, bail};
 
-use oblique_trace::characterise::flow::model_text;
 use oblique_trace::config::Kit;
-use oblique_trace::pad::corners::{self, Corner, ModelLine};
+use oblique_trace::pad::corners::{self, Corner, ModelLine, model_text};
 use oblique_trace::spice::session::{Point, Session, Vectors};
 
 // ---------------------------------------------------------------------------

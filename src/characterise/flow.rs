@@ -79,12 +79,6 @@ fn runs_folder(options: &Options) -> Result<PathBuf> {
     Ok(options.root.join("build/runs").join(stem))
 }
 
-pub fn model_text(lines: &[ModelLine], corner: &Corner) -> String {
-    let mut text: Vec<String> = lines.iter().map(|l| l.spice()).collect();
-    text.push(format!(".temp {}", corner.temp));
-    text.join("\n")
-}
-
 fn ramp_source(corner: &Corner) -> String {
     format!(
         "DC 0 PWL(0 {vio} {:e} {vio} {:e} 0 {:e} 0)",
@@ -112,7 +106,7 @@ fn corner_deck(options: &Options, kit: &Kit, corner: &Corner, pad_source: &str, 
     std::fs::create_dir_all(&folder)?;
     let prepared = folder.join("netlist.spice");
     let changes = netlist::prepare_file(&kit.netlist, &prepared, &kit.cell, &bins, options.out_of_bin)?;
-    let models = model_text(&model_lines, corner);
+    let models = corners::model_text(&model_lines, corner);
     let deck = bias_deck(&options.root, &models, &prepared, &kit.cell, corner, OUT_DC, &pad_source_load(pad_source))?;
     let edge_deck = bias_deck(&options.root, &models, &prepared, &kit.cell, corner, OUT_PULSE, &fixture_load(&options.root)?)?;
     Ok(CornerDeck { corner: corner.clone(), model_lines, changes, deck, edge_deck })

@@ -72,7 +72,12 @@ pub fn fixture_load(root: &Path) -> Result<String> {
 /// The alter of OUT's pulse for one edge to `level` and back never.
 pub fn out_edge_alter(rising: bool, vcore: f64) -> String {
     let (from, to) = if rising { (0.0, vcore) } else { (vcore, 0.0) };
-    format!("alter @vout[pulse] = [ {from} {to} {OUT_DELAY:e} {OUT_EDGE:e} {OUT_EDGE:e} 1 2 ]")
+    out_ramp_alter(from, to, OUT_EDGE)
+}
+
+/// The alter of OUT's pulse for one edge of 0 to 100% time `edge`.
+pub fn out_ramp_alter(from: f64, to: f64, edge: f64) -> String {
+    format!("alter @vout[pulse] = [ {from} {to} {OUT_DELAY:e} {edge:e} {edge:e} 1 2 ]")
 }
 
 /// The 50% time of OUT's edge.

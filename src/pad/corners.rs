@@ -179,6 +179,13 @@ pub fn model_lines(library: &Path, corner: &Corner) -> Result<Vec<ModelLine>> {
     Ok(lines)
 }
 
+/// The model lines of a corner with its temperature, as a deck's header.
+pub fn model_text(lines: &[ModelLine], corner: &Corner) -> String {
+    let mut text: Vec<String> = lines.iter().map(|l| l.spice()).collect();
+    text.push(format!(".temp {}", corner.temp));
+    text.join("\n")
+}
+
 fn swap_rescap(relative: &str, corner: &Corner) -> String {
     let res = res_word(&corner.res);
     let cap = res_word(&corner.cap);

@@ -216,7 +216,7 @@ pub fn ccomp_of(model: &Model, corner: &str) -> Result<f64> {
 // Points
 // ---------------------------------------------------------------------------
 
-fn points(root: &Path, mode: &modes::Mode, corner: &Corner) -> Result<Vec<Point>> {
+pub(crate) fn points(root: &Path, mode: &modes::Mode, corner: &Corner) -> Result<Vec<Point>> {
     let start = ((corner.vio - SPAN) / STEP).round() * STEP + OFFSET;
     let stop = SPAN - OFFSET;
     let sweep = analysis(
@@ -232,7 +232,7 @@ fn points(root: &Path, mode: &modes::Mode, corner: &Corner) -> Result<Vec<Point>
     Ok(points)
 }
 
-fn ramp_source(corner: &Corner) -> String {
+pub(crate) fn ramp_source(corner: &Corner) -> String {
     format!(
         "DC 0 PWL(0 0 {:e} 0 {:e} {} {:e} {})",
         RAMP_DELAY,
@@ -338,7 +338,7 @@ pub struct Spice {
     pub off: Vec<f64>,
 }
 
-fn sweep(result: &JobResult, label: &str) -> Result<(Vec<f64>, Vec<f64>)> {
+pub(crate) fn sweep(result: &JobResult, label: &str) -> Result<(Vec<f64>, Vec<f64>)> {
     let vectors = result.by_label(label)?;
     let voltage = vectors.real("v-sweep")?.to_vec();
     let current: Vec<f64> = vectors.real("vpad#branch")?.iter().map(|&b| figures::into_pad(b)).collect();
@@ -496,11 +496,12 @@ pub fn input_figures(model: &Model, col: Column, vio: f64, spice: &Spice) -> Res
     Ok(ModelFigures { iv_error_pct: iv, iv_local_error_pct: local })
 }
 
-/// C_comp by the slow ramp, less the driver-off DC current.
-fn ramp_ccomp(result: &JobResult, label: &str, voltage: &[f64], off: &[f64], vio: f64) -> Result<f64> {
+/// C_comp by the slow ramp, less the driver-off DC current, against the
+/// voltage of the named vector.
+pub(crate) fn ramp_ccomp(result: &JobResult, label: &str, ramp: &str, voltage: &[f64], off: &[f64], vio: f64) -> Result<f64> {
     let vectors = result.by_label(label)?;
     let time = vectors.real("time")?.to_vec();
-    let pad = vectors.real("v(pad)")?.to_vec();
+    let pad = vectors.real(ramp)?.to_vec();
     let current: Vec<f64> = vectors.real("vpad#branch")?.iter().map(|&b| figures::into_pad(b)).collect();
     let dc: Vec<(f64, f64)> = voltage.iter().copied().zip(off.iter().copied()).collect();
     if dc.is_empty() {
@@ -737,12 +738,12 @@ pub fn verify(options: &Options) -> Result<()> {
             }
             (low, high)
         };
-        ramps.insert(name.clone(), ramp_ccomp(dc, &format!("{name}/ramp"), &voltage, &off, corner.vio)?);
+        ramps.insert(name.clone(), ramp_ccomp(dc, &format!("{name}/ramp"), "v(pad)", &voltage, &off, corner.vio)?);
         sweeps.insert(name.clone(), Spice { voltage, low, high, off });
         if let KitComparison::RampAtVddio(vddio) = comparison {
             let at_view = result(&kit_job_name(&corner.name))?;
             let (voltage, off) = sweep(at_view, &format!("{name}/off"))?;
-            kit_ramps.insert(name.clone(), ramp_ccomp(at_view, &format!("{name}/ramp"), &voltage, &off, vddio)?);
+            kit_ramps.insert(name.clone(), ramp_ccomp(at_view, &format!("{name}/ramp"), "v(pad)", &voltage, &off, vddio)?);
         }
     }
 
