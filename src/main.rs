@@ -86,6 +86,21 @@ enum Verb {
         #[arg(long, default_value = "all", value_parser = parse_jobs)]
         jobs: usize,
     },
+    /// Measure C_comp, one edge and one kit point of the transistor pad on a netlist
+    Pad {
+        #[arg(long)]
+        corner: String,
+        /// Netlist of the pad; without it, the one signoff hands over in SIGNOFF_NETLIST
+        #[arg(long)]
+        netlist: Option<PathBuf>,
+        #[arg(long, default_value = "config/kit.toml")]
+        kit: PathBuf,
+        #[arg(long, default_value = "signoff/gpio.toml")]
+        spec: PathBuf,
+        /// Worker processes: a count, or all for one a core
+        #[arg(long, default_value = "1", value_parser = parse_jobs)]
+        jobs: usize,
+    },
     /// Fail when the pending list holds an accuracy figure
     Pending {
         #[arg(default_value = "signoff/pending")]
@@ -162,6 +177,9 @@ fn run(cli: Cli) -> Result<()> {
             net_choice,
             workers: jobs,
         }),
+        Verb::Pad { corner, netlist, kit, spec, jobs } => {
+            playback::pad::pad(&playback::pad::Options { root, corner, netlist, kit, spec, workers: jobs })
+        }
         Verb::Pending { file } => pending::check_file(&file),
         Verb::Worker { job } => spice::worker::run_job_file(&job),
     }

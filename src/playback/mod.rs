@@ -8,5 +8,6 @@ pub mod figures;
 pub mod interp;
 pub mod kukd;
 pub mod nets;
+pub mod pad;
 pub mod timing;
 pub mod verify;

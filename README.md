@@ -17,6 +17,7 @@ The table below lists the commands.
 | `oblique-trace cost --kit FILE` | time one load of the pad and one 12 ns transient with a 10 ps step limit at tt |
 | `oblique-trace check FILE.ibs` | parse a file and apply the rule check |
 | `oblique-trace verify --corner NAME --ibs FILE [--ibs FILE ...] --net-choice ci [--jobs N]` | play back every file whose [Source] names the corner against the transistor pad on the CI nets, `all` nets or a list (the `playback` bench of `signoff`, which runs the four corners side by side) |
+| `oblique-trace pad --corner NAME [--netlist FILE] [--jobs N]` | measure C_comp, one rising edge into 50 ohm to ground and the kit Liberty's OUT to PAD point at 0.01 pF of `gpio_strong` on the transistor pad, from the netlist given or the one `signoff` hands over in `SIGNOFF_NETLIST`, and print them as `name = value` lines |
 | `oblique-trace pending` | fail when `signoff/pending` holds an accuracy figure |
 | `oblique-trace worker JOB` | run one job file in its own process |
 
