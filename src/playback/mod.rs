@@ -7,5 +7,6 @@ pub mod driver;
 pub mod figures;
 pub mod kukd;
 pub mod nets;
+pub mod pad;
 pub mod timing;
 pub mod verify;
