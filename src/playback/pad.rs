@@ -7,16 +7,18 @@ use std::path::{Path, PathBuf};
 use anyhow::{Context, Result, anyhow, bail};
 
 use super::crossing::{Direction, crossing};
-use super::nets::{DEFAULT_OPTIONS, DESELECTED, SELECTED};
+use super::nets::{DESELECTED, SELECTED};
 use super::verify::{self, prepare_netlist, ramp_ccomp, ramp_source, sweep};
 use crate::config::Kit;
 use crate::pad::bench::{FAST_STEP, FAST_WINDOW, OUT_DELAY, OUT_EDGE, OUT_PULSE, analysis, bias_deck, edge_point, fixture_load, out_ramp_alter};
 use crate::pad::corners::{self, Corner};
 use crate::pad::modes::{self, Mode};
 use crate::pad::netlist;
+use crate::pad::window::DEFAULT_OPTIONS;
 use crate::spice::deck;
+use crate::spice::job::Job;
 use crate::spice::session::{Point, Vectors};
-use crate::spice::worker::{self, Job};
+use crate::spice::worker;
 
 // ---------------------------------------------------------------------------
 // Method constants
