@@ -46,7 +46,7 @@ fn bench(name: &str) -> Bench {
     let prepared = folder.join("netlist.spice");
     let bins = netlist::bins_from_files(&[]).unwrap();
     netlist::prepare_file(&kit.netlist, &prepared, &kit.cell, &bins, OutOfBin::Substitute).unwrap();
-    Bench { models: flow::model_text(&lines, &corner), corner, mode: modes::find("gpio_strong").unwrap(), kit, prepared }
+    Bench { models: corners::model_text(&lines, &corner), corner, mode: modes::find("gpio_strong").unwrap(), kit, prepared }
 }
 
 impl Bench {

@@ -17,7 +17,7 @@ const FINISHED: &str = "EXTRACTION FINISHED";
 const FAILED: &str = "EXTRACTION FAILED";
 
 // raise when the netlist written from Magic's output changes
-const FORMAT: &str = "extraction format 3";
+const FORMAT: &str = "extraction format 4";
 
 // ---------------------------------------------------------------------------
 // Ports
@@ -86,6 +86,38 @@ fn is_zero_capacitor(line: &str) -> bool {
     value.parse::<f64>().is_ok_and(|v| v == 0.0)
 }
 
+fn is_capacitor(line: &str) -> bool {
+    line.starts_with(['C', 'c'])
+}
+
+/// Capacitor lines in one order whatever order Magic wrote them in, which
+/// varies from run to run: the two nodes of each line sorted, the lines
+/// sorted by nodes and value, and renamed C0, C1 and on. The netlist, its
+/// SHA-256 and the cache keys of its runs are then the same for every
+/// extraction of the same layout.
+fn canonical_capacitors<'a>(lines: impl Iterator<Item = &'a str>) -> Result<Vec<String>> {
+    let mut entries = Vec::new();
+    for line in lines {
+        let (body, comment) = match line.split_once('$') {
+            Some((body, comment)) => (body, format!(" ${comment}")),
+            None => (line, String::new()),
+        };
+        let words: Vec<&str> = body.split_whitespace().collect();
+        if words.len() != 4 {
+            bail!("extraction: capacitor `{line}` does not have two nodes and a value");
+        }
+        let value = spice_value(words[3]).with_context(|| format!("extraction: capacitor `{line}`"))?;
+        let (a, b) = if words[1] <= words[2] { (words[1], words[2]) } else { (words[2], words[1]) };
+        entries.push((a.to_string(), b.to_string(), value, words[3].to_string(), comment));
+    }
+    entries.sort_by(|x, y| (&x.0, &x.1).cmp(&(&y.0, &y.1)).then(x.2.total_cmp(&y.2)));
+    Ok(entries
+        .into_iter()
+        .enumerate()
+        .map(|(k, (a, b, _, value, comment))| format!("C{k} {a} {b} {value}{comment}"))
+        .collect())
+}
+
 /// Wraps Magic's flat netlist in a subcircuit with the schematic's name and
 /// port order, so that the benches instantiate it as they do the schematic.
 pub fn wrap(magic: &str, cell: &str, schematic_ports: &[String], header: &[String]) -> Result<String> {
@@ -99,12 +131,19 @@ pub fn wrap(magic: &str, cell: &str, schematic_ports: &[String], header: &[Strin
     let mut out: Vec<String> = header.iter().map(|h| format!("* {h}")).collect();
     let zero = magic.lines().filter(|l| is_zero_capacitor(l)).count();
     out.push(format!("* {zero} capacitors of zero value in Magic's netlist are left out."));
-    out.extend(
-        magic
-            .lines()
-            .filter(|l| !l.starts_with("* NGSPICE file created") && !is_zero_capacitor(l))
-            .map(String::from),
-    );
+    let kept: Vec<&str> = magic.lines().filter(|l| !l.starts_with("* NGSPICE file created") && !is_zero_capacitor(l)).collect();
+    let capacitors = canonical_capacitors(kept.iter().copied().filter(|l| is_capacitor(l)))?;
+    let mut placed = false;
+    for line in kept {
+        if is_capacitor(line) {
+            if !placed {
+                out.extend(capacitors.iter().cloned());
+                placed = true;
+            }
+        } else {
+            out.push(line.to_string());
+        }
+    }
     out.push(String::new());
     out.push(format!(".subckt {cell} {}", schematic_ports.join(" ")));
     out.push(format!("Xflat {} {flat}", ports.join(" ")));
@@ -428,11 +467,28 @@ C4 m2_1# VSS 0 $ **FLOATING
     fn zero_capacitors_are_left_out_and_counted() {
         let text = wrap(MAGIC, "top", &ports("IN PAD VDD VSS"), &[]).unwrap();
         assert!(text.contains("* 3 capacitors of zero value"), "{text}");
-        assert!(text.contains("C0 PAD VSS 0.5f") && text.contains("C3 IN VDD 0.02f"));
-        assert!(!text.contains("C1 ") && !text.contains("C2 ") && !text.contains("C4 "));
+        assert!(text.contains("C0 IN VDD 0.02f\nC1 PAD VSS 0.5f\n.ends"), "{text}");
+        assert!(!text.contains("C2 ") && !text.contains("C3 ") && !text.contains("C4 "));
         assert!(!is_zero_capacitor("C4 a b 1e-18"));
         assert!(!is_zero_capacitor("C5 a b zero"));
         assert!(!is_zero_capacitor("X0 a b 0"));
+    }
+
+    #[test]
+    fn capacitor_order_of_magic_does_not_reach_the_netlist() {
+        let shuffled = MAGIC
+            .replace("C0 PAD VSS 0.5f\n", "")
+            .replace("C3 IN VDD 0.02f\n", "C7 VDD IN 0.02f\nC9 VSS PAD 0.5f\n");
+        assert_ne!(shuffled, MAGIC);
+        let first = wrap(MAGIC, "top", &ports("IN PAD VDD VSS"), &[]).unwrap();
+        assert_eq!(wrap(&shuffled, "top", &ports("IN PAD VDD VSS"), &[]).unwrap(), first);
+
+        // two capacitors on one pair of nodes keep their values, smaller first
+        let pair = MAGIC.replace("C3 IN VDD 0.02f\n", "C3 VDD IN 0.3f\nC5 IN VDD 0.02f $ **FLOATING\n");
+        let text = wrap(&pair, "top", &ports("IN PAD VDD VSS"), &[]).unwrap();
+        assert!(text.contains("C0 IN VDD 0.02f $ **FLOATING\nC1 IN VDD 0.3f\nC2 PAD VSS 0.5f\n"), "{text}");
+        assert!(wrap(&MAGIC.replace("C3 IN VDD 0.02f", "C3 IN 0.02f"), "top", &ports("IN PAD VDD VSS"), &[]).is_err());
+        assert!(wrap(&MAGIC.replace("C3 IN VDD 0.02f", "C3 IN VDD 2q"), "top", &ports("IN PAD VDD VSS"), &[]).is_err());
     }
 
     #[test]

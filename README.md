@@ -1,10 +1,10 @@
 # oblique-trace
 
-oblique-trace characterises the sky130 GPIO pad `sky130_fd_io__top_gpiov2` from the kit's schematic netlist in ngspice and writes IBIS 5.1 driver models for signing off board links. `sky130_gpio.ibs` holds the corners tt, ss and ff in its typ, min and max columns, and `sky130_gpio_m55.ibs` the same models with ff_m55 at -55 C in its max column, an extrapolation below the kit's lowest corner temperature of -40 C. It drives ngspice in-process through the libngspice shared API, reads every written file back with its own parser and rule check, and plays the file back against the transistor pad.
+oblique-trace characterises the sky130 GPIO pad `sky130_fd_io__top_gpiov2` from a C-only extraction of the kit's layout in ngspice and writes IBIS 5.1 driver models for signing off board links. `sky130_gpio.ibs` holds the corners tt, ss and ff in its typ, min and max columns, and `sky130_gpio_m55.ibs` the same models with ff_m55 at -55 C in its max column, an extrapolation below the kit's lowest corner temperature of -40 C. It drives ngspice in-process through the libngspice shared API, reads every written file back with its own parser and rule check, and plays the file back against the transistor pad.
 
 ## 1 Design
 
-The characteriser prepares the kit's netlist of the pad, loads it once per corner and drive mode in a worker process (and once per corner and edge for the waveforms), sweeps it with `alter` and analysis commands, and stores every simulated vector in a content-addressed cache under `build/cache/`. The vectors are turned into I-V tables, C_comp, input thresholds, [Rising Waveform] and [Falling Waveform] into two fixtures, and [Ramp], and the writer produces the `.ibs` file. Where a [[spec]] row bounds kit_ccomp_error_pct, a model whose C_comp misses that bound against the kit Liberty is withheld in a file of its own under `withheld/`, and a file that would hold no model is not written. A C-only extraction of the kit's Magic layout (`decks/extract_c.tcl`) is characterised for comparison with `config/kit_extracted.toml`. Verification reads that file with the parser, simulates the transistor pad at points the characteriser never saw, plays the file back in ngspice as a table-driven driver on nets the characteriser never saw, and prints the figures that `signoff` judges.
+The characteriser extracts the kit's Magic layout of the pad with junction areas and wiring capacitance and no wiring resistance (`decks/extract_c.tcl`, kit configuration `config/kit.toml`), because the kit's own timing tables agree with that netlist and not with the schematic. It prepares the netlist, loads it once per corner and drive mode in a worker process (and once per corner and edge for the waveforms), sweeps it with `alter` and analysis commands, and stores every simulated vector in a content-addressed cache under `build/cache/`. The vectors are turned into I-V tables, C_comp, input thresholds, [Rising Waveform] and [Falling Waveform] into two fixtures, and [Ramp], and the writer produces the `.ibs` file, whose [Source] names the netlist with the SHA-256 of its content. The kit's schematic netlist is kept for comparison runs (`config/kit_schematic.toml`). Verification reads the written file with the parser, simulates the same extraction, which `signoff` hands it, at points the characteriser never saw, plays the file back in ngspice as a table-driven driver on nets the characteriser never saw, and prints the figures that `signoff` judges. It fails when the netlist it is handed is not the one that the file's [Source] names.
 
 Each worker job prints a line when it starts, with its corner, modes, the points to simulate and the points found in the cache, and a line when it ends, with the seconds spent loading the circuit and running analyses. Where standard error is a terminal, the points of each job are shown as a progress bar instead of a line each. The same seconds are recorded in the job's `done.toml` under `build/runs/`.
 
@@ -13,7 +13,7 @@ The table below lists the commands.
 | Command | Job |
 |---|---|
 | `oblique-trace characterise --config FILE [--jobs N]` | run the sweeps of a configuration at every corner of its files and write its `.ibs` files, with N worker processes (all: one a core) |
-| `oblique-trace extract` | extract the kit layout into the netlist that `config/kit_extracted.toml` names (characterise does it first with that kit configuration) |
+| `oblique-trace extract` | extract the kit layout into the netlist that `config/kit.toml` names (characterise does it first) |
 | `oblique-trace cost --kit FILE` | time one load of the pad and one 12 ns transient with a 10 ps step limit at tt |
 | `oblique-trace check FILE.ibs` | parse a file and apply the rule check |
 | `oblique-trace verify --corner NAME --ibs FILE [--ibs FILE ...] --net-choice ci [--jobs N]` | play back every file whose [Source] names the corner against the transistor pad on the CI nets, `all` nets or a list (the `playback` bench of `signoff`, which runs the four corners side by side) |
