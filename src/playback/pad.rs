@@ -242,9 +242,11 @@ fn waveforms<'a>(vectors: &'a Vectors, label: &str) -> Result<(&'a [f64], &'a [f
 fn netlist_of(given: Option<&Path>) -> Result<PathBuf> {
     match given {
         Some(path) => Ok(path.to_path_buf()),
-        None => std::env::var("SIGNOFF_NETLIST")
-            .map(PathBuf::from)
-            .map_err(|_| anyhow!("no netlist: give --netlist FILE, or run as a bench of signoff, which sets SIGNOFF_NETLIST")),
+        None => {
+            let handed = std::env::var("SIGNOFF_NETLIST")
+                .map_err(|_| anyhow!("no netlist: give --netlist FILE, or run as a bench of signoff, which sets SIGNOFF_NETLIST"))?;
+            verify::handed_netlist(Path::new(&handed))
+        }
     }
 }
 

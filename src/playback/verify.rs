@@ -127,6 +127,35 @@ pub fn source_model_files(file: &IbisFile, corner: &str) -> Result<Vec<PathBuf>>
     Ok(files)
 }
 
+/// The netlist that `signoff` hands a bench: a file that holds only
+/// comments and one `.include` of a netlist stands for that netlist, as
+/// `signoff` wraps a [[cell]] netlist that it includes as it is.
+pub fn handed_netlist(path: &Path) -> Result<PathBuf> {
+    let text = std::fs::read_to_string(path).with_context(|| format!("handed netlist {} is missing", path.display()))?;
+    let mut includes = Vec::new();
+    for line in text.lines().map(str::trim) {
+        if line.is_empty() || line.starts_with('*') {
+            continue;
+        }
+        match line.strip_prefix(".include") {
+            Some(rest) if rest.starts_with(char::is_whitespace) => includes.push(rest.trim().trim_matches(['"', '\''])),
+            _ => return Ok(path.to_path_buf()),
+        }
+    }
+    match includes.as_slice() {
+        [one] => {
+            let folder = path.parent().unwrap_or(Path::new("."));
+            let included = folder.join(one);
+            if !included.is_file() {
+                bail!("handed netlist {} includes {}, which is missing", path.display(), included.display());
+            }
+            Ok(included)
+        }
+        [] => bail!("handed netlist {} holds no netlist", path.display()),
+        _ => bail!("handed netlist {} includes {} files, and only one netlist can be compared with [Source]", path.display(), includes.len()),
+    }
+}
+
 /// The netlist that [Source] names, with the SHA-256 of its content.
 pub fn source_netlist(file: &IbisFile) -> Result<(String, String)> {
     let source = file.source.as_deref().ok_or_else(|| anyhow!("the file has no [Source]"))?;
@@ -549,7 +578,7 @@ fn describe_view(point: &OperatingPoint) -> String {
 
 pub fn verify(options: &Options) -> Result<()> {
     let header_path = PathBuf::from(environment("SIGNOFF_HEADER")?);
-    let netlist_path = PathBuf::from(environment("SIGNOFF_NETLIST")?);
+    let netlist_path = handed_netlist(Path::new(&environment("SIGNOFF_NETLIST")?))?;
     let folder = PathBuf::from(environment("SIGNOFF_DIR")?);
     if let Ok(handed) = std::env::var("SIGNOFF_CORNER") {
         if handed != options.corner {
@@ -857,6 +886,29 @@ mod tests {
         let longer = dir.join("excerpt.spice");
         std::fs::write(&longer, format!("{}\n", std::fs::read_to_string(&excerpt).unwrap())).unwrap();
         assert!(compare_netlist(&made_on(&excerpt), &longer).is_err());
+    }
+
+    #[test]
+    fn a_wrapper_of_one_include_stands_for_the_netlist_it_includes() {
+        let dir = scratch("handed");
+        let netlist = dir.join("pad.spice");
+        std::fs::write(&netlist, ".subckt pad a\n.ends\n").unwrap();
+        for include in [format!(".include \"{}\"", netlist.display()), format!(".include {}", netlist.display()), ".include 'pad.spice'".to_string()] {
+            let wrapper = dir.join("cells.spice");
+            std::fs::write(&wrapper, format!("* The cells of bench playback\n\n{include}")).unwrap();
+            assert_eq!(handed_netlist(&wrapper).unwrap(), if include.contains("'") { dir.join("pad.spice") } else { netlist.clone() });
+        }
+        assert_eq!(handed_netlist(&netlist).unwrap(), netlist);
+
+        // two includes, none, a missing one and a missing wrapper fail
+        let wrapper = dir.join("two.spice");
+        std::fs::write(&wrapper, format!(".include {0}\n.include {0}\n", netlist.display())).unwrap();
+        assert!(format!("{:#}", handed_netlist(&wrapper).unwrap_err()).contains("2 files"));
+        std::fs::write(&wrapper, "* only a comment\n").unwrap();
+        assert!(handed_netlist(&wrapper).is_err());
+        std::fs::write(&wrapper, ".include nokit_pad.spice\n").unwrap();
+        assert!(format!("{:#}", handed_netlist(&wrapper).unwrap_err()).contains("missing"));
+        assert!(handed_netlist(&dir.join("absent.spice")).is_err());
     }
 
     #[test]
