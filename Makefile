@@ -15,6 +15,10 @@ models: build
 	$(BINARY) characterise --config config/default.toml
 	$(BINARY) check models/sky130_gpio.ibs
 	$(BINARY) check models/sky130_gpio_m55.ibs
+	$(BINARY) pad --corner tt --netlist build/extracted/sky130_fd_io__top_gpiov2.spice > build/pad_reduced.out
+	$(BINARY) pad --corner tt --netlist build/extracted/sky130_fd_io__top_gpiov2.full.spice > build/pad_full.out
+	signoff sim signoff/gpio_layout.toml pad --corner tt > build/pad_signoff.out 2>&1
+	cat build/pad_reduced.out build/pad_full.out build/pad_signoff.out
 	signoff run signoff/gpio.toml --only spec -D ibs=models/sky130_gpio.ibs -D ibs_m55=models/sky130_gpio_m55.ibs -D nets=all 2>&1 | tee build/signoff_models.out
 	grep -hv '^job ' build/signoff/gpio/spec/playback/*/command.log > build/playback_models.log
 	tail -n 1 build/signoff_models.out | grep -q '^SIGNOFF PARTIAL'

@@ -160,6 +160,14 @@ pub fn points(root: &Path, mode: &Mode, corner: &Corner) -> Result<Vec<Point>> {
     Ok(points)
 }
 
+fn dc_job(corner: &str) -> String {
+    format!("{corner}_dc")
+}
+
+fn edge_job(corner: &str) -> String {
+    format!("{corner}_edges")
+}
+
 fn edge_label(rising: bool) -> &'static str {
     if rising { "rise" } else { "fall" }
 }
@@ -675,32 +683,39 @@ pub fn characterise(options: &Options) -> Result<Vec<PathBuf>> {
         })
         .collect::<Result<_>>()?;
 
-    // one job a corner and mode
+    // two jobs a corner, each loading its deck once: the DC deck for the
+    // sweeps and ramps of every mode, the edge deck for every edge
     let cache = options.root.join("build/cache");
     let mut jobs = Vec::new();
+    let mode_names: Vec<String> = modes.iter().map(|m| m.name.to_string()).collect();
     for deck in &decks {
+        let mut dc = Vec::new();
+        let mut edges = Vec::new();
         for mode in &modes {
-            jobs.push(Job {
-                name: format!("{}_{}", deck.corner.name, mode.name),
-                corner: deck.corner.name.clone(),
-                modes: vec![mode.name.to_string()],
-                deck: deck.deck.clone(),
-                cache: cache.clone(),
-                points: points(&options.root, mode, &deck.corner)?,
-            });
-            // one job an edge, so that the two run side by side
+            dc.extend(points(&options.root, mode, &deck.corner)?);
             if mode.model_type != ModelType::Input {
                 for rising in [true, false] {
-                    jobs.push(Job {
-                        name: format!("{}_{}_{}", deck.corner.name, mode.name, edge_label(rising)),
-                        corner: deck.corner.name.clone(),
-                        modes: vec![mode.name.to_string()],
-                        deck: deck.edge_deck.clone(),
-                        cache: cache.clone(),
-                        points: edge_points(&options.root, mode, &deck.corner, rising)?,
-                    });
+                    edges.extend(edge_points(&options.root, mode, &deck.corner, rising)?);
                 }
             }
+        }
+        jobs.push(Job {
+            name: dc_job(&deck.corner.name),
+            corner: deck.corner.name.clone(),
+            modes: mode_names.clone(),
+            deck: deck.deck.clone(),
+            cache: cache.clone(),
+            points: dc,
+        });
+        if !edges.is_empty() {
+            jobs.push(Job {
+                name: edge_job(&deck.corner.name),
+                corner: deck.corner.name.clone(),
+                modes: mode_names.clone(),
+                deck: deck.edge_deck.clone(),
+                cache: cache.clone(),
+                points: edges,
+            });
         }
     }
     let results = worker::run_jobs(jobs, &runs_folder(options)?, options.workers)?;
@@ -717,18 +732,17 @@ pub fn characterise(options: &Options) -> Result<Vec<PathBuf>> {
     );
 
     let mut extracted: BTreeMap<(String, String), Extracted> = BTreeMap::new();
-    for result in &results {
-        let deck = decks.iter().find(|d| d.corner.name == result.job.corner).unwrap();
+    let result_of = |name: &str| results.iter().find(|r| r.job.name == name).ok_or_else(|| anyhow!("job {name} gave no result"));
+    for deck in &decks {
+        let dc = result_of(&dc_job(&deck.corner.name))?;
         for mode in &modes {
-            if result.job.name == format!("{}_{}", deck.corner.name, mode.name) {
-                let mut e = extract(result, mode, &deck.corner)?;
-                let edge_job = |rising| results.iter().find(|r| r.job.name == format!("{}_{}_{}", deck.corner.name, mode.name, edge_label(rising)));
-                if let (Some(rise), Some(fall)) = (edge_job(true), edge_job(false)) {
-                    e.edges = Some(extract_edges(rise, fall, mode)?);
-                }
-                eprintln!("characterise: {}", summary(&e, mode, &deck.corner)?);
-                extracted.insert((deck.corner.name.clone(), mode.name.to_string()), e);
+            let mut e = extract(dc, mode, &deck.corner)?;
+            if mode.model_type != ModelType::Input {
+                let edges = result_of(&edge_job(&deck.corner.name))?;
+                e.edges = Some(extract_edges(edges, edges, mode)?);
             }
+            eprintln!("characterise: {}", summary(&e, mode, &deck.corner)?);
+            extracted.insert((deck.corner.name.clone(), mode.name.to_string()), e);
         }
     }
 

@@ -423,7 +423,7 @@ mod tests {
     #[test]
     fn net_choices() {
         let f = file();
-        assert_eq!(f.select("ci", false).unwrap().len(), 2);
+        assert_eq!(f.select("ci", false).unwrap().iter().map(|n| n.name.as_str()).collect::<Vec<_>>(), ["series_10cm"]);
         assert_eq!(f.select("all", false).unwrap().len(), 5);
         assert_eq!(f.select("ci", true).unwrap()[0].name, "series_10cm");
         assert!(f.select("rc_long", true).is_err(), "a list without the source net");

@@ -55,8 +55,12 @@ pub struct Options {
     pub workers: usize,
 }
 
-fn nets_job(corner: &str, model: &str) -> String {
-    format!("verify_{corner}_{model}_nets")
+fn dc_job(corner: &str) -> String {
+    format!("verify_{corner}")
+}
+
+fn nets_job(corner: &str) -> String {
+    format!("verify_{corner}_nets")
 }
 
 fn environment(name: &str) -> Result<String> {
@@ -641,35 +645,39 @@ pub fn verify(options: &Options) -> Result<()> {
     let load = nets::load_text(&net_file, package, corner.vio)?;
     let net_deck = bias_deck(&options.root, &header, &prepared, &kit.cell, &corner, OUT_PULSE, &load)?;
 
-    // one DC job a model
+    // two transistor jobs a corner, each loading its deck once: the DC
+    // deck for every model's sweeps and ramp, the nets deck for every net
     let cache = options.root.join("build/cache");
-    let mut jobs = Vec::new();
+    let mut dc_points = Vec::new();
+    let mut net_points = Vec::new();
     let mut net_runs: BTreeMap<String, Vec<timing::Run>> = BTreeMap::new();
     for name in &names {
         let mode = modes::find(name)?;
         let input = mode.model_type == ModelType::Input;
-        jobs.push(Job {
-            name: format!("verify_{}_{}", corner.name, mode.name),
-            corner: corner.name.clone(),
-            modes: vec![mode.name.to_string()],
-            deck: deck.clone(),
-            cache: cache.clone(),
-            points: points(&options.root, &mode, &corner)?,
-        });
+        dc_points.extend(points(&options.root, &mode, &corner)?);
         let chosen = net_file.select(&options.net_choice, input)?;
         let runs = timing::runs(&net_file, &chosen, package, input)?;
-
-        // one loaded transistor pad a model for every net of the corner
-        jobs.push(Job {
-            name: nets_job(&corner.name, name),
-            corner: corner.name.clone(),
-            modes: vec![name.clone()],
-            deck: net_deck.clone(),
-            cache: cache.clone(),
-            points: timing::transistor_points(&options.root, &net_file, &mode, &corner, &runs)?,
-        });
+        net_points.extend(timing::transistor_points(&options.root, &net_file, &mode, &corner, &runs)?);
         net_runs.insert(name.clone(), runs);
     }
+    let mut jobs = vec![
+        Job {
+            name: dc_job(&corner.name),
+            corner: corner.name.clone(),
+            modes: names.clone(),
+            deck: deck.clone(),
+            cache: cache.clone(),
+            points: dc_points,
+        },
+        Job {
+            name: nets_job(&corner.name),
+            corner: corner.name.clone(),
+            modes: names.clone(),
+            deck: net_deck.clone(),
+            cache: cache.clone(),
+            points: net_points,
+        },
+    ];
     let runs_of = |name: &str| net_runs.get(name).ok_or_else(|| anyhow!("model {name} has no nets to play back"));
 
     // behavioural jobs of each file
@@ -703,7 +711,7 @@ pub fn verify(options: &Options) -> Result<()> {
     let mut kit_ramps: BTreeMap<String, f64> = BTreeMap::new();
     for name in &names {
         let mode = modes::find(name)?;
-        let dc = result(&format!("verify_{}_{name}", corner.name))?;
+        let dc = result(&dc_job(&corner.name))?;
         let (voltage, off) = sweep(dc, &format!("{name}/off"))?;
         let (low, high) = if mode.model_type == ModelType::Input {
             (off.clone(), off.clone())
@@ -784,7 +792,7 @@ pub fn verify(options: &Options) -> Result<()> {
     for p in &played {
         let stem = &p.given.stem;
         for model in &p.given.file.models {
-            let spice = result(&nets_job(&corner.name, &model.name))?;
+            let spice = result(&nets_job(&corner.name))?;
             for run in runs_of(&model.name)? {
                 let label = timing::label_of(model, run);
                 let item = p.item(&label);
