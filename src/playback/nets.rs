@@ -425,7 +425,8 @@ mod tests {
         let f = file();
         assert_eq!(f.select("ci", false).unwrap().iter().map(|n| n.name.as_str()).collect::<Vec<_>>(), ["series_10cm"]);
         assert_eq!(f.select("all", false).unwrap().len(), 5);
-        assert_eq!(f.select("ci", true).unwrap()[0].name, "series_10cm");
+        assert!(f.select("ci", true).unwrap().is_empty(), "the CI sample plays the input model back on no net");
+        assert_eq!(f.select("all", true).unwrap()[0].name, "series_10cm");
         assert!(f.select("rc_long", true).is_err(), "a list without the source net");
         assert_eq!(f.select("mid_term,series_10cm", true).unwrap()[0].name, "series_10cm");
         assert_eq!(f.select("mid_term,series_10cm", false).unwrap().len(), 2);
@@ -446,7 +447,7 @@ mod tests {
             good.replace("sections   = 20", "sections   = 0"),
             good.replace("kind = \"capacitor\"", "kind = \"inductor\""),
             good.replace("name = \"cap_10p\"", "name = \"mid_term\""),
-            good.replace("input  = [\"series_10cm\"]", "input  = [\"nokit_net\"]"),
+            good.replace("input  = []", "input  = [\"nokit_net\"]"),
             good.replace("net = \"series_10cm\"", "net = \"rc_long\""),
             good.replace("[trace]", "[trace]\nspeed = 1"),
             good.replace("c    = 10e-12", "c    = 10e-12\ncolour = 1"),

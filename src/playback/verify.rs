@@ -656,6 +656,9 @@ pub fn verify(options: &Options) -> Result<()> {
         let input = mode.model_type == ModelType::Input;
         dc_points.extend(points(&options.root, &mode, &corner)?);
         let chosen = net_file.select(&options.net_choice, input)?;
+        if chosen.is_empty() {
+            eprintln!("verify: {name} is played back on no net at {}: the net choice {} names none for it", corner.name, options.net_choice);
+        }
         let runs = timing::runs(&net_file, &chosen, package, input)?;
         net_points.extend(timing::transistor_points(&options.root, &net_file, &mode, &corner, &runs)?);
         net_runs.insert(name.clone(), runs);
