@@ -282,7 +282,7 @@ mod tests {
         assert_eq!(r[1].label, "mid_term_fall");
         assert_eq!(r[5].far, "open_30cm_60");
         assert!(r[4].fast_window > r[0].fast_window, "open_30cm waits longer than mid_term");
-        let input = runs(&f, &f.select("ci", true).unwrap(), (0.2, 2.5e-9, 0.5e-12), true).unwrap();
+        let input = runs(&f, &f.select("series_10cm", true).unwrap(), (0.2, 2.5e-9, 0.5e-12), true).unwrap();
         assert_eq!(input.len(), 2);
         assert_eq!(input[0].far, "pad");
     }
@@ -310,7 +310,7 @@ mod tests {
         assert!(points[2].alters.contains(&"alter @vout[pulse] = [ 1.8 0 1e-9 1e-10 1e-10 1 2 ]".to_string()));
         assert!(points[3].alters.contains(&"alter vout dc=0".to_string()));
         let input = modes::find("gpio_input").unwrap();
-        let r = runs(&f, &f.select("ci", true).unwrap(), (0.2, 2.5e-9, 0.5e-12), true).unwrap();
+        let r = runs(&f, &f.select("series_10cm", true).unwrap(), (0.2, 2.5e-9, 0.5e-12), true).unwrap();
         let points = transistor_points(root, &f, &input, &corner, &r).unwrap();
         assert!(points[0].alters.contains(&"alter @vdrv[pulse] = [ 0 3.3 1e-9 1e-10 1e-10 1 2 ]".to_string()));
         assert!(points[2].alters.contains(&"alter @vdrv[pulse] = [ 3.3 0 1e-9 1e-10 1e-10 1 2 ]".to_string()));
@@ -323,7 +323,7 @@ mod tests {
         let text = include_str!("../../tests/cases/ibis/c_comp_corners.ibs");
         let model = crate::ibis::parser::parse(text).unwrap().models[0].clone();
         let f = file();
-        let run = runs(&f, &f.select("ci", true).unwrap(), (0.2, 2.5e-9, 0.5e-12), true).unwrap().remove(0);
+        let run = runs(&f, &f.select("series_10cm", true).unwrap(), (0.2, 2.5e-9, 0.5e-12), true).unwrap().remove(0);
         let warm = behavioural_result_name("tt", "sky130_gpio", &model, &run, "waveform");
         let cold = behavioural_result_name("tt", "sky130_gpio_m55", &model, &run, "waveform");
         assert_eq!(warm, "playback_tt_sky130_gpio_gpio_in_input");
