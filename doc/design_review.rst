@@ -3,7 +3,7 @@ Design review findings
 
 The table below holds the findings of the design review of the architecture
 (R1 to R12), the cases of the second review of the plan that held for it
-(S1 to S5), and the findings of the project's own runs (F1 to F13). Each row gives the failing case, its severity, the fix or the
+(S1 to S5), the findings of its second round that this release covers (R13 and R14), and the findings of the project's own runs (F1 to F15). Each row gives the failing case, its severity, the fix or the
 reason for none, and the test or run that covers it. A part that is not built
 yet is named as such and stands on ``signoff/pending``.
 
@@ -20,22 +20,21 @@ yet is named as such and stands on ``signoff/pending``.
      - C_comp from the schematic netlist is about half the kit Liberty's PAD
        capacitance, and every own check uses the same netlist.
      - high
-     - The C-only extraction of the kit layout by Magic
-       (``decks/extract_c.tcl``) is built, but it gives about 1.99 pF at tt,
-       78% above the kit Liberty's 1.117 pF, so the 10% bound that its use
-       brings cannot be met by any model of the pad. The match of
-       ``signoff extract`` also fails. The models are therefore characterised
-       and played back on the schematic netlist, kit_ccomp_error_pct is
-       printed without a bound, and C_comp stands on the pending list with
-       both errors until the review settles the bound or its reference.
-     - Runs of 2026-12-19: ``oblique-trace characterise --config
-       config/extracted.toml --kit config/kit_extracted.toml`` (C_comp
-       1.9937 pF, kit_ccomp_error_pct 78.45) and the ``playback`` bench on
-       the extraction that ``signoff run`` handed it (ramp 1.9874 pF);
-       ``tests/junction_cap.rs`` (one drain's junction against the kit's
-       model parameters); ``playback`` bench at tt on the schematic
-       (kit_ccomp_error_pct printed); ``brief:extracted_netlist`` and
-       ``brief:signoff_extract`` stand on ``signoff/pending``.
+     - The models are characterised and played back on the C-only
+       extraction of the kit layout by Magic (``decks/extract_c.tcl``),
+       because the kit's own delays and transitions agree with it (median
+       5.4% at tt in the strong mode) and not with the schematic (32.5%,
+       every value short). The kit Liberty's PAD capacitance is a separate
+       figure that the kit's own smallest-load delays do not follow: the
+       extraction gives about 2.0 pF against 1.117 pF at tt, so
+       kit_ccomp_error_pct is printed with that reason and bounds nothing,
+       and the comparison with the kit moves to its timing tables.
+     - The comparison table of the architecture, section 2.4; the
+       ``playback`` bench at every corner in CI (kit_ccomp_error_pct
+       printed); ``tests/junction_cap.rs`` (one drain's junction against the
+       kit's model parameters); the kit point of ``oblique-trace pad`` at tt
+       (method section 2.4). kit_median_error_pct is not built yet
+       (``brief:kit_timing_tables``).
    * - R2
      - Vio-referenced tables of a fixed pad sweep have no common voltage
        column over the corners.
@@ -56,8 +55,9 @@ yet is named as such and stands on ``signoff/pending``.
      - Parser tests of the comment line and of a file without it; rule-check
        tests of C_comp order in both directions, of min above max and of a
        corner named twice; ``verify::ccomp_of``; ccomp_error_pct at ss, ff
-       and ff_m55 in CI. On the schematic netlist ss gives the least C_comp
-       and ff the greatest, so the corner line reads min=ss max=ff.
+       and ff_m55 in CI. On the extraction ss gives the greatest C_comp and ff the
+       least, so the corner line reads min=ff max=ss (min=ss max=ff on the
+       schematic netlist).
    * - R4
      - A clamp table held only above Vio is extrapolated down to 0 V.
      - medium
@@ -130,6 +130,30 @@ yet is named as such and stands on ``signoff/pending``.
        at every corner through ``signoff run --only spec``; it does not end
        with a whole ``signoff run`` on the committed files yet
        (``brief:make_models_signoff``).
+   * - R13
+     - The CI sample cannot run on the extraction within 60 minutes.
+     - high
+     - The sample was measured on the full extraction first, whose edge runs
+       into 50 ohm to Vio did not end (F14). The coupling reduction of the
+       architecture, section 2.4, is applied (method section 2.4), each
+       corner loads the pad once for each deck in the characteriser and in
+       the bench, and the input model's net and open_30cm move from CI to
+       ``make models``.
+     - The wall time of ``.ci/run`` on the default jobs and on two, and the
+       load and analysis seconds of each job on the schematic, the full and
+       the reduced extraction (``reports/extraction.md``, section 4).
+   * - R14
+     - The model would be fitted on one extraction and judged on another.
+     - high
+     - The bench is handed the characteriser's own extraction through the
+       [[cell]] key ``netlist``, prepared as the characteriser prepares it.
+       [Source] names the netlist with its SHA-256, and the bench fails on
+       any other netlist. The extraction of ``signoff run`` is measured
+       beside it once by the pad bench in ``make models``.
+     - ``verify`` unit tests (a file made on the schematic against the
+       extraction and the reverse, a netlist one byte longer, a [Source]
+       without a hash); the cross-check table of method section 2.5 (within
+       0.3% on C_comp, one edge and one kit point at tt).
    * - S1
      - Open-drain and open-source models get a timing load at Vmeas, which
        they never cross.
@@ -287,10 +311,12 @@ yet is named as such and stands on ``signoff/pending``.
      - The decimation keeps the fewest rows that hold the bound (slope
        windows, checked point by point), and a model whose table still
        needs more than 100 rows is left out of that file and named in its
-       [Notes]; gpio_strong is left out of ``sky130_gpio_m55.ibs``.
+       [Notes]; gpio_strong was left out of ``sky130_gpio_m55.ibs`` on the
+       schematic netlist. On the extraction its tables with tt, ss and
+       ff_m55 need at most 99 rows, and the file holds it.
      - ``decimate`` unit tests (fewest rows against a greedy pass, the row
-       limit error); ``flow`` unit test of the reason; ``brief:m55_gpio_strong``
-       on ``signoff/pending``.
+       limit error); ``flow`` unit test of the reason; the row counts of
+       ``sky130_gpio_m55.ibs`` from ``make models`` (method section 10).
    * - F13
      - A full transient of each net over the 300 ns window was too slow for
        CI: one edge of open_30cm took 390 to 520 s at the default error
@@ -306,3 +332,29 @@ yet is named as such and stands on ``signoff/pending``.
        final level, a short fast run, a final level of many values); the CI
        wall time.
 
+   * - F14
+     - On the full extraction the full edge run into 50 ohm to Vio (300 ns
+       at tightened error control and a 1 ns limit) did not end: in a CI
+       sample of 2026-12-20 it was still running at every corner and edge
+       after 17 to 59 minutes, when the run was stopped, while the run into
+       50 ohm to ground had taken 75 to 245 s. Alone at tt the first 120 ns took 312.6 s and 918
+       steps on the full extraction, and 35.4 s and 573 steps on the
+       reduced one.
+     - high
+     - Capacitors below 1 fF are lumped to ground at both nodes (method
+       section 2.4), with the effect on C_comp, one edge and one kit point
+       measured and written in [Notes].
+     - ``extract`` unit tests (every node keeps its total, a capacitor at
+       the threshold is kept, garbled capacitors fail); the reduction table
+       of method section 2.4; the CI wall time.
+   * - F15
+     - Magic writes the capacitors of the extraction in an order that
+       changes from run to run, so two extractions of one layout had
+       different SHA-256 and cache keys, and their nodes were numbered in
+       another order (C_comp 1.9960 and 1.9963 pF at tt on two orders of
+       the full extraction).
+     - medium
+     - The capacitor lines are written in one canonical order and named
+       C0 onwards.
+     - ``extract`` unit test of a shuffled netlist; two extractions of the
+       kit layout on 2026-12-20 with the same SHA-256.

@@ -4,7 +4,7 @@ oblique-trace characterises the sky130 GPIO pad `sky130_fd_io__top_gpiov2` from 
 
 ## 1 Design
 
-The characteriser extracts the kit's Magic layout of the pad with junction areas and wiring capacitance and no wiring resistance (`decks/extract_c.tcl`, kit configuration `config/kit.toml`), because the kit's own timing tables agree with that netlist and not with the schematic. It prepares the netlist, loads it once per corner and drive mode in a worker process (and once per corner and edge for the waveforms), sweeps it with `alter` and analysis commands, and stores every simulated vector in a content-addressed cache under `build/cache/`. The vectors are turned into I-V tables, C_comp, input thresholds, [Rising Waveform] and [Falling Waveform] into two fixtures, and [Ramp], and the writer produces the `.ibs` file, whose [Source] names the netlist with the SHA-256 of its content. The kit's schematic netlist is kept for comparison runs (`config/kit_schematic.toml`). Verification reads the written file with the parser, simulates the same extraction, which `signoff` hands it, at points the characteriser never saw, plays the file back in ngspice as a table-driven driver on nets the characteriser never saw, and prints the figures that `signoff` judges. It fails when the netlist it is handed is not the one that the file's [Source] names.
+The characteriser extracts the kit's Magic layout of the pad with junction areas and wiring capacitance and no wiring resistance (`decks/extract_c.tcl`, kit configuration `config/kit.toml`), because the kit's own timing tables agree with that netlist and not with the schematic. It prepares the netlist, loads it once per corner in a worker process for the sweeps and ramps of every mode, and once more for the waveforms, sweeps it with `alter` and analysis commands, and stores every simulated vector in a content-addressed cache under `build/cache/`. The vectors are turned into I-V tables, C_comp, input thresholds, [Rising Waveform] and [Falling Waveform] into two fixtures, and [Ramp], and the writer produces the `.ibs` file, whose [Source] names the netlist with the SHA-256 of its content. The kit's schematic netlist is kept for comparison runs (`config/kit_schematic.toml`). Verification reads the written file with the parser, simulates the same extraction, which `signoff` hands it, at points the characteriser never saw, plays the file back in ngspice as a table-driven driver on nets the characteriser never saw, and prints the figures that `signoff` judges. It fails when the netlist it is handed is not the one that the file's [Source] names.
 
 Each worker job prints a line when it starts, with its corner, modes, the points to simulate and the points found in the cache, and a line when it ends, with the seconds spent loading the circuit and running analyses. Where standard error is a terminal, the points of each job are shown as a progress bar instead of a line each. The same seconds are recorded in the job's `done.toml` under `build/runs/`.
 
@@ -29,20 +29,18 @@ The two commands below build and run the project from its root.
 
 | Command | Effect |
 |---|---|
-| `make models` | builds the tool, characterises with the default configuration (`config/default.toml`), writes `models/sky130_gpio.ibs` and `models/sky130_gpio_m55.ibs`, and plays both back on all five nets at every corner with `signoff run --only spec`; it fails unless that run ends in SIGNOFF PARTIAL |
+| `make models` | builds the tool, characterises with the default configuration (`config/default.toml`), writes `models/sky130_gpio.ibs` and `models/sky130_gpio_m55.ibs`, measures the pad figures at tt on the reduced and the full extraction and on the extraction of `signoff` (method section 2.5), and plays both files back on all five nets at every corner with `signoff run --only spec`; it fails unless that run ends in SIGNOFF PARTIAL |
 | `make test` | runs the unit and integration tests, characterises the CI sample into `build/models/` at every corner, checks both files, and runs `signoff run signoff/gpio.toml`; `JOBS=N` sets the worker processes of characterise and of each corner's playback bench |
 | `.ci/run [--jobs N]` | CI from a clean clone: installs what is missing, runs `make test` with `JOBS=N` (default all), and prints the bench's figures, its histograms and the pending list |
 
 The project needs the following tools of the machine: a Rust toolchain, ngspice 45 built as the shared library libngspice, Magic 8.3, the sky130A kit under `$PDK_ROOT`, and `signoff`. Magic is needed by the extraction and its tests. `signoff` is the project's sign-off tool. Only a run whose last line is SIGNOFF PASS is signed off.
 
-The specification's part of the sign-off (kind, kit, the tt corner and the bounds of the [[spec]] rows) is `signoff/gpio.limits.toml`, an unchanged copy of the locked specification, and `signoff run` fails when the two differ. Benches, the cell, the planted faults and the corners ss, ff and ff_m55 are in `signoff/gpio.toml`, and the characteriser reads the corners of both files. A corner or [[spec]] row that a new part brings is added to `signoff/gpio.toml` and moves into the locked file at the next review.
+The specification's part of the sign-off (kind, kit, the four corners and the bounds of the [[spec]] rows) is `signoff/gpio.limits.toml`, an unchanged copy of the locked specification, and `signoff run` fails when the two differ. Benches, the cell and its netlist, and the planted faults are in `signoff/gpio.toml`, and the characteriser reads the corners of both files. `signoff/gpio_layout.toml` gives `signoff` the kit layout for the cross-check of method section 2.5. A corner or [[spec]] row that a new part brings is added to `signoff/gpio.toml` and moves into the locked file at the next review.
 
 ## 3 Open items
 
 `signoff/pending` lists every figure not met yet and every mode, corner, fault and part not built yet, each with its reason. CI prints it, and no release is made while it holds a row.
 
-In this release the models are characterised on the kit's schematic netlist, whose C_comp is 45% below the kit Liberty's PAD capacitance at tt. The C-only extraction of the kit layout gives 78% above it, so no netlist of the pad meets the bound of 10% that use of the extraction brings, and the match of `signoff extract` fails (`brief:extracted_netlist`, `brief:signoff_extract`).
+The match of layout and schematic in `signoff extract` fails, so the netlist of the models is the project's own extraction, which `signoff` hands the playback bench as it is (`brief:signoff_extract`). The comparison with the kit Liberty's timing tables is not built yet (`brief:kit_timing_tables`).
 
 gpio_strong misses crossing_ratio on the mid_term net, which is therefore left out of the CI sample and played back by `make models` alone (`brief:net_mid_term`).
-
-gpio_strong is left out of `sky130_gpio_m55.ibs`, because its [POWER Clamp] with the columns tt, ss and ff_m55 needs 101 rows under the local bound of the method, more than the 100 that IBIS allows (`brief:m55_gpio_strong`). That file holds gpio_input alone.

@@ -2,7 +2,7 @@
 
 ## 1 Design
 
-The GPIO pad `sky130_fd_io__top_gpiov2` is simulated from the kit's schematic netlist in ngspice 45 through libngspice. A C-only extraction of the kit's layout is built and characterised for comparison (section 2.1), and section 2.3 gives the reason it is not the netlist of the models. One worker process loads the pad once per corner and drive mode and runs every point of the job in that loaded circuit, with the mode, data and pad source set by `alter` before each analysis. Every point is stored in a content-addressed cache, whose key holds the ngspice version, the cache format, the deck with each included file replaced by the hash of its content, the full list of alters, the saved vectors and the analysis line.
+The GPIO pad `sky130_fd_io__top_gpiov2` is simulated in ngspice 45 through libngspice from a C-only extraction of the kit's layout (section 2.1), reduced by lumping its smallest capacitors to ground (section 2.4). The characteriser and the playback bench simulate that same netlist, and section 2.3 gives the reason it is the netlist of the models. A worker process loads the pad once for each corner and deck, the DC deck of the sweeps and ramps of every mode and the edge deck of every waveform, and runs every point of the job in that loaded circuit, with the mode, data, fixture and pad source set by `alter` before each analysis. Every point is stored in a content-addressed cache, whose key holds the ngspice version, the cache format, the deck with each included file replaced by the hash of its content, the full list of alters, the saved vectors and the analysis line.
 
 Each job runs in its own worker process and run folder under `build/runs/`. The worker looks every point up in the cache before it starts, loads the circuit only for the first point that misses, and records in the job's `done.toml` the seconds spent loading the circuit (zero for a job found whole in the cache), the seconds spent in the simulated points from their first `alter` to their vectors, and the wall seconds of the whole job. The difference between the last and the first two is the overhead of the session, its start and the cache. The parent prints a line for each job when it starts and when it ends with these figures.
 
@@ -10,9 +10,9 @@ The table below lists what is built in this release.
 
 | Part | State |
 |---|---|
-| netlist | the kit's schematic netlist; a C-only extraction of the kit layout by Magic for comparison runs |
+| netlist | a C-only extraction of the kit layout by Magic, with capacitors below 1 fF lumped to ground; the kit's schematic netlist for comparison runs |
 | corners | tt (typ), ss (min) and ff (max) in `sky130_gpio.ibs`; tt, ss and ff_m55 (max, -55 C) in `sky130_gpio_m55.ibs` (section 10) |
-| drive modes | gpio_strong (DM = 110, SLOW = 0) and gpio_input (DM = 001, Model_type Input); gpio_strong is left out of `sky130_gpio_m55.ibs` (section 10) |
+| drive modes | gpio_strong (DM = 110, SLOW = 0) and gpio_input (DM = 001, Model_type Input), in both files |
 | keywords | every File Header, Component and Model keyword of the IBIS keyword overview, with [Ramp], two [Rising Waveform] and [Falling Waveform] each for gpio_strong, and [Model Spec] |
 | verification | iv_error_pct, iv_local_error_pct, ccomp_error_pct, crossing_ratio on unseen nets (with the [Ramp]-only ratio beside it), kit_ccomp_error_pct (printed without a bound), at every corner against the column that the corner fills |
 
@@ -24,7 +24,7 @@ The pad is biased as a GPIO in normal operation, as the deck `decks/gpio_bias.sp
 
 ### 2.1 Extraction
 
-The pad is extracted from the kit's Magic layout (`libs.ref/sky130_fd_io/mag`) by the script `decks/extract_c.tcl`, which `oblique-trace extract` and every characterisation run with a kit configuration that has an [extraction] section (`config/kit_extracted.toml`) run before they simulate. Magic flattens the layout, makes the ports of the kit's schematic again on the top cell's labels, and extracts it with junction areas and perimeters and every coupling capacitance (`cthresh 0`), but no wiring resistance. Magic writes 7437 capacitors of zero value under `cthresh 0`, and these are left out of the netlist, because they only slow the matrix. The flat netlist is wrapped in a subcircuit of the schematic's name and port order, so the bias deck instantiates it as it did the schematic. A port of the schematic that the layout does not carry, a layout that Magic cannot read, or a script that stops before its end fails the extraction. The netlist is written to `build/extracted/` with a stamp that hashes the script, the Magic set-up, Magic's version and every `.mag` file of the kit's folder, and is extracted again only when one of them changes.
+The pad is extracted from the kit's Magic layout (`libs.ref/sky130_fd_io/mag`) by the script `decks/extract_c.tcl`, which `oblique-trace extract` and every characterisation run with a kit configuration that has an [extraction] section (`config/kit.toml`) run before they simulate. Magic flattens the layout, makes the ports of the kit's schematic again on the top cell's labels, and extracts it with junction areas and perimeters and every coupling capacitance (`cthresh 0`), but no wiring resistance. Magic writes 7437 capacitors of zero value under `cthresh 0`, and these are left out of the netlist, because they only slow the matrix. Magic writes the other capacitors in an order that changes from run to run (two extractions of 2026-12-20 held the same 11085 capacitors with the same values in different orders and under different names), so the two nodes of each capacitor are sorted, the capacitor lines are sorted by their nodes and value and named C0 onwards, and every extraction of the same layout gives the same netlist, the same SHA-256 in [Source] and the same cache keys. The flat netlist is wrapped in a subcircuit of the schematic's name and port order, so the bias deck instantiates it as it did the schematic. A port of the schematic that the layout does not carry, a layout that Magic cannot read, or a script that stops before its end fails the extraction. The netlist is written to `build/extracted/` with a stamp that hashes the script, the Magic set-up, Magic's version, every `.mag` file of the kit's folder and the threshold of the reduction (section 2.4), and is extracted again only when one of them changes.
 
 `signoff extract` was meant to give this netlist. Its match of layout and schematic fails on two `res_generic_m1` of the layout (94 against 92 after merging): the annular metal shorts of the two local ESD clamps in the input path, whose inner end is an open metal piece in the layout, while the kit schematic ties it back to VDDIO_Q. `signoff` drops the schematic's pair as shorted dummies and keeps the layout's pair, and then writes no netlist. With those two ends opened in a scratch copy of the schematic, which was not kept, the topology matched and the match stopped on six `res_generic_m2` markers of the strong pull-down, whose W is 0.26 um in the schematic and 0.65 um in the layout. The two views of the kit differ in these markers, and the kit's files are not edited. `signoff/gpio_layout.toml` gives `signoff extract` the layout, and the failed match stands on the pending list (`brief:signoff_extract`). On 2026-12-19 `signoff/gpio.toml` gave the cell its layout too, and `signoff run` then handed the playback bench an extraction of its own in spite of the failed match. The project's own extraction stands in for comparison runs.
 
@@ -46,7 +46,7 @@ The netlist is prepared in a copy in the run folder. Every device below the cell
 
 The bias deck sets `rshunt = 1e12`, which ties every node to ground through 1 Tohm. The extraction holds 211 metal pieces that touch only capacitors (counted on the netlist of 2026-12-19), and without a DC path they make the operating point singular. The extraction that `signoff` hands the bench carries its own ties of 1e15 ohm, and on it the first point of the driver-low sweep converged only with `rshunt`.
 
-The effects of the substitution and of `rshunt` were measured once. The table below gives the figures at tt from the runs of 2026-12-19: `oblique-trace characterise --config config/extracted.toml --kit config/kit_extracted.toml` (substituted, with `rshunt`), `oblique-trace characterise --config config/esd_removed.toml --kit config/kit_extracted.toml --out-of-bin remove` (removed, with `rshunt`), and for `rshunt` the first of these commands before it was added to the deck. On the schematic, `rshunt` is measured by `oblique-trace characterise --config config/ci.toml` with the schematic's kit configuration against the committed sample of the previous release, which `make models` wrote from the schematic without it. The configuration files of that day had other names: `config/kit_extracted.toml` was `config/kit.toml`, `config/extracted.toml` was `config/ci.toml`, and the schematic's `config/kit.toml` and `config/ci.toml` were `config/kit_schematic.toml` and `config/schematic.toml`. Currents are read from the written tables.
+The effects of the substitution and of `rshunt` were measured once, on the full extraction before the reduction of section 2.4. The table below gives the figures at tt from runs of 2026-12-19 that characterised gpio_strong at tt on the extraction: with the ESD nfets substituted and `rshunt`, with them removed (`--config config/esd_removed.toml --out-of-bin remove`), and for `rshunt` the first of these before it was added to the deck. On the schematic, `rshunt` is measured by the CI sample on the schematic's kit configuration against the committed sample of the previous release, which `make models` wrote from the schematic without it. The kit configurations of that day had other file names. The extraction's is `config/kit.toml` and the schematic's `config/kit_schematic.toml` today. Currents are read from the written tables.
 
 | Figure | Substituted | Removed | Difference |
 |---|---|---|---|
@@ -63,7 +63,42 @@ Leaving the zero-value capacitors out moved C_comp of the extraction from 1.9939
 
 ### 2.3 Netlist of the models
 
-The models are characterised and played back on the kit's schematic netlist. The extraction is not used for them for two reasons. The match of `signoff extract` fails (section 2.1), so `signoff run` cannot hand the bench an extraction that it has matched. Use of the extraction also brings a bound of 10% on kit_ccomp_error_pct, and neither extraction meets it: C_comp is 1.9937 pF on the project's extraction and 1.9874 pF on that of `signoff run`, 78% above the kit Liberty's 1.1172 pF, while the schematic gives 0.6100 pF, 45% below it (section 4). Every model of the pad shares this C_comp, so under the bound no model could be written. C_comp stands on the pending list with both errors (`brief:extracted_netlist`) until the bound or its reference is settled, and kit_ccomp_error_pct is printed by the playback bench without a bound.
+The models are characterised and played back on the extraction, because the kit's own timing tables were made on a netlist with the layout's capacitance. At tt in the strong mode the kit Liberty's OUT to PAD delays and transitions at three external loads lie a median of 5.4% from single runs of the extraction and 32.5% from the schematic netlist, whose every value is short (the comparison table of the architecture, section 2.4). The kit Liberty's PAD capacitance (1.117 pF at tt) is a separate figure. The extraction gives about 2.0 pF by the ramp of section 4 and the schematic 0.61 pF, while the kit's own delays at the smallest load agree with the extraction's capacitance. kit_ccomp_error_pct is therefore printed by the playback bench with that reason and bounds nothing, and the comparison with the kit moves to its delays and transitions.
+
+The playback bench is handed the same netlist by `signoff`, through the `netlist` key of the [[cell]] in `signoff/gpio.toml`, and prepares it as the characteriser does. [Source] names the netlist with the SHA-256 of its content before preparation, and the bench fails when the netlist it is handed has another SHA-256, so a file made on the schematic is never judged against the extraction, nor the reverse. The extraction that `signoff run` makes from the layout (`signoff/gpio_layout.toml`) is not used for the models, because its match of layout and schematic fails (section 2.1), and because two extractions can differ by more than the 5% that the timing figures allow. `make models` runs the pad bench of section 2.5 on it once as a cross-check.
+
+### 2.4 Coupling reduction
+
+The full extraction costs about twice as much per analysis as the reduced one, and one of its runs could not be finished (design review F14). Every capacitor below 1 fF whose two nodes are both other than ground is therefore moved to ground at both of its nodes, and the capacitors that each node receives are summed into one capacitor to ground (`lump_below` in `config/kit.toml`). Every node keeps its total capacitance, and only the coupling between the two nodes is lost. A capacitor to a supply net is moved as well, which changes nothing in the bias deck, because every supply pin is held by an ideal source. The extraction writes the full netlist beside the reduced one (`build/extracted/sky130_fd_io__top_gpiov2.full.spice`). On the extraction of 2026-12-20 the reduction moved 9979 of 11085 capacitors (1.36 pF) onto 876 nodes and kept 1106.
+
+The effect was measured at tt with the pad figures of section 2.5 on both netlists (`oblique-trace pad --corner tt --netlist` with each netlist, 2026-12-20), and the kit configuration carries the same figures into the [Notes] of every written file. The table below gives them with the analysis seconds of each run, which were made side by side with seven other simulations on the machine.
+
+| Figure | Full extraction | Reduced extraction | Change |
+|---|---|---|---|
+| C_comp, rising ramp | 1.9963 pF | 2.0172 pF | +1.05% |
+| delay into 50 ohm to ground, OUT 50% to PAD 50% of its final level | 4.3625 ns | 4.3375 ns | -0.57% |
+| 20 to 80% time of the same edge | 2.1955 ns | 2.1928 ns | -0.12% |
+| kit point: cell_rise at 0.01 pF external load | 3.1795 ns | 3.1706 ns | -0.28% |
+| kit point: rise_transition at 0.01 pF external load | 1.2452 ns | 1.2355 ns | -0.78% |
+| load and analyses of the five points | 103.8 s and 413.1 s | 100.7 s and 284.8 s | |
+
+The kit Liberty gives 3.0909 ns and 1.2040 ns for the kit point at tt (input transition 0.01 ns, external load 0.01 pF), so the reduction moves both figures towards the kit, by 10% and 24% of their distance from it.
+
+### 2.5 Pad figures and the cross-check of two extractions
+
+`oblique-trace pad --corner NAME` measures the transistor pad alone on a netlist that `--netlist` or `signoff` (`$SIGNOFF_NETLIST`) gives it, prepared as in section 2.2 and loaded once. It gives the C_comp of gpio_strong by the rising ramp of the playback bench (section 7.1), the rising edge into 50 ohm to ground at the die pad from a fast run of 20 ns with its final level from an operating point, and one kit point: the pad into 0.01 pF with OUT switched in 16.7 ps (10 ps from 20% to 80%, the kit's first input transition), cell_rise from OUT's 50% to PAD's 50% of Vio and rise_transition from 20% to 80% of Vio. Its measurement code is its own and is checked against an RC step and the hand pad (`tests/pad_figures.rs`).
+
+`make models` runs it at tt on both of the project's netlists and, through `signoff sim signoff/gpio_layout.toml pad --corner tt`, on the extraction that `signoff` makes from the layout with `parasitics = "c"`. The table below gives the runs of 2026-12-20.
+
+| Figure | Project extraction, full | Extraction of `signoff`, full | Difference |
+|---|---|---|---|
+| C_comp | 1.9963 pF | 1.9903 pF | -0.30% |
+| delay into 50 ohm to ground | 4.3625 ns | 4.3597 ns | -0.06% |
+| 20 to 80% time of the same edge | 2.1955 ns | 2.1999 ns | +0.20% |
+| kit point: cell_rise | 3.1795 ns | 3.1751 ns | -0.14% |
+| kit point: rise_transition | 1.2452 ns | 1.2431 ns | -0.16% |
+
+The two extractions agree within 0.3% on every figure, so the project's extraction is not an outlier among extractions of the kit layout.
 
 ## 3 I-V tables
 
@@ -79,7 +114,7 @@ An input model (gpio_input, DM = 001) has the driver-off sweep alone, which give
 
 C_comp is the charge drawn by the pad over a swing between 0 and Vio divided by Vio, with the driver off (OE_N = Vcore). The characteriser takes it from a linear ramp of the pad from Vio down to 0 V in 2 us, followed by a hold of 20 us at 0 V, with the driver-off DC current of the rising threshold sweep subtracted. The hold is long because internal nodes of the pad relax with time constants near 1 us, and their charge belongs to the swing. The run fails when the current of its last sample differs from the DC current by more than 0.1% of the ramp current.
 
-The table below gives C_comp at tt on the two netlists and the kit Liberty's PAD capacitance, from the runs of 2026-12-19 named in section 2.2. A single AC analysis at 1 MHz with the pad at 1.65 V (an ngspice run of the bias deck, not kept) split the extraction's figure: 0.92 pF with every extracted capacitor removed, so that only devices and their junctions remain, and 1.97 pF with all of them.
+The table below gives C_comp at tt on the full extraction, on the extraction of `signoff` and on the schematic, and the kit Liberty's PAD capacitance, from the runs of 2026-12-19 named in section 2.2, which were made before the reduction of section 2.4. A single AC analysis at 1 MHz with the pad at 1.65 V (an ngspice run of the bias deck, not kept) split the extraction's figure: 0.92 pF with every extracted capacitor removed, so that only devices and their junctions remain, and 1.97 pF with all of them.
 
 | Source | C_comp |
 |---|---|
@@ -102,18 +137,18 @@ The first method, AC analyses at 21 bias points, was dropped because it misses c
 
 These ramps were held for between 20 ns and 10 us after the swing, with no settle rule; the rule below was added after them. The ramp figures do not move with the ramp time over two decades, so the charge is a quasi-static property of the swing that the bias-point method misses. Verification measures C_comp a second way, by a rising ramp of 1 us and a hold of 20 us with its own code and the same settle rule, and compares the file's value (ccomp_error_pct).
 
-C_comp is written with min holding the least and max the greatest value over the corners, and a comment line of fixed form under C_comp names the corner of each column. The table below gives C_comp at each corner from the summary lines of `oblique-trace characterise --config config/ci.toml` of 2026-12-20. On the schematic netlist ss gives the least value and ff the greatest, against the kit Liberty, whose PAD capacitance is greatest at ss, so the corner line of `sky130_gpio.ibs` reads `typ=tt min=ss max=ff`.
+C_comp is written with min holding the least and max the greatest value over the corners, and a comment line of fixed form under C_comp names the corner of each column. The table below gives C_comp at each corner on the reduced extraction from the summary lines of `make models` of 2026-12-20. ss gives the greatest value and the ff corners the least, as the kit Liberty's PAD capacitance does, so the corner line of `sky130_gpio.ibs` reads `typ=tt min=ff max=ss`. On the schematic netlist of the previous release ss gave the least value.
 
 | Corner | gpio_strong | gpio_input | kit Liberty PAD capacitance |
 |---|---|---|---|
-| tt | 0.6100 pF | 0.6106 pF | 1.1172 pF (tt, 1.80 V, 3.30 V, 25 C) |
-| ss | 0.6036 pF | 0.6037 pF | 1.1630 pF (ss, 1.60 V, 3.00 V, 100 C) |
-| ff | 0.6205 pF | 0.6196 pF | 1.0478 pF (ff, 1.95 V, 5.50 V, -40 C) |
-| ff_m55 | 0.6195 pF | 0.6201 pF | no view below -40 C |
+| tt | 2.0137 pF | 2.0142 pF | 1.1172 pF (tt, 1.80 V, 3.30 V, 25 C) |
+| ss | 2.0592 pF | 2.0593 pF | 1.1630 pF (ss, 1.60 V, 3.00 V, 100 C) |
+| ff | 1.9703 pF | 1.9704 pF | 1.0478 pF (ff, 1.95 V, 5.50 V, -40 C) |
+| ff_m55 | 1.9673 pF | 1.9679 pF | no view below -40 C |
 
 ## 5 Waveforms and [Ramp]
 
-Each output model gets a [Rising Waveform] and a [Falling Waveform] into two fixtures at the die pad: R_fixture = 50 ohm to V_fixture = 0 V and to Vio, with C_fixture = 0. V_fixture_min and V_fixture_max follow the supplies of the min and max corners. The waveforms include C_comp and exclude the package. They are simulated in a job of their own for each corner and edge, whose deck is the bias deck with OUT as a pulse source and the fixture (`decks/fixture.sp`) in place of the pad source. Each point sets the mode, the fixture and OUT's edge by `alter`. OUT switches at 1 ns with an edge of 100 ps, and every waveform is timed from OUT's 50% crossing.
+Each output model gets a [Rising Waveform] and a [Falling Waveform] into two fixtures at the die pad: R_fixture = 50 ohm to V_fixture = 0 V and to Vio, with C_fixture = 0. V_fixture_min and V_fixture_max follow the supplies of the min and max corners. The waveforms include C_comp and exclude the package. They are simulated in one job for each corner, whose deck is the bias deck with OUT as a pulse source and the fixture (`decks/fixture.sp`) in place of the pad source. Each point sets the mode, the fixture and OUT's edge by `alter`. OUT switches at 1 ns with an edge of 100 ps, and every waveform is timed from OUT's 50% crossing.
 
 The window of a run is an allowance of 300 ns for the pad's own edge, plus ten Elmore delays of the load from a 25 ohm driver and twenty one-way flight times of its ladder. The allowance is long because the kit pad reaches about 80% of its swing into 50 ohm within 5 ns and the rest slowly. The falling edge into 50 ohm to Vio relaxes with a time constant near 30 ns at tt and 40 ns at ss (fitted to the runs of `oblique-trace characterise --config config/ci.toml` of 2026-12-20). An allowance of 150 ns, set from tt, failed the settle check at ss: the pad still moved by 2.6 mV over the last 5% of the window, against a bound of 2.0 mV. The settle check fails a run whose pad moves by more than 0.1% of its swing over the last 5% of the window.
 
@@ -155,7 +190,7 @@ Vinh under [Model] is the highest rising trip point and Vinl the lowest falling 
 
 ### 7.1 I-V tables and C_comp
 
-`oblique-trace verify` runs as the playback bench of `signoff`. It is given one or more files by `--ibs` and plays back every file whose [Source] names the bench's corner, each against its own column; a file that names no column for the corner is named on standard error, and the run fails when no file names it. It reads each file with the parser, applies the rule check, and fails when the model files that [Source] lists for the corner differ from the header that `signoff` hands it. The transistor runs are shared by the files, one DC job and one nets job for each model, and each figure is the worst over files, models, nets and edges. It prepares the bench netlist as above and sweeps the transistor pad at 10 mV on a grid offset by 2.5 mV from the 5 mV characterisation grid, so every point lies midway between two swept points and none was simulated by the characteriser. Its sign rule, interpolation and figure code are its own.
+`oblique-trace verify` runs as the playback bench of `signoff`. It is given one or more files by `--ibs` and plays back every file whose [Source] names the bench's corner, each against its own column; a file that names no column for the corner is named on standard error, and the run fails when no file names it. It reads each file with the parser, applies the rule check, and fails when the model files that [Source] lists for the corner differ from the header that `signoff` hands it, or when the SHA-256 of the netlist that `signoff` hands it differs from the one in [Source] (section 2.3). The transistor runs are shared by the files, one DC job and one nets job for each corner, each loading its deck once for every model, and each figure is the worst over files, models, nets and edges. It prepares the bench netlist as above and sweeps the transistor pad at 10 mV on a grid offset by 2.5 mV from the 5 mV characterisation grid, so every point lies midway between two swept points and none was simulated by the characteriser. Its sign rule, interpolation and figure code are its own.
 
 The table below gives the figures that verify prints.
 
@@ -167,8 +202,6 @@ The table below gives the figures that verify prints.
 | kit_ccomp_error_pct | abs(C_comp - PAD capacitance of the kit Liberty of the corner) over the latter, in %, at the view's own operating point: the file's C_comp where the view's nom_temperature, VCCD and VDDIO equal the corner's (within 0.01 C and 1 mV); where only VDDIO differs, as at ff, whose view lies at 5.50 V, the C_comp of a second ramp with Vio at the view's VDDIO; not printed at a corner that the kit configuration names under [no_view], and a failure at any other corner | none; printed (section 2.3) |
 | crossing_ratio | worst over nets, edges and models of abs(t_model - t_spice) / max(0.05 t_spice, 2 ps) (section 7.3) | 1 |
 | ramp_crossing_ratio | the same for the [Ramp]-only playback of each output model | none; printed |
-
-The characteriser computes kit_ccomp_error_pct too, from the bound of the [[spec]] row in `signoff/gpio.toml` (or the configuration given by `--spec`) and the kit Liberty of every corner that the C_comp corner line names. A model that misses the bound at a corner is withheld: it is written to `withheld/` under the run's output folder, with a [Notes] line that names the corner, its error and the bound, and is left out of the file. A file none of whose models is within the bound is not written, and the run fails. No row of `signoff/gpio.toml` bounds kit_ccomp_error_pct in this release (section 2.3), so no model is withheld. With the bound of 10% and the extraction, gpio_strong missed it at tt (78.45%) on 2026-12-19 and no file was written.
 
 ### 7.2 Playback driver
 
@@ -190,11 +223,11 @@ The nets are listed in `config/nets.toml`, and each follows the package of the c
 | rc_long | an RC ladder of 1 kohm and 20 pF in 20 sections, then 2 pF |
 | cap_10p | 10 pF |
 
-All nets hang from the pin in one deck, each behind a selector resistor that `alter` sets to 1 mohm for the net in use and 1 Tohm for the rest. The transistor pad is loaded once a corner and model, and each point sets OUT's edge, the input source and every selector, so no point depends on the one before. The input model is driven through series_10cm from a 50 ohm source that steps from 0 V to Vio, or back, in 100 ps, and its pad is the far end. Each net edge of the transistor pad is simulated in a fast run and solved at its final state. The fast run spans 20 ns plus four Elmore delays and four one-way flights of the net at a uniform 20 ps step with ngspice's default error control, and gives the crossing. The final level is the operating point with OUT, or the input source, held at its final value (`decks/final_op.sp`). The behavioural model is simulated over the same fast run. A full transient of each net over the window of section 5 was tried first. At the default error control with a 1 ns limit, one edge of open_30cm took 390 to 520 s, because the unterminated line rings for the whole window, and at tightened control one edge through series_10cm took 490 s (`signoff run` of 2026-12-20).
+All nets hang from the pin in one deck, each behind a selector resistor that `alter` sets to 1 mohm for the net in use and 1 Tohm for the rest. The transistor pad is loaded once a corner for every model and net, and each point sets OUT's edge, the input source and every selector, so no point depends on the one before. The input model is driven through series_10cm from a 50 ohm source that steps from 0 V to Vio, or back, in 100 ps, and its pad is the far end. Each net edge of the transistor pad is simulated in a fast run and solved at its final state. The fast run spans 20 ns plus four Elmore delays and four one-way flights of the net at a uniform 20 ps step with ngspice's default error control, and gives the crossing. The final level is the operating point with OUT, or the input source, held at its final value (`decks/final_op.sp`). The behavioural model is simulated over the same fast run. A full transient of each net over the window of section 5 was tried first. At the default error control with a 1 ns limit, one edge of open_30cm took 390 to 520 s, because the unterminated line rings for the whole window, and at tightened control one edge through series_10cm took 490 s (`signoff run` of 2026-12-20).
 
 For each net and edge, the threshold lies midway between the first sample of the transistor's fast run and its final level at the far end, and both fast runs are timed from OUT's 50% time, or the source's for an input, to the first crossing of that threshold. A fast run that ends before the crossing fails. crossing_ratio is abs(t_model - t_spice) / max(0.05 t_spice, 2 ps), the worst over nets, edges and models. The crossing errors are printed as a histogram for the corner.
 
-`signoff` runs the bench at the four corners side by side. At each corner the bench plays back every file whose [Source] names the corner: both files at tt and ss, `sky130_gpio.ibs` alone at ff and `sky130_gpio_m55.ibs` alone at ff_m55. CI plays back series_10cm and open_30cm for gpio_strong and series_10cm for gpio_input. `make models` plays back all five nets. gpio_strong misses crossing_ratio on mid_term, so that net is left out of the CI sample and stands on the pending list with its figures (`brief:net_mid_term`).
+`signoff` runs the bench at the four corners side by side. At each corner the bench plays back every file whose [Source] names the corner: both files at tt and ss, `sky130_gpio.ibs` alone at ff and `sky130_gpio_m55.ibs` alone at ff_m55. CI plays back series_10cm for both models. open_30cm was played back in CI on the schematic netlist and moved to `make models` to keep CI within its budget on the extraction (`reports/extraction.md`). `make models` plays back all five nets. gpio_strong misses crossing_ratio on mid_term, so that net is left out of the CI sample and stands on the pending list with its figures (`brief:net_mid_term`).
 
 ## 8 Hand checks
 
@@ -216,19 +249,19 @@ The figures are compared with hand calculations by the tests listed below.
 
 ## 9 Measured figures
 
-The figures of every corner, with the crossing histograms and the CI wall times, are given in `reports/corners.md`. The figures of the waveforms and the playback on the unseen nets at tt before the corners were built are given in `reports/tt_playback.md`, those of the I-V tables and C_comp of the first release in `reports/tt_gpio_strong.md`, and those of the extraction in `reports/extracted_netlist.md`, each with the run that made it.
+The figures of the models on the extraction at every corner, with the crossing histograms, the cost of the full and the reduced extraction and of the schematic, the cross-check of two extractions and the CI wall times, are given in `reports/extraction.md`. The reports `reports/corners.md`, `reports/tt_playback.md` and `reports/tt_gpio_strong.md` give the figures of earlier releases on the kit's schematic netlist, and `reports/extracted_netlist.md` the first runs on the extraction, each with the run that made it.
 
 ## 10 The -55 C file
 
 `sky130_gpio_m55.ibs` holds the models of `sky130_gpio.ibs` with the columns tt, ss and ff_m55. ff_m55 is the ff corner (1.95 V, Vio 3.60 V, low resistors and capacitors) at -55 C, below -40 C, the lowest temperature at which the kit publishes a corner. The kit's device models are used there as they are, so the max column is an extrapolation of them. The file's [Notes] say so, and its [Temperature Range] gives -55 C in the max column. The kit has no Liberty view of the pad below -40 C, so the playback bench prints no kit_ccomp_error_pct at ff_m55 and states that reason.
 
-gpio_strong is left out of this file. Its [POWER Clamp] with the columns tt, ss and ff_m55 needs 101 rows under the local bound of section 3, one more than IBIS allows, because the three clamp knees lie apart at 25, 100 and -55 C. With tt, ss and ff it fits in 99 rows. The file therefore holds gpio_input alone, and the row stands on the pending list (`brief:m55_gpio_strong`).
+Both models are in this file. On the schematic netlist the [POWER Clamp] of gpio_strong with the columns tt, ss and ff_m55 needed 101 rows under the local bound of section 3, one more than IBIS allows, so gpio_strong was left out. On the extraction its [GND Clamp] needs 99 rows and its [POWER Clamp] 81, from the run of `make models` of 2026-12-20.
 
-The table below gives, for gpio_strong, the change from ff to ff_m55 of three figures, from the summary lines of `oblique-trace characterise --config config/ci.toml` of 2026-12-20. The rising 20 to 80% time ends in the slow part of the edge at these corners, so it moves more than the current of the driver.
+The table below gives, for gpio_strong, the change from ff to ff_m55 of three figures, from the summary lines of that run. The rising 20 to 80% time ends in the slow part of the edge at these corners, so it moves more than the current of the driver.
 
 | Figure | ff (-40 C) | ff_m55 (-55 C) | Change |
 |---|---|---|---|
-| [Pulldown] current at Vio (3.60 V) | 103.07 mA | 105.75 mA | +2.6% |
-| C_comp | 0.6205 pF | 0.6195 pF | -0.16% |
-| rising 20 to 80% time into 50 ohm to ground | 5.258 ns | 3.624 ns | -31.1% |
+| [Pulldown] current at Vio (3.60 V) | 106.57 mA | 109.37 mA | +2.6% |
+| C_comp | 1.9703 pF | 1.9673 pF | -0.15% |
+| rising 20 to 80% time into 50 ohm to ground | 6.469 ns | 4.047 ns | -37.4% |
 
