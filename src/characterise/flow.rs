@@ -241,7 +241,8 @@ fn edge_run(result: &JobResult, label: &str) -> Result<(Vec<f64>, Vec<f64>, f64)
 /// Time, pad voltage and time zero of one edge run.
 pub type EdgeRun = (Vec<f64>, Vec<f64>, f64);
 
-/// The edge runs and [Ramp] of a mode from its rising and falling jobs.
+/// The edge runs and [Ramp] of a mode from the results that hold its rising
+/// and falling runs.
 pub fn extract_edges(rise: &JobResult, fall: &JobResult, mode: &Mode) -> Result<Edges> {
     let name = mode.name;
     let rise_gnd = edge_run(rise, &format!("{name}/rise_gnd"))?;
