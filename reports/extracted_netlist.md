@@ -2,7 +2,7 @@
 
 ## 1 Runs
 
-The extraction was the netlist of the models from 2026-12-19 until 2026-12-20, when the models returned to the kit's schematic netlist (method section 2.3), so the runs below are comparison runs. The configuration files of those runs have since been renamed: `config/kit.toml` of that day is now `config/kit_extracted.toml`, its `config/ci.toml` job is `config/extracted.toml`, and its `config/kit_schematic.toml` and `config/schematic.toml` are now `config/kit.toml` and `config/ci.toml`. On 2026-12-19 `signoff/gpio.toml` gave the cell its layout, which it no longer does.
+The extraction was the netlist of the models from 2026-12-19 until 2026-12-20, when the models returned to the kit's schematic netlist for one release, so the runs below are comparison runs. The models of the current release are characterised on the extraction again, reduced as in method section 2.4, and `reports/extraction.md` gives their figures. The commands below use the configuration names of 2026-12-19. Today the extraction's kit configuration is `config/kit.toml` and the schematic's `config/kit_schematic.toml`. On 2026-12-19 `signoff/gpio.toml` gave the cell its layout, and today it gives the cell the project's extraction by the key `netlist`.
 
 The figures below come from the runs in this table, made on this machine (8 cores) on 2026-12-19 with ngspice-45 (libngspice) and Magic 8.3.629. Up to three runs shared the machine at a time, so the seconds are those of a loaded machine.
 
