@@ -52,7 +52,7 @@ The table below gives the wall time of the CI runs on the reduced extraction. "B
 | second reduced sample | gpio_strong and gpio_input on series_10cm | 2482 s | 955 s | 1463 s | 64 s | SIGNOFF PASS, exit 0 |
 | CI, default workers (8) | gpio_strong on series_10cm | 1739 s | 986 s | 687 s | 66 s | SIGNOFF PASS, exit 0 |
 
-The run with two workers (`.ci/run --jobs 2`) on the same commit began at 12:18 and had not ended when this report was committed. Its characterisation runs the same eight jobs two at a time, and its first DC job took 76.5 s to load and 590.6 s of analyses, against 75.5 s and 617.3 s with eight workers, so the eight jobs need about 43 minutes on two workers before the bench starts.
+The run with two workers (`.ci/run --jobs 2`) on the same commit began at 12:18:49 and had not ended at 13:07, when this report was committed. Its characterisation ran the same eight jobs two at a time, with 641.3 s of loads and 4351.8 s of analyses (608.4 s and 4436.5 s with eight workers), and wrote both files 2834 s after the start of the run, against about 986 s with eight workers. Its bench and faults had not ended, so its wall time is not known.
 
 The default run took 29.0 minutes, and with a quarter added 36.2 minutes, within the 45 minutes that the sample is chosen for. Its figures are given in section 6. Every planted fault was caught on a value: swap_min_max by iv_error_pct (136.35% at ff_m55, 3 of 4 corners outside the bound) and by crossing_ratio (21.66 at ff_m55, 3 of 4 corners outside), ccomp_with_package by ccomp_error_pct (29.15% at ss, every corner outside), and sign_flip and pullup_absolute by the characteriser's rule check (waveform-ends).
 
