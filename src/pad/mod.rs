@@ -6,6 +6,7 @@ pub mod bench;
 pub mod corners;
 pub mod extract;
 pub mod kit;
+pub mod liberty;
 pub mod modes;
 pub mod netlist;
 pub mod window;
