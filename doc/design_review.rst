@@ -3,7 +3,7 @@ Design review findings
 
 The table below holds the findings of the design review of the architecture
 (R1 to R12), the cases of the second review of the plan that held for it
-(S1 to S5), the findings of its second round that this release covers (R13 and R14), and the findings of the project's own runs (F1 to F15). Each row gives the failing case, its severity, the fix or the
+(S1 to S5), the findings of its second round that this release covers (R13 to R15), and the findings of the project's own runs (F1 to F15). Each row gives the failing case, its severity, the fix or the
 reason for none, and the test or run that covers it. A part that is not built
 yet is named as such and stands on ``signoff/pending``.
 
@@ -154,6 +154,22 @@ yet is named as such and stands on ``signoff/pending``.
        extraction and the reverse, a netlist one byte longer, a [Source]
        without a hash); the cross-check table of method section 2.5 (within
        0.3% on C_comp, one edge and one kit point at tt).
+   * - R15
+     - Open-drain and open-source models cannot be compared with
+       combinational arcs. In the kit Liberty DM = 100 and 101 have only
+       three-state enable and disable arcs, made with a 1 kohm pull
+       (three_state_pullup_res), and the disable transition is a scalar 0,
+       so playback into a bare capacitor gives no crossing.
+     - high
+     - The kit bench reads only combinational, positive-unate OUT to PAD
+       arcs and fails on any other, and it refuses an open-drain or
+       open-source model by name. When those models are built, the bench
+       will play them back with the kit's 1 kohm pull to the rail that the
+       driver does not drive, take the median over the 14 values of the
+       enable arc (delay and transition at seven loads), and leave the
+       disable tables out with that reason.
+     - Not built yet: the pending rows of both modes. The reader's unit test
+       that DM = 100 of the kit's tt view has no combinational arc.
    * - S1
      - Open-drain and open-source models get a timing load at Vmeas, which
        they never cross.

@@ -401,21 +401,58 @@ pub struct FileColumns {
     pub max: Option<String>,
 }
 
+/// A model left out of a file because it misses a bound, with the
+/// measured error that is its reason.
+#[derive(Debug, Clone, Deserialize, PartialEq)]
+#[serde(deny_unknown_fields)]
+pub struct Withheld {
+    pub model: String,
+    pub file: String,
+    pub reason: String,
+}
+
 #[derive(Debug, Clone, Deserialize)]
+#[serde(deny_unknown_fields)]
 pub struct RunConfig {
     pub output: String,
     pub modes: Vec<String>,
     #[serde(rename = "file")]
     pub files: Vec<FileColumns>,
+    #[serde(default, rename = "withheld")]
+    pub withheld: Vec<Withheld>,
 }
 
 impl RunConfig {
     pub fn read(path: &Path) -> Result<RunConfig> {
         let config: RunConfig = read(path, "run configuration")?;
-        if config.modes.is_empty() || config.files.is_empty() {
-            bail!("run configuration {} names no mode or no file", path.display());
-        }
+        config.check().with_context(|| format!("run configuration {}", path.display()))?;
         Ok(config)
+    }
+
+    fn check(&self) -> Result<()> {
+        if self.modes.is_empty() || self.files.is_empty() {
+            bail!("it names no mode or no file");
+        }
+        for (index, entry) in self.withheld.iter().enumerate() {
+            if !self.modes.contains(&entry.model) {
+                bail!("withheld model {} is not one of its modes", entry.model);
+            }
+            if !self.files.iter().any(|f| f.name == entry.file) {
+                bail!("withheld model {} names file {}, which it does not write", entry.model, entry.file);
+            }
+            if entry.reason.trim().is_empty() {
+                bail!("withheld model {} in {} has no reason", entry.model, entry.file);
+            }
+            if self.withheld[..index].iter().any(|e| e.model == entry.model && e.file == entry.file) {
+                bail!("model {} is withheld from {} twice", entry.model, entry.file);
+            }
+        }
+        Ok(())
+    }
+
+    /// The reason a model is withheld from a file, if it is.
+    pub fn withheld_reason(&self, model: &str, file: &str) -> Option<&str> {
+        self.withheld.iter().find(|e| e.model == model && e.file == file).map(|e| e.reason.as_str())
     }
 }
 
@@ -456,6 +493,37 @@ mod tests {
         assert!(PackageValues::at_corner(&path, "tt").is_err());
         std::fs::write(&path, values).unwrap();
         assert!(PackageValues::at_corner(&path, "tt").is_err());
+    }
+
+    #[test]
+    fn withheld_models_need_a_mode_a_file_and_a_reason() {
+        let dir = std::env::temp_dir().join(format!("oblique-withheld-{}", std::process::id()));
+        std::fs::create_dir_all(&dir).unwrap();
+        let path = dir.join("run.toml");
+        let head = "output = \"build/x\"\nmodes = [\"gpio_strong\", \"gpio_input\"]\n[[file]]\nname = \"a.ibs\"\ntyp = \"tt\"\n[[file]]\nname = \"b.ibs\"\ntyp = \"tt\"\n";
+        let entry = |model: &str, file: &str, reason: &str| format!("[[withheld]]\nmodel = \"{model}\"\nfile = \"{file}\"\nreason = \"{reason}\"\n");
+
+        std::fs::write(&path, format!("{head}{}", entry("gpio_strong", "b.ibs", "kit median 12.3% at ss"))).unwrap();
+        let run = RunConfig::read(&path).unwrap();
+        assert_eq!(run.withheld_reason("gpio_strong", "b.ibs"), Some("kit median 12.3% at ss"));
+        assert_eq!(run.withheld_reason("gpio_strong", "a.ibs"), None);
+        assert_eq!(run.withheld_reason("gpio_input", "b.ibs"), None);
+        std::fs::write(&path, head).unwrap();
+        assert!(RunConfig::read(&path).unwrap().withheld.is_empty());
+
+        // an unknown model or file, no reason, twice, an unknown key
+        for (bad, says) in [
+            (entry("gpio_weak", "b.ibs", "r"), "gpio_weak"),
+            (entry("gpio_strong", "nokit.ibs", "r"), "nokit.ibs"),
+            (entry("gpio_strong", "b.ibs", " "), "no reason"),
+            (format!("{0}{0}", entry("gpio_strong", "a.ibs", "r")), "twice"),
+        ] {
+            std::fs::write(&path, format!("{head}{bad}")).unwrap();
+            let e = format!("{:#}", RunConfig::read(&path).unwrap_err());
+            assert!(e.contains(says), "{e}");
+        }
+        std::fs::write(&path, format!("{head}{}corner = \"ss\"\n", entry("gpio_strong", "a.ibs", "r"))).unwrap();
+        assert!(RunConfig::read(&path).is_err());
     }
 
     #[test]

@@ -25,6 +25,12 @@ enum OutOfBinChoice {
     Remove,
 }
 
+#[derive(Clone, Copy, ValueEnum)]
+enum ReadingChoice {
+    LessPad,
+    Whole,
+}
+
 #[derive(Subcommand)]
 enum Verb {
     /// Run the corner and mode sweeps and write the .ibs files
@@ -99,6 +105,27 @@ enum Verb {
         spec: PathBuf,
         /// Worker processes: a count, or all for one a core
         #[arg(long, default_value = "1", value_parser = parse_jobs)]
+        jobs: usize,
+    },
+    /// Play written files and the pad into the kit Liberty's loads at one corner
+    Kit {
+        #[arg(long)]
+        corner: String,
+        /// A written file; repeat for each, and every file whose [Source] names the corner is played back
+        #[arg(long, required = true)]
+        ibs: Vec<PathBuf>,
+        /// Netlist of the pad; without it, the one signoff hands over in SIGNOFF_NETLIST
+        #[arg(long)]
+        netlist: Option<PathBuf>,
+        #[arg(long, default_value = "config/kit.toml")]
+        kit: PathBuf,
+        #[arg(long, default_value = "signoff/gpio.toml")]
+        spec: PathBuf,
+        /// What an index_2 value holds: the external load plus the view's PAD capacitance, or the external load alone
+        #[arg(long = "index-2", value_enum, default_value = "less-pad")]
+        index_2: ReadingChoice,
+        /// Worker processes: a count, or all for one a core
+        #[arg(long, default_value = "all", value_parser = parse_jobs)]
         jobs: usize,
     },
     /// Fail when the pending list holds an accuracy figure
@@ -180,6 +207,19 @@ fn run(cli: Cli) -> Result<()> {
         Verb::Pad { corner, netlist, kit, spec, jobs } => {
             playback::pad::pad(&playback::pad::Options { root, corner, netlist, kit, spec, workers: jobs })
         }
+        Verb::Kit { corner, ibs, netlist, kit, spec, index_2, jobs } => playback::kit_loads::kit(&playback::kit_loads::Options {
+            root,
+            corner,
+            ibs,
+            netlist,
+            kit,
+            spec,
+            reading: match index_2 {
+                ReadingChoice::LessPad => playback::kit_loads::Reading::LessPad,
+                ReadingChoice::Whole => playback::kit_loads::Reading::Whole,
+            },
+            workers: jobs,
+        }),
         Verb::Pending { file } => pending::check_file(&file),
         Verb::Worker { job } => spice::worker::run_job_file(&job),
     }

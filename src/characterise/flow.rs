@@ -94,16 +94,7 @@ fn ramp_source(corner: &Corner) -> String {
 /// The deck of a corner around a netlist prepared in `runs/prepared/CORNER`.
 fn corner_deck(options: &Options, kit: &Kit, corner: &Corner, pad_source: &str, runs: &Path) -> Result<CornerDeck> {
     let model_lines = corners::model_lines(&kit.library, corner)?;
-    let fet_files: Vec<PathBuf> = model_lines
-        .iter()
-        .filter_map(|l| match l {
-            ModelLine::Include(p) if p.file_name().is_some_and(|n| n.to_string_lossy().starts_with("models_fet")) => {
-                Some(p.clone())
-            }
-            _ => None,
-        })
-        .collect();
-    let bins = netlist::bins_from_files(&fet_files)?;
+    let bins = netlist::bins_from_files(&corners::fet_files(&model_lines))?;
     let folder = runs.join("prepared").join(&corner.name);
     std::fs::create_dir_all(&folder)?;
     let prepared = folder.join("netlist.spice");
@@ -760,6 +751,12 @@ pub fn characterise(options: &Options) -> Result<Vec<PathBuf>> {
         let mut models = Vec::new();
         let mut left_out = Vec::new();
         for mode in &modes {
+            if let Some(reason) = run.withheld_reason(mode.name, &file.name) {
+                let reason = format!("{} is left out of {}: {reason}", mode.name, file.name);
+                eprintln!("characterise: {reason}");
+                left_out.push(format!("{}.", reason.trim_end_matches('.')));
+                continue;
+            }
             let pick = |c: Option<&Corner>| c.and_then(|c| extracted.get(&(c.name.clone(), mode.name.to_string())));
             let e = [pick(columns.corners[0]), pick(columns.corners[1]), pick(columns.corners[2])];
             match build_model(mode, &columns, e) {

@@ -110,6 +110,17 @@ pub enum ModelLine {
     Include(PathBuf),
 }
 
+/// The fet model files of a model set, which hold the model bins.
+pub fn fet_files(lines: &[ModelLine]) -> Vec<PathBuf> {
+    lines
+        .iter()
+        .filter_map(|l| match l {
+            ModelLine::Include(p) if p.file_name().is_some_and(|n| n.to_string_lossy().starts_with("models_fet")) => Some(p.clone()),
+            _ => None,
+        })
+        .collect()
+}
+
 impl ModelLine {
     pub fn spice(&self) -> String {
         match self {

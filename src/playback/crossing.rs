@@ -132,14 +132,19 @@ pub fn crossing_ratio(t_model: f64, t_spice: f64) -> Result<f64> {
 
 /// Signed errors in ps, symmetric about zero
 pub fn histogram(errors_ps: &[(String, f64)], bins: usize) -> Result<String> {
+    histogram_of(errors_ps, bins, "signed crossing error t_model - t_spice", "ps")
+}
+
+/// Signed values under a heading, symmetric about zero
+pub fn histogram_of(errors_ps: &[(String, f64)], bins: usize, heading: &str, unit: &str) -> Result<String> {
     if errors_ps.is_empty() {
-        bail!("no crossing errors to draw");
+        bail!("no values to draw under {heading}");
     }
     if bins == 0 {
         bail!("histogram needs at least one bin");
     }
     if let Some((name, value)) = errors_ps.iter().find(|(_, value)| !value.is_finite()) {
-        bail!("crossing error of '{name}' is {value}");
+        bail!("value of '{name}' under {heading} is {value}");
     }
 
     // worst magnitude, first wins ties
@@ -167,10 +172,7 @@ pub fn histogram(errors_ps: &[(String, f64)], bins: usize) -> Result<String> {
         counts[index] += 1;
     }
     let bar = counts.iter().copied().max().unwrap_or(0);
-    let mut text = format!(
-        "signed crossing error t_model - t_spice, ps, {} entries\n",
-        errors_ps.len()
-    );
+    let mut text = format!("{heading}, {unit}, {} entries\n", errors_ps.len());
     for (index, count) in counts.iter().enumerate() {
         let close = if index + 1 == bins { ']' } else { ')' };
         text.push_str(&format!(
@@ -180,7 +182,7 @@ pub fn histogram(errors_ps: &[(String, f64)], bins: usize) -> Result<String> {
             "#".repeat(*count)
         ));
     }
-    text.push_str(&format!("worst: {} {:+.3} ps\n", worst.0, worst.1));
+    text.push_str(&format!("worst: {} {:+.3} {unit}\n", worst.0, worst.1));
     Ok(text)
 }
 

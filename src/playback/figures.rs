@@ -164,6 +164,20 @@ pub fn worst(values: &[(String, f64)]) -> Result<(String, f64)> {
     }
 }
 
+/// Middle value, or the mean of the two middle values of an even count
+pub fn median(values: &[f64]) -> Result<f64> {
+    if values.is_empty() {
+        bail!("no values to take the median of");
+    }
+    if let Some(index) = values.iter().position(|v| !v.is_finite()) {
+        bail!("value {index} of a median is {}", values[index]);
+    }
+    let mut sorted = values.to_vec();
+    sorted.sort_by(f64::total_cmp);
+    let middle = sorted.len() / 2;
+    Ok(if sorted.len() % 2 == 1 { sorted[middle] } else { 0.5 * (sorted[middle - 1] + sorted[middle]) })
+}
+
 pub fn percent_error(model: f64, reference: f64) -> Result<f64> {
     if !model.is_finite() || !reference.is_finite() {
         bail!("percent error of non-finite values ({model} against {reference})");
@@ -382,5 +396,26 @@ mod tests {
         assert!(percent_error(1.0, 0.0).is_err());
         assert!(percent_error(f64::NAN, 1.0).is_err());
         assert!(percent_error(1.0, f64::INFINITY).is_err());
+    }
+
+    #[test]
+    fn median_of_odd_and_even_counts() {
+        assert_eq!(median(&[3.0, 1.0, 2.0]).unwrap(), 2.0);
+        assert_eq!(median(&[1.0, 2.0, 3.0]).unwrap(), 2.0);
+        assert_eq!(median(&[4.0, 1.0, 3.0, 2.0]).unwrap(), 2.5);
+        assert_eq!(median(&[7.0]).unwrap(), 7.0);
+
+        // unequal values in both orders
+        assert_eq!(median(&[1.0, 10.0]).unwrap(), 5.5);
+        assert_eq!(median(&[10.0, 1.0]).unwrap(), 5.5);
+        assert_eq!(median(&[0.5, 9.0, 100.0, 2.0, 1.0]).unwrap(), 2.0);
+        assert_eq!(median(&[100.0, 9.0, 2.0, 1.0, 0.5]).unwrap(), 2.0);
+    }
+
+    #[test]
+    fn median_of_nothing_or_nan_fails() {
+        assert!(median(&[]).is_err());
+        assert!(median(&[1.0, f64::NAN, 2.0]).is_err());
+        assert!(median(&[f64::INFINITY]).is_err());
     }
 }

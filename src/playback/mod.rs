@@ -5,6 +5,7 @@
 pub mod crossing;
 pub mod driver;
 pub mod figures;
+pub mod kit_loads;
 pub mod kukd;
 pub mod nets;
 pub mod pad;

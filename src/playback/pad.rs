@@ -239,7 +239,8 @@ fn waveforms<'a>(vectors: &'a Vectors, label: &str) -> Result<(&'a [f64], &'a [f
 // Run
 // ---------------------------------------------------------------------------
 
-fn netlist_of(given: Option<&Path>) -> Result<PathBuf> {
+/// The netlist given, else the one that signoff hands over.
+pub fn netlist_of(given: Option<&Path>) -> Result<PathBuf> {
     match given {
         Some(path) => Ok(path.to_path_buf()),
         None => {
@@ -247,6 +248,19 @@ fn netlist_of(given: Option<&Path>) -> Result<PathBuf> {
                 .map_err(|_| anyhow!("no netlist: give --netlist FILE, or run as a bench of signoff, which sets SIGNOFF_NETLIST"))?;
             verify::handed_netlist(Path::new(&handed))
         }
+    }
+}
+
+/// Model lines of the bench header, else of the kit library, with the
+/// folder that their relative paths start from.
+pub fn header_of(kit: &Kit, corner: &Corner, root: &Path) -> Result<(String, PathBuf)> {
+    match std::env::var("SIGNOFF_HEADER") {
+        Ok(path) => {
+            let path = PathBuf::from(path);
+            let text = std::fs::read_to_string(&path).with_context(|| format!("header {} is missing", path.display()))?;
+            Ok((text, path.parent().unwrap_or(Path::new(".")).to_path_buf()))
+        }
+        Err(_) => Ok((corners::model_text(&corners::model_lines(&kit.library, corner)?, corner), root.to_path_buf())),
     }
 }
 
@@ -274,15 +288,7 @@ pub fn pad(options: &Options) -> Result<()> {
     };
     std::fs::create_dir_all(&folder).with_context(|| format!("work folder {}", folder.display()))?;
 
-    // model lines of the bench header, else of the kit library
-    let (header, header_folder) = match std::env::var("SIGNOFF_HEADER") {
-        Ok(path) => {
-            let path = PathBuf::from(path);
-            let text = std::fs::read_to_string(&path).with_context(|| format!("header {} is missing", path.display()))?;
-            (text, path.parent().unwrap_or(Path::new(".")).to_path_buf())
-        }
-        Err(_) => (corners::model_text(&corners::model_lines(&kit.library, &corner)?, &corner), options.root.clone()),
-    };
+    let (header, header_folder) = header_of(&kit, &corner, &options.root)?;
 
     // the netlist, prepared as the bench prepares it
     let prepared = folder.join("netlist.spice");

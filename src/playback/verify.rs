@@ -10,6 +10,7 @@ use anyhow::{Context, Result, anyhow, bail};
 use super::figures::{self, ccomp_from_ramp, iv_error_pct, iv_local_error_pct, percent_error, worst};
 use super::crossing;
 use super::driver::column;
+use super::kit_loads::{self, KitBench, KitFile, Reading};
 use super::nets::{self, NetsFile};
 use super::timing;
 use crate::config::{Kit, OperatingPoint, PackageValues, expand};
@@ -19,6 +20,7 @@ use crate::ibis::{parser, rules};
 use crate::pad::bench::{OUT_DC, OUT_PULSE, analysis, bias_deck, pad_source_load, ramp_point};
 use crate::pad::corners::{self, Corner};
 use crate::pad::kit::{KitComparison, kit_comparison};
+use crate::pad::liberty;
 use crate::pad::modes;
 use crate::pad::netlist::{self, OutOfBin};
 use crate::spice::job::Job;
@@ -523,15 +525,15 @@ pub(crate) fn ramp_ccomp(result: &JobResult, label: &str, ramp: &str, voltage: &
 // ---------------------------------------------------------------------------
 
 /// One file given to verify, read back by the parser.
-struct Given {
-    path: PathBuf,
-    name: String,
-    stem: String,
-    file: IbisFile,
+pub(crate) struct Given {
+    pub path: PathBuf,
+    pub name: String,
+    pub stem: String,
+    pub file: IbisFile,
 }
 
 /// Reads each file with the parser and applies the rule check.
-fn read_files(paths: &[PathBuf]) -> Result<Vec<Given>> {
+pub(crate) fn read_files(paths: &[PathBuf]) -> Result<Vec<Given>> {
     if paths.is_empty() {
         bail!("verify needs at least one --ibs file");
     }
@@ -696,6 +698,22 @@ pub fn verify(options: &Options) -> Result<()> {
         }
     }
 
+    // output models into the kit Liberty's loads
+    let kit_files: Vec<KitFile> = played
+        .iter()
+        .map(|p| KitFile { file: &p.given.file, stem: p.given.stem.clone(), column: p.column, prefix: p.prefix.clone() })
+        .collect();
+    let kit_reason = kit_loads::not_compared(&corner, &comparison);
+    let kit_bench = match &kit_reason {
+        Some(_) => None,
+        None => {
+            let library = liberty::read(&kit.liberty(&corner.name)?)?;
+            let mut bench = KitBench::plan(&options.root, &header, &prepared, &kit.cell, &corner, library, &kit_files, Reading::LessPad, &cache)?;
+            jobs.append(&mut bench.jobs);
+            Some(bench)
+        }
+    };
+
     // C_comp at the view's VDDIO
     if let KitComparison::RampAtVddio(vddio) = comparison {
         jobs.push(kit_vddio_job(&options.root, &header, &prepared, &kit.cell, &corner, vddio, &names, &cache)?);
@@ -825,6 +843,16 @@ pub fn verify(options: &Options) -> Result<()> {
     }
     eprintln!("verify: crossing errors at {} (model minus transistor, ps):\n{}", corner.name, crossing::histogram(&errors_ps, 8)?);
 
+    // the kit's timing tables
+    let kit_medians = match (&kit_bench, &kit_reason) {
+        (Some(bench), _) => bench.figures(&kit_files, &results, &corner)?,
+        (None, Some(reason)) => {
+            eprintln!("verify: {} is not compared at {}: {reason}", kit_loads::FIGURE, corner.name);
+            Vec::new()
+        }
+        (None, None) => bail!("the kit bench of {} was neither planned nor given a reason", corner.name),
+    };
+
     let inputs_only = played.iter().flat_map(|p| &p.given.file.models).all(|m| m.model_type == ModelType::Input);
     for (label, values) in [
         ("iv_error_pct", &iv),
@@ -833,6 +861,7 @@ pub fn verify(options: &Options) -> Result<()> {
         ("kit_ccomp_error_pct", &kit_error),
         ("crossing_ratio", &ratios),
         ("ramp_crossing_ratio", &ramp_ratios),
+        (kit_loads::FIGURE, &kit_medians),
     ] {
         // files of input models alone have no [Ramp] to play back; the figure bounds nothing
         if label == "ramp_crossing_ratio" && values.is_empty() && inputs_only {
@@ -840,6 +869,9 @@ pub fn verify(options: &Options) -> Result<()> {
             continue;
         }
         if label == "kit_ccomp_error_pct" && matches!(comparison, KitComparison::NotCompared(_)) {
+            continue;
+        }
+        if label == kit_loads::FIGURE && kit_reason.is_some() {
             continue;
         }
         for (name, value) in values.iter() {

@@ -18,6 +18,7 @@ The table below lists the commands.
 | `oblique-trace check FILE.ibs` | parse a file and apply the rule check |
 | `oblique-trace verify --corner NAME --ibs FILE [--ibs FILE ...] --net-choice ci [--jobs N]` | play back every file whose [Source] names the corner against the transistor pad on the CI nets, `all` nets or a list (the `playback` bench of `signoff`, which runs the four corners side by side) |
 | `oblique-trace pad --corner NAME [--netlist FILE] [--jobs N]` | measure C_comp, one rising edge into 50 ohm to ground and the kit Liberty's OUT to PAD point at 0.01 pF of `gpio_strong` on the transistor pad, from the netlist given or the one `signoff` hands over in `SIGNOFF_NETLIST`, and print them as `name = value` lines |
+| `oblique-trace kit --corner NAME --ibs FILE [--ibs FILE ...] [--netlist FILE] [--index-2 less-pad\|whole] [--jobs N]` | play the output models of every file whose [Source] names the corner, and the transistor pad, into the kit Liberty's OUT to PAD loads at the die pad, print the 28 values of each model against the kit with their medians and histogram, and print the worst median as `kit_median_error_pct` (the playback bench prints the same figure); `--index-2 whole` takes index_2 as the external load, for the study of method section 7.4 |
 | `oblique-trace pending` | fail when `signoff/pending` holds an accuracy figure |
 | `oblique-trace worker JOB` | run one job file in its own process |
 
@@ -41,6 +42,6 @@ The specification's part of the sign-off (kind, kit, the four corners and the bo
 
 `signoff/pending` lists every figure not met yet and every mode, corner, fault and part not built yet, each with its reason. CI prints it, and no release is made while it holds a row.
 
-The match of layout and schematic in `signoff extract` fails, so the netlist of the models is the project's own extraction, which `signoff` hands the playback bench as it is (`brief:signoff_extract`). The comparison with the kit Liberty's timing tables is not built yet (`brief:kit_timing_tables`).
+The match of layout and schematic in `signoff extract` fails, so the netlist of the models is the project's own extraction, which `signoff` hands the playback bench as it is (`brief:signoff_extract`).
 
 gpio_strong misses crossing_ratio on the mid_term net, which is therefore left out of the CI sample and played back by `make models` alone (`brief:net_mid_term`).
