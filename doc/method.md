@@ -202,6 +202,7 @@ The table below gives the figures that verify prints.
 | kit_ccomp_error_pct | abs(C_comp - PAD capacitance of the kit Liberty of the corner) over the latter, in %, at the view's own operating point: the file's C_comp where the view's nom_temperature, VCCD and VDDIO equal the corner's (within 0.01 C and 1 mV); where only VDDIO differs, as at ff, whose view lies at 5.50 V, the C_comp of a second ramp with Vio at the view's VDDIO; not printed at a corner that the kit configuration names under [no_view], and a failure at any other corner | none; printed (section 2.3) |
 | crossing_ratio | worst over nets, edges and models of abs(t_model - t_spice) / max(0.05 t_spice, 2 ps) (section 7.3) | 1 |
 | ramp_crossing_ratio | the same for the [Ramp]-only playback of each output model | none; printed |
+| kit_median_error_pct | median over the kit Liberty's four OUT to PAD tables at its seven loads (28 values) of abs(t_model - t_kit) over t_kit, in %, the worst over the output models of the files played back (section 7.4); compared at tt and ss, and not printed at ff and ff_m55, whose reasons the bench prints | 10 |
 
 ### 7.2 Playback driver
 
@@ -229,6 +230,27 @@ For each net and edge, the threshold lies midway between the first sample of the
 
 `signoff` runs the bench at the four corners side by side. At each corner the bench plays back every file whose [Source] names the corner: both files at tt and ss, `sky130_gpio.ibs` alone at ff and `sky130_gpio_m55.ibs` alone at ff_m55. CI plays back series_10cm for both models. open_30cm was played back in CI on the schematic netlist and moved to `make models` to keep CI within its budget on the extraction (`reports/extraction.md`). `make models` plays back all five nets. gpio_strong misses crossing_ratio on mid_term, so that net is left out of the CI sample and stands on the pending list with its figures (`brief:net_mid_term`).
 
+### 7.4 Kit timing tables
+
+The kit Liberty view of a corner holds the OUT to PAD timing of each drive mode on a grid of seven input transitions (index_1) by seven loads (index_2). The reader (`src/pad/liberty.rs`) parses the whole view with nom and takes from it the units of time, voltage and capacitance, the delay and slew thresholds with slew_derate_from_library, the `capacitance` of pin PAD, and the timing group of pin PAD whose related_pin is OUT and whose `when` sets DM[2], DM[1], DM[0] and SLOW to the model's mode with OE_N low. The arc must be combinational and positive-unate, with its four tables cell_rise, cell_fall, rise_transition and fall_transition. A mode with no such arc, a `when` that two groups match, a group that cannot be parsed and a values count that does not match its indices each fail with the file and line. A table is read by bilinear interpolation inside its grid, and a point outside it fails, because nothing is extrapolated.
+
+The comparison is made at each corner whose view lies at the corner's own temperature, VCCD and VDDIO, which are tt and ss. The ff view lies at VDDIO 5.50 V and there is no view below -40 C, so at ff and ff_m55 the bench prints that the figure is not compared, with that reason. At tt and ss each output model of each file played back is driven at the die pad, with no package, into each external load, which is index_2 less the view's PAD capacitance, on a rising and a falling edge. The transistor pad is run on the same loads with OUT's 100 ps ramp of the characterisation. The table below gives the measurement of each edge.
+
+| Quantity | Definition |
+|---|---|
+| reference | OUT's crossing of its input threshold (50% of Vcore in every view): read from OUT's vector in the transistor run, and from OUT's ramp for the model, whose Ku and Kd are placed from that ramp's 50% time |
+| delay | from the reference to PAD's crossing of the output threshold (50% of Vio) |
+| transition | the time between PAD's crossings of the lower and upper slew thresholds (20% and 80% of Vio), over slew_derate_from_library (1 in every view) |
+| kit value | the table's value at index_1 equal to the transition of OUT's ramp in the library's sense (60 ps) and at the grid's own index_2 |
+| run window | 10 ns plus eight time constants R (C_load + C_comp), where R is Vio over the current of the file's [Pullup] or [Pulldown] with Vio across the driver, the larger of the two |
+| step limit | the window over 1000, and at least the 20 ps step of a net's fast run |
+
+A run whose PAD does not cross its last threshold inside its window fails. The window of the 550 pF load of gpio_strong is about 160 ns at tt, where the kit's rise_transition is 51 ns. A 20 ns window at a 5 ps step cost 150 s on the extraction, so the least step limit is that of the nets' fast runs. Each model's listing gives the 28 values of the kit, the model and the transistor pad with their signed errors, the median of each table for the model and the transistor, and a histogram of the model's 28 signed errors. The transistor's median is printed beside the model's, so that a miss can be told apart as the model's or the netlist's. The bench runs two transistor jobs a corner (one for each edge, each loading the pad once) and one behavioural job for each file, model and edge. `oblique-trace kit` runs the same bench alone, from the netlist given or the one that `signoff` hands over.
+
+The reading of index_2 as the external load plus the view's PAD capacitance is taken from the grid itself (1.12721 pF is 0.01 pF plus 1.117215 pF at tt, and the template names the variable total_output_net_capacitance). The other reading (external load equal to index_2) was run once with `oblique-trace kit --index-2 whole`, and both medians are given in `reports/kit_timing.md`.
+
+An open-drain or open-source model is refused by the bench, because the kit times those modes by three-state arcs made with a 1 kohm pull (design review R15). A model or corner that misses the bound is left out of the written file by a `[[withheld]]` entry of the run configuration (model, file and the measured error as its reason), and the characteriser writes that reason into [Notes].
+
 ## 8 Hand checks
 
 The figures are compared with hand calculations by the tests listed below.
@@ -243,6 +265,8 @@ The figures are compared with hand calculations by the tests listed below.
 | Ku and Kd | the hand pad's driver switches 0.5 ns after OUT over OUT's 100 ps edge; the solved Ku and Kd of both edges against the mean of that known ramp over each interval, within 0.01, and within 0.1 in an interval that holds a corner of the ramp, which the run resolves to one 20 ps step | `tests/hand_check.rs` |
 | Ku and Kd solver | a linear driver of 40 and 30 ohm with known switching, with and without 2 pF; a one-sided driver; determinants just below and above the floor | `kukd` unit tests |
 | crossing time | an RC edge whose 50% crossing is ln 2 RC after its delay; a model 110 ps and 130 ps late against a bound of 119 ps | `crossing` and `timing` unit tests |
+| kit delay and transition | the hand pad into capacitors of 8 to 98 pF: the transistor pad's delay within 1% of 0.5 ns plus ln 2 RC and its 20 to 80% time within 1% of RC ln 4, on both edges (40 and 50 ohm), and its model within 1% of both; a synthetic kit view built from the same formulas gives a median below 1%, and views with rise and fall swapped, doubled or halved give medians above 10; an RC edge with a derate of 0.6 and with 10 and 90% thresholds | `tests/kit_bench.rs`, `kit_loads` unit tests |
+| Liberty reader and lookup | a synthetic view of two modes whose `when` picks the group (and a swapped `when` the other), a missing arc, a garbled group, a values count short by one and a duplicate `when`; bilinear lookup off the grid on both axes, in the last interval, on a table whose corners all differ, and just outside each side | `liberty` unit tests |
 | [Ramp] | a straight edge of known slope, and an RC edge whose 20 to 80% time is RC ln 4 | `waveform` unit tests |
 | waveform end levels | a 30 ohm and 40 ohm linear driver into both fixtures, ends at 0, 1.8333, 1.2375 and 3.3 V | `rules` unit tests |
 | extraction | two metal plates of a hand layout, in the schematic's port order, the larger plate with the larger capacitance to the substrate; a port the layout lacks and a garbled layout fail | `tests/extraction.rs` |
