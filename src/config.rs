@@ -9,6 +9,7 @@ use anyhow::{Context, Result, anyhow, bail};
 use serde::Deserialize;
 
 use crate::ibis::model::{Column, Tmm};
+use crate::pad::liberty;
 
 /// Expands `$PDK_ROOT` from the environment.
 pub fn expand(text: &str) -> String {
@@ -165,17 +166,17 @@ impl Kit {
     /// PAD capacitance of the kit Liberty of a corner, in farads.
     pub fn pad_capacitance(&self, corner: &str) -> Result<f64> {
         let path = self.liberty(corner)?;
-        let text = std::fs::read_to_string(&path).with_context(|| format!("kit Liberty {} is missing", path.display()))?;
-        liberty_pad_capacitance(&text).with_context(|| format!("kit Liberty {}", path.display()))
+        let library = liberty::read(&path).with_context(|| format!("kit Liberty {}", path.display()))?;
+        Ok(library.pad_capacitance)
     }
 
     /// The kit Liberty of a corner with its PAD capacitance and operating point.
     pub fn view(&self, corner: &str) -> Result<KitView> {
         let path = self.liberty(corner)?;
-        let text = std::fs::read_to_string(&path).with_context(|| format!("kit Liberty {} is missing", path.display()))?;
-        let capacitance = liberty_pad_capacitance(&text).with_context(|| format!("kit Liberty {}", path.display()))?;
-        let point = liberty_operating_point(&text).with_context(|| format!("kit Liberty {}", path.display()))?;
-        Ok(KitView { path, capacitance, point })
+        let context = || format!("kit Liberty {}", path.display());
+        let library = liberty::read(&path).with_context(context)?;
+        let point = library.operating_point().with_context(context)?;
+        Ok(KitView { capacitance: library.pad_capacitance, point, path })
     }
 
     pub fn liberty(&self, corner: &str) -> Result<PathBuf> {
@@ -187,40 +188,8 @@ impl Kit {
     }
 }
 
-/// PAD capacitance of the kit Liberty, in farads.
-pub fn liberty_pad_capacitance(text: &str) -> Result<f64> {
-    let unit_line = text
-        .lines()
-        .position(|l| l.contains("capacitive_load_unit"))
-        .ok_or_else(|| anyhow!("the Liberty has no capacitive_load_unit"))?;
-    let unit_text: String = text.lines().skip(unit_line).take(2).collect::<Vec<_>>().join(" ");
-    let scale = if unit_text.contains("\"pf\"") || unit_text.contains("\"pF\"") {
-        1e-12
-    } else if unit_text.contains("\"ff\"") || unit_text.contains("\"fF\"") {
-        1e-15
-    } else {
-        bail!("the Liberty's capacitive_load_unit is not pf or ff");
-    };
-    let start = text
-        .find("pin (PAD)")
-        .or_else(|| text.find("pin(PAD)"))
-        .ok_or_else(|| anyhow!("the Liberty has no pin PAD"))?;
-    let line = text[start..]
-        .lines()
-        .find(|l| l.trim().starts_with("capacitance"))
-        .ok_or_else(|| anyhow!("pin PAD of the Liberty has no capacitance"))?;
-    let value: f64 = line
-        .split(':')
-        .nth(1)
-        .map(|v| v.trim().trim_end_matches(';').trim())
-        .ok_or_else(|| anyhow!("garbled capacitance line `{line}`"))?
-        .parse()
-        .with_context(|| format!("garbled capacitance line `{line}`"))?;
-    Ok(value * scale)
-}
-
 // ---------------------------------------------------------------------------
-// Liberty operating point
+// Kit view
 // ---------------------------------------------------------------------------
 
 /// Temperature and supplies at which a Liberty view was characterised.
@@ -241,93 +210,6 @@ pub struct KitView {
     /// PAD capacitance, in farads
     pub capacitance: f64,
     pub point: OperatingPoint,
-}
-
-fn liberty_number(value: &str, line: &str) -> Result<f64> {
-    let number: f64 = value.trim().parse().map_err(|_| anyhow!("garbled Liberty line `{line}`"))?;
-    if !number.is_finite() {
-        bail!("garbled Liberty line `{line}`");
-    }
-    Ok(number)
-}
-
-/// The value of `name : VALUE;`, or None when the line sets another attribute.
-fn simple_attribute<'a>(line: &'a str, name: &str) -> Option<&'a str> {
-    let value = line.strip_prefix(name)?.trim_start().strip_prefix(':')?;
-    Some(value.trim().trim_end_matches(';').trim_end())
-}
-
-/// The name and value of `voltage_map("NAME", VALUE);`.
-fn voltage_map(line: &str) -> Result<Option<(&str, f64)>> {
-    let Some(rest) = line.strip_prefix("voltage_map") else {
-        return Ok(None);
-    };
-    if rest.starts_with(|c: char| c.is_alphanumeric() || c == '_') {
-        return Ok(None);
-    }
-    let inner = rest
-        .trim()
-        .trim_end_matches(';')
-        .trim_end()
-        .strip_prefix('(')
-        .and_then(|r| r.strip_suffix(')'))
-        .ok_or_else(|| anyhow!("garbled Liberty line `{line}`"))?;
-    let (name, value) = inner.split_once(',').ok_or_else(|| anyhow!("garbled Liberty line `{line}`"))?;
-    Ok(Some((name.trim().trim_matches('"'), liberty_number(value, line)?)))
-}
-
-fn set_once(slot: &mut Option<f64>, value: f64, what: &str) -> Result<()> {
-    match *slot {
-        Some(old) if old != value => bail!("the Liberty gives {what} twice, as {old} and {value}"),
-        _ => *slot = Some(value),
-    }
-    Ok(())
-}
-
-/// nom_temperature and the VCCD and VDDIO of voltage_map; an
-/// operating_conditions group, where present, must agree with them.
-pub fn liberty_operating_point(text: &str) -> Result<OperatingPoint> {
-    let mut temperature = None;
-    let mut vccd = None;
-    let mut vddio = None;
-    let mut group_temperature = None;
-    let mut group_voltage = None;
-    let mut in_group = false;
-    for raw in text.lines() {
-        let line = raw.trim();
-        if in_group {
-            if line.starts_with('}') {
-                in_group = false;
-            } else if let Some(value) = simple_attribute(line, "temperature") {
-                set_once(&mut group_temperature, liberty_number(value, line)?, "the temperature of operating_conditions")?;
-            } else if let Some(value) = simple_attribute(line, "voltage") {
-                set_once(&mut group_voltage, liberty_number(value, line)?, "the voltage of operating_conditions")?;
-            }
-            continue;
-        }
-        if line.starts_with("operating_conditions") && line.ends_with('{') {
-            in_group = true;
-        } else if let Some(value) = simple_attribute(line, "nom_temperature") {
-            set_once(&mut temperature, liberty_number(value, line)?, "nom_temperature")?;
-        } else if let Some((name, value)) = voltage_map(line)? {
-            match name {
-                "VCCD" => set_once(&mut vccd, value, "VCCD")?,
-                "VDDIO" => set_once(&mut vddio, value, "VDDIO")?,
-                _ => {}
-            }
-        }
-    }
-
-    let temperature = temperature.ok_or_else(|| anyhow!("the Liberty has no nom_temperature"))?;
-    let vccd = vccd.ok_or_else(|| anyhow!("the Liberty's voltage_map has no VCCD"))?;
-    let vddio = vddio.ok_or_else(|| anyhow!("the Liberty's voltage_map has no VDDIO"))?;
-    if let Some(t) = group_temperature.filter(|t| (t - temperature).abs() > 1e-6) {
-        bail!("the Liberty's operating_conditions lie at {t} C, its nom_temperature at {temperature} C");
-    }
-    if let Some(v) = group_voltage.filter(|v| (v - vccd).abs() > 1e-6) {
-        bail!("the Liberty's operating_conditions lie at {v} V, its VCCD at {vccd} V");
-    }
-    Ok(OperatingPoint { temperature, vccd, vddio })
 }
 
 // ---------------------------------------------------------------------------
@@ -586,62 +468,5 @@ mod tests {
             let e = format!("{:#}", Kit::read(&path).unwrap_err());
             assert!(e.contains(what), "{what}: {e}");
         }
-    }
-
-    #[test]
-    fn liberty_capacitance_is_read_with_its_unit() {
-        let text = "library (x) {\n capacitive_load_unit(1.000000, \\\n  \"pf\");\n pin (PAD) {\n direction : \"inout\";\n capacitance : 1.117215;\n }\n}\n";
-        assert!((liberty_pad_capacitance(text).unwrap() - 1.117215e-12).abs() < 1e-18);
-        let ff = text.replace("\"pf\"", "\"ff\"");
-        assert!((liberty_pad_capacitance(&ff).unwrap() - 1.117215e-15).abs() < 1e-21);
-        assert!(liberty_pad_capacitance(&text.replace("pin (PAD)", "pin (IN)")).is_err());
-        assert!(liberty_pad_capacitance(&text.replace("1.117215", "abc")).is_err());
-        assert!(liberty_pad_capacitance(&text.replace("capacitive_load_unit", "x")).is_err());
-    }
-
-    const VIEW: &str = "library (\"nokit_view\") {\n\
-        \tnom_process : 1.000000;\n\
-        \tnom_temperature : -40.000000;\n\
-        \tnom_voltage : 1.950000;\n\
-        \tvoltage_map(\"VSS\",0.000000);\n\
-        \tvoltage_map(\"VCCD\",1.950000);\n\
-        \tvoltage_map(\"VDDIO\",5.500000);\n\
-        \tvoltage_map(\"VDDIO_Q\",5.400000);\n\
-        \t operating_conditions (\"ff_ff_1p95v_x_5p50v_n40C\") { \n\
-        \t\tprocess : 1.000000;\n\
-        \t\ttemperature : -40.000000;\n\
-        \t\tvoltage : 1.950000;\n\
-        \t}\n\
-        \t default_operating_conditions : \"ff_ff_1p95v_x_5p50v_n40C\";\n\
-        }\n";
-
-    #[test]
-    fn liberty_operating_point_is_read_from_the_header() {
-        let point = liberty_operating_point(VIEW).unwrap();
-        assert_eq!(point, OperatingPoint { temperature: -40.0, vccd: 1.95, vddio: 5.5 });
-        let spaced = VIEW.replace("voltage_map(\"VDDIO\",5.500000);", "voltage_map ( \"VDDIO\" , 3.3 ) ;");
-        assert_eq!(liberty_operating_point(&spaced).unwrap().vddio, 3.3);
-        let no_group = VIEW.replace("temperature : -40.000000;\n\t\tvoltage : 1.950000;", "");
-        assert_eq!(liberty_operating_point(&no_group).unwrap(), point);
-    }
-
-    #[test]
-    fn liberty_operating_point_missing_or_garbled_fails() {
-        for (from, to, what) in [
-            ("\tnom_temperature : -40.000000;\n", "", "no nom_temperature"),
-            ("voltage_map(\"VCCD\",1.950000);", "", "no VCCD"),
-            ("voltage_map(\"VDDIO\",5.500000);", "", "no VDDIO"),
-            ("nom_temperature : -40.000000", "nom_temperature : cold", "garbled"),
-            ("voltage_map(\"VCCD\",1.950000)", "voltage_map(\"VCCD\" 1.950000)", "garbled"),
-            ("voltage_map(\"VDDIO\",5.500000)", "voltage_map(\"VDDIO\",5.5V)", "garbled"),
-            ("voltage_map(\"VSS\",0.000000)", "voltage_map(\"VDDIO\",3.300000)", "VDDIO twice"),
-            ("temperature : -40.000000;\n\t\tvoltage", "temperature : 25.000000;\n\t\tvoltage", "operating_conditions lie at 25 C"),
-            ("voltage : 1.950000", "voltage : 1.800000", "operating_conditions lie at 1.8 V"),
-        ] {
-            assert!(VIEW.contains(from), "{from}");
-            let e = format!("{:#}", liberty_operating_point(&VIEW.replace(from, to)).unwrap_err());
-            assert!(e.contains(what), "{what}: {e}");
-        }
-        assert!(liberty_operating_point("").is_err());
     }
 }

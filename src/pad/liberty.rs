@@ -16,6 +16,8 @@ use nom::{
     sequence::{delimited, terminated},
 };
 
+use crate::config::OperatingPoint;
+
 // ---------------------------------------------------------------------------
 // Library, arcs and tables
 // ---------------------------------------------------------------------------
@@ -76,6 +78,7 @@ pub struct Library {
     pub voltage_map:      Vec<(String, f64)>,
     time:                 Unit,
     capacitance:          Unit,
+    voltage:              Unit,
     library:              Group,
 }
 
@@ -524,6 +527,7 @@ fn header(library: Group, file: &str) -> Result<Library> {
         voltage_map,
         time,
         capacitance,
+        voltage,
         library,
     })
 }
@@ -538,6 +542,56 @@ fn pad_pin<'g>(library: &'g Group, file: &str) -> Result<&'g Group> {
         [pad] => Ok(pad),
         [] => Err(at(file, cell.line, "cell has no pin PAD")),
         [first, second, ..] => Err(at(file, second.line, format!("second pin PAD, the first at line {}", first.line))),
+    }
+}
+
+// ---------------------------------------------------------------------------
+// Operating point
+// ---------------------------------------------------------------------------
+
+/// Largest difference of operating_conditions from the header, in C and V
+const CONDITIONS_TOLERANCE: f64 = 1e-6;
+
+impl Library {
+    /// nom_temperature and the VCCD and VDDIO of voltage_map; an
+    /// operating_conditions group, where present, must agree with them.
+    pub fn operating_point(&self) -> Result<OperatingPoint> {
+        let file = self.path.as_str();
+        let temperature = self.nom_temperature;
+        let vccd = self.supply("VCCD")?;
+        let vddio = self.supply("VDDIO")?;
+
+        // operating_conditions against the header
+        for conditions in self.library.children("operating_conditions") {
+            if let Some((text, line)) = conditions.simple("temperature", file)? {
+                let found = Unit::SI.convert(text).map_err(|message| at(file, line, format!("temperature: {message}")))?;
+                if (found - temperature).abs() > CONDITIONS_TOLERANCE {
+                    return Err(at(file, line, format!("operating_conditions lie at {found} C, nom_temperature at {temperature} C")));
+                }
+            }
+            if let Some((text, line)) = conditions.simple("voltage", file)? {
+                let found = self.voltage.convert(text).map_err(|message| at(file, line, format!("voltage: {message}")))?;
+                if (found - vccd).abs() > CONDITIONS_TOLERANCE {
+                    return Err(at(file, line, format!("operating_conditions lie at {found} V, VCCD at {vccd} V")));
+                }
+            }
+        }
+        Ok(OperatingPoint { temperature, vccd, vddio })
+    }
+
+    /// The voltage of a supply that voltage_map gives once
+    fn supply(&self, name: &str) -> Result<f64> {
+        let file = self.path.as_str();
+        let entries = self.library.attributes.iter().filter(|attribute| attribute.name == "voltage_map");
+        let mut found = self.voltage_map.iter().zip(entries).filter(|((supply, _), _)| supply == name);
+        let Some(((_, volts), first)) = found.next() else {
+            return Err(at(file, self.library.line, format!("voltage_map has no {name}")));
+        };
+        if let Some(((_, again), second)) = found.next() {
+            let message = format!("voltage_map gives {name} twice, as {volts} V at line {} and as {again} V", first.line);
+            return Err(at(file, second.line, message));
+        }
+        Ok(*volts)
     }
 }
 
@@ -728,6 +782,7 @@ mod tests {
     use super::*;
 
     const TWO_MODES: &str = include_str!("../../tests/cases/liberty/two_modes.lib");
+    const VIEW: &str      = include_str!("../../tests/cases/liberty/operating_point.lib");
     const STRONG: &str    = "(  !OE_N & DM[2] & DM[1] & !DM[0] & !SLOW )";
     const FULL: &str      = "(  !OE_N & DM[2] & DM[1] & DM[0] & !SLOW )";
 
@@ -847,6 +902,77 @@ mod tests {
     }
 
     #[test]
+    fn pad_capacitance_is_read_with_its_unit() {
+        assert!((parse(VIEW, "operating_point.lib").unwrap().pad_capacitance - 1.117215e-12).abs() < 1e-18);
+        let ff = VIEW.replace("\"pf\"", "\"ff\"");
+        assert!((parse(&ff, "operating_point.lib").unwrap().pad_capacitance - 1.117215e-15).abs() < 1e-21);
+
+        // PAD missing, value garbled, unit missing
+        for (from, to, needle, expected) in [
+            ("pin (PAD)", "pin (IN)", "cell (", "cell has no pin PAD"),
+            ("1.117215", "abc", "capacitance :", "\"abc\" is not a number"),
+            ("capacitive_load_unit", "x", "library (", "library group has no capacitive_load_unit"),
+        ] {
+            assert!(VIEW.contains(from), "{from}");
+            let message = parse(&VIEW.replace(from, to), "operating_point.lib").unwrap_err().to_string();
+            assert!(message.starts_with(&format!("operating_point.lib, line {}: ", line_of(VIEW, needle, 0))), "{message}");
+            assert!(message.contains(expected), "{message}");
+        }
+    }
+
+    #[test]
+    fn operating_point_is_read_from_the_header() {
+        let point = parse(VIEW, "operating_point.lib").unwrap().operating_point().unwrap();
+        assert_eq!(point, OperatingPoint { temperature: -40.0, vccd: 1.95, vddio: 5.5 });
+        let typical = parse(TWO_MODES, "two_modes.lib").unwrap().operating_point().unwrap();
+        assert_eq!(typical, OperatingPoint { temperature: 25.0, vccd: 1.8, vddio: 3.3 });
+
+        // spaced voltage_map
+        let spaced = VIEW.replace("voltage_map(\"VDDIO\",5.500000);", "voltage_map ( \"VDDIO\" , 3.3 ) ;");
+        assert_eq!(parse(&spaced, "operating_point.lib").unwrap().operating_point().unwrap().vddio, 3.3);
+
+        // operating_conditions empty or absent
+        let empty = VIEW.replace("temperature : -40.000000;\n\t\tvoltage : 1.950000;", "");
+        assert_eq!(parse(&empty, "operating_point.lib").unwrap().operating_point().unwrap(), point);
+        let start = VIEW.find("\t operating_conditions").unwrap();
+        let end = start + VIEW[start..].find("}\n").unwrap() + 2;
+        let absent = format!("{}{}", &VIEW[..start], &VIEW[end..]);
+        assert_eq!(parse(&absent, "operating_point.lib").unwrap().operating_point().unwrap(), point);
+
+        // supplies in mV
+        let millivolts = VIEW
+            .replace("\"1V\"", "\"1mV\"")
+            .replace("\"VCCD\",1.950000", "\"VCCD\",1950")
+            .replace("\"VDDIO\",5.500000", "\"VDDIO\",5500")
+            .replace("voltage : 1.950000", "voltage : 1950");
+        assert_eq!(parse(&millivolts, "operating_point.lib").unwrap().operating_point().unwrap(), point);
+    }
+
+    #[test]
+    fn operating_point_missing_or_garbled_fails() {
+        for (from, to, needle, expected) in [
+            ("\tnom_temperature : -40.000000;\n", "", "library (", "no nom_temperature"),
+            ("voltage_map(\"VCCD\",1.950000);", "", "library (", "voltage_map has no VCCD"),
+            ("voltage_map(\"VDDIO\",5.500000);", "", "library (", "voltage_map has no VDDIO"),
+            ("nom_temperature : -40.000000", "nom_temperature : cold", "nom_temperature", "\"cold\" is not a number"),
+            ("voltage_map(\"VCCD\",1.950000)", "voltage_map(\"VCCD\" 1.950000)", "\"VCCD\"", "expected , or )"),
+            ("voltage_map(\"VDDIO\",5.500000)", "voltage_map(\"VDDIO\",5.5V)", "\"VDDIO\"", "voltage_map is not (NAME, volts)"),
+            ("voltage_map(\"VSS\",0.000000)", "voltage_map(\"VDDIO\",3.300000)", "\"VDDIO\"", "VDDIO twice"),
+            ("temperature : -40.000000;\n\t\tvoltage", "temperature : 25.000000;\n\t\tvoltage", "\ttemperature", "operating_conditions lie at 25 C"),
+            ("voltage : 1.950000", "voltage : 1.800000", "\tvoltage :", "operating_conditions lie at 1.8 V"),
+        ] {
+            assert!(VIEW.contains(from), "{from}");
+            let message = match parse(&VIEW.replace(from, to), "operating_point.lib") {
+                Err(error) => error.to_string(),
+                Ok(library) => library.operating_point().unwrap_err().to_string(),
+            };
+            assert!(message.starts_with(&format!("operating_point.lib, line {}: ", line_of(VIEW, needle, 0))), "{expected}: {message}");
+            assert!(message.contains(expected), "{expected}: {message}");
+        }
+        assert!(parse("", "operating_point.lib").is_err());
+    }
+
+    #[test]
     fn kit_typical_view() {
         let path = crate::config::expand("$PDK_ROOT/sky130A/libs.ref/sky130_fd_io/lib/sky130_fd_io__top_gpiov2_tt_tt_025C_1v80_3v30.lib");
         let library = read(Path::new(&path)).unwrap();
@@ -856,6 +982,7 @@ mod tests {
         assert_eq!([thresholds.input_rise, thresholds.input_fall, thresholds.output_rise, thresholds.output_fall], [0.5; 4]);
         assert_eq!([thresholds.slew_lower_rise, thresholds.slew_lower_fall, thresholds.slew_upper_rise, thresholds.slew_upper_fall], [0.2, 0.2, 0.8, 0.8]);
         assert_eq!(thresholds.slew_derate, 1.0);
+        assert_eq!(library.operating_point().unwrap(), OperatingPoint { temperature: 25.0, vccd: 1.8, vddio: 3.3 });
 
         // gpio_strong
         let strong = library.out_to_pad([true, true, false], false).unwrap();
