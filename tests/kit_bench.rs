@@ -236,3 +236,43 @@ fn a_view_without_the_mode_s_arc_fails() {
     assert!(!ok && figure.is_none(), "{stderr}");
     assert!(stderr.contains("hand_tt.lib") && stderr.contains("no combinational OUT to PAD arc"), "{stderr}");
 }
+
+#[test]
+fn a_withheld_model_is_left_out_with_its_reason() {
+    let _serial = RUN_FOLDERS.lock().unwrap_or_else(|e| e.into_inner());
+    let dir = scratch("withheld");
+    let reason = "kit_median_error_pct 12.3 at tt, above its bound of 10";
+    let characterise = |modes: &str| {
+        let config = dir.join("run.toml");
+        std::fs::write(
+            &config,
+            format!(
+                "output = \"build/tests/withheld\"\nmodes = [{modes}]\n[[file]]\nname = \"hand_linear_pad.ibs\"\ntyp = \"tt\"\n\
+                 [[withheld]]\nmodel = \"gpio_strong\"\nfile = \"hand_linear_pad.ibs\"\nreason = \"{reason}\"\n"
+            ),
+        )
+        .unwrap();
+        let _ = std::fs::remove_file(root().join("build/tests/withheld/hand_linear_pad.ibs"));
+        binary()
+            .args(["characterise", "--config"])
+            .arg(&config)
+            .args(["--spec", "tests/cases/hand/limits.toml", "--kit", "tests/cases/hand/kit.toml"])
+            .args(["--package", "config/package.toml", "--jobs", "2"])
+            .output()
+            .unwrap()
+    };
+    let says = format!("gpio_strong is left out of hand_linear_pad.ibs: {reason}");
+
+    // the other model is written, and [Notes] gives the reason
+    let output = characterise("\"gpio_strong\", \"gpio_input\"");
+    let stderr = String::from_utf8_lossy(&output.stderr);
+    assert!(output.status.success(), "{stderr}");
+    let text = std::fs::read_to_string(root().join("build/tests/withheld/hand_linear_pad.ibs")).unwrap();
+    assert!(text.contains(&format!("{says}.")) && text.contains("[Model] gpio_input") && !text.contains("[Model] gpio_strong"), "{text}");
+
+    // with the file's only model withheld, no file is written
+    let output = characterise("\"gpio_strong\"");
+    let stderr = String::from_utf8_lossy(&output.stderr);
+    assert!(!output.status.success() && stderr.contains(&says), "{stderr}");
+    assert!(!root().join("build/tests/withheld/hand_linear_pad.ibs").exists());
+}
