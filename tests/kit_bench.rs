@@ -130,6 +130,8 @@ fn hand_model() -> PathBuf {
 
 /// Runs the kit bench; returns its exit status, figure and standard error.
 fn kit(model: &Path, kit: &Path, reading: &str) -> (bool, Option<f64>, String) {
+    // each run works in the folder of its kit configuration, apart from the project's runs
+    let folder = kit.parent().unwrap().join("run");
     let output = binary()
         .args(["kit", "--corner", "tt", "--ibs"])
         .arg(model)
@@ -138,7 +140,7 @@ fn kit(model: &Path, kit: &Path, reading: &str) -> (bool, Option<f64>, String) {
         .args(["--index-2", reading, "--jobs", "2"])
         .env_remove("SIGNOFF_HEADER")
         .env_remove("SIGNOFF_NETLIST")
-        .env_remove("SIGNOFF_DIR")
+        .env("SIGNOFF_DIR", &folder)
         .env_remove("SIGNOFF_CORNER")
         .output()
         .unwrap();
