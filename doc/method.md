@@ -273,7 +273,7 @@ The figures are compared with hand calculations by the tests listed below.
 
 ## 9 Measured figures
 
-The figures of the models on the extraction at every corner, with the crossing histograms, the cost of the full and the reduced extraction and of the schematic, the cross-check of two extractions and the CI wall times, are given in `reports/extraction.md`. The reports `reports/corners.md`, `reports/tt_playback.md` and `reports/tt_gpio_strong.md` give the figures of earlier releases on the kit's schematic netlist, and `reports/extracted_netlist.md` the first runs on the extraction, each with the run that made it.
+The figures of the models on the extraction at every corner, with the crossing histograms, the cost of the full and the reduced extraction and of the schematic, the cross-check of two extractions and the CI wall times, are given in `reports/extraction.md`. The reports `reports/corners.md`, `reports/tt_playback.md` and `reports/tt_gpio_strong.md` give the figures of earlier releases on the kit's schematic netlist, and `reports/extracted_netlist.md` the first runs on the extraction, each with the run that made it. `reports/kit_timing.md` gives the 28 values of the kit comparison at tt and ss for both readings of index_2, with the runs of `oblique-trace kit` that made them.
 
 ## 10 The -55 C file
 
