@@ -12,8 +12,7 @@ use super::driver::{self, column};
 use super::figures::{median, worst};
 use super::nets::SELECTED;
 use super::pad::{header_of, netlist_of};
-use super::verify::{compare_netlist, prepare_netlist, read_files, select_files};
-use crate::config::Kit;
+use super::verify::{bench_corner, compare_netlist, played_files, prepare_netlist, read_files};
 use crate::ibis::interp::pwl;
 use crate::ibis::model::{Column, IbisFile, Model, ModelType};
 use crate::pad::bench::{FAST_STEP, OUT_DELAY, OUT_EDGE, OUT_PULSE, analysis, bias_deck, edge_point, out_reference};
@@ -600,14 +599,7 @@ pub struct Options {
 /// corner and prints the worst model median.
 pub fn kit(options: &Options) -> Result<()> {
     let netlist_path = netlist_of(options.netlist.as_deref())?;
-    if let Ok(handed) = std::env::var("SIGNOFF_CORNER")
-        && handed != options.corner
-    {
-        bail!("--corner {} differs from the bench corner {handed}", options.corner);
-    }
-    let corner_table = corners::read_corners(&options.spec)?;
-    let corner = corners::find(&corner_table, &options.corner)?.clone();
-    let kit = Kit::read(&options.kit)?;
+    let (corner, kit) = bench_corner(&options.corner, &options.spec, &options.kit)?;
 
     // the corner's kit view
     let view = if kit.liberty.contains_key(&corner.name) { Some(kit.view(&corner.name)?) } else { None };
@@ -618,21 +610,9 @@ pub fn kit(options: &Options) -> Result<()> {
 
     // files naming the corner, made on the netlist
     let given = read_files(&options.ibs)?;
-    let files: Vec<&IbisFile> = given.iter().map(|g| &g.file).collect();
-    let selection = select_files(&files, &corner.name)?;
-    for (index, reason) in &selection.skipped {
-        eprintln!("kit: {} is not played back at {}: {reason}", given[*index].path.display(), corner.name);
-    }
-    let several = selection.played.len() > 1;
-    let kit_files: Vec<KitFile> = selection
-        .played
-        .iter()
-        .map(|&(index, column)| KitFile {
-            file: &given[index].file,
-            stem: given[index].stem.clone(),
-            column,
-            prefix: if several { format!("{}:", given[index].name) } else { String::new() },
-        })
+    let kit_files: Vec<KitFile> = played_files(&given, &corner.name, "kit")?
+        .into_iter()
+        .map(|(index, column, prefix)| KitFile { file: &given[index].file, stem: given[index].stem.clone(), column, prefix })
         .collect();
     for f in &kit_files {
         compare_netlist(f.file, &netlist_path).with_context(|| f.stem.clone())?;

@@ -267,14 +267,7 @@ pub fn header_of(kit: &Kit, corner: &Corner, root: &Path) -> Result<(String, Pat
 pub fn pad(options: &Options) -> Result<()> {
     let netlist_path = netlist_of(options.netlist.as_deref())?;
     let hash = netlist::content_hash(&netlist_path)?;
-    if let Ok(handed) = std::env::var("SIGNOFF_CORNER")
-        && handed != options.corner
-    {
-        bail!("--corner {} differs from the bench corner {handed}", options.corner);
-    }
-    let corner_table = corners::read_corners(&options.spec)?;
-    let corner = corners::find(&corner_table, &options.corner)?.clone();
-    let kit = Kit::read(&options.kit)?;
+    let (corner, kit) = verify::bench_corner(&options.corner, &options.spec, &options.kit)?;
     let folder = match std::env::var("SIGNOFF_DIR") {
         Ok(dir) => PathBuf::from(dir),
         Err(_) => {

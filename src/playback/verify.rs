@@ -564,6 +564,34 @@ pub(crate) fn read_files(paths: &[PathBuf]) -> Result<Vec<Given>> {
     Ok(given)
 }
 
+/// The bench's corner and the kit configuration; the corner must be the
+/// one that signoff runs, where it names one.
+pub(crate) fn bench_corner(name: &str, spec: &Path, kit: &Path) -> Result<(Corner, Kit)> {
+    if let Ok(handed) = std::env::var("SIGNOFF_CORNER")
+        && handed != name
+    {
+        bail!("--corner {name} differs from the bench corner {handed}");
+    }
+    let table = corners::read_corners(spec)?;
+    Ok((corners::find(&table, name)?.clone(), Kit::read(kit)?))
+}
+
+/// The files that name the corner, each with its column and, where
+/// several are played back, its name as the prefix of its items.
+pub(crate) fn played_files(given: &[Given], corner: &str, tool: &str) -> Result<Vec<(usize, Column, String)>> {
+    let files: Vec<&IbisFile> = given.iter().map(|g| &g.file).collect();
+    let selection = select_files(&files, corner)?;
+    for (index, reason) in &selection.skipped {
+        eprintln!("{tool}: {} is not played back at {corner}: {reason}", given[*index].path.display());
+    }
+    let several = selection.played.len() > 1;
+    Ok(selection
+        .played
+        .iter()
+        .map(|&(index, column)| (index, column, if several { format!("{}:", given[index].name) } else { String::new() }))
+        .collect())
+}
+
 /// A file played back at the corner, against its own column.
 struct Played<'a> {
     given: &'a Given,
@@ -586,31 +614,13 @@ pub fn verify(options: &Options) -> Result<()> {
     let header_path = PathBuf::from(environment("SIGNOFF_HEADER")?);
     let netlist_path = handed_netlist(Path::new(&environment("SIGNOFF_NETLIST")?))?;
     let folder = PathBuf::from(environment("SIGNOFF_DIR")?);
-    if let Ok(handed) = std::env::var("SIGNOFF_CORNER") {
-        if handed != options.corner {
-            bail!("--corner {} differs from the bench corner {handed}", options.corner);
-        }
-    }
-    let corner_table = corners::read_corners(&options.spec)?;
-    let corner = corners::find(&corner_table, &options.corner)?.clone();
-    let kit = Kit::read(&options.kit)?;
+    let (corner, kit) = bench_corner(&options.corner, &options.spec, &options.kit)?;
 
     // files naming the corner
     let given = read_files(&options.ibs)?;
-    let files: Vec<&IbisFile> = given.iter().map(|g| &g.file).collect();
-    let selection = select_files(&files, &corner.name)?;
-    for (index, reason) in &selection.skipped {
-        eprintln!("verify: {} is not played back at {}: {reason}", given[*index].path.display(), corner.name);
-    }
-    let several = selection.played.len() > 1;
-    let played: Vec<Played> = selection
-        .played
-        .iter()
-        .map(|&(index, column)| Played {
-            given: &given[index],
-            column,
-            prefix: if several { format!("{}:", given[index].name) } else { String::new() },
-        })
+    let played: Vec<Played> = played_files(&given, &corner.name, "verify")?
+        .into_iter()
+        .map(|(index, column, prefix)| Played { given: &given[index], column, prefix })
         .collect();
 
     // model lines of the bench header
