@@ -8,12 +8,11 @@ use std::path::{Path, PathBuf};
 use anyhow::{Context, Result, anyhow, bail};
 
 use super::crossing::{self, Direction, crossing};
-use super::driver::{self, column};
+use super::driver;
 use super::figures::{median, worst};
 use super::nets::SELECTED;
 use super::pad::{header_of, netlist_of};
 use super::verify::{bench_corner, compare_netlist, played_files, prepare_netlist, read_files};
-use crate::ibis::interp::pwl;
 use crate::ibis::model::{Column, IbisFile, Model, ModelType};
 use crate::pad::bench::{FAST_STEP, OUT_DELAY, OUT_EDGE, OUT_PULSE, analysis, bias_deck, edge_point, out_reference};
 use crate::pad::corners::{self, Corner};
@@ -40,10 +39,10 @@ pub const LEAST_STEP: f64 = FAST_STEP;
 /// Allowance for the pad's own delay and edge after OUT switches, s
 pub const KIT_ALLOWANCE: f64 = 10e-9;
 
-/// Time constants of the drive into its load that a window holds. The
-/// estimate takes the table current at a full Vio across the driver, which
-/// lies below the mean current of the swing, so the constant is long.
-pub const SETTLE_MULTIPLE: f64 = 8.0;
+/// Kit delays and transitions of the run's own edge and load that a
+/// window holds. The window comes from the kit table, never from the file
+/// under test, so the transistor runs stay the same under a fault.
+pub const KIT_MULTIPLE: f64 = 3.0;
 
 pub const HISTOGRAM_BINS: usize = 8;
 
@@ -112,29 +111,13 @@ pub fn kit_loads(arc: &Arc, pad_capacitance: f64, reading: Reading) -> Result<Ve
         .collect()
 }
 
-/// Driver resistance for a run window: Vio over the table current with
-/// Vio across the driver, the larger of pull-up and pull-down, in ohm.
-pub fn drive_resistance(model: &Model, col: Column, vio: f64) -> Result<f64> {
-    let name = &model.name;
-    let pullup = column(&model.pullup, col, "[Pullup]", name)?;
-    let pulldown = column(&model.pulldown, col, "[Pulldown]", name)?;
-    let mut worst: f64 = 0.0;
-    for (table, rows) in [("[Pullup]", &pullup), ("[Pulldown]", &pulldown)] {
-        let current = pwl(rows, vio).with_context(|| format!("{table} of {name} at {vio} V"))?.abs();
-        if !(current > 0.0) {
-            bail!("{table} of {name} carries no current at {vio} V");
-        }
-        worst = worst.max(vio / current);
+/// Window after OUT's edge and step limit of a run, from the kit's delay
+/// and transition of its edge and load, in s.
+pub fn window(kit_delay: f64, kit_transition: f64) -> Result<(f64, f64)> {
+    if ![kit_delay, kit_transition].iter().all(|v| v.is_finite() && *v > 0.0) {
+        bail!("run window from a kit delay of {kit_delay:e} s and a transition of {kit_transition:e} s: not finite and positive");
     }
-    Ok(worst)
-}
-
-/// Window after OUT's edge and step limit of a run, in s.
-pub fn window(resistance: f64, load: f64, c_comp: f64) -> Result<(f64, f64)> {
-    if ![resistance, load, c_comp].iter().all(|v| v.is_finite() && *v >= 0.0) {
-        bail!("run window from {resistance} ohm, {load:e} F and {c_comp:e} F: not finite and positive");
-    }
-    let window = KIT_ALLOWANCE + SETTLE_MULTIPLE * resistance * (load + c_comp);
+    let window = KIT_ALLOWANCE + KIT_MULTIPLE * (kit_delay + kit_transition);
     Ok((window, (window / KIT_STEPS).max(LEAST_STEP)))
 }
 
@@ -393,9 +376,9 @@ fn model_job_name(corner: &str, stem: &str, model: &str, rising: bool) -> String
     format!("kit_{corner}_{stem}_{model}_{}", edge_name(rising))
 }
 
-/// The output models of the files, by name, with the first file's model.
-fn output_models<'a>(files: &[KitFile<'a>]) -> Result<Vec<(&'a Model, Column)>> {
-    let mut found: Vec<(&Model, Column)> = Vec::new();
+/// The output models of the files, by name, the first file's of each.
+fn output_models<'a>(files: &[KitFile<'a>]) -> Result<Vec<&'a Model>> {
+    let mut found: Vec<&Model> = Vec::new();
     for f in files {
         for model in &f.file.models {
             match model.model_type {
@@ -406,8 +389,8 @@ fn output_models<'a>(files: &[KitFile<'a>]) -> Result<Vec<(&'a Model, Column)>> 
                 ),
                 ModelType::Io | ModelType::Output => {}
             }
-            if !found.iter().any(|(m, _)| m.name == model.name) {
-                found.push((model, f.column));
+            if !found.iter().any(|m| m.name == model.name) {
+                found.push(model);
             }
         }
     }
@@ -438,17 +421,18 @@ impl KitBench {
         let mut loads = BTreeMap::new();
         let mut runs = BTreeMap::new();
         let mut transistor: BTreeMap<bool, Vec<Point>> = BTreeMap::new();
-        for (model, col) in &models {
+        for model in &models {
             let name = model.name.clone();
             let mode = modes::find(&name)?;
             let arc = library.out_to_pad(mode.dm, mode.slow).with_context(|| format!("model {name}"))?;
             let model_loads = kit_loads(&arc, library.pad_capacitance, reading).with_context(|| format!("{}", library.path))?;
-            let resistance = drive_resistance(model, *col, corner.vio)?;
-            let c_comp = super::verify::ccomp_of(model, &corner.name)?;
             let mut model_runs = Vec::new();
             for rising in [true, false] {
+                let (delay, transition) = if rising { ("cell_rise", "rise_transition") } else { ("cell_fall", "fall_transition") };
+                let at = out_transition(&library.thresholds, rising);
                 for (index, load) in model_loads.iter().enumerate() {
-                    let (window, max_step) = window(resistance, load.external, c_comp)?;
+                    let kit_value = |name: &str| table(&arc, name)?.lookup(at, load.index_2).with_context(|| format!("{name} of {}", library.path));
+                    let (window, max_step) = window(kit_value(delay)?, kit_value(transition)?)?;
                     let run = LoadRun { rising, index, window, max_step };
                     transistor.entry(rising).or_default().push(edge_point(
                         root,
@@ -470,7 +454,7 @@ impl KitBench {
         }
 
         // transistor jobs, one an edge, each loading the pad once
-        let mode_names: Vec<String> = models.iter().map(|(m, _)| m.name.clone()).collect();
+        let mode_names: Vec<String> = models.iter().map(|m| m.name.clone()).collect();
         let deck = bias_deck(root, header, prepared, cell, corner, OUT_PULSE, &kit_load)?;
         let mut jobs: Vec<Job> = transistor
             .into_iter()
@@ -739,20 +723,21 @@ mod tests {
     }
 
     #[test]
-    fn windows_follow_the_load() {
-        let (small, small_step) = window(40.0, 0.01e-12, 2e-12).unwrap();
-        let (large, large_step) = window(40.0, 550e-12, 2e-12).unwrap();
-        assert!((small - (KIT_ALLOWANCE + 8.0 * 40.0 * 2.01e-12)).abs() < 1e-18);
-        assert!((large - (KIT_ALLOWANCE + 8.0 * 40.0 * 552e-12)).abs() < 1e-15);
+    fn windows_follow_the_kit_edge() {
+        let (small, small_step) = window(1.1e-9, 0.4e-9).unwrap();
+        let (large, large_step) = window(40.3e-9, 51.0e-9).unwrap();
+        assert!((small - (KIT_ALLOWANCE + 3.0 * 1.5e-9)).abs() < 1e-18);
+        assert!((large - (KIT_ALLOWANCE + 3.0 * 91.3e-9)).abs() < 1e-15);
         assert_eq!(small_step, LEAST_STEP);
         assert!((large_step * KIT_STEPS - large).abs() < 1e-15);
 
         // the step limit leaves its floor just past a window of 1000 floor steps
-        let at_floor = (KIT_STEPS * LEAST_STEP - KIT_ALLOWANCE) / (8.0 * 40.0);
-        assert_eq!(window(40.0, at_floor * 0.999, 0.0).unwrap().1, LEAST_STEP);
-        assert!(window(40.0, at_floor * 1.001, 0.0).unwrap().1 > LEAST_STEP);
-        assert!(window(f64::NAN, 1e-12, 1e-12).is_err());
-        assert!(window(40.0, -1e-12, 1e-12).is_err());
+        let at_floor = (KIT_STEPS * LEAST_STEP - KIT_ALLOWANCE) / KIT_MULTIPLE;
+        assert_eq!(window(at_floor * 0.999, at_floor * 0.0001).unwrap().1, LEAST_STEP);
+        assert!(window(at_floor * 1.001, at_floor * 0.0001).unwrap().1 > LEAST_STEP);
+        assert!(window(f64::NAN, 1e-9).is_err());
+        assert!(window(1e-9, 0.0).is_err());
+        assert!(window(-1e-9, 1e-9).is_err());
     }
 
     /// A 2 by 2 table whose four corners all differ, scaled by `k`.
