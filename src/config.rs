@@ -163,13 +163,6 @@ impl Kit {
         })
     }
 
-    /// PAD capacitance of the kit Liberty of a corner, in farads.
-    pub fn pad_capacitance(&self, corner: &str) -> Result<f64> {
-        let path = self.liberty(corner)?;
-        let library = liberty::read(&path).with_context(|| format!("kit Liberty {}", path.display()))?;
-        Ok(library.pad_capacitance)
-    }
-
     /// The kit Liberty of a corner with its PAD capacitance and operating point.
     pub fn view(&self, corner: &str) -> Result<KitView> {
         let path = self.liberty(corner)?;
