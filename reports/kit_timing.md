@@ -45,7 +45,20 @@ Into the kit's smallest loads the model's 20 to 80% time is shorter than the tra
 
 The transistor pad's falling transition at the four smallest loads lies 16.8 to 18.9% above the kit at tt, and its rising transition lies 4.8 to 8.9% below the kit at every load at ss. These are differences of the extraction from the kit's own netlist, which the models share.
 
-## 5 Listings, index_2 less PAD capacitance
+## 5 CI
+
+`.ci/run` on a clean clone of the commit "Kit::pad_capacitance had no caller: the kit view gives the PAD capacitance", alone on the machine with the default eight workers, ended in SIGNOFF PASS after 1976 s. Its CI sample is gpio_strong and gpio_input at the four corners, whose files equal the committed ones but for the run named in [Source]. Its bench printed kit_median_error_pct = 6.797529 at tt and 6.102705 at ss, the figures of section 2, and at ff and ff_m55 the reason that the figure is not compared. The spec check took 814 s and the faults 70 s. The table below gives the transistor jobs of the bench at tt and ss from the same run. They ran beside the bench jobs of the other corners (13 transistor jobs on eight cores), and the bench's wall time was set by the DC job at ff_m55 (813 s).
+
+| Job | Points | Load (s) | Analyses (s) | Total (s) |
+|---|---|---|---|---|
+| kit_tt_rise | 7 | 141.6 | 514.4 | 656.3 |
+| kit_tt_fall | 7 | 142.3 | 553.2 | 695.8 |
+| kit_ss_rise | 7 | 135.0 | 528.6 | 663.7 |
+| kit_ss_fall | 7 | 135.4 | 524.3 | 660.0 |
+| verify_tt (DC) | 6 | 138.8 | 558.1 | 697.2 |
+| verify_tt_nets | 4 | 135.2 | 258.3 | 393.7 |
+
+## 6 Listings, index_2 less PAD capacitance
 
 The listing below is that of `sky130_gpio.ibs` at tt.
 
@@ -147,7 +160,7 @@ signed error of the model against the kit, (model - kit) / kit, %, 28 entries
 worst: rise_transition 0.01000 pF -27.029 %
 ```
 
-## 6 Listings, index_2 whole
+## 7 Listings, index_2 whole
 
 The listing below is that of `sky130_gpio.ibs` at tt with the external load equal to index_2.
 
