@@ -51,8 +51,10 @@ The table below gives the wall time of the CI runs on the reduced extraction. "B
 |---|---|---|---|---|---|---|
 | second reduced sample | gpio_strong and gpio_input on series_10cm | 2482 s | 955 s | 1463 s | 64 s | SIGNOFF PASS, exit 0 |
 | CI, default workers (8) | gpio_strong on series_10cm | 1739 s | 986 s | 687 s | 66 s | SIGNOFF PASS, exit 0 |
+| CI of the next release, default workers (8) | gpio_strong on series_10cm, and the kit loads at tt and ss | 1976 s | 1092 s | 814 s | 70 s | SIGNOFF PASS, exit 0 |
+| CI of the next release, two workers (`--jobs 2`) | the same | 4229 s | 3263 s | 892 s | 74 s | SIGNOFF PASS, exit 0 |
 
-The run with two workers (`.ci/run --jobs 2`) on the same commit began at 12:18:49 and had not ended at 13:07, when this report was committed. Its characterisation ran the same eight jobs two at a time, with 641.3 s of loads and 4351.8 s of analyses (608.4 s and 4436.5 s with eight workers), and wrote both files 2834 s after the start of the run, against about 986 s with eight workers. Its bench and faults had not ended, so its wall time is not known.
+The run with two workers (`.ci/run --jobs 2`) on the commit of this release began at 12:18:49 and was stopped with the session before it ended. Its characterisation ran the same eight jobs two at a time, with 641.3 s of loads and 4351.8 s of analyses (608.4 s and 4436.5 s with eight workers), and wrote both files 2834 s after the start of the run, against about 986 s with eight workers. Both CI runs were therefore repeated on the commit "Kit::pad_capacitance had no caller: the kit view gives the PAD capacitance" of the next release, one after the other and alone on the machine, and are the last two rows of the table. That release adds the kit loads bench at tt and ss (`reports/kit_timing.md`). With two workers the characterisation took 3263 s (713.5 s of loads and 5100.2 s of analyses) and the whole run 70.5 minutes. `signoff` runs the four corners' benches side by side, each with two workers, so the bench took about as long as with the default workers.
 
 The default run took 29.0 minutes, and with a quarter added 36.2 minutes, within the 45 minutes that the sample is chosen for. Its figures are given in section 6. Every planted fault was caught on a value: swap_min_max by iv_error_pct (136.35% at ff_m55, 3 of 4 corners outside the bound) and by crossing_ratio (21.66 at ff_m55, 3 of 4 corners outside), ccomp_with_package by ccomp_error_pct (29.15% at ss, every corner outside), and sign_flip and pullup_absolute by the characteriser's rule check (waveform-ends).
 

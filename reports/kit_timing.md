@@ -47,7 +47,7 @@ The transistor pad's falling transition at the four smallest loads lies 16.8 to 
 
 ## 5 CI
 
-`.ci/run` on a clean clone of the commit "Kit::pad_capacitance had no caller: the kit view gives the PAD capacitance", alone on the machine with the default eight workers, ended in SIGNOFF PASS after 1976 s. Its CI sample is gpio_strong and gpio_input at the four corners, whose files equal the committed ones but for the run named in [Source]. Its bench printed kit_median_error_pct = 6.797529 at tt and 6.102705 at ss, the figures of section 2, and at ff and ff_m55 the reason that the figure is not compared. The spec check took 814 s and the faults 70 s. The table below gives the transistor jobs of the bench at tt and ss from the same run. They ran beside the bench jobs of the other corners (13 transistor jobs on eight cores), and the bench's wall time was set by the DC job at ff_m55 (813 s).
+`.ci/run` on a clean clone of the commit "Kit::pad_capacitance had no caller: the kit view gives the PAD capacitance", alone on the machine with the default eight workers, ended in SIGNOFF PASS after 1976 s. Its CI sample is gpio_strong and gpio_input at the four corners, whose files equal the committed ones but for the run named in [Source]. Its bench printed kit_median_error_pct = 6.797529 at tt and 6.102705 at ss, the figures of section 2, and at ff and ff_m55 the reason that the figure is not compared. The spec check took 814 s and the faults 70 s. The same commit with two workers (`.ci/run --jobs 2`), run after it and alone, ended in SIGNOFF PASS after 4229 s, with the spec check in 892 s and the faults in 74 s. The table below gives the transistor jobs of the bench at tt and ss from the same run. They ran beside the bench jobs of the other corners (13 transistor jobs on eight cores), and the bench's wall time was set by the DC job at ff_m55 (813 s).
 
 | Job | Points | Load (s) | Analyses (s) | Total (s) |
 |---|---|---|---|---|
