@@ -10,7 +10,8 @@ The figures below come from the runs in this table, made on this machine (8 core
 | first reduced sample | `.ci/run` on a clean clone of "Extraction with its capacitors in one canonical order ...", the reduced extraction, 16 jobs; the characterisation ended, and the bench failed on the netlist that `signoff` hands it (section 5) | alone |
 | second reduced sample | `.ci/run` on a clean clone of "One transistor job a corner and deck ...", two jobs a corner, gpio_strong and gpio_input on series_10cm in the bench | alone |
 | CI, default workers | `.ci/run` on a clean clone of "Committed models on the reduced extraction from make models, ...", the CI sample of this release | alone |
-| CI, two workers | `.ci/run --jobs 2` on a clean clone of the same commit | alone |
+| CI, two workers | `.ci/run --jobs 2` on a clean clone of the same commit, stopped with the session before it ended | alone |
+| CI of the next release | `.ci/run` and then `.ci/run --jobs 2` on clean clones of "Kit::pad_capacitance had no caller: the kit view gives the PAD capacitance" | alone, one after the other |
 | schematic sample | the CI sample of this release on the kit's schematic netlist, in a copy of the commit "Tests name series_10cm where they read the CI sample's nets" whose `config/kit.toml` is `config/kit_schematic.toml` and whose [[cell]] names the kit's schematic file by the key `netlist`: `oblique-trace characterise --config config/ci.toml` and `signoff run signoff/gpio.toml --only spec` | characterisation shared with two jobs of `make models` for its first minutes, bench alone |
 | pad figures | `oblique-trace pad --corner tt --netlist` on the reduced and the full extraction, and `signoff sim signoff/gpio_layout.toml pad --corner tt` on the extraction of `signoff`, as `make models` runs them | shared |
 | `make models` | on the commit "Tests name series_10cm where they read the CI sample's nets", with the cache of the second reduced sample: the committed files, played back on all five nets at every corner | beside a CI run that was stopped and not used, then alone |
