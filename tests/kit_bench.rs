@@ -162,6 +162,14 @@ fn rows(stderr: &str) -> Vec<(String, f64, f64, f64, f64)> {
         .collect()
 }
 
+/// The hand pad's figure of a table into a total capacitance, in ns: an
+/// RC step from the switch through the resistance of the table's edge.
+fn closed_form_ns(table: &str, total_pf: f64) -> f64 {
+    let r = if table.contains("rise") { R_UP } else { R_DOWN };
+    let rc_ns = r * total_pf * 1e-3;
+    if table.starts_with("cell") { SWITCH_NS + 2f64.ln() * rc_ns } else { 4f64.ln() * rc_ns }
+}
+
 // ---------------------------------------------------------------------------
 // Tests
 // ---------------------------------------------------------------------------
@@ -178,11 +186,9 @@ fn hand_pad_into_kit_loads_gives_ln2_and_ln4_rc() {
     let listed = rows(&stderr);
     assert_eq!(listed.len(), 16, "{stderr}");
     for (name, load, kit, model, pad) in &listed {
-        let r = if name.contains("rise") { R_UP } else { R_DOWN };
         let total_pf = load + C_PAD_PF;
         assert!(INDEX_2.iter().any(|c| (c - total_pf).abs() < 1e-4), "load {load} pF");
-        let rc_ns = r * total_pf * 1e-3;
-        let expected = if name.starts_with("cell") { SWITCH_NS + 2f64.ln() * rc_ns } else { 4f64.ln() * rc_ns };
+        let expected = closed_form_ns(name, total_pf);
         assert!((kit - expected).abs() <= 1e-4, "{name} at {load} pF: kit {kit} ns against {expected} ns");
         assert!((pad - expected).abs() <= 0.01 * expected, "{name} at {load} pF: pad {pad} ns against {expected} ns");
         assert!((model - expected).abs() <= 0.01 * expected, "{name} at {load} pF: model {model} ns against {expected} ns");
@@ -221,9 +227,7 @@ fn the_whole_reading_loads_the_pad_with_index_2() {
         assert!(INDEX_2.iter().any(|c| (c - load).abs() < 1e-4), "load {load} pF");
 
         // the pad now carries 2 pF more than the table's total
-        let r = if name.contains("rise") { R_UP } else { R_DOWN };
-        let rc_ns = r * (load + C_PAD_PF) * 1e-3;
-        let expected = if name.starts_with("cell") { SWITCH_NS + 2f64.ln() * rc_ns } else { 4f64.ln() * rc_ns };
+        let expected = closed_form_ns(name, load + C_PAD_PF);
         assert!((pad - expected).abs() <= 0.01 * expected, "{name} at {load} pF: pad {pad} ns against {expected} ns");
     }
 }

@@ -245,7 +245,7 @@ The comparison is made at each corner whose view lies at the corner's own temper
 | run window | 10 ns plus three times the kit's delay and transition of the run's own edge and load, the same for the model and the transistor pad |
 | step limit | the window over 1000, and at least the 20 ps step of a net's fast run |
 
-A run whose PAD does not cross its last threshold inside its window fails. The window comes from the kit table and never from the file under test, so the transistor runs stay the same under a planted fault and are found in the cache. The rising window of the 550 pF load of gpio_strong is 284 ns at tt, where the kit's cell_rise is 40 ns and its rise_transition 51 ns. A 20 ns window at a 5 ps step cost 150 s on the extraction, so the least step limit is that of the nets' fast runs. Each model's listing gives the 28 values of the kit, the model and the transistor pad with their signed errors, the median of each table for the model and the transistor, and a histogram of the model's 28 signed errors. The transistor's median is printed beside the model's, so that a miss can be told apart as the model's or the netlist's. The bench runs two transistor jobs a corner (one for each edge, each loading the pad once) and one behavioural job for each file, model and edge. `oblique-trace kit` runs the same bench alone, from the netlist given or the one that `signoff` hands over.
+A run whose PAD does not cross its last threshold inside its window fails. The window comes from the kit table and never from the file under test, so the transistor runs stay the same under a planted fault and are found in the cache. The rising window of the 550 pF load of gpio_strong is 284 ns at tt, where the kit's cell_rise is 40 ns and its rise_transition 51 ns. A 20 ns window at a 5 ps step cost 150 s on the extraction (the first `oblique-trace kit` run at tt, 2026-12-20, stopped and not kept), so the least step limit is that of the nets' fast runs. Each model's listing gives the 28 values of the kit, the model and the transistor pad with their signed errors, the median of each table for the model and the transistor, and a histogram of the model's 28 signed errors. The transistor's median is printed beside the model's, so that a miss can be told apart as the model's or the netlist's. The bench runs two transistor jobs a corner (one for each edge, each loading the pad once) and one behavioural job for each file, model and edge. `oblique-trace kit` runs the same bench alone, from the netlist given or the one that `signoff` hands over.
 
 The reading of index_2 as the external load plus the view's PAD capacitance is taken from the grid itself (1.12721 pF is 0.01 pF plus 1.117215 pF at tt, and the template names the variable total_output_net_capacitance). The other reading (external load equal to index_2) was run once with `oblique-trace kit --index-2 whole`, and both medians are given in `reports/kit_timing.md`.
 
