@@ -441,6 +441,24 @@ mod tests {
     }
 
     #[test]
+    fn minimum_where_the_greedy_pass_takes_one_row_more() {
+        // the forward pass keeps 0, 1, 2, 4, 7; the only path of four rows is 0, 3, 4, 7
+        let axis: Vec<f64> = (0..8).map(|k| k as f64).collect();
+        let column = [0.015, 0.012, 0.032, 0.029, 0.010, 0.017, 0.020, 0.015];
+        let kept = decimate(&axis, &[&column], 0.01, 0.0, 100).unwrap();
+        assert_eq!(kept, vec![0, 3, 4, 7]);
+
+        // no path of three rows holds
+        for middle in 1..7 {
+            let holds = segment_holds(&axis, &[&column], &[0.01], 0.0, 0, middle)
+                && segment_holds(&axis, &[&column], &[0.01], 0.0, middle, 7);
+            assert!(!holds, "0, {middle}, 7 holds");
+        }
+        assert!(!segment_holds(&axis, &[&column], &[0.01], 0.0, 0, 7));
+        assert!(decimate(&axis, &[&column], 0.01, 0.0, 3).is_err(), "four rows against a limit of three");
+    }
+
+    #[test]
     fn fewest_rows_never_exceed_a_greedy_pass() {
         // the forward pass alone, as a reference
         let greedy = |axis: &[f64], column: &[f64]| {
