@@ -51,6 +51,8 @@ pub struct Coefficients {
     pub ku: Vec<(f64, f64)>,
     pub kd: Vec<(f64, f64)>,
     pub patched_rows: usize,
+    /// V: largest RMS misfit over the fixtures of a row, zero for a ramp
+    pub largest_misfit: f64,
 }
 
 /// One column of a model table, two rows at least
@@ -96,29 +98,24 @@ pub fn tables(model: &Model, col: Column, vio: f64, c_comp: f64) -> Result<Table
     })
 }
 
-/// Ku and Kd of one edge, solved from its two waveforms on their merged
-/// time rows.
-pub fn from_waveforms(model: &Model, col: Column, vio: f64, c_comp: f64, rising: bool) -> Result<Coefficients> {
-    let edge = format!("{} {}", model.name, if rising { "rising" } else { "falling" });
-    let list = if rising { &model.rising_waveforms } else { &model.falling_waveforms };
-    if list.len() != 2 {
-        bail!("{edge}: {} waveforms, the solver needs 2", list.len());
-    }
-    let first = waveform_column(&list[0], col).with_context(|| edge.clone())?;
-    let second = waveform_column(&list[1], col).with_context(|| edge.clone())?;
-
-    // merged rows over the span both waveforms cover
-    let end = first.last().unwrap().0.min(second.last().unwrap().0);
-    let start = first[0].0.max(second[0].0);
-    let mut rows: Vec<f64> =
-        first.iter().chain(&second).map(|r| r.0).filter(|&t| t >= start && t <= end).collect();
+/// Time rows of every table over the span all of them cover
+fn merged_rows(tables: &[Vec<(f64, f64)>]) -> Vec<f64> {
+    let start = tables.iter().map(|table| table[0].0).fold(f64::NEG_INFINITY, f64::max);
+    let end = tables.iter().map(|table| table[table.len() - 1].0).fold(f64::INFINITY, f64::min);
+    let mut rows: Vec<f64> = tables.iter().flatten().map(|r| r.0).filter(|&t| t >= start && t <= end).collect();
     rows.sort_by(|a, b| a.partial_cmp(b).unwrap());
     rows.dedup_by(|a, b| (*a - *b).abs() <= 1e-18);
+    rows
+}
+
+fn solve_edge(model: &Model, col: Column, vio: f64, c_comp: f64, edge: &str, list: &[Waveform]) -> Result<Coefficients> {
+    let columns = list.iter().map(|waveform| waveform_column(waveform, col)).collect::<Result<Vec<_>>>().with_context(|| edge.to_string())?;
+    let rows = merged_rows(&columns);
     if rows.len() < 2 {
-        bail!("{edge}: the two waveforms share no time span");
+        bail!("{edge}: the {} waveforms share no time span", list.len());
     }
 
-    // Solve at the middle of each merged interval, where both waveforms are
+    // Solve at the middle of each merged interval, where every waveform is
     // straight, so dV/dt is the exact slope of the written table; the ends
     // take the slope of their own interval.
     let mut time = vec![rows[0]];
@@ -135,8 +132,9 @@ pub fn from_waveforms(model: &Model, col: Column, vio: f64, c_comp: f64, rising:
         slope.push(slopes[slopes.len() - 1]);
         Ok(Fixture { r_fixture: waveform.r_fixture, v_fixture: v_fixture(waveform, col), voltage, slope: Some(slope) })
     };
-    let fixtures = [fixture(&list[0], &first)?, fixture(&list[1], &second)?];
-    let switching = kukd::solve(&edge, &tables(model, col, vio, c_comp)?, &time, [&fixtures[0], &fixtures[1]])?;
+    let fixtures = list.iter().zip(&columns).map(|(waveform, table)| fixture(waveform, table)).collect::<Result<Vec<_>>>()?;
+    let references: Vec<&Fixture> = fixtures.iter().collect();
+    let switching = kukd::solve(edge, &tables(model, col, vio, c_comp)?, &time, &references)?;
     let pair = |k: Option<Vec<f64>>, what: &str| -> Result<Vec<(f64, f64)>> {
         let k = k.ok_or_else(|| anyhow!("{edge}: no {what}"))?;
         Ok(switching.time.iter().copied().zip(k).collect())
@@ -145,7 +143,34 @@ pub fn from_waveforms(model: &Model, col: Column, vio: f64, c_comp: f64, rising:
         ku: pair(switching.ku.clone(), "Ku")?,
         kd: pair(switching.kd.clone(), "Kd")?,
         patched_rows: switching.patched_rows,
+        largest_misfit: switching.misfit.iter().copied().fold(0.0, f64::max),
     })
+}
+
+fn edge_waveforms(model: &Model, rising: bool) -> (String, &[Waveform]) {
+    let edge = format!("{} {}", model.name, if rising { "rising" } else { "falling" });
+    let list = if rising { &model.rising_waveforms } else { &model.falling_waveforms };
+    (edge, list)
+}
+
+/// Ku and Kd of one edge, solved from every waveform of the edge on their
+/// merged time rows.
+pub fn from_waveforms(model: &Model, col: Column, vio: f64, c_comp: f64, rising: bool) -> Result<Coefficients> {
+    let (edge, list) = edge_waveforms(model, rising);
+    if list.len() < 2 {
+        bail!("{edge}: {} waveforms, the solver needs 2 or more", list.len());
+    }
+    solve_edge(model, col, vio, c_comp, &edge, list)
+}
+
+/// Ku and Kd of one edge from its first two waveforms alone: the ground and
+/// Vio fixtures, which the writer keeps first.
+pub fn from_pair(model: &Model, col: Column, vio: f64, c_comp: f64, rising: bool) -> Result<Coefficients> {
+    let (edge, list) = edge_waveforms(model, rising);
+    if list.len() < 2 {
+        bail!("{edge}: {} waveforms, the pair needs 2", list.len());
+    }
+    solve_edge(model, col, vio, c_comp, &edge, &list[..2])
 }
 
 /// Ku and Kd of a [Ramp]-only model: straight ramps over the full swing
@@ -161,9 +186,9 @@ pub fn from_ramp(model: &Model, col: Column, rising: bool) -> Result<Coefficient
     let up = vec![(0.0, 0.0), (full, 1.0)];
     let down = vec![(0.0, 1.0), (full, 0.0)];
     Ok(if rising {
-        Coefficients { ku: up, kd: down, patched_rows: 0 }
+        Coefficients { ku: up, kd: down, patched_rows: 0, largest_misfit: 0.0 }
     } else {
-        Coefficients { ku: down, kd: up, patched_rows: 0 }
+        Coefficients { ku: down, kd: up, patched_rows: 0, largest_misfit: 0.0 }
     })
 }
 
@@ -259,6 +284,53 @@ mod tests {
         assert!((fall.kd[1].0 - 0.5e-9).abs() < 1e-21 && fall.kd[1].1 == 1.0 && fall.ku[1].1 == 0.0);
         assert!(from_ramp(&model, Column::Min, true).is_err(), "NA column");
         assert!(from_ramp(&ramp_model((1.98, 0.0), (1.98, 0.3e-9)), Column::Typ, true).is_err());
+    }
+
+    fn linear_model() -> Model {
+        let text = include_str!("../../tests/cases/ibis/linear_driver.ibs");
+        crate::ibis::parser::parse(text).unwrap().models[0].clone()
+    }
+
+    #[test]
+    fn merged_rows_cover_the_common_span() {
+        let tables = [
+            vec![(0.0, 0.0), (1e-9, 1.0), (3e-9, 2.0)],
+            vec![(0.5e-9, 0.0), (2e-9, 1.0), (4e-9, 2.0)],
+            vec![(0.0, 0.0), (1e-9, 1.0), (1e-9 + 1e-19, 1.5), (2.5e-9, 2.0)],
+        ];
+        assert_eq!(merged_rows(&tables), vec![0.5e-9, 1e-9, 2e-9, 2.5e-9]);
+        assert!(merged_rows(&[vec![(0.0, 0.0), (1e-9, 1.0)], vec![(2e-9, 0.0), (3e-9, 1.0)]]).is_empty());
+    }
+
+    #[test]
+    fn pair_and_every_waveform() {
+        let two = linear_model();
+        for rising in [true, false] {
+            let pair = from_pair(&two, Column::Typ, 3.3, 0.0, rising).unwrap();
+            assert_eq!(from_waveforms(&two, Column::Typ, 3.3, 0.0, rising).unwrap(), pair);
+            assert!(pair.largest_misfit < 1e-9, "{}", pair.largest_misfit);
+
+            // a third waveform 0.1 V off its written V_fixture
+            let mut three = two.clone();
+            let list = if rising { &mut three.rising_waveforms } else { &mut three.falling_waveforms };
+            let mut off = list[1].clone();
+            off.v_fixture += 0.1;
+            list.push(off);
+            assert_eq!(from_pair(&three, Column::Typ, 3.3, 0.0, rising).unwrap(), pair);
+            let every = from_waveforms(&three, Column::Typ, 3.3, 0.0, rising).unwrap();
+            assert!(every.largest_misfit > 1e-3, "{}", every.largest_misfit);
+            assert!(every.ku != pair.ku && every.kd != pair.kd);
+        }
+    }
+
+    #[test]
+    fn one_waveform_fails() {
+        let mut model = linear_model();
+        model.rising_waveforms.truncate(1);
+        for solve in [from_pair, from_waveforms] {
+            let message = format!("{:#}", solve(&model, Column::Typ, 3.3, 0.0, true).unwrap_err());
+            assert!(message.contains("gpio_strong rising") && message.contains("1 waveforms"), "{message}");
+        }
     }
 
     #[test]

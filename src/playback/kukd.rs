@@ -1,5 +1,5 @@
 // ---------------------------------------------------------------------------
-// kukd.rs : switching coefficients from two waveforms
+// kukd.rs : switching coefficients from two or more waveforms
 // ---------------------------------------------------------------------------
 
 use anyhow::{Context, Result, bail};
@@ -10,7 +10,9 @@ use crate::ibis::interp::pwl;
 // Method constants
 // ---------------------------------------------------------------------------
 
-/// Share of the edge's largest |det| below which a row is patched
+/// Share of the edge's largest |det| below which a row is patched; with
+/// more than two fixtures |det| is the root sum of the squared determinants
+/// of every fixture pair
 pub const DET_FRACTION: f64 = 1e-3;
 
 /// A^2, the product of two 1 uA currents: a 5 kohm driver (0.66 mA a side,
@@ -50,6 +52,9 @@ pub struct Switching {
     pub patched_rows: usize,
     /// A^2: largest |det|, or largest sum of squared currents for one side
     pub largest_det:  f64,
+    /// V: RMS over fixtures of R_fixture times the current misfit of each
+    /// row's Ku and Kd, patched rows included
+    pub misfit:       Vec<f64>,
 }
 
 // ---------------------------------------------------------------------------
@@ -81,7 +86,10 @@ fn check_column(time: &[f64]) -> Result<()> {
     Ok(())
 }
 
-fn check_inputs(tables: &Tables, time: &[f64], fixtures: [&Fixture; 2]) -> Result<()> {
+fn check_inputs(tables: &Tables, time: &[f64], fixtures: &[&Fixture]) -> Result<()> {
+    if fixtures.len() < 2 {
+        bail!("a fixture count of {}, the solver needs 2 or more", fixtures.len());
+    }
     if tables.pullup.is_none() && tables.pulldown.is_none() {
         bail!("the model has neither a [Pullup] nor a [Pulldown] table");
     }
@@ -191,26 +199,38 @@ fn currents(tables: &Tables, time: &[f64], fixture: &Fixture) -> Result<Vec<Curr
 // Solution
 // ---------------------------------------------------------------------------
 
-/// Ku and Kd of one edge; a row with a weak determinant takes its neighbours'
-pub fn solve(edge: &str, tables: &Tables, time: &[f64], fixtures: [&Fixture; 2]) -> Result<Switching> {
+fn pairs(count: usize) -> impl Iterator<Item = (usize, usize)> {
+    (0..count).flat_map(move |first| (first + 1..count).map(move |second| (first, second)))
+}
+
+fn minor(one: &Currents, two: &Currents) -> f64 {
+    one.pullup * two.pulldown - two.pullup * one.pulldown
+}
+
+/// Ku and Kd of one edge, least squares over the fixtures weighted by
+/// R_fixture; a row with a weak determinant takes its neighbours'
+pub fn solve(edge: &str, tables: &Tables, time: &[f64], fixtures: &[&Fixture]) -> Result<Switching> {
     check_inputs(tables, time, fixtures).with_context(|| format!("edge {edge}"))?;
-    let mut per_fixture = Vec::with_capacity(2);
+    let count = fixtures.len();
+    let mut per_fixture = Vec::with_capacity(count);
     for (index, fixture) in fixtures.iter().enumerate() {
         let rows = currents(tables, time, fixture)
             .with_context(|| format!("edge {edge}, fixture {}", index + 1))?;
         per_fixture.push(rows);
     }
-    let (first, second) = (&per_fixture[0], &per_fixture[1]);
     let both = tables.pullup.is_some() && tables.pulldown.is_some();
+    let side = |current: &Currents| if tables.pullup.is_some() { current.pullup } else { current.pulldown };
+    let squared_r: Vec<f64> = fixtures.iter().map(|fixture| fixture.r_fixture * fixture.r_fixture).collect();
 
     // row weights
-    let weights: Vec<f64> = first
-        .iter()
-        .zip(second)
-        .map(|(one, two)| match (both, tables.pullup.is_some()) {
-            (true, _) => (one.pullup * two.pulldown - two.pullup * one.pulldown).abs(),
-            (false, true) => one.pullup * one.pullup + two.pullup * two.pullup,
-            (false, false) => one.pulldown * one.pulldown + two.pulldown * two.pulldown,
+    let weights: Vec<f64> = (0..time.len())
+        .map(|row| {
+            let at = |index: usize| &per_fixture[index][row];
+            if both {
+                pairs(count).map(|(first, second)| minor(at(first), at(second)).powi(2)).sum::<f64>().sqrt()
+            } else {
+                (0..count).map(|index| side(at(index)).powi(2)).sum()
+            }
         })
         .collect();
     if let Some(row) = weights.iter().position(|weight| !weight.is_finite()) {
@@ -220,8 +240,8 @@ pub fn solve(edge: &str, tables: &Tables, time: &[f64], fixtures: [&Fixture; 2])
     if largest < DET_FLOOR {
         let what = if both { "largest |det|" } else { "largest sum of squared currents" };
         bail!(
-            "edge {edge}: {what} {largest:e} A^2 is below the floor {DET_FLOOR:e} A^2, \
-             the tables carry too little current to solve the switching coefficients"
+            "edge {edge}: {what} {largest:e} A^2 over {count} fixtures is below the floor {DET_FLOOR:e} A^2, \
+             the tables carry too little current or the fixtures are too alike to solve the switching coefficients"
         );
     }
     let threshold = DET_FRACTION * largest;
@@ -229,18 +249,31 @@ pub fn solve(edge: &str, tables: &Tables, time: &[f64], fixtures: [&Fixture; 2])
     // solved rows
     let mut ku = vec![None; time.len()];
     let mut kd = vec![None; time.len()];
-    for (row, ((one, two), weight)) in first.iter().zip(second).zip(&weights).enumerate() {
+    for (row, weight) in weights.iter().enumerate() {
         if *weight < threshold {
             continue;
         }
+        let at = |index: usize| &per_fixture[index][row];
         if both {
-            let det = one.pullup * two.pulldown - two.pullup * one.pulldown;
-            ku[row] = Some((one.residual * two.pulldown - two.residual * one.pulldown) / det);
-            kd[row] = Some((one.pullup * two.residual - two.pullup * one.residual) / det);
-        } else if tables.pullup.is_some() {
-            ku[row] = Some((one.pullup * one.residual + two.pullup * two.residual) / weight);
+            // Sum the normal equations over fixture pairs (Cauchy-Binet) to keep cancellation out of the denominator
+            let (mut normal, mut up, mut down) = (0.0, 0.0, 0.0);
+            for (first, second) in pairs(count) {
+                let (one, two) = (at(first), at(second));
+                let weighted = squared_r[first] * squared_r[second] * minor(one, two);
+                normal += weighted * minor(one, two);
+                up += weighted * (one.residual * two.pulldown - two.residual * one.pulldown);
+                down += weighted * (one.pullup * two.residual - two.pullup * one.residual);
+            }
+            ku[row] = Some(up / normal);
+            kd[row] = Some(down / normal);
         } else {
-            kd[row] = Some((one.pulldown * one.residual + two.pulldown * two.residual) / weight);
+            let (mut normal, mut sum) = (0.0, 0.0);
+            for (index, scale) in squared_r.iter().enumerate() {
+                normal += scale * side(at(index)).powi(2);
+                sum += scale * side(at(index)) * at(index).residual;
+            }
+            let solved = if tables.pullup.is_some() { &mut ku } else { &mut kd };
+            solved[row] = Some(sum / normal);
         }
     }
     let patched_rows = weights.iter().filter(|weight| **weight < threshold).count();
@@ -251,7 +284,24 @@ pub fn solve(edge: &str, tables: &Tables, time: &[f64], fixtures: [&Fixture; 2])
             bail!("edge {edge}: {name} at row {row} is not finite");
         }
     }
-    Ok(Switching { time: time.to_vec(), ku, kd, patched_rows, largest_det: largest })
+
+    // weighted misfit
+    let misfit = (0..time.len())
+        .map(|row| {
+            let ku = ku.as_ref().map_or(0.0, |values| values[row]);
+            let kd = kd.as_ref().map_or(0.0, |values| values[row]);
+            let sum: f64 = fixtures
+                .iter()
+                .zip(&per_fixture)
+                .map(|(fixture, rows)| {
+                    let current = &rows[row];
+                    (fixture.r_fixture * (ku * current.pullup + kd * current.pulldown - current.residual)).powi(2)
+                })
+                .sum();
+            (sum / count as f64).sqrt()
+        })
+        .collect();
+    Ok(Switching { time: time.to_vec(), ku, kd, patched_rows, largest_det: largest, misfit })
 }
 
 /// Linear in time between solved rows, copied past the last one
@@ -326,25 +376,33 @@ mod tests {
     }
 
     // C_comp current = source - sink * V
-    fn balance(v_fixture: f64, (ku, kd): (f64, f64), ru: f64, rd: f64) -> (f64, f64) {
+    fn balance_through(r_fixture: f64, v_fixture: f64, (ku, kd): (f64, f64), ru: f64, rd: f64) -> (f64, f64) {
         let up = ku / ru + 1.0 / RP;
         let down = kd / rd + 1.0 / RG;
-        (v_fixture / R_FIXTURE + up * VIO, 1.0 / R_FIXTURE + up + down)
+        (v_fixture / r_fixture + up * VIO, 1.0 / r_fixture + up + down)
+    }
+
+    fn balance(v_fixture: f64, state: (f64, f64), ru: f64, rd: f64) -> (f64, f64) {
+        balance_through(R_FIXTURE, v_fixture, state, ru, rd)
     }
 
     fn column() -> Vec<f64> {
         (0..ROWS).map(|row| row as f64 * STEP).collect()
     }
 
-    fn algebraic(time: &[f64], v_fixture: f64, planted: Planted, ru: f64, rd: f64) -> Fixture {
+    fn algebraic_through(time: &[f64], r_fixture: f64, v_fixture: f64, planted: Planted, ru: f64, rd: f64) -> Fixture {
         let voltage = time
             .iter()
             .map(|at| {
-                let (source, sink) = balance(v_fixture, planted(*at), ru, rd);
+                let (source, sink) = balance_through(r_fixture, v_fixture, planted(*at), ru, rd);
                 source / sink
             })
             .collect();
-        Fixture { r_fixture: R_FIXTURE, v_fixture, voltage, slope: None }
+        Fixture { r_fixture, v_fixture, voltage, slope: None }
+    }
+
+    fn algebraic(time: &[f64], v_fixture: f64, planted: Planted, ru: f64, rd: f64) -> Fixture {
+        algebraic_through(time, R_FIXTURE, v_fixture, planted, ru, rd)
     }
 
     fn pair(time: &[f64], planted: Planted, ru: f64, rd: f64) -> [Fixture; 2] {
@@ -352,8 +410,8 @@ mod tests {
     }
 
     // implicit trapezoid on the fine step, kept at sorted step numbers
-    fn integrated(v_fixture: f64, planted: Planted, fine: f64, keep: &[usize]) -> Fixture {
-        let state = |step: usize| balance(v_fixture, planted(step as f64 * fine), RU, RD);
+    fn integrated_through(r_fixture: f64, v_fixture: f64, planted: Planted, fine: f64, keep: &[usize]) -> Fixture {
+        let state = |step: usize| balance_through(r_fixture, v_fixture, planted(step as f64 * fine), RU, RD);
         let half = fine / (2.0 * C_COMP);
         let (source, sink) = state(0);
         let mut voltage = source / sink;
@@ -365,7 +423,24 @@ mod tests {
             let ((now_source, now_sink), (next_source, next_sink)) = (state(step), state(step + 1));
             voltage = (voltage * (1.0 - half * now_sink) + half * (now_source + next_source)) / (1.0 + half * next_sink);
         }
-        Fixture { r_fixture: R_FIXTURE, v_fixture, voltage: kept, slope: None }
+        Fixture { r_fixture, v_fixture, voltage: kept, slope: None }
+    }
+
+    fn integrated(v_fixture: f64, planted: Planted, fine: f64, keep: &[usize]) -> Fixture {
+        integrated_through(R_FIXTURE, v_fixture, planted, fine, keep)
+    }
+
+    // dV/dt of the balance at each kept voltage, so each row holds exactly
+    fn balanced_slope(fixture: Fixture, time: &[f64], planted: Planted) -> Fixture {
+        let slope = time
+            .iter()
+            .zip(&fixture.voltage)
+            .map(|(at, voltage)| {
+                let (source, sink) = balance_through(fixture.r_fixture, fixture.v_fixture, planted(*at), RU, RD);
+                (source - sink * voltage) / C_COMP
+            })
+            .collect();
+        Fixture { slope: Some(slope), ..fixture }
     }
 
     fn worst_error(found: &[f64], time: &[f64], planted: impl Fn(f64) -> f64) -> f64 {
@@ -424,7 +499,7 @@ mod tests {
         let tables = Tables { gnd_clamp: None, power_clamp: None, ..tables(RU, RD, 0.0) };
         let low = Fixture { r_fixture: 50.0, v_fixture: 0.0, voltage: vec![99.0 / 98.0; 2], slope: None };
         let high = Fixture { r_fixture: 50.0, v_fixture: 3.3, voltage: vec![1287.0 / 490.0; 2], slope: None };
-        let found = solve("hand", &tables, &[0.0, 1e-9], [&low, &high]).unwrap();
+        let found = solve("hand", &tables, &[0.0, 1e-9], &[&low, &high]).unwrap();
         for (ku, kd) in found.ku.unwrap().iter().zip(found.kd.unwrap()) {
             assert!((ku - 0.5).abs() < 1e-12 && (kd - 0.25).abs() < 1e-12, "{ku} {kd}");
         }
@@ -451,7 +526,7 @@ mod tests {
                 voltage: order.iter().map(|index| voltage(v_fixture, states[*index])).collect(),
                 slope: None,
             };
-            let found = solve("order", &tables(RU, RD, 0.0), &[0.0, 1e-9], [&build(0.0), &build(VIO)]).unwrap();
+            let found = solve("order", &tables(RU, RD, 0.0), &[0.0, 1e-9], &[&build(0.0), &build(VIO)]).unwrap();
             assert!((found.largest_det - expected).abs() < 1e-15);
             assert!((found.ku.unwrap()[order[1]] - 1.0).abs() < 1e-12);
         }
@@ -464,7 +539,7 @@ mod tests {
         let time = column();
         for planted in [rising as Planted, falling] {
             let [low, high] = pair(&time, planted, RU, RD);
-            let found = solve("edge", &tables(RU, RD, 0.0), &time, [&low, &high]).unwrap();
+            let found = solve("edge", &tables(RU, RD, 0.0), &time, &[&low, &high]).unwrap();
             let (ku_error, kd_error) = recovery(&found, planted);
             assert!(ku_error < 1e-9 && kd_error < 1e-9, "{ku_error} {kd_error}");
             assert_eq!(found.patched_rows, 0);
@@ -480,12 +555,12 @@ mod tests {
         for planted in [rising as Planted, falling] {
             let low = integrated(0.0, planted, fine, &keep);
             let high = integrated(VIO, planted, fine, &keep);
-            let found = solve("edge", &tables(RU, RD, C_COMP), &time, [&low, &high]).unwrap();
+            let found = solve("edge", &tables(RU, RD, C_COMP), &time, &[&low, &high]).unwrap();
             // ramp corners: the three-point slope misses about h |dK/dt| / 4, 8e-4 for Kd on 2 ps
             let (ku_error, kd_error) = recovery(&found, planted);
             assert!(ku_error < 2e-3 && kd_error < 2e-3, "{ku_error} {kd_error}");
             // C_comp ignored is far off
-            let bare = solve("edge", &tables(RU, RD, 0.0), &time, [&low, &high]).unwrap();
+            let bare = solve("edge", &tables(RU, RD, 0.0), &time, &[&low, &high]).unwrap();
             let (ku_bare, kd_bare) = recovery(&bare, planted);
             assert!(ku_bare.max(kd_bare) > 0.05, "{ku_bare} {kd_bare}");
         }
@@ -495,8 +570,8 @@ mod tests {
     fn swapped_fixtures_give_same_coefficients() {
         let time = column();
         let [low, high] = pair(&time, rising, RU, RD);
-        let one = solve("edge", &tables(RU, RD, 0.0), &time, [&low, &high]).unwrap();
-        let two = solve("edge", &tables(RU, RD, 0.0), &time, [&high, &low]).unwrap();
+        let one = solve("edge", &tables(RU, RD, 0.0), &time, &[&low, &high]).unwrap();
+        let two = solve("edge", &tables(RU, RD, 0.0), &time, &[&high, &low]).unwrap();
         for (first, second) in [(&one.ku, &two.ku), (&one.kd, &two.kd)] {
             let (first, second) = (first.as_ref().unwrap(), second.as_ref().unwrap());
             assert!(first.iter().zip(second).all(|(a, b)| (a - b).abs() < 1e-12));
@@ -507,7 +582,7 @@ mod tests {
     fn swapped_pullup_and_pulldown_miss_planted_ku() {
         let time = column();
         let [low, high] = pair(&time, rising, RU, RD);
-        let found = solve("edge", &tables(RD, RU, 0.0), &time, [&low, &high]).unwrap();
+        let found = solve("edge", &tables(RD, RU, 0.0), &time, &[&low, &high]).unwrap();
         let (ku_error, kd_error) = recovery(&found, rising);
         assert!(ku_error > 0.1 && kd_error > 0.1, "{ku_error} {kd_error}");
     }
@@ -516,7 +591,7 @@ mod tests {
     fn five_kohm_driver_solves() {
         let time = column();
         let [low, high] = pair(&time, rising, 5000.0, 5000.0);
-        let found = solve("weak", &tables(5000.0, 5000.0, 0.0), &time, [&low, &high]).unwrap();
+        let found = solve("weak", &tables(5000.0, 5000.0, 0.0), &time, &[&low, &high]).unwrap();
         let (ku_error, kd_error) = recovery(&found, rising);
         assert!(ku_error < 1e-9 && kd_error < 1e-9, "{ku_error} {kd_error}");
         assert!(found.largest_det > 1e5 * DET_FLOOR);
@@ -532,17 +607,17 @@ mod tests {
         let drain = |at: f64| (0.0, rising(at).1);
         let [drain_low, drain_high] = pair(&time, drain, RU, RD);
         let open_drain = Tables { pullup: None, ..tables(RU, RD, 0.0) };
-        let found = solve("drain", &open_drain, &time, [&drain_low, &drain_high]).unwrap();
+        let found = solve("drain", &open_drain, &time, &[&drain_low, &drain_high]).unwrap();
         assert!(found.ku.is_none());
         assert!(worst_error(found.kd.as_ref().unwrap(), &time, |at| rising(at).1) < 1e-9);
         let source = |at: f64| (rising(at).0, 0.0);
         let [source_low, source_high] = pair(&time, source, RU, RD);
         let open_source = Tables { pulldown: None, ..tables(RU, RD, 0.0) };
-        let found = solve("source", &open_source, &time, [&source_low, &source_high]).unwrap();
+        let found = solve("source", &open_source, &time, &[&source_low, &source_high]).unwrap();
         assert!(found.kd.is_none());
         assert!(worst_error(found.ku.as_ref().unwrap(), &time, |at| rising(at).0) < 1e-9);
         // both-sided data through one side is far off
-        let found = solve("drain", &open_drain, &time, [&low, &high]).unwrap();
+        let found = solve("drain", &open_drain, &time, &[&low, &high]).unwrap();
         assert!(worst_error(found.kd.as_ref().unwrap(), &time, |at| rising(at).1) > 0.1);
     }
 
@@ -555,7 +630,7 @@ mod tests {
         low.voltage[0] = 0.0;
         high.voltage[0] = 0.0;
         let open_drain = Tables { pullup: None, ..tables(RU, RD, 0.0) };
-        let found = solve("drain", &open_drain, &time, [&low, &high]).unwrap();
+        let found = solve("drain", &open_drain, &time, &[&low, &high]).unwrap();
         assert_eq!(found.patched_rows, 1);
         let kd = found.kd.unwrap();
         assert_eq!(kd[0], kd[1]);
@@ -567,7 +642,7 @@ mod tests {
         let time = column();
         let [low, high] = pair(&time, rising, RU, RD);
         let dead = Tables { pullup: Some(line(0.0)), ..tables(RU, RD, 0.0) };
-        let message = format!("{:#}", solve("rising", &dead, &time, [&low, &high]).unwrap_err());
+        let message = format!("{:#}", solve("rising", &dead, &time, &[&low, &high]).unwrap_err());
         assert!(message.contains("rising") && message.contains("below the floor"), "{message}");
     }
 
@@ -586,12 +661,12 @@ mod tests {
             power_clamp: None,
         };
         for pullup in [true, false] {
-            let largest = solve("unit", &scaled(1.0, pullup), &time, [&low, &high]).unwrap().largest_det;
+            let largest = solve("unit", &scaled(1.0, pullup), &time, &[&low, &high]).unwrap().largest_det;
             let below = (0.99 * DET_FLOOR / largest).sqrt();
             let above = (1.01 * DET_FLOOR / largest).sqrt();
-            let message = format!("{:#}", solve("tiny", &scaled(below, pullup), &time, [&low, &high]).unwrap_err());
+            let message = format!("{:#}", solve("tiny", &scaled(below, pullup), &time, &[&low, &high]).unwrap_err());
             assert!(message.contains("tiny") && message.contains("e-13"), "{message}");
-            let found = solve("tiny", &scaled(above, pullup), &time, [&low, &high]).unwrap();
+            let found = solve("tiny", &scaled(above, pullup), &time, &[&low, &high]).unwrap();
             assert!(found.largest_det >= DET_FLOOR);
         }
     }
@@ -601,7 +676,7 @@ mod tests {
         let time = column();
         let [low, mut high] = pair(&time, rising, RU, RD);
         high.voltage[50] = low.voltage[50];
-        let found = solve("edge", &tables(RU, RD, 0.0), &time, [&low, &high]).unwrap();
+        let found = solve("edge", &tables(RU, RD, 0.0), &time, &[&low, &high]).unwrap();
         assert_eq!(found.patched_rows, 1);
         // planted ramps are linear around row 50
         let (ku_error, kd_error) = recovery(&found, rising);
@@ -614,7 +689,7 @@ mod tests {
         let [mut low, high] = pair(&time, rising, RU, RD);
         low.voltage[0] = high.voltage[0];
         low.voltage[ROWS - 1] = high.voltage[ROWS - 1];
-        let found = solve("edge", &tables(RU, RD, 0.0), &time, [&low, &high]).unwrap();
+        let found = solve("edge", &tables(RU, RD, 0.0), &time, &[&low, &high]).unwrap();
         assert_eq!(found.patched_rows, 2);
         let (ku, kd) = (found.ku.unwrap(), found.kd.unwrap());
         assert_eq!((ku[0], kd[0]), (ku[1], kd[1]));
@@ -625,13 +700,135 @@ mod tests {
     fn det_fraction_just_below_patches_just_above_solves() {
         let time = column();
         let [low, high] = pair(&time, rising, RU, RD);
-        let largest = solve("edge", &tables(RU, RD, 0.0), &time, [&low, &high]).unwrap().largest_det;
+        let largest = solve("edge", &tables(RU, RD, 0.0), &time, &[&low, &high]).unwrap().largest_det;
         for (share, patched) in [(0.99, 1), (1.01, 0)] {
             // |det| = Vio (V2 - V1) / (Ru Rd) with these tables
             let mut moved = high.clone();
             moved.voltage[50] = low.voltage[50] + share * DET_FRACTION * largest * RU * RD / VIO;
-            let found = solve("edge", &tables(RU, RD, 0.0), &time, [&low, &moved]).unwrap();
+            let found = solve("edge", &tables(RU, RD, 0.0), &time, &[&low, &moved]).unwrap();
             assert_eq!(found.patched_rows, patched, "share {share}");
+        }
+    }
+
+    // more fixtures
+
+    // R_fixture and V_fixture: ground, Vio, then two at Vio/2
+    const SPREAD: [(f64, f64); 4] = [(50.0, 0.0), (50.0, VIO), (20.0, 0.5 * VIO), (120.0, 0.5 * VIO)];
+
+    fn references(fixtures: &[Fixture]) -> Vec<&Fixture> {
+        fixtures.iter().collect()
+    }
+
+    #[test]
+    fn three_and_four_fixtures_recover_planted_edges() {
+        let algebraic_time = column();
+        // kept every 1 ps of a 0.01 ps trapezoid
+        let fine = 1e-14;
+        let keep: Vec<usize> = (0..ROWS).map(|row| row * 100).collect();
+        let integrated_time: Vec<f64> = keep.iter().map(|step| *step as f64 * fine).collect();
+        for count in [3, 4] {
+            for planted in [rising as Planted, falling] {
+                for c_comp in [0.0, C_COMP] {
+                    let time = if c_comp == 0.0 { &algebraic_time } else { &integrated_time };
+                    let fixtures: Vec<Fixture> = SPREAD[..count]
+                        .iter()
+                        .map(|(r_fixture, v_fixture)| match c_comp == 0.0 {
+                            true => algebraic_through(time, *r_fixture, *v_fixture, planted, RU, RD),
+                            false => balanced_slope(integrated_through(*r_fixture, *v_fixture, planted, fine, &keep), time, planted),
+                        })
+                        .collect();
+                    let found = solve("edge", &tables(RU, RD, c_comp), time, &references(&fixtures)).unwrap();
+                    let (ku_error, kd_error) = recovery(&found, planted);
+                    assert!(ku_error < 1e-9 && kd_error < 1e-9, "{count} fixtures, C_comp {c_comp}: {ku_error} {kd_error}");
+                    assert_eq!(found.patched_rows, 0);
+                    let largest = found.misfit.iter().copied().fold(0.0, f64::max);
+                    assert!(largest < 1e-12, "{count} fixtures, C_comp {c_comp}: misfit {largest} V");
+                }
+            }
+        }
+    }
+
+    #[test]
+    fn one_side_from_three_fixtures() {
+        let time = column();
+        let drain = |at: f64| (0.0, rising(at).1);
+        let fixtures: Vec<Fixture> =
+            SPREAD[..3].iter().map(|(r_fixture, v_fixture)| algebraic_through(&time, *r_fixture, *v_fixture, drain, RU, RD)).collect();
+        let open_drain = Tables { pullup: None, ..tables(RU, RD, 0.0) };
+        let found = solve("drain", &open_drain, &time, &references(&fixtures)).unwrap();
+        assert!(worst_error(found.kd.as_ref().unwrap(), &time, |at| rising(at).1) < 1e-9);
+    }
+
+    #[test]
+    fn two_fixtures_leave_no_misfit() {
+        let time = column();
+        let [low, high] = pair(&time, falling, RU, RD);
+        let found = solve("edge", &tables(RU, RD, 0.0), &time, &[&low, &high]).unwrap();
+        assert_eq!(found.misfit.len(), ROWS);
+        assert!(found.misfit.iter().all(|misfit| *misfit < 1e-12), "{:?}", found.misfit);
+    }
+
+    #[test]
+    fn alike_fixtures_fail_at_floor_with_count() {
+        let time = column();
+        let low = algebraic(&time, 0.0, rising, RU, RD);
+        for count in [2, 3] {
+            let alike = vec![&low; count];
+            let message = format!("{:#}", solve("alike", &tables(RU, RD, 0.0), &time, &alike).unwrap_err());
+            assert!(
+                message.contains("alike") && message.contains(&format!("over {count} fixtures")) && message.contains("below the floor"),
+                "{message}"
+            );
+        }
+    }
+
+    #[test]
+    fn fewer_than_two_fixtures_fail() {
+        let time = column();
+        let low = algebraic(&time, 0.0, rising, RU, RD);
+        let message = format!("{:#}", solve("single", &tables(RU, RD, 0.0), &time, &[&low]).unwrap_err());
+        assert!(message.contains("single") && message.contains("fixture count of 1"), "{message}");
+        assert!(solve("none", &tables(RU, RD, 0.0), &time, &[]).is_err());
+    }
+
+    // sum over fixtures of (R_fixture times the current misfit)^2 at one row
+    fn weighted_sum(tables: &Tables, time: &[f64], fixtures: &[&Fixture], row: usize, ku: f64, kd: f64) -> f64 {
+        fixtures
+            .iter()
+            .map(|fixture| {
+                let current = &currents(tables, time, fixture).unwrap()[row];
+                (fixture.r_fixture * (ku * current.pullup + kd * current.pulldown - current.residual)).powi(2)
+            })
+            .sum()
+    }
+
+    #[test]
+    fn planted_error_is_fitted_alike_in_either_position() {
+        let time = column();
+        let [low, high] = pair(&time, rising, RU, RD);
+        // 10 mV off at V_fixture: 0.5 mA into the pad through 20 ohm
+        let mut off = algebraic_through(&time, 20.0, 0.5 * VIO, rising, RU, RD);
+        off.v_fixture += 0.01;
+        let good = tables(RU, RD, 0.0);
+        let first = solve("off", &good, &time, &[&off, &low, &high]).unwrap();
+        let last = solve("off", &good, &time, &[&low, &high, &off]).unwrap();
+        let close = |one: &[f64], two: &[f64]| one.iter().zip(two).all(|(a, b)| (a - b).abs() <= 1e-12 * a.abs().max(b.abs()).max(1e-3));
+        assert!(close(first.ku.as_ref().unwrap(), last.ku.as_ref().unwrap()));
+        assert!(close(first.kd.as_ref().unwrap(), last.kd.as_ref().unwrap()));
+        assert!(close(&first.misfit, &last.misfit));
+        assert!(first.largest_det == last.largest_det);
+
+        // misfit in volts: above zero, at most the 10 mV error spread over three fixtures
+        assert!(first.misfit.iter().all(|misfit| *misfit > 0.0 && *misfit <= 0.01 / 3f64.sqrt() * (1.0 + 1e-9)));
+
+        // no nearby Ku or Kd fits the fixtures better
+        let fixtures = [&low, &high, &off];
+        let row = 60;
+        let (ku, kd) = (last.ku.as_ref().unwrap()[row], last.kd.as_ref().unwrap()[row]);
+        let least = weighted_sum(&good, &time, &fixtures, row, ku, kd);
+        assert!((last.misfit[row] - (least / 3.0).sqrt()).abs() < 1e-15);
+        for (step_up, step_down) in [(1e-6, 0.0), (-1e-6, 0.0), (0.0, 1e-6), (0.0, -1e-6)] {
+            assert!(weighted_sum(&good, &time, &fixtures, row, ku + step_up, kd + step_down) > least);
         }
     }
 
@@ -643,7 +840,7 @@ mod tests {
         let [low, high] = pair(&time, rising, RU, RD);
         let good = tables(RU, RD, 0.0);
         let fails = |tables: &Tables, time: &[f64], low: &Fixture, high: &Fixture| {
-            solve("bad", tables, time, [low, high]).is_err()
+            solve("bad", tables, time, &[low, high]).is_err()
         };
         assert!(!fails(&good, &time, &low, &high));
 
@@ -672,7 +869,7 @@ mod tests {
         // tables end at 8 V
         let mut outside = high.clone();
         outside.voltage[20] = 8.0 + 1e-9;
-        let message = format!("{:#}", solve("rising", &good, &time, [&low, &outside]).unwrap_err());
+        let message = format!("{:#}", solve("rising", &good, &time, &[&low, &outside]).unwrap_err());
         assert!(message.contains("rising") && message.contains("row 20"), "{message}");
 
         let empty = Tables { pullup: None, pulldown: None, ..good.clone() };
