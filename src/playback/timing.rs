@@ -6,7 +6,7 @@ use std::path::Path;
 
 use anyhow::{Context, Result, anyhow, bail};
 
-use super::crossing::{self, Direction};
+use super::crossing::{self, Direction, Threshold};
 use super::driver;
 use super::nets::{self, Net, NetsFile};
 use crate::ibis::model::{Column, Model, ModelType};
@@ -204,43 +204,131 @@ pub fn behavioural_jobs(
 // Figures
 // ---------------------------------------------------------------------------
 
-/// Crossing times of one run, from the reference edge's 50% time.
+/// The transistor's far end: the fast run's first sample and the operating
+/// point with the drive at its final value.
 #[derive(Debug, Clone, Copy, PartialEq)]
-pub struct Crossing {
+pub struct FarEdge {
+    pub first: f64,
+    pub last: f64,
+    pub direction: Direction,
+}
+
+pub fn far_edge(settled: &Vectors, fast: &Vectors, far: &str) -> Result<FarEdge> {
+    let name = format!("v({far})");
+    let first = *fast.real(&name)?.first().ok_or_else(|| anyhow!("the far end {far} has no samples"))?;
+    let last = match settled.real(&name)? {
+        [level] => *level,
+        other => bail!("the final level of {far} holds {} values, not one", other.len()),
+    };
+    // levels finite and apart
+    crossing::midway(first, last)?;
+    Ok(FarEdge { first, last, direction: Direction::of(first, last) })
+}
+
+fn far_run<'a>(vectors: &'a Vectors, far: &str) -> Result<(&'a [f64], &'a [f64])> {
+    Ok((vectors.real("time")?, vectors.real(&format!("v({far})"))?))
+}
+
+/// Vinl and Vinh of a [Model], at which the far end is timed besides midway.
+pub fn receiver_levels(model: &Model) -> Result<(f64, f64)> {
+    match (model.vinl, model.vinh) {
+        (Some(vinl), Some(vinh)) => Ok((vinl, vinh)),
+        (None, _) => bail!("model {} gives no Vinl in its [Model], and the far end is timed at Vinl", model.name),
+        (_, None) => bail!("model {} gives no Vinh in its [Model], and the far end is timed at Vinh", model.name),
+    }
+}
+
+/// Crossing times of one threshold, from the reference edge's 50% time.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Timed {
+    pub threshold: Threshold,
+    pub level: f64,
     pub spice: f64,
     pub model: f64,
     pub ratio: f64,
 }
 
-/// The transistor's far-end threshold, midway between the fast run's first
-/// sample and the operating point with the drive at its final value, and
-/// the fast run's crossing time.
-pub fn spice_crossing(settled: &Vectors, fast: &Vectors, far: &str) -> Result<(f64, Direction, f64)> {
-    let name = format!("v({far})");
-    let fast_values = fast.real(&name)?;
-    let first = *fast_values.first().ok_or_else(|| anyhow!("the far end {far} has no samples"))?;
-    let last = match settled.real(&name)? {
-        [level] => *level,
-        other => bail!("the final level of {far} holds {} values, not one", other.len()),
-    };
-    let threshold = crossing::midway(first, last)?;
-    let direction = if last > first { Direction::Rising } else { Direction::Falling };
-    let at = crossing::crossing(fast.real("time")?, fast_values, threshold, direction, out_reference())
-        .with_context(|| format!("far end {far} in the fast run"))?;
-    Ok((threshold, direction, at - out_reference()))
+/// The thresholds of one run that the transistor crosses, midway first,
+/// and the receiver thresholds that it does not.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Crossing {
+    pub timed: Vec<Timed>,
+    pub skipped: Vec<(Threshold, f64)>,
 }
 
-pub fn model_crossing(vectors: &Vectors, far: &str, threshold: f64, direction: Direction) -> Result<f64> {
-    let time = vectors.real("time")?;
-    let values = vectors.real(&format!("v({far})"))?;
-    Ok(crossing::crossing(time, values, threshold, direction, out_reference())? - out_reference())
+impl Crossing {
+    pub fn midway(&self) -> &Timed {
+        &self.timed[0]
+    }
+
+    /// Highest ratio, the first of equals
+    pub fn worst(&self) -> &Timed {
+        self.timed.iter().fold(&self.timed[0], |worst, timed| if timed.ratio > worst.ratio { timed } else { worst })
+    }
+
+    pub fn ratio(&self) -> f64 {
+        self.worst().ratio
+    }
 }
 
-/// The model's fast run against the transistor's fast run and final level.
-pub fn compare(settled: &Vectors, fast: &Vectors, model: &Vectors, far: &str) -> Result<Crossing> {
-    let (threshold, direction, t_spice) = spice_crossing(settled, fast, far)?;
-    let t_model = model_crossing(model, far, threshold, direction)?;
-    Ok(Crossing { spice: t_spice, model: t_model, ratio: crossing::crossing_ratio(t_model, t_spice)? })
+/// The model's fast run against the transistor's fast run and final level,
+/// at midway and at the model's Vinl and Vinh where the transistor crosses them.
+pub fn compare(settled: &Vectors, fast: &Vectors, model: &Vectors, far: &str, receiver: (f64, f64)) -> Result<Crossing> {
+    let edge = far_edge(settled, fast, far)?;
+    let (spice_time, spice_values) = far_run(fast, far)?;
+    let (model_time, model_values) = far_run(model, far)?;
+    let (vinl, vinh) = receiver;
+    let chosen = crossing::thresholds(edge.first, edge.last, vinl, vinh)?;
+    let mut timed = Vec::new();
+    for &(threshold, level) in &chosen {
+        let from_out = |time: &[f64], values: &[f64]| {
+            crossing::crossing(time, values, level, edge.direction, out_reference()).map(|at| at - out_reference())
+        };
+        let spice = from_out(spice_time, spice_values)
+            .with_context(|| format!("far end {far} in the fast run at {} {level} V", threshold.name()))?;
+        let model = from_out(model_time, model_values)
+            .with_context(|| format!("far end {far} in the model run at {} {level} V", threshold.name()))?;
+        timed.push(Timed { threshold, level, spice, model, ratio: crossing::crossing_ratio(model, spice)? });
+    }
+    let skipped = [(Threshold::Vinl, vinl), (Threshold::Vinh, vinh)]
+        .into_iter()
+        .filter(|(threshold, _)| chosen.iter().all(|(taken, _)| taken != threshold))
+        .collect();
+    Ok(Crossing { timed, skipped })
+}
+
+/// Far-end 20 to 80% times and overshoots of one run of an output.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Shape {
+    pub spice_transition: f64,
+    pub model_transition: f64,
+    pub slew_ratio: f64,
+    pub spice_overshoot: f64,
+    pub model_overshoot: f64,
+    pub overshoot_error_pct: f64,
+}
+
+/// The model's far-end edge shape against the transistor's, both on the
+/// transistor's swing from its fast run's first sample to its final level.
+pub fn shape(settled: &Vectors, fast: &Vectors, model: &Vectors, far: &str, vio: f64) -> Result<Shape> {
+    let edge = far_edge(settled, fast, far)?;
+    let (spice_time, spice_values) = far_run(fast, far)?;
+    let (model_time, model_values) = far_run(model, far)?;
+    let transition = |time: &[f64], values: &[f64]| crossing::transition_time(time, values, edge.first, edge.last, out_reference());
+    let overshoot = |time: &[f64], values: &[f64]| crossing::overshoot(time, values, edge.last, edge.direction, out_reference());
+
+    let spice_transition = transition(spice_time, spice_values).with_context(|| format!("far end {far} in the fast run"))?;
+    let model_transition = transition(model_time, model_values).with_context(|| format!("far end {far} in the model run"))?;
+    let spice_overshoot = overshoot(spice_time, spice_values).with_context(|| format!("far end {far} in the fast run"))?;
+    let model_overshoot = overshoot(model_time, model_values).with_context(|| format!("far end {far} in the model run"))?;
+    Ok(Shape {
+        spice_transition,
+        model_transition,
+        slew_ratio: crossing::far_slew_ratio(model_transition, spice_transition)?,
+        spice_overshoot,
+        model_overshoot,
+        overshoot_error_pct: crossing::overshoot_error_pct(model_overshoot, spice_overshoot, vio)?,
+    })
 }
 
 /// The behavioural job that holds a run of a model of a file.
@@ -345,6 +433,16 @@ mod tests {
         Vectors { vectors: vec![("time".into(), Vector::Real(time)), (far.into(), Vector::Real(values))] }
     }
 
+    // receiver thresholds outside every test swing
+    const BEYOND_SWING: (f64, f64) = (-1.0, 5.0);
+
+    /// The midway threshold, the edge and the transistor's crossing time
+    fn spice_crossing(settled: &Vectors, fast: &Vectors, far: &str) -> Result<(f64, Direction, f64)> {
+        let edge = far_edge(settled, fast, far)?;
+        let midway = *compare(settled, fast, fast, far, BEYOND_SWING)?.midway();
+        Ok((midway.level, edge.direction, midway.spice))
+    }
+
     #[test]
     fn crossing_of_an_rc_edge_is_its_delay_plus_ln2_tau() {
         // 1 ns delay, tau 2 ns: 50% at 1 + 1.386 ns from OUT's 50% time
@@ -361,11 +459,11 @@ mod tests {
     fn ratio_of_a_late_model_just_past_its_bound() {
         // t_spice 2.386 ns allows 119.3 ps; the model is 110 ps and 130 ps late
         let spice = rc_run("far_1", 1e-9, 2e-9, true, true);
-        let inside = compare(&settled(&spice), &spice, &rc_run("far_1", 1.11e-9, 2e-9, true, true), "far_1").unwrap();
-        let outside = compare(&settled(&spice), &spice, &rc_run("far_1", 1.13e-9, 2e-9, true, true), "far_1").unwrap();
-        assert!(inside.ratio < 1.0 && outside.ratio > 1.0, "{} {}", inside.ratio, outside.ratio);
-        let early = compare(&settled(&spice), &spice, &rc_run("far_1", 0.87e-9, 2e-9, true, true), "far_1").unwrap();
-        assert!(early.ratio > 1.0 && early.model < early.spice);
+        let inside = compare(&settled(&spice), &spice, &rc_run("far_1", 1.11e-9, 2e-9, true, true), "far_1", BEYOND_SWING).unwrap();
+        let outside = compare(&settled(&spice), &spice, &rc_run("far_1", 1.13e-9, 2e-9, true, true), "far_1", BEYOND_SWING).unwrap();
+        assert!(inside.ratio() < 1.0 && outside.ratio() > 1.0, "{} {}", inside.ratio(), outside.ratio());
+        let early = compare(&settled(&spice), &spice, &rc_run("far_1", 0.87e-9, 2e-9, true, true), "far_1", BEYOND_SWING).unwrap();
+        assert!(early.ratio() > 1.0 && early.midway().model < early.midway().spice);
     }
 
     #[test]
@@ -373,8 +471,8 @@ mod tests {
         assert!(spice_crossing(&rc_run("far_1", 1e-9, 2e-9, true, false), &spice_fast(), "far_1").is_err(), "a final level of many values");
         let spice = rc_run("far_1", 1e-9, 2e-9, true, true);
         let stuck = rc_run("far_1", 1e-9, 2e-9, false, true);
-        assert!(compare(&settled(&spice), &spice, &stuck, "far_1").is_err(), "a falling model never crosses the rising threshold");
-        assert!(compare(&settled(&spice), &spice, &spice, "far_2").is_err(), "missing far-end vector");
+        assert!(compare(&settled(&spice), &spice, &stuck, "far_1", BEYOND_SWING).is_err(), "a falling model never crosses the rising threshold");
+        assert!(compare(&settled(&spice), &spice, &spice, "far_2", BEYOND_SWING).is_err(), "missing far-end vector");
     }
 
     fn spice_fast() -> Vectors {
@@ -432,5 +530,192 @@ mod tests {
         // a fast run that ends before the crossing, and a final level of two values, fail
         assert!(spice_crossing(&settled(&full), &cut(&full, 30), "far_1").is_err());
         assert!(spice_crossing(&cut(&full, 2), &fast, "far_1").is_err());
+    }
+
+    // ---------------------------------------------------------------------------
+    // Three thresholds
+    // ---------------------------------------------------------------------------
+
+    /// From OUT's 50% time to a share of an RC edge of 1 ns delay and 2 ns tau
+    fn rc_time(share: f64) -> f64 {
+        1e-9 - 2e-9 * (1.0 - share).ln()
+    }
+
+    fn near(value: f64, expected: f64, tolerance: f64) -> bool {
+        (value - expected).abs() <= tolerance
+    }
+
+    #[test]
+    fn vinl_and_vinh_inside_the_swing_add_two_crossings() {
+        // 0.8 V and 2.6 V lie at 20% and 80% of the swing from 0.2 V to 3.2 V
+        let rising = rc_run("far_1", 1e-9, 2e-9, true, true);
+        let c = compare(&settled(&rising), &rising, &rising, "far_1", (0.8, 2.6)).unwrap();
+        let names: Vec<Threshold> = c.timed.iter().map(|t| t.threshold).collect();
+        assert_eq!(names, [Threshold::Midway, Threshold::Vinl, Threshold::Vinh]);
+        assert!(c.skipped.is_empty());
+        for (timed, share) in c.timed.iter().zip([0.5, 0.2, 0.8]) {
+            assert!(near(timed.spice, rc_time(share), 1e-12), "{timed:?}");
+            assert!(timed.model == timed.spice && timed.ratio == 0.0);
+        }
+
+        // a falling edge passes Vinh at 20% and Vinl at 80% of its swing
+        let falling = rc_run("far_1", 1e-9, 2e-9, false, true);
+        let c = compare(&settled(&falling), &falling, &falling, "far_1", (0.8, 2.6)).unwrap();
+        assert_eq!((c.timed[1].threshold, c.timed[2].threshold), (Threshold::Vinl, Threshold::Vinh));
+        assert!(near(c.timed[1].spice, rc_time(0.8), 1e-12) && near(c.timed[2].spice, rc_time(0.2), 1e-12), "{c:?}");
+    }
+
+    #[test]
+    fn a_receiver_threshold_outside_the_swing_is_skipped() {
+        let spice = rc_run("far_1", 1e-9, 2e-9, true, true);
+        let above = compare(&settled(&spice), &spice, &spice, "far_1", (0.8, 3.5)).unwrap();
+        assert_eq!(above.timed.iter().map(|t| t.threshold).collect::<Vec<_>>(), [Threshold::Midway, Threshold::Vinl]);
+        assert_eq!(above.skipped, [(Threshold::Vinh, 3.5)]);
+
+        // the first sample itself is not crossed
+        let at_start = compare(&settled(&spice), &spice, &spice, "far_1", (0.2, 2.6)).unwrap();
+        assert_eq!(at_start.skipped, [(Threshold::Vinl, 0.2)]);
+        assert_eq!(at_start.timed.len(), 2);
+    }
+
+    /// A rising model from 0.2 V to 3.2 V that passes 0.8 V, 1.7 V and 2.6 V
+    /// at the RC edge's times plus the given errors, on a 1 ps grid.
+    fn shifted_model(errors: [f64; 3]) -> Vectors {
+        use crate::spice::session::Vector;
+        let at = |share: f64, error: f64| out_reference() + rc_time(share) + error;
+        let table = [
+            (0.0, 0.2),
+            (out_reference() + 0.5e-9, 0.2),
+            (at(0.2, errors[1]), 0.8),
+            (at(0.5, errors[0]), 1.7),
+            (at(0.8, errors[2]), 2.6),
+            (out_reference() + 10e-9, 3.2),
+            (16e-9, 3.2),
+        ];
+        let time: Vec<f64> = (0..=15_000).map(|k| k as f64 * 1e-12).collect();
+        let values = time.iter().map(|&t| crate::ibis::interp::pwl(&table, t).unwrap()).collect();
+        Vectors { vectors: vec![("time".into(), Vector::Real(time)), ("far_1".into(), Vector::Real(values))] }
+    }
+
+    #[test]
+    fn the_worst_threshold_sets_the_ratio() {
+        // ratios in midway, Vinl, Vinh order, some early and some late
+        let spice = rc_run("far_1", 1e-9, 2e-9, true, true);
+        for (ratios, worst) in [
+            ([1.4, -0.6, 0.9], Threshold::Midway),
+            ([0.6, -1.4, -0.9], Threshold::Vinl),
+            ([-0.9, 0.6, 1.4], Threshold::Vinh),
+        ] {
+            let errors = [0, 1, 2].map(|k| ratios[k] * 0.05 * rc_time([0.5, 0.2, 0.8][k]));
+            let c = compare(&settled(&spice), &spice, &shifted_model(errors), "far_1", (0.8, 2.6)).unwrap();
+            for (timed, ratio) in c.timed.iter().zip(ratios) {
+                assert!(near(timed.ratio, f64::abs(ratio), 0.02), "{timed:?} against {ratio}");
+            }
+            assert_eq!(c.worst().threshold, worst, "{c:?}");
+            assert!(near(c.ratio(), 1.4, 0.02), "{c:?}");
+        }
+    }
+
+    #[test]
+    fn a_model_without_vinl_or_vinh_fails() {
+        let text = include_str!("../../tests/cases/ibis/c_comp_corners.ibs");
+        let mut model = crate::ibis::parser::parse(text).unwrap().models[0].clone();
+        (model.vinl, model.vinh) = (None, Some(2.0));
+        assert!(format!("{:#}", receiver_levels(&model).unwrap_err()).contains("no Vinl"));
+        (model.vinl, model.vinh) = (Some(0.8), None);
+        assert!(format!("{:#}", receiver_levels(&model).unwrap_err()).contains("no Vinh"));
+        (model.vinl, model.vinh) = (Some(0.8), Some(2.0));
+        assert_eq!(receiver_levels(&model).unwrap(), (0.8, 2.0));
+    }
+
+    // ---------------------------------------------------------------------------
+    // Edge shape
+    // ---------------------------------------------------------------------------
+
+    #[test]
+    fn far_slew_ratio_of_slower_and_faster_rc_models() {
+        // 20 to 80% in 2 ln 4 ns allows 138.6 ps; the delay does not count
+        for rising in [true, false] {
+            let spice = rc_run("far_1", 1e-9, 2e-9, rising, true);
+            let ratio = |delay: f64, tau: f64| shape(&settled(&spice), &spice, &rc_run("far_1", delay, tau, rising, true), "far_1", 3.3).unwrap();
+            let same = ratio(1.3e-9, 2e-9);
+            assert!(near(same.spice_transition, 2e-9 * 4.0_f64.ln(), 1e-12), "{same:?}");
+            assert!(same.slew_ratio < 0.01, "{same:?}");
+            let (slower, faster) = (ratio(1e-9, 2.08e-9), ratio(1e-9, 1.92e-9));
+            assert!(near(slower.slew_ratio, 0.8, 0.01) && near(faster.slew_ratio, 0.8, 0.01), "{slower:?} {faster:?}");
+            assert!(slower.model_transition > slower.spice_transition && faster.model_transition < faster.spice_transition);
+            assert!(ratio(1e-9, 2.12e-9).slew_ratio > 1.0 && ratio(1e-9, 1.88e-9).slew_ratio > 1.0);
+        }
+    }
+
+    /// An edge from 0.2 V to 3.2 V that peaks `peak` beyond 3.2 V at 2 ns
+    /// from OUT's 50% time and settles at 3 ns, or its mirror.
+    fn overshooting_run(peak: f64, rising: bool) -> Vectors {
+        use crate::spice::session::Vector;
+        let table = [
+            (0.0, 0.0),
+            (out_reference() + 1e-9, 0.0),
+            (out_reference() + 2e-9, 1.0 + peak / 3.0),
+            (out_reference() + 3e-9, 1.0),
+            (201e-9, 1.0),
+        ];
+        let time: Vec<f64> = (0..=4000).map(|k| k as f64 * 50e-12).collect();
+        let values = time
+            .iter()
+            .map(|&t| {
+                let x = crate::ibis::interp::pwl(&table, t).unwrap();
+                if rising { 0.2 + 3.0 * x } else { 3.2 - 3.0 * x }
+            })
+            .collect();
+        Vectors { vectors: vec![("time".into(), Vector::Real(time)), ("far_1".into(), Vector::Real(values))] }
+    }
+
+    #[test]
+    fn overshoot_error_of_more_and_less_overshoot() {
+        // 0.2 V apart on a Vio of 3.3 V
+        for rising in [true, false] {
+            let run = |peak: f64| overshooting_run(peak, rising);
+            let error = |spice: &Vectors, model: &Vectors| shape(&settled(spice), spice, model, "far_1", 3.3).unwrap();
+            let more = error(&run(0.3), &run(0.5));
+            assert!(near(more.spice_overshoot, 0.3, 1e-9) && near(more.model_overshoot, 0.5, 1e-9), "{more:?}");
+            let less = error(&run(0.3), &run(0.1));
+            let reverse = error(&run(0.5), &run(0.3));
+            for shape in [more, less, reverse] {
+                assert!(near(shape.overshoot_error_pct, 0.2 / 3.3 * 100.0, 1e-6), "{shape:?}");
+            }
+
+            // an RC edge does not overshoot
+            let rc = rc_run("far_1", 1e-9, 2e-9, rising, true);
+            let flat = error(&rc, &run(0.3));
+            assert_eq!(flat.spice_overshoot, 0.0);
+            assert!(near(flat.overshoot_error_pct, 0.3 / 3.3 * 100.0, 1e-6), "{flat:?}");
+        }
+    }
+
+    #[test]
+    fn a_garbled_model_run_fails() {
+        use crate::spice::session::Vector;
+        let spice = rc_run("far_1", 1e-9, 2e-9, true, true);
+        let garble = |change: &dyn Fn(&mut Vec<f64>, &mut Vec<f64>)| {
+            let mut model = rc_run("far_1", 1e-9, 2e-9, true, true);
+            let [(_, Vector::Real(time)), (_, Vector::Real(values))] = model.vectors.as_mut_slice() else { unreachable!() };
+            change(time, values);
+            model
+        };
+        let not_a_number = garble(&|_, values| values[2000] = f64::NAN);
+        let empty = garble(&|time, values| {
+            time.clear();
+            values.clear();
+        });
+        let backwards = garble(&|time, _| time.swap(10, 11));
+        for model in [not_a_number, empty, backwards] {
+            assert!(compare(&settled(&spice), &spice, &model, "far_1", (0.8, 2.6)).is_err());
+            assert!(shape(&settled(&spice), &spice, &model, "far_1", 3.3).is_err());
+        }
+
+        // and a garbled transistor run
+        let empty_fast = cut(&spice, 0);
+        assert!(compare(&settled(&spice), &empty_fast, &spice, "far_1", (0.8, 2.6)).is_err());
+        assert!(shape(&settled(&spice), &empty_fast, &spice, "far_1", 3.3).is_err());
     }
 }

@@ -606,6 +606,19 @@ impl Played<'_> {
     }
 }
 
+fn print_crossing(item: &str, measured: &timing::Crossing) {
+    for timed in &measured.timed {
+        eprintln!(
+            "verify: crossing {item} at {} {:.3} V: transistor {:.1} ps, model {:.1} ps, ratio {:.3}",
+            timed.threshold.name(),
+            timed.level,
+            timed.spice * 1e12,
+            timed.model * 1e12,
+            timed.ratio
+        );
+    }
+}
+
 fn describe_view(point: &OperatingPoint) -> String {
     format!("at {} C, VCCD {:.2} V, VDDIO {:.2} V", point.temperature, point.vccd, point.vddio)
 }
@@ -700,6 +713,7 @@ pub fn verify(options: &Options) -> Result<()> {
     for p in &played {
         for model in &p.given.file.models {
             let c_comp = ccomp_of(model, &corner.name)?;
+            timing::receiver_levels(model).with_context(|| format!("{}", p.given.path.display()))?;
             let runs = runs_of(&model.name)?;
             let behavioural =
                 timing::behavioural_jobs(&options.root, &net_file, &p.given.stem, model, p.column, &corner, c_comp, &load, runs, &cache)?;
@@ -819,10 +833,13 @@ pub fn verify(options: &Options) -> Result<()> {
     // crossing times on the nets
     let mut ratios = Vec::new();
     let mut ramp_ratios = Vec::new();
+    let mut slew_ratios = Vec::new();
+    let mut overshoot_errors = Vec::new();
     let mut errors_ps = Vec::new();
     for p in &played {
         let stem = &p.given.stem;
         for model in &p.given.file.models {
+            let receiver = timing::receiver_levels(model)?;
             let spice = result(&nets_job(&corner.name))?;
             for run in runs_of(&model.name)? {
                 let label = timing::label_of(model, run);
@@ -830,20 +847,37 @@ pub fn verify(options: &Options) -> Result<()> {
                 let spice_settled = spice.by_label(&timing::final_label(&label))?;
                 let spice_fast = spice.by_label(&label)?;
                 let waveform = result(&timing::behavioural_result_name(&corner.name, stem, model, run, "waveform"))?.by_label(&label)?;
-                let c = timing::compare(&spice_settled, &spice_fast, &waveform, &run.far).with_context(|| format!("{item} at {}", corner.name))?;
-                eprintln!(
-                    "verify: crossing {item}: transistor {:.1} ps, model {:.1} ps, ratio {:.3}",
-                    c.spice * 1e12,
-                    c.model * 1e12,
-                    c.ratio
-                );
-                ratios.push((item.clone(), c.ratio));
-                errors_ps.push((item.clone(), (c.model - c.spice) * 1e12));
+                let c = timing::compare(&spice_settled, &spice_fast, &waveform, &run.far, receiver)
+                    .with_context(|| format!("{item} at {}", corner.name))?;
+                print_crossing(&item, &c);
+                for (threshold, level) in &c.skipped {
+                    eprintln!("verify: crossing {item} at {} {level:.3} V: skipped, outside the transistor's swing", threshold.name());
+                }
+                ratios.push((item.clone(), c.ratio()));
+                errors_ps.push((item.clone(), (c.midway().model - c.midway().spice) * 1e12));
                 if model.model_type != ModelType::Input {
                     let ramp = result(&timing::behavioural_result_name(&corner.name, stem, model, run, "ramp"))?.by_label(&label)?;
-                    let r = timing::compare(&spice_settled, &spice_fast, &ramp, &run.far).with_context(|| format!("{item} [Ramp] only"))?;
-                    eprintln!("verify: crossing {item} [Ramp] only: model {:.1} ps, ratio {:.3}", r.model * 1e12, r.ratio);
-                    ramp_ratios.push((item, r.ratio));
+                    let r = timing::compare(&spice_settled, &spice_fast, &ramp, &run.far, receiver).with_context(|| format!("{item} [Ramp] only"))?;
+                    print_crossing(&format!("{item} [Ramp] only"), &r);
+                    ramp_ratios.push((item.clone(), r.ratio()));
+
+                    // far-end edge shape
+                    let s = timing::shape(&spice_settled, &spice_fast, &waveform, &run.far, corner.vio)
+                        .with_context(|| format!("{item} at {}", corner.name))?;
+                    eprintln!(
+                        "verify: far-end 20 to 80% {item}: transistor {:.1} ps, model {:.1} ps, ratio {:.3}",
+                        s.spice_transition * 1e12,
+                        s.model_transition * 1e12,
+                        s.slew_ratio
+                    );
+                    eprintln!(
+                        "verify: overshoot {item}: transistor {:.1} mV, model {:.1} mV, error {:.3}% of Vio",
+                        s.spice_overshoot * 1e3,
+                        s.model_overshoot * 1e3,
+                        s.overshoot_error_pct
+                    );
+                    slew_ratios.push((item.clone(), s.slew_ratio));
+                    overshoot_errors.push((item, s.overshoot_error_pct));
                 }
             }
         }
@@ -851,7 +885,7 @@ pub fn verify(options: &Options) -> Result<()> {
     for (item, rows) in &patched {
         eprintln!("verify: {item}: {rows} rows of Ku and Kd taken from their neighbours");
     }
-    eprintln!("verify: crossing errors at {} (model minus transistor, ps):\n{}", corner.name, crossing::histogram(&errors_ps, 8)?);
+    eprintln!("verify: midway crossing errors at {} (model minus transistor, ps):\n{}", corner.name, crossing::histogram(&errors_ps, 8)?);
 
     // the kit's timing tables
     let kit_medians = match (&kit_bench, &kit_reason) {
@@ -864,6 +898,7 @@ pub fn verify(options: &Options) -> Result<()> {
     };
 
     let inputs_only = played.iter().flat_map(|p| &p.given.file.models).all(|m| m.model_type == ModelType::Input);
+    let output_figures = ["ramp_crossing_ratio", "far_slew_ratio", "overshoot_error_pct"];
     for (label, values) in [
         ("iv_error_pct", &iv),
         ("iv_local_error_pct", &local),
@@ -871,11 +906,13 @@ pub fn verify(options: &Options) -> Result<()> {
         ("kit_ccomp_error_pct", &kit_error),
         ("crossing_ratio", &ratios),
         ("ramp_crossing_ratio", &ramp_ratios),
+        ("far_slew_ratio", &slew_ratios),
+        ("overshoot_error_pct", &overshoot_errors),
         (kit_loads::FIGURE, &kit_medians),
     ] {
-        // files of input models alone have no [Ramp] to play back; the figure bounds nothing
-        if label == "ramp_crossing_ratio" && values.is_empty() && inputs_only {
-            eprintln!("verify: ramp_crossing_ratio is not printed: the files played back hold no output model");
+        // files of input models alone have no [Ramp] and no driver edge to play back; the figures bound nothing
+        if output_figures.contains(&label) && values.is_empty() && inputs_only {
+            eprintln!("verify: {label} is not printed: the files played back hold no output model");
             continue;
         }
         if label == "kit_ccomp_error_pct" && matches!(comparison, KitComparison::NotCompared(_)) {
