@@ -44,6 +44,9 @@ enum Verb {
         kit: PathBuf,
         #[arg(long, default_value = "config/package.toml")]
         package: PathBuf,
+        /// Playback nets, which no extra waveform fixture may come near
+        #[arg(long, default_value = "config/nets.toml")]
+        nets: PathBuf,
         /// Worker processes: a count, or all for one a core
         #[arg(long, default_value = "all", value_parser = parse_jobs)]
         jobs: usize,
@@ -150,7 +153,7 @@ fn parse_jobs(text: &str) -> Result<usize, String> {
 fn run(cli: Cli) -> Result<()> {
     let root = std::env::current_dir()?;
     match cli.command {
-        Verb::Characterise { config, spec, kit, package, jobs, out_of_bin } => {
+        Verb::Characterise { config, spec, kit, package, nets, jobs, out_of_bin } => {
             let run_label = format!("oblique-trace characterise --config {}", config.display());
             flow::characterise(&flow::Options {
                 root,
@@ -158,6 +161,7 @@ fn run(cli: Cli) -> Result<()> {
                 spec,
                 kit,
                 package,
+                nets,
                 workers: jobs,
                 out_of_bin: match out_of_bin {
                     OutOfBinChoice::Substitute => OutOfBin::Substitute,
@@ -178,6 +182,7 @@ fn run(cli: Cli) -> Result<()> {
                 config,
                 spec,
                 package: PathBuf::from("config/package.toml"),
+                nets: PathBuf::from("config/nets.toml"),
                 kit: kit.clone(),
                 workers: 1,
                 out_of_bin: OutOfBin::Substitute,

@@ -7,6 +7,7 @@ use std::path::{Path, PathBuf};
 
 use anyhow::{Context, Result, anyhow, bail};
 
+use super::fixtures::{self, Fixture};
 use super::{ccomp, decimate, iv, thresholds, waveform};
 use crate::config::{FileColumns, Kit, PackageValues, RunConfig, portable};
 use crate::ibis::interp::pwl;
@@ -20,6 +21,7 @@ use crate::pad::corners::{self, Corner, ModelLine};
 use crate::pad::extract::extract as extract_layout;
 use crate::pad::modes::{self, Mode};
 use crate::pad::netlist::{self, Change, OutOfBin};
+use crate::playback::nets::NetsFile;
 use crate::pad::window::{self, DEFAULT_OPTIONS, DIE_ESTIMATE, DRIVER_ESTIMATE, TIGHT_OPTIONS};
 use crate::spice::job::Job;
 use crate::spice::session::Point;
@@ -45,6 +47,18 @@ pub const DECIMATION_FLOOR_SHARE: f64 = 0.01;
 pub const MAX_IV_ROWS: usize = 100;
 pub const RREF: f64 = 50.0;
 pub const R_FIXTURE: f64 = 50.0;
+
+/// Waveform fixtures of an output model by name. The ground and Vio pair
+/// comes first, so a simulator that reads two waveforms an edge takes the
+/// customary pair. The two mid-rail fixtures hold the pad where a mid-rail
+/// termination holds it after the pull-up has turned off, which the pair
+/// does not sample (method section 5.1).
+pub const FIXTURES: [(&str, Fixture); 4] = [
+    ("gnd",    Fixture { r_fixture: R_FIXTURE, v_share: 0.0 }),
+    ("vio",    Fixture { r_fixture: R_FIXTURE, v_share: 1.0 }),
+    ("mid25",  Fixture { r_fixture: 25.0,      v_share: 0.5 }),
+    ("mid100", Fixture { r_fixture: 100.0,     v_share: 0.5 }),
+];
 pub const LOCAL_WINDOW: f64 = 1.0;
 
 // ---------------------------------------------------------------------------
@@ -57,6 +71,7 @@ pub struct Options {
     pub spec: PathBuf,
     pub kit: PathBuf,
     pub package: PathBuf,
+    pub nets: PathBuf,
     pub workers: usize,
     pub out_of_bin: OutOfBin,
     pub run_label: String,
@@ -163,14 +178,15 @@ fn edge_label(rising: bool) -> &'static str {
     if rising { "rise" } else { "fall" }
 }
 
-/// One edge of a mode into the two fixtures at the die pad.
+/// One edge of a mode into every fixture at the die pad.
 pub fn edge_points(root: &Path, mode: &Mode, corner: &Corner, rising: bool) -> Result<Vec<Point>> {
-    let parallel = DRIVER_ESTIMATE * R_FIXTURE / (DRIVER_ESTIMATE + R_FIXTURE);
-    let full = window::window(parallel * DIE_ESTIMATE, 0.0)?;
-    window::check_steps(full)?;
     let edge = edge_label(rising);
     let mut points = Vec::new();
-    for (fixture, v_fixture) in [("gnd", 0.0), ("vio", corner.vio)] {
+    for (fixture, Fixture { r_fixture, v_share }) in FIXTURES {
+        let parallel = DRIVER_ESTIMATE * r_fixture / (DRIVER_ESTIMATE + r_fixture);
+        let full = window::window(parallel * DIE_ESTIMATE, 0.0)?;
+        window::check_steps(full)?;
+        let v_fixture = v_share * corner.vio;
         // the full window for the tail, and the fast part at a uniform step
         for (suffix, window, steps, options) in [
             ("", full, (OUTPUT_STEP, TAIL_STEP), TIGHT_OPTIONS),
@@ -182,7 +198,7 @@ pub fn edge_points(root: &Path, mode: &Mode, corner: &Corner, rising: bool) -> R
                 corner,
                 &format!("{edge}_{fixture}{suffix}"),
                 rising,
-                vec![format!("alter rfix = {R_FIXTURE:e}"), format!("alter vfix dc={v_fixture}"), options.to_string()],
+                vec![format!("alter rfix = {r_fixture:e}"), format!("alter vfix dc={v_fixture}"), options.to_string()],
                 vec!["v(out)".into(), "v(pad)".into()],
                 window,
                 steps,
@@ -196,12 +212,11 @@ pub fn edge_points(root: &Path, mode: &Mode, corner: &Corner, rising: bool) -> R
 // Extraction of one mode at one corner
 // ---------------------------------------------------------------------------
 
-/// The four edge runs of one corner at the die pad, and its [Ramp].
+/// The edge runs of one corner at the die pad, one a fixture in the order
+/// of FIXTURES, and its [Ramp].
 pub struct Edges {
-    pub rise_gnd: EdgeRun,
-    pub rise_vio: EdgeRun,
-    pub fall_gnd: EdgeRun,
-    pub fall_vio: EdgeRun,
+    pub rising: Vec<EdgeRun>,
+    pub falling: Vec<EdgeRun>,
     pub ramp_rising: (f64, f64),
     pub ramp_falling: (f64, f64),
 }
@@ -236,31 +251,29 @@ pub type EdgeRun = (Vec<f64>, Vec<f64>, f64);
 /// and falling runs.
 pub fn extract_edges(rise: &JobResult, fall: &JobResult, mode: &Mode) -> Result<Edges> {
     let name = mode.name;
-    let rise_gnd = edge_run(rise, &format!("{name}/rise_gnd"))?;
-    let rise_vio = edge_run(rise, &format!("{name}/rise_vio"))?;
-    let fall_gnd = edge_run(fall, &format!("{name}/fall_gnd"))?;
-    let fall_vio = edge_run(fall, &format!("{name}/fall_vio"))?;
+    let runs = |result: &JobResult, edge: &str| -> Result<Vec<EdgeRun>> {
+        FIXTURES.iter().map(|(fixture, _)| edge_run(result, &format!("{name}/{edge}_{fixture}"))).collect()
+    };
+    let rising = runs(rise, "rise")?;
+    let falling = runs(fall, "fall")?;
 
     // [Ramp]: rising into R_load to ground, falling into R_load to Vio
-    let ramp_rising = waveform::ramp(&rise_gnd.0, &rise_gnd.1).with_context(|| format!("rising [Ramp] of {name}"))?;
-    let ramp_falling = waveform::ramp(&fall_vio.0, &fall_vio.1).with_context(|| format!("falling [Ramp] of {name}"))?;
-    Ok(Edges { rise_gnd, rise_vio, fall_gnd, fall_vio, ramp_rising, ramp_falling })
+    let (ground, vio) = (0, 1);
+    let ramp_rising = waveform::ramp(&rising[ground].0, &rising[ground].1).with_context(|| format!("rising [Ramp] of {name}"))?;
+    let ramp_falling = waveform::ramp(&falling[vio].0, &falling[vio].1).with_context(|| format!("falling [Ramp] of {name}"))?;
+    Ok(Edges { rising, falling, ramp_rising, ramp_falling })
 }
 
-/// The waveforms of one edge into both fixtures, every column on one
+/// The waveforms of one edge into every fixture, every column on one
 /// decimated time column.
-fn edge_waveforms(columns: &Columns, edges: [Option<&Edges>; 3], rising: bool) -> Result<(Waveform, Waveform)> {
+fn edge_waveforms(columns: &Columns, edges: [Option<&Edges>; 3], rising: bool) -> Result<Vec<Waveform>> {
     let mut runs: Vec<(&[f64], &[f64], f64)> = Vec::new();
     let mut present = Vec::new();
-    for fixture in 0..2 {
+    for fixture in 0..FIXTURES.len() {
         for (k, e) in edges.iter().enumerate() {
             let Some(e) = e else { continue };
-            let run = match (rising, fixture) {
-                (true, 0) => &e.rise_gnd,
-                (true, _) => &e.rise_vio,
-                (false, 0) => &e.fall_gnd,
-                (false, _) => &e.fall_vio,
-            };
+            let list = if rising { &e.rising } else { &e.falling };
+            let run = list.get(fixture).ok_or_else(|| anyhow!("the {} column has no run into fixture {}", Column::ALL[k].name(), FIXTURES[fixture].0))?;
             runs.push((&run.0, &run.1, run.2));
             present.push((fixture, k));
         }
@@ -281,10 +294,11 @@ fn edge_waveforms(columns: &Columns, edges: [Option<&Edges>; 3], rising: bool) -
                 }
             }
         }
-        let level = |c: Option<&Corner>| c.map(|c| if fixture == 0 { 0.0 } else { c.vio });
+        let Fixture { r_fixture, v_share } = FIXTURES[fixture].1;
+        let level = |c: Option<&Corner>| c.map(|c| v_share * c.vio);
         Waveform {
-            r_fixture: R_FIXTURE,
-            v_fixture: if fixture == 0 { 0.0 } else { typ.vio },
+            r_fixture,
+            v_fixture: v_share * typ.vio,
             v_fixture_min: level(columns.corners[1]),
             v_fixture_max: level(columns.corners[2]),
             l_fixture: None,
@@ -292,7 +306,7 @@ fn edge_waveforms(columns: &Columns, edges: [Option<&Edges>; 3], rising: bool) -
             rows,
         }
     };
-    Ok((waveform(0), waveform(1)))
+    Ok((0..FIXTURES.len()).map(waveform).collect())
 }
 
 /// The pad and IN over the falling part of the pad ramp, from Vio to 0 V.
@@ -537,14 +551,14 @@ fn build_model(mode: &Mode, columns: &Columns, extracted: [Option<&Extracted>; 3
                 edges[k] = Some(e.edges.as_ref().ok_or_else(|| anyhow!("mode {} has no waveforms in the {} column", mode.name, Column::ALL[k].name()))?);
             }
         }
-        let (rise_gnd, rise_vio) = edge_waveforms(columns, edges, true).context("[Rising Waveform]")?;
-        let (fall_gnd, fall_vio) = edge_waveforms(columns, edges, false).context("[Falling Waveform]")?;
+        let rising = edge_waveforms(columns, edges, true).context("[Rising Waveform]")?;
+        let falling = edge_waveforms(columns, edges, false).context("[Falling Waveform]")?;
         let ramp = Ramp {
             dv_r: edges.map(|e| e.map(|e| e.ramp_rising)),
             dv_f: edges.map(|e| e.map(|e| e.ramp_falling)),
             r_load: R_FIXTURE,
         };
-        (Some(ramp), vec![rise_gnd, rise_vio], vec![fall_gnd, fall_vio])
+        (Some(ramp), rising, falling)
     };
 
     // [Model Spec]: each column at its own corner
@@ -653,6 +667,9 @@ pub fn characterise(options: &Options) -> Result<Vec<PathBuf>> {
             bail!("mode {}: only I/O models with both driven sides and input models are built so far", mode.name);
         }
     }
+    let nets = NetsFile::read(&options.root.join(&options.nets))?;
+    let fixture_list: Vec<Fixture> = FIXTURES.iter().map(|(_, fixture)| *fixture).collect();
+    fixtures::check(&fixture_list, &nets).with_context(|| format!("the waveform fixtures against {}", options.nets.display()))?;
 
     // corners named by the files
     let mut needed: Vec<String> = Vec::new();
@@ -888,6 +905,24 @@ fn column_notes(columns: &Columns, lowest_temperature: f64) -> Vec<String> {
     notes
 }
 
+/// The notes that name the fixtures of each edge and the pair that a
+/// simulator which reads two waveforms should take.
+fn fixture_notes() -> Vec<String> {
+    let list: Vec<String> = FIXTURES
+        .iter()
+        .map(|(_, f)| format!("{} ohm to {}", f.r_fixture, match f.v_share {
+            0.0 => "ground".to_string(),
+            1.0 => "Vio".to_string(),
+            share => format!("{share} Vio"),
+        }))
+        .collect();
+    vec![
+        format!("Each edge of an output model has {} waveforms at the die pad, in this order: {}.", FIXTURES.len(), list.join(", ")),
+        "The oblique-trace playback solves Ku and Kd over all of them by least squares weighted by R_fixture.".into(),
+        "A simulator that reads two waveforms an edge should take the first two, into 50 ohm to ground and to Vio.".into(),
+    ]
+}
+
 /// The date of the characterisation run for [Date]; a run without one fails.
 fn today() -> Result<String> {
     let output = std::process::Command::new("date")
@@ -942,6 +977,7 @@ fn build_file(
     notes.push("Every node is tied to ground through 1e12 ohm (rshunt), so that every node has a DC path.".into());
     notes.push("The measured effects of the preparation are given in the oblique-trace method, section 2.2.".into());
     notes.extend(left_out.iter().cloned());
+    notes.extend(fixture_notes());
     notes.extend(column_notes(columns, kit.lowest_temperature));
     let mut pins = vec![Pin { name: "PAD".into(), signal: "PAD".into(), model: first.name.clone() }];
     pins.push(Pin { name: "VDDIO".into(), signal: "VDDIO".into(), model: "POWER".into() });

@@ -423,7 +423,7 @@ mod tests {
     #[test]
     fn net_choices() {
         let f = file();
-        assert_eq!(f.select("ci", false).unwrap().iter().map(|n| n.name.as_str()).collect::<Vec<_>>(), ["series_10cm"]);
+        assert_eq!(f.select("ci", false).unwrap().iter().map(|n| n.name.as_str()).collect::<Vec<_>>(), ["series_10cm", "mid_term"]);
         assert_eq!(f.select("all", false).unwrap().len(), 5);
         assert!(f.select("ci", true).unwrap().is_empty(), "the CI sample plays the input model back on no net");
         assert_eq!(f.select("all", true).unwrap()[0].name, "series_10cm");

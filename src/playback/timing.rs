@@ -150,11 +150,14 @@ pub fn behavioural_points(root: &Path, file: &NetsFile, name: &str, input: bool,
 }
 
 /// Behavioural jobs of one model of a file: for an output, one deck an
-/// edge for the waveform model and one for the [Ramp]-only model; for an
-/// input, one. The file's stem keeps the job names of two files apart.
+/// edge for the waveform model, one for the [Ramp]-only model and, where
+/// the edge has more than two waveforms, one for its first two alone; for
+/// an input, one. The file's stem keeps the job names of two files apart.
 pub struct Behavioural {
     pub jobs: Vec<Job>,
     pub patched_rows: usize,
+    /// V: largest RMS over the fixtures of R_fixture times the misfit of Ku and Kd
+    pub largest_misfit: f64,
 }
 
 #[allow(clippy::too_many_arguments)]
@@ -173,6 +176,7 @@ pub fn behavioural_jobs(
     let input = model.model_type == ModelType::Input;
     let mut jobs = Vec::new();
     let mut patched_rows = 0;
+    let mut largest_misfit: f64 = 0.0;
     let job = |kind: &str, deck: String, points: Vec<Point>| Job {
         name: format!("playback_{}_{stem}_{}_{kind}", corner.name, model.name),
         corner: corner.name.clone(),
@@ -184,20 +188,32 @@ pub fn behavioural_jobs(
     if input {
         let deck = driver::input_deck(root, model, col, corner.vio, c_comp, load)?;
         jobs.push(job("input", deck, behavioural_points(root, file, &model.name, true, runs, corner.vio)?));
-        return Ok(Behavioural { jobs, patched_rows });
+        return Ok(Behavioural { jobs, patched_rows, largest_misfit });
     }
     for rising in [true, false] {
         let edge_runs: Vec<Run> = runs.iter().filter(|r| r.rising == rising).cloned().collect();
         let waveform = driver::from_waveforms(model, col, corner.vio, c_comp, rising)?;
         patched_rows += waveform.patched_rows;
+        largest_misfit = largest_misfit.max(waveform.largest_misfit);
         let ramp = driver::from_ramp(model, col, rising)?;
-        for (kind, coefficients) in [("waveform", &waveform), ("ramp", &ramp)] {
+        let mut kinds = vec![("waveform", waveform), ("ramp", ramp)];
+        if has_pair(model, rising) {
+            kinds.push(("pair", driver::from_pair(model, col, corner.vio, c_comp, rising)?));
+        }
+        for (kind, coefficients) in &kinds {
             let deck = driver::driver_deck(root, model, col, corner.vio, c_comp, coefficients, out_reference(), load)?;
             let name = format!("{}_{kind}", edge_name(rising));
             jobs.push(job(&name, deck, behavioural_points(root, file, &model.name, false, &edge_runs, corner.vio)?));
         }
     }
-    Ok(Behavioural { jobs, patched_rows })
+    Ok(Behavioural { jobs, patched_rows, largest_misfit })
+}
+
+/// An edge with more waveforms than the ground and Vio pair, whose pair
+/// is also played back alone
+pub fn has_pair(model: &Model, rising: bool) -> bool {
+    let list = if rising { &model.rising_waveforms } else { &model.falling_waveforms };
+    list.len() > 2
 }
 
 // ---------------------------------------------------------------------------

@@ -717,7 +717,7 @@ pub fn verify(options: &Options) -> Result<()> {
             let runs = runs_of(&model.name)?;
             let behavioural =
                 timing::behavioural_jobs(&options.root, &net_file, &p.given.stem, model, p.column, &corner, c_comp, &load, runs, &cache)?;
-            patched.push((p.item(&model.name), behavioural.patched_rows));
+            patched.push((p.item(&model.name), behavioural.patched_rows, behavioural.largest_misfit));
             jobs.extend(behavioural.jobs);
         }
     }
@@ -833,6 +833,7 @@ pub fn verify(options: &Options) -> Result<()> {
     // crossing times on the nets
     let mut ratios = Vec::new();
     let mut ramp_ratios = Vec::new();
+    let mut pair_ratios = Vec::new();
     let mut slew_ratios = Vec::new();
     let mut overshoot_errors = Vec::new();
     let mut errors_ps = Vec::new();
@@ -860,6 +861,13 @@ pub fn verify(options: &Options) -> Result<()> {
                     let r = timing::compare(&spice_settled, &spice_fast, &ramp, &run.far, receiver).with_context(|| format!("{item} [Ramp] only"))?;
                     print_crossing(&format!("{item} [Ramp] only"), &r);
                     ramp_ratios.push((item.clone(), r.ratio()));
+                    if timing::has_pair(model, run.rising) {
+                        let pair = result(&timing::behavioural_result_name(&corner.name, stem, model, run, "pair"))?.by_label(&label)?;
+                        let r = timing::compare(&spice_settled, &spice_fast, &pair, &run.far, receiver)
+                            .with_context(|| format!("{item} ground and Vio pair"))?;
+                        print_crossing(&format!("{item} ground and Vio pair"), &r);
+                        pair_ratios.push((item.clone(), r.ratio()));
+                    }
 
                     // far-end edge shape
                     let s = timing::shape(&spice_settled, &spice_fast, &waveform, &run.far, corner.vio)
@@ -882,8 +890,8 @@ pub fn verify(options: &Options) -> Result<()> {
             }
         }
     }
-    for (item, rows) in &patched {
-        eprintln!("verify: {item}: {rows} rows of Ku and Kd taken from their neighbours");
+    for (item, rows, misfit) in &patched {
+        eprintln!("verify: {item}: {rows} rows of Ku and Kd taken from their neighbours, largest misfit over the fixtures {:.1} mV", misfit * 1e3);
     }
     eprintln!("verify: midway crossing errors at {} (model minus transistor, ps):\n{}", corner.name, crossing::histogram(&errors_ps, 8)?);
 
@@ -906,6 +914,7 @@ pub fn verify(options: &Options) -> Result<()> {
         ("kit_ccomp_error_pct", &kit_error),
         ("crossing_ratio", &ratios),
         ("ramp_crossing_ratio", &ramp_ratios),
+        ("pair_crossing_ratio", &pair_ratios),
         ("far_slew_ratio", &slew_ratios),
         ("overshoot_error_pct", &overshoot_errors),
         (kit_loads::FIGURE, &kit_medians),
@@ -913,6 +922,10 @@ pub fn verify(options: &Options) -> Result<()> {
         // files of input models alone have no [Ramp] and no driver edge to play back; the figures bound nothing
         if output_figures.contains(&label) && values.is_empty() && inputs_only {
             eprintln!("verify: {label} is not printed: the files played back hold no output model");
+            continue;
+        }
+        if label == "pair_crossing_ratio" && values.is_empty() {
+            eprintln!("verify: pair_crossing_ratio is not printed: no model played back has more than two waveforms an edge");
             continue;
         }
         if label == "kit_ccomp_error_pct" && matches!(comparison, KitComparison::NotCompared(_)) {
