@@ -3,7 +3,7 @@ Design review findings
 
 The table below holds the findings of the design review of the architecture
 (R1 to R12), the cases of the second review of the plan that held for it
-(S1 to S5), the findings of its second round that this release covers (R13 to R15), and the findings of the project's own runs (F1 to F15). Each row gives the failing case, its severity, the fix or the
+(S1 to S5), the findings of its second round that this release covers (R13 to R17), and the findings of the project's own runs (F1 to F15). Each row gives the failing case, its severity, the fix or the
 reason for none, and the test or run that covers it. A part that is not built
 yet is named as such and stands on ``signoff/pending``.
 
@@ -33,8 +33,8 @@ yet is named as such and stands on ``signoff/pending``.
        ``playback`` bench at every corner in CI (kit_ccomp_error_pct
        printed); ``tests/junction_cap.rs`` (one drain's junction against the
        kit's model parameters); the kit point of ``oblique-trace pad`` at tt
-       (method section 2.4). kit_median_error_pct is not built yet
-       (``brief:kit_timing_tables``).
+       (method section 2.4); kit_median_error_pct at tt and ss in the
+       ``playback`` bench (method section 7.4).
    * - R2
      - Vio-referenced tables of a fixed pad sweep have no common voltage
        column over the corners.
@@ -170,6 +170,42 @@ yet is named as such and stands on ``signoff/pending``.
        disable tables out with that reason.
      - Not built yet: the pending rows of both modes. The reader's unit test
        that DM = 100 of the kit's tt view has no combinational arc.
+   * - R16
+     - The mid_term threshold sits on the shelf that the fixtures are meant
+       to fit. Into 50 ohm to Vio/2 the pad holds near 1.5 V while both
+       sides are off, beside the midway threshold, so a small error of the
+       shelf moves the crossing by the whole shelf.
+     - medium
+     - A study on the extraction (method section 5.1) found the shelf placed
+       within 9 mV by the ground and Vio pair, and the miss in the descent
+       after it: the staged pull-down has another I-V shape than
+       [Pulldown] scaled by one number, and the pair samples it at one pad
+       voltage. Two fixtures at Vio/2 (25 and 100 ohm, a factor of two from
+       mid_term) are written after the pair, and Ku and Kd are fitted by
+       least squares weighted by R_fixture over all four. Every extra
+       fixture must differ from every net by a factor of two in R or Vio/4
+       in V. Crossings are also timed at the file's Vinl and Vinh, and the
+       worst is taken. The pair is played back alone as
+       pair_crossing_ratio, and the [Notes] name it for a simulator that
+       reads two waveforms.
+     - crossing_ratio (three thresholds) and pair_crossing_ratio on mid_term
+       at every corner in CI and in ``make models``
+       (``reports/extraction.md``); the ``fixtures``, ``kukd`` and
+       ``crossing`` unit tests.
+   * - R17
+     - Resistive models may not fit their clamp tables in 100 rows.
+     - medium
+     - Not changed, as the review states: the floor of each model's bound
+       is that of its own driver. The decimation keeps the fewest rows that
+       meet the bound for all three columns at once (a shortest path over
+       the swept points), so a model is left out only when no choice of
+       rows can hold it, and it is listed with the rows it needs.
+     - ``decimate`` unit tests (the minimum where the forward pass takes one
+       row more); ``tests/row_counts.rs`` (every table of gpio_strong and
+       gpio_input in both committed files within 100 rows, and never more
+       rows than the forward pass). The resistive modes are not built yet
+       (``brief:mode_weak``, ``brief:mode_pullup``,
+       ``brief:mode_pulldown``), so their row counts are not measured.
    * - S1
      - Open-drain and open-source models get a timing load at Vmeas, which
        they never cross.

@@ -4,7 +4,7 @@ oblique-trace characterises the sky130 GPIO pad `sky130_fd_io__top_gpiov2` from 
 
 ## 1 Design
 
-The characteriser extracts the kit's Magic layout of the pad with junction areas and wiring capacitance and no wiring resistance (`decks/extract_c.tcl`, kit configuration `config/kit.toml`), because the kit's own timing tables agree with that netlist and not with the schematic. It prepares the netlist, loads it once per corner in a worker process for the sweeps and ramps of every mode, and once more for the waveforms, sweeps it with `alter` and analysis commands, and stores every simulated vector in a content-addressed cache under `build/cache/`. The vectors are turned into I-V tables, C_comp, input thresholds, [Rising Waveform] and [Falling Waveform] into two fixtures, and [Ramp], and the writer produces the `.ibs` file, whose [Source] names the netlist with the SHA-256 of its content. The kit's schematic netlist is kept for comparison runs (`config/kit_schematic.toml`). Verification reads the written file with the parser, simulates the same extraction, which `signoff` hands it, at points the characteriser never saw, plays the file back in ngspice as a table-driven driver on nets the characteriser never saw and into the loads of the kit Liberty's OUT to PAD tables at tt and ss, and prints the figures that `signoff` judges. It fails when the netlist it is handed is not the one that the file's [Source] names.
+The characteriser extracts the kit's Magic layout of the pad with junction areas and wiring capacitance and no wiring resistance (`decks/extract_c.tcl`, kit configuration `config/kit.toml`), because the kit's own timing tables agree with that netlist and not with the schematic. It prepares the netlist, loads it once per corner in a worker process for the sweeps and ramps of every mode, and once more for the waveforms, sweeps it with `alter` and analysis commands, and stores every simulated vector in a content-addressed cache under `build/cache/`. The vectors are turned into I-V tables, C_comp, input thresholds, [Rising Waveform] and [Falling Waveform] into four fixtures (the ground and Vio pair first, then two at Vio/2), and [Ramp], and the writer produces the `.ibs` file, whose [Source] names the netlist with the SHA-256 of its content. The kit's schematic netlist is kept for comparison runs (`config/kit_schematic.toml`). Verification reads the written file with the parser, simulates the same extraction, which `signoff` hands it, at points the characteriser never saw, plays the file back in ngspice as a table-driven driver on nets the characteriser never saw and into the loads of the kit Liberty's OUT to PAD tables at tt and ss, and prints the figures that `signoff` judges. It fails when the netlist it is handed is not the one that the file's [Source] names.
 
 Each worker job prints a line when it starts, with its corner, modes, the points to simulate and the points found in the cache, and a line when it ends, with the seconds spent loading the circuit and running analyses. Where standard error is a terminal, the points of each job are shown as a progress bar instead of a line each. The same seconds are recorded in the job's `done.toml` under `build/runs/`.
 
@@ -44,4 +44,3 @@ The specification's part of the sign-off (kind, kit, the four corners and the bo
 
 The match of layout and schematic in `signoff extract` fails, so the netlist of the models is the project's own extraction, which `signoff` hands the playback bench as it is (`brief:signoff_extract`).
 
-gpio_strong misses crossing_ratio on the mid_term net, which is therefore left out of the CI sample and played back by `make models` alone (`brief:net_mid_term`).

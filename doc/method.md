@@ -13,8 +13,8 @@ The table below lists what is built in this release.
 | netlist | a C-only extraction of the kit layout by Magic, with capacitors below 1 fF lumped to ground; the kit's schematic netlist for comparison runs |
 | corners | tt (typ), ss (min) and ff (max) in `sky130_gpio.ibs`; tt, ss and ff_m55 (max, -55 C) in `sky130_gpio_m55.ibs` (section 10) |
 | drive modes | gpio_strong (DM = 110, SLOW = 0) and gpio_input (DM = 001, Model_type Input), in both files |
-| keywords | every File Header, Component and Model keyword of the IBIS keyword overview, with [Ramp], two [Rising Waveform] and [Falling Waveform] each for gpio_strong, and [Model Spec] |
-| verification | iv_error_pct, iv_local_error_pct, ccomp_error_pct, crossing_ratio on unseen nets (with the [Ramp]-only ratio beside it), kit_ccomp_error_pct (printed without a bound), at every corner against the column that the corner fills |
+| keywords | every File Header, Component and Model keyword of the IBIS keyword overview, with [Ramp], four [Rising Waveform] and [Falling Waveform] each for gpio_strong, and [Model Spec] |
+| verification | iv_error_pct, iv_local_error_pct, ccomp_error_pct, crossing_ratio at three thresholds and far_slew_ratio on unseen nets (with the [Ramp]-only ratio, the ratio of the ground and Vio pair alone and overshoot_error_pct beside them), kit_median_error_pct at tt and ss, kit_ccomp_error_pct (printed without a bound), at every corner against the column that the corner fills |
 
 Every other mode, corner and keyword stands on `signoff/pending`.
 
@@ -104,7 +104,7 @@ The two extractions agree within 0.3% on every figure, so the project's extracti
 
 Three DC sweeps of the pad are run in each mode and corner: driver low (OE_N = 0, OUT = 0), driver high (OE_N = 0, OUT = Vcore) and driver off (OE_N = Vcore). Each runs from Vio - 7.2 V to 7.2 V at 5 mV. The driver-off current is subtracted from the other two, so [Pulldown] and [Pullup] hold the driver alone. The driver-off current is split at the pad voltage Vio into [GND Clamp] (at and below Vio) and [POWER Clamp] (above Vio), and both tables span the whole range with zero current beyond the split. [Pullup] and [POWER Clamp] are tabulated against Vio minus the pad voltage. Every table is cut to -3.6 V to 7.2 V in its own reference.
 
-The typ, min and max columns of a table share one voltage column. Every corner's table lies on the same 5 mV grid from -3.6 V to 7.2 V in its own reference, so the columns are merged point by point, and no column has an empty end row. Each table is reduced to at most 100 rows by a greedy piecewise-linear decimation of the three columns together. At every swept point the interpolation error of each column stays below 0.5% of max(|I|, 1% of the driver's peak current between 0 and Vio), with the peak of that column's own corner. The bound has the form of iv_local_error_pct with a quarter of its 2% bound. Note that the floor of 0.5% of the peak current itself, as first planned, allows a local error of 50% where the current is 1% of the peak, and the first `signoff run` at tt on 2026-12-19 gave iv_local_error_pct = 46.4 with it.
+The typ, min and max columns of a table share one voltage column. Every corner's table lies on the same 5 mV grid from -3.6 V to 7.2 V in its own reference, so the columns are merged point by point, and no column has an empty end row. Each table is reduced to at most 100 rows by a piecewise-linear decimation of the three columns together, which keeps the fewest rows that meet the bound below: a shortest path over the swept points, in which a segment from one point to a later one holds when its slope lies inside the slopes that every point between them allows (`src/characterise/decimate.rs`). A table is therefore left out of a file only when no choice of rows can hold it. At every swept point the interpolation error of each column stays below 0.5% of max(|I|, 1% of the driver's peak current between 0 and Vio), with the peak of that column's own corner. The bound has the form of iv_local_error_pct with a quarter of its 2% bound. Note that the floor of 0.5% of the peak current itself, as first planned, allows a local error of 50% where the current is 1% of the peak, and the first `signoff run` at tt on 2026-12-19 gave iv_local_error_pct = 46.4 with it.
 
 The sweep step was 10 mV until the ff corner was built. The clamp current grows by about half with every 10 mV near -0.45 V at -40 C, and a straight line between two swept points then misses the current midway by about 2% (the curvature of an exponential of 25 mV over a step of 10 mV). The playback bench, whose points lie midway between swept points, gave iv_local_error_pct = 2.03 at ff and 2.32 at ff_m55 with the 10 mV sweep, both at the driver-off state and near -0.445 V (`signoff run` of 2026-12-20). At 5 mV the curvature term is a quarter of that.
 
@@ -148,7 +148,16 @@ C_comp is written with min holding the least and max the greatest value over the
 
 ## 5 Waveforms and [Ramp]
 
-Each output model gets a [Rising Waveform] and a [Falling Waveform] into two fixtures at the die pad: R_fixture = 50 ohm to V_fixture = 0 V and to Vio, with C_fixture = 0. V_fixture_min and V_fixture_max follow the supplies of the min and max corners. The waveforms include C_comp and exclude the package. They are simulated in one job for each corner, whose deck is the bias deck with OUT as a pulse source and the fixture (`decks/fixture.sp`) in place of the pad source. Each point sets the mode, the fixture and OUT's edge by `alter`. OUT switches at 1 ns with an edge of 100 ps, and every waveform is timed from OUT's 50% crossing.
+Each output model gets a [Rising Waveform] and a [Falling Waveform] into each of four fixtures at the die pad, with C_fixture = 0, in the order of the table below. V_fixture_min and V_fixture_max follow the supplies of the min and max corners.
+
+| Fixture | R_fixture | V_fixture | Purpose |
+|---|---|---|---|
+| gnd | 50 ohm | 0 V | the customary pair, first so that a simulator which reads two waveforms takes it |
+| vio | 50 ohm | Vio | |
+| mid25 | 25 ohm | Vio/2 | the pull-down and pull-up at mid-rail pad voltages, which the pair does not sample (section 5.1) |
+| mid100 | 100 ohm | Vio/2 | |
+
+Every fixture after the first two must differ from every net of `config/nets.toml` by at least a factor of two in R_fixture or by at least Vio/4 in V_fixture, so that no playback net becomes a seen load, and the characteriser fails otherwise (`src/characterise/fixtures.rs`). For this rule a termination is its resistance at its own level, a line is its series resistance plus Z0 at 0 V and at Vio (the start levels of its two edges), an RC net is its resistance at both levels, and a capacitor never conflicts. mid25 and mid100 lie a factor of two from mid_term (50 ohm to Vio/2) and Vio/2 from every line and RC net. The [Notes] of each file list the fixtures in order and name the first two for a simulator that reads two. The waveforms include C_comp and exclude the package. They are simulated in one job for each corner, whose deck is the bias deck with OUT as a pulse source and the fixture (`decks/fixture.sp`) in place of the pad source. Each point sets the mode, the fixture and OUT's edge by `alter`. OUT switches at 1 ns with an edge of 100 ps, and every waveform is timed from OUT's 50% crossing.
 
 The window of a run is an allowance of 300 ns for the pad's own edge, plus ten Elmore delays of the load from a 25 ohm driver and twenty one-way flight times of its ladder. The allowance is long because the kit pad reaches about 80% of its swing into 50 ohm within 5 ns and the rest slowly. The falling edge into 50 ohm to Vio relaxes with a time constant near 30 ns at tt and 40 ns at ss (fitted to the runs of `oblique-trace characterise --config config/ci.toml` of 2026-12-20). An allowance of 150 ns, set from tt, failed the settle check at ss: the pad still moved by 2.6 mV over the last 5% of the window, against a bound of 2.0 mV. The settle check fails a run whose pad moves by more than 0.1% of its swing over the last 5% of the window.
 
@@ -166,11 +175,47 @@ Each edge into each fixture is simulated twice, and the two runs are joined. The
 
 The tightened full run lies within 0.07 mV of the 20 ps run at the join at 20 ns. It is not used for the fast part, because its samples are spaced unevenly, and the hand check of Ku and Kd (section 8) then gave 0.035 against 0.0035 at the uniform step. Breakpoints every 20 or 50 ps gave 0.024 and 0.147 in the same check, because ngspice restarts each breakpoint with small first-order steps.
 
-The typ, min and max columns of a waveform share one time column, and so do the two fixtures of an edge. The runs of both fixtures at the three corners are merged from time zero onto the union of their samples and decimated together under the local bound of the I-V tables (0.5% of the value, with a floor of 0.5% of the smallest swing), at most 1000 rows. A shared column keeps the intervals of both waveforms aligned, which the solver of section 7.2 needs.
+The typ, min and max columns of a waveform share one time column, and so do the four fixtures of an edge. The runs of all fixtures at the three corners are merged from time zero onto the union of their samples and decimated together under the local bound of the I-V tables (0.5% of the value, with a floor of 0.5% of the smallest swing), at most 1000 rows. A shared column keeps the intervals of all waveforms aligned, which the solver of section 7.2 needs.
 
 [Ramp] is taken from the same runs before decimation, at each corner: the rising edge into R_load to ground and the falling edge into R_load to Vio, between 20% and 80% of the swing from the first to the last sample, with R_load = 50 ohm. The slow part of the edge makes the 20 to 80% time long, so a [Ramp]-only model misplaces the fast part of the edge.
 
 The rule check holds the first and last row of each waveform column to the DC levels solved from the I-V tables of that column against its fixture, within 1% of Vio.
+
+### 5.1 Mid-rail loads
+
+The first release wrote the ground and Vio pair alone, and gpio_strong missed crossing_ratio on mid_term falling at every corner (1.612 at tt, 1.095 at ss, 2.902 at ff and 2.988 at ff_m55 in `sky130_gpio.ibs`, `make models` of 2026-12-20), with the model 312 to 386 ps early. The cause was found by simulation on the extraction before the method was changed. The study ran the falling edge of gpio_strong at each corner into three loads at the die pad: the ground and Vio fixtures, and 50 ohm to Vio/2, which is mid_term without the package. It also ran the rising edge at every corner, and the falling edge into 25 ohm and 100 ohm to Vio/2. Each run was an ngspice deck of the characteriser's edge deck with the prepared netlist of that `make models` run, 21 ns at a uniform 20 ps step, saving the pad and the gates of the output stage (PU_H_N[0:3] and PD_H[0:4] of the output control, renamed in a copy of the netlist so that ngspice can save them). The decks and the script that solved Ku and Kd from them in the manner of section 7.2 were run on 2026-12-20 and were not kept.
+
+The table below gives the time from OUT's 50% crossing to the midpoint of each gate's swing on the falling edge at tt. The pull-up turns off (PU_H_N[1:3] rise to Vio) 1.25 to 1.42 ns after OUT, and the pull-down turns on in stages: PD_H[1] at 2.57 ns, PD_H[2] at 3.83 to 3.86 ns, and PD_H[3] and PD_H[4] near 8.4 and 11.3 ns, which are still below Vio at 21 ns (3.06 to 3.12 V and 2.16 to 2.21 V). Between the two sides the driver is off for about 1.2 ns, and a mid-rail load holds the pad at its own level there. That is the shelf of R16.
+
+| Gate | 50 ohm to ground | 50 ohm to Vio | 50 ohm to Vio/2 |
+|---|---|---|---|
+| PU_H_N[1], PU_H_N[2], PU_H_N[3] | 1257, 1380, 1407 ps | 1250, 1389, 1417 ps | 1255, 1383, 1411 ps |
+| PD_H[1] | 2576 ps | 2565 ps | 2569 ps |
+| PD_H[2] | 3859 ps | 3829 ps | 3825 ps |
+| PD_H[3] | 8325 ps | 8464 ps | 8427 ps |
+| PD_H[4] | 11062 ps | 11440 ps | 11306 ps |
+
+The gates that switch the pad through the edge move by at most 34 ps with the load, so the switching is not set by the pad through a slew control or through the gate-drain capacitance. Only the late gates PD_H[3] and PD_H[4] move with the load, by 139 and 378 ps at tt and by 319 and 407 ps at ff, which is the gate-drain feedback of a slowly driven gate, after the crossing that missed. The table below gives the shelf of the falling edge at each corner, as the pad voltage where the edge into 50 ohm to Vio/2 is slowest between 10% and 90% of its swing, for the transistor pad and for a model whose Ku and Kd come from the ground and Vio pair (integrated from the tables of the committed file at the die pad).
+
+| Corner | Shelf, transistor | Shelf, pair model | Crossing of the midway threshold, transistor | Pair model | crossing_ratio at the die pad |
+|---|---|---|---|---|---|
+| tt | 1655 mV | 1659 mV | 3818 ps | 3570 ps | 1.30 |
+| ss | 1503 mV | 1503 mV | 5511 ps | 5222 ps | 1.05 |
+| ff | 1812 mV | 1820 mV | 2618 ps | 2243 ps | 2.87 |
+| ff_m55 | 1812 mV | 1821 mV | 2513 ps | 2146 ps | 2.92 |
+
+The shelf lies at the load's own level within 9 mV in both, so the pair places the shelf correctly. On the rising edge the shelf lies above the midway threshold (1779 mV against 1392 mV at tt), the pair's model crossed midway with a ratio of 0.15 to 0.55 at the four corners, and its shelf lay 49 to 100 mV above the transistor's. The model leaves the shelf early, while only part of the pull-down is on. During that time the ground fixture holds the pad within 25 mV of ground, where [Pulldown] carries no current, so its equation fixes Ku alone (near 0). Kd then comes from the Vio fixture alone, at a pad voltage of 2.6 to 3.6 V. The solve is well conditioned there: its determinant stays above 0.84 (tt) and 0.80 (ff) of its largest value over the first 8 ns. But the pull-down that is on at that time does not have the shape of [Pulldown] scaled by one number. In the run into 50 ohm to Vio/2 at tt the transistor's pull-down drew 2.45 mA at 1.537 V (3.0 ns), and Kd times [Pulldown] gives 3.41 mA there (1.39 times as much); at ff the ratio is 1.47 (5.21 against 7.63 mA at 2.6 ns). The misfit of the mid-rail run under the pair's Ku and Kd, R_fixture times the current, is 53 mV RMS over the first 8 ns at tt and 151 mV at ff. The cause is therefore a driver whose switched pull-down changes its I-V shape as its stages turn on, which two fixtures sample at one pad voltage each. It is neither feedback from the pad nor an ill-conditioned solve.
+
+The remedy of the architecture (section 3.6) was taken: two more fixtures at Vio/2, which sample both sides where a mid-rail load holds the pad, and Ku and Kd by weighted least squares over all four. [Driver Schedule] would describe the stages, but it needs the I-V tables of each stage, which the netlist gives only with its gates forced, so it was not taken. The table below gives the same die-pad integration with Ku and Kd over the four fixtures. The edge into 50 ohm to Vio/2 is a load that the fit did not see.
+
+| Corner | Crossing, four-fixture model | crossing_ratio at the die pad | Largest difference from the transistor on the four fixtures |
+|---|---|---|---|
+| tt | 3797 ps | 0.11 | 58 mV |
+| ss | 5481 ps | 0.11 | 40 mV |
+| ff | 2601 ps | 0.13 | 87 mV |
+| ff_m55 | 2495 ps | 0.14 | 87 mV |
+
+The figures of the written files on mid_term behind the package are those of the playback bench (section 7.3 and `reports/extraction.md`).
 
 ## 6 Input thresholds
 
@@ -200,15 +245,18 @@ The table below gives the figures that verify prints.
 | iv_local_error_pct | worst over the driver-low, driver-high and driver-off states of abs(I_sum - I_spice) over max(abs(I_spice), 1% of the driver's peak current between 0 and Vio), in %, from -1 V to Vio + 1 V, where I_sum is the sum of the tables that state uses | 2 |
 | ccomp_error_pct | abs(file C_comp of the corner - C_comp of a rising 1 us ramp) over the latter, in % | 3 |
 | kit_ccomp_error_pct | abs(C_comp - PAD capacitance of the kit Liberty of the corner) over the latter, in %, at the view's own operating point: the file's C_comp where the view's nom_temperature, VCCD and VDDIO equal the corner's (within 0.01 C and 1 mV); where only VDDIO differs, as at ff, whose view lies at 5.50 V, the C_comp of a second ramp with Vio at the view's VDDIO; not printed at a corner that the kit configuration names under [no_view], and a failure at any other corner | none; printed (section 2.3) |
-| crossing_ratio | worst over nets, edges and models of abs(t_model - t_spice) / max(0.05 t_spice, 2 ps) (section 7.3) | 1 |
+| crossing_ratio | worst over thresholds, nets, edges and models of abs(t_model - t_spice) / max(0.05 t_spice, 2 ps) (section 7.3) | 1 |
 | ramp_crossing_ratio | the same for the [Ramp]-only playback of each output model | none; printed |
+| pair_crossing_ratio | the same for the playback of the ground and Vio pair alone, for each model with more than two waveforms an edge | none; printed |
+| far_slew_ratio | worst over nets, edges and output models of abs(t20_80 model - t20_80 spice) / max(0.05 t20_80 spice, 2 ps) at the far end (section 7.3) | 1, not applied yet; printed (`brief:edge_shape`) |
+| overshoot_error_pct | worst over nets, edges and output models of abs(overshoot of the model - overshoot of the transistor) at the far end, in % of Vio | none; printed |
 | kit_median_error_pct | median over the kit Liberty's four OUT to PAD tables at its seven loads (28 values) of abs(t_model - t_kit) over t_kit, in %, the worst over the output models of the files played back (section 7.4); compared at tt and ss, and not printed at ff and ff_m55, whose reasons the bench prints | 10 |
 
 ### 7.2 Playback driver
 
 The file is played back in ngspice as a table-driven driver (`decks/ibis_driver.sp`). Each I-V table becomes a B-source with `pwl()` of the pad voltage, or of Vio minus it for [Pullup] and [POWER Clamp], C_comp a capacitor at the pad, and Ku and Kd two PWL sources. An input model has the clamps and C_comp alone (`decks/ibis_input.sp`).
 
-Ku and Kd are solved in Rust from the two waveforms of each edge. The solver works at the middle of each interval of the shared time column and at its two ends. At the middle of an interval both waveforms are straight, so the pad voltage is the mean of its end rows and dV/dt is the slope of the written table, and the solution is the mean of Ku and Kd over the interval. At each such point the two fixture equations give a 2-by-2 system with the fixture current, less the clamp and C_comp currents, on the right-hand side. A point whose determinant is below 1e-3 of the largest takes Ku and Kd from its neighbours, and the count of such points is printed. An edge whose largest determinant is below 1e-12 A^2 fails. Ku and Kd are placed from OUT's 50% time of the transistor run.
+Ku and Kd are solved in Rust from every waveform of each edge. The solver works at the middle of each interval of the shared time column and at its two ends. At the middle of an interval every waveform is straight, so the pad voltage is the mean of its end rows and dV/dt is the slope of the written table, and the solution is the mean of Ku and Kd over the interval. At each such point every fixture gives one equation, Ku I_pullup + Kd I_pulldown equal to the fixture current less the clamp and C_comp currents. Ku and Kd are the least-squares solution with each equation weighted by its R_fixture, so that every misfit is a voltage, and with two fixtures this is the exact solution of the 2-by-2 system. The conditioning of a point is the square root of the sum over fixture pairs of the squared 2-by-2 determinants (Cauchy-Binet), which is the determinant itself for two fixtures. A point whose figure is below 1e-3 of the largest takes Ku and Kd from its neighbours, and the count of such points is printed. An edge whose largest figure is below 1e-12 A^2 fails, so a set of equal fixtures fails. The bench prints, for each model, the largest RMS over the fixtures of R_fixture times the current misfit (the misfit over the fixtures). Ku and Kd are placed from OUT's 50% time of the transistor run.
 
 The [Ramp]-only playback uses the same deck with Ku and Kd as straight ramps over the full swing time, dt / 0.6, from OUT's 50% time. It is printed beside the waveform playback without a bound.
 
@@ -226,9 +274,11 @@ The nets are listed in `config/nets.toml`, and each follows the package of the c
 
 All nets hang from the pin in one deck, each behind a selector resistor that `alter` sets to 1 mohm for the net in use and 1 Tohm for the rest. The transistor pad is loaded once a corner for every model and net, and each point sets OUT's edge, the input source and every selector, so no point depends on the one before. The input model is driven through series_10cm from a 50 ohm source that steps from 0 V to Vio, or back, in 100 ps, and its pad is the far end. Each net edge of the transistor pad is simulated in a fast run and solved at its final state. The fast run spans 20 ns plus four Elmore delays and four one-way flights of the net at a uniform 20 ps step with ngspice's default error control, and gives the crossing. The final level is the operating point with OUT, or the input source, held at its final value (`decks/final_op.sp`). The behavioural model is simulated over the same fast run. A full transient of each net over the window of section 5 was tried first. At the default error control with a 1 ns limit, one edge of open_30cm took 390 to 520 s, because the unterminated line rings for the whole window, and at tightened control one edge through series_10cm took 490 s (`signoff run` of 2026-12-20).
 
-For each net and edge, the threshold lies midway between the first sample of the transistor's fast run and its final level at the far end, and both fast runs are timed from OUT's 50% time, or the source's for an input, to the first crossing of that threshold. A fast run that ends before the crossing fails. crossing_ratio is abs(t_model - t_spice) / max(0.05 t_spice, 2 ps), the worst over nets, edges and models. The crossing errors are printed as a histogram for the corner.
+For each net and edge, three thresholds are taken: midway between the first sample of the transistor's fast run and its final level at the far end, and the played model's Vinl and Vinh from its [Model] where they lie strictly between those two levels. A receiver reads the far end at Vinl and Vinh, and the midway threshold can sit on the shelf of a mid-rail load (design review R16). Both fast runs are timed from OUT's 50% time, or the source's for an input, to the first crossing of each threshold, and the same thresholds serve both runs. A fast run that ends before a crossing fails, and a model without Vinl or Vinh fails before any run. crossing_ratio is abs(t_model - t_spice) / max(0.05 t_spice, 2 ps), the worst over thresholds, nets, edges and models. The midway crossing errors are printed as a histogram for the corner.
 
-`signoff` runs the bench at the four corners side by side. At each corner the bench plays back every file whose [Source] names the corner: both files at tt and ss, `sky130_gpio.ibs` alone at ff and `sky130_gpio_m55.ibs` alone at ff_m55. CI plays back series_10cm for both models. open_30cm was played back in CI on the schematic netlist and moved to `make models` to keep CI within its budget on the extraction (`reports/extraction.md`). `make models` plays back all five nets. gpio_strong misses crossing_ratio on mid_term, so that net is left out of the CI sample and stands on the pending list with its figures (`brief:net_mid_term`).
+The edge shape at the far end is measured on the same runs for output models. The swing runs from the transistor's first sample to its final level, and the same levels serve the model's run. The 20 to 80% time runs from the first crossing of 20% of the swing after OUT's 50% time to the first crossing of 80% after it, and far_slew_ratio has the form of crossing_ratio. Its bound of 1 is not applied yet, because the models miss it on line and light loads (`reports/extraction.md`), and the figure is printed. The overshoot is the largest excursion beyond the final level after OUT's 50% time (zero where there is none), and overshoot_error_pct is the difference of the two runs in % of Vio, printed without a bound. Where a model has more than two waveforms an edge, its ground and Vio pair is also played back alone, with Ku and Kd solved from those two waveforms, and pair_crossing_ratio is printed beside crossing_ratio for a simulator that reads two.
+
+`signoff` runs the bench at the four corners side by side. At each corner the bench plays back every file whose [Source] names the corner: both files at tt and ss, `sky130_gpio.ibs` alone at ff and `sky130_gpio_m55.ibs` alone at ff_m55. CI plays back series_10cm and mid_term for gpio_strong. open_30cm was played back in CI on the schematic netlist and moved to `make models` to keep CI within its budget on the extraction (`reports/extraction.md`), and so was series_10cm for gpio_input. `make models` plays back all five nets. mid_term was left out of the CI sample while gpio_strong missed it with two fixtures (section 5.1).
 
 ### 7.4 Kit timing tables
 
@@ -263,7 +313,11 @@ The figures are compared with hand calculations by the tests listed below.
 | iv_error_pct, C_comp by ramp | a 50 ohm table against closed-form points, a table off by a factor of 2, a 2 pF ramp with a swapped sign | `figures` unit tests |
 | junction share of C_comp | the area, sidewall and gate-edge junction capacitance of one extracted pull-down drain (AD = 3.875 um2, PD = 6.55 um, W = 5 um) from the kit's BSIM4 parameters at 25 C, against an AC of that device with and without its AD and PD at 0.5, 1.65 and 3.3 V, within 0.1%; a doubled area, swapped sidewall and gate-edge coefficients, a twice-counted gate edge and missing temperature terms all fail | `tests/junction_cap.rs` |
 | Ku and Kd | the hand pad's driver switches 0.5 ns after OUT over OUT's 100 ps edge; the solved Ku and Kd of both edges against the mean of that known ramp over each interval, within 0.01, and within 0.1 in an interval that holds a corner of the ramp, which the run resolves to one 20 ps step | `tests/hand_check.rs` |
-| Ku and Kd solver | a linear driver of 40 and 30 ohm with known switching, with and without 2 pF; a one-sided driver; determinants just below and above the floor | `kukd` unit tests |
+| Ku and Kd solver | a linear driver of 40 and 30 ohm with known switching, with and without 2 pF, from two, three and four fixtures (50 ohm to 0 V and to Vio, 20 and 120 ohm to Vio/2) within 1e-9; a one-sided driver; determinants just below and above the floor; two and three equal fixtures fail; a third fixture with a planted 10 mV error given first and last gives the same solution | `kukd` and `driver` unit tests |
+| fixture rule | a fixture at 60 ohm and 0.45 Vio is refused against mid_term; R ratios of 1.99 and 2.01 and V differences of 0.249 and 0.251 Vio on either side; a line and an RC net near both start levels; a capacitor never conflicts; the real nets file passes 20 and 120 ohm at Vio/2 | `fixtures` unit tests |
+| far-end 20 to 80% time and overshoot | an RC edge whose 20 to 80% time is RC ln 4, rising and falling, within 0.5%; models with 1.049 and 1.051 times the time constant fall either side of a ratio of 1; a damped cosine of known peak, and a PWL edge 0.3 V past its final level | `crossing` and `timing` unit tests |
+| crossing at three thresholds | an RC edge with Vinl and Vinh at 20% and 80% of its swing gives the three crossings in closed form; a threshold outside the swing is skipped; the worst is picked at midway, at Vinl and at Vinh in turn | `crossing` and `timing` unit tests |
+| decimation | a column of eight points whose forward pass keeps five rows and whose only path of four rows is found exactly; the committed tables of gpio_strong and gpio_input in both files, decimated again, never need more rows than the forward pass | `decimate` unit tests, `tests/row_counts.rs` |
 | crossing time | an RC edge whose 50% crossing is ln 2 RC after its delay; a model 110 ps and 130 ps late against a bound of 119 ps | `crossing` and `timing` unit tests |
 | kit delay and transition | the hand pad into capacitors of 8 to 98 pF: the transistor pad's delay within 1% of 0.5 ns plus ln 2 RC and its 20 to 80% time within 1% of RC ln 4, on both edges (40 and 50 ohm), and its model within 1% of both; a synthetic kit view built from the same formulas gives a median below 1%, and views with rise and fall swapped, doubled or halved give medians above 10; an RC edge with a derate of 0.6 and with 10 and 90% thresholds | `tests/kit_bench.rs`, `kit_loads` unit tests |
 | Liberty reader and lookup | a synthetic view of two modes whose `when` picks the group (and a swapped `when` the other), a missing arc, a garbled group, a values count short by one and a duplicate `when`; bilinear lookup off the grid on both axes, in the last interval, on a table whose corners all differ, and just outside each side | `liberty` unit tests |
@@ -279,7 +333,7 @@ The figures of the models on the extraction at every corner, with the crossing h
 
 `sky130_gpio_m55.ibs` holds the models of `sky130_gpio.ibs` with the columns tt, ss and ff_m55. ff_m55 is the ff corner (1.95 V, Vio 3.60 V, low resistors and capacitors) at -55 C, below -40 C, the lowest temperature at which the kit publishes a corner. The kit's device models are used there as they are, so the max column is an extrapolation of them. The file's [Notes] say so, and its [Temperature Range] gives -55 C in the max column. The kit has no Liberty view of the pad below -40 C, so the playback bench prints no kit_ccomp_error_pct at ff_m55 and states that reason.
 
-Both models are in this file. On the schematic netlist the [POWER Clamp] of gpio_strong with the columns tt, ss and ff_m55 needed 101 rows under the local bound of section 3, one more than IBIS allows, so gpio_strong was left out. On the extraction its [GND Clamp] needs 99 rows and its [POWER Clamp] 81, from the run of `make models` of 2026-12-20.
+Both models are in this file. On the schematic netlist the [POWER Clamp] of gpio_strong with the columns tt, ss and ff_m55 needed 101 rows under the local bound of section 3, one more than IBIS allows, so gpio_strong was left out. That count was already the least that meets the bound for all three columns, because the decimation of that run (the commit "Fewest rows by slope windows under the local bound; ...") kept the fewest rows, as it does today. On the extraction its [GND Clamp] needs 99 rows and its [POWER Clamp] 81, from the run of `make models` of 2026-12-20, and `tests/row_counts.rs` lists the row count of every table of gpio_strong and gpio_input in both files (design review R17).
 
 The table below gives, for gpio_strong, the change from ff to ff_m55 of three figures, from the summary lines of that run. The rising 20 to 80% time ends in the slow part of the edge at these corners, so it moves more than the current of the driver.
 
