@@ -231,10 +231,15 @@ yet is named as such and stands on ``signoff/pending``.
    * - S4
      - A single midpoint crossing passes a wrong edge rate and overshoot.
      - medium
-     - Rows for far-end 20 to 80% time and overshoot against the transistor
-       run, and a crossing allowance based on time after the pad's own
-       midpoint crossing.
-     - Not built yet (``brief:edge_shape``).
+     - far_slew_ratio (far-end 20 to 80% time in the form of crossing_ratio)
+       and overshoot_error_pct (in % of Vio) against the transistor run,
+       and crossings at Vinl and Vinh beside the midway threshold. The
+       crossing allowance stays 5% of the time from OUT's crossing.
+     - Both figures are printed by the ``playback`` bench at every corner
+       (``crossing`` and ``timing`` unit tests). The bound of 1 on
+       far_slew_ratio is not applied: the models miss it on line and
+       capacitor loads (2.04 to 5.89, ``reports/extraction.md``, section
+       8), and it stands on the pending list (``brief:edge_shape``).
    * - S5
      - Vinl and Vinh are written with no check.
      - medium
@@ -295,12 +300,15 @@ yet is named as such and stands on ``signoff/pending``.
      - The settle check of every waveform and net run at every corner.
    * - F6
      - On mid_term the kit pad falls with a shelf near 1.5 V, close to the
-       midway threshold, and the two-fixture Ku and Kd place the shelf of
-       this load lower, so the model crosses early.
+       midway threshold, and the model of the two-fixture Ku and Kd crosses
+       early. The study of method section 5.1 found the shelf's height right
+       within 9 mV and the model leaving it early, because the staged
+       pull-down has another I-V shape than [Pulldown] scaled by one number.
      - medium
-     - None in this release: the net is left out of the CI sample and its
-       figures stand on the pending list.
-     - ``make models`` (all five nets); ``brief:net_mid_term``.
+     - Two fixtures at Vio/2 and a weighted least-squares fit of Ku and Kd
+       over all four (R16, method section 5.1).
+     - mid_term in the CI sample at every corner; ``make models`` (all five
+       nets, ``reports/extraction.md``, section 8).
    * - F7
      - With the end-level rule of the waveforms, the characteriser's own rule
        check refuses the files of the planted faults sign_flip and

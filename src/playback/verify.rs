@@ -24,6 +24,7 @@ use crate::pad::liberty;
 use crate::pad::modes;
 use crate::pad::netlist::{self, OutOfBin};
 use crate::spice::job::Job;
+use crate::spice::session::Vectors;
 use crate::spice::session::Point;
 use crate::spice::worker::{self, JobResult};
 
@@ -830,13 +831,15 @@ pub fn verify(options: &Options) -> Result<()> {
         eprintln!("verify: kit_ccomp_error_pct is not compared at {}: {reason}", corner.name);
     }
 
-    // crossing times on the nets
+    // crossing times on the nets; a model run that cannot be measured
+    // withholds its figure, so the other figures still reach signoff
     let mut ratios = Vec::new();
     let mut ramp_ratios = Vec::new();
     let mut pair_ratios = Vec::new();
     let mut slew_ratios = Vec::new();
     let mut overshoot_errors = Vec::new();
     let mut errors_ps = Vec::new();
+    let mut unmeasured: Vec<(&str, String, anyhow::Error)> = Vec::new();
     for p in &played {
         let stem = &p.given.stem;
         for model in &p.given.file.models {
@@ -847,53 +850,84 @@ pub fn verify(options: &Options) -> Result<()> {
                 let item = p.item(&label);
                 let spice_settled = spice.by_label(&timing::final_label(&label))?;
                 let spice_fast = spice.by_label(&label)?;
-                let waveform = result(&timing::behavioural_result_name(&corner.name, stem, model, run, "waveform"))?.by_label(&label)?;
-                let c = timing::compare(&spice_settled, &spice_fast, &waveform, &run.far, receiver)
-                    .with_context(|| format!("{item} at {}", corner.name))?;
-                print_crossing(&item, &c);
-                for (threshold, level) in &c.skipped {
-                    eprintln!("verify: crossing {item} at {} {level:.3} V: skipped, outside the transistor's swing", threshold.name());
-                }
-                ratios.push((item.clone(), c.ratio()));
-                errors_ps.push((item.clone(), (c.midway().model - c.midway().spice) * 1e12));
-                if model.model_type != ModelType::Input {
-                    let ramp = result(&timing::behavioural_result_name(&corner.name, stem, model, run, "ramp"))?.by_label(&label)?;
-                    let r = timing::compare(&spice_settled, &spice_fast, &ramp, &run.far, receiver).with_context(|| format!("{item} [Ramp] only"))?;
-                    print_crossing(&format!("{item} [Ramp] only"), &r);
-                    ramp_ratios.push((item.clone(), r.ratio()));
-                    if timing::has_pair(model, run.rising) {
-                        let pair = result(&timing::behavioural_result_name(&corner.name, stem, model, run, "pair"))?.by_label(&label)?;
-                        let r = timing::compare(&spice_settled, &spice_fast, &pair, &run.far, receiver)
-                            .with_context(|| format!("{item} ground and Vio pair"))?;
-                        print_crossing(&format!("{item} ground and Vio pair"), &r);
-                        pair_ratios.push((item.clone(), r.ratio()));
+                let vectors = |kind: &str| -> Result<Vectors> {
+                    result(&timing::behavioural_result_name(&corner.name, stem, model, run, kind))?.by_label(&label)
+                };
+                let waveform = vectors("waveform")?;
+                let timed = |model_run: &Vectors, what: &str| {
+                    timing::compare(&spice_settled, &spice_fast, model_run, &run.far, receiver)
+                        .with_context(|| format!("{item}{what} at {}", corner.name))
+                };
+                match timed(&waveform, "") {
+                    Ok(c) => {
+                        print_crossing(&item, &c);
+                        for (threshold, level) in &c.skipped {
+                            eprintln!("verify: crossing {item} at {} {level:.3} V: skipped, outside the transistor's swing", threshold.name());
+                        }
+                        ratios.push((item.clone(), c.ratio()));
+                        errors_ps.push((item.clone(), (c.midway().model - c.midway().spice) * 1e12));
                     }
+                    Err(error) => unmeasured.push(("crossing_ratio", item.clone(), error)),
+                }
+                if model.model_type == ModelType::Input {
+                    continue;
+                }
+                match timed(&vectors("ramp")?, " [Ramp] only") {
+                    Ok(r) => {
+                        print_crossing(&format!("{item} [Ramp] only"), &r);
+                        ramp_ratios.push((item.clone(), r.ratio()));
+                    }
+                    Err(error) => unmeasured.push(("ramp_crossing_ratio", item.clone(), error)),
+                }
+                if timing::has_pair(model, run.rising) {
+                    match timed(&vectors("pair")?, " ground and Vio pair") {
+                        Ok(r) => {
+                            print_crossing(&format!("{item} ground and Vio pair"), &r);
+                            pair_ratios.push((item.clone(), r.ratio()));
+                        }
+                        Err(error) => unmeasured.push(("pair_crossing_ratio", item.clone(), error)),
+                    }
+                }
 
-                    // far-end edge shape
-                    let s = timing::shape(&spice_settled, &spice_fast, &waveform, &run.far, corner.vio)
-                        .with_context(|| format!("{item} at {}", corner.name))?;
-                    eprintln!(
-                        "verify: far-end 20 to 80% {item}: transistor {:.1} ps, model {:.1} ps, ratio {:.3}",
-                        s.spice_transition * 1e12,
-                        s.model_transition * 1e12,
-                        s.slew_ratio
-                    );
-                    eprintln!(
-                        "verify: overshoot {item}: transistor {:.1} mV, model {:.1} mV, error {:.3}% of Vio",
-                        s.spice_overshoot * 1e3,
-                        s.model_overshoot * 1e3,
-                        s.overshoot_error_pct
-                    );
-                    slew_ratios.push((item.clone(), s.slew_ratio));
-                    overshoot_errors.push((item, s.overshoot_error_pct));
+                // far-end edge shape
+                match timing::shape(&spice_settled, &spice_fast, &waveform, &run.far, corner.vio)
+                    .with_context(|| format!("{item} at {}", corner.name))
+                {
+                    Ok(s) => {
+                        eprintln!(
+                            "verify: far-end 20 to 80% {item}: transistor {:.1} ps, model {:.1} ps, ratio {:.3}",
+                            s.spice_transition * 1e12,
+                            s.model_transition * 1e12,
+                            s.slew_ratio
+                        );
+                        eprintln!(
+                            "verify: overshoot {item}: transistor {:.1} mV, model {:.1} mV, error {:.3}% of Vio",
+                            s.spice_overshoot * 1e3,
+                            s.model_overshoot * 1e3,
+                            s.overshoot_error_pct
+                        );
+                        slew_ratios.push((item.clone(), s.slew_ratio));
+                        overshoot_errors.push((item, s.overshoot_error_pct));
+                    }
+                    Err(error) => {
+                        unmeasured.push(("overshoot_error_pct", item.clone(), anyhow!("{error:#}")));
+                        unmeasured.push(("far_slew_ratio", item, error));
+                    }
                 }
             }
         }
     }
+    for (figure, item, error) in &unmeasured {
+        eprintln!("verify: {figure} {item} is not measured: {error:#}");
+    }
     for (item, rows, misfit) in &patched {
         eprintln!("verify: {item}: {rows} rows of Ku and Kd taken from their neighbours, largest misfit over the fixtures {:.1} mV", misfit * 1e3);
     }
-    eprintln!("verify: midway crossing errors at {} (model minus transistor, ps):\n{}", corner.name, crossing::histogram(&errors_ps, 8)?);
+    if errors_ps.is_empty() && !unmeasured.is_empty() {
+        eprintln!("verify: no midway crossing error to draw at {}: no crossing could be measured", corner.name);
+    } else {
+        eprintln!("verify: midway crossing errors at {} (model minus transistor, ps):\n{}", corner.name, crossing::histogram(&errors_ps, 8)?);
+    }
 
     // the kit's timing tables
     let kit_medians = match (&kit_bench, &kit_reason) {
@@ -922,6 +956,11 @@ pub fn verify(options: &Options) -> Result<()> {
         // files of input models alone have no [Ramp] and no driver edge to play back; the figures bound nothing
         if output_figures.contains(&label) && values.is_empty() && inputs_only {
             eprintln!("verify: {label} is not printed: the files played back hold no output model");
+            continue;
+        }
+        let missing = unmeasured.iter().filter(|(figure, _, _)| *figure == label).count();
+        if missing > 0 {
+            eprintln!("verify: {label} is not printed: {missing} items could not be measured");
             continue;
         }
         if label == "pair_crossing_ratio" && values.is_empty() {

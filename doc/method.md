@@ -14,7 +14,7 @@ The table below lists what is built in this release.
 | corners | tt (typ), ss (min) and ff (max) in `sky130_gpio.ibs`; tt, ss and ff_m55 (max, -55 C) in `sky130_gpio_m55.ibs` (section 10) |
 | drive modes | gpio_strong (DM = 110, SLOW = 0) and gpio_input (DM = 001, Model_type Input), in both files |
 | keywords | every File Header, Component and Model keyword of the IBIS keyword overview, with [Ramp], four [Rising Waveform] and [Falling Waveform] each for gpio_strong, and [Model Spec] |
-| verification | iv_error_pct, iv_local_error_pct, ccomp_error_pct, crossing_ratio at three thresholds and far_slew_ratio on unseen nets (with the [Ramp]-only ratio, the ratio of the ground and Vio pair alone and overshoot_error_pct beside them), kit_median_error_pct at tt and ss, kit_ccomp_error_pct (printed without a bound), at every corner against the column that the corner fills |
+| verification | iv_error_pct, iv_local_error_pct, ccomp_error_pct, crossing_ratio at three thresholds on unseen nets (with the [Ramp]-only ratio, the ratio of the ground and Vio pair alone, far_slew_ratio and overshoot_error_pct printed beside it), kit_median_error_pct at tt and ss, kit_ccomp_error_pct (printed without a bound), at every corner against the column that the corner fills |
 
 Every other mode, corner and keyword stands on `signoff/pending`.
 
@@ -215,6 +215,23 @@ The remedy of the architecture (section 3.6) was taken: two more fixtures at Vio
 | ff | 2601 ps | 0.13 | 87 mV |
 | ff_m55 | 2495 ps | 0.14 | 87 mV |
 
+The same die-pad integration was used to look for a fixture set that also holds the 20 to 80% time of the edge, because the playback bench finds the model's far-end edge short on line and capacitor loads (section 7.3). The study ran both edges at tt and ff into 83 ohm to the edge's start level (the series_10cm line seen from the die) and into 10 pF, and into 500 ohm to ground and to Vio as two more candidate fixtures. The table below gives the 20 to 80% time of the pad in the form of far_slew_ratio, with the model's difference in %, for Ku and Kd from the pair, from the four fixtures and from six (the four and both 500 ohm fixtures), beside crossing_ratio of the falling edge into 50 ohm to Vio/2.
+
+| Corner and edge | Load | Pair | Four | Six |
+|---|---|---|---|---|
+| tt falling | 83 ohm | 1.26 (-6%) | 2.73 (-14%) | 2.75 (-14%) |
+| tt falling | 10 pF | 1.53 (-8%) | 0.68 (-3%) | 0.84 (+4%) |
+| tt rising | 83 ohm | 0.57 (-3%) | 7.73 (-39%) | 0.72 (+4%) |
+| tt rising | 10 pF | 0.56 (-3%) | 1.60 (-8%) | 0.44 (-2%) |
+| ff falling | 83 ohm | 1.86 (-9%) | 3.47 (-17%) | 2.69 (-13%) |
+| ff falling | 10 pF | 1.49 (-7%) | 0.84 (-4%) | 0.93 (+5%) |
+| ff rising | 83 ohm | 0.75 (-4%) | 8.04 (-40%) | 0.48 (+2%) |
+| ff rising | 10 pF | 0.52 (-3%) | 1.56 (-8%) | 0.39 (-2%) |
+| tt falling, crossing | 50 ohm to Vio/2 | 1.30 | 0.11 | 0.25 |
+| ff falling, crossing | 50 ohm to Vio/2 | 2.87 | 0.13 | 0.68 |
+
+No set holds every edge. Six fixtures put the rising edge into 50 ohm to ground 48% (tt) and 42% (ff) long, and the pair misses the mid-rail crossing. Ku and Kd are functions of time alone, so each set trades one load against another. The four fixtures were kept, because they hold the crossings of every load at the die within 0.62, and the 20 to 80% time stays an open figure (`brief:edge_shape`). The 83 ohm load at the die is a harder case than the line itself, whose far end the bench measures behind 33 ohm and the package.
+
 The figures of the written files on mid_term behind the package are those of the playback bench (section 7.3 and `reports/extraction.md`).
 
 ## 6 Input thresholds
@@ -327,7 +344,7 @@ The figures are compared with hand calculations by the tests listed below.
 
 ## 9 Measured figures
 
-The figures of the models on the extraction at every corner, with the crossing histograms, the cost of the full and the reduced extraction and of the schematic, the cross-check of two extractions and the CI wall times, are given in `reports/extraction.md`. The reports `reports/corners.md`, `reports/tt_playback.md` and `reports/tt_gpio_strong.md` give the figures of earlier releases on the kit's schematic netlist, and `reports/extracted_netlist.md` the first runs on the extraction, each with the run that made it. `reports/kit_timing.md` gives the 28 values of the kit comparison at tt and ss for both readings of index_2, with the runs of `oblique-trace kit` that made them.
+The figures of the models on the extraction at every corner, with the crossing histograms, the cost of the full and the reduced extraction and of the schematic, the cross-check of two extractions and the CI wall times, are given in `reports/extraction.md`. The reports `reports/corners.md`, `reports/tt_playback.md` and `reports/tt_gpio_strong.md` give the figures of earlier releases on the kit's schematic netlist, and `reports/extracted_netlist.md` the first runs on the extraction, each with the run that made it. `reports/kit_timing.md` gives the 28 values of the kit comparison at tt and ss for both readings of index_2, with the runs of `oblique-trace kit` that made them. The figures of the files with four waveforms an edge, from the run of `make models` that wrote them, are in section 8 of `reports/extraction.md` and of `reports/kit_timing.md`.
 
 ## 10 The -55 C file
 

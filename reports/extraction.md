@@ -92,9 +92,9 @@ The runs on the reduced extraction brought four changes, each measured in the ru
 3. A net edge of the input model costs several times one of gpio_strong on the same net and step. Alone at tt, the rising edge through series_10cm took 185.7 s of transient analysis with 2692 time points (474 rejected) and 16713 iterations, against 43.2 s, 1400 time points (none rejected) and 3318 iterations for the rising edge of gpio_strong (ngspice decks of those points, not kept). In the second reduced sample the nets job at ff took 1461.5 s, of which the input model's rising edge took 518.0 s, and it set the bench's length. The input model's net was therefore moved to `make models` (section 7).
 4. On the extraction, the [POWER Clamp] and [GND Clamp] of gpio_strong with the columns tt, ss and ff_m55 fit within 100 rows (the [GND Clamp] needs 99), so `sky130_gpio_m55.ibs` holds gpio_strong and gpio_input.
 
-## 6 Figures at every corner
+## 6 Figures at every corner with the ground and Vio pair
 
-The table below gives the worst of each figure over files, models, nets and edges at each corner, from the playback of the committed files on all five nets by `make models`. The I-V and C_comp figures come from the same transistor runs as those of CI, so CI prints the same values. The worst corner of each bounded figure is in bold.
+This section gives the figures of the committed files of the previous release, whose output model held the ground and Vio pair alone and whose crossings were timed at the midway threshold alone. Section 8 gives those of this release. The table below gives the worst of each figure over files, models, nets and edges at each corner, from the playback of the committed files on all five nets by `make models`. The I-V and C_comp figures come from the same transistor runs as those of CI, so CI prints the same values. The worst corner of each bounded figure is in bold.
 
 | Figure | Bound | tt | ss | ff | ff_m55 |
 |---|---|---|---|---|---|
@@ -106,7 +106,7 @@ The table below gives the worst of each figure over files, models, nets and edge
 | kit_ccomp_error_pct | none | 80.29 | 77.06 | 86.26 | not compared |
 | ramp_crossing_ratio | none | 9.551 | 8.738 | 89.28 | 50.90 |
 
-The worst items are the [Pullup] of gpio_strong for iv_error_pct at every corner, and gpio_input through series_10cm for crossing_ratio without mid_term at every corner. At ff, kit_ccomp_error_pct compares the ramp at the kit view's VDDIO of 5.50 V (1.9516 pF) with that view (1.0478 pF). gpio_strong misses crossing_ratio on mid_term falling at every corner, where the model crosses 312 to 386 ps early, and the net stays out of the CI sample with its row on the pending list (`brief:net_mid_term`). Every other net and edge is within 0.41 at every corner.
+The worst items are the [Pullup] of gpio_strong for iv_error_pct at every corner, and gpio_input through series_10cm for crossing_ratio without mid_term at every corner. At ff, kit_ccomp_error_pct compares the ramp at the kit view's VDDIO of 5.50 V (1.9516 pF) with that view (1.0478 pF). gpio_strong missed crossing_ratio on mid_term falling at every corner, where the model crossed 312 to 386 ps early, and the net was left out of the CI sample with a row on the pending list. Every other net and edge is within 0.41 at every corner.
 
 The table below gives the crossing times of mid_term falling, from OUT's 50% crossing.
 
@@ -196,6 +196,108 @@ The table below lists what the CI sample of the schematic netlist played back th
 |---|---|---|---|
 | open_30cm for gpio_strong | played back | `make models` | each net edge costs two to four times the schematic's, and the sample must end within 45 minutes with a quarter in hand |
 | series_10cm for gpio_input | played back | `make models` | its edges cost several times those of gpio_strong (section 5) and set the bench's length |
-| mid_term, rc_long, cap_10p | `make models` | `make models` | unchanged |
+| rc_long, cap_10p | `make models` | `make models` | unchanged |
+| mid_term for gpio_strong | `make models` | CI, from this release | left out while gpio_strong missed it with two fixtures, and back with four (section 8) |
 
 The characterisation of the CI sample is unchanged: gpio_strong and gpio_input at tt, ss, ff and ff_m55, with both files written and checked, and every fault planted.
+
+## 8 Four waveform fixtures
+
+This release writes four waveforms an edge for gpio_strong (method section 5), plays the ground and Vio pair back alone beside them, and times every crossing at three thresholds. The figures below come from `make models` of 2026-12-20 on the commit "Four waveform fixtures an edge for output models, ...", whose characterisation simulated the 32 new points of the two mid-rail fixtures and found the rest in the cache, and whose bench played back the committed files on all five nets at every corner. Its bench shared the machine for part of its time with up to eight ngspice runs of the die-pad study of method section 5.1, so its seconds are not quoted.
+
+The table below gives the worst of each figure over files, models, nets and edges at each corner. far_slew_ratio is printed against no bound yet (`brief:edge_shape`).
+
+| Figure | Bound | tt | ss | ff | ff_m55 |
+|---|---|---|---|---|---|
+| iv_error_pct | 2 | 0.557 | 0.492 | 0.468 | 0.464 |
+| iv_local_error_pct | 2 | 0.527 | 0.643 | 0.514 | 0.514 |
+| ccomp_error_pct | 3 | 0.086 | 0.010 | 0.152 | 0.163 |
+| crossing_ratio, all nets | 1 | **1.810** | 0.596 | 0.668 | 0.684 |
+| crossing_ratio without open_30cm | 1 | 0.557 | 0.596 | 0.668 | 0.684 |
+| kit_median_error_pct | 10 | 6.955 | 2.838 | not compared | not compared |
+| pair_crossing_ratio | none | 1.327 | 0.965 | 2.903 | 2.989 |
+| far_slew_ratio | none yet | 2.043 | 2.365 | 5.754 | 5.889 |
+| overshoot_error_pct | none | 2.083 | 1.873 | 4.879 | 5.144 |
+| ramp_crossing_ratio | none | 16.58 | 8.738 | 89.28 | 50.90 |
+
+mid_term is within 0.16 at tt and ss and within 0.43 at ff and ff_m55, on both edges and at all three thresholds. The ground and Vio pair alone misses it on the falling edge as the files of the previous release did (pair_crossing_ratio 1.33, 0.97, 2.90 and 2.99), so a simulator that reads two waveforms an edge keeps that miss. The table below gives the crossing times of mid_term falling in `sky130_gpio.ibs` (`sky130_gpio_m55.ibs` at ff_m55), from OUT's 50% crossing.
+
+| Corner | Threshold | Transistor (ps) | Four fixtures (ps) | Pair alone (ps) | crossing_ratio, four | Pair |
+|---|---|---|---|---|---|---|
+| tt | midway 1.422 V | 3869.4 | 3841.8 | 3617.7 | 0.142 | 1.301 |
+| tt | Vinl 1.185 V | 4597.5 | 4562.4 | 4342.8 | 0.153 | 1.108 |
+| ss | midway 1.278 V | 5784.6 | 5758.7 | 5506.6 | 0.090 | 0.961 |
+| ff | midway 1.588 V | 2662.6 | 2623.0 | 2276.1 | 0.297 | 2.903 |
+| ff_m55 | midway 1.594 V | 2558.3 | 2522.6 | 2176.0 | 0.279 | 2.989 |
+
+The four-fixture fit moves a load that the pair fitted exactly. open_30cm falling at tt misses at its midway threshold of 1.650 V, where the far end of the unterminated line holds a step: the model crosses at 7648.2 ps against 7013.5 ps (1.810 in `sky130_gpio.ibs`, 1.800 in `sky130_gpio_m55.ibs`), while its Vinl and Vinh crossings lie within 0.03 and 0.49 and the pair alone gives 0.12. At the die the four-fixture fit lies up to 58 mV from the transistor on its fixtures at tt (method section 5.1), where the pair fits the Vio fixture exactly, and on the step of the line that is enough to move the crossing by a large part of the line's round trip. The net is played back by `make models` only, and the miss stands on the pending list (`brief:net_open_30cm`).
+
+The table below gives far_slew_ratio by net, the worst over both edges and both files. The model's far-end 20 to 80% time is short on the line and capacitor loads, and within 0.44 on mid_term and rc_long.
+
+| Net | tt | ss | ff | ff_m55 |
+|---|---|---|---|---|
+| mid_term | 0.16 | 0.16 | 0.12 | 0.13 |
+| series_10cm | 2.04 (falling) | 1.51 (falling) | 2.55 (falling) | 2.55 (falling) |
+| open_30cm | 2.00 (rising) | 2.36 (falling) | 5.75 (rising) | 5.89 (rising) |
+| rc_long | 0.25 | 0.44 | 0.24 | 0.22 |
+| cap_10p | 1.38 (rising) | 1.48 (rising) | 1.26 (rising) | 0.93 |
+
+On series_10cm falling at tt the transistor's far end takes 3065.2 ps from 20% to 80% and the model 2752.6 ps, and at ff 2303.6 ps against 2009.9 ps. At the die pad the pair alone is short too: into 83 ohm to Vio at ff the pair's edge was 9% short and the four-fixture edge 17% short, and a fit over six fixtures with 500 ohm to ground and to Vio was still 13% short there and 42% long on the rising edge into 50 ohm to ground (die-pad study of method section 5.1). The kit bench shows the same shortening into its smallest loads (`reports/kit_timing.md`, section 5), though less than with the pair. The bound of 1 is therefore not applied yet.
+
+The histograms below are those of the midway crossings that the bench printed in the same run (model minus transistor, ps).
+
+tt, 24 edges:
+
+```
+[ -634.693,  -476.020)               0
+[ -476.020,  -317.346)               0
+[ -317.346,  -158.673)               0
+[ -158.673,     0.000) #######       7
+[    0.000,   158.673) ############# 13
+[  158.673,   317.346) ##            2
+[  317.346,   476.020)               0
+[  476.020,   634.693] ##            2
+worst: sky130_gpio.ibs:gpio_strong/open_30cm_fall +634.693 ps
+```
+
+ss, 24 edges:
+
+```
+[ -210.681,  -158.010)          0
+[ -158.010,  -105.340)          0
+[ -105.340,   -52.670) ##       2
+[  -52.670,     0.000) ######## 8
+[    0.000,    52.670) ######## 8
+[   52.670,   105.340)          0
+[  105.340,   158.010) ####     4
+[  158.010,   210.681] ##       2
+worst: sky130_gpio.ibs:gpio_strong/open_30cm_fall +210.681 ps
+```
+
+ff, 12 edges:
+
+```
+[ -127.483,   -95.612)      0
+[  -95.612,   -63.741)      0
+[  -63.741,   -31.871) #    1
+[  -31.871,     0.000) ###  3
+[    0.000,    31.871) #### 4
+[   31.871,    63.741) #    1
+[   63.741,    95.612) #    1
+[   95.612,   127.483] ##   2
+worst: gpio_strong/open_30cm_fall +127.483 ps
+```
+
+ff_m55, 12 edges:
+
+```
+[ -127.094,   -95.321)      0
+[  -95.321,   -63.547)      0
+[  -63.547,   -31.774) #    1
+[  -31.774,     0.000) ###  3
+[    0.000,    31.774) #### 4
+[   31.774,    63.547) #    1
+[   63.547,    95.321) #    1
+[   95.321,   127.094] ##   2
+worst: gpio_strong/cap_10p_fall +127.094 ps
+```

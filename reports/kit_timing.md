@@ -1,6 +1,6 @@
 # Kit timing tables: report
 
-This report compares the committed models with the OUT to PAD timing tables of the kit Liberty (method section 7.4). Every figure below comes from four runs of `oblique-trace kit` of 2026-12-20 on this machine, at commit "Kit bench windows from the kit's own delay and transition, ...", on the committed files `models/sky130_gpio.ibs` and `models/sky130_gpio_m55.ibs` and on the reduced extraction that their [Source] names (SHA-256 4af3bf74...). The listings are the standard error of those runs, copied unchanged. Times are in ns, loads in pF and errors in % of the kit value.
+This report compares the committed models with the OUT to PAD timing tables of the kit Liberty (method section 7.4). Sections 1 to 7 give the files of the previous release, whose output model held the ground and Vio pair alone, and section 8 gives the files of this release with four waveforms an edge. Every figure of sections 1 to 7 comes from four runs of `oblique-trace kit` of 2026-12-20 on this machine, at commit "Kit bench windows from the kit's own delay and transition, ...", on the committed files `models/sky130_gpio.ibs` and `models/sky130_gpio_m55.ibs` and on the reduced extraction that their [Source] names (SHA-256 4af3bf74...). The listings are the standard error of those runs, copied unchanged. Times are in ns, loads in pF and errors in % of the kit value.
 
 ## 1 Runs
 
@@ -41,7 +41,7 @@ The grid itself gives the reading: the first index_2 value at tt, 1.12721 pF, is
 
 ## 4 Findings
 
-Into the kit's smallest loads the model's 20 to 80% time is shorter than the transistor pad's, while their delays agree within 2.7% at every load. At 0.01 pF the model's transition is 19.1% (tt, rising), 22.9% (tt, falling), 21.3% (ss, rising) and 23.1% (ss, falling) shorter than the pad's. At 2.345 pF the difference is 9.3 to 12.5%, and from 14.46 pF on it is below 10% on both edges at both corners. The model's waveforms are taken into 50 ohm fixtures, where the driver's own edge rate is hidden by the load, so the light-load edge rests on Ku and Kd alone. The figure that bounds this is the far-end 20 to 80% time of the edges issue, which stands on the pending list (`brief:edge_shape`).
+Into the kit's smallest loads the model's 20 to 80% time is shorter than the transistor pad's, while their delays agree within 2.7% at every load. At 0.01 pF the model's transition is 19.1% (tt, rising), 22.9% (tt, falling), 21.3% (ss, rising) and 23.1% (ss, falling) shorter than the pad's. At 2.345 pF the difference is 9.3 to 12.5%, and from 14.46 pF on it is below 10% on both edges at both corners. The model's waveforms are taken into 50 ohm fixtures, where the driver's own edge rate is hidden by the load, so the light-load edge rests on Ku and Kd alone. The figure that bounds this is far_slew_ratio, whose bound stands on the pending list (`brief:edge_shape`). Section 8 gives the same comparison for the files with four waveforms an edge.
 
 The transistor pad's falling transition at the four smallest loads lies 16.8 to 18.9% above the kit at tt, and its rising transition lies 4.8 to 8.9% below the kit at every load at ss. These are differences of the extraction from the kit's own netlist, which the models share.
 
@@ -261,3 +261,23 @@ signed error of the model against the kit, (model - kit) / kit, %, 28 entries
 [    9.776,    13.034]        0
 worst: rise_transition 3.50821 pF -13.034 %
 ```
+
+## 8 Files with four waveforms an edge
+
+The committed files of this release hold four waveforms an edge for gpio_strong (method section 5). The figures below were printed by the playback bench of `make models` of 2026-12-20 (`reports/extraction.md`, section 8), which runs the same kit bench as `oblique-trace kit --index-2 less-pad`. Its transistor runs are those of sections 1 to 7, so the transistor's medians are unchanged. The listings were not copied into this report.
+
+| Corner | File | Model | Transistor |
+|---|---|---|---|
+| tt | sky130_gpio.ibs | 6.95 | 4.53 |
+| tt | sky130_gpio_m55.ibs | 6.50 | 4.53 |
+| ss | sky130_gpio.ibs | 2.84 | 4.66 |
+| ss | sky130_gpio_m55.ibs | 2.72 | 4.66 |
+
+The table below gives the median of each table for `sky130_gpio.ibs`, model and transistor.
+
+| Corner | cell_rise | cell_fall | rise_transition | fall_transition |
+|---|---|---|---|---|
+| tt | 6.43 / 2.58 | 12.33 / 8.90 | 2.93 / 3.46 | 6.45 / 16.77 |
+| ss | 3.23 / 4.48 | 2.08 / 1.11 | 13.56 / 7.45 | 2.44 / 7.91 |
+
+Into 0.01 pF the model's 20 to 80% time is now 5.4% (tt, rising), 9.1% (tt, falling), 6.6% (ss, rising) and 9.6% (ss, falling) shorter than the transistor pad's (1.1687 against 1.2355 ns, 0.9044 against 0.9950 ns, 1.6197 against 1.7349 ns and 1.2921 against 1.4292 ns), against 19.1 to 23.1% with the pair alone. The delays moved the other way at tt, where the medians of cell_rise and cell_fall rose from 2.20 and 7.59 to 6.43 and 12.33.
