@@ -1031,6 +1031,19 @@ mod tests {
     use super::*;
 
     #[test]
+    fn written_fixtures_keep_away_from_the_playback_nets() {
+        let root = std::path::PathBuf::from(env!("CARGO_MANIFEST_DIR"));
+        let nets = NetsFile::read(&root.join("config/nets.toml")).unwrap();
+        let list: Vec<Fixture> = FIXTURES.iter().map(|(_, fixture)| *fixture).collect();
+        fixtures::check(&list, &nets).unwrap();
+        assert_eq!((FIXTURES[0].0, FIXTURES[1].0), ("gnd", "vio"), "the customary pair comes first");
+
+        // one ohm nearer mid_term is a seen load
+        let nearer = [list[0], list[1], Fixture { r_fixture: 26.0, v_share: 0.5 }];
+        assert!(fixtures::check(&nearer, &nets).is_err());
+    }
+
+    #[test]
     fn only_a_row_limit_leaves_a_model_out() {
         let limit: anyhow::Error = decimate::RowLimit { needed: 101, limit: 100 }.into();
         let reason = left_out_reason(&limit.context("[POWER Clamp]"), "gpio_strong", "sky130_gpio_m55.ibs").unwrap();

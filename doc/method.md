@@ -195,7 +195,7 @@ The table below gives the time from OUT's 50% crossing to the midpoint of each g
 | PD_H[3] | 8325 ps | 8464 ps | 8427 ps |
 | PD_H[4] | 11062 ps | 11440 ps | 11306 ps |
 
-The gates that switch the pad through the edge move by at most 34 ps with the load, so the switching is not set by the pad through a slew control or through the gate-drain capacitance. Only the late gates PD_H[3] and PD_H[4] move with the load, by 139 and 378 ps at tt and by 319 and 407 ps at ff, which is the gate-drain feedback of a slowly driven gate, after the crossing that missed. The table below gives the shelf of the falling edge at each corner, as the pad voltage where the edge into 50 ohm to Vio/2 is slowest between 10% and 90% of its swing, for the transistor pad and for a model whose Ku and Kd come from the ground and Vio pair (integrated from the tables of the committed file at the die pad).
+The gates that switch the pad through the edge move by at most 34 ps with the load, so the switching is not set by the pad through a slew control or through the gate-drain capacitance. Only the late gates PD_H[3] and PD_H[4] move with the load, by 139 and 378 ps at tt and by 319 and 407 ps at ff, which points to gate-drain feedback on a slowly driven gate, after the crossing that missed. The table below gives the shelf of the falling edge at each corner, as the pad voltage where the edge into 50 ohm to Vio/2 is slowest between 10% and 90% of its swing, for the transistor pad and for a model whose Ku and Kd come from the ground and Vio pair, integrated at the die pad with the I-V tables and C_comp of the committed file, which this release did not change.
 
 | Corner | Shelf, transistor | Shelf, pair model | Crossing of the midway threshold, transistor | Pair model | crossing_ratio at the die pad |
 |---|---|---|---|---|---|
@@ -230,7 +230,7 @@ The same die-pad integration was used to look for a fixture set that also holds 
 | tt falling, crossing | 50 ohm to Vio/2 | 1.30 | 0.11 | 0.25 |
 | ff falling, crossing | 50 ohm to Vio/2 | 2.87 | 0.13 | 0.68 |
 
-No set holds every edge. Six fixtures put the rising edge into 50 ohm to ground 48% (tt) and 42% (ff) long, and the pair misses the mid-rail crossing. Ku and Kd are functions of time alone, so each set trades one load against another. The four fixtures were kept, because they hold the crossings of every load at the die within 0.62, and the 20 to 80% time stays an open figure (`brief:edge_shape`). The 83 ohm load at the die is a harder case than the line itself, whose far end the bench measures behind 33 ohm and the package.
+No set holds every edge. Six fixtures put the rising edge into 50 ohm to ground 48% (tt) and 42% (ff) long, and the pair misses the mid-rail crossing. Ku and Kd are functions of time alone, so each set trades one load against another. The four fixtures, chosen before this comparison, were kept, because they hold the crossings of every load at the die within 0.62, and the 20 to 80% time stays an open figure (`brief:edge_shape`). The 83 ohm load at the die stands in for the line, whose far end the bench measures behind 33 ohm, the package and a 5 pF receiver, so its figures differ from the bench's.
 
 The figures of the written files on mid_term behind the package are those of the playback bench (section 7.3 and `reports/extraction.md`).
 
@@ -291,7 +291,7 @@ The nets are listed in `config/nets.toml`, and each follows the package of the c
 
 All nets hang from the pin in one deck, each behind a selector resistor that `alter` sets to 1 mohm for the net in use and 1 Tohm for the rest. The transistor pad is loaded once a corner for every model and net, and each point sets OUT's edge, the input source and every selector, so no point depends on the one before. The input model is driven through series_10cm from a 50 ohm source that steps from 0 V to Vio, or back, in 100 ps, and its pad is the far end. Each net edge of the transistor pad is simulated in a fast run and solved at its final state. The fast run spans 20 ns plus four Elmore delays and four one-way flights of the net at a uniform 20 ps step with ngspice's default error control, and gives the crossing. The final level is the operating point with OUT, or the input source, held at its final value (`decks/final_op.sp`). The behavioural model is simulated over the same fast run. A full transient of each net over the window of section 5 was tried first. At the default error control with a 1 ns limit, one edge of open_30cm took 390 to 520 s, because the unterminated line rings for the whole window, and at tightened control one edge through series_10cm took 490 s (`signoff run` of 2026-12-20).
 
-For each net and edge, three thresholds are taken: midway between the first sample of the transistor's fast run and its final level at the far end, and the played model's Vinl and Vinh from its [Model] where they lie strictly between those two levels. A receiver reads the far end at Vinl and Vinh, and the midway threshold can sit on the shelf of a mid-rail load (design review R16). Both fast runs are timed from OUT's 50% time, or the source's for an input, to the first crossing of each threshold, and the same thresholds serve both runs. A fast run that ends before a crossing fails, and a model without Vinl or Vinh fails before any run. crossing_ratio is abs(t_model - t_spice) / max(0.05 t_spice, 2 ps), the worst over thresholds, nets, edges and models. The midway crossing errors are printed as a histogram for the corner.
+For each net and edge, three thresholds are taken: midway between the first sample of the transistor's fast run and its final level at the far end, and the played model's Vinl and Vinh from its [Model] where they lie strictly between those two levels. A receiver reads the far end at Vinl and Vinh, and the midway threshold can sit on the shelf of a mid-rail load (design review R16). Both fast runs are timed from OUT's 50% time, or the source's for an input, to the first crossing of each threshold, and the same thresholds serve both runs. A model without Vinl or Vinh fails the bench before any run. A run that does not reach a threshold or level, the transistor's or the model's, is named on standard error with the figure that it belongs to, and that figure is not printed, so that `signoff` finds it missing and fails it, while the other figures are still printed. The planted fault swap_min_max is caught that way at ff: its model never reaches 80% of the transistor's swing on mid_term, so far_slew_ratio and overshoot_error_pct are not printed, and iv_error_pct and crossing_ratio catch the fault. crossing_ratio is abs(t_model - t_spice) / max(0.05 t_spice, 2 ps), the worst over thresholds, nets, edges and models. The midway crossing errors are printed as a histogram for the corner.
 
 The edge shape at the far end is measured on the same runs for output models. The swing runs from the transistor's first sample to its final level, and the same levels serve the model's run. The 20 to 80% time runs from the first crossing of 20% of the swing after OUT's 50% time to the first crossing of 80% after it, and far_slew_ratio has the form of crossing_ratio. Its bound of 1 is not applied yet, because the models miss it on line and light loads (`reports/extraction.md`), and the figure is printed. The overshoot is the largest excursion beyond the final level after OUT's 50% time (zero where there is none), and overshoot_error_pct is the difference of the two runs in % of Vio, printed without a bound. Where a model has more than two waveforms an edge, its ground and Vio pair is also played back alone, with Ku and Kd solved from those two waveforms, and pair_crossing_ratio is printed beside crossing_ratio for a simulator that reads two.
 

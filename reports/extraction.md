@@ -15,6 +15,9 @@ The figures below come from the runs in this table, made on this machine (8 core
 | schematic sample | the CI sample of this release on the kit's schematic netlist, in a copy of the commit "Tests name series_10cm where they read the CI sample's nets" whose `config/kit.toml` is `config/kit_schematic.toml` and whose [[cell]] names the kit's schematic file by the key `netlist`: `oblique-trace characterise --config config/ci.toml` and `signoff run signoff/gpio.toml --only spec` | characterisation shared with two jobs of `make models` for its first minutes, bench alone |
 | pad figures | `oblique-trace pad --corner tt --netlist` on the reduced and the full extraction, and `signoff sim signoff/gpio_layout.toml pad --corner tt` on the extraction of `signoff`, as `make models` runs them | shared |
 | `make models` | on the commit "Tests name series_10cm where they read the CI sample's nets", with the cache of the second reduced sample: the committed files, played back on all five nets at every corner | beside a CI run that was stopped and not used, then alone |
+| `make models`, four fixtures | on the commit "Four waveform fixtures an edge for output models, ...", with the cache of the previous `make models`: the committed files of this release, played back on all five nets at every corner (section 8) | characterisation alone, bench beside up to eight ngspice runs of the die-pad study |
+| CI with four fixtures, first | `.ci/run` on a clean clone of "Committed models with four waveform fixtures from make models; ..."; SIGNOFF FAIL on the faults check (section 8) | alone |
+| CI with four fixtures | `.ci/run` on a clean clone of "A model run that cannot be measured withholds its figure ..." | alone |
 
 ## 2 Cost of the full extraction
 
@@ -54,6 +57,8 @@ The table below gives the wall time of the CI runs on the reduced extraction. "B
 | CI, default workers (8) | gpio_strong on series_10cm | 1739 s | 986 s | 687 s | 66 s | SIGNOFF PASS, exit 0 |
 | CI of the next release, default workers (8) | gpio_strong on series_10cm, and the kit loads at tt and ss | 1976 s | 1092 s | 814 s | 70 s | SIGNOFF PASS, exit 0 |
 | CI of the next release, two workers (`--jobs 2`) | the same | 4229 s | 3263 s | 892 s | 74 s | SIGNOFF PASS, exit 0 |
+| CI with four fixtures, first | gpio_strong on series_10cm and mid_term, the kit loads at tt and ss | 2416 s | 1367 s | 954 s | 95 s | SIGNOFF FAIL on faults, exit 2 |
+| CI with four fixtures | the same | 2385 s | 1181 s | 1109 s | 95 s | SIGNOFF PASS, exit 0 |
 
 The run with two workers (`.ci/run --jobs 2`) on the commit of this release began at 12:18:49 and was stopped with the session before it ended. Its characterisation ran the same eight jobs two at a time, with 641.3 s of loads and 4351.8 s of analyses (608.4 s and 4436.5 s with eight workers), and wrote both files 2834 s after the start of the run, against about 986 s with eight workers. Both CI runs were therefore repeated on the commit "Kit::pad_capacitance had no caller: the kit view gives the PAD capacitance" of the next release, one after the other and alone on the machine, and are the last two rows of the table. That release adds the kit loads bench at tt and ss (`reports/kit_timing.md`). With two workers the characterisation took 3263 s (713.5 s of loads and 5100.2 s of analyses) and the whole run 70.5 minutes. `signoff` runs the four corners' benches side by side, each with two workers, so the bench took about as long as with the default workers.
 
@@ -301,3 +306,19 @@ ff_m55, 12 edges:
 [   95.321,   127.094] ##   2
 worst: gpio_strong/cap_10p_fall +127.094 ps
 ```
+
+The last two rows of the table of section 4 are the CI runs of this release, each on a clean clone with an empty HOME and an empty cache, alone on the machine. The first failed on the faults check. Its bench at ff played back the planted fault swap_min_max, whose model never reached 80% of the transistor's swing on mid_term, and the measurement of far_slew_ratio stopped the bench, so that `signoff` found no values and could not see the fault caught. Since the commit "A model run that cannot be measured withholds its figure ...", such a run withholds that figure alone (method section 7.3). The second run caught swap_min_max by iv_error_pct (136.35% at ff_m55) and by crossing_ratio (46.47 at ff_m55), and it ended in SIGNOFF PASS after 2385 s (39.8 minutes). That is within the 60 minutes of CI but above the aim of 45 minutes with a quarter in hand (36 minutes). The edge job of each corner now runs 16 points in 833 to 1078 s, against 8 points in 476 to 615 s, and the characterisation ran 104 points with 652.5 s of loads and 6661.9 s of analyses.
+
+The table below gives the figures that the bench printed in that run, with gpio_strong on series_10cm and mid_term.
+
+| Figure | Bound | tt | ss | ff | ff_m55 |
+|---|---|---|---|---|---|
+| iv_error_pct | 2 | 0.557 | 0.492 | 0.468 | 0.464 |
+| iv_local_error_pct | 2 | 0.527 | 0.643 | 0.514 | 0.514 |
+| ccomp_error_pct | 3 | 0.086 | 0.010 | 0.152 | 0.163 |
+| crossing_ratio | 1 | 0.556 | 0.596 | 0.427 | 0.355 |
+| kit_median_error_pct | 10 | 6.955 | 2.838 | not compared | not compared |
+| pair_crossing_ratio | none | 1.327 | 0.965 | 2.903 | 2.989 |
+| far_slew_ratio | none yet | 2.043 | 1.512 | 2.550 | 2.552 |
+| overshoot_error_pct | none | 1.215 | 1.051 | 1.012 | 1.016 |
+| ramp_crossing_ratio | none | 16.58 | 8.738 | 89.28 | 50.90 |

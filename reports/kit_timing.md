@@ -281,3 +281,5 @@ The table below gives the median of each table for `sky130_gpio.ibs`, model and 
 | ss | 3.23 / 4.48 | 2.08 / 1.11 | 13.56 / 7.45 | 2.44 / 7.91 |
 
 Into 0.01 pF the model's 20 to 80% time is now 5.4% (tt, rising), 9.1% (tt, falling), 6.6% (ss, rising) and 9.6% (ss, falling) shorter than the transistor pad's (1.1687 against 1.2355 ns, 0.9044 against 0.9950 ns, 1.6197 against 1.7349 ns and 1.2921 against 1.4292 ns), against 19.1 to 23.1% with the pair alone. The delays moved the other way at tt, where the medians of cell_rise and cell_fall rose from 2.20 and 7.59 to 6.43 and 12.33.
+
+The CI run of this release ("A model run that cannot be measured withholds its figure ...", `reports/extraction.md`, section 8) printed kit_median_error_pct = 6.954508 at tt and 2.838193 at ss, the figures of the table above, because its files equal the committed ones but for the run named in [Source].
