@@ -331,7 +331,7 @@ The figures are compared with hand calculations by the tests listed below.
 | junction share of C_comp | the area, sidewall and gate-edge junction capacitance of one extracted pull-down drain (AD = 3.875 um2, PD = 6.55 um, W = 5 um) from the kit's BSIM4 parameters at 25 C, against an AC of that device with and without its AD and PD at 0.5, 1.65 and 3.3 V, within 0.1%; a doubled area, swapped sidewall and gate-edge coefficients, a twice-counted gate edge and missing temperature terms all fail | `tests/junction_cap.rs` |
 | Ku and Kd | the hand pad's driver switches 0.5 ns after OUT over OUT's 100 ps edge; the solved Ku and Kd of both edges against the mean of that known ramp over each interval, within 0.01, and within 0.1 in an interval that holds a corner of the ramp, which the run resolves to one 20 ps step | `tests/hand_check.rs` |
 | Ku and Kd solver | a linear driver of 40 and 30 ohm with known switching, with and without 2 pF, from two, three and four fixtures (50 ohm to 0 V and to Vio, 20 and 120 ohm to Vio/2) within 1e-9; a one-sided driver; determinants just below and above the floor; two and three equal fixtures fail; a third fixture with a planted 10 mV error given first and last gives the same solution | `kukd` and `driver` unit tests |
-| fixture rule | a fixture at 60 ohm and 0.45 Vio is refused against mid_term; R ratios of 1.99 and 2.01 and V differences of 0.249 and 0.251 Vio on either side; a line and an RC net near both start levels; a capacitor never conflicts; the real nets file passes 20 and 120 ohm at Vio/2 | `fixtures` unit tests |
+| fixture rule | a fixture at 60 ohm and 0.45 Vio is refused against mid_term; R ratios of 1.99 and 2.01 and V differences of 0.249 and 0.251 Vio on either side; a line and an RC net near both start levels; a capacitor never conflicts; the real nets file passes 20 and 120 ohm at Vio/2, and the written fixtures, while 26 ohm at Vio/2 is refused | `fixtures` and `flow` unit tests |
 | far-end 20 to 80% time and overshoot | an RC edge whose 20 to 80% time is RC ln 4, rising and falling, within 0.5%; models with 1.049 and 1.051 times the time constant fall either side of a ratio of 1; a damped cosine of known peak, and a PWL edge 0.3 V past its final level | `crossing` and `timing` unit tests |
 | crossing at three thresholds | an RC edge with Vinl and Vinh at 20% and 80% of its swing gives the three crossings in closed form; a threshold outside the swing is skipped; the worst is picked at midway, at Vinl and at Vinh in turn | `crossing` and `timing` unit tests |
 | decimation | a column of eight points whose forward pass keeps five rows and whose only path of four rows is found exactly; the committed tables of gpio_strong and gpio_input in both files, decimated again, never need more rows than the forward pass | `decimate` unit tests, `tests/row_counts.rs` |
