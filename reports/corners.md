@@ -53,7 +53,7 @@ The table below gives the worst of each figure over files, models, nets and edge
 | kit_ccomp_error_pct | none | 45.40 | 48.10 | 40.69 | not compared |
 | ramp_crossing_ratio | none | 16.79 | 23.49 | 106.44 | none (input alone) |
 
-gpio_strong misses crossing_ratio on mid_term falling at tt, ss and ff. The net is left out of the CI sample and stands on the pending list with these figures (`brief:net_mid_term`). Every other net and edge is within 0.50 at every corner. At ff_m55 the bench plays back `sky130_gpio_m55.ibs` alone, which holds gpio_input.
+gpio_strong misses crossing_ratio on mid_term falling at tt, ss and ff. The net is left out of the CI sample and stood on the pending list with these figures (`brief:net_mid_term`, removed when four waveform fixtures met the net, `reports/extraction.md` section 8). Every other net and edge is within 0.50 at every corner. At ff_m55 the bench plays back `sky130_gpio_m55.ibs` alone, which holds gpio_input.
 
 The table below gives the crossing times of mid_term falling, from OUT's 50% crossing.
 

@@ -65,7 +65,7 @@ worst: gpio_strong/mid_term_fall -199.440 ps
 
 ## 4 The mid_term miss
 
-On mid_term the transistor pad falls from 2.552 V with a shelf near 1.5 V between 2.5 and 3 ns after OUT's crossing, close to the midway threshold of 1.435 V, and the playback places the shelf of this load lower, so it crosses 199 ps early. gpio_strong is kept in the file, because it meets the bound on the other four nets, and mid_term is left out of the CI sample and listed as `brief:net_mid_term` on the pending list. The figure does not come from the time step. With a step limit of 80 ps in place of 20 ps the same edge gave 2.097 (a `make models` run of 2026-12-20 before the step limit was set), and with 10 ps in the characterisation and the playback it gave 1.820 (transistor 2382.5 ps, model 2165.7 ps; `oblique-trace characterise --config config/ci.toml` and `oblique-trace verify --net-choice mid_term,series_10cm` in a scratch copy of the project with the step limit halved, not kept). The other edges of that run moved by at most 0.04 in ratio.
+On mid_term the transistor pad falls from 2.552 V with a shelf near 1.5 V between 2.5 and 3 ns after OUT's crossing, close to the midway threshold of 1.435 V, and the playback places the shelf of this load lower, so it crosses 199 ps early. gpio_strong is kept in the file, because it meets the bound on the other four nets, and mid_term is left out of the CI sample and listed as `brief:net_mid_term` on the pending list, a row removed when four waveform fixtures met the net (`reports/extraction.md`, section 8). The figure does not come from the time step. With a step limit of 80 ps in place of 20 ps the same edge gave 2.097 (a `make models` run of 2026-12-20 before the step limit was set), and with 10 ps in the characterisation and the playback it gave 1.820 (transistor 2382.5 ps, model 2165.7 ps; `oblique-trace characterise --config config/ci.toml` and `oblique-trace verify --net-choice mid_term,series_10cm` in a scratch copy of the project with the step limit halved, not kept). The other edges of that run moved by at most 0.04 in ratio.
 
 ## 5 Other figures
 
