@@ -239,7 +239,11 @@ yet is named as such and stands on ``signoff/pending``.
        (``crossing`` and ``timing`` unit tests). The bound of 1 on
        far_slew_ratio is not applied: the models miss it on line and
        capacitor loads (2.04 to 5.89, ``reports/extraction.md``, section
-       8), and it stands on the pending list (``brief:edge_shape``).
+       8), and it stands on the pending list (``brief:edge_shape``). The
+       die-pad study of method section 5.1 found the late pull-down gate
+       switching later into lighter loads, which time-only Ku and Kd
+       cannot follow, and no fixture set of eight that held the falling
+       edge into 83 ohm to Vio within 5%.
    * - S5
      - Vinl and Vinh are written with no check.
      - medium

@@ -232,6 +232,34 @@ The same die-pad integration was used to look for a fixture set that also holds 
 
 No set holds every edge. Six fixtures put the rising edge into 50 ohm to ground 48% (tt) and 42% (ff) long, and the pair misses the mid-rail crossing. Ku and Kd are functions of time alone, so each set trades one load against another. The four fixtures, chosen before this comparison, were kept, because they hold the crossings of every load at the die within 0.62, and the 20 to 80% time stays an open figure (`brief:edge_shape`). The 83 ohm load at the die stands in for the line, whose far end the bench measures behind 33 ohm, the package and a 5 pF receiver, so its figures differ from the bench's.
 
+A second die-pad study of the falling edge, run on 2026-12-20 after the committed files were written, asked why the model's edge into a line load started at Vio is short, and whether any fixture set of this method could hold it. The transistor pad of gpio_strong ran at tt and ff into sixteen loads at the die (the four fixtures; 25 and 250 ohm to ground and to Vio; 50 ohm to Vio/4 and to 3Vio/4; 60 and 83 ohm to ground and to Vio; 50 ohm to Vio/2; 10 pF), 26 ns each at a uniform 20 ps step with ngspice's default error control, on the prepared netlists of `oblique-trace characterise --config config/ci.toml` of the same evening. A Python script, not kept, solved Ku and Kd in the manner of section 7.2 from each fixture set on those runs, with the I-V tables and C_comp of the committed `sky130_gpio.ibs`, and integrated the model into every other load. Three more runs saved the gates of the output stage as in the first study. The decks, runs and script were not kept.
+
+The table below gives the crossing of Vio/2 by the pull-down gates on the falling edge into three loads to Vio, from OUT's 50% time. PD_H[1] and the pull-up gates move by at most 2 ps with the load. PD_H[3], which the pre-driver raises slowly, switches later the faster the pad falls: 405 ps later into 83 ohm and 1166 ps later into 250 ohm than into the 50 ohm fixture at tt, and 321 and 776 ps later at ff. The switching of the late pull-down therefore depends on the pad, as gate-drain coupling of a slowly driven gate would make it. Ku and Kd are functions of time alone, so a model fitted on the 50 ohm fixture turns that stage on early into a lighter load, and its edge is short.
+
+| Corner | Load | PD_H[2] | PD_H[3] | PD_H[4] |
+|---|---|---|---|---|
+| tt | 50 ohm to Vio | 3828 ps | 8983 ps | 15543 ps |
+| tt | 83 ohm to Vio | 3839 ps | 9388 ps | 15698 ps |
+| tt | 250 ohm to Vio | 3876 ps | 10149 ps | 15898 ps |
+| ff | 50 ohm to Vio | 2778 ps | 6636 ps | 10507 ps |
+| ff | 83 ohm to Vio | 2787 ps | 6957 ps | 10601 ps |
+| ff | 250 ohm to Vio | 2817 ps | 7412 ps | 10707 ps |
+
+The table below gives, for Ku and Kd from each fixture set, the 20 to 80% time of the falling edge into 83 ohm to Vio in the form of far_slew_ratio with the model's difference in %, and the crossing of 50% of the swing into 50 ohm to Vio/2 in the form of crossing_ratio, at the die. Each swing runs to the transistor's level at 25 ns after OUT. The fixtures named after the pair are added to it.
+
+| Fixture set | 83 ohm to Vio, tt | 83 ohm to Vio, ff | 50 ohm to Vio/2, tt | 50 ohm to Vio/2, ff |
+|---|---|---|---|---|
+| pair | 1.20 (-6%) | 1.85 (-9%) | 1.25 | 2.85 |
+| mid25 and mid100 (the written set) | 2.69 (-13%) | 3.47 (-17%) | 0.10 | 0.12 |
+| mid100 | 2.61 (-13%) | 3.40 (-17%) | 0.11 | 0.12 |
+| 50 ohm to 3Vio/4 | 1.46 (-7%) | 1.98 (-10%) | 0.88 | 2.66 |
+| 50 ohm to 3Vio/4 and mid100 | 2.29 (-11%) | 2.94 (-15%) | 0.17 | 0.25 |
+| 250 ohm to Vio | 1.67 (-8%) | 1.94 (-10%) | 0.58 | 2.97 |
+| 250 ohm to Vio and mid100 | 1.68 (-8%) | 1.82 (-9%) | 0.32 | 1.22 |
+| 250 ohm to Vio, mid25 and mid100 | 1.82 (-9%) | 1.98 (-10%) | 0.32 | 1.20 |
+
+No set brings the 83 ohm edge within 5% at either corner, even with 50 and 250 ohm to Vio on both sides of it, and every set that holds the mid-rail crossing at ff leaves that edge 15 to 17% short. On the test loads of this study (60 and 83 ohm to ground and to Vio, 50 ohm to Vio/2 and 10 pF, both edges), the 20 to 80% time of the transistor moves by 0.6 to 2.1% for each 10 mV at its 80% point, from the slope of its edge there, so the bound of 5% asks the model to hold the edge within 24 to 83 mV at that point while a stage switches at a time that depends on the load. [Driver Schedule] of IBIS 5.1 gives each stage a fixed delay and would not follow it either. The four fixtures stay, far_slew_ratio is printed against no bound, and the miss stands on the pending list (`brief:edge_shape`).
+
 The figures of the written files on mid_term behind the package are those of the playback bench (section 7.3 and `reports/extraction.md`).
 
 ## 6 Input thresholds

@@ -247,7 +247,7 @@ The table below gives far_slew_ratio by net, the worst over both edges and both 
 | rc_long | 0.25 | 0.44 | 0.24 | 0.22 |
 | cap_10p | 1.38 (rising) | 1.48 (rising) | 1.26 (rising) | 0.93 |
 
-On series_10cm falling at tt the transistor's far end takes 3065.2 ps from 20% to 80% and the model 2752.6 ps, and at ff 2303.6 ps against 2009.9 ps. At the die pad the pair alone is short too: into 83 ohm to Vio at ff the pair's edge was 9% short and the four-fixture edge 17% short, and a fit over six fixtures with 500 ohm to ground and to Vio was still 13% short there and 42% long on the rising edge into 50 ohm to ground (die-pad study of method section 5.1). The kit bench shows the same shortening into its smallest loads (`reports/kit_timing.md`, section 5), though less than with the pair. The bound of 1 is therefore not applied yet.
+On series_10cm falling at tt the transistor's far end takes 3065.2 ps from 20% to 80% and the model 2752.6 ps, and at ff 2303.6 ps against 2009.9 ps. At the die pad the pair alone is short too: into 83 ohm to Vio at ff the pair's edge was 9% short and the four-fixture edge 17% short, and a fit over six fixtures with 500 ohm to ground and to Vio was still 13% short there and 42% long on the rising edge into 50 ohm to ground (die-pad study of method section 5.1). The kit bench shows the same shortening into its smallest loads (`reports/kit_timing.md`, section 5), though less than with the pair. A second die-pad study found the late pull-down gate PD_H[3] switching 321 to 1166 ps later into 83 and 250 ohm to Vio than into the 50 ohm fixture at tt and ff, which Ku and Kd, functions of time alone, cannot follow, and none of eight fixture sets held the falling edge into 83 ohm to Vio within 5% (method section 5.1). The bound of 1 is therefore not applied yet.
 
 The histograms below are those of the midway crossings that the bench printed in the same run (model minus transistor, ps).
 
