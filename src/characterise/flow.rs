@@ -48,17 +48,32 @@ pub const MAX_IV_ROWS: usize = 100;
 pub const RREF: f64 = 50.0;
 pub const R_FIXTURE: f64 = 50.0;
 
-/// Waveform fixtures of an output model by name. The ground and Vio pair
+/// Waveform fixtures of an output model's rising edge by name: the
+/// customary pair, which holds the rising edge into every playback net
+/// (method section 5.1).
+pub const RISING_FIXTURES: [(&str, Fixture); 2] = [
+    ("gnd", Fixture { r_fixture: R_FIXTURE, v_share: 0.0 }),
+    ("vio", Fixture { r_fixture: R_FIXTURE, v_share: 1.0 }),
+];
+
+/// Waveform fixtures of the falling edge by name. The ground and Vio pair
 /// comes first, so a simulator that reads two waveforms an edge takes the
-/// customary pair. The two mid-rail fixtures hold the pad where a mid-rail
-/// termination holds it after the pull-up has turned off, which the pair
-/// does not sample (method section 5.1).
-pub const FIXTURES: [(&str, Fixture); 4] = [
+/// customary pair. 100 ohm to Vio/2 holds the pad where a mid-rail
+/// termination holds it after the pull-up has turned off, and 25 ohm to Vio
+/// samples the pull-down below the Vio fixture's pad voltages, where the
+/// edge of an unterminated line steps (method section 5.1).
+pub const FALLING_FIXTURES: [(&str, Fixture); 4] = [
     ("gnd",    Fixture { r_fixture: R_FIXTURE, v_share: 0.0 }),
     ("vio",    Fixture { r_fixture: R_FIXTURE, v_share: 1.0 }),
-    ("mid25",  Fixture { r_fixture: 25.0,      v_share: 0.5 }),
     ("mid100", Fixture { r_fixture: 100.0,     v_share: 0.5 }),
+    ("vio25",  Fixture { r_fixture: 25.0,      v_share: 1.0 }),
 ];
+
+/// The fixtures of one edge, in the order of its waveforms.
+pub fn fixtures_of(rising: bool) -> &'static [(&'static str, Fixture)] {
+    if rising { &RISING_FIXTURES } else { &FALLING_FIXTURES }
+}
+
 pub const LOCAL_WINDOW: f64 = 1.0;
 
 // ---------------------------------------------------------------------------
@@ -182,7 +197,7 @@ fn edge_label(rising: bool) -> &'static str {
 pub fn edge_points(root: &Path, mode: &Mode, corner: &Corner, rising: bool) -> Result<Vec<Point>> {
     let edge = edge_label(rising);
     let mut points = Vec::new();
-    for (fixture, Fixture { r_fixture, v_share }) in FIXTURES {
+    for &(fixture, Fixture { r_fixture, v_share }) in fixtures_of(rising) {
         let parallel = DRIVER_ESTIMATE * r_fixture / (DRIVER_ESTIMATE + r_fixture);
         let full = window::window(parallel * DIE_ESTIMATE, 0.0)?;
         window::check_steps(full)?;
@@ -213,7 +228,7 @@ pub fn edge_points(root: &Path, mode: &Mode, corner: &Corner, rising: bool) -> R
 // ---------------------------------------------------------------------------
 
 /// The edge runs of one corner at the die pad, one a fixture in the order
-/// of FIXTURES, and its [Ramp].
+/// of the edge's fixtures, and its [Ramp].
 pub struct Edges {
     pub rising: Vec<EdgeRun>,
     pub falling: Vec<EdgeRun>,
@@ -251,11 +266,12 @@ pub type EdgeRun = (Vec<f64>, Vec<f64>, f64);
 /// and falling runs.
 pub fn extract_edges(rise: &JobResult, fall: &JobResult, mode: &Mode) -> Result<Edges> {
     let name = mode.name;
-    let runs = |result: &JobResult, edge: &str| -> Result<Vec<EdgeRun>> {
-        FIXTURES.iter().map(|(fixture, _)| edge_run(result, &format!("{name}/{edge}_{fixture}"))).collect()
+    let runs = |result: &JobResult, rising: bool| -> Result<Vec<EdgeRun>> {
+        let edge = edge_label(rising);
+        fixtures_of(rising).iter().map(|(fixture, _)| edge_run(result, &format!("{name}/{edge}_{fixture}"))).collect()
     };
-    let rising = runs(rise, "rise")?;
-    let falling = runs(fall, "fall")?;
+    let rising = runs(rise, true)?;
+    let falling = runs(fall, false)?;
 
     // [Ramp]: rising into R_load to ground, falling into R_load to Vio
     let (ground, vio) = (0, 1);
@@ -269,11 +285,12 @@ pub fn extract_edges(rise: &JobResult, fall: &JobResult, mode: &Mode) -> Result<
 fn edge_waveforms(columns: &Columns, edges: [Option<&Edges>; 3], rising: bool) -> Result<Vec<Waveform>> {
     let mut runs: Vec<(&[f64], &[f64], f64)> = Vec::new();
     let mut present = Vec::new();
-    for fixture in 0..FIXTURES.len() {
+    let fixtures = fixtures_of(rising);
+    for fixture in 0..fixtures.len() {
         for (k, e) in edges.iter().enumerate() {
             let Some(e) = e else { continue };
             let list = if rising { &e.rising } else { &e.falling };
-            let run = list.get(fixture).ok_or_else(|| anyhow!("the {} column has no run into fixture {}", Column::ALL[k].name(), FIXTURES[fixture].0))?;
+            let run = list.get(fixture).ok_or_else(|| anyhow!("the {} column has no run into fixture {}", Column::ALL[k].name(), fixtures[fixture].0))?;
             runs.push((&run.0, &run.1, run.2));
             present.push((fixture, k));
         }
@@ -294,7 +311,7 @@ fn edge_waveforms(columns: &Columns, edges: [Option<&Edges>; 3], rising: bool) -
                 }
             }
         }
-        let Fixture { r_fixture, v_share } = FIXTURES[fixture].1;
+        let Fixture { r_fixture, v_share } = fixtures[fixture].1;
         let level = |c: Option<&Corner>| c.map(|c| v_share * c.vio);
         Waveform {
             r_fixture,
@@ -306,7 +323,7 @@ fn edge_waveforms(columns: &Columns, edges: [Option<&Edges>; 3], rising: bool) -
             rows,
         }
     };
-    Ok((0..FIXTURES.len()).map(waveform).collect())
+    Ok((0..fixtures.len()).map(waveform).collect())
 }
 
 /// The pad and IN over the falling part of the pad ramp, from Vio to 0 V.
@@ -668,8 +685,12 @@ pub fn characterise(options: &Options) -> Result<Vec<PathBuf>> {
         }
     }
     let nets = NetsFile::read(&options.root.join(&options.nets))?;
-    let fixture_list: Vec<Fixture> = FIXTURES.iter().map(|(_, fixture)| *fixture).collect();
-    fixtures::check(&fixture_list, &nets).with_context(|| format!("the waveform fixtures against {}", options.nets.display()))?;
+    for rising in [true, false] {
+        let fixture_list: Vec<Fixture> = fixtures_of(rising).iter().map(|(_, fixture)| *fixture).collect();
+        fixtures::check(&fixture_list, &nets).with_context(|| {
+            format!("the waveform fixtures of the {} edge against {}", if rising { "rising" } else { "falling" }, options.nets.display())
+        })?;
+    }
 
     // corners named by the files
     let mut needed: Vec<String> = Vec::new();
@@ -908,17 +929,21 @@ fn column_notes(columns: &Columns, lowest_temperature: f64) -> Vec<String> {
 /// The notes that name the fixtures of each edge and the pair that a
 /// simulator which reads two waveforms should take.
 fn fixture_notes() -> Vec<String> {
-    let list: Vec<String> = FIXTURES
-        .iter()
-        .map(|(_, f)| format!("{} ohm to {}", f.r_fixture, match f.v_share {
-            0.0 => "ground".to_string(),
-            1.0 => "Vio".to_string(),
-            share => format!("{share} Vio"),
-        }))
-        .collect();
+    let list = |rising: bool| -> Vec<String> {
+        fixtures_of(rising)
+            .iter()
+            .map(|(_, f)| format!("{} ohm to {}", f.r_fixture, match f.v_share {
+                0.0 => "ground".to_string(),
+                1.0 => "Vio".to_string(),
+                share => format!("{share} Vio"),
+            }))
+            .collect()
+    };
+    let (rising, falling) = (list(true), list(false));
     vec![
-        format!("Each edge of an output model has {} waveforms at the die pad, in this order: {}.", FIXTURES.len(), list.join(", ")),
-        "The oblique-trace playback solves Ku and Kd over all of them by least squares weighted by R_fixture.".into(),
+        format!("The rising edge of an output model has {} waveforms at the die pad, in this order: {}.", rising.len(), rising.join(", ")),
+        format!("The falling edge has {}, in this order: {}.", falling.len(), falling.join(", ")),
+        "The oblique-trace playback solves Ku and Kd over all of an edge's waveforms by least squares weighted by R_fixture.".into(),
         "A simulator that reads two waveforms an edge should take the first two, into 50 ohm to ground and to Vio.".into(),
     ]
 }
@@ -1034,12 +1059,19 @@ mod tests {
     fn written_fixtures_keep_away_from_the_playback_nets() {
         let root = std::path::PathBuf::from(env!("CARGO_MANIFEST_DIR"));
         let nets = NetsFile::read(&root.join("config/nets.toml")).unwrap();
-        let list: Vec<Fixture> = FIXTURES.iter().map(|(_, fixture)| *fixture).collect();
-        fixtures::check(&list, &nets).unwrap();
-        assert_eq!((FIXTURES[0].0, FIXTURES[1].0), ("gnd", "vio"), "the customary pair comes first");
+        for rising in [true, false] {
+            let named = fixtures_of(rising);
+            let list: Vec<Fixture> = named.iter().map(|(_, fixture)| *fixture).collect();
+            fixtures::check(&list, &nets).unwrap();
+            assert_eq!((named[0].0, named[1].0), ("gnd", "vio"), "the customary pair comes first");
+        }
+        let list: Vec<Fixture> = FALLING_FIXTURES.iter().map(|(_, fixture)| *fixture).collect();
 
         // one ohm nearer mid_term is a seen load
         let nearer = [list[0], list[1], Fixture { r_fixture: 26.0, v_share: 0.5 }];
+        assert!(fixtures::check(&nearer, &nets).is_err());
+        // 25 ohm to Vio is 2.4 times below open_30cm's 60 ohm; 31 ohm is not a factor of two
+        let nearer = [list[0], list[1], Fixture { r_fixture: 31.0, v_share: 1.0 }];
         assert!(fixtures::check(&nearer, &nets).is_err());
     }
 
