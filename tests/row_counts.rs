@@ -65,12 +65,20 @@ fn columns(table: &IvTable) -> (Vec<f64>, Vec<Vec<f64>>) {
 
 #[test]
 fn committed_tables_fit_the_format_and_the_minimum_never_exceeds_the_greedy_pass() {
-    let mut compared = 0;
+    let (mut compared, mut expected) = (0, 0);
     for file in FILES {
         let text = std::fs::read_to_string(root().join(file)).unwrap();
         let parsed = parse(&text).unwrap();
         for name in MODELS {
-            let model = parsed.model(name).unwrap_or_else(|| panic!("{file} holds no {name}"));
+            let Some(model) = parsed.model(name) else {
+                // a model left out of a committed file stands in its [Notes] with the reason
+                let stem = file.trim_start_matches("models/");
+                let notes = parsed.notes.as_deref().unwrap_or("").split_whitespace().collect::<Vec<_>>().join(" ");
+                assert!(notes.contains(&format!("{name} is left out of {stem}:")), "{file} holds no {name} and names no reason");
+                assert_ne!(name, "gpio_input", "{file}: the input model is never left out");
+                continue;
+            };
+            expected += if name == "gpio_strong" { 4 } else { 2 };
             for (keyword, table) in model.iv_tables() {
                 let Some(table) = table else { continue };
                 let rows = table.rows.len();
@@ -101,8 +109,9 @@ fn committed_tables_fit_the_format_and_the_minimum_never_exceeds_the_greedy_pass
         }
     }
 
-    // gpio_strong has four tables and gpio_input two in each file
-    assert_eq!(compared, 12);
+    // gpio_strong has four tables and gpio_input two in each file that holds it
+    assert!(expected >= 4);
+    assert_eq!(compared, expected);
 }
 
 #[test]

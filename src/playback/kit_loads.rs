@@ -376,6 +376,14 @@ fn model_job_name(corner: &str, stem: &str, model: &str, rising: bool) -> String
     format!("kit_{corner}_{stem}_{model}_{}", edge_name(rising))
 }
 
+/// The reason the kit bench has nothing to time, where the files played
+/// back hold input models alone; the figure is then not printed, and
+/// `signoff` finds it missing.
+pub fn no_output_model(files: &[KitFile]) -> Option<String> {
+    let all_inputs = files.iter().flat_map(|f| &f.file.models).all(|m| m.model_type == ModelType::Input);
+    all_inputs.then(|| "the files played back hold no output model, so the kit bench has nothing to time".to_string())
+}
+
 /// The output models of the files, by name, the first file's of each.
 fn output_models<'a>(files: &[KitFile<'a>]) -> Result<Vec<&'a Model>> {
     let mut found: Vec<&Model> = Vec::new();
@@ -669,6 +677,25 @@ mod tests {
             })
             .collect();
         (time, pad)
+    }
+
+    fn kit_file(file: &IbisFile) -> KitFile<'_> {
+        KitFile { file, stem: "x".into(), column: Column::Typ, prefix: String::new() }
+    }
+
+    #[test]
+    fn files_of_input_models_alone_have_nothing_to_time() {
+        let root = std::path::PathBuf::from(env!("CARGO_MANIFEST_DIR"));
+        let read = |name: &str| {
+            crate::ibis::parser::parse(&std::fs::read_to_string(root.join("tests/cases/ibis").join(name)).unwrap()).unwrap()
+        };
+        let (input, output) = (read("c_comp_corners.ibs"), read("linear_driver.ibs"));
+        let reason = no_output_model(&[kit_file(&input)]).unwrap();
+        assert!(reason.contains("no output model"), "{reason}");
+        // an output model in either file, in either order, gives the bench its models
+        assert!(no_output_model(&[kit_file(&input), kit_file(&output)]).is_none());
+        assert!(no_output_model(&[kit_file(&output), kit_file(&input)]).is_none());
+        assert!(no_output_model(&[kit_file(&output)]).is_none());
     }
 
     #[test]

@@ -728,7 +728,7 @@ pub fn verify(options: &Options) -> Result<()> {
         .iter()
         .map(|p| KitFile { file: &p.given.file, stem: p.given.stem.clone(), column: p.column, prefix: p.prefix.clone() })
         .collect();
-    let kit_reason = kit_loads::not_compared(&corner, &comparison);
+    let kit_reason = kit_loads::not_compared(&corner, &comparison).or_else(|| kit_loads::no_output_model(&kit_files));
     let kit_bench = match &kit_reason {
         Some(_) => None,
         None => {
