@@ -180,11 +180,13 @@ yet is named as such and stands on ``signoff/pending``.
        within 9 mV by the ground and Vio pair, and the miss in the descent
        after it: the staged pull-down has another I-V shape than
        [Pulldown] scaled by one number, and the pair samples it at one pad
-       voltage. Two fixtures at Vio/2 (25 and 100 ohm, a factor of two from
-       mid_term) are written after the pair, and Ku and Kd are fitted by
-       least squares weighted by R_fixture over all four. Every extra
-       fixture must differ from every net by a factor of two in R or Vio/4
-       in V. Crossings are also timed at the file's Vinl and Vinh, and the
+       voltage. The falling edge writes 100 ohm to Vio/2 (a factor of two
+       from mid_term) and 25 ohm to Vio after the pair, and Ku and Kd are
+       fitted by least squares weighted by R_fixture over all four; the
+       rising edge keeps the pair, which holds mid_term there. The set was
+       chosen from 93 by playing the model into the line nets at the die
+       (method section 5.1). Every extra fixture must differ from every net
+       by a factor of two in R or Vio/4 in V. Crossings are also timed at the file's Vinl and Vinh, and the
        worst is taken. The pair is played back alone as
        pair_crossing_ratio, and the [Notes] name it for a simulator that
        reads two waveforms.
@@ -201,9 +203,12 @@ yet is named as such and stands on ``signoff/pending``.
        the swept points), so a model is left out only when no choice of
        rows can hold it, and it is listed with the rows it needs.
      - ``decimate`` unit tests (the minimum where the forward pass takes one
-       row more); ``tests/row_counts.rs`` (every table of gpio_strong and
-       gpio_input in both committed files within 100 rows, and never more
-       rows than the forward pass). The resistive modes are not built yet
+       row more); ``tests/row_counts.rs`` (every table of the models in both
+       committed files within 100 rows, and never more rows than the forward
+       pass; a model left out must be named in [Notes]). gpio_strong is
+       withheld from both committed files for a crossing miss (method
+       section 5.1), so its tables are held to 100 rows by the characteriser
+       alone, in the CI sample's files, and not by this test. The resistive modes are not built yet
        (``brief:mode_weak``, ``brief:mode_pullup``,
        ``brief:mode_pulldown``), so their row counts are not measured.
    * - S1
@@ -237,9 +242,10 @@ yet is named as such and stands on ``signoff/pending``.
        crossing allowance stays 5% of the time from OUT's crossing.
      - Both figures are printed by the ``playback`` bench at every corner
        (``crossing`` and ``timing`` unit tests). The bound of 1 on
-       far_slew_ratio is not applied: the models miss it on line and
-       capacitor loads (2.04 to 5.89, ``reports/extraction.md``, section
-       8), and it stands on the pending list (``brief:edge_shape``). The
+       far_slew_ratio is not applied: the models miss it on the falling
+       edge into the line nets (2.13 to 2.61 at the four corners,
+       ``reports/extraction.md``, section 9), and it stands on the pending
+       list (``brief:edge_shape``). The
        die-pad study of method section 5.1 found the late pull-down gate
        switching later into lighter loads, which time-only Ku and Kd
        cannot follow, and no fixture set of eight that held the falling
@@ -309,10 +315,11 @@ yet is named as such and stands on ``signoff/pending``.
        within 9 mV and the model leaving it early, because the staged
        pull-down has another I-V shape than [Pulldown] scaled by one number.
      - medium
-     - Two fixtures at Vio/2 and a weighted least-squares fit of Ku and Kd
-       over all four (R16, method section 5.1).
+     - Two more fixtures on the falling edge (100 ohm to Vio/2, 25 ohm to
+       Vio) and a weighted least-squares fit of Ku and Kd over all four
+       (R16, method section 5.1).
      - mid_term in the CI sample at every corner; ``make models`` (all five
-       nets, ``reports/extraction.md``, section 8).
+       nets, ``reports/extraction.md``, section 9).
    * - F7
      - With the end-level rule of the waveforms, the characteriser's own rule
        check refuses the files of the planted faults sign_flip and

@@ -148,16 +148,16 @@ C_comp is written with min holding the least and max the greatest value over the
 
 ## 5 Waveforms and [Ramp]
 
-Each output model gets a [Rising Waveform] and a [Falling Waveform] into each of four fixtures at the die pad, with C_fixture = 0, in the order of the table below. V_fixture_min and V_fixture_max follow the supplies of the min and max corners.
+Each output model gets a [Rising Waveform] into each of two fixtures and a [Falling Waveform] into each of four, at the die pad, with C_fixture = 0, in the order of the table below. V_fixture_min and V_fixture_max follow the supplies of the min and max corners.
 
-| Fixture | R_fixture | V_fixture | Purpose |
-|---|---|---|---|
-| gnd | 50 ohm | 0 V | the customary pair, first so that a simulator which reads two waveforms takes it |
-| vio | 50 ohm | Vio | |
-| mid25 | 25 ohm | Vio/2 | the pull-down and pull-up at mid-rail pad voltages, which the pair does not sample (section 5.1) |
-| mid100 | 100 ohm | Vio/2 | |
+| Fixture | R_fixture | V_fixture | Edges | Purpose |
+|---|---|---|---|---|
+| gnd | 50 ohm | 0 V | both | the customary pair, first so that a simulator which reads two waveforms takes it |
+| vio | 50 ohm | Vio | both | |
+| mid100 | 100 ohm | Vio/2 | falling | the pull-down at mid-rail pad voltages, where a mid-rail load holds the pad after the pull-up has turned off, which the pair does not sample (section 5.1) |
+| vio25 | 25 ohm | Vio | falling | the pull-down below the pad voltages of the Vio fixture, where the edge into an unterminated line steps (section 5.1) |
 
-Every fixture after the first two must differ from every net of `config/nets.toml` by at least a factor of two in R_fixture or by at least Vio/4 in V_fixture, so that no playback net becomes a seen load, and the characteriser fails otherwise (`src/characterise/fixtures.rs`). For this rule a termination is its resistance at its own level, a line is its series resistance plus Z0 at 0 V and at Vio (the start levels of its two edges), an RC net is its resistance at both levels, and a capacitor never conflicts. mid25 and mid100 lie a factor of two from mid_term (50 ohm to Vio/2) and Vio/2 from every line and RC net. The [Notes] of each file list the fixtures in order and name the first two for a simulator that reads two. The waveforms include C_comp and exclude the package. They are simulated in one job for each corner, whose deck is the bias deck with OUT as a pulse source and the fixture (`decks/fixture.sp`) in place of the pad source. Each point sets the mode, the fixture and OUT's edge by `alter`. OUT switches at 1 ns with an edge of 100 ps, and every waveform is timed from OUT's 50% crossing.
+Every fixture after the first two must differ from every net of `config/nets.toml` by at least a factor of two in R_fixture or by at least Vio/4 in V_fixture, so that no playback net becomes a seen load, and the characteriser fails otherwise (`src/characterise/fixtures.rs`). For this rule a termination is its resistance at its own level, a line is its series resistance plus Z0 at 0 V and at Vio (the start levels of its two edges), an RC net is its resistance at both levels, and a capacitor never conflicts. mid100 lies a factor of two from mid_term (50 ohm to Vio/2) and Vio/2 from every line and RC net, and vio25 lies 2.4 times below open_30cm's 60 ohm, 3.3 times below series_10cm's 83 ohm and 40 times below rc_long's 1 kohm. The [Notes] of each file list the fixtures of each edge in order and name the first two for a simulator that reads two. The waveforms include C_comp and exclude the package. They are simulated in one job for each corner, whose deck is the bias deck with OUT as a pulse source and the fixture (`decks/fixture.sp`) in place of the pad source. Each point sets the mode, the fixture and OUT's edge by `alter`. OUT switches at 1 ns with an edge of 100 ps, and every waveform is timed from OUT's 50% crossing.
 
 The window of a run is an allowance of 300 ns for the pad's own edge, plus ten Elmore delays of the load from a 25 ohm driver and twenty one-way flight times of its ladder. The allowance is long because the kit pad reaches about 80% of its swing into 50 ohm within 5 ns and the rest slowly. The falling edge into 50 ohm to Vio relaxes with a time constant near 30 ns at tt and 40 ns at ss (fitted to the runs of `oblique-trace characterise --config config/ci.toml` of 2026-12-20). An allowance of 150 ns, set from tt, failed the settle check at ss: the pad still moved by 2.6 mV over the last 5% of the window, against a bound of 2.0 mV. The settle check fails a run whose pad moves by more than 0.1% of its swing over the last 5% of the window.
 
@@ -175,7 +175,7 @@ Each edge into each fixture is simulated twice, and the two runs are joined. The
 
 The tightened full run lies within 0.07 mV of the 20 ps run at the join at 20 ns. It is not used for the fast part, because its samples are spaced unevenly, and the hand check of Ku and Kd (section 8) then gave 0.035 against 0.0035 at the uniform step. Breakpoints every 20 or 50 ps gave 0.024 and 0.147 in the same check, because ngspice restarts each breakpoint with small first-order steps.
 
-The typ, min and max columns of a waveform share one time column, and so do the four fixtures of an edge. The runs of all fixtures at the three corners are merged from time zero onto the union of their samples and decimated together under the local bound of the I-V tables (0.5% of the value, with a floor of 0.5% of the smallest swing), at most 1000 rows. A shared column keeps the intervals of all waveforms aligned, which the solver of section 7.2 needs.
+The typ, min and max columns of a waveform share one time column, and so do the fixtures of an edge. The runs of all fixtures at the three corners are merged from time zero onto the union of their samples and decimated together under the local bound of the I-V tables (0.5% of the value, with a floor of 0.5% of the smallest swing), at most 1000 rows. A shared column keeps the intervals of all waveforms aligned, which the solver of section 7.2 needs.
 
 [Ramp] is taken from the same runs before decimation, at each corner: the rising edge into R_load to ground and the falling edge into R_load to Vio, between 20% and 80% of the swing from the first to the last sample, with R_load = 50 ohm. The slow part of the edge makes the 20 to 80% time long, so a [Ramp]-only model misplaces the fast part of the edge.
 
@@ -206,7 +206,7 @@ The gates that switch the pad through the edge move by at most 34 ps with the lo
 
 The shelf lies at the load's own level within 9 mV in both, so the pair places the shelf correctly. On the rising edge the shelf lies above the midway threshold (1779 mV against 1392 mV at tt), the pair's model crossed midway with a ratio of 0.15 to 0.55 at the four corners, and its shelf lay 49 to 100 mV above the transistor's. The model leaves the shelf early, while only part of the pull-down is on. During that time the ground fixture holds the pad within 25 mV of ground, where [Pulldown] carries no current, so its equation fixes Ku alone (near 0). Kd then comes from the Vio fixture alone, at a pad voltage of 2.6 to 3.6 V. The solve is well conditioned there: its determinant stays above 0.84 (tt) and 0.80 (ff) of its largest value over the first 8 ns. But the pull-down that is on at that time does not have the shape of [Pulldown] scaled by one number. In the run into 50 ohm to Vio/2 at tt the transistor's pull-down drew 2.45 mA at 1.537 V (3.0 ns), and Kd times [Pulldown] gives 3.41 mA there (1.39 times as much); at ff the ratio is 1.47 (5.21 against 7.63 mA at 2.6 ns). The misfit of the mid-rail run under the pair's Ku and Kd, R_fixture times the current, is 53 mV RMS over the first 8 ns at tt and 151 mV at ff. The cause is therefore a driver whose switched pull-down changes its I-V shape as its stages turn on, which two fixtures sample at one pad voltage each. It is neither feedback from the pad nor an ill-conditioned solve.
 
-The remedy of the architecture (section 3.6) was taken: two more fixtures at Vio/2, which sample both sides where a mid-rail load holds the pad, and Ku and Kd by weighted least squares over all four. [Driver Schedule] would describe the stages, but it needs the I-V tables of each stage, which the netlist gives only with its gates forced, so it was not taken. The table below gives the same die-pad integration with Ku and Kd over the four fixtures. The edge into 50 ohm to Vio/2 is a load that the fit did not see.
+The previous release took the remedy of the architecture (section 3.6): two more fixtures at Vio/2 for both edges, 25 ohm (mid25) and 100 ohm (mid100), which sample both sides where a mid-rail load holds the pad, and Ku and Kd by weighted least squares over all four. [Driver Schedule] would describe the stages, but it needs the I-V tables of each stage, which the netlist gives only with its gates forced, so it was not taken. The table below gives the same die-pad integration with Ku and Kd over the four fixtures. The edge into 50 ohm to Vio/2 is a load that the fit did not see.
 
 | Corner | Crossing, four-fixture model | crossing_ratio at the die pad | Largest difference from the transistor on the four fixtures |
 |---|---|---|---|
@@ -230,9 +230,9 @@ The same die-pad integration was used to look for a fixture set that also holds 
 | tt falling, crossing | 50 ohm to Vio/2 | 1.30 | 0.11 | 0.25 |
 | ff falling, crossing | 50 ohm to Vio/2 | 2.87 | 0.13 | 0.68 |
 
-No set holds every edge. Six fixtures put the rising edge into 50 ohm to ground 48% (tt) and 42% (ff) long, and the pair misses the mid-rail crossing. Ku and Kd are functions of time alone, so each set trades one load against another. The four fixtures, chosen before this comparison, were kept, because they hold the crossings of every load at the die within 0.62, and the 20 to 80% time stays an open figure (`brief:edge_shape`). The 83 ohm load at the die stands in for the line, whose far end the bench measures behind 33 ohm, the package and a 5 pF receiver, so its figures differ from the bench's.
+No set holds every edge. Six fixtures put the rising edge into 50 ohm to ground 48% (tt) and 42% (ff) long, and the pair misses the mid-rail crossing. Ku and Kd are functions of time alone, so each set trades one load against another. The previous release kept the four fixtures, chosen before this comparison, because they held the crossings of every load at the die within 0.62, and its `make models` then found gpio_strong 635 ps late on open_30cm falling at tt (crossing_ratio 1.810) and its far-end edge up to 29% short on open_30cm rising at ff. The 83 ohm load at the die stands in for the line, whose far end the bench measures behind 33 ohm, the package and a 5 pF receiver, so its figures differ from the bench's.
 
-A second die-pad study of the falling edge, run on 2026-12-20 after the committed files were written, asked why the model's edge into a line load started at Vio is short, and whether any fixture set of this method could hold it. The transistor pad of gpio_strong ran at tt and ff into sixteen loads at the die (the four fixtures; 25 and 250 ohm to ground and to Vio; 50 ohm to Vio/4 and to 3Vio/4; 60 and 83 ohm to ground and to Vio; 50 ohm to Vio/2; 10 pF), 26 ns each at a uniform 20 ps step with ngspice's default error control, on the prepared netlists of `oblique-trace characterise --config config/ci.toml` of the same evening. A Python script, not kept, solved Ku and Kd in the manner of section 7.2 from each fixture set on those runs, with the I-V tables and C_comp of the committed `sky130_gpio.ibs`, and integrated the model into every other load. Three more runs saved the gates of the output stage as in the first study. The decks, runs and script were not kept.
+A second die-pad study of the falling edge, run on 2026-12-20 after the files of the previous release were written, asked why the model's edge into a line load started at Vio is short, and whether any fixture set of this method could hold it. The transistor pad of gpio_strong ran at tt and ff into sixteen loads at the die (the four fixtures; 25 and 250 ohm to ground and to Vio; 50 ohm to Vio/4 and to 3Vio/4; 60 and 83 ohm to ground and to Vio; 50 ohm to Vio/2; 10 pF), 26 ns each at a uniform 20 ps step with ngspice's default error control, on the prepared netlists of `oblique-trace characterise --config config/ci.toml` of the same evening. A Python script, not kept, solved Ku and Kd in the manner of section 7.2 from each fixture set on those runs, with the I-V tables and C_comp of `sky130_gpio.ibs` of the previous release, and integrated the model into every other load. Three more runs saved the gates of the output stage as in the first study. The decks, runs and script were not kept.
 
 The table below gives the crossing of Vio/2 by the pull-down gates on the falling edge into three loads to Vio, from OUT's 50% time. PD_H[1] and the pull-up gates move by at most 2 ps with the load. PD_H[3], which the pre-driver raises slowly, switches later the faster the pad falls: 405 ps later into 83 ohm and 1166 ps later into 250 ohm than into the 50 ohm fixture at tt, and 321 and 776 ps later at ff. The switching of the late pull-down therefore depends on the pad, as gate-drain coupling of a slowly driven gate would make it. Ku and Kd are functions of time alone, so a model fitted on the 50 ohm fixture turns that stage on early into a lighter load, and its edge is short.
 
@@ -258,9 +258,25 @@ The table below gives, for Ku and Kd from each fixture set, the 20 to 80% time o
 | 250 ohm to Vio and mid100 | 1.68 (-8%) | 1.82 (-9%) | 0.32 | 1.22 |
 | 250 ohm to Vio, mid25 and mid100 | 1.82 (-9%) | 1.98 (-10%) | 0.32 | 1.20 |
 
-No set brings the 83 ohm edge within 5% at either corner, even with 50 and 250 ohm to Vio on both sides of it, and every set that holds the mid-rail crossing at ff leaves that edge 15 to 17% short. On the test loads of this study (60 and 83 ohm to ground and to Vio, 50 ohm to Vio/2 and 10 pF, both edges), the 20 to 80% time of the transistor moves by 0.6 to 2.1% for each 10 mV at its 80% point, from the slope of its edge there, so the bound of 5% asks the model to hold the edge within 24 to 83 mV at that point while a stage switches at a time that depends on the load. [Driver Schedule] of IBIS 5.1 gives each stage a fixed delay and would not follow it either. The four fixtures stay, far_slew_ratio is printed against no bound, and the miss stands on the pending list (`brief:edge_shape`).
+No set brings the 83 ohm edge within 5% at either corner, even with 50 and 250 ohm to Vio on both sides of it, and every set that holds the mid-rail crossing at ff leaves that edge 15 to 17% short. On the test loads of this study (60 and 83 ohm to ground and to Vio, 50 ohm to Vio/2 and 10 pF, both edges), the 20 to 80% time of the transistor moves by 0.6 to 2.1% for each 10 mV at its 80% point, from the slope of its edge there, so the bound of 5% asks the model to hold the edge within 24 to 83 mV at that point while a stage switches at a time that depends on the load. [Driver Schedule] of IBIS 5.1 gives each stage a fixed delay and would not follow it either. far_slew_ratio is therefore printed against no bound, and the miss stands on the pending list (`brief:edge_shape`).
 
-The figures of the written files on mid_term behind the package are those of the playback bench (section 7.3 and `reports/extraction.md`).
+The fixtures of this release were chosen by a third study on the same runs, which played the model into the two line nets at the die: open_30cm as an ideal line of 60 ohm and 1.8 ns with 3 pF at its far end, and series_10cm as 33 ohm, an ideal line of 50 ohm and 0.6 ns, and 5 pF, without the package. The transistor pad ran into the same two nets at tt and ff, both edges (eight more runs, 26 ns at a uniform 20 ps step). The script integrated the pad by the trapezoidal rule at a 2 ps step, the far-end capacitor exactly over each step, and the line by its delayed waves. It timed the far end at the midway threshold and at the file's Vinl and Vinh as the bench does (section 7.3), took the worst of the three, and also gave the 20 to 80% time. Into 50 ohm to Vio/2 it took the crossing of 50% of the swing at the die. Every set of the pair and up to three of the eight candidate fixtures of the second study (93 sets) was played at each corner and edge. With the previous release's four fixtures the script put open_30cm falling at tt 581 ps late (1.71) and its rising 20 to 80% time at ff at 6.04, where `make models` had found 635 ps (1.810) and 5.754 behind the package, so it ranks the sets as the bench does. The table below gives the worst crossing_ratio of the three nets and the far_slew_ratio of the line nets for the sets that bear on the choice.
+
+| Edge | Fixture set | Worst crossing, tt | Worst crossing, ff | far_slew_ratio open_30cm, tt and ff | far_slew_ratio series_10cm, tt and ff |
+|---|---|---|---|---|---|
+| rising | pair | 0.35 | 0.55 | 0.13, 0.17 | 0.35, 0.60 |
+| rising | mid25 and mid100 (previous release) | 0.15 | 0.27 | 2.27, 6.04 | 0.85, 1.60 |
+| falling | pair | 1.25 | 2.85 | 1.20, 0.51 | 2.85, 2.66 |
+| falling | mid25 and mid100 (previous release) | 1.71 | 0.73 | 1.48, 1.06 | 1.95, 2.52 |
+| falling | mid100 | 1.69 | 0.77 | 1.42, 0.99 | 1.92, 2.48 |
+| falling | mid100 and vio25 (this release) | 0.43 | 0.50 | 1.55, 1.22 | 2.05, 2.58 |
+| falling | mid25, mid100 and vio25 | 0.43 | 0.49 | 1.58, 1.26 | 2.06, 2.61 |
+
+The rising edge keeps the pair, which held every crossing within 0.55 and every 20 to 80% time within 0.60, the least worst far_slew_ratio of the 93 sets, while each of the 51 sets with a mid-rail fixture put open_30cm's rising edge between 1.22 and 7.04 times the bound off at tt or ff. The falling edge takes the pair, mid100 and vio25 (25 ohm to Vio), the smallest set whose worst crossing lies within 0.02 of the best of the 93 (0.48, with three fixtures added). 25 ohm to Vio samples the pull-down at pad voltages below those of the Vio fixture, which the step of the unterminated line reaches. No set brought the falling edge into series_10cm within twice the bound at ff.
+
+Behind the package the playback bench of `make models` (2026-12-21, on the commit "Waveform fixtures by edge: ...") put every rising edge within 0.73 in crossing_ratio and within 0.75 in far_slew_ratio at every corner, where the previous release had reached 5.754 in far_slew_ratio. It held every crossing of the falling edge within 0.73 at ss, ff and ff_m55 and on mid_term, series_10cm, rc_long and cap_10p at tt, but open_30cm falling at tt still missed at the midway threshold of 1.650 V: the model crossed 567 ps late (crossing_ratio 1.618 in `sky130_gpio.ibs` and 1.621 in `sky130_gpio_m55.ibs`), where the die-level study without the package had put it at 0.39 and the pair alone gives 0.127. gpio_strong is therefore withheld from both committed files by `[[withheld]]` entries of `config/default.toml`, which give the measured error, and the characteriser names it in their [Notes]. The CI sample still writes and plays gpio_strong on series_10cm and mid_term. The figures are in `reports/extraction.md`, section 9.
+
+The playback bench's figures of each release behind the package are in `reports/extraction.md` (sections 8 and 9).
 
 ## 6 Input thresholds
 
@@ -344,7 +360,7 @@ A run whose PAD does not cross its last threshold inside its window fails. The w
 
 The reading of index_2 as the external load plus the view's PAD capacitance is taken from the grid itself (1.12721 pF is 0.01 pF plus 1.117215 pF at tt, and the template names the variable total_output_net_capacitance). The other reading (external load equal to index_2) was run once with `oblique-trace kit --index-2 whole`, and both medians are given in `reports/kit_timing.md`.
 
-An open-drain or open-source model is refused by the bench, because the kit times those modes by three-state arcs made with a 1 kohm pull (design review R15). A model or corner that misses the bound is left out of the written file by a `[[withheld]]` entry of the run configuration (model, file and the measured error as its reason), and the characteriser writes that reason into [Notes].
+An open-drain or open-source model is refused by the bench, because the kit times those modes by three-state arcs made with a 1 kohm pull (design review R15). A model or corner that misses the bound is left out of the written file by a `[[withheld]]` entry of the run configuration (model, file and the measured error as its reason), and the characteriser writes that reason into [Notes]. Where the files played back at a corner hold input models alone, the kit bench has nothing to time: kit_median_error_pct is not printed, so that `signoff` finds it missing, and the bench still prints its other figures (`kit_loads` unit test of files of input models alone).
 
 ## 8 Hand checks
 
@@ -378,7 +394,7 @@ The figures of the models on the extraction at every corner, with the crossing h
 
 `sky130_gpio_m55.ibs` holds the models of `sky130_gpio.ibs` with the columns tt, ss and ff_m55. ff_m55 is the ff corner (1.95 V, Vio 3.60 V, low resistors and capacitors) at -55 C, below -40 C, the lowest temperature at which the kit publishes a corner. The kit's device models are used there as they are, so the max column is an extrapolation of them. The file's [Notes] say so, and its [Temperature Range] gives -55 C in the max column. The kit has no Liberty view of the pad below -40 C, so the playback bench prints no kit_ccomp_error_pct at ff_m55 and states that reason.
 
-Both models are in this file. On the schematic netlist the [POWER Clamp] of gpio_strong with the columns tt, ss and ff_m55 needed 101 rows under the local bound of section 3, one more than IBIS allows, so gpio_strong was left out. That count was already the least that meets the bound for all three columns, because the decimation of that run (the commit "Fewest rows by slope windows under the local bound; ...") kept the fewest rows, as it does today. On the extraction its [GND Clamp] needs 99 rows and its [POWER Clamp] 81, from the run of `make models` of 2026-12-20, and `tests/row_counts.rs` lists the row count of every table of gpio_strong and gpio_input in both files (design review R17).
+gpio_strong is withheld from this file, as from `sky130_gpio.ibs`, for its crossing on open_30cm falling at tt (section 5.1), and gpio_input is the one model written. Before it was withheld, the first `make models` run of 2026-12-21 wrote gpio_strong into both files, and `tests/row_counts.rs` found every one of its tables within 100 rows and never above the forward pass. On the schematic netlist the [POWER Clamp] of gpio_strong with the columns tt, ss and ff_m55 needed 101 rows under the local bound of section 3, one more than IBIS allows, so gpio_strong was left out. That count was already the least that meets the bound for all three columns, because the decimation of that run (the commit "Fewest rows by slope windows under the local bound; ...") kept the fewest rows, as it does today. On the extraction its [GND Clamp] needs 99 rows and its [POWER Clamp] 81, from the run of `make models` of 2026-12-20, and `tests/row_counts.rs` lists the row count of every table of gpio_strong and gpio_input in both files (design review R17).
 
 The table below gives, for gpio_strong, the change from ff to ff_m55 of three figures, from the summary lines of that run. The rising 20 to 80% time ends in the slow part of the edge at these corners, so it moves more than the current of the driver.
 

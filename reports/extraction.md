@@ -18,6 +18,9 @@ The figures below come from the runs in this table, made on this machine (8 core
 | `make models`, four fixtures | on the commit "Four waveform fixtures an edge for output models, ...", with the cache of the previous `make models`: the committed files of this release, played back on all five nets at every corner (section 8) | characterisation alone, bench beside up to eight ngspice runs of the die-pad study |
 | CI with four fixtures, first | `.ci/run` on a clean clone of "Committed models with four waveform fixtures from make models; ..."; SIGNOFF FAIL on the faults check (section 8) | alone |
 | CI with four fixtures | `.ci/run` on a clean clone of "A model run that cannot be measured withholds its figure ..." | alone |
+| `make models`, fixtures by edge | on the commit "Waveform fixtures by edge: ...", with an empty cache: both files with gpio_strong and gpio_input, played back on all five nets at every corner (section 9); not committed | alone, apart from `cargo test` beside its pad runs |
+| `make models`, gpio_strong withheld | on the commits "gpio_strong withheld from both committed files: ..." and "Playback: files of input models alone give the kit bench nothing to time; ...", from the cache of the run above: the committed files of this release (section 9) | alone |
+| CI with fixtures by edge | `.ci/run` on a clean clone of "Committed models from make models: gpio_input alone, gpio_strong withheld with its measured error" (section 9) | alone |
 
 ## 2 Cost of the full extraction
 
@@ -208,7 +211,7 @@ The characterisation of the CI sample is unchanged: gpio_strong and gpio_input a
 
 ## 8 Four waveform fixtures
 
-This release writes four waveforms an edge for gpio_strong (method section 5), plays the ground and Vio pair back alone beside them, and times every crossing at three thresholds. The figures below come from `make models` of 2026-12-20 on the commit "Four waveform fixtures an edge for output models, ...", whose characterisation simulated the 32 new points of the two mid-rail fixtures and found the rest in the cache, and whose bench played back the committed files on all five nets at every corner. Its bench shared the machine for part of its time with up to eight ngspice runs of the die-pad study of method section 5.1, so its seconds are not quoted.
+This section gives the previous release. The release before it wrote four waveforms an edge for gpio_strong (method section 5), plays the ground and Vio pair back alone beside them, and times every crossing at three thresholds. The figures below come from `make models` of 2026-12-20 on the commit "Four waveform fixtures an edge for output models, ...", whose characterisation simulated the 32 new points of the two mid-rail fixtures and found the rest in the cache, and whose bench played back the committed files on all five nets at every corner. Its bench shared the machine for part of its time with up to eight ngspice runs of the die-pad study of method section 5.1, so its seconds are not quoted.
 
 The table below gives the worst of each figure over files, models, nets and edges at each corner. far_slew_ratio is printed against no bound yet (`brief:edge_shape`).
 
@@ -322,3 +325,37 @@ The table below gives the figures that the bench printed in that run, with gpio_
 | far_slew_ratio | none yet | 2.043 | 1.512 | 2.550 | 2.552 |
 | overshoot_error_pct | none | 1.215 | 1.051 | 1.012 | 1.016 |
 | ramp_crossing_ratio | none | 16.58 | 8.738 | 89.28 | 50.90 |
+
+## 9 Waveform fixtures by edge
+
+This release writes two waveforms on the rising edge of gpio_strong (50 ohm to ground and to Vio) and four on the falling edge (the same pair, 100 ohm to Vio/2 and 25 ohm to Vio), chosen by the die-level study of method section 5.1. The first `make models` run of this release characterised every point afresh, wrote both files with gpio_strong and gpio_input, and played them back on all five nets at every corner. Its edge jobs ran 12 points a corner (ff_m55: 801.0 s of analyses). The table below gives the worst of each figure over files, models, nets and edges, beside the previous release (section 8).
+
+| Figure | Bound | tt | ss | ff | ff_m55 | Previous release, tt, ss, ff, ff_m55 |
+|---|---|---|---|---|---|---|
+| iv_error_pct | 2 | 0.557 | 0.492 | 0.468 | 0.464 | the same |
+| iv_local_error_pct | 2 | 0.527 | 0.643 | 0.514 | 0.514 | the same |
+| ccomp_error_pct | 3 | 0.086 | 0.010 | 0.152 | 0.163 | the same |
+| crossing_ratio, all nets | 1 | **1.621** | 0.493 | 0.726 | 0.598 | 1.810, 0.596, 0.668, 0.684 |
+| crossing_ratio without open_30cm falling | 1 | 0.540 | 0.493 | 0.726 | 0.598 | 0.557, 0.596, 0.668, 0.684 |
+| kit_median_error_pct | 10 | 7.042 | 5.464 | not compared | not compared | 6.955, 2.838 |
+| pair_crossing_ratio | none | 1.316 | 0.966 | 2.897 | 2.989 | 1.327, 0.965, 2.903, 2.989 |
+| far_slew_ratio | none yet | 2.134 | 2.256 | 2.612 | 2.599 | 2.043, 2.365, 5.754, 5.889 |
+| overshoot_error_pct | none | 1.871 | 1.884 | 5.033 | 5.293 | 2.083, 1.873, 4.879, 5.144 |
+| ramp_crossing_ratio | none | 16.58 | 8.738 | 89.28 | 50.90 | the same |
+
+The largest misfit of Ku and Kd over the fixtures was 72.9 mV at tt, 45.4 mV at ss, 109.9 mV at ff and 114.7 mV at ff_m55 (falling edge, four fixtures), and no row was taken from its neighbours. The table below gives, for each net, the worst crossing_ratio over thresholds, edges and both files, and the worst far_slew_ratio with its edge.
+
+| Net | crossing_ratio, tt, ss, ff, ff_m55 | far_slew_ratio, tt, ss, ff, ff_m55 |
+|---|---|---|
+| mid_term | 0.540, 0.294, 0.726, 0.598 | 0.187, 0.095, 0.493, 0.519 (rising) |
+| series_10cm | 0.448, 0.493, 0.249, 0.274 | 2.134, 1.559, 2.612, 2.599 (falling) |
+| open_30cm | **1.621**, 0.458, 0.403, 0.479 | 1.743, 2.256, 1.450, 1.399 (falling) |
+| rc_long | 0.115, 0.152, 0.072, 0.066 | 0.243, 0.408, 0.123, 0.114 (falling) |
+| cap_10p | 0.469, 0.426, 0.566, 0.569 | 0.797, 0.643, 0.884, 0.994 (falling) |
+
+Every rising edge lies within 0.73 in crossing_ratio and within 0.75 in far_slew_ratio at every corner; open_30cm rising at ff, which was 5.754 in the previous release, is now the pair's edge. The falling edge into the line nets remains 7 to 13% short at the far end (series_10cm at ff: 2002.8 ps against 2303.6 ps), as method section 5.1 explains, and far_slew_ratio stays without a bound (`brief:edge_shape`). mid_term falling crosses within 0.217 at tt over its three thresholds, while the ground and Vio pair alone gives 1.313 at the midway threshold.
+
+open_30cm falling at tt misses at the midway threshold of 1.650 V: the model crosses at 7580.8 ps against 7013.5 ps in `sky130_gpio.ibs` (1.618) and at 7581.8 ps in `sky130_gpio_m55.ibs` (1.621), and at Vinl and Vinh within 0.030 and 0.415. The die-level study without the package had put this set at 0.39 there, so the package moves the step of the line across the threshold. gpio_strong is therefore withheld from both committed files by the `[[withheld]]` entries of `config/default.toml`, whose reasons give these figures and which the characteriser writes into [Notes] (`brief:net_open_30cm`). The figures above are those of the files of that first run, which were not committed.
+
+The committed files were written by the second run from the cache of the first, and hold gpio_input alone. Its bench printed, over both files and at every corner, iv_error_pct within 0.260, iv_local_error_pct within 0.524, ccomp_error_pct within 0.145 and crossing_ratio within 0.467 (the input model through series_10cm). With no output model in the files, the kit bench has nothing to time at tt and ss, so kit_median_error_pct is not printed there and the run ends in SIGNOFF FAIL on that row alone (method section 7.4). The first attempt of that run stopped the whole bench at tt and ss on the same cause, before the commit "Playback: files of input models alone ...".
+

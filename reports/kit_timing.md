@@ -283,3 +283,23 @@ The table below gives the median of each table for `sky130_gpio.ibs`, model and 
 Into 0.01 pF the model's 20 to 80% time is now 5.4% (tt, rising), 9.1% (tt, falling), 6.6% (ss, rising) and 9.6% (ss, falling) shorter than the transistor pad's (1.1687 against 1.2355 ns, 0.9044 against 0.9950 ns, 1.6197 against 1.7349 ns and 1.2921 against 1.4292 ns), against 19.1 to 23.1% with the pair alone. The delays moved the other way at tt, where the medians of cell_rise and cell_fall rose from 2.20 and 7.59 to 6.43 and 12.33.
 
 The CI run of this release ("A model run that cannot be measured withholds its figure ...", `reports/extraction.md`, section 8) printed kit_median_error_pct = 6.954508 at tt and 2.838193 at ss, the figures of the table above, because its files equal the committed ones but for the run named in [Source].
+
+## 9 Waveform fixtures by edge
+
+This release writes the ground and Vio pair alone on the rising edge of gpio_strong and four fixtures on the falling edge (method section 5). The figures below were printed by the playback bench of the first `make models` run of 2026-12-21 (`reports/extraction.md`, section 9), whose files held gpio_strong. gpio_strong was then withheld from the committed files for its crossing on open_30cm, so the committed files have no model in the kit bench (`brief:net_open_30cm`), and the CI sample gives the figure of this release in CI.
+
+| Corner | File | Model | Transistor |
+|---|---|---|---|
+| tt | sky130_gpio.ibs | 7.04 | 4.53 |
+| tt | sky130_gpio_m55.ibs | 6.77 | 4.53 |
+| ss | sky130_gpio.ibs | 5.46 | 4.66 |
+| ss | sky130_gpio_m55.ibs | 5.38 | 4.66 |
+
+The table below gives the median of each table for `sky130_gpio.ibs`, model and transistor.
+
+| Corner | cell_rise | cell_fall | rise_transition | fall_transition |
+|---|---|---|---|---|
+| tt | 2.20 / 2.58 | 11.95 / 8.90 | 11.34 / 3.46 | 7.01 / 16.77 |
+| ss | 5.48 / 4.48 | 1.84 / 1.11 | 17.39 / 7.45 | 2.37 / 7.91 |
+
+Both medians stay within the bound of 10, but the rising edge into the kit's lightest loads is shorter than in the previous release: into 0.01 pF the model's 20 to 80% time is 19.1% shorter than the transistor pad's at tt (0.9998 against 1.2355 ns) and 21.3% at ss (1.3662 against 1.7349 ns), against 5.4% and 6.6% with four fixtures (section 8), as the pair alone gave before. The falling edge into 0.01 pF is 9.1% short at tt (0.9045 against 0.9950 ns) and 9.5% at ss (1.2931 against 1.4292 ns), as in section 8. The playback nets hold the rising edge within 0.75 in far_slew_ratio, so the pair trades the kit's lightest loads for the line nets, and the kit bench's rising transitions are printed and not bound.
