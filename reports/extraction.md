@@ -62,6 +62,7 @@ The table below gives the wall time of the CI runs on the reduced extraction. "B
 | CI of the next release, two workers (`--jobs 2`) | the same | 4229 s | 3263 s | 892 s | 74 s | SIGNOFF PASS, exit 0 |
 | CI with four fixtures, first | gpio_strong on series_10cm and mid_term, the kit loads at tt and ss | 2416 s | 1367 s | 954 s | 95 s | SIGNOFF FAIL on faults, exit 2 |
 | CI with four fixtures | the same | 2385 s | 1181 s | 1109 s | 95 s | SIGNOFF PASS, exit 0 |
+| CI with fixtures by edge | the same, with two rising and four falling waveforms | 1995 s | 988 s | 930 s | 77 s | SIGNOFF PASS, exit 0 |
 
 The run with two workers (`.ci/run --jobs 2`) on the commit of this release began at 12:18:49 and was stopped with the session before it ended. Its characterisation ran the same eight jobs two at a time, with 641.3 s of loads and 4351.8 s of analyses (608.4 s and 4436.5 s with eight workers), and wrote both files 2834 s after the start of the run, against about 986 s with eight workers. Both CI runs were therefore repeated on the commit "Kit::pad_capacitance had no caller: the kit view gives the PAD capacitance" of the next release, one after the other and alone on the machine, and are the last two rows of the table. That release adds the kit loads bench at tt and ss (`reports/kit_timing.md`). With two workers the characterisation took 3263 s (713.5 s of loads and 5100.2 s of analyses) and the whole run 70.5 minutes. `signoff` runs the four corners' benches side by side, each with two workers, so the bench took about as long as with the default workers.
 
@@ -358,4 +359,17 @@ Every rising edge lies within 0.73 in crossing_ratio and within 0.75 in far_slew
 open_30cm falling at tt misses at the midway threshold of 1.650 V: the model crosses at 7580.8 ps against 7013.5 ps in `sky130_gpio.ibs` (1.618) and at 7581.8 ps in `sky130_gpio_m55.ibs` (1.621), and at Vinl and Vinh within 0.030 and 0.415. The die-level study without the package had put this set at 0.39 there, so the package moves the step of the line across the threshold. gpio_strong is therefore withheld from both committed files by the `[[withheld]]` entries of `config/default.toml`, whose reasons give these figures and which the characteriser writes into [Notes] (`brief:net_open_30cm`). The figures above are those of the files of that first run, which were not committed.
 
 The committed files were written by the second run from the cache of the first, and hold gpio_input alone. Its bench printed, over both files and at every corner, iv_error_pct within 0.260, iv_local_error_pct within 0.524, ccomp_error_pct within 0.145 and crossing_ratio within 0.467 (the input model through series_10cm). With no output model in the files, the kit bench has nothing to time at tt and ss, so kit_median_error_pct is not printed there and the run ends in SIGNOFF FAIL on that row alone (method section 7.4). The first attempt of that run stopped the whole bench at tt and ss on the same cause, before the commit "Playback: files of input models alone ...".
+
+The CI run of this release (the last row of the table of section 4), on a clean clone with an empty HOME and an empty cache, alone on the machine, ended in SIGNOFF PASS after 1995 s (33.3 minutes), within the aim of 36 minutes, because each corner's edge job now runs 12 points. Its files hold gpio_strong, because `config/ci.toml` withholds nothing, and its figures at every corner equal those of the first `make models` run on series_10cm and mid_term. The table below gives them.
+
+| Figure | Bound | tt | ss | ff | ff_m55 |
+|---|---|---|---|---|---|
+| iv_error_pct | 2 | 0.557 | 0.492 | 0.468 | 0.464 |
+| crossing_ratio | 1 | 0.540 | 0.493 | 0.726 | 0.598 |
+| kit_median_error_pct | 10 | 7.042 | 5.464 | not compared | not compared |
+| pair_crossing_ratio | none | 1.316 | 0.966 | 2.897 | 2.989 |
+| far_slew_ratio | none yet | 2.134 | 1.559 | 2.612 | 2.599 |
+| overshoot_error_pct | none | 1.111 | 0.990 | 0.934 | 0.939 |
+
+Every planted fault was caught: swap_min_max by crossing_ratio (46.21 at ff_m55, 3 of 4 corners outside) and by iv_error_pct (136.35% at ff_m55), ccomp_with_package by ccomp_error_pct (29.15% at ss, every corner outside), and sign_flip and pullup_absolute by the characteriser's rule check (waveform-ends).
 

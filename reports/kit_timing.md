@@ -286,7 +286,7 @@ The CI run of this release ("A model run that cannot be measured withholds its f
 
 ## 9 Waveform fixtures by edge
 
-This release writes the ground and Vio pair alone on the rising edge of gpio_strong and four fixtures on the falling edge (method section 5). The figures below were printed by the playback bench of the first `make models` run of 2026-12-21 (`reports/extraction.md`, section 9), whose files held gpio_strong. gpio_strong was then withheld from the committed files for its crossing on open_30cm, so the committed files have no model in the kit bench (`brief:net_open_30cm`), and the CI sample gives the figure of this release in CI.
+This release writes the ground and Vio pair alone on the rising edge of gpio_strong and four fixtures on the falling edge (method section 5). The figures below were printed by the playback bench of the first `make models` run of 2026-12-21 (`reports/extraction.md`, section 9), whose files held gpio_strong. gpio_strong was then withheld from the committed files for its crossing on open_30cm, so the committed files have no model in the kit bench (`brief:net_open_30cm`), and the CI sample gives the figure of this release in CI: its run (`reports/extraction.md`, section 9) printed kit_median_error_pct = 7.041695 at tt and 5.463797 at ss, the figures of `sky130_gpio.ibs` in the table below.
 
 | Corner | File | Model | Transistor |
 |---|---|---|---|
