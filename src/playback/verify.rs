@@ -939,7 +939,7 @@ pub fn verify(options: &Options) -> Result<()> {
         (None, None) => bail!("the kit bench of {} was neither planned nor given a reason", corner.name),
     };
 
-    let inputs_only = played.iter().flat_map(|p| &p.given.file.models).all(|m| m.model_type == ModelType::Input);
+    let inputs_only = kit_loads::no_output_model(&kit_files).is_some();
     let output_figures = ["ramp_crossing_ratio", "far_slew_ratio", "overshoot_error_pct"];
     for (label, values) in [
         ("iv_error_pct", &iv),

@@ -195,7 +195,7 @@ The table below gives the time from OUT's 50% crossing to the midpoint of each g
 | PD_H[3] | 8325 ps | 8464 ps | 8427 ps |
 | PD_H[4] | 11062 ps | 11440 ps | 11306 ps |
 
-The gates that switch the pad through the edge move by at most 34 ps with the load, so the switching is not set by the pad through a slew control or through the gate-drain capacitance. Only the late gates PD_H[3] and PD_H[4] move with the load, by 139 and 378 ps at tt and by 319 and 407 ps at ff, which points to gate-drain feedback on a slowly driven gate, after the crossing that missed. The table below gives the shelf of the falling edge at each corner, as the pad voltage where the edge into 50 ohm to Vio/2 is slowest between 10% and 90% of its swing, for the transistor pad and for a model whose Ku and Kd come from the ground and Vio pair, integrated at the die pad with the I-V tables and C_comp of the committed file, which this release did not change.
+The gates that switch the pad through the edge move by at most 34 ps with the load, so the switching is not set by the pad through a slew control or through the gate-drain capacitance. Only the late gates PD_H[3] and PD_H[4] move with the load, by 139 and 378 ps at tt and by 319 and 407 ps at ff, which points to gate-drain feedback on a slowly driven gate, after the crossing that missed. The table below gives the shelf of the falling edge at each corner, as the pad voltage where the edge into 50 ohm to Vio/2 is slowest between 10% and 90% of its swing, for the transistor pad and for a model whose Ku and Kd come from the ground and Vio pair, integrated at the die pad with the I-V tables and C_comp of the file then committed, which that release did not change.
 
 | Corner | Shelf, transistor | Shelf, pair model | Crossing of the midway threshold, transistor | Pair model | crossing_ratio at the die pad |
 |---|---|---|---|---|---|
