@@ -42,6 +42,7 @@ fn done_file_holds_load_and_analysis_seconds() {
         deck: "* worker timing: RC divider\nV1 a 0 DC 1\nR1 a b 1k\nC1 b 0 1n\n.end\n".into(),
         cache: folder.join("cache"),
         points: vec![point("first", "2u"), point("second", "3u")],
+        withhold_halted: false,
     };
     let path = folder.join("job.toml");
     std::fs::write(&path, toml::to_string(&job).unwrap()).unwrap();

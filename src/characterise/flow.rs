@@ -736,6 +736,7 @@ pub fn characterise(options: &Options) -> Result<Vec<PathBuf>> {
             deck: deck.deck.clone(),
             cache: cache.clone(),
             points: dc,
+            withhold_halted: false,
         });
         if !edges.is_empty() {
             jobs.push(Job {
@@ -745,6 +746,7 @@ pub fn characterise(options: &Options) -> Result<Vec<PathBuf>> {
                 deck: deck.edge_deck.clone(),
                 cache: cache.clone(),
                 points: edges,
+                withhold_halted: false,
             });
         }
     }
@@ -889,6 +891,7 @@ pub fn cost(options: &Options, corner_name: &str) -> Result<Cost> {
         deck: deck.deck,
         cache,
         points: vec![point],
+        withhold_halted: false,
     };
     let results = worker::run_jobs(vec![job], &folder, 1)?;
     let done = &results.first().ok_or_else(|| anyhow!("the cost job gave no result"))?.done;

@@ -10,7 +10,7 @@ use anyhow::{Context, Result, bail};
 use sha2::{Digest, Sha256};
 
 use crate::config::{Extraction, Kit, portable};
-use crate::spice::deck;
+use crate::spice::deck::{self, spice_value};
 
 const SCRIPT: &str = "decks/extract_c.tcl";
 const FINISHED: &str = "EXTRACTION FINISHED";
@@ -163,29 +163,6 @@ pub struct Lumped {
     pub kept: usize,
     pub nodes: usize,
     pub farads: f64,
-}
-
-/// A SPICE value with an optional scale letter, as Magic writes it.
-pub fn spice_value(word: &str) -> Result<f64> {
-    let lower = word.to_ascii_lowercase();
-    let (number, scale) = if let Some(n) = lower.strip_suffix("meg") {
-        (n, 1e6)
-    } else {
-        match lower.chars().last() {
-            Some('f') => (&lower[..lower.len() - 1], 1e-15),
-            Some('p') => (&lower[..lower.len() - 1], 1e-12),
-            Some('n') => (&lower[..lower.len() - 1], 1e-9),
-            Some('u') => (&lower[..lower.len() - 1], 1e-6),
-            Some('m') => (&lower[..lower.len() - 1], 1e-3),
-            Some('k') => (&lower[..lower.len() - 1], 1e3),
-            Some('g') => (&lower[..lower.len() - 1], 1e9),
-            _ => (lower.as_str(), 1.0),
-        }
-    };
-    match number.parse::<f64>() {
-        Ok(v) if v.is_finite() => Ok(v * scale),
-        _ => bail!("`{word}` is not a SPICE value"),
-    }
 }
 
 /// Moves every capacitor below `threshold` between two nodes other than
@@ -569,9 +546,6 @@ Xflat A B C VSS top_flat
         assert!(lump_coupling(&COUPLED.replace("C0 A B 0.4f", "C0 A 0.4f"), "top_flat", 1e-15).is_err());
         assert!(lump_coupling(COUPLED, "nokit_flat", 1e-15).is_err());
         assert!(lump_coupling(&COUPLED.replacen(".ends\n", "", 1).replace(".ends top", ""), "top_flat", 1e-15).is_err());
-        assert_eq!(spice_value("2.5meg").unwrap(), 2.5e6);
-        assert_eq!(spice_value("1e-16").unwrap(), 1e-16);
-        assert!(spice_value("f").is_err() && spice_value("inf").is_err());
     }
 
     #[test]

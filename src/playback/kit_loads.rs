@@ -474,6 +474,7 @@ impl KitBench {
                 deck: deck.clone(),
                 cache: cache.to_path_buf(),
                 points,
+                withhold_halted: true,
             })
             .collect();
 
@@ -509,6 +510,7 @@ impl KitBench {
                         deck,
                         cache: cache.to_path_buf(),
                         points,
+                        withhold_halted: true,
                     });
                 }
             }

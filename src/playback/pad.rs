@@ -297,6 +297,7 @@ pub fn pad(options: &Options) -> Result<()> {
         deck,
         cache: options.root.join("build/cache"),
         points: points(&options.root, &mode, &corner)?,
+        withhold_halted: false,
     };
     let results = worker::run_jobs(vec![job], &folder.join("runs"), options.workers)?;
     let result = results.first().ok_or_else(|| anyhow!("the pad job gave no result"))?;

@@ -184,6 +184,7 @@ pub fn behavioural_jobs(
         deck,
         cache: cache.to_path_buf(),
         points,
+        withhold_halted: true,
     };
     if input {
         let deck = driver::input_deck(root, model, col, corner.vio, c_comp, load)?;

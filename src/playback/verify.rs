@@ -317,6 +317,7 @@ pub fn kit_vddio_job(
         deck,
         cache: cache.to_path_buf(),
         points: kit_points,
+        withhold_halted: false,
     })
 }
 
@@ -697,6 +698,7 @@ pub fn verify(options: &Options) -> Result<()> {
             deck: deck.clone(),
             cache: cache.clone(),
             points: dc_points,
+            withhold_halted: false,
         },
         Job {
             name: nets_job(&corner.name),
@@ -705,6 +707,7 @@ pub fn verify(options: &Options) -> Result<()> {
             deck: net_deck.clone(),
             cache: cache.clone(),
             points: net_points,
+            withhold_halted: true,
         },
     ];
     let runs_of = |name: &str| net_runs.get(name).ok_or_else(|| anyhow!("model {name} has no nets to play back"));
@@ -848,12 +851,30 @@ pub fn verify(options: &Options) -> Result<()> {
             for run in runs_of(&model.name)? {
                 let label = timing::label_of(model, run);
                 let item = p.item(&label);
-                let spice_settled = spice.by_label(&timing::final_label(&label))?;
-                let spice_fast = spice.by_label(&label)?;
                 let vectors = |kind: &str| -> Result<Vectors> {
                     result(&timing::behavioural_result_name(&corner.name, stem, model, run, kind))?.by_label(&label)
                 };
-                let waveform = vectors("waveform")?;
+
+                // a run halted by its count withholds every figure of the item
+                let runs = spice
+                    .by_label(&timing::final_label(&label))
+                    .and_then(|settled| Ok((settled, spice.by_label(&label)?, vectors("waveform")?)));
+                let (spice_settled, spice_fast, waveform) = match runs {
+                    Ok(runs) => runs,
+                    Err(error) => {
+                        let mut figures = vec!["crossing_ratio"];
+                        if model.model_type != ModelType::Input {
+                            figures.extend(["ramp_crossing_ratio", "far_slew_ratio", "overshoot_error_pct"]);
+                            if timing::has_pair(model, run.rising) {
+                                figures.push("pair_crossing_ratio");
+                            }
+                        }
+                        for figure in figures {
+                            unmeasured.push((figure, item.clone(), anyhow!("{error:#}")));
+                        }
+                        continue;
+                    }
+                };
                 let timed = |model_run: &Vectors, what: &str| {
                     timing::compare(&spice_settled, &spice_fast, model_run, &run.far, receiver)
                         .with_context(|| format!("{item}{what} at {}", corner.name))
@@ -872,7 +893,7 @@ pub fn verify(options: &Options) -> Result<()> {
                 if model.model_type == ModelType::Input {
                     continue;
                 }
-                match timed(&vectors("ramp")?, " [Ramp] only") {
+                match vectors("ramp").and_then(|ramp| timed(&ramp, " [Ramp] only")) {
                     Ok(r) => {
                         print_crossing(&format!("{item} [Ramp] only"), &r);
                         ramp_ratios.push((item.clone(), r.ratio()));
@@ -880,7 +901,7 @@ pub fn verify(options: &Options) -> Result<()> {
                     Err(error) => unmeasured.push(("ramp_crossing_ratio", item.clone(), error)),
                 }
                 if timing::has_pair(model, run.rising) {
-                    match timed(&vectors("pair")?, " ground and Vio pair") {
+                    match vectors("pair").and_then(|pair| timed(&pair, " ground and Vio pair")) {
                         Ok(r) => {
                             print_crossing(&format!("{item} ground and Vio pair"), &r);
                             pair_ratios.push((item.clone(), r.ratio()));
@@ -931,7 +952,14 @@ pub fn verify(options: &Options) -> Result<()> {
 
     // the kit's timing tables
     let kit_medians = match (&kit_bench, &kit_reason) {
-        (Some(bench), _) => bench.figures(&kit_files, &results, &corner)?,
+        (Some(bench), _) => match bench.figures(&kit_files, &results, &corner) {
+            Ok(medians) => medians,
+            Err(error) => {
+                eprintln!("verify: {} is not measured: {error:#}", kit_loads::FIGURE);
+                unmeasured.push((kit_loads::FIGURE, "kit bench".to_string(), error));
+                Vec::new()
+            }
+        },
         (None, Some(reason)) => {
             eprintln!("verify: {} is not compared at {}: {reason}", kit_loads::FIGURE, corner.name);
             Vec::new()

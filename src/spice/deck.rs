@@ -9,6 +9,29 @@ use anyhow::{Context, Result, bail};
 
 pub type Values = BTreeMap<String, String>;
 
+/// A SPICE value with an optional scale letter, as Magic and the decks write it.
+pub fn spice_value(word: &str) -> Result<f64> {
+    let lower = word.to_ascii_lowercase();
+    let (number, scale) = if let Some(n) = lower.strip_suffix("meg") {
+        (n, 1e6)
+    } else {
+        match lower.chars().last() {
+            Some('f') => (&lower[..lower.len() - 1], 1e-15),
+            Some('p') => (&lower[..lower.len() - 1], 1e-12),
+            Some('n') => (&lower[..lower.len() - 1], 1e-9),
+            Some('u') => (&lower[..lower.len() - 1], 1e-6),
+            Some('m') => (&lower[..lower.len() - 1], 1e-3),
+            Some('k') => (&lower[..lower.len() - 1], 1e3),
+            Some('g') => (&lower[..lower.len() - 1], 1e9),
+            _ => (lower.as_str(), 1.0),
+        }
+    };
+    match number.parse::<f64>() {
+        Ok(v) if v.is_finite() => Ok(v * scale),
+        _ => bail!("`{word}` is not a SPICE value"),
+    }
+}
+
 /// Fills every `{name}` of a SPICE deck template. A placeholder without a
 /// value and a value without a placeholder are both errors.
 pub fn render(name: &str, template: &str, values: &Values) -> Result<String> {
@@ -71,6 +94,14 @@ pub fn values(pairs: &[(&str, String)]) -> Values {
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    #[test]
+    fn values_take_a_scale_letter() {
+        assert_eq!(spice_value("2.5meg").unwrap(), 2.5e6);
+        assert_eq!(spice_value("1e-16").unwrap(), 1e-16);
+        assert_eq!(spice_value("20p").unwrap(), 20e-12);
+        assert!(spice_value("f").is_err() && spice_value("inf").is_err());
+    }
 
     #[test]
     fn fills_every_placeholder() {

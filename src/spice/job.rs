@@ -21,6 +21,10 @@ pub struct Job {
     pub deck: String,
     pub cache: PathBuf,
     pub points: Vec<Point>,
+    /// A point halted by its count is recorded and the job goes on, where
+    /// a bench withholds that point's figure; otherwise it fails the job
+    #[serde(default)]
+    pub withhold_halted: bool,
 }
 
 #[derive(Debug, Clone, Serialize, Deserialize)]
@@ -31,4 +35,24 @@ pub struct Done {
     pub load_seconds: f64,
     pub analysis_seconds: f64,
     pub total_seconds: f64,
+    /// Accepted time points of each transient simulated, with its limit
+    #[serde(default)]
+    pub counts: Vec<Counted>,
+    /// Points halted by their count, each with its line
+    #[serde(default)]
+    pub halted: Vec<HaltedPoint>,
+}
+
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
+pub struct Counted {
+    pub label: String,
+    pub points: usize,
+    pub limit: usize,
+}
+
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
+pub struct HaltedPoint {
+    pub index: usize,
+    pub label: String,
+    pub line: String,
 }

@@ -3,6 +3,7 @@
 // ---------------------------------------------------------------------------
 
 pub mod cache;
+pub mod count;
 pub mod deck;
 pub mod ffi;
 pub mod job;

@@ -157,10 +157,15 @@ pub fn start_line(head: &str, points: usize, simulate: usize, cached: usize) -> 
 }
 
 pub fn end_line(head: &str, done: &Done) -> String {
-    format!(
+    let mut line = format!(
         "{head}: done, {} simulated, load {:.1} s, analyses {:.1} s, total {:.1} s",
         done.simulated, done.load_seconds, done.analysis_seconds, done.total_seconds
-    )
+    );
+    if !done.halted.is_empty() {
+        let labels: Vec<&str> = done.halted.iter().map(|h| h.label.as_str()).collect();
+        line.push_str(&format!(", {} halted by their count ({})", labels.len(), labels.join(", ")));
+    }
+    line
 }
 
 // ---------------------------------------------------------------------------
@@ -170,6 +175,8 @@ pub fn end_line(head: &str, done: &Done) -> String {
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    use crate::spice::job::HaltedPoint;
 
     #[test]
     fn events_read_back() {
@@ -210,6 +217,8 @@ mod tests {
             load_seconds: 35.04,
             analysis_seconds: 61.96,
             total_seconds: 97.5,
+            counts: vec![],
+            halted: vec![],
         };
         let head = "job tt_gpio_strong (corner tt, modes gpio_strong)";
         assert_eq!(
@@ -219,6 +228,13 @@ mod tests {
         assert_eq!(
             end_line(head, &done),
             "job tt_gpio_strong (corner tt, modes gpio_strong): done, 2 simulated, load 35.0 s, analyses 62.0 s, total 97.5 s"
+        );
+        let halted = |label: &str| HaltedPoint { index: 0, label: label.into(), line: String::new() };
+        let done = Done { halted: vec![halted("gpio_strong/line_fall"), halted("gpio_strong/line_rise")], ..done };
+        assert!(
+            end_line(head, &done).ends_with("total 97.5 s, 2 halted by their count (gpio_strong/line_fall, gpio_strong/line_rise)"),
+            "{}",
+            end_line(head, &done)
         );
     }
 }

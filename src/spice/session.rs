@@ -4,10 +4,12 @@
 
 use std::collections::HashMap;
 use std::ffi::{CStr, CString, c_char, c_int, c_void};
-use std::sync::{Mutex, MutexGuard, OnceLock};
+use std::sync::{Condvar, Mutex, MutexGuard, OnceLock};
+use std::time::Duration;
 
 use anyhow::{Result, anyhow, bail};
 
+use super::count::{self, Halted, Limit};
 use super::ffi::{Library, VecInfoAll, VecValuesAll};
 
 // ---------------------------------------------------------------------------
@@ -99,9 +101,29 @@ struct State {
     complex: Vec<bool>,
     real: Vec<Vec<f64>>,
     imaginary: Vec<Vec<f64>>,
+    count: usize,
+    time: f64,
+    limit: Option<usize>,
+    background: Background,
+}
+
+/// The background thread of a counted run, as its callback reports it.
+#[derive(Default, Clone, Copy, PartialEq)]
+enum Background {
+    #[default]
+    Idle,
+    Running,
+    Ended,
 }
 
 static STATE: OnceLock<Mutex<State>> = OnceLock::new();
+
+/// Wakes the command thread when a counted run ends or passes its limit
+static WAKE: Condvar = Condvar::new();
+
+/// Interval at which the command thread reads the flags again; it bounds
+/// no run, because only the count halts one
+const POLL: Duration = Duration::from_millis(50);
 
 fn state() -> MutexGuard<'static, State> {
     STATE
@@ -196,8 +218,12 @@ unsafe extern "C" fn on_data(values: *mut VecValuesAll, count: c_int, _id: c_int
     }
     let all = unsafe { &*values };
     let mut s = state();
+    s.count += 1;
     for k in 0..count.max(0).min(all.veccount.max(0)) as usize {
         let value = unsafe { &**all.vecsa.add(k) };
+        if value.is_scale {
+            s.time = value.creal;
+        }
         let name = unsafe { text(value.name) };
         if let Some(&slot) = s.index.get(&name) {
             s.real[slot].push(value.creal);
@@ -207,10 +233,17 @@ unsafe extern "C" fn on_data(values: *mut VecValuesAll, count: c_int, _id: c_int
             }
         }
     }
+    if s.limit.is_some_and(|limit| s.count > limit) {
+        WAKE.notify_all();
+    }
     0
 }
 
-unsafe extern "C" fn on_background(_running: bool, _id: c_int, _user: *mut c_void) -> c_int {
+/// ngspice passes whether the thread has exited, though its header says
+/// the opposite: false as the thread starts, true as it ends.
+unsafe extern "C" fn on_background(exited: bool, _id: c_int, _user: *mut c_void) -> c_int {
+    state().background = if exited { Background::Ended } else { Background::Running };
+    WAKE.notify_all();
     0
 }
 
@@ -222,6 +255,7 @@ pub struct Session {
     library: Library,
     version: String,
     loaded: bool,
+    last_count: Option<usize>,
 }
 
 impl Session {
@@ -246,7 +280,7 @@ impl Session {
         if status != 0 {
             bail!("ngSpice_Init returned {status}");
         }
-        let mut session = Session { library, version: String::new(), loaded: false };
+        let mut session = Session { library, version: String::new(), loaded: false, last_count: None };
         session.command("set num_threads=1")?;
         let lines = session.command("version -s")?;
         session.version = lines
@@ -319,8 +353,16 @@ impl Session {
         Ok(())
     }
 
-    /// Applies every alter of the point, saves its vectors and runs it.
+    /// Applies every alter of the point, saves its vectors and runs it; a
+    /// transient within the limit of its count.
     pub fn run(&mut self, point: &Point) -> Result<Vectors> {
+        let limit = count::limit(&point.analysis)?;
+        self.run_within(point, limit)
+    }
+
+    /// Runs a point with the given limit of a transient, none for another
+    /// analysis. A run past its limit fails with a [`Halted`] error.
+    pub fn run_within(&mut self, point: &Point, limit: Option<Limit>) -> Result<Vectors> {
         if !self.loaded {
             bail!("no circuit is loaded");
         }
@@ -337,7 +379,13 @@ impl Session {
             s.names.clear();
             s.index.clear();
         }
-        self.command(&point.analysis)?;
+        self.last_count = None;
+        match limit {
+            Some(limit) => self.last_count = Some(self.counted(&point.label, &point.analysis, &limit)?),
+            None => {
+                self.command(&point.analysis)?;
+            }
+        }
         let s = state();
         let mut vectors = Vectors::default();
         for (k, name) in s.names.iter().enumerate() {
@@ -365,6 +413,73 @@ impl Session {
             vectors.get(save)?;
         }
         Ok(vectors)
+    }
+
+    /// Runs a transient in ngspice's background thread and halts it when
+    /// its accepted time points pass the limit. The thread is joined before
+    /// this returns, and a halted run fails with the count it reached.
+    fn counted(&mut self, label: &str, analysis: &str, limit: &Limit) -> Result<usize> {
+        {
+            let mut s = state();
+            s.lines.clear();
+            s.failures.clear();
+            s.count = 0;
+            s.time = 0.0;
+            s.limit = Some(limit.points);
+            s.background = Background::Idle;
+        }
+        let start = CString::new(format!("bg_{analysis}"))?;
+        unsafe { (self.library.command)(start.as_ptr()) };
+
+        // wait for the end of the thread, halting it once past the limit
+        let mut halting = false;
+        let mut s = state();
+        loop {
+            if let Some(code) = s.exited {
+                bail!("ngspice exited (status {code}) during `{analysis}`; the library state cannot be trusted");
+            }
+            if s.background == Background::Ended {
+                break;
+            }
+            if !halting && count::passed(s.count, limit) {
+                halting = true;
+                drop(s);
+                let halt = CString::new("bg_halt")?;
+                unsafe { (self.library.command)(halt.as_ptr()) };
+                s = state();
+                continue;
+            }
+            s = WAKE.wait_timeout(s, POLL).unwrap_or_else(|poisoned| poisoned.into_inner()).0;
+        }
+        s.limit = None;
+        let (count, time) = (s.count, s.time);
+        let failures = std::mem::take(&mut s.failures);
+        drop(s);
+
+        // join the ended thread, whether or not it was halted
+        let join = CString::new("bg_halt")?;
+        unsafe { (self.library.command)(join.as_ptr()) };
+        if count::passed(count, limit) {
+            return Err(Halted {
+                label: label.to_string(),
+                count,
+                limit: limit.points,
+                nominal: limit.nominal,
+                max_step: limit.max_step,
+                time,
+                stop: limit.stop,
+            }
+            .into());
+        }
+        if !failures.is_empty() {
+            bail!("`{analysis}` failed: {}", failures.join(" | "));
+        }
+        Ok(count)
+    }
+
+    /// Accepted time points of the last transient that ended within its limit.
+    pub fn last_count(&self) -> Option<usize> {
+        self.last_count
     }
 }
 

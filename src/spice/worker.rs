@@ -13,7 +13,8 @@ use anyhow::{Context, Result, anyhow, bail};
 use rayon::prelude::*;
 
 use super::cache::{self, Cache};
-use super::job::{Done, Job};
+use super::count::{self, Halted};
+use super::job::{Counted, Done, HaltedPoint, Job};
 use super::progress::{Event, Reporter};
 use super::session::{Session, Vectors};
 
@@ -29,6 +30,9 @@ pub struct JobResult {
 
 impl JobResult {
     pub fn vectors(&self, index: usize) -> Result<Vectors> {
+        if let Some(halted) = self.done.halted.iter().find(|h| h.index == index) {
+            bail!("job {}: {}", self.job.name, halted.line);
+        }
         let key = self.done.keys.get(index).ok_or_else(|| anyhow!("job {} has no point {index}", self.job.name))?;
         Cache::new(&self.cache)?.load(key).ok_or_else(|| {
             anyhow!("job {}: point {} is not in the cache after its run", self.job.name, self.job.points[index].label)
@@ -74,6 +78,8 @@ pub fn run_job(job: &Job, folder: &Path) -> Result<Done> {
 
     let mut load_seconds = 0.0;
     let mut analysis_seconds = 0.0;
+    let mut counts = Vec::new();
+    let mut halted = Vec::new();
     for (count, &k) in missing.iter().enumerate() {
         let point = &job.points[k];
         if !session.is_loaded() {
@@ -84,11 +90,24 @@ pub fn run_job(job: &Job, folder: &Path) -> Result<Done> {
             load_seconds = load.elapsed().as_secs_f64();
         }
         let analysis = Instant::now();
-        let vectors = session.run(point).with_context(|| {
-            format!("job {} (corner {}), point {}: `{}`", job.name, job.corner, point.label, point.analysis)
-        })?;
+        let context = || format!("job {} (corner {}), point {}: `{}`", job.name, job.corner, point.label, point.analysis);
+        let result = session.run(point);
         let seconds = analysis.elapsed().as_secs_f64();
         analysis_seconds += seconds;
+        let vectors = match result {
+            Ok(vectors) => vectors,
+            Err(error) if job.withhold_halted && error.downcast_ref::<Halted>().is_some() => {
+                let line = format!("{:#}", error.context(context()));
+                eprintln!("worker: {line}");
+                halted.push(HaltedPoint { index: k, label: point.label.clone(), line });
+                eprintln!("{}", Event::Point { index: count + 1, seconds, label: point.label.clone() }.line());
+                continue;
+            }
+            Err(error) => return Err(error.context(context())),
+        };
+        if let (Some(points), Some(limit)) = (session.last_count(), count::limit(&point.analysis)?) {
+            counts.push(Counted { label: point.label.clone(), points, limit: limit.points });
+        }
         cache.store(&keys[k], &vectors)?;
         eprintln!("{}", Event::Point { index: count + 1, seconds, label: point.label.clone() }.line());
     }
@@ -99,6 +118,8 @@ pub fn run_job(job: &Job, folder: &Path) -> Result<Done> {
         load_seconds,
         analysis_seconds,
         total_seconds: start.elapsed().as_secs_f64(),
+        counts,
+        halted,
     })
 }
 
@@ -194,4 +215,49 @@ pub fn run_jobs(jobs: Vec<Job>, runs: &Path, workers: usize) -> Result<Vec<JobRe
 
 pub fn default_workers() -> usize {
     std::thread::available_parallelism().map(|n| n.get()).unwrap_or(1)
+}
+
+// ---------------------------------------------------------------------------
+// Tests
+// ---------------------------------------------------------------------------
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    use crate::spice::session::Point;
+
+    #[test]
+    fn a_halted_point_gives_its_line_and_the_others_their_vectors() {
+        let folder = std::env::temp_dir().join(format!("oblique-worker-halted-{}", std::process::id()));
+        let cache = Cache::new(folder.join("cache")).unwrap();
+        let vectors = Vectors { vectors: vec![("time".into(), super::super::session::Vector::Real(vec![0.0, 1e-9]))] };
+        cache.store("ab01", &vectors).unwrap();
+        let point = |label: &str| Point { label: label.into(), alters: vec![], saves: vec![], analysis: "tran 1n 2u".into() };
+        let job = Job {
+            name: "bench".into(),
+            corner: "tt".into(),
+            modes: vec![],
+            deck: String::new(),
+            cache: folder.join("cache"),
+            points: vec![point("line_fall"), point("line_rise")],
+            withhold_halted: true,
+        };
+        let halted = HaltedPoint { index: 0, label: "line_fall".into(), line: "run line_fall halted by its count: 19751 time points".into() };
+        let done = Done {
+            version: "ngspice-45".into(),
+            keys: vec!["ab00".into(), "ab01".into()],
+            simulated: 2,
+            load_seconds: 1.0,
+            analysis_seconds: 1.0,
+            total_seconds: 2.0,
+            counts: vec![],
+            halted: vec![halted],
+        };
+        let result = JobResult { job, done, cache: folder.join("cache") };
+        let error = format!("{:#}", result.by_label("line_fall").unwrap_err());
+        assert!(error.contains("job bench") && error.contains("halted by its count"), "{error}");
+        assert_eq!(result.by_label("line_rise").unwrap(), vectors);
+        assert!(result.by_label("line_open").is_err());
+    }
 }
