@@ -1,6 +1,8 @@
 * oblique-trace gpio pad bias: sky130_fd_io__top_gpiov2 as a GPIO in normal operation
 * rshunt gives floating metal of an extraction a DC path to ground
-.option scale=1e-6 rshunt=1e12
+* abstol of 100 pA: at 1 pA the round-off of the pad at rest fails Newton's
+* current test at ff and cuts every step eightfold until OUT switches
+.option scale=1e-6 rshunt=1e12 abstol=1e-10
 {models}
 .include {netlist}
 

@@ -1,5 +1,6 @@
 * oblique-trace behavioural driver: IBIS tables, C_comp, Ku and Kd of one edge
-.option rshunt=1e12
+* abstol as in the pad bias deck
+.option rshunt=1e12 abstol=1e-10
 
 * supply of the Vio-referenced tables
 VVIO VIO 0 DC {vio}

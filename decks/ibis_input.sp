@@ -1,5 +1,6 @@
 * oblique-trace behavioural input: IBIS clamp tables and C_comp
-.option rshunt=1e12
+* abstol as in the pad bias deck
+.option rshunt=1e12 abstol=1e-10
 
 * supply of the Vio-referenced table
 VVIO VIO 0 DC {vio}

@@ -101,12 +101,12 @@ fn characterisation_keys_are_pinned() {
         found.push((label.to_string(), key(&edge_deck, labelled(&edges, label))));
     }
     assert_keys(&found, &[
-        ("gpio_strong/low",           "6eab976d61e9f23b74a9eac3c0a7df99955feb667ce102dc68b1b8daaccdcdf3"),
-        ("gpio_strong/ramp",          "e139b8d89195bebb1b3735f4aa14776875b2572df88bada5667ba27a0f6beb0f"),
-        ("gpio_strong/down",          "63c810a1f017b66fed5703c2342e29954ed6463b4205e6ad5e52d071fec02e8e"),
-        ("gpio_strong/up",            "6f007247c4ed13ae6f951c7c17cc2196c1847771d559648f8b243939d2717b90"),
-        ("gpio_strong/rise_gnd",      "8858df64b528418bd873a04f62ce7c594007b568008343ff64e47a3a30e4cc41"),
-        ("gpio_strong/rise_gnd_fast", "560336a408ab429953a2f6d95d6f925179f14a7a5f92dd3cdf8da2e7cd3cd70d"),
+        ("gpio_strong/low",           "48b282c57623c026bd73e601b6218b99b034c68186008792477daf3419d8087d"),
+        ("gpio_strong/ramp",          "0e15d091afe2b1298a486b4e978d49392dbd5ff6511d5d77b8f4ab5f9a0dcf44"),
+        ("gpio_strong/down",          "f20f01f032db379cf21e0c6388301301eebe3e45af7951bd71377d9367dd94c0"),
+        ("gpio_strong/up",            "6334cb54ec457f1a64809e78927892e9fbcf08ac0ed568a0e1380e438ba56d8b"),
+        ("gpio_strong/rise_gnd",      "bec90dd3e044f91d07bd2bd1f575b193420cd7e4c2322cd02eacf7e91f1ec7f7"),
+        ("gpio_strong/rise_gnd_fast", "b031e87d100638e5fda79a17e8ac7c2ba1a92341beb52f1fec6911c5cca8c7b7"),
     ]);
 }
 
@@ -165,16 +165,16 @@ fn playback_keys_are_pinned() {
     assert_eq!(job.name, "playback_tt_corner_na_column_gpio_in_input");
     found.push((format!("behavioural input {}", job.points[0].label), key(&job.deck, &job.points[0])));
     assert_keys(&found, &[
-        ("verify gpio_strong/off",                                 "bf72b419e6882f01dab46b8403e14ac6859e0918f587c6c9bc307c72f18de52b"),
-        ("verify gpio_strong/ramp",                                "a6cadcc4c26f14fce6601ba6b22e4e80c3f09900d44a2414545230e9705917a6"),
-        ("transistor gpio_strong/series_10cm_rise",                "abb8baf86b8559a923894b7ccf5adfaa942795356faf06058418bf82ab0bfb57"),
-        ("transistor gpio_strong/series_10cm_rise_final",          "ba49f02a2649875d98a1116e02c53777592af1ba38285e0e3d709a841e026866"),
-        ("behavioural rise_waveform gpio_strong/series_10cm_rise", "f23634131e2501eacbfbad7a7fddee0ab83472fa1625d1a5366f943d8721c184"),
-        ("behavioural rise_ramp gpio_strong/series_10cm_rise",     "3c15051e261b78ec8660a3943efafd8e08062916188f937d28e00930b2fe262d"),
-        ("behavioural fall_waveform gpio_strong/series_10cm_fall", "6f0557613e188e4f86a4b7f20afa1d002845c07418757af6bf0b3c8f0962660e"),
-        ("behavioural fall_ramp gpio_strong/series_10cm_fall",     "53a4671c4e08612fb152cc7724c705d53a6ba99bc7f0f7c7e1c57504eb4c2cb2"),
-        ("transistor gpio_input/series_10cm_rise",                 "1e78192d3243b27487296602f6dca72dccc7bade1b06e41f924c7e0e6eb26755"),
-        ("transistor gpio_input/series_10cm_rise_final",           "50e82eadc26f2a5ee0267274283a46bc4722da6d5ab4ff834eb64122c07a6a82"),
-        ("behavioural input gpio_in/series_10cm_rise",             "4bcf8da3021763ebe958eec567fbc0f393bb8e4b6526eda25a4580f15bdbfe5f"),
+        ("verify gpio_strong/off",                                 "8b44b71993c0e0b13d9265340576d63682b1cfa85af3b6f74f74370b36ef6b83"),
+        ("verify gpio_strong/ramp",                                "705b3185fc50998a76b240ba912695d82e85be70ef6cdbe00593751cf0dee1e4"),
+        ("transistor gpio_strong/series_10cm_rise",                "081afbd653f3547b2cfaf321162f8e70507dd923e2f19b63dbb4098e47fc336f"),
+        ("transistor gpio_strong/series_10cm_rise_final",          "f05f848153c8add9039fa718c1597a810ba305dbeb96c3b9659f068ae8cdbb28"),
+        ("behavioural rise_waveform gpio_strong/series_10cm_rise", "d26984ef4aad8b0f44adf0dd7dd5dad66336141e836a05b88652ce07c6b10166"),
+        ("behavioural rise_ramp gpio_strong/series_10cm_rise",     "a75d020218bf8c19198adccc9432f3744883b64faa544e0f2f6b54f78db9fad7"),
+        ("behavioural fall_waveform gpio_strong/series_10cm_fall", "2dc166d384cb7ab5ba13d3f26070c30414277a32783f9dfc0dcccd33c7be5fc8"),
+        ("behavioural fall_ramp gpio_strong/series_10cm_fall",     "624c28e786493bd9629bfed14c2c0deec10d15169f34b4f5d5572f01504ac246"),
+        ("transistor gpio_input/series_10cm_rise",                 "dffc1812bab1222fe86f2a178fabfb3d8ea2e8597689153e83e2175009683f02"),
+        ("transistor gpio_input/series_10cm_rise_final",           "bb169d1af311999901acf740826aad4016783702721c2aaadeb08b3165944b4f"),
+        ("behavioural input gpio_in/series_10cm_rise",             "ec371e66cd370606254a4a7e6c85db643a2c036bd37d493b12efb9b709bef14d"),
     ]);
 }

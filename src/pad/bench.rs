@@ -151,8 +151,8 @@ mod tests {
     use crate::spice::cache;
 
     // keys of the bias deck with its load placeholder; a change of a deck or of the key format moves them
-    const RAMP_KEY: &str = "63322c3862dd169378e4878d9d454d7bc567215e5f4d900cf9f5c5c1399ba066";
-    const SWEEP_KEY: &str = "2a9efca2848b1c8da2a7dedbe24767a0b1151bc8e6ec5d84c76306bf0ff07d62";
+    const RAMP_KEY: &str = "9aa5ff21eb61ce6ea1661183e40f46326093bc5c530d909a10823503022dedc5";
+    const SWEEP_KEY: &str = "8cf3a82d2706982a343309ae2df67d46344b2f67a2d171d0c0badb850cb8a700";
 
     #[test]
     fn cache_keys_of_one_point_are_pinned() {
