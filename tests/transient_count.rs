@@ -5,16 +5,7 @@
 use oblique_trace::spice::count::{self, Halted};
 use oblique_trace::spice::session::{Point, Session};
 
-const DECK: &str = "\
-* transient count: RC divider and a fast pulse train
-V1 a 0 DC 1
-R1 a b 1k
-C1 b 0 1n
-V2 c 0 PULSE(0 0 0 1p 1p 9p 1)
-R2 c d 1k
-C2 d 0 1f
-.end
-";
+const DECK: &str = include_str!("cases/count/rc_pulse.sp");
 
 fn rc() -> Point {
     Point {

@@ -9,16 +9,7 @@ use oblique_trace::spice::cache::Cache;
 use oblique_trace::spice::job::{Done, Job};
 use oblique_trace::spice::session::Point;
 
-const DECK: &str = "\
-* worker count: RC divider and a fast pulse train
-V1 a 0 DC 1
-R1 a b 1k
-C1 b 0 1n
-V2 c 0 PULSE(0 0 0 1p 1p 9p 1)
-R2 c d 1k
-C2 d 0 1f
-.end
-";
+const DECK: &str = include_str!("cases/count/rc_pulse.sp");
 
 fn root() -> PathBuf {
     PathBuf::from(env!("CARGO_MANIFEST_DIR"))
@@ -84,6 +75,26 @@ fn a_bench_job_withholds_the_halted_point_and_runs_the_next() {
     assert_eq!(done.counts.len(), 1);
     assert_eq!((done.counts[0].label.as_str(), done.counts[0].limit), ("rc", 20000));
     assert!(done.counts[0].points > 2000 && done.counts[0].points <= 20000, "{:?}", done.counts);
+
+    // the study tool counts the same points in a session of its own
+    let profile = |label: &str, extra: &[&str]| {
+        let output = Command::new("python3")
+            .current_dir(root())
+            .args(["tools/tran_profile.py", path.to_str().unwrap(), label, "--window", "1e-7"])
+            .args(extra)
+            .output()
+            .unwrap();
+        (output.status.success(), String::from_utf8_lossy(&output.stdout).to_string(), String::from_utf8_lossy(&output.stderr).to_string())
+    };
+    let (ok, stdout, stderr) = profile("rc", &[]);
+    assert!(ok, "{stderr}");
+    assert!(stdout.contains(&format!("ended at {} accepted points, 2.0000e-06 s simulated", done.counts[0].points)), "{stdout}");
+    let rows: usize = stdout.lines().filter_map(|l| l.split_whitespace().nth(1)?.parse::<usize>().ok()).sum();
+    assert_eq!(rows, done.counts[0].points, "{stdout}");
+    let (ok, stdout, _) = profile("stiff", &["--points", "20000"]);
+    assert!(ok && stdout.contains("halted at"), "{stdout}");
+    let (ok, _, stderr) = profile("nokit_point", &[]);
+    assert!(!ok && stderr.contains("has no point nokit_point"), "{stderr}");
 
     // a second run simulates the halted point again and finds the other
     let output = run_worker(&path);
