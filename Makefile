@@ -6,7 +6,7 @@ CARGO  ?= cargo
 BINARY := target/release/oblique-trace
 JOBS   ?= all
 
-.PHONY: build models ci-models test
+.PHONY: build models ci-models draws test
 
 build:
 	$(CARGO) build --release --locked
@@ -22,6 +22,15 @@ models: build
 	signoff run signoff/gpio.toml --only spec -D ibs=models/sky130_gpio.ibs -D ibs_m55=models/sky130_gpio_m55.ibs -D nets=all 2>&1 | tee build/signoff_models.out
 	grep -hv '^job ' build/signoff/gpio/spec/playback/*/command.log > build/playback_models.log
 	tail -n 1 build/signoff_models.out | grep -q '^SIGNOFF PARTIAL'
+
+# the nets of the review draws on the CI sample's files: a draw is a score that
+# gates nothing, so the target prints the bench's lines and the verdict and
+# fails only when the bench leaves no log
+draws: build
+	signoff run signoff/gpio.toml --only spec -D nets_file=tests/cases/draws/seed_20261221.toml -D nets=ci -D jobs=$(JOBS) > build/signoff_draws.out 2>&1 || true
+	grep -hv '^job ' build/signoff/gpio/spec/playback/*/command.log > build/playback_draws.log
+	cat build/playback_draws.log
+	tail -n 1 build/signoff_draws.out
 
 ci-models: build
 	$(BINARY) characterise --config config/ci.toml --jobs $(JOBS)
