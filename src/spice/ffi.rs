@@ -67,6 +67,7 @@ type InitFn = unsafe extern "C" fn(
 ) -> c_int;
 type CommandFn = unsafe extern "C" fn(*const c_char) -> c_int;
 type CircFn = unsafe extern "C" fn(*mut *mut c_char) -> c_int;
+type RunningFn = unsafe extern "C" fn() -> bool;
 
 // ---------------------------------------------------------------------------
 // Library handle
@@ -76,10 +77,11 @@ pub const DEFAULT_LIBRARY: &str = "libngspice.so.0";
 pub const LIBRARY_VARIABLE: &str = "OBLIQUE_TRACE_LIBNGSPICE";
 
 pub struct Library {
-    _library: libloading::Library,
+    _library: &'static libloading::Library,
     pub init: InitFn,
     pub command: CommandFn,
     pub circ: CircFn,
+    pub running: RunningFn,
 }
 
 impl Library {
@@ -89,11 +91,16 @@ impl Library {
         let library = unsafe { libloading::Library::new(&path) }.map_err(|e| {
             anyhow!("libngspice could not be loaded from {path}: {e} (install ngspice built as a shared library)")
         })?;
+        // Leak the handle so the library is never unloaded: ngspice's
+        // background thread returns into it after its last callback, which
+        // may be after the session has gone.
+        let library: &'static libloading::Library = Box::leak(Box::new(library));
         unsafe {
             let init = *library.get::<InitFn>(b"ngSpice_Init\0").context("libngspice has no ngSpice_Init")?;
             let command = *library.get::<CommandFn>(b"ngSpice_Command\0").context("libngspice has no ngSpice_Command")?;
             let circ = *library.get::<CircFn>(b"ngSpice_Circ\0").context("libngspice has no ngSpice_Circ")?;
-            Ok(Library { _library: library, init, command, circ })
+            let running = *library.get::<RunningFn>(b"ngSpice_running\0").context("libngspice has no ngSpice_running")?;
+            Ok(Library { _library: library, init, command, circ, running })
         }
     }
 }

@@ -419,6 +419,11 @@ impl Session {
     /// its accepted time points pass the limit. The thread is joined before
     /// this returns, and a halted run fails with the count it reached.
     fn counted(&mut self, label: &str, analysis: &str, limit: &Limit) -> Result<usize> {
+        // ngspice refuses a second background run while one is going, and no
+        // thread would then report its end
+        if unsafe { (self.library.running)() } {
+            bail!("a background run of ngspice is still going before `{analysis}`");
+        }
         {
             let mut s = state();
             s.lines.clear();
