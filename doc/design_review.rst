@@ -3,7 +3,7 @@ Design review findings
 
 The table below holds the findings of the design review of the architecture
 (R1 to R12), the cases of the second review of the plan that held for it
-(S1 to S5), the findings of its second round that this release covers (R13 to R17), and the findings of the project's own runs (F1 to F15). Each row gives the failing case, its severity, the fix or the
+(S1 to S5), the findings of its second round that this release covers (R13 to R17), and the findings of the project's own runs (F1 to F16). Each row gives the failing case, its severity, the fix or the
 reason for none, and the test or run that covers it. A part that is not built
 yet is named as such and stands on ``signoff/pending``.
 
@@ -263,7 +263,7 @@ yet is named as such and stands on ``signoff/pending``.
        50% where the current is 1% of the peak; the first ``signoff run`` at
        tt on 2026-12-19 gave iv_local_error_pct = 46.4.
      - high
-     - Each row is bound at 0.5% of max(|I|, 1% of the driver peak), the form
+     - Each row is bound at 0.5% of max(abs(I), 1% of the driver peak), the form
        of iv_local_error_pct with a quarter of its bound.
      - iv_local_error_pct at tt in the ``playback`` bench.
    * - F2
@@ -429,3 +429,29 @@ yet is named as such and stands on ``signoff/pending``.
        C0 onwards.
      - ``extract`` unit test of a shuffled netlist; two extractions of the
        kit layout on 2026-12-20 with the same SHA-256.
+   * - F16
+     - In the review draw of seed 20261221 the transistor pad's fast run of
+       gpio_strong falling into a series-terminated line (27 ohm, a 38 cm
+       ladder of 63 ohm, 5.8 pF) at ff_m55 did not end within the bench's
+       60 minutes, so the bench named no cause and printed no figure of that
+       corner. Nothing bounded the time points that ngspice took. In this
+       project's study the same point crawled before OUT switched, with its
+       step cut eightfold at almost every point while the pad rested at
+       Vio: 1570 accepted points and 1010 s for the first nanosecond at ff.
+     - high
+     - Every transient ends by a count of its accepted time points (ten
+       times its nominal steps, at most 200000), and a halted point fails
+       with a line that names the run, the limit, the count and the time
+       reached; the bench withholds that item's figures. The decks set
+       abstol to 100 pA, at which Newton's current test passes the
+       round-off of the resting pad (method section 7.5). The count does
+       not bound a run whose steps are rejected one after another, which
+       stands on ``signoff/pending`` (``brief:rejected_steps``).
+     - ``count`` unit tests (the limit just inside and past, the ceiling,
+       garbled transients); ``tests/transient_count.rs`` (a limit equal to
+       the count passes, one less halts, a stiff deck halts, the next run
+       gives the same vectors); ``tests/worker_count.rs`` (a bench job
+       withholds the halted point and runs the next, a characterisation job
+       fails, no cache entry and no process is left, the study tool counts
+       the same points); ``make draws`` on the case at all four corners
+       (``reports/transient_count.md``).

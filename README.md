@@ -6,7 +6,7 @@ oblique-trace characterises the sky130 GPIO pad `sky130_fd_io__top_gpiov2` from 
 
 The characteriser extracts the kit's Magic layout of the pad with junction areas and wiring capacitance and no wiring resistance (`decks/extract_c.tcl`, kit configuration `config/kit.toml`), because the kit's own timing tables agree with that netlist and not with the schematic. It prepares the netlist, loads it once per corner in a worker process for the sweeps and ramps of every mode, and once more for the waveforms, sweeps it with `alter` and analysis commands, and stores every simulated vector in a content-addressed cache under `build/cache/`. The vectors are turned into I-V tables, C_comp, input thresholds, [Rising Waveform] and [Falling Waveform] into four fixtures (the ground and Vio pair first, then two at Vio/2), and [Ramp], and the writer produces the `.ibs` file, whose [Source] names the netlist with the SHA-256 of its content. The kit's schematic netlist is kept for comparison runs (`config/kit_schematic.toml`). Verification reads the written file with the parser, simulates the same extraction, which `signoff` hands it, at points the characteriser never saw, plays the file back in ngspice as a table-driven driver on nets the characteriser never saw and into the loads of the kit Liberty's OUT to PAD tables at tt and ss, and prints the figures that `signoff` judges. It fails when the netlist it is handed is not the one that the file's [Source] names.
 
-Each worker job prints a line when it starts, with its corner, modes, the points to simulate and the points found in the cache, and a line when it ends, with the seconds spent loading the circuit and running analyses. Where standard error is a terminal, the points of each job are shown as a progress bar instead of a line each. The same seconds are recorded in the job's `done.toml` under `build/runs/`.
+Each worker job prints a line when it starts, with its corner, modes, the points to simulate and the points found in the cache, and a line when it ends, with the seconds spent loading the circuit and running analyses and the points halted by their count. Where standard error is a terminal, the points of each job are shown as a progress bar instead of a line each. The same seconds are recorded in the job's `done.toml` under `build/runs/`, with the accepted time points and the limit of every transient simulated and the line of every point halted by its count.
 
 The table below lists the commands.
 
@@ -20,7 +20,8 @@ The table below lists the commands.
 | `oblique-trace pad --corner NAME [--netlist FILE] [--jobs N]` | measure C_comp, one rising edge into 50 ohm to ground and the kit Liberty's OUT to PAD point at 0.01 pF of `gpio_strong` on the transistor pad, from the netlist given or the one `signoff` hands over in `SIGNOFF_NETLIST`, and print them as `name = value` lines |
 | `oblique-trace kit --corner NAME --ibs FILE [--ibs FILE ...] [--netlist FILE] [--index-2 less-pad\|whole] [--jobs N]` | play the output models of every file whose [Source] names the corner, and the transistor pad, into the kit Liberty's OUT to PAD loads at the die pad, print the 28 values of each model against the kit with their medians and histogram, and print the worst median as `kit_median_error_pct` (the playback bench prints the same figure); `--index-2 whole` takes index_2 as the external load, for the study of method section 7.4 |
 | `oblique-trace pending` | fail when `signoff/pending` holds an accuracy figure |
-| `oblique-trace worker JOB` | run one job file in its own process |
+| `oblique-trace worker JOB` | run one job file in its own process; each transient ends by a count of its accepted time points (method section 7.5) |
+| `tools/tran_profile.py JOB LABEL` | run one point of a job file in libngspice and print its accepted time points, least step and wall seconds for each window of simulated time, for the study of a slow run |
 
 The method, with its measured figures, is described in `doc/method.md`. The findings of the design review and the runs that cover them are listed in `doc/design_review.rst`.
 
@@ -32,9 +33,10 @@ The two commands below build and run the project from its root.
 |---|---|
 | `make models` | builds the tool, characterises with the default configuration (`config/default.toml`), writes `models/sky130_gpio.ibs` and `models/sky130_gpio_m55.ibs`, measures the pad figures at tt on the reduced and the full extraction and on the extraction of `signoff` (method section 2.5), and plays both files back on all five nets at every corner with `signoff run --only spec`; it fails unless that run ends in SIGNOFF PARTIAL |
 | `make test` | runs the unit and integration tests, characterises the CI sample into `build/models/` at every corner, checks both files, and runs `signoff run signoff/gpio.toml`; `JOBS=N` sets the worker processes of characterise and of each corner's playback bench |
+| `make draws` | plays the CI sample's files back on the nets of the review draws (`tests/cases/draws/`) at every corner with `signoff run --only spec`, and prints the bench's lines and its verdict without gating on it, because a draw is a score |
 | `.ci/run [--jobs N]` | CI from a clean clone: installs what is missing, runs `make test` with `JOBS=N` (default all), and prints the bench's figures, its histograms and the pending list |
 
-The project needs the following tools of the machine: a Rust toolchain, ngspice 45 built as the shared library libngspice, Magic 8.3, the sky130A kit under `$PDK_ROOT`, and `signoff`. Magic is needed by the extraction and its tests. `signoff` is the project's sign-off tool. Only a run whose last line is SIGNOFF PASS is signed off.
+The project needs the following tools of the machine: a Rust toolchain, ngspice 45 built as the shared library libngspice, Magic 8.3, the sky130A kit under `$PDK_ROOT`, Python 3.11 or later (for `tools/tran_profile.py` and its test), and `signoff`. Magic is needed by the extraction and its tests. `signoff` is the project's sign-off tool. Only a run whose last line is SIGNOFF PASS is signed off.
 
 The specification's part of the sign-off (kind, kit, the four corners and the bounds of the [[spec]] rows) is `signoff/gpio.limits.toml`, an unchanged copy of the locked specification, and `signoff run` fails when the two differ. Benches, the cell and its netlist, and the planted faults are in `signoff/gpio.toml`, and the characteriser reads the corners of both files. `signoff/gpio_layout.toml` gives `signoff` the kit layout for the cross-check of method section 2.5. A corner or [[spec]] row that a new part brings is added to `signoff/gpio.toml` and moves into the locked file at the next review.
 
