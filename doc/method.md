@@ -362,6 +362,19 @@ The reading of index_2 as the external load plus the view's PAD capacitance is t
 
 An open-drain or open-source model is refused by the bench, because the kit times those modes by three-state arcs made with a 1 kohm pull (design review R15). A model or corner that misses the bound is left out of the written file by a `[[withheld]]` entry of the run configuration (model, file and the measured error as its reason), and the characteriser writes that reason into [Notes]. Where the files played back at a corner hold input models alone, the kit bench has nothing to time: kit_median_error_pct is not printed, so that `signoff` finds it missing, and the bench still prints its other figures (`kit_loads` unit test of files of input models alone).
 
+### 7.5 Transient count
+
+Every transient of the project, the characterisation edges and C_comp ramps, the bench's ramps, net edges and kit loads and the behavioural runs, ends by a count of its accepted time points. The worker runs the analysis in ngspice's background thread (the `bg_` prefix of the shared API), and the data callback counts the time points that ngspice accepts. Once the count passes the run's limit, the command thread halts the run with `bg_halt` and joins the thread. The process never unloads libngspice, because the background thread returns into the library after its last callback, and a worker that unloaded it at its end died of SIGSEGV (`reports/transient_count.md` section 6). The table below gives the limit.
+
+| Quantity | Value |
+|---|---|
+| nominal steps | the window over the step limit of the analysis line (tstop over tmax; where the line gives no tmax, the smaller of tstep and (tstop - tstart) / 50, as ngspice takes it), rounded up to a whole step |
+| limit | ten times the nominal steps, and at most 200000 for any run (ten times the 20000 steps of the window rule of section 5) |
+
+A halted point fails with one line that names the run, its limit, the count it reached and the simulated time reached, and nothing of it is cached. In a characterisation job the line fails the job. In the playback bench the nets, behavioural and kit jobs record the line in the job's `done.toml` and go on to their next point, and every figure of that net and edge (or the kit median) is named on standard error as not measured and is not printed, so that `signoff` finds it missing. The bench's DC job, which holds the sweeps and the C_comp ramps, fails as a characterisation job does. `done.toml` also records the count and the limit of every transient that the job simulated.
+
+The count bounds a run that takes many small accepted steps. It does not bound a run whose steps are rejected one after another, because ngspice reports only the points that it accepts. The falling edge of gpio_strong into the review draw's line_27_38cm (27 ohm series, a 38 cm ladder of 63 ohm, 5.8 pF, `tests/cases/draws/seed_20261221.toml`) was such a run, and `reports/transient_count.md` gives its study. From the start of the run until OUT switches at 1 ns, while the pad rests at Vio with the pull-up on, ngspice cut its step eightfold at almost every point, to between 0.02 ps and 2.5 ps against the step limit of 20 ps, and from OUT's edge on it stepped at the limit. In that first nanosecond the pad node moved by nanovolts from point to point with alternating sign, and nothing on the line moved. Newton's current test at ngspice's default abstol of 1 pA fails on that round-off in the conductance of the pad's devices. With abstol at 10 pA the run still crawled, and at 100 pA its first nanosecond took 65 points instead of 1570 at ff. The pad bias deck and the behavioural decks therefore set `abstol=1e-10`, for every run. The crawl accepted about 1.6 points a second, so at that rate the count of such a run (19700) would have been reached only after hours. The case ends within its count at all four corners with the change, and the report gives its counts and seconds.
+
 ## 8 Hand checks
 
 The figures are compared with hand calculations by the tests listed below.
@@ -388,7 +401,7 @@ The figures are compared with hand calculations by the tests listed below.
 
 ## 9 Measured figures
 
-The figures of the models on the extraction at every corner, with the crossing histograms, the cost of the full and the reduced extraction and of the schematic, the cross-check of two extractions and the CI wall times, are given in `reports/extraction.md`. The reports `reports/corners.md`, `reports/tt_playback.md` and `reports/tt_gpio_strong.md` give the figures of earlier releases on the kit's schematic netlist, and `reports/extracted_netlist.md` the first runs on the extraction, each with the run that made it. `reports/kit_timing.md` gives the 28 values of the kit comparison at tt and ss for both readings of index_2, with the runs of `oblique-trace kit` that made them. The figures of the files with four waveforms an edge, from the run of `make models` that wrote them, are in section 8 of `reports/extraction.md` and of `reports/kit_timing.md`.
+The figures of the models on the extraction at every corner, with the crossing histograms, the cost of the full and the reduced extraction and of the schematic, the cross-check of two extractions and the CI wall times, are given in `reports/extraction.md`. The reports `reports/corners.md`, `reports/tt_playback.md` and `reports/tt_gpio_strong.md` give the figures of earlier releases on the kit's schematic netlist, and `reports/extracted_netlist.md` the first runs on the extraction, each with the run that made it. `reports/transient_count.md` gives the study of the review draw's slow run, the effect of abstol on the CI sample, and the counts of the case at four corners. `reports/kit_timing.md` gives the 28 values of the kit comparison at tt and ss for both readings of index_2, with the runs of `oblique-trace kit` that made them. The figures of the files with four waveforms an edge, from the run of `make models` that wrote them, are in section 8 of `reports/extraction.md` and of `reports/kit_timing.md`.
 
 ## 10 The -55 C file
 
