@@ -35,7 +35,8 @@ fn transients_end_by_their_count() {
 
     // within its limit of ten times 2000 nominal steps
     let first = session.run(&rc()).unwrap();
-    let count = session.last_count().unwrap();
+    let (count, limit) = session.last_count().unwrap();
+    assert_eq!(limit, 20000);
     let time = first.real("time").unwrap();
     assert_eq!(count, time.len());
     assert!(count > 2000 && count < 20000, "{count}");
@@ -60,7 +61,7 @@ fn transients_end_by_their_count() {
 
     // the next run of the session starts afresh and gives the same vectors
     assert_eq!(session.run(&rc()).unwrap(), first);
-    assert_eq!(session.last_count(), Some(count));
+    assert_eq!(session.last_count(), Some((count, 20000)));
 
     // an analysis other than a transient has no count
     let op = Point { label: "op".into(), alters: vec![], saves: vec!["v(b)".into()], analysis: "op".into() };

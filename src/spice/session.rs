@@ -255,7 +255,7 @@ pub struct Session {
     library: Library,
     version: String,
     loaded: bool,
-    last_count: Option<usize>,
+    last_count: Option<(usize, usize)>,
 }
 
 impl Session {
@@ -381,7 +381,7 @@ impl Session {
         }
         self.last_count = None;
         match limit {
-            Some(limit) => self.last_count = Some(self.counted(&point.label, &point.analysis, &limit)?),
+            Some(limit) => self.last_count = Some((self.counted(&point.label, &point.analysis, &limit)?, limit.points)),
             None => {
                 self.command(&point.analysis)?;
             }
@@ -482,8 +482,9 @@ impl Session {
         Ok(count)
     }
 
-    /// Accepted time points of the last transient that ended within its limit.
-    pub fn last_count(&self) -> Option<usize> {
+    /// Accepted time points and limit of the last transient that ended
+    /// within its limit.
+    pub fn last_count(&self) -> Option<(usize, usize)> {
         self.last_count
     }
 }

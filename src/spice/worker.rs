@@ -13,7 +13,7 @@ use anyhow::{Context, Result, anyhow, bail};
 use rayon::prelude::*;
 
 use super::cache::{self, Cache};
-use super::count::{self, Halted};
+use super::count::Halted;
 use super::job::{Counted, Done, HaltedPoint, Job};
 use super::progress::{Event, Reporter};
 use super::session::{Session, Vectors};
@@ -105,8 +105,8 @@ pub fn run_job(job: &Job, folder: &Path) -> Result<Done> {
             }
             Err(error) => return Err(error.context(context())),
         };
-        if let (Some(points), Some(limit)) = (session.last_count(), count::limit(&point.analysis)?) {
-            counts.push(Counted { label: point.label.clone(), points, limit: limit.points });
+        if let Some((points, limit)) = session.last_count() {
+            counts.push(Counted { label: point.label.clone(), points, limit });
         }
         cache.store(&keys[k], &vectors)?;
         eprintln!("{}", Event::Point { index: count + 1, seconds, label: point.label.clone() }.line());
@@ -225,13 +225,13 @@ pub fn default_workers() -> usize {
 mod tests {
     use super::*;
 
-    use crate::spice::session::Point;
+    use crate::spice::session::{Point, Vector};
 
     #[test]
     fn a_halted_point_gives_its_line_and_the_others_their_vectors() {
         let folder = std::env::temp_dir().join(format!("oblique-worker-halted-{}", std::process::id()));
         let cache = Cache::new(folder.join("cache")).unwrap();
-        let vectors = Vectors { vectors: vec![("time".into(), super::super::session::Vector::Real(vec![0.0, 1e-9]))] };
+        let vectors = Vectors { vectors: vec![("time".into(), Vector::Real(vec![0.0, 1e-9]))] };
         cache.store("ab01", &vectors).unwrap();
         let point = |label: &str| Point { label: label.into(), alters: vec![], saves: vec![], analysis: "tran 1n 2u".into() };
         let job = Job {
