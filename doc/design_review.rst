@@ -434,10 +434,11 @@ yet is named as such and stands on ``signoff/pending``.
        gpio_strong falling into a series-terminated line (27 ohm, a 38 cm
        ladder of 63 ohm, 5.8 pF) at ff_m55 did not end within the bench's
        60 minutes, so the bench named no cause and printed no figure of that
-       corner. Nothing bounded the time points that ngspice took. In this
-       project's study the same point crawled before OUT switched, with its
-       step cut eightfold at almost every point while the pad rested at
-       Vio: 1570 accepted points and 1010 s for the first nanosecond at ff.
+       corner. Nothing bounded the time points that ngspice took. In the
+       study at ff of ``reports/transient_count.md`` the same point crawled
+       before OUT switched, with its step cut eightfold at almost every
+       point while the pad rested at Vio: 1570 accepted points and 1010 s
+       for the first nanosecond.
      - high
      - Every transient ends by a count of its accepted time points (ten
        times its nominal steps, at most 200000), and a halted point fails
