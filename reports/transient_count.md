@@ -13,6 +13,8 @@ The figures below come from the runs in this table, made on this machine (8 core
 | CI sample, 100 pA | `make ci-models` on the commit "abstol of 100 pA in the pad bias deck and the behavioural decks", empty cache for the changed decks | abstol 100 pA |
 | draws, first | `make draws` on the commit "Misses of the review draw of seed 20261221 as a nets case, ...", with the files of the run above: the four nets of `tests/cases/draws/seed_20261221.toml` at every corner, four benches side by side beside a CI run; a behavioural worker at ff died of SIGSEGV as it ended (section 6) | abstol 100 pA |
 | draws | `make draws` on the commit "libngspice is never unloaded, ...", from the cache of the run above | abstol 100 pA |
+| CI1 | `.ci/run` on a clean clone of "README: make draws, the study tool and Python among the tools; ...", beside a copy of shared/, with an empty HOME and an empty cache; its first quarter beside the first `make draws` | abstol 100 pA |
+| CI2 | `.ci/run` on a clean clone of "The session returns the limit with the count of its last transient, ...", in the same way, alone on the machine | abstol 100 pA |
 
 ## 2 The slow run
 
@@ -94,3 +96,14 @@ The table below gives the figures of the four nets that the review found missing
 | line_27_38cm | crossing_ratio, falling | no value at ff_m55 | 0.6024 | 0.6608 | 0.3550 | 0.2761 |
 
 kit_median_error_pct of the CI sample's gpio_strong was 7.043 at tt and 5.472 at ss in the same run. The crossing of line_47_26cm falling at ff_m55 (1.2023) is a miss that the review could not see, because its bench printed no figure of that corner.
+
+## 7 CI
+
+The table below gives the two CI runs of this release with the default workers (eight).
+
+| Run | Verdict | Wall time | spec | faults |
+|---|---|---|---|---|
+| CI1 | SIGNOFF PASS, lock 2 of 2, spec 5 of 5, faults 5 of 5 | 2482 s | 936 s | 93 s |
+| CI2 | SIGNOFF PASS, lock 2 of 2, spec 5 of 5, faults 5 of 5 | 1952 s | 872 s | 75 s |
+
+In CI2 the worst crossing_ratio was 0.5405 (tt), 0.4976 (ss), 0.7263 (ff) and 0.5976 (ff_m55), and kit_median_error_pct was 7.0435 at tt and 5.4717 at ss. No point of either run was halted by its count.
