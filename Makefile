@@ -19,7 +19,7 @@ models: build
 	$(BINARY) pad --corner tt --netlist build/extracted/sky130_fd_io__top_gpiov2.full.spice > build/pad_full.out
 	signoff sim signoff/gpio_layout.toml pad --corner tt > build/pad_signoff.out 2>&1
 	cat build/pad_reduced.out build/pad_full.out build/pad_signoff.out
-	signoff run signoff/gpio.toml --only spec -D ibs=models/sky130_gpio.ibs -D ibs_m55=models/sky130_gpio_m55.ibs -D nets=all 2>&1 | tee build/signoff_models.out
+	signoff run signoff/gpio.toml --only spec -D ibs=models/sky130_gpio.ibs -D ibs_m55=models/sky130_gpio_m55.ibs -D ibs_rank=models/sky130_gpio.ibs -D nets=all 2>&1 | tee build/signoff_models.out
 	grep -hv '^job ' build/signoff/gpio/spec/playback/*/command.log > build/playback_models.log
 	tail -n 1 build/signoff_models.out | grep -q '^SIGNOFF PARTIAL'
 
@@ -40,6 +40,7 @@ test: build
 	$(MAKE) ci-models
 	$(BINARY) check build/models/sky130_gpio.ibs
 	$(BINARY) check build/models/sky130_gpio_m55.ibs
+	$(BINARY) check build/models/sky130_gpio_rank.ibs
 	$(BINARY) pending signoff/pending
 	signoff run signoff/gpio.toml -D jobs=$(JOBS) 2>&1 | tee build/signoff.out
 	tail -n 1 build/signoff.out | grep -q '^SIGNOFF PASS'

@@ -74,10 +74,15 @@ yet is named as such and stands on ``signoff/pending``.
    * - R6
      - rank_agrees cannot fail with the CI sample of the plan.
      - medium
-     - gpio_weak joins the sample, pull-ups are ranked, loadline_error_pct
-       bounds each current, and the swap_mode_tables fault plants a swap.
-     - Not built yet (``brief:loadline_ranking``,
-       ``brief:fault_swap_mode_tables``).
+     - gpio_weak joins the sample at tt in a file of its own with
+       gpio_strong, pull-ups are ranked, loadline_error_pct bounds each
+       current, and rank_agrees is 0 where a table meets no load line.
+     - The [[spec]] rows loadline_error_pct and rank_agrees at tt; the
+       ``loadline`` unit tests (a reversal and a separated pair tied in the
+       file, in both orders). The swap_mode_tables fault is caught by the
+       characteriser's rule check (schedule-sum and waveform-ends) before
+       the ranking reads the file, because gpio_strong is staged (method
+       section 7.6).
    * - R7
      - The kit's ss and ff library sections carry nominal resistors.
      - medium
@@ -251,9 +256,9 @@ yet is named as such and stands on ``signoff/pending``.
        of the rule check fails first on a staged mode whose top-level
        table is exchanged.
      - The ``schedule-sum`` rule tests (a sum just past the local bound
-       fails, one just inside passes, in both orders). The ranking and the
-       swap_mode_tables fault are not built yet
-       (``brief:loadline_ranking``, ``brief:fault_swap_mode_tables``).
+       fails, one just inside passes, in both orders); the swap_mode_tables
+       fault of ``signoff/gpio.toml``, which the characteriser's rule check
+       catches by schedule-sum in CI.
    * - R22
      - Zero schedule delays put every stage's [Ramp] at the trigger.
      - medium

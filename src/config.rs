@@ -274,11 +274,14 @@ impl PackageValues {
 // ---------------------------------------------------------------------------
 
 #[derive(Debug, Clone, Deserialize)]
+#[serde(deny_unknown_fields)]
 pub struct FileColumns {
     pub name: String,
     pub typ: String,
     pub min: Option<String>,
     pub max: Option<String>,
+    /// the modes of this file, where they differ from the run's
+    pub modes: Option<Vec<String>>,
 }
 
 /// A model left out of a file because it misses a bound, with the
@@ -325,6 +328,16 @@ impl RunConfig {
         if self.modes.is_empty() || self.files.is_empty() {
             bail!("it names no mode or no file");
         }
+        for file in &self.files {
+            if let Some(modes) = &file.modes {
+                if modes.is_empty() {
+                    bail!("file {} names an empty list of modes", file.name);
+                }
+                if let Some(mode) = modes.iter().find(|m| !self.modes.contains(m)) {
+                    bail!("file {} names mode {mode}, which is not one of the run's modes", file.name);
+                }
+            }
+        }
         for (index, entry) in self.withheld.iter().enumerate() {
             if !self.modes.contains(&entry.model) {
                 bail!("withheld model {} is not one of its modes", entry.model);
@@ -348,6 +361,11 @@ impl RunConfig {
             }
         }
         Ok(())
+    }
+
+    /// The modes that a file writes.
+    pub fn modes_of<'a>(&'a self, file: &'a FileColumns) -> &'a [String] {
+        file.modes.as_deref().unwrap_or(&self.modes)
     }
 
     pub fn unscheduled_note(&self, model: &str, file: &str) -> Option<&str> {
@@ -429,6 +447,26 @@ mod tests {
         }
         std::fs::write(&path, format!("{head}{}corner = \"ss\"\n", entry("gpio_strong", "a.ibs", "r"))).unwrap();
         assert!(RunConfig::read(&path).is_err());
+    }
+
+    #[test]
+    fn a_file_writes_its_own_modes_or_the_run_s() {
+        let dir = std::env::temp_dir().join(format!("oblique-file-modes-{}", std::process::id()));
+        std::fs::create_dir_all(&dir).unwrap();
+        let path = dir.join("run.toml");
+        let run_text = |modes: &str| format!("output = \"build/x\"\nmodes = [\"gpio_strong\", \"gpio_weak\"]\n[[file]]\nname = \"a.ibs\"\ntyp = \"tt\"\n{modes}[[file]]\nname = \"b.ibs\"\ntyp = \"tt\"\n");
+
+        std::fs::write(&path, run_text("modes = [\"gpio_weak\"]\n")).unwrap();
+        let run = RunConfig::read(&path).unwrap();
+        assert_eq!(run.modes_of(&run.files[0]), ["gpio_weak"]);
+        assert_eq!(run.modes_of(&run.files[1]), ["gpio_strong", "gpio_weak"]);
+
+        // a mode the run lacks, an empty list
+        for (bad, says) in [("modes = [\"gpio_input\"]\n", "gpio_input"), ("modes = []\n", "empty")] {
+            std::fs::write(&path, run_text(bad)).unwrap();
+            let e = format!("{:#}", RunConfig::read(&path).unwrap_err());
+            assert!(e.contains(says), "{e}");
+        }
     }
 
     #[test]

@@ -94,6 +94,9 @@ enum Verb {
         /// Worker processes: a count, or all for one a core
         #[arg(long, default_value = "all", value_parser = parse_jobs)]
         jobs: usize,
+        /// A written file whose output models are ranked on the 50 ohm load line at the corner of its typ column
+        #[arg(long)]
+        rank: Option<PathBuf>,
     },
     /// Measure C_comp, one edge and one kit point of the transistor pad on a netlist
     Pad {
@@ -213,7 +216,7 @@ fn run(cli: Cli) -> Result<()> {
             Ok(())
         }
         Verb::Check { file } => ibis::check_file(&file),
-        Verb::Verify { corner, ibs, spec, kit, package, nets, net_choice, jobs } => playback::verify::verify(&playback::verify::Options {
+        Verb::Verify { corner, ibs, spec, kit, package, nets, net_choice, jobs, rank } => playback::verify::verify(&playback::verify::Options {
             root,
             corner,
             ibs,
@@ -223,6 +226,7 @@ fn run(cli: Cli) -> Result<()> {
             nets,
             net_choice,
             workers: jobs,
+            rank,
         }),
         Verb::Pad { corner, netlist, kit, spec, jobs } => {
             playback::pad::pad(&playback::pad::Options { root, corner, netlist, kit, spec, workers: jobs })

@@ -39,7 +39,7 @@ fn characterise(config: &str) -> IbisFile {
         .unwrap();
     let stderr = String::from_utf8_lossy(&output.stderr);
     assert!(output.status.success(), "{stderr}");
-    let job = "job tt_dc (corner tt, modes gpio_strong)";
+    let job = "job tt_gpio_strong_dc (corner tt, modes gpio_strong)";
     assert!(stderr.contains(&format!("{job}: 6 points, ")), "no start line in:\n{stderr}");
     assert!(stderr.lines().any(|l| l.starts_with(&format!("{job}: done, ")) && l.contains(" s, analyses ")), "no end line in:\n{stderr}");
     let text = std::fs::read_to_string(root().join("build/tests/hand/hand_linear_pad.ibs")).unwrap();

@@ -5,11 +5,10 @@
 use std::path::PathBuf;
 
 use oblique_trace::characterise::decimate::decimate_floors;
-use oblique_trace::ibis::model::{Column, IvTable};
+use oblique_trace::ibis::model::{Column, IvTable, ModelType};
 use oblique_trace::ibis::parser::parse;
 
 const FILES: [&str; 2] = ["models/sky130_gpio.ibs", "models/sky130_gpio_m55.ibs"];
-const MODELS: [&str; 4] = ["gpio_strong", "gpio_strong_res", "gpio_strong_unit", "gpio_input"];
 const IV_LIMIT: usize = 100;
 const WAVEFORM_LIMIT: usize = 1000;
 
@@ -69,16 +68,10 @@ fn committed_tables_fit_the_format_and_the_minimum_never_exceeds_the_greedy_pass
     for file in FILES {
         let text = std::fs::read_to_string(root().join(file)).unwrap();
         let parsed = parse(&text).unwrap();
-        for name in MODELS {
-            let Some(model) = parsed.model(name) else {
-                // a model left out of a committed file stands in its [Notes] with the reason
-                let stem = file.trim_start_matches("models/");
-                let notes = parsed.notes.as_deref().unwrap_or("").split_whitespace().collect::<Vec<_>>().join(" ");
-                assert!(notes.contains(&format!("{name} is left out of {stem}:")), "{file} holds no {name} and names no reason");
-                assert_ne!(name, "gpio_input", "{file}: the input model is never left out");
-                continue;
-            };
-            expected += if name == "gpio_input" { 2 } else { 4 };
+        assert!(parsed.model("gpio_input").is_some(), "{file}: the input model is never left out");
+        for model in &parsed.models {
+            let name = model.name.as_str();
+            expected += if model.model_type == ModelType::Input { 2 } else { 4 };
             for (keyword, table) in model.iv_tables() {
                 let Some(table) = table else { continue };
                 let rows = table.rows.len();
@@ -109,7 +102,7 @@ fn committed_tables_fit_the_format_and_the_minimum_never_exceeds_the_greedy_pass
         }
     }
 
-    // gpio_strong and each of its stages have four tables and gpio_input two in each file that holds it
+    // every output model and stage has four tables and an input model two
     assert!(expected >= 4);
     assert_eq!(compared, expected);
 }

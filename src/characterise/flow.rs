@@ -23,7 +23,7 @@ use crate::pad::extract::extract as extract_layout;
 use crate::pad::modes::{self, Mode};
 use crate::pad::netlist::{self, Change, OutOfBin};
 use crate::playback::nets::NetsFile;
-use crate::pad::window::{self, DEFAULT_OPTIONS, DIE_ESTIMATE, DRIVER_ESTIMATE, TIGHT_OPTIONS};
+use crate::pad::window::{self, DEFAULT_OPTIONS, DIE_ESTIMATE, TIGHT_OPTIONS};
 use crate::spice::job::Job;
 use crate::spice::session::Point;
 use crate::spice::worker::{self, JobResult};
@@ -57,9 +57,29 @@ pub const PAIR_FIXTURES: [(&str, Fixture); 2] = [
     ("vio", Fixture { r_fixture: R_FIXTURE, v_share: 1.0 }),
 ];
 
-/// The fixtures of one edge of a whole driver, in the order of its waveforms.
-pub fn fixtures_of(_rising: bool) -> &'static [(&'static str, Fixture)] {
-    &PAIR_FIXTURES
+/// R_fixture, R_load and Rref of a mode with a resistive side: a round
+/// value near the weak legs' resistance, which the characteriser reads from
+/// the typ I-V table and fails past RESISTIVE_SPREAD either way, because a
+/// 50 ohm fixture on a weak leg swings by a few tens of millivolts
+pub const R_RESISTIVE: f64 = 5000.0;
+pub const RESISTIVE_SPREAD: f64 = 2.0;
+
+/// Waveform fixtures of a mode with a resistive side, both at R_RESISTIVE,
+/// so that its strong side's edge keeps a full swing into the same load
+pub const RESISTIVE_FIXTURES: [(&str, Fixture); 2] = [
+    ("gnd", Fixture { r_fixture: R_RESISTIVE, v_share: 0.0 }),
+    ("vio", Fixture { r_fixture: R_RESISTIVE, v_share: 1.0 }),
+];
+
+/// The fixtures of both edges of a mode's whole driver, in the order of its
+/// waveforms.
+pub fn fixtures_of(mode: &Mode) -> &'static [(&'static str, Fixture)] {
+    if mode.resistive() { &RESISTIVE_FIXTURES } else { &PAIR_FIXTURES }
+}
+
+/// R_load of [Ramp] and Rref of the timing load of a mode.
+pub fn load_of(mode: &Mode) -> f64 {
+    if mode.resistive() { R_RESISTIVE } else { R_FIXTURE }
 }
 
 /// The runs of the whole driver of a mode with a derived stage: the pair,
@@ -73,8 +93,8 @@ pub const DERIVE_FIXTURES: [(&str, Fixture); 3] = [
 ];
 
 /// The fixtures of the whole driver's runs of a mode.
-pub fn whole_fixtures(derived: bool) -> &'static [(&'static str, Fixture)] {
-    if derived { &DERIVE_FIXTURES } else { &PAIR_FIXTURES }
+pub fn whole_fixtures(mode: &Mode, derived: bool) -> &'static [(&'static str, Fixture)] {
+    if derived { &DERIVE_FIXTURES } else { fixtures_of(mode) }
 }
 
 /// The fixtures of a stage by the sides it drives (pull-down, pull-up): a
@@ -252,12 +272,12 @@ pub fn points(root: &Path, mode: &Mode, corner: &Corner) -> Result<Vec<Point>> {
     Ok(points)
 }
 
-fn dc_job(corner: &str) -> String {
-    format!("{corner}_dc")
+fn dc_job(corner: &str, mode: &str) -> String {
+    format!("{corner}_{mode}_dc")
 }
 
-fn edge_job(corner: &str) -> String {
-    format!("{corner}_edges")
+fn edge_job(corner: &str, mode: &str) -> String {
+    format!("{corner}_{mode}_edges")
 }
 
 fn stage_dc_job(corner: &str, stage: &str) -> String {
@@ -274,7 +294,7 @@ fn edge_label(rising: bool) -> &'static str {
 
 /// One edge of a mode into every fixture of its whole driver at the die pad.
 pub fn edge_points(root: &Path, mode: &Mode, corner: &Corner, rising: bool, derived: bool) -> Result<Vec<Point>> {
-    fixture_points(root, mode, mode.name, corner, rising, if derived { whole_fixtures(true) } else { fixtures_of(rising) })
+    fixture_points(root, mode, mode.name, corner, rising, whole_fixtures(mode, derived))
 }
 
 /// One edge of a mode into each of `fixtures`, labelled PREFIX/EDGE_FIXTURE
@@ -290,7 +310,8 @@ pub fn fixture_points(
     let edge = edge_label(rising);
     let mut points = Vec::new();
     for &(fixture, Fixture { r_fixture, v_share }) in fixtures {
-        let parallel = DRIVER_ESTIMATE * r_fixture / (DRIVER_ESTIMATE + r_fixture);
+        let driver = window::driver_estimate(mode.resistive());
+        let parallel = driver * r_fixture / (driver + r_fixture);
         let full = window::window(parallel * DIE_ESTIMATE, 0.0)?;
         window::check_steps(full)?;
         let v_fixture = v_share * corner.vio;
@@ -385,7 +406,7 @@ pub type EdgeRun = (Vec<f64>, Vec<f64>, f64);
 /// The edge runs and [Ramp] of a mode from the results that hold its rising
 /// and falling runs.
 pub fn extract_edges(rise: &JobResult, fall: &JobResult, mode: &Mode, derived: bool) -> Result<Edges> {
-    fixture_edges(rise, fall, mode.name, whole_fixtures(derived))
+    fixture_edges(rise, fall, mode.name, whole_fixtures(mode, derived))
 }
 
 /// The edge runs labelled PREFIX/EDGE_FIXTURE into `fixtures` on both
@@ -524,6 +545,30 @@ pub fn left_out_reason(error: &anyhow::Error, mode: &str, file: &str) -> Option<
         .map(|_| format!("{mode} is left out of {file} under the local decimation bound: {error:#}"))
 }
 
+/// The resistance of each resistive side of a mode at one corner, V over I
+/// at Vio/2 in its own table, against R_RESISTIVE within RESISTIVE_SPREAD;
+/// a side that is not resistive gives None.
+pub fn resistive_sides(tables: &iv::DriverTables, mode: &Mode, corner: &Corner) -> Result<[Option<f64>; 2]> {
+    let mut sides = [None; 2];
+    for (k, (drive, table, name)) in [(mode.pulldown, &tables.pulldown, "[Pulldown]"), (mode.pullup, &tables.pullup, "[Pullup]")].into_iter().enumerate() {
+        if drive != modes::Drive::Resistive {
+            continue;
+        }
+        let half = corner.vio / 2.0;
+        let current = pwl(table, half).with_context(|| format!("{name} of {} at {}", mode.name, corner.name))?.abs();
+        let resistance = half / current;
+        if !(resistance.is_finite() && resistance >= R_RESISTIVE / RESISTIVE_SPREAD && resistance <= R_RESISTIVE * RESISTIVE_SPREAD) {
+            bail!(
+                "{name} of {} at {}: {resistance:.1} ohm at Vio/2, outside a factor of {RESISTIVE_SPREAD} of the resistive fixture of {R_RESISTIVE} ohm",
+                mode.name,
+                corner.name
+            );
+        }
+        sides[k] = Some(resistance);
+    }
+    Ok(sides)
+}
+
 /// A line of the figures of one mode and corner that the method compares
 /// between corners.
 pub fn summary(e: &Extracted, mode: &Mode, corner: &Corner) -> Result<String> {
@@ -533,8 +578,9 @@ pub fn summary(e: &Extracted, mode: &Mode, corner: &Corner) -> Result<String> {
         line.push_str(&format!(", [Pulldown] at Vio {:.4} mA", pulldown * 1e3));
     }
     if let Some(edges) = &e.edges {
+        let load = load_of(mode);
         line.push_str(&format!(
-            ", rising 20 to 80% into 50 ohm to ground {:.4} ns, falling into 50 ohm to Vio {:.4} ns",
+            ", rising 20 to 80% into {load} ohm to ground {:.4} ns, falling into {load} ohm to Vio {:.4} ns",
             edges.ramp_rising.1 * 1e9,
             edges.ramp_falling.1 * 1e9
         ));
@@ -990,12 +1036,12 @@ fn build_model(mode: &Mode, columns: &Columns, extracted: [Option<&Extracted>; 3
                 edges[k] = Some(e.edges.as_ref().ok_or_else(|| anyhow!("mode {} has no waveforms in the {} column", mode.name, Column::ALL[k].name()))?);
             }
         }
-        let rising = edge_waveforms(columns, edges, true, 0.0, PAIR_FIXTURES.len()).context("[Rising Waveform]")?;
-        let falling = edge_waveforms(columns, edges, false, 0.0, PAIR_FIXTURES.len()).context("[Falling Waveform]")?;
+        let rising = edge_waveforms(columns, edges, true, 0.0, fixtures_of(mode).len()).context("[Rising Waveform]")?;
+        let falling = edge_waveforms(columns, edges, false, 0.0, fixtures_of(mode).len()).context("[Falling Waveform]")?;
         let ramp = Ramp {
             dv_r: edges.map(|e| e.map(|e| e.ramp_rising)),
             dv_f: edges.map(|e| e.map(|e| e.ramp_falling)),
-            r_load: R_FIXTURE,
+            r_load: load_of(mode),
         };
         (Some(ramp), rising, falling)
     };
@@ -1025,7 +1071,7 @@ fn build_model(mode: &Mode, columns: &Columns, extracted: [Option<&Extracted>; 3
         c_comp_corners: Some(c_comp_corners),
         vmeas: if input { None } else { Some(typ_corner.vio / 2.0) },
         cref: if input { None } else { Some(0.0) },
-        rref: if input { None } else { Some(RREF) },
+        rref: if input { None } else { Some(load_of(mode)) },
         vref: if input { None } else { Some(typ_corner.vio / 2.0) },
         temperature_range: Some(tmm_of(columns, |c| c.temp)),
         voltage_range: Some(tmm_of(columns, |c| c.vio)),
@@ -1173,18 +1219,22 @@ pub fn characterise(options: &Options) -> Result<Vec<PathBuf>> {
         })
         .collect::<Result<_>>()?;
 
-    // two jobs a corner, each loading its deck once: the DC deck for the
-    // sweeps and ramps of every mode, the edge deck for every edge; and two
-    // a stage of a staged mode, on a netlist with the other stages' legs held off
+    // two jobs a corner and mode, each loading its deck once: the DC deck for
+    // the sweeps and ramps, the edge deck for the edges; and two a stage of a
+    // staged mode, on a netlist with the other stages' legs held off
     let modes_file = match &kit.modes {
         Some(path) => ModesFile::read(path)?,
         None => ModesFile::none(),
     };
     let cache = options.root.join("build/cache");
+    let wanted = |corner: &str, mode: &str| {
+        run.files.iter().any(|f| {
+            run.modes_of(f).iter().any(|m| m == mode) && [Some(&f.typ), f.min.as_ref(), f.max.as_ref()].into_iter().flatten().any(|c| c == corner)
+        })
+    };
     let mut jobs = Vec::new();
-    let mode_names: Vec<String> = modes.iter().map(|m| m.name.to_string()).collect();
     for deck in &decks {
-        for mode in &modes {
+        for mode in modes.iter().filter(|m| wanted(&deck.corner.name, m.name)) {
             for stage in modes_file.stages_of(mode.name) {
                 let sides = modes_file.sides(stage)?;
                 let forced = forced_deck(options, &kit, deck, &modes_file, &stage.model, &modes_file.others_off(stage))?;
@@ -1210,35 +1260,26 @@ pub fn characterise(options: &Options) -> Result<Vec<PathBuf>> {
                 }
             }
         }
-        let mut dc = Vec::new();
-        let mut edges = Vec::new();
-        for mode in &modes {
-            dc.extend(points(&options.root, mode, &deck.corner)?);
+        for mode in modes.iter().filter(|m| wanted(&deck.corner.name, m.name)) {
+            let mut mode_jobs = vec![(dc_job(&deck.corner.name, mode.name), deck.deck.clone(), points(&options.root, mode, &deck.corner)?)];
             if mode.model_type != ModelType::Input {
+                let mut edges = Vec::new();
                 for rising in [true, false] {
                     edges.extend(edge_points(&options.root, mode, &deck.corner, rising, modes_file.derives(mode.name))?);
                 }
+                mode_jobs.push((edge_job(&deck.corner.name, mode.name), deck.edge_deck.clone(), edges));
             }
-        }
-        jobs.push(Job {
-            name: dc_job(&deck.corner.name),
-            corner: deck.corner.name.clone(),
-            modes: mode_names.clone(),
-            deck: deck.deck.clone(),
-            cache: cache.clone(),
-            points: dc,
-            withhold_halted: false,
-        });
-        if !edges.is_empty() {
-            jobs.push(Job {
-                name: edge_job(&deck.corner.name),
-                corner: deck.corner.name.clone(),
-                modes: mode_names.clone(),
-                deck: deck.edge_deck.clone(),
-                cache: cache.clone(),
-                points: edges,
-                withhold_halted: false,
-            });
+            for (name, text, points) in mode_jobs {
+                jobs.push(Job {
+                    name,
+                    corner: deck.corner.name.clone(),
+                    modes: vec![mode.name.to_string()],
+                    deck: text,
+                    cache: cache.clone(),
+                    points,
+                    withhold_halted: false,
+                });
+            }
         }
     }
     let results = worker::run_jobs(jobs, &runs_folder(options)?, options.workers)?;
@@ -1257,11 +1298,22 @@ pub fn characterise(options: &Options) -> Result<Vec<PathBuf>> {
     let mut extracted: BTreeMap<(String, String), Extracted> = BTreeMap::new();
     let result_of = |name: &str| results.iter().find(|r| r.job.name == name).ok_or_else(|| anyhow!("job {name} gave no result"));
     for deck in &decks {
-        let dc = result_of(&dc_job(&deck.corner.name))?;
-        for mode in &modes {
+        for mode in modes.iter().filter(|m| wanted(&deck.corner.name, m.name)) {
+            let dc = result_of(&dc_job(&deck.corner.name, mode.name))?;
             let mut e = extract(dc, mode, &deck.corner)?;
+            if mode.resistive() {
+                let sides = resistive_sides(&e.tables, mode, &deck.corner)?;
+                let ohms = |side: Option<f64>| side.map_or("strong".to_string(), |r| format!("{r:.1} ohm"));
+                eprintln!(
+                    "characterise: {} at {}: pull-down {}, pull-up {} at Vio/2, resistive fixture {R_RESISTIVE} ohm",
+                    mode.name,
+                    deck.corner.name,
+                    ohms(sides[0]),
+                    ohms(sides[1])
+                );
+            }
             if mode.model_type != ModelType::Input {
-                let edges = result_of(&edge_job(&deck.corner.name))?;
+                let edges = result_of(&edge_job(&deck.corner.name, mode.name))?;
                 e.edges = Some(extract_edges(edges, edges, mode, modes_file.derives(mode.name))?);
             }
             let stages = modes_file.stages_of(mode.name);
@@ -1283,9 +1335,10 @@ pub fn characterise(options: &Options) -> Result<Vec<PathBuf>> {
             corners: [corner_of(Some(&file.typ))?, corner_of(file.min.as_ref())?, corner_of(file.max.as_ref())?],
         };
         // a model whose table needs more rows than IBIS allows is left out and named
+        let file_modes: Vec<&Mode> = modes.iter().filter(|m| run.modes_of(file).iter().any(|n| n == m.name)).collect();
         let mut models = Vec::new();
         let mut left_out = Vec::new();
-        for mode in &modes {
+        for &mode in &file_modes {
             if let Some(reason) = run.withheld_reason(mode.name, &file.name) {
                 let reason = format!("{} is left out of {}: {reason}", mode.name, file.name);
                 eprintln!("characterise: {reason}");
@@ -1326,7 +1379,7 @@ pub fn characterise(options: &Options) -> Result<Vec<PathBuf>> {
         });
         let path = output.join(&file.name);
         let mut extra_notes = Vec::new();
-        for mode in &modes {
+        for mode in &file_modes {
             if models.iter().any(|m| m.name == mode.name) {
                 extra_notes.extend(staged_notes(&modes_file, mode.name, run.unscheduled_note(mode.name, &file.name))?);
             }
@@ -1611,11 +1664,14 @@ mod tests {
     fn written_fixtures_keep_away_from_the_playback_nets() {
         let root = std::path::PathBuf::from(env!("CARGO_MANIFEST_DIR"));
         let nets = NetsFile::read(&root.join("config/nets.toml")).unwrap();
-        for rising in [true, false] {
-            let named = fixtures_of(rising);
-            let list: Vec<Fixture> = named.iter().map(|(_, fixture)| *fixture).collect();
-            fixtures::check(&list, &nets).unwrap();
-            assert_eq!((named[0].0, named[1].0), ("gnd", "vio"), "the customary pair comes first");
+        for mode in ["gpio_strong", "gpio_weak", "gpio_pullup_slow"] {
+            let mode = modes::find(mode).unwrap();
+            for derived in [false, true] {
+                let named = whole_fixtures(&mode, derived);
+                let list: Vec<Fixture> = named.iter().map(|(_, fixture)| *fixture).collect();
+                fixtures::check(&list, &nets).unwrap();
+                assert_eq!((named[0].0, named[1].0), ("gnd", "vio"), "the customary pair comes first");
+            }
         }
         let list: Vec<Fixture> = PAIR_FIXTURES.iter().map(|(_, fixture)| *fixture).collect();
 
@@ -1731,6 +1787,42 @@ mod tests {
         assert!(notes.contains("prints its crossing error as unscheduled_crossing_ratio"), "{notes}");
         assert!(notes.ends_with("unscheduled_crossing_ratio 1.5 in make models"), "{notes}");
         assert!(staged_notes(&modes_file, "gpio_input", None).unwrap().is_empty());
+    }
+
+    /// Linear tables of a pull-down of `down` ohm and a pull-up of `up` ohm.
+    fn linear_tables(down: f64, up: f64) -> iv::DriverTables {
+        let voltages: Vec<f64> = (0..=20).map(|k| -3.6 + 0.54 * k as f64).collect();
+        iv::DriverTables {
+            pulldown: voltages.iter().map(|&v| (v, v / down)).collect(),
+            pullup: voltages.iter().map(|&v| (v, -v / up)).collect(),
+            gnd_clamp: voltages.iter().map(|&v| (v, 0.0)).collect(),
+            power_clamp: voltages.iter().map(|&v| (v, 0.0)).collect(),
+        }
+    }
+
+    #[test]
+    fn resistive_sides_are_read_at_half_vio() {
+        let tt = crate::pad::corners::tt_for_tests();
+        let pullup = modes::find("gpio_pullup").unwrap();
+        let pulldown = modes::find("gpio_pulldown").unwrap();
+
+        // each mode reads its own resistive side, with the other side unequal
+        let sides = resistive_sides(&linear_tables(40.0, 5400.0), &pullup, &tt).unwrap();
+        assert!(sides[0].is_none() && (sides[1].unwrap() - 5400.0).abs() < 1e-6, "{sides:?}");
+        let sides = resistive_sides(&linear_tables(5400.0, 40.0), &pulldown, &tt).unwrap();
+        assert!((sides[0].unwrap() - 5400.0).abs() < 1e-6 && sides[1].is_none(), "{sides:?}");
+        assert!(resistive_sides(&linear_tables(40.0, 5400.0), &pulldown, &tt).is_err(), "40 ohm is no resistive side");
+
+        // just inside and just past a factor of two of the fixture, either way
+        let weak = modes::find("gpio_weak").unwrap();
+        for (ohms, holds) in [(9990.0, true), (10010.0, false), (2501.0, true), (2499.0, false)] {
+            assert_eq!(resistive_sides(&linear_tables(ohms, ohms), &weak, &tt).is_ok(), holds, "{ohms} ohm");
+        }
+
+        // a table short of Vio/2 fails
+        let mut short = linear_tables(5000.0, 5000.0);
+        short.pulldown.retain(|(v, _)| *v < 1.0);
+        assert!(resistive_sides(&short, &weak, &tt).is_err());
     }
 
     #[test]

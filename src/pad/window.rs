@@ -15,6 +15,17 @@ use super::bench::{FAST_STEP, FAST_WINDOW, TAIL_STEP};
 pub const DRIVER_ESTIMATE: f64 = 25.0;
 pub const DIE_ESTIMATE: f64 = 2e-12;
 
+/// Driver resistance assumed for an edge driven through the weak legs:
+/// twice their 5 kohm, above their resistance at every corner, and half of
+/// it, below, for the step that must resolve the fastest such edge
+pub const RESISTIVE_ESTIMATE: f64 = 10e3;
+pub const RESISTIVE_LEAST: f64 = 2.5e3;
+
+/// Driver resistance assumed for a window of an edge.
+pub fn driver_estimate(resistive: bool) -> f64 {
+    if resistive { RESISTIVE_ESTIMATE } else { DRIVER_ESTIMATE }
+}
+
 /// Allowance for the pad's own delay and edge after OUT switches. The kit
 /// pad reaches about 80% of its swing into 50 ohm within 5 ns and the rest
 /// with a time constant near 30 ns at tt and 40 ns at ss, so the allowance
@@ -48,19 +59,23 @@ pub fn window(elmore: f64, flight: f64) -> Result<f64> {
     Ok(DRIVER_ALLOWANCE + ELMORE_MULTIPLE * elmore + FLIGHT_MULTIPLE * flight)
 }
 
-/// Window of the fast run of a net edge, which must hold the far end's
-/// crossing: the fast run of a waveform plus four Elmore delays and four
-/// one-way flights.
-pub fn fast_window(elmore: f64, flight: f64) -> Result<f64> {
-    if !(elmore >= 0.0 && flight >= 0.0 && elmore.is_finite() && flight.is_finite()) {
-        bail!("time constants {elmore} s and {flight} s are not finite and positive");
+/// Window and uniform step of the fast run of a net edge, which must hold
+/// the far end's crossing: the fast run of a waveform plus four Elmore
+/// delays and four one-way flights, at FAST_STEP. The step grows where the
+/// window would take more than MAX_STEPS of it, and for an edge driven
+/// through the weak legs to a fiftieth of `least_elmore`, the Elmore delay
+/// from RESISTIVE_LEAST, which is shorter than its 20 to 80% time.
+pub fn fast_window(elmore: f64, flight: f64, least_elmore: Option<f64>) -> Result<(f64, f64)> {
+    let least = least_elmore.unwrap_or(0.0);
+    if !(elmore >= 0.0 && flight >= 0.0 && least >= 0.0 && elmore.is_finite() && flight.is_finite() && least.is_finite()) {
+        bail!("time constants {elmore} s, {flight} s and {least} s are not finite and positive");
     }
     let window = FAST_WINDOW + FAST_MULTIPLE * (elmore + flight);
-    if window / FAST_STEP > MAX_STEPS {
-        bail!("a fast run of {window:e} s holds more than {MAX_STEPS} steps of {FAST_STEP:e} s");
-    }
-    Ok(window)
+    Ok((window, FAST_STEP.max(window / MAX_STEPS).max(least / RESISTIVE_STEPS)))
 }
+
+/// Steps of a fiftieth of the least Elmore delay of a resistive edge
+pub const RESISTIVE_STEPS: f64 = 50.0;
 
 /// Fails a run whose window holds more than MAX_STEPS steps of TAIL_STEP.
 pub fn check_steps(window: f64) -> Result<()> {
@@ -92,12 +107,25 @@ mod tests {
 
     #[test]
     fn fast_window_follows_the_net() {
-        assert!((fast_window(0.0, 0.0).unwrap() - 20e-9).abs() < 1e-18);
-        assert!((fast_window(2e-9, 1e-9).unwrap() - 32e-9).abs() < 1e-18);
-        // 400 ns is 20000 steps of 20 ps: just inside, and just past
-        assert!(fast_window(95e-9 - 1e-12, 0.0).is_ok());
-        assert!(fast_window(95e-9 + 1e-12, 0.0).is_err());
-        assert!(fast_window(f64::NAN, 0.0).is_err());
+        assert!((fast_window(0.0, 0.0, None).unwrap().0 - 20e-9).abs() < 1e-18);
+        assert!((fast_window(2e-9, 1e-9, None).unwrap().0 - 32e-9).abs() < 1e-18);
+        // 400 ns is 20000 steps of 20 ps: the step stays just inside, and grows just past
+        assert_eq!(fast_window(95e-9 - 1e-12, 0.0, None).unwrap().1, FAST_STEP);
+        let (window, step) = fast_window(95e-9 + 1e-12, 0.0, None).unwrap();
+        assert!(step > FAST_STEP && (window / step - MAX_STEPS).abs() < 1e-6);
+        let (window, step) = fast_window(150e-9, 0.0, None).unwrap();
+        assert!((window - 620e-9).abs() < 1e-18 && (step - 31e-12).abs() < 1e-18);
+        assert!(fast_window(f64::NAN, 0.0, None).is_err());
+    }
+
+    #[test]
+    fn resistive_edge_steps_follow_its_least_elmore_delay() {
+        // 37.5 ns from 2.5 kohm: steps of 750 ps over the window of 150 ns
+        let (window, step) = fast_window(150e-9, 0.0, Some(37.5e-9)).unwrap();
+        assert!((window - 620e-9).abs() < 1e-18 && (step - 750e-12).abs() < 1e-18);
+        // a short least delay keeps the strong edge's step
+        assert_eq!(fast_window(1e-9, 0.0, Some(0.5e-9)).unwrap().1, FAST_STEP);
+        assert!(fast_window(1e-9, 0.0, Some(-1e-9)).is_err());
     }
 
     #[test]

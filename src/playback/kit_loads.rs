@@ -369,8 +369,8 @@ pub struct KitBench {
     corner: String,
 }
 
-fn transistor_job_name(corner: &str, rising: bool) -> String {
-    format!("kit_{corner}_{}", edge_name(rising))
+fn transistor_job_name(corner: &str, model: &str, rising: bool) -> String {
+    format!("kit_{corner}_{model}_{}", edge_name(rising))
 }
 
 fn model_job_name(corner: &str, stem: &str, model: &str, rising: bool) -> String {
@@ -436,7 +436,7 @@ impl KitBench {
         let mut arcs = BTreeMap::new();
         let mut loads = BTreeMap::new();
         let mut runs = BTreeMap::new();
-        let mut transistor: BTreeMap<bool, Vec<Point>> = BTreeMap::new();
+        let mut transistor: BTreeMap<(String, bool), Vec<Point>> = BTreeMap::new();
         for model in &models {
             let name = model.name.clone();
             let mode = modes::find(&name)?;
@@ -450,7 +450,7 @@ impl KitBench {
                     let kit_value = |name: &str| table(&arc, name)?.lookup(at, load.index_2).with_context(|| format!("{name} of {}", library.path));
                     let (window, max_step) = window(kit_value(delay)?, kit_value(transition)?)?;
                     let run = LoadRun { rising, index, window, max_step };
-                    transistor.entry(rising).or_default().push(edge_point(
+                    transistor.entry((name.clone(), !rising)).or_default().push(edge_point(
                         root,
                         &mode,
                         corner,
@@ -469,16 +469,14 @@ impl KitBench {
             runs.insert(name, model_runs);
         }
 
-        // transistor jobs, one an edge, each loading the pad once
-        let mode_names: Vec<String> = models.iter().map(|m| m.name.clone()).collect();
+        // transistor jobs, one a model and edge, each loading the pad once
         let deck = bias_deck(root, header, prepared, cell, corner, OUT_PULSE, &kit_load)?;
         let mut jobs: Vec<Job> = transistor
             .into_iter()
-            .rev()
-            .map(|(rising, points)| Job {
-                name: transistor_job_name(&corner.name, rising),
+            .map(|((name, falling), points)| Job {
+                name: transistor_job_name(&corner.name, &name, !falling),
                 corner: corner.name.clone(),
-                modes: mode_names.clone(),
+                modes: vec![name],
                 deck: deck.clone(),
                 cache: cache.to_path_buf(),
                 points,
@@ -558,7 +556,7 @@ impl KitBench {
             let mut set = EdgeSet::new();
             for run in runs {
                 let label = format!("{name}/{}", run.label());
-                let vectors = result(&transistor_job_name(&self.corner, run.rising))?.by_label(&label)?;
+                let vectors = result(&transistor_job_name(&self.corner, name, run.rising))?.by_label(&label)?;
                 set.insert((run.rising, run.index), edges(&vectors, &label, run.rising, None)?);
             }
             pad_edges.insert(name.clone(), set);

@@ -8,7 +8,7 @@ use std::path::Path;
 use anyhow::{Context, Result, anyhow, bail};
 use serde::Deserialize;
 
-use crate::pad::window::{DIE_ESTIMATE, DRIVER_ESTIMATE};
+use crate::pad::window::DIE_ESTIMATE;
 
 // ---------------------------------------------------------------------------
 // Method constants
@@ -313,12 +313,12 @@ pub fn select_alters(file: &NetsFile, chosen: Option<&str>, input: bool) -> Vec<
 // Time constants
 // ---------------------------------------------------------------------------
 
-/// Elmore delay of the package and net from a driver of DRIVER_ESTIMATE,
-/// and the one-way flight time of its ladder.
-pub fn time_constants(net: &Net, trace: &Trace, package: (f64, f64, f64)) -> (f64, f64) {
+/// Elmore delay of the package and net from a driver of `driver` ohm, and
+/// the one-way flight time of its ladder.
+pub fn time_constants(net: &Net, trace: &Trace, package: (f64, f64, f64), driver: f64) -> (f64, f64) {
     let (r_pkg, _, c_pkg) = package;
-    let mut nodes: Vec<(f64, f64)> = vec![(DRIVER_ESTIMATE, DIE_ESTIMATE), (DRIVER_ESTIMATE + r_pkg, c_pkg)];
-    let upstream = DRIVER_ESTIMATE + r_pkg;
+    let mut nodes: Vec<(f64, f64)> = vec![(driver, DIE_ESTIMATE), (driver + r_pkg, c_pkg)];
+    let upstream = driver + r_pkg;
     let mut flight = 0.0;
     let mut add_ladder = |nodes: &mut Vec<(f64, f64)>, from: f64, sections: &[Section], receiver: f64| {
         let mut r = from;
@@ -376,7 +376,7 @@ mod tests {
         // 25 ohm into die 2 pF, then 25.2 ohm into 0.5 pF and 10 pF
         let trace = Trace { delay_per_m: 6e-9, r_per_m: 3.3, section_m: 0.005 };
         let net = Net { name: "cap".into(), kind: Kind::Capacitor { c: 10e-12 } };
-        let (elmore, flight) = time_constants(&net, &trace, (0.2, 2.5e-9, 0.5e-12));
+        let (elmore, flight) = time_constants(&net, &trace, (0.2, 2.5e-9, 0.5e-12), crate::pad::window::DRIVER_ESTIMATE);
         let hand = 25.0 * 2e-12 + 25.2 * 0.5e-12 + 25.2 * 10e-12;
         assert!((elmore - hand).abs() < 1e-18, "{elmore} against {hand}");
         assert_eq!(flight, 0.0);
@@ -387,7 +387,7 @@ mod tests {
         // two sections of 500 ohm and 10 pF, 2 pF at the end
         let trace = Trace { delay_per_m: 6e-9, r_per_m: 3.3, section_m: 0.005 };
         let net = Net { name: "rc".into(), kind: Kind::Rc { r: 1000.0, c: 20e-12, sections: 2, receiver_c: 2e-12 } };
-        let (elmore, _) = time_constants(&net, &trace, (0.2, 2.5e-9, 0.5e-12));
+        let (elmore, _) = time_constants(&net, &trace, (0.2, 2.5e-9, 0.5e-12), crate::pad::window::DRIVER_ESTIMATE);
         let hand = 25.0 * 2e-12 + 25.2 * 0.5e-12 + 525.2 * 10e-12 + 1025.2 * 10e-12 + 1025.2 * 2e-12;
         assert!((elmore - hand).abs() < 1e-18, "{elmore} against {hand}");
     }

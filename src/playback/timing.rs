@@ -11,7 +11,7 @@ use super::driver;
 use super::staged;
 use super::nets::{self, Net, NetsFile};
 use crate::ibis::model::{Column, Model, ModelType};
-use crate::pad::bench::{FAST_STEP, OUT_DELAY, OUT_EDGE, analysis, edge_point, out_reference};
+use crate::pad::bench::{OUT_DELAY, OUT_EDGE, analysis, edge_point, out_reference};
 use crate::pad::corners::Corner;
 use crate::pad::modes::{self, Mode};
 use crate::pad::window::{self, DEFAULT_OPTIONS};
@@ -31,6 +31,7 @@ pub struct Run {
     pub rising: bool,
     pub far: String,
     pub fast_window: f64,
+    pub fast_step: f64,
 }
 
 fn edge_name(rising: bool) -> &'static str {
@@ -38,19 +39,24 @@ fn edge_name(rising: bool) -> &'static str {
 }
 
 /// The runs of a model: each chosen net and edge of an output, the source
-/// net and both edges of an input.
-pub fn runs(file: &NetsFile, chosen: &[&Net], package: (f64, f64, f64), input: bool) -> Result<Vec<Run>> {
+/// net and both edges of an input. `resistive` tells, for the rising and
+/// the falling edge, whether the weak legs drive it, which sets its window
+/// and step.
+pub fn runs(file: &NetsFile, chosen: &[&Net], package: (f64, f64, f64), input: bool, resistive: (bool, bool)) -> Result<Vec<Run>> {
     let mut runs = Vec::new();
     for net in chosen {
-        let (elmore, flight) = nets::time_constants(net, &file.trace, package);
-        let fast_window = window::fast_window(elmore, flight).with_context(|| format!("net {}", net.name))?;
         for rising in [true, false] {
+            let weak = if rising { resistive.0 } else { resistive.1 };
+            let (elmore, flight) = nets::time_constants(net, &file.trace, package, window::driver_estimate(weak));
+            let least = weak.then(|| nets::time_constants(net, &file.trace, package, window::RESISTIVE_LEAST).0);
+            let (fast_window, fast_step) = window::fast_window(elmore, flight, least).with_context(|| format!("net {}", net.name))?;
             runs.push(Run {
                 label: format!("{}_{}", net.name, edge_name(rising)),
                 net: net.name.clone(),
                 rising,
                 far: if input { "pad".into() } else { nets::far_end(net, &file.trace).to_lowercase() },
                 fast_window,
+                fast_step,
             });
         }
     }
@@ -69,7 +75,7 @@ fn flat_drive() -> String {
 /// The fast run of a net edge at a uniform step, which its crossing is read from.
 fn tran(root: &Path, run: &Run) -> Result<String> {
     let stop = OUT_DELAY + OUT_EDGE + run.fast_window;
-    analysis(root, "edge_tran.sp", &[("step", format!("{FAST_STEP:e}")), ("stop", format!("{stop:e}")), ("max_step", format!("{FAST_STEP:e}"))])
+    analysis(root, "edge_tran.sp", &[("step", format!("{:e}", run.fast_step)), ("stop", format!("{stop:e}")), ("max_step", format!("{:e}", run.fast_step))])
 }
 
 /// The label of the final level of a net edge.
@@ -107,7 +113,7 @@ pub fn transistor_points(root: &Path, file: &NetsFile, mode: &Mode, corner: &Cor
         } else {
             let mut extra = vec![flat_drive(), format!("alter {} dc=0", nets::INPUT_SOURCE), DEFAULT_OPTIONS.to_string()];
             extra.extend(nets::select_alters(file, Some(&run.net), false));
-            points.push(edge_point(root, mode, corner, &run.label, run.rising, extra.clone(), saves.clone(), run.fast_window, (FAST_STEP, FAST_STEP))?);
+            points.push(edge_point(root, mode, corner, &run.label, run.rising, extra.clone(), saves.clone(), run.fast_window, (run.fast_step, run.fast_step))?);
             let mut settled = modes::alters(mode, corner.vcore, false, run.rising);
             settled.push(flat_at("vout", last(corner.vcore)));
             settled.extend(extra);
@@ -448,13 +454,13 @@ mod tests {
     fn runs_name_net_and_edge() {
         let f = file();
         let chosen = f.select("mid_term,series_10cm,open_30cm", false).unwrap();
-        let r = runs(&f, &chosen, (0.2, 2.5e-9, 0.5e-12), false).unwrap();
+        let r = runs(&f, &chosen, (0.2, 2.5e-9, 0.5e-12), false, (false, false)).unwrap();
         assert_eq!(r.len(), 6);
         assert_eq!(r[0].label, "mid_term_rise");
         assert_eq!(r[1].label, "mid_term_fall");
         assert_eq!(r[5].far, "open_30cm_60");
         assert!(r[4].fast_window > r[0].fast_window, "open_30cm waits longer than mid_term");
-        let input = runs(&f, &f.select("series_10cm", true).unwrap(), (0.2, 2.5e-9, 0.5e-12), true).unwrap();
+        let input = runs(&f, &f.select("series_10cm", true).unwrap(), (0.2, 2.5e-9, 0.5e-12), true, (false, false)).unwrap();
         assert_eq!(input.len(), 2);
         assert_eq!(input[0].far, "pad");
     }
@@ -465,7 +471,7 @@ mod tests {
         let f = file();
         let corner = crate::pad::corners::tt_for_tests();
         let strong = modes::find("gpio_strong").unwrap();
-        let r = runs(&f, &f.select("series_10cm", false).unwrap(), (0.2, 2.5e-9, 0.5e-12), false).unwrap();
+        let r = runs(&f, &f.select("series_10cm", false).unwrap(), (0.2, 2.5e-9, 0.5e-12), false, (false, false)).unwrap();
         let points = transistor_points(root, &f, &strong, &corner, &r).unwrap();
         for p in &points {
             assert!(p.alters.iter().any(|a| a.starts_with("alter @vout[pulse]")));
@@ -482,7 +488,7 @@ mod tests {
         assert!(points[2].alters.contains(&"alter @vout[pulse] = [ 1.8 0 1e-9 1e-10 1e-10 1 2 ]".to_string()));
         assert!(points[3].alters.contains(&"alter vout dc=0".to_string()));
         let input = modes::find("gpio_input").unwrap();
-        let r = runs(&f, &f.select("series_10cm", true).unwrap(), (0.2, 2.5e-9, 0.5e-12), true).unwrap();
+        let r = runs(&f, &f.select("series_10cm", true).unwrap(), (0.2, 2.5e-9, 0.5e-12), true, (false, false)).unwrap();
         let points = transistor_points(root, &f, &input, &corner, &r).unwrap();
         assert!(points[0].alters.contains(&"alter @vdrv[pulse] = [ 0 3.3 1e-9 1e-10 1e-10 1 2 ]".to_string()));
         assert!(points[2].alters.contains(&"alter @vdrv[pulse] = [ 3.3 0 1e-9 1e-10 1e-10 1 2 ]".to_string()));
@@ -495,7 +501,7 @@ mod tests {
         let text = include_str!("../../tests/cases/ibis/c_comp_corners.ibs");
         let model = crate::ibis::parser::parse(text).unwrap().models[0].clone();
         let f = file();
-        let run = runs(&f, &f.select("series_10cm", true).unwrap(), (0.2, 2.5e-9, 0.5e-12), true).unwrap().remove(0);
+        let run = runs(&f, &f.select("series_10cm", true).unwrap(), (0.2, 2.5e-9, 0.5e-12), true, (false, false)).unwrap().remove(0);
         let warm = behavioural_result_name("tt", "sky130_gpio", &model, &run, "waveform");
         let cold = behavioural_result_name("tt", "sky130_gpio_m55", &model, &run, "waveform");
         assert_eq!(warm, "playback_tt_sky130_gpio_gpio_in_input");
@@ -530,7 +536,7 @@ mod tests {
         let corner = crate::pad::corners::tt_for_tests();
         let package = (0.2, 2.5e-9, 0.5e-12);
         let load = nets::load_text(&f, package, corner.vio).unwrap();
-        let r = runs(&f, &f.select("series_10cm", false).unwrap(), package, false).unwrap();
+        let r = runs(&f, &f.select("series_10cm", false).unwrap(), package, false, (false, false)).unwrap();
         let folder = std::env::temp_dir().join("oblique-timing-staged");
         let cache = folder.as_path();
         let models = staged_file();

@@ -12,6 +12,7 @@ use super::crossing;
 use super::driver::column;
 use super::kit_loads::{self, KitBench, KitFile, Reading};
 use super::nets::{self, NetsFile};
+use super::ranking;
 use super::staged::played_models;
 use super::timing;
 use crate::config::{Kit, OperatingPoint, PackageValues, expand};
@@ -57,14 +58,16 @@ pub struct Options {
     pub nets: PathBuf,
     pub net_choice: String,
     pub workers: usize,
+    /// a file whose output models are ranked on the 50 ohm load line
+    pub rank: Option<PathBuf>,
 }
 
-fn dc_job(corner: &str) -> String {
-    format!("verify_{corner}")
+fn dc_job(corner: &str, model: &str) -> String {
+    format!("verify_{corner}_{model}")
 }
 
-fn nets_job(corner: &str) -> String {
-    format!("verify_{corner}_nets")
+fn nets_job(corner: &str, model: &str) -> String {
+    format!("verify_{corner}_{model}_nets")
 }
 
 fn environment(name: &str) -> Result<String> {
@@ -673,44 +676,42 @@ pub fn verify(options: &Options) -> Result<()> {
     let load = nets::load_text(&net_file, package, corner.vio)?;
     let net_deck = bias_deck(&options.root, &header, &prepared, &kit.cell, &corner, OUT_PULSE, &load)?;
 
-    // two transistor jobs a corner, each loading its deck once: the DC
-    // deck for every model's sweeps and ramp, the nets deck for every net
+    // two transistor jobs a model, each loading its deck once: the DC deck
+    // for its sweeps and ramp, the nets deck for its nets
     let cache = options.root.join("build/cache");
-    let mut dc_points = Vec::new();
-    let mut net_points = Vec::new();
+    let mut jobs = Vec::new();
     let mut net_runs: BTreeMap<String, Vec<timing::Run>> = BTreeMap::new();
     for name in &names {
         let mode = modes::find(name)?;
         let input = mode.model_type == ModelType::Input;
-        dc_points.extend(points(&options.root, &mode, &corner)?);
         let chosen = net_file.select(&options.net_choice, input)?;
         if chosen.is_empty() {
             eprintln!("verify: {name} is played back on no net at {}: the net choice {} names none for it", corner.name, options.net_choice);
         }
-        let runs = timing::runs(&net_file, &chosen, package, input)?;
-        net_points.extend(timing::transistor_points(&options.root, &net_file, &mode, &corner, &runs)?);
+        let runs = timing::runs(&net_file, &chosen, package, input, mode.resistive_edges())?;
+        let net_points = timing::transistor_points(&options.root, &net_file, &mode, &corner, &runs)?;
         net_runs.insert(name.clone(), runs);
-    }
-    let mut jobs = vec![
-        Job {
-            name: dc_job(&corner.name),
+        jobs.push(Job {
+            name: dc_job(&corner.name, name),
             corner: corner.name.clone(),
-            modes: names.clone(),
+            modes: vec![name.clone()],
             deck: deck.clone(),
             cache: cache.clone(),
-            points: dc_points,
+            points: points(&options.root, &mode, &corner)?,
             withhold_halted: false,
-        },
-        Job {
-            name: nets_job(&corner.name),
-            corner: corner.name.clone(),
-            modes: names.clone(),
-            deck: net_deck.clone(),
-            cache: cache.clone(),
-            points: net_points,
-            withhold_halted: true,
-        },
-    ];
+        });
+        if !net_points.is_empty() {
+            jobs.push(Job {
+                name: nets_job(&corner.name, name),
+                corner: corner.name.clone(),
+                modes: vec![name.clone()],
+                deck: net_deck.clone(),
+                cache: cache.clone(),
+                points: net_points,
+                withhold_halted: true,
+            });
+        }
+    }
     let runs_of = |name: &str| net_runs.get(name).ok_or_else(|| anyhow!("model {name} has no nets to play back"));
 
     // behavioural jobs of each file
@@ -754,6 +755,20 @@ pub fn verify(options: &Options) -> Result<()> {
     if let KitComparison::RampAtVddio(vddio) = comparison {
         jobs.push(kit_vddio_job(&options.root, &header, &prepared, &kit.cell, &corner, vddio, &names, &cache)?);
     }
+    // load-line ranking of the rank file at the corner of its typ column
+    let rank_plan = match &options.rank {
+        Some(path) => match ranking::plan(&options.root, &header, header_folder, &prepared, &netlist_path, &kit.cell, &corner, path, &cache)? {
+            Ok(plan) => {
+                jobs.push(plan.job.clone());
+                Some(plan)
+            }
+            Err(reason) => {
+                eprintln!("verify: loadline_error_pct and rank_agrees are not printed at {}: {reason}", corner.name);
+                None
+            }
+        },
+        None => None,
+    };
     for (index, job) in jobs.iter().enumerate() {
         if jobs[..index].iter().any(|j| j.name == job.name) {
             bail!("two jobs of corner {} are named {}", corner.name, job.name);
@@ -768,7 +783,7 @@ pub fn verify(options: &Options) -> Result<()> {
     let mut kit_ramps: BTreeMap<String, f64> = BTreeMap::new();
     for name in &names {
         let mode = modes::find(name)?;
-        let dc = result(&dc_job(&corner.name))?;
+        let dc = result(&dc_job(&corner.name, name))?;
         let (voltage, off) = sweep(dc, &format!("{name}/off"))?;
         let (low, high) = if mode.model_type == ModelType::Input {
             (off.clone(), off.clone())
@@ -858,8 +873,12 @@ pub fn verify(options: &Options) -> Result<()> {
         for model in played_models(&p.given.file.models) {
             let receiver = timing::receiver_levels(model)?;
             let slew_figure = |rising: bool| if rising { "far_slew_rise_ratio" } else { "far_slew_fall_ratio" };
-            let spice = result(&nets_job(&corner.name))?;
-            for run in runs_of(&model.name)? {
+            let model_runs = runs_of(&model.name)?;
+            if model_runs.is_empty() {
+                continue;
+            }
+            let spice = result(&nets_job(&corner.name, &model.name))?;
+            for run in model_runs {
                 let label = timing::label_of(model, run);
                 let item = p.item(&label);
                 let vectors = |kind: &str| -> Result<Vectors> {
@@ -1036,6 +1055,12 @@ pub fn verify(options: &Options) -> Result<()> {
         let (name, value) = worst(values)?;
         println!("{label} = {value:.6}");
         eprintln!("verify: worst {label} is {name}");
+    }
+    if let Some(plan) = &rank_plan {
+        let figures = ranking::figures(plan, result(&ranking::job_name(&corner.name))?, corner.vio)?;
+        println!("loadline_error_pct = {:.6}", figures.loadline_error_pct.1);
+        eprintln!("verify: worst loadline_error_pct is {}", figures.loadline_error_pct.0);
+        println!("rank_agrees = {:.0}", figures.rank_agrees);
     }
     Ok(())
 }

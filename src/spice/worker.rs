@@ -10,7 +10,6 @@ use std::process::{Command, Stdio};
 use std::time::Instant;
 
 use anyhow::{Context, Result, anyhow, bail};
-use rayon::prelude::*;
 
 use super::cache::{self, Cache};
 use super::count::Halted;
@@ -127,15 +126,32 @@ pub fn run_job(job: &Job, folder: &Path) -> Result<Done> {
 // Parent side
 // ---------------------------------------------------------------------------
 
+/// Relative cost of a job for its place in the queue: its load, a DC sweep
+/// twice a transient point, which took 40 to 110 s against 20 to 60 s on
+/// the extraction
+pub fn weight(job: &Job) -> f64 {
+    1.0 + job.points.iter().map(|p| if p.analysis.trim_start().starts_with("dc") { 2.0 } else { 1.0 }).sum::<f64>()
+}
+
+/// The order in which the jobs start: heaviest first, ties in list order.
+pub fn queue_order(jobs: &[Job]) -> Vec<usize> {
+    let mut order: Vec<usize> = (0..jobs.len()).collect();
+    order.sort_by(|&a, &b| weight(&jobs[b]).total_cmp(&weight(&jobs[a])));
+    order
+}
+
 /// Writes each job to its own run folder and runs the jobs as worker
-/// processes, `workers` at a time.
+/// processes, `workers` at a time, the heaviest first, so that no long job
+/// starts last. The results keep the order of `jobs`.
 pub fn run_jobs(jobs: Vec<Job>, runs: &Path, workers: usize) -> Result<Vec<JobResult>> {
+    let order = queue_order(&jobs);
+    let slots: Vec<std::sync::Mutex<Option<Job>>> = jobs.into_iter().map(|job| std::sync::Mutex::new(Some(job))).collect();
+    let results: Vec<std::sync::Mutex<Option<Result<JobResult>>>> = (0..slots.len()).map(|_| std::sync::Mutex::new(None)).collect();
+    let next = std::sync::atomic::AtomicUsize::new(0);
     let executable = std::env::current_exe()?;
     let reporter = Reporter::new();
     let pool = rayon::ThreadPoolBuilder::new().num_threads(workers.max(1)).build()?;
-    pool.install(|| {
-        jobs.into_par_iter()
-            .map(|job| {
+    let run_one = |job: Job| -> Result<JobResult> {
                 let folder = runs.join(job.name.replace(['/', ' '], "_"));
                 let _ = fs::remove_dir_all(&folder);
                 fs::create_dir_all(&folder)?;
@@ -208,9 +224,45 @@ pub fn run_jobs(jobs: Vec<Job>, runs: &Path, workers: usize) -> Result<Vec<JobRe
                 progress.end(&done);
                 let cache = job.cache.clone();
                 Ok(JobResult { job, done, cache })
-            })
-            .collect()
-    })
+    };
+    pool.scope(|scope| {
+        for _ in 0..workers.max(1) {
+            scope.spawn(|_| loop {
+                let k = next.fetch_add(1, std::sync::atomic::Ordering::SeqCst);
+                let Some(&index) = order.get(k) else { break };
+                let job = slots[index].lock().map(|mut slot| slot.take()).ok().flatten();
+                let result = match job {
+                    Some(job) => run_one(job),
+                    None => Err(anyhow!("job {index} was taken twice")),
+                };
+
+                // start no further job once one has failed
+                if result.is_err() {
+                    next.store(order.len(), std::sync::atomic::Ordering::SeqCst);
+                }
+                if let Ok(mut slot) = results[index].lock() {
+                    *slot = Some(result);
+                }
+            });
+        }
+    });
+
+    // the first failure, not the jobs that it kept from starting
+    let mut finished = Vec::new();
+    for (index, slot) in results.into_iter().enumerate() {
+        let slot = slot.into_inner().map_err(|_| anyhow!("the result of job {index} was lost by a failed worker thread"))?;
+        finished.push(slot);
+    }
+    if let Some(position) = finished.iter().position(|slot| matches!(slot, Some(Err(_)))) {
+        if let Some(Err(error)) = finished.swap_remove(position) {
+            return Err(error);
+        }
+    }
+    finished
+        .into_iter()
+        .enumerate()
+        .map(|(index, slot)| slot.ok_or_else(|| anyhow!("job {index} gave no result"))?)
+        .collect()
 }
 
 pub fn default_workers() -> usize {
@@ -226,6 +278,32 @@ mod tests {
     use super::*;
 
     use crate::spice::session::{Point, Vector};
+
+    #[test]
+    fn heaviest_jobs_start_first_and_ties_keep_their_order() {
+        let point = |analysis: &str| Point { label: "p".into(), alters: vec![], saves: vec![], analysis: analysis.into() };
+        let job = |name: &str, analyses: &[&str]| Job {
+            name: name.into(),
+            corner: "tt".into(),
+            modes: vec![],
+            deck: String::new(),
+            cache: PathBuf::new(),
+            points: analyses.iter().map(|a| point(a)).collect(),
+            withhold_halted: false,
+        };
+        // two DC sweeps weigh 5, three transients 4, one sweep 3
+        let sweeps = job("sweeps", &["dc vpad 0 1 0.1", " dc vpad 0 1 0.1"]);
+        let edges = job("edges", &["tran 1p 1n", "tran 1p 1n", "tran 1p 1n"]);
+        let single = job("single", &["dc vpad 0 1 0.1"]);
+        assert_eq!(weight(&sweeps), 5.0);
+        assert_eq!(weight(&edges), 4.0);
+        let jobs = vec![single.clone(), edges.clone(), sweeps.clone()];
+        assert_eq!(queue_order(&jobs), [2, 1, 0]);
+        let jobs = vec![sweeps, edges, single];
+        assert_eq!(queue_order(&jobs), [0, 1, 2]);
+        let jobs = vec![job("first", &["tran 1p 1n"]), job("second", &["tran 1p 1n"])];
+        assert_eq!(queue_order(&jobs), [0, 1]);
+    }
 
     #[test]
     fn a_halted_point_gives_its_line_and_the_others_their_vectors() {

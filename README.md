@@ -1,6 +1,6 @@
 # oblique-trace
 
-oblique-trace characterises the sky130 GPIO pad `sky130_fd_io__top_gpiov2` from a C-only extraction of the kit's layout in ngspice and writes IBIS 5.1 driver models for signing off board links. `sky130_gpio.ibs` holds the corners tt, ss and ff in its typ, min and max columns, and `sky130_gpio_m55.ibs` the same models with ff_m55 at -55 C in its max column. Both files hold gpio_strong, a staged driver under [Driver Schedule] with two stage models, and gpio_input. `sky130_gpio_m55.ibs` is an extrapolation below the kit's lowest corner temperature of -40 C. It drives ngspice in-process through the libngspice shared API, reads every written file back with its own parser and rule check, and plays the file back against the transistor pad.
+oblique-trace characterises the sky130 GPIO pad `sky130_fd_io__top_gpiov2` from a C-only extraction of the kit's layout in ngspice and writes IBIS 5.1 driver models for signing off board links. `sky130_gpio.ibs` holds the corners tt, ss and ff in its typ, min and max columns, and `sky130_gpio_m55.ibs` the same models with ff_m55 at -55 C in its max column. Both files hold the output models gpio_strong and gpio_strong_slow, each a staged driver under [Driver Schedule] with two stage models, the resistive and mixed models gpio_weak, gpio_pullup and gpio_pulldown, and gpio_input, except a model that misses a bound, which is left out and named in [Notes] and on the pending list. `sky130_gpio_m55.ibs` is an extrapolation below the kit's lowest corner temperature of -40 C. It drives ngspice in-process through the libngspice shared API, reads every written file back with its own parser and rule check, and plays the file back against the transistor pad.
 
 ## 1 Design
 
@@ -16,7 +16,7 @@ The table below lists the commands.
 | `oblique-trace extract` | extract the kit layout into the netlist that `config/kit.toml` names (characterise does it first) |
 | `oblique-trace cost --kit FILE` | time one load of the pad and one 12 ns transient with a 10 ps step limit at tt |
 | `oblique-trace check FILE.ibs` | parse a file and apply the rule check |
-| `oblique-trace verify --corner NAME --ibs FILE [--ibs FILE ...] --net-choice ci [--jobs N]` | play back every file whose [Source] names the corner against the transistor pad on the CI nets, `all` nets or a list (the `playback` bench of `signoff`, which runs the four corners side by side) |
+| `oblique-trace verify --corner NAME --ibs FILE [--ibs FILE ...] --net-choice ci [--rank FILE] [--jobs N]` | play back every file whose [Source] names the corner against the transistor pad on the CI nets, `all` nets or a list, and at the corner of the typ column of the `--rank` file rank its output models on the 50 ohm load line against the transistor pad (the `playback` bench of `signoff`, which runs the four corners side by side) |
 | `oblique-trace pad --corner NAME [--netlist FILE] [--jobs N]` | measure C_comp, one rising edge into 50 ohm to ground and the kit Liberty's OUT to PAD point at 0.01 pF of `gpio_strong` on the transistor pad, from the netlist given or the one `signoff` hands over in `SIGNOFF_NETLIST`, and print them as `name = value` lines |
 | `oblique-trace kit --corner NAME --ibs FILE [--ibs FILE ...] [--netlist FILE] [--index-2 less-pad\|whole] [--jobs N]` | play the output models of every file whose [Source] names the corner, and the transistor pad, into the kit Liberty's OUT to PAD loads at the die pad, print the 28 values of each model against the kit with their medians and histogram, and print the worst median as `kit_median_error_pct` (the playback bench prints the same figure); `--index-2 whole` takes index_2 as the external load, for the study of method section 7.4 |
 | `oblique-trace study --corner NAME [--jobs N]` | measure the gate timing of every leg of gpio_strong, the I-V table of each leg with its gate forced on, their proportionality and sum, and each stage's tables with the other legs held off, for method section 5.2 |
@@ -32,8 +32,8 @@ The two commands below build and run the project from its root.
 
 | Command | Effect |
 |---|---|
-| `make models` | builds the tool, characterises with the default configuration (`config/default.toml`), writes `models/sky130_gpio.ibs` and `models/sky130_gpio_m55.ibs`, measures the pad figures at tt on the reduced and the full extraction and on the extraction of `signoff` (method section 2.5), and plays both files back on all five nets at every corner with `signoff run --only spec`; it fails unless that run ends in SIGNOFF PARTIAL |
-| `make test` | runs the unit and integration tests, characterises the CI sample into `build/models/` at every corner, checks both files, and runs `signoff run signoff/gpio.toml`; `JOBS=N` sets the worker processes of characterise and of each corner's playback bench |
+| `make models` | builds the tool, characterises with the default configuration (`config/default.toml`), writes `models/sky130_gpio.ibs` and `models/sky130_gpio_m55.ibs`, measures the pad figures at tt on the reduced and the full extraction and on the extraction of `signoff` (method section 2.5), and plays both files back on all five nets at every corner with `signoff run --only spec`, which ranks the output models of `sky130_gpio.ibs` at tt; it fails unless that run ends in SIGNOFF PARTIAL |
+| `make test` | runs the unit and integration tests, characterises the CI sample into `build/models/` (both files at every corner with gpio_strong and gpio_input, and `sky130_gpio_rank.ibs` with gpio_strong and gpio_weak at tt for the load-line ranking), checks the three files, and runs `signoff run signoff/gpio.toml`; `JOBS=N` sets the worker processes of characterise and of each corner's playback bench |
 | `make draws` | plays the CI sample's files back on the nets of the review draws (`tests/cases/draws/`) at every corner with `signoff run --only spec`, and prints the bench's lines and its verdict without gating on it, because a draw is a score |
 | `.ci/run [--jobs N]` | CI from a clean clone: installs what is missing, runs `make test` with `JOBS=N` (default all), and prints the bench's figures, its histograms and the pending list |
 

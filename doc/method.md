@@ -12,9 +12,9 @@ The table below lists what is built in this release.
 |---|---|
 | netlist | a C-only extraction of the kit layout by Magic, with capacitors below 1 fF lumped to ground; the kit's schematic netlist for comparison runs |
 | corners | tt (typ), ss (min) and ff (max) in `sky130_gpio.ibs`; tt, ss and ff_m55 (max, -55 C) in `sky130_gpio_m55.ibs` (section 10) |
-| drive modes | gpio_strong (DM = 110, SLOW = 0) as a staged driver with two stage models under [Driver Schedule] (section 5.3), and gpio_input (DM = 001, Model_type Input) |
+| drive modes | gpio_strong (DM = 110, SLOW = 0) and gpio_strong_slow (DM = 110, SLOW = 1) as staged drivers with two stage models each under [Driver Schedule] (section 5.3), the resistive and mixed modes gpio_weak (DM = 111), gpio_pullup (DM = 010) and gpio_pulldown (DM = 011) with SLOW = 0 (section 5.5), and gpio_input (DM = 001, Model_type Input) |
 | keywords | every File Header, Component and Model keyword of the IBIS keyword overview, with [Ramp], [Rising Waveform] and [Falling Waveform] into the ground and Vio pair, [Model Spec] and [Driver Schedule] |
-| verification | iv_error_pct, iv_local_error_pct, ccomp_error_pct, crossing_ratio at three thresholds on unseen nets with a staged model played as [Driver Schedule] plays it, far_slew_rise_ratio, kit_median_error_pct at tt and ss, and printed without a bound: the [Ramp]-only ratio, unscheduled_crossing_ratio of a staged model's top-level alone, far_slew_fall_ratio, overshoot_error_pct and kit_ccomp_error_pct, at every corner against the column that the corner fills |
+| verification | iv_error_pct, iv_local_error_pct, ccomp_error_pct, crossing_ratio at three thresholds on unseen nets with a staged model played as [Driver Schedule] plays it, far_slew_rise_ratio, kit_median_error_pct at tt and ss, loadline_error_pct and rank_agrees of the 50 ohm load-line ranking at tt (section 7.6), and printed without a bound: the [Ramp]-only ratio, unscheduled_crossing_ratio of a staged model's top-level alone, far_slew_fall_ratio, overshoot_error_pct and kit_ccomp_error_pct, at every corner against the column that the corner fills |
 
 Every other mode, corner and keyword stands on `signoff/pending`.
 
@@ -459,6 +459,24 @@ The usage rules of [Driver Schedule] were read from the stored IBIS material: th
 
 Whose C_comp a simulator takes with a schedule was not found in the stored material. The playback takes the top-level's, and each stage carries the same value so that its own solve removes what its waveforms contain. Whether a delay may carry min and max values was raised in BIRD52, whose resolution of that point was not in the stored text. The rule check (`src/ibis/rules.rs`) holds each scheduled model to exist and not to be the top-level itself, to have an output type whose tables match its sides, its delays to be non-negative and its transitions to alternate over one rising and one falling edge (an inference from the example rows, not a stated rule), the stage sum to the top-level tables within the local bound, and no two stages of one side to have proportional tables.
 
+### 5.5 Drive modes
+
+The encoding of the drive modes was read from two views of the kit. The Verilog model of `sky130_fd_io__top_gpiov2` (`libs.ref/sky130_fd_io/verilog/sky130_fd_io.v`) drives PAD through one `bufif1` primitive a mode, whose strengths give each side, and the `when` of each OUT to PAD timing group of the kit Liberty selects the same DM and SLOW. The table below gives the modes of this release.
+
+| Model | DM[2:0] | SLOW | Verilog primitive | Drive 0 | Drive 1 | Liberty `when` (tt view) |
+|---|---|---|---|---|---|---|
+| gpio_strong | 110 | 0 | `bufif1 (strong1, strong0) dm6` | strong | strong | `DM[2] & DM[1] & !DM[0] & !SLOW` |
+| gpio_strong_slow | 110 | 1 | `bufif1 (strong1, strong0) dm6` | strong | strong | `DM[2] & DM[1] & !DM[0] & SLOW` |
+| gpio_weak | 111 | 0 | `bufif1 (pull1, pull0) dm7` | resistive | resistive | `DM[2] & DM[1] & DM[0] & !SLOW` |
+| gpio_pullup | 010 | 0 | `bufif1 (pull1, strong0) dm2` | strong | resistive | `!DM[2] & DM[1] & !DM[0] & !SLOW` |
+| gpio_pulldown | 011 | 0 | `bufif1 (strong1, pull0) dm3` | resistive | strong | `!DM[2] & DM[1] & DM[0] & !SLOW` |
+
+A resistive side drives the pad through the weak legs PU_H_N[0] and PD_H[0] of `config/modes.toml`. A 50 ohm fixture on such a side swings by a few tens of millivolts, so every waveform of a mode with a resistive side is taken into R_fixture = 5 kohm, to ground and to Vio, and [Ramp] is taken into R_load = 5 kohm. The strong side of a mixed mode is taken into the same 5 kohm fixtures, where it keeps its full swing, because [Ramp] holds one R_load for both edges. The timing load of such a mode is Rref = 5 kohm to Vref = Vio/2, so that both of its end levels straddle Vmeas. The fixture is a round value near the weak legs' resistance. The characteriser reads the resistance of each resistive side at every corner as Vio/2 over its table's current at Vio/2, prints it, and fails the run when it lies outside a factor of two of 5 kohm (`resistive_sides` in `src/characterise/flow.rs`). The resistances of the runs of this release are given in `reports/drive_modes.md`.
+
+gpio_strong_slow switches the legs of gpio_strong through a slower pre-driver. It takes the stages of gpio_strong, gpio_strong_slow_res (stage-alone) and gpio_strong_slow_unit (derived), with the same legs and forms of tables (section 5.3). The study of section 5.2 was not repeated for SLOW = 1, so the grouping and the choice of a derived unit stage rest on the study of gpio_strong. The strong sides of gpio_pullup and gpio_pulldown are written as one table pair each, not as a staged driver. Their stages would be one-sided, with the weak leg of the other side, and they were not built in this release. Whether the one pair holds their strong edge on the playback nets is measured by the bench (`reports/drive_modes.md`).
+
+The SLOW = 1 models of the resistive and mixed modes (gpio_weak_slow, gpio_pullup_slow and gpio_pulldown_slow) are not characterised in this release and stand on `signoff/pending`.
+
 ## 6 Input thresholds
 
 The pad is swept from 0 V to Vio at 5 mV with the driver off and the input buffer enabled, and IN is observed. The rising trip point is the pad voltage at which IN crosses Vcore/2 on that sweep. The falling trip point is read from a transient ramp of the pad from Vio to 0 V in 2 us, the pad source of C_comp (section 4) without its hold, with a step limit of 2 ns, so that the pad moves by at most 3.6 mV in a step. A falling DC sweep from Vio was used at first, and at ff_m55 it did not converge near the trip point (gmin and source stepping failed), while the transient ramp converges at every step. The sweep and the ramp must run in the stated directions and IN must rise with the pad, or the extraction fails.
@@ -558,6 +576,14 @@ A halted point fails with one line that names the run, its limit, the count it r
 
 The count bounds a run that takes many small accepted steps. It does not bound a run whose steps are rejected one after another, because ngspice reports only the points that it accepts. The falling edge of gpio_strong into the review draw's line_27_38cm (27 ohm series, a 38 cm ladder of 63 ohm, 5.8 pF, `tests/cases/draws/seed_20261221.toml`) was such a run, and `reports/transient_count.md` gives its study. From the start of the run until OUT switches at 1 ns, while the pad rests at Vio with the pull-up on, ngspice cut its step eightfold at almost every point, to between 0.02 ps and 2.5 ps against the step limit of 20 ps, and from OUT's edge on it stepped at the limit. In that first nanosecond the pad node moved by nanovolts from point to point with alternating sign, and nothing on the line moved. Newton's current test at ngspice's default abstol of 1 pA fails on that round-off in the conductance of the pad's devices. With abstol at 10 pA the run still crawled, and at 100 pA its first nanosecond took 65 points instead of 1570 at ff. The pad bias deck and the behavioural decks therefore set `abstol=1e-10`, for every run. The crawl accepted about 1.6 points a second, so at that rate the count of such a run (19700) would have been reached only after hours. The case ends within its count at all four corners with the change, and the report gives its counts and seconds.
 
+### 7.6 Load-line ranking
+
+The ranking orders the output models of one file by their current into a 50 ohm load line (architecture section 5.4). It is made by `oblique-trace verify --rank FILE` at the corner of the file's typ column, and at every other corner the bench says why it prints no ranking. For each top-level model with a [Pulldown], the typ column of [Pulldown] with [GND Clamp] and [POWER Clamp] added back is intersected with the line from Vio through 50 ohm, exactly on the piecewise-linear tables (`src/playback/loadline.rs`). Pull-ups are intersected in the same way with the line to ground, [Pullup] and [POWER Clamp] referenced to Vio. A staged driver is ranked by its top-level tables. The transistor pad gives the reference currents from an operating point of the bias deck with the waveform fixture at the die pad (R_fixture = 50 ohm, V_fixture = Vio for a pull-down and 0 for a pull-up) and the mode's driver low or high (`src/playback/ranking.rs`).
+
+Two models whose currents differ by at most 1% of the larger are tied. The orders agree when no pair that the transistor separates by more than 1% is reversed beyond 1% in the file or tied in it. rank_agrees is 1 when both sides agree and every table meets its line, and 0 otherwise. loadline_error_pct is the worst over models and sides of abs(file - transistor) over the transistor's current, in %. The bench prints both orders, each current with its pad voltage and every pair that differs.
+
+CI ranks a file of its own, `build/models/sky130_gpio_rank.ibs`, which holds gpio_strong and gpio_weak at tt in the typ column alone and is ranked, not played back (`config/ci.toml`). `make models` ranks the committed `sky130_gpio.ibs`. The planted fault swap_mode_tables writes the [Pulldown] of gpio_weak under gpio_strong and the reverse. The characteriser's rule check refuses that file before the ranking can read it, because the stages of gpio_strong no longer sum to its top-level [Pulldown] (schedule-sum) and the waveforms of both models no longer end at the levels that their tables give (waveform-ends), so the fault's row in `signoff/gpio.toml` names the build's rule check. rank_agrees is judged on its own values by the unit tests of `src/playback/loadline.rs`, which include a reversal beyond the band and a separated pair tied in the file.
+
 ## 8 Hand checks
 
 The figures are compared with hand calculations by the tests listed below.
@@ -584,6 +610,9 @@ The figures are compared with hand calculations by the tests listed below.
 | [Ramp] | a straight edge of known slope, and an RC edge whose 20 to 80% time is RC ln 4 | `waveform` unit tests |
 | waveform end levels | a 30 ohm and 40 ohm linear driver into both fixtures, ends at 0, 1.8333, 1.2375 and 3.3 V | `rules` unit tests |
 | extraction | two metal plates of a hand layout, in the schematic's port order, the larger plate with the larger capacitance to the substrate; a port the layout lacks and a garbled layout fail | `tests/extraction.rs` |
+| load-line current | a linear driver of 20 and 5400 ohm against 50 ohm from Vio = 3.3 V gives Vio over (R + 50) within 0.1% on both sides; clamps of 200 and 300 ohm added back, which a missing clamp misses by about 1.7%; an intersection between rows in the last interval before Vio in closed form; a table that never meets the line gives none; the transistor's current from a pad voltage of 2.3 V, 20 mA from Vio and 46 mA to ground | `loadline` and `ranking` unit tests |
+| rank agreement | currents 0.95% and 1.1% apart in both orders of the lists, tied or separated in the file against the transistor; a reversal beyond the band among three models | `loadline` unit tests |
+| resistive side | linear tables of 40 ohm against 5400 ohm, each mode reading its own resistive side; 9990 and 10010, 2501 and 2499 ohm against the 5 kohm fixture; a table short of Vio/2 fails | `flow` unit tests |
 
 ## 9 Measured figures
 
