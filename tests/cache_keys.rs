@@ -129,7 +129,7 @@ fn playback_keys_are_pinned() {
     let package = PackageValues::at_corner(&root.join("config/package.toml"), &b.corner.name).unwrap();
     let load = nets::load_text(&file, package, b.corner.vio).unwrap();
     let chosen = file.select("series_10cm", false).unwrap();
-    let runs = timing::runs(&file, &chosen[..1], package, false, (false, false)).unwrap();
+    let runs = timing::runs(&file, &chosen[..1], package, false, false, (false, false)).unwrap();
     let net_deck = b.deck(OUT_PULSE, &load);
     let transistor = timing::transistor_points(&root, &file, &b.mode, &b.corner, &runs).unwrap();
     let run = format!("{}/{}", b.mode.name, runs[0].label);
@@ -151,7 +151,7 @@ fn playback_keys_are_pinned() {
 
     // an input through the source net, transistor and behavioural
     let input = modes::find("gpio_input").unwrap();
-    let runs = timing::runs(&file, &file.select("series_10cm", true).unwrap(), package, true, (false, false)).unwrap();
+    let runs = timing::runs(&file, &file.select("series_10cm", true).unwrap(), package, true, false, (false, false)).unwrap();
     let transistor = timing::transistor_points(&root, &file, &input, &b.corner, &runs).unwrap();
     let run = format!("{}/{}", input.name, runs[0].label);
     for label in [run.clone(), timing::final_label(&run)] {

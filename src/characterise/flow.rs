@@ -46,7 +46,6 @@ pub const JOIN_SHARE: f64 = 0.001;
 pub const DECIMATION_RELATIVE: f64 = 0.005;
 pub const DECIMATION_FLOOR_SHARE: f64 = 0.01;
 pub const MAX_IV_ROWS: usize = 100;
-pub const RREF: f64 = 50.0;
 pub const R_FIXTURE: f64 = 50.0;
 
 /// Waveform fixtures of an output model on both edges by name: the
@@ -312,7 +311,7 @@ pub fn fixture_points(
     for &(fixture, Fixture { r_fixture, v_share }) in fixtures {
         let driver = window::driver_estimate(mode.resistive());
         let parallel = driver * r_fixture / (driver + r_fixture);
-        let full = window::window(parallel * DIE_ESTIMATE, 0.0)?;
+        let full = window::window(mode.slow, parallel * DIE_ESTIMATE, 0.0)?;
         window::check_steps(full)?;
         let v_fixture = v_share * corner.vio;
         // the full window for the tail, and the fast part at a uniform step
@@ -1487,7 +1486,8 @@ fn column_notes(columns: &Columns, lowest_temperature: f64) -> Vec<String> {
 /// simulator which reads two waveforms should take.
 fn fixture_notes() -> Vec<String> {
     vec![
-        "Each edge of an output model has two waveforms at the die pad, into 50 ohm to ground and 50 ohm to Vio, in that order.".into(),
+        "Each edge of an output model has two waveforms at the die pad, into R_fixture to ground and to Vio, in that order: 50 ohm".into(),
+        format!("for a model whose sides are both strong, and {R_RESISTIVE} ohm, with R_load and Rref, for a model with a resistive side (weak legs)."),
         "The stages of a staged driver have their own fixtures, named under its [Driver Schedule] below.".into(),
     ]
 }

@@ -23,6 +23,11 @@ pub fn into_pad(branch: f64) -> f64 {
 
 /// Worst error, % of peak
 pub fn iv_error_pct(table: &[(f64, f64)], spice: &[(f64, f64)]) -> Result<f64> {
+    Ok(iv_error_at(table, spice)?.0)
+}
+
+/// iv_error_pct with the voltage of its worst point.
+pub fn iv_error_at(table: &[(f64, f64)], spice: &[(f64, f64)]) -> Result<(f64, f64)> {
     if table.is_empty() || spice.is_empty() {
         bail!(
             "I-V comparison needs a table and SPICE points ({} and {})",
@@ -40,13 +45,16 @@ pub fn iv_error_pct(table: &[(f64, f64)], spice: &[(f64, f64)]) -> Result<f64> {
     if peak == 0.0 {
         bail!("I-V table peak current is zero");
     }
-    let mut worst = 0.0_f64;
+    let mut worst = (0.0_f64, spice[0].0);
     for (voltage, current) in spice {
         if !current.is_finite() {
             bail!("SPICE current at {voltage} V is not finite");
         }
         let model = pwl(table, *voltage)?;
-        worst = worst.max((model - current).abs() / peak * 100.0);
+        let error = (model - current).abs() / peak * 100.0;
+        if error > worst.0 {
+            worst = (error, *voltage);
+        }
     }
     Ok(worst)
 }
@@ -278,6 +286,8 @@ mod tests {
         let worst_last = [(0.5, 0.025 + 0.001), (1.5, 0.075 - 0.003)];
         assert!((iv_error_pct(&table, &worst_first).unwrap() - 3.0).abs() < 1e-9);
         assert!((iv_error_pct(&table, &worst_last).unwrap() - 3.0).abs() < 1e-9);
+        assert_eq!(iv_error_at(&table, &worst_first).unwrap().1, worst_first[0].0);
+        assert_eq!(iv_error_at(&table, &worst_last).unwrap().1, worst_last[worst_last.len() - 1].0);
     }
 
     #[test]

@@ -39,17 +39,17 @@ fn edge_name(rising: bool) -> &'static str {
 }
 
 /// The runs of a model: each chosen net and edge of an output, the source
-/// net and both edges of an input. `resistive` tells, for the rising and
-/// the falling edge, whether the weak legs drive it, which sets its window
-/// and step.
-pub fn runs(file: &NetsFile, chosen: &[&Net], package: (f64, f64, f64), input: bool, resistive: (bool, bool)) -> Result<Vec<Run>> {
+/// net and both edges of an input. `slow` is the mode's SLOW, and
+/// `resistive` tells, for the rising and the falling edge, whether the weak
+/// legs drive it, which set its window and step.
+pub fn runs(file: &NetsFile, chosen: &[&Net], package: (f64, f64, f64), input: bool, slow: bool, resistive: (bool, bool)) -> Result<Vec<Run>> {
     let mut runs = Vec::new();
     for net in chosen {
         for rising in [true, false] {
             let weak = if rising { resistive.0 } else { resistive.1 };
             let (elmore, flight) = nets::time_constants(net, &file.trace, package, window::driver_estimate(weak));
             let least = weak.then(|| nets::time_constants(net, &file.trace, package, window::RESISTIVE_LEAST).0);
-            let (fast_window, fast_step) = window::fast_window(elmore, flight, least).with_context(|| format!("net {}", net.name))?;
+            let (fast_window, fast_step) = window::fast_window(slow, elmore, flight, least).with_context(|| format!("net {}", net.name))?;
             runs.push(Run {
                 label: format!("{}_{}", net.name, edge_name(rising)),
                 net: net.name.clone(),
@@ -454,13 +454,13 @@ mod tests {
     fn runs_name_net_and_edge() {
         let f = file();
         let chosen = f.select("mid_term,series_10cm,open_30cm", false).unwrap();
-        let r = runs(&f, &chosen, (0.2, 2.5e-9, 0.5e-12), false, (false, false)).unwrap();
+        let r = runs(&f, &chosen, (0.2, 2.5e-9, 0.5e-12), false, false, (false, false)).unwrap();
         assert_eq!(r.len(), 6);
         assert_eq!(r[0].label, "mid_term_rise");
         assert_eq!(r[1].label, "mid_term_fall");
         assert_eq!(r[5].far, "open_30cm_60");
         assert!(r[4].fast_window > r[0].fast_window, "open_30cm waits longer than mid_term");
-        let input = runs(&f, &f.select("series_10cm", true).unwrap(), (0.2, 2.5e-9, 0.5e-12), true, (false, false)).unwrap();
+        let input = runs(&f, &f.select("series_10cm", true).unwrap(), (0.2, 2.5e-9, 0.5e-12), true, false, (false, false)).unwrap();
         assert_eq!(input.len(), 2);
         assert_eq!(input[0].far, "pad");
     }
@@ -471,7 +471,7 @@ mod tests {
         let f = file();
         let corner = crate::pad::corners::tt_for_tests();
         let strong = modes::find("gpio_strong").unwrap();
-        let r = runs(&f, &f.select("series_10cm", false).unwrap(), (0.2, 2.5e-9, 0.5e-12), false, (false, false)).unwrap();
+        let r = runs(&f, &f.select("series_10cm", false).unwrap(), (0.2, 2.5e-9, 0.5e-12), false, false, (false, false)).unwrap();
         let points = transistor_points(root, &f, &strong, &corner, &r).unwrap();
         for p in &points {
             assert!(p.alters.iter().any(|a| a.starts_with("alter @vout[pulse]")));
@@ -488,7 +488,7 @@ mod tests {
         assert!(points[2].alters.contains(&"alter @vout[pulse] = [ 1.8 0 1e-9 1e-10 1e-10 1 2 ]".to_string()));
         assert!(points[3].alters.contains(&"alter vout dc=0".to_string()));
         let input = modes::find("gpio_input").unwrap();
-        let r = runs(&f, &f.select("series_10cm", true).unwrap(), (0.2, 2.5e-9, 0.5e-12), true, (false, false)).unwrap();
+        let r = runs(&f, &f.select("series_10cm", true).unwrap(), (0.2, 2.5e-9, 0.5e-12), true, false, (false, false)).unwrap();
         let points = transistor_points(root, &f, &input, &corner, &r).unwrap();
         assert!(points[0].alters.contains(&"alter @vdrv[pulse] = [ 0 3.3 1e-9 1e-10 1e-10 1 2 ]".to_string()));
         assert!(points[2].alters.contains(&"alter @vdrv[pulse] = [ 3.3 0 1e-9 1e-10 1e-10 1 2 ]".to_string()));
@@ -501,7 +501,7 @@ mod tests {
         let text = include_str!("../../tests/cases/ibis/c_comp_corners.ibs");
         let model = crate::ibis::parser::parse(text).unwrap().models[0].clone();
         let f = file();
-        let run = runs(&f, &f.select("series_10cm", true).unwrap(), (0.2, 2.5e-9, 0.5e-12), true, (false, false)).unwrap().remove(0);
+        let run = runs(&f, &f.select("series_10cm", true).unwrap(), (0.2, 2.5e-9, 0.5e-12), true, false, (false, false)).unwrap().remove(0);
         let warm = behavioural_result_name("tt", "sky130_gpio", &model, &run, "waveform");
         let cold = behavioural_result_name("tt", "sky130_gpio_m55", &model, &run, "waveform");
         assert_eq!(warm, "playback_tt_sky130_gpio_gpio_in_input");
@@ -536,7 +536,7 @@ mod tests {
         let corner = crate::pad::corners::tt_for_tests();
         let package = (0.2, 2.5e-9, 0.5e-12);
         let load = nets::load_text(&f, package, corner.vio).unwrap();
-        let r = runs(&f, &f.select("series_10cm", false).unwrap(), package, false, (false, false)).unwrap();
+        let r = runs(&f, &f.select("series_10cm", false).unwrap(), package, false, false, (false, false)).unwrap();
         let folder = std::env::temp_dir().join("oblique-timing-staged");
         let cache = folder.as_path();
         let models = staged_file();

@@ -7,7 +7,7 @@ use std::path::{Path, PathBuf};
 
 use anyhow::{Context, Result, anyhow, bail};
 
-use super::figures::{self, ccomp_from_ramp, iv_error_pct, iv_local_error_pct, percent_error, worst};
+use super::figures::{self, ccomp_from_ramp, iv_error_at, iv_error_pct, iv_local_error_pct, percent_error, worst};
 use super::crossing;
 use super::driver::column;
 use super::kit_loads::{self, KitBench, KitFile, Reading};
@@ -399,12 +399,17 @@ pub fn model_figures(model: &Model, col: Column, vio: f64, spice: &Spice) -> Res
     let (low, high) = span(&pu_points);
     let pullup = held(&pullup, low - 1.0, high + 1.0);
     let power = held(&power, low - 1.0, high + 1.0);
-    let iv = vec![
-        (format!("{name}/pulldown"), iv_error_pct(&pulldown, &pd_points)?),
-        (format!("{name}/pullup"), iv_error_pct(&pullup, &pu_points)?),
-        (format!("{name}/gnd_clamp"), iv_error_pct(&gnd, &gnd_points)?),
-        (format!("{name}/power_clamp"), iv_error_pct(&power, &power_points)?),
-    ];
+    let mut iv = Vec::new();
+    for (table, points, item, axis) in [
+        (&pulldown, &pd_points, "pulldown", "V"),
+        (&pullup, &pu_points, "pullup", "Vio - V"),
+        (&gnd, &gnd_points, "gnd_clamp", "V"),
+        (&power, &power_points, "power_clamp", "Vio - V"),
+    ] {
+        let (error, at) = iv_error_at(table, points)?;
+        eprintln!("verify: iv_error_pct {name}/{item} in the {} column: worst {error:.4} at {axis} = {at:.4}", col.name());
+        iv.push((format!("{name}/{item}"), error));
+    }
 
     // summed tables as the playback evaluates them
     let window: Vec<usize> = (0..spice.voltage.len())
@@ -688,7 +693,7 @@ pub fn verify(options: &Options) -> Result<()> {
         if chosen.is_empty() {
             eprintln!("verify: {name} is played back on no net at {}: the net choice {} names none for it", corner.name, options.net_choice);
         }
-        let runs = timing::runs(&net_file, &chosen, package, input, mode.resistive_edges())?;
+        let runs = timing::runs(&net_file, &chosen, package, input, mode.slow, mode.resistive_edges())?;
         let net_points = timing::transistor_points(&options.root, &net_file, &mode, &corner, &runs)?;
         net_runs.insert(name.clone(), runs);
         jobs.push(Job {

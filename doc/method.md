@@ -12,7 +12,7 @@ The table below lists what is built in this release.
 |---|---|
 | netlist | a C-only extraction of the kit layout by Magic, with capacitors below 1 fF lumped to ground; the kit's schematic netlist for comparison runs |
 | corners | tt (typ), ss (min) and ff (max) in `sky130_gpio.ibs`; tt, ss and ff_m55 (max, -55 C) in `sky130_gpio_m55.ibs` (section 10) |
-| drive modes | gpio_strong (DM = 110, SLOW = 0) and gpio_strong_slow (DM = 110, SLOW = 1) as staged drivers with two stage models each under [Driver Schedule] (section 5.3), the resistive and mixed modes gpio_weak (DM = 111), gpio_pullup (DM = 010) and gpio_pulldown (DM = 011) with SLOW = 0 (section 5.5), and gpio_input (DM = 001, Model_type Input) |
+| drive modes | gpio_strong (DM = 110, SLOW = 0) and gpio_strong_slow (DM = 110, SLOW = 1) as staged drivers with two stage models each under [Driver Schedule] (section 5.3), the resistive and mixed modes gpio_weak (DM = 111), gpio_pullup (DM = 010) and gpio_pulldown (DM = 011) with SLOW = 0, characterised and left out of the committed files because their clamp tables need more than 100 rows over three columns (section 5.5), and gpio_input (DM = 001, Model_type Input) |
 | keywords | every File Header, Component and Model keyword of the IBIS keyword overview, with [Ramp], [Rising Waveform] and [Falling Waveform] into the ground and Vio pair, [Model Spec] and [Driver Schedule] |
 | verification | iv_error_pct, iv_local_error_pct, ccomp_error_pct, crossing_ratio at three thresholds on unseen nets with a staged model played as [Driver Schedule] plays it, far_slew_rise_ratio, kit_median_error_pct at tt and ss, loadline_error_pct and rank_agrees of the 50 ohm load-line ranking at tt (section 7.6), and printed without a bound: the [Ramp]-only ratio, unscheduled_crossing_ratio of a staged model's top-level alone, far_slew_fall_ratio, overshoot_error_pct and kit_ccomp_error_pct, at every corner against the column that the corner fills |
 
@@ -160,7 +160,7 @@ The previous release wrote 100 ohm to Vio/2 and 25 ohm to Vio as third and fourt
 
 Every fixture after the first two, written or not, must differ from every net of `config/nets.toml` by at least a factor of two in R_fixture or by at least Vio/4 in V_fixture, so that no playback net becomes a seen load, and the characteriser fails otherwise (`src/characterise/fixtures.rs`). For this rule a termination is its resistance at its own level, a line is its series resistance plus Z0 at 0 V and at Vio (the start levels of its two edges), an RC net is its resistance at both levels, and a capacitor never conflicts. mid100 lies a factor of two from mid_term (50 ohm to Vio/2) and Vio/2 from every line and RC net. The [Notes] of each file name the fixtures. The waveforms include C_comp and exclude the package. They are simulated in one job for each corner, whose deck is the bias deck with OUT as a pulse source and the fixture (`decks/fixture.sp`) in place of the pad source. Each point sets the mode, the fixture and OUT's edge by `alter`. OUT switches at 1 ns with an edge of 100 ps, and every waveform is timed from OUT's 50% crossing.
 
-The window of a run is an allowance of 300 ns for the pad's own edge, plus ten Elmore delays of the load from a 25 ohm driver and twenty one-way flight times of its ladder. The allowance is long because the kit pad reaches about 80% of its swing into 50 ohm within 5 ns and the rest slowly. The falling edge into 50 ohm to Vio relaxes with a time constant near 30 ns at tt and 40 ns at ss (fitted to the runs of `oblique-trace characterise --config config/ci.toml` of 2026-12-20). An allowance of 150 ns, set from tt, failed the settle check at ss: the pad still moved by 2.6 mV over the last 5% of the window, against a bound of 2.0 mV. The settle check fails a run whose pad moves by more than 0.1% of its swing over the last 5% of the window.
+The window of a run is an allowance of 300 ns for the pad's own edge (600 ns for a mode with SLOW = 1), plus ten Elmore delays of the load from a 25 ohm driver (10 kohm for a mode with a resistive side) and twenty one-way flight times of its ladder. The allowance is long because the kit pad reaches about 80% of its swing into 50 ohm within 5 ns and the rest slowly. With SLOW = 1 the falling edge of gpio_strong_slow into 50 ohm to Vio at tt still moved by 3.5 mV over the last 5% of a 300 ns window, against a bound of 2.6 mV (the first characterisation of `make models` of 2026-12-21), so its modes take 600 ns. The falling edge into 50 ohm to Vio relaxes with a time constant near 30 ns at tt and 40 ns at ss (fitted to the runs of `oblique-trace characterise --config config/ci.toml` of 2026-12-20). An allowance of 150 ns, set from tt, failed the settle check at ss: the pad still moved by 2.6 mV over the last 5% of the window, against a bound of 2.0 mV. The settle check fails a run whose pad moves by more than 0.1% of its swing over the last 5% of the window.
 
 Each edge into each fixture is simulated twice, and the two runs are joined. The fast run spans 20 ns after OUT's edge with a uniform step limit of 20 ps (a fifth of OUT's edge) and ngspice's default error control (trtol = 7, reltol = 1e-3). The full run spans the whole window with a step limit of 1 ns and tightened error control (trtol = 1, reltol = 1e-4), set by the `option` command of each point. The waveform takes the fast run up to its end and the full run beyond, and the join fails when the two differ there by more than 0.1% of the swing. A run may hold at most 20000 steps of 1 ns. A single run at a uniform 20 ps spends most of its steps in the slow tail. The table below compares the rising edge into 50 ohm to ground at tt under the step rules that were tried, from single-point job files run by `oblique-trace worker` on the edge deck of 2026-12-20 with a 150 ns window, which were not kept, with two to five other runs on the machine. The crossings are timed from the run's start.
 
@@ -471,7 +471,16 @@ The encoding of the drive modes was read from two views of the kit. The Verilog 
 | gpio_pullup | 010 | 0 | `bufif1 (pull1, strong0) dm2` | strong | resistive | `!DM[2] & DM[1] & !DM[0] & !SLOW` |
 | gpio_pulldown | 011 | 0 | `bufif1 (strong1, pull0) dm3` | resistive | strong | `!DM[2] & DM[1] & DM[0] & !SLOW` |
 
-A resistive side drives the pad through the weak legs PU_H_N[0] and PD_H[0] of `config/modes.toml`. A 50 ohm fixture on such a side swings by a few tens of millivolts, so every waveform of a mode with a resistive side is taken into R_fixture = 5 kohm, to ground and to Vio, and [Ramp] is taken into R_load = 5 kohm. The strong side of a mixed mode is taken into the same 5 kohm fixtures, where it keeps its full swing, because [Ramp] holds one R_load for both edges. The timing load of such a mode is Rref = 5 kohm to Vref = Vio/2, so that both of its end levels straddle Vmeas. The fixture is a round value near the weak legs' resistance. The characteriser reads the resistance of each resistive side at every corner as Vio/2 over its table's current at Vio/2, prints it, and fails the run when it lies outside a factor of two of 5 kohm (`resistive_sides` in `src/characterise/flow.rs`). The resistances of the runs of this release are given in `reports/drive_modes.md`.
+A resistive side drives the pad through the weak legs PU_H_N[0] and PD_H[0] of `config/modes.toml`. A 50 ohm fixture on such a side swings by a few tens of millivolts, so every waveform of a mode with a resistive side is taken into R_fixture = 5 kohm, to ground and to Vio, and [Ramp] is taken into R_load = 5 kohm. The strong side of a mixed mode is taken into the same 5 kohm fixtures, where it keeps its full swing, because [Ramp] holds one R_load for both edges. The timing load of such a mode is Rref = 5 kohm to Vref = Vio/2, so that both of its end levels straddle Vmeas. The fixture is a round value near the weak legs' resistance. The characteriser reads the resistance of each resistive side at every corner as Vio/2 over its table's current at Vio/2, prints it, and fails the run when it lies outside a factor of two of 5 kohm (`resistive_sides` in `src/characterise/flow.rs`). The table below gives the resistances of the weak legs that the characterisation of `make models` of 2026-12-21 printed for gpio_weak. gpio_pullup and gpio_pulldown printed the same values for their resistive side.
+
+| Corner | Pull-down (PD_H[0]) | Pull-up (PU_H_N[0]) |
+|---|---|---|
+| tt | 4730.5 ohm | 4791.7 ohm |
+| ss | 6034.1 ohm | 6111.9 ohm |
+| ff | 3792.3 ohm | 3837.2 ohm |
+| ff_m55 | 3743.6 ohm | 3786.3 ohm |
+
+The floor of the decimation bound of a model is that of its own driver (section 3), 1% of a peak near 0.7 mA for a weak leg. Under that floor the [GND Clamp] of gpio_weak, gpio_pullup and gpio_pulldown needs 127 rows over the columns tt, ss and ff and 129 over tt, ss and ff_m55, more than the 100 that IBIS allows, so all three are left out of both committed files, as architecture section 3.4 requires, and their [Notes] name the rows they need. Each fits in a file of one column, and `config/single_corner.toml` writes them with gpio_strong and gpio_strong_slow into one such file at tt and one at ss, which the playback bench measures and ranks (`reports/drive_modes.md`).
 
 gpio_strong_slow switches the legs of gpio_strong through a slower pre-driver. It takes the stages of gpio_strong, gpio_strong_slow_res (stage-alone) and gpio_strong_slow_unit (derived), with the same legs and forms of tables (section 5.3). The study of section 5.2 was not repeated for SLOW = 1, so the grouping and the choice of a derived unit stage rest on the study of gpio_strong. The strong sides of gpio_pullup and gpio_pulldown are written as one table pair each, not as a staged driver. Their stages would be one-sided, with the weak leg of the other side, and they were not built in this release. Whether the one pair holds their strong edge on the playback nets is measured by the bench (`reports/drive_modes.md`).
 
