@@ -12,7 +12,7 @@ The table below lists what is built in this release.
 |---|---|
 | netlist | a C-only extraction of the kit layout by Magic, with capacitors below 1 fF lumped to ground; the kit's schematic netlist for comparison runs |
 | corners | tt (typ), ss (min) and ff (max) in `sky130_gpio.ibs`; tt, ss and ff_m55 (max, -55 C) in `sky130_gpio_m55.ibs` (section 10) |
-| drive modes | gpio_strong (DM = 110, SLOW = 0) and gpio_strong_slow (DM = 110, SLOW = 1) as staged drivers with two stage models each under [Driver Schedule] (section 5.3), the resistive and mixed modes gpio_weak (DM = 111), gpio_pullup (DM = 010) and gpio_pulldown (DM = 011) with SLOW = 0, characterised and left out of the committed files because their clamp tables need more than 100 rows over three columns (section 5.5), and gpio_input (DM = 001, Model_type Input) |
+| drive modes | gpio_strong (DM = 110, SLOW = 0) as a staged driver with two stage models under [Driver Schedule] (section 5.3); gpio_strong_slow (DM = 110, SLOW = 1), staged in the same way and withheld from the committed files for its misses (section 5.5); the resistive and mixed modes gpio_weak (DM = 111), gpio_pullup (DM = 010) and gpio_pulldown (DM = 011) with SLOW = 0, characterised and left out of the committed files because their clamp tables need more than 100 rows over three columns (section 5.5), and gpio_input (DM = 001, Model_type Input) |
 | keywords | every File Header, Component and Model keyword of the IBIS keyword overview, with [Ramp], [Rising Waveform] and [Falling Waveform] into the ground and Vio pair, [Model Spec] and [Driver Schedule] |
 | verification | iv_error_pct, iv_local_error_pct, ccomp_error_pct, crossing_ratio at three thresholds on unseen nets with a staged model played as [Driver Schedule] plays it, far_slew_rise_ratio, kit_median_error_pct at tt and ss, loadline_error_pct and rank_agrees of the 50 ohm load-line ranking at tt (section 7.6), and printed without a bound: the [Ramp]-only ratio, unscheduled_crossing_ratio of a staged model's top-level alone, far_slew_fall_ratio, overshoot_error_pct and kit_ccomp_error_pct, at every corner against the column that the corner fills |
 
@@ -482,7 +482,7 @@ A resistive side drives the pad through the weak legs PU_H_N[0] and PD_H[0] of `
 
 The floor of the decimation bound of a model is that of its own driver (section 3), 1% of a peak near 0.7 mA for a weak leg. Under that floor the [GND Clamp] of gpio_weak, gpio_pullup and gpio_pulldown needs 127 rows over the columns tt, ss and ff and 129 over tt, ss and ff_m55, more than the 100 that IBIS allows, so all three are left out of both committed files, as architecture section 3.4 requires, and their [Notes] name the rows they need. Each fits in a file of one column, and `config/single_corner.toml` writes them with gpio_strong and gpio_strong_slow into one such file at tt and one at ss, which the playback bench measures and ranks (`reports/drive_modes.md`).
 
-gpio_strong_slow switches the legs of gpio_strong through a slower pre-driver. It takes the stages of gpio_strong, gpio_strong_slow_res (stage-alone) and gpio_strong_slow_unit (derived), with the same legs and forms of tables (section 5.3). The study of section 5.2 was not repeated for SLOW = 1, so the grouping and the choice of a derived unit stage rest on the study of gpio_strong. The strong sides of gpio_pullup and gpio_pulldown are written as one table pair each, not as a staged driver. Their stages would be one-sided, with the weak leg of the other side, and they were not built in this release. Whether the one pair holds their strong edge on the playback nets is measured by the bench (`reports/drive_modes.md`).
+gpio_strong_slow switches the legs of gpio_strong through a slower pre-driver. It takes the stages of gpio_strong, gpio_strong_slow_res (stage-alone) and gpio_strong_slow_unit (derived), with the same legs and forms of tables (section 5.3). The study of section 5.2 was not repeated for SLOW = 1, so the grouping and the choice of a derived unit stage rest on the study of gpio_strong. Its stage sums held within 0.197 of the local bound and its derived coefficients ran from 0 to 1 within 0.006 at every corner, but in the playback of `make models` it missed crossing_ratio at every corner (worst 3.467 at ff_m55), far_slew_rise_ratio at tt, ff and ff_m55, and kit_median_error_pct at tt (11.605, where the transistor pad itself lies 11.415 from the kit). It is left out of both files by `[[withheld]]` entries of `config/default.toml`, and its figures are given in `reports/drive_modes.md`. Its crossings on mid_term were not measured in that run, whose fast window of 21 ns ended before the far end reached 80% of its swing. The fast window of a mode with SLOW = 1 is 300 ns since (section 7.3), and no run with it was made. The strong sides of gpio_pullup and gpio_pulldown are written as one table pair each, not as a staged driver. Their stages would be one-sided, with the weak leg of the other side, and they were not built in this release. Whether the one pair holds their strong edge on the playback nets is measured by the bench (`reports/drive_modes.md`).
 
 The SLOW = 1 models of the resistive and mixed modes (gpio_weak_slow, gpio_pullup_slow and gpio_pulldown_slow) are not characterised in this release and stand on `signoff/pending`.
 
@@ -543,7 +543,7 @@ The nets are listed in `config/nets.toml`, and each follows the package of the c
 | rc_long | an RC ladder of 1 kohm and 20 pF in 20 sections, then 2 pF |
 | cap_10p | 10 pF |
 
-All nets hang from the pin in one deck, each behind a selector resistor that `alter` sets to 1 mohm for the net in use and 1 Tohm for the rest. The transistor pad is loaded once a corner for every model and net, and each point sets OUT's edge, the input source and every selector, so no point depends on the one before. The input model is driven through series_10cm from a 50 ohm source that steps from 0 V to Vio, or back, in 100 ps, and its pad is the far end. Each net edge of the transistor pad is simulated in a fast run and solved at its final state. The fast run spans 20 ns plus four Elmore delays and four one-way flights of the net at a uniform 20 ps step with ngspice's default error control, and gives the crossing. The final level is the operating point with OUT, or the input source, held at its final value (`decks/final_op.sp`). The behavioural model is simulated over the same fast run. A full transient of each net over the window of section 5 was tried first. At the default error control with a 1 ns limit, one edge of open_30cm took 390 to 520 s, because the unterminated line rings for the whole window, and at tightened control one edge through series_10cm took 490 s (`signoff run` of 2026-12-20).
+All nets hang from the pin in one deck, each behind a selector resistor that `alter` sets to 1 mohm for the net in use and 1 Tohm for the rest. The transistor pad is loaded once a corner for every model and net, and each point sets OUT's edge, the input source and every selector, so no point depends on the one before. The input model is driven through series_10cm from a 50 ohm source that steps from 0 V to Vio, or back, in 100 ps, and its pad is the far end. Each net edge of the transistor pad is simulated in a fast run and solved at its final state. The fast run spans 20 ns plus four Elmore delays and four one-way flights of the net at a uniform 20 ps step with ngspice's default error control, and gives the crossing. A mode with SLOW = 1 takes 300 ns in place of 20 ns, because the far end of gpio_strong_slow on mid_term stood at 76% of its swing at the end of a 21 ns run at tt (`make models` of 2026-12-21). An edge driven through the weak legs takes its Elmore delays from a 10 kohm driver, and its step grows to a fiftieth of the Elmore delay from 2.5 kohm, below the weak legs' resistance at every corner, so that its slow edge takes hundreds of steps and not tens of thousands (`src/pad/window.rs`). The step of any run grows where the window would hold more than 20000 steps. The final level is the operating point with OUT, or the input source, held at its final value (`decks/final_op.sp`). The behavioural model is simulated over the same fast run. A full transient of each net over the window of section 5 was tried first. At the default error control with a 1 ns limit, one edge of open_30cm took 390 to 520 s, because the unterminated line rings for the whole window, and at tightened control one edge through series_10cm took 490 s (`signoff run` of 2026-12-20).
 
 For each net and edge, three thresholds are taken: midway between the first sample of the transistor's fast run and its final level at the far end, and the played model's Vinl and Vinh from its [Model] where they lie strictly between those two levels. A receiver reads the far end at Vinl and Vinh, and the midway threshold can sit on the shelf of a mid-rail load (design review R16). Both fast runs are timed from OUT's 50% time, or the source's for an input, to the first crossing of each threshold, and the same thresholds serve both runs. A model without Vinl or Vinh fails the bench before any run. A run that does not reach a threshold or level, the transistor's or the model's, is named on standard error with the figure that it belongs to, and that figure is not printed, so that `signoff` finds it missing and fails it, while the other figures are still printed. The planted fault swap_min_max is caught that way at ff: its model never reaches 80% of the transistor's swing on mid_term, so far_slew_ratio and overshoot_error_pct are not printed, and iv_error_pct and crossing_ratio catch the fault. crossing_ratio is abs(t_model - t_spice) / max(0.05 t_spice, 2 ps), the worst over thresholds, nets, edges and models. The midway crossing errors are printed as a histogram for the corner.
 
