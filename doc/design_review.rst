@@ -210,11 +210,12 @@ yet is named as such and stands on ``signoff/pending``.
      - ``decimate`` unit tests (the minimum where the forward pass takes one
        row more); ``tests/row_counts.rs`` (every table of the models in both
        committed files within 100 rows, and never more rows than the forward
-       pass; a model left out must be named in [Notes]), on gpio_strong,
-       its two stage models and gpio_input in both committed files. The
-       resistive modes are not built yet
-       (``brief:mode_weak``, ``brief:mode_pullup``,
-       ``brief:mode_pulldown``), so their row counts are not measured.
+       pass), on every model of both committed files. The characterisation
+       of ``make models`` of 2026-12-21 measured the rows of the resistive
+       modes: the [GND Clamp] of gpio_weak, gpio_pullup and gpio_pulldown
+       needs 127 rows over tt, ss and ff and 129 over tt, ss and ff_m55, so
+       all three are left out of both files and named in their [Notes]
+       with those counts (``reports/drive_modes.md``).
    * - R18
      - Stages of one I-V shape make the joint solve singular: PD_H[2],
        PD_H[3] and PD_H[4] drive copies of one unit transistor.

@@ -482,7 +482,7 @@ A resistive side drives the pad through the weak legs PU_H_N[0] and PD_H[0] of `
 
 The floor of the decimation bound of a model is that of its own driver (section 3), 1% of a peak near 0.7 mA for a weak leg. Under that floor the [GND Clamp] of gpio_weak, gpio_pullup and gpio_pulldown needs 127 rows over the columns tt, ss and ff and 129 over tt, ss and ff_m55, more than the 100 that IBIS allows, so all three are left out of both committed files, as architecture section 3.4 requires, and their [Notes] name the rows they need. Each fits in a file of one column, and `config/single_corner.toml` writes them with gpio_strong and gpio_strong_slow into one such file at tt and one at ss, which the playback bench measures and ranks (`reports/drive_modes.md`).
 
-gpio_strong_slow switches the legs of gpio_strong through a slower pre-driver. It takes the stages of gpio_strong, gpio_strong_slow_res (stage-alone) and gpio_strong_slow_unit (derived), with the same legs and forms of tables (section 5.3). The study of section 5.2 was not repeated for SLOW = 1, so the grouping and the choice of a derived unit stage rest on the study of gpio_strong. Its stage sums held within 0.197 of the local bound and its derived coefficients ran from 0 to 1 within 0.006 at every corner, but in the playback of `make models` it missed crossing_ratio at every corner (worst 3.467 at ff_m55), far_slew_rise_ratio at tt, ff and ff_m55, and kit_median_error_pct at tt (11.605, where the transistor pad itself lies 11.415 from the kit). It is left out of both files by `[[withheld]]` entries of `config/default.toml`, and its figures are given in `reports/drive_modes.md`. Its crossings on mid_term were not measured in that run, whose fast window of 21 ns ended before the far end reached 80% of its swing. The fast window of a mode with SLOW = 1 is 300 ns since (section 7.3), and no run with it was made. The strong sides of gpio_pullup and gpio_pulldown are written as one table pair each, not as a staged driver. Their stages would be one-sided, with the weak leg of the other side, and they were not built in this release. Whether the one pair holds their strong edge on the playback nets is measured by the bench (`reports/drive_modes.md`).
+gpio_strong_slow switches the legs of gpio_strong through a slower pre-driver. It takes the stages of gpio_strong, gpio_strong_slow_res (stage-alone) and gpio_strong_slow_unit (derived), with the same legs and forms of tables (section 5.3). The study of section 5.2 was not repeated for SLOW = 1, so the grouping and the choice of a derived unit stage rest on the study of gpio_strong. Its stage sums held within 0.197 of the local bound and its derived coefficients ran from 0 to 1 within 0.006 at every corner, but in the playback of `make models` it missed crossing_ratio at every corner (worst 3.467 at ff_m55), far_slew_rise_ratio at tt, ff and ff_m55, and kit_median_error_pct at tt (11.605, where the transistor pad itself lies 11.415 from the kit). It is left out of both files by `[[withheld]]` entries of `config/default.toml`, and its figures are given in `reports/drive_modes.md`. Its crossings on mid_term were not measured in that run, whose fast window of 21 ns ended before the far end reached 80% of its swing. The fast window of a mode with SLOW = 1 is 300 ns since (section 7.3), and no run with it was made. The strong sides of gpio_pullup and gpio_pulldown are written as one table pair each, not as a staged driver. Their stages would be one-sided, with the weak leg of the other side, and they were not built in this release. The one pair does not hold their strong edges on the playback nets: played back from one-column files, gpio_pullup missed crossing_ratio by 4.469 at tt and 10.553 at ss on its falling edge, and gpio_pulldown by 5.775 and 5.051 on its rising edge (`reports/drive_modes.md`, section 5).
 
 The SLOW = 1 models of the resistive and mixed modes (gpio_weak_slow, gpio_pullup_slow and gpio_pulldown_slow) are not characterised in this release and stand on `signoff/pending`.
 
@@ -625,7 +625,7 @@ The figures are compared with hand calculations by the tests listed below.
 
 ## 9 Measured figures
 
-The figures of the models on the extraction at every corner, with the crossing histograms, the cost of the full and the reduced extraction and of the schematic, the cross-check of two extractions and the CI wall times, are given in `reports/extraction.md`, and those of the staged driver of this release, with its study loads and the CI wall time, in `reports/staged_driver.md`. The reports `reports/corners.md`, `reports/tt_playback.md` and `reports/tt_gpio_strong.md` give the figures of earlier releases on the kit's schematic netlist, and `reports/extracted_netlist.md` the first runs on the extraction, each with the run that made it. `reports/transient_count.md` gives the study of the review draw's slow run, the effect of abstol on the CI sample, and the counts of the case at four corners. `reports/kit_timing.md` gives the 28 values of the kit comparison at tt and ss for both readings of index_2, with the runs of `oblique-trace kit` that made them. The figures of the files with four waveforms an edge, from the run of `make models` that wrote them, are in section 8 of `reports/extraction.md` and of `reports/kit_timing.md`.
+The figures of the models on the extraction at every corner, with the crossing histograms, the cost of the full and the reduced extraction and of the schematic, the cross-check of two extractions and the CI wall times, are given in `reports/extraction.md`, those of the staged driver, with its study loads and the CI wall time, in `reports/staged_driver.md`, and those of the drive modes of this release, with the load-line rankings and the CI wall time, in `reports/drive_modes.md`. The reports `reports/corners.md`, `reports/tt_playback.md` and `reports/tt_gpio_strong.md` give the figures of earlier releases on the kit's schematic netlist, and `reports/extracted_netlist.md` the first runs on the extraction, each with the run that made it. `reports/transient_count.md` gives the study of the review draw's slow run, the effect of abstol on the CI sample, and the counts of the case at four corners. `reports/kit_timing.md` gives the 28 values of the kit comparison at tt and ss for both readings of index_2, with the runs of `oblique-trace kit` that made them. The figures of the files with four waveforms an edge, from the run of `make models` that wrote them, are in section 8 of `reports/extraction.md` and of `reports/kit_timing.md`.
 
 ## 10 The -55 C file
 
