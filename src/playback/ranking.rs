@@ -172,6 +172,39 @@ pub fn figures(plan: &RankPlan, result: &JobResult, vio: f64) -> Result<RankFigu
 mod tests {
     use super::*;
 
+    /// The linear driver case in a scratch folder under its own file name,
+    /// with `edit` applied to its text.
+    fn case_with(name: &str, edit: impl Fn(&str) -> String) -> Result<Vec<Given>> {
+        let folder = std::env::temp_dir().join(format!("oblique-ranking-{name}-{}", std::process::id()));
+        std::fs::create_dir_all(&folder).unwrap();
+        let path = folder.join("linear_driver.ibs");
+        std::fs::write(&path, edit(include_str!("../../tests/cases/ibis/linear_driver.ibs"))).unwrap();
+        read_files(&[path])
+    }
+
+    #[test]
+    fn a_ranked_file_without_or_with_a_garbled_pulldown_fails() {
+        assert!(case_with("whole", |text| text.to_string()).is_ok());
+
+        // [Pulldown] and its rows dropped: the rule check refuses the I/O model
+        let missing = case_with("missing", |text| {
+            let start = text.find("[Pulldown]").unwrap();
+            let end = start + text[start..].find("[Pullup]").unwrap();
+            format!("{}{}", &text[..start], &text[end..])
+        });
+        let error = format!("{:#}", missing.err().unwrap());
+        assert!(error.contains("[Pulldown]"), "{error}");
+
+        // a row of [Pulldown] with a word for a current: the parser refuses it
+        let garbled = case_with("garbled", |text| {
+            let start = text.find("[Pulldown]").unwrap();
+            let row = start + text[start..].find('\n').unwrap() + 1;
+            let row = row + text[row..].find(|c: char| c == '-' || c.is_ascii_digit()).unwrap();
+            format!("{}-1.0 oops NA NA\n{}", &text[..row], &text[row..])
+        });
+        assert!(garbled.is_err());
+    }
+
     #[test]
     fn spice_current_by_side() {
         // 2.3 V at the pad: 20 mA from Vio = 3.3 V, 46 mA to ground

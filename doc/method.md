@@ -620,7 +620,7 @@ The figures are compared with hand calculations by the tests listed below.
 | waveform end levels | a 30 ohm and 40 ohm linear driver into both fixtures, ends at 0, 1.8333, 1.2375 and 3.3 V | `rules` unit tests |
 | extraction | two metal plates of a hand layout, in the schematic's port order, the larger plate with the larger capacitance to the substrate; a port the layout lacks and a garbled layout fail | `tests/extraction.rs` |
 | load-line current | a linear driver of 20 and 5400 ohm against 50 ohm from Vio = 3.3 V gives Vio over (R + 50) within 0.1% on both sides; clamps of 200 and 300 ohm added back, which a missing clamp misses by about 1.7%; an intersection between rows in the last interval before Vio in closed form; a table that never meets the line gives none; the transistor's current from a pad voltage of 2.3 V, 20 mA from Vio and 46 mA to ground | `loadline` and `ranking` unit tests |
-| rank agreement | currents 0.95% and 1.1% apart in both orders of the lists, tied or separated in the file against the transistor; a reversal beyond the band among three models | `loadline` unit tests |
+| rank agreement | currents 0.95% and 1.1% apart in both orders of the lists, tied or separated in the file against the transistor; a reversal beyond the band among three models; a file under ranking without [Pulldown], or with a garbled row in it, fails | `loadline` and `ranking` unit tests |
 | resistive side | linear tables of 40 ohm against 5400 ohm, each mode reading its own resistive side; 9990 and 10010, 2501 and 2499 ohm against the 5 kohm fixture; a table short of Vio/2 fails | `flow` unit tests |
 
 ## 9 Measured figures
