@@ -5,10 +5,10 @@ The figures below come from the runs in this table, made on this machine (8 core
 | Run | Command | Machine |
 |---|---|---|
 | characterisation | `oblique-trace characterise --config config/default.toml` with gpio_strong, gpio_strong_slow, gpio_weak, gpio_pullup, gpio_pulldown and gpio_input at tt, ss, ff and ff_m55 (68 jobs, 221 points simulated, load 4016.1 s and analyses 20551.3 s summed); it stopped on the settle check of gpio_strong_slow falling into 50 ohm to Vio at tt, and a second run with the window of SLOW = 1 of method section 5 simulated the 40 full runs of gpio_strong_slow again (load 746.6 s, analyses 2616.4 s) | shared |
-| make models, first | `make models` on the code of commit 4f2aa87 without the `[[withheld]]` entries of gpio_strong_slow: both files with gpio_strong, gpio_strong_slow and gpio_input played back on all five nets at every corner, and `sky130_gpio.ibs` ranked at tt | shared with the one-column run |
+| make models, first | `make models` on the code of commit 4f2aa87 without the fast window of SLOW = 1 of method section 7.3 and without the `[[withheld]]` entries of gpio_strong_slow: both files with gpio_strong, gpio_strong_slow and gpio_input played back on all five nets at every corner, and `sky130_gpio.ibs` ranked at tt | shared with the one-column run |
 | make models, committed | `make models` on the code of commit 4f2aa87, which wrote the committed files; every transistor run came from the cache of the first run, and it ended in SIGNOFF PARTIAL with spec 8 of 8 items passed | shared with the one-column run |
 | one-column | `oblique-trace characterise --config config/single_corner.toml` and `signoff run signoff/gpio.toml --only spec -D ibs=build/models/single/sky130_gpio_tt.ibs -D ibs_m55=build/models/single/sky130_gpio_ss.ibs -D ibs_rank=build/models/single/sky130_gpio_tt.ibs -D nets=all -D jobs=4` on the code of the CI run with gpio_strong_slow taken out of `config/single_corner.toml`, after a first bench with `-D jobs=3` in a copy of the project that shared the cache and was stopped (section 5); the benches at ff and ff_m55 fail, because no file names those corners | the first bench shared with both make models runs, the second alone |
-| CI | `.ci/run` on a clean clone (section 6) | alone |
+| CI | `.ci/run` on a clean clone (section 7) | alone |
 
 ## 1 Modes
 
