@@ -547,7 +547,7 @@ All nets hang from the pin in one deck, each behind a selector resistor that `al
 
 For each net and edge, three thresholds are taken: midway between the first sample of the transistor's fast run and its final level at the far end, and the played model's Vinl and Vinh from its [Model] where they lie strictly between those two levels. A receiver reads the far end at Vinl and Vinh, and the midway threshold can sit on the shelf of a mid-rail load (design review R16). Both fast runs are timed from OUT's 50% time, or the source's for an input, to the first crossing of each threshold, and the same thresholds serve both runs. A model without Vinl or Vinh fails the bench before any run. A run that does not reach a threshold or level, the transistor's or the model's, is named on standard error with the figure that it belongs to, and that figure is not printed, so that `signoff` finds it missing and fails it, while the other figures are still printed. The planted fault swap_min_max is caught that way at ff: its model never reaches 80% of the transistor's swing on mid_term, so far_slew_ratio and overshoot_error_pct are not printed, and iv_error_pct and crossing_ratio catch the fault. crossing_ratio is abs(t_model - t_spice) / max(0.05 t_spice, 2 ps), the worst over thresholds, nets, edges and models. The midway crossing errors are printed as a histogram for the corner.
 
-The edge shape at the far end is measured on the same runs for output models. The swing runs from the transistor's first sample to its final level, and the same levels serve the model's run. The 20 to 80% time runs from the first crossing of 20% of the swing after OUT's 50% time to the first crossing of 80% after it, and its ratio has the form of crossing_ratio. It is printed by edge. far_slew_rise_ratio, the worst over rising edges, nets and output models, is held to 1 by a [[spec]] row of `signoff/gpio.toml`. far_slew_fall_ratio is printed without a bound, because the unit pull-down legs switch later into lighter loads (PD_H[3] 405 ps later into 83 ohm than into 50 ohm to Vio at tt, section 5.1), which no table, coefficient or fixed delay of IBIS 5.1 follows. The receiver's timing of the falling edge is held by crossing_ratio at Vinl, Vinh and midway. The overshoot is the largest excursion beyond the final level after OUT's 50% time (zero where there is none), and overshoot_error_pct is the difference of the two runs in % of Vio, printed without a bound. Where a model that is not staged has more than two waveforms an edge, its ground and Vio pair is also played back alone, with Ku and Kd solved from those two waveforms, and pair_crossing_ratio is printed beside crossing_ratio for a simulator that reads two.
+The edge shape at the far end is measured on the same runs for output models. The swing runs from the transistor's first sample to its final level, and the same levels serve the model's run. The 20 to 80% time runs from the first crossing of 20% of the swing after OUT's 50% time to the first crossing of 80% after it, and its ratio has the form of crossing_ratio. It is printed by edge. far_slew_rise_ratio, the worst over rising edges, nets and output models, is held to 1 by a [[spec]] row of the locked specification (`signoff/gpio.limits.toml`). far_slew_fall_ratio is printed without a bound, because the unit pull-down legs switch later into lighter loads (PD_H[3] 405 ps later into 83 ohm than into 50 ohm to Vio at tt, section 5.1), which no table, coefficient or fixed delay of IBIS 5.1 follows. The receiver's timing of the falling edge is held by crossing_ratio at Vinl, Vinh and midway. The overshoot is the largest excursion beyond the final level after OUT's 50% time (zero where there is none), and overshoot_error_pct is the difference of the two runs in % of Vio, printed without a bound. Where a model that is not staged has more than two waveforms an edge, its ground and Vio pair is also played back alone, with Ku and Kd solved from those two waveforms, and pair_crossing_ratio is printed beside crossing_ratio for a simulator that reads two.
 
 `signoff` runs the bench at the four corners side by side. At each corner the bench plays back every file whose [Source] names the corner: both files at tt and ss, `sky130_gpio.ibs` alone at ff and `sky130_gpio_m55.ibs` alone at ff_m55. CI plays back series_10cm and mid_term for gpio_strong. open_30cm was played back in CI on the schematic netlist and moved to `make models` to keep CI within its budget on the extraction (`reports/extraction.md`), and so was series_10cm for gpio_input. `make models` plays back all five nets. mid_term was left out of the CI sample while gpio_strong missed it with two fixtures (section 5.1).
 
