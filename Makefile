@@ -23,14 +23,20 @@ models: build
 	grep -hv '^job ' build/signoff/gpio/spec/playback/*/command.log > build/playback_models.log
 	tail -n 1 build/signoff_models.out | grep -q '^SIGNOFF PARTIAL'
 
-# the nets of the review draws on the CI sample's files: a draw is a score that
-# gates nothing, so the target prints the bench's lines and the verdict and
-# fails only when the bench leaves no log
+# the nets of the review draws on the CI sample's files, one seed after the
+# other: a draw is a score that gates nothing, so the target prints the
+# bench's lines and the verdict and fails only when a bench leaves no log
+DRAWS := $(sort $(wildcard tests/cases/draws/seed_*.toml))
+
 draws: build
-	signoff run signoff/gpio.toml --only spec -D nets_file=tests/cases/draws/seed_20261221.toml -D nets=ci -D jobs=$(JOBS) > build/signoff_draws.out 2>&1 || true
-	grep -hv '^job ' build/signoff/gpio/spec/playback/*/command.log > build/playback_draws.log
-	cat build/playback_draws.log
-	tail -n 1 build/signoff_draws.out
+	@for nets in $(DRAWS); do \
+	    seed=$$(basename $$nets .toml); \
+	    echo "draws: $$seed"; \
+	    signoff run signoff/gpio.toml --only spec -D nets_file=$$nets -D nets=ci -D jobs=$(JOBS) > build/signoff_draws_$$seed.out 2>&1 || true; \
+	    grep -hv '^job ' build/signoff/gpio/spec/playback/*/command.log > build/playback_draws_$$seed.log || exit 1; \
+	    cat build/playback_draws_$$seed.log; \
+	    tail -n 1 build/signoff_draws_$$seed.out; \
+	done
 
 ci-models: build
 	$(BINARY) characterise --config config/ci.toml --jobs $(JOBS)

@@ -131,7 +131,7 @@ yet is named as such and stands on ``signoff/pending``.
      - Most committed models would never be played back.
      - high
      - ``make models`` plays back every model at every corner.
-     - ``make models`` plays back both committed files on all five nets
+     - ``make models`` plays back both committed files on all seven nets
        at every corner through ``signoff run --only spec``; it does not end
        with a whole ``signoff run`` on the committed files yet
        (``brief:make_models_signoff``).

@@ -167,14 +167,14 @@ fn playback_keys_are_pinned() {
     assert_keys(&found, &[
         ("verify gpio_strong/off",                                 "8b44b71993c0e0b13d9265340576d63682b1cfa85af3b6f74f74370b36ef6b83"),
         ("verify gpio_strong/ramp",                                "705b3185fc50998a76b240ba912695d82e85be70ef6cdbe00593751cf0dee1e4"),
-        ("transistor gpio_strong/series_10cm_rise",                "081afbd653f3547b2cfaf321162f8e70507dd923e2f19b63dbb4098e47fc336f"),
-        ("transistor gpio_strong/series_10cm_rise_final",          "f05f848153c8add9039fa718c1597a810ba305dbeb96c3b9659f068ae8cdbb28"),
-        ("behavioural rise_waveform gpio_strong/series_10cm_rise", "d26984ef4aad8b0f44adf0dd7dd5dad66336141e836a05b88652ce07c6b10166"),
-        ("behavioural rise_ramp gpio_strong/series_10cm_rise",     "a75d020218bf8c19198adccc9432f3744883b64faa544e0f2f6b54f78db9fad7"),
-        ("behavioural fall_waveform gpio_strong/series_10cm_fall", "2dc166d384cb7ab5ba13d3f26070c30414277a32783f9dfc0dcccd33c7be5fc8"),
-        ("behavioural fall_ramp gpio_strong/series_10cm_fall",     "624c28e786493bd9629bfed14c2c0deec10d15169f34b4f5d5572f01504ac246"),
-        ("transistor gpio_input/series_10cm_rise",                 "dffc1812bab1222fe86f2a178fabfb3d8ea2e8597689153e83e2175009683f02"),
-        ("transistor gpio_input/series_10cm_rise_final",           "bb169d1af311999901acf740826aad4016783702721c2aaadeb08b3165944b4f"),
-        ("behavioural input gpio_in/series_10cm_rise",             "ec371e66cd370606254a4a7e6c85db643a2c036bd37d493b12efb9b709bef14d"),
+        ("transistor gpio_strong/series_10cm_rise",                "520bf3b4f1edb8730d626c63e5bc8c5b1016b6de3e9af35634824249c8704955"),
+        ("transistor gpio_strong/series_10cm_rise_final",          "a88efdd8357c37e2ed3d3bad9204fea7c0ff74b406036db4f7157de3d9a99c8e"),
+        ("behavioural rise_waveform gpio_strong/series_10cm_rise", "1800115e5115a6ddb598a61ee18a57a56055d95747ba70f2011d06e171341bd0"),
+        ("behavioural rise_ramp gpio_strong/series_10cm_rise",     "84cc62bccf6046cf91ce99cc7bf17c31b24f622b6ff93c9fe5d12bbcc299337d"),
+        ("behavioural fall_waveform gpio_strong/series_10cm_fall", "05413849d71be31784d5d6d15dfcd03046caed352a56a1aecc0fd04c2a999da5"),
+        ("behavioural fall_ramp gpio_strong/series_10cm_fall",     "0dfea9467af8ab17aacc87dd255e23070edbfaece709903f1a7c5b9f06d2a7fc"),
+        ("transistor gpio_input/series_10cm_rise",                 "788ce18b7df78491c50acc7e128284703ba94ea26ea407c14f875c1ab967c13c"),
+        ("transistor gpio_input/series_10cm_rise_final",           "b6829ae0f945f5067cf1193c1a4a09f364826a2a575ca3924feb8d83bf4f3b83"),
+        ("behavioural input gpio_in/series_10cm_rise",             "a606c0f901d3c6fe6b85b9d31e7a0988a6dc8d39f86bf2f074aa171ef2969e9f"),
     ]);
 }

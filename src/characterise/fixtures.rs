@@ -45,8 +45,8 @@ fn check_fixture(number: usize, fixture: &Fixture) -> Result<()> {
 /// the edge's start level, 0 for a rising edge and Vio for a falling one
 fn equivalents(net: &Net) -> Result<Vec<(f64, f64)>> {
     let pairs = match &net.kind {
-        Kind::Termination { r, v_share } => vec![(*r, *v_share)],
-        Kind::Line { series_r, z0, .. } => vec![(series_r + z0, 0.0), (series_r + z0, 1.0)],
+        Kind::Termination { r, v_share, series_r, .. } => vec![(series_r + r, *v_share)],
+        Kind::Line { series_r, z0, .. } | Kind::IdealLine { series_r, z0, .. } => vec![(series_r + z0, 0.0), (series_r + z0, 1.0)],
         Kind::Rc { r, .. } => vec![(*r, 0.0), (*r, 1.0)],
         Kind::Capacitor { .. } => Vec::new(),
     };
@@ -117,7 +117,7 @@ mod tests {
     }
 
     fn mid_term() -> NetsFile {
-        nets(vec![("mid_term", Kind::Termination { r: 50.0, v_share: 0.5 })])
+        nets(vec![("mid_term", Kind::Termination { r: 50.0, v_share: 0.5, series_r: 0.0, receiver_c: 0.0 })])
     }
 
     fn with_extra(r_fixture: f64, v_share: f64) -> [Fixture; 3] {
@@ -161,6 +161,37 @@ mod tests {
     }
 
     #[test]
+    fn series_termination_and_ideal_line_pairs() {
+        // 1 + 150 ohm to ground, 33 + 50 ohm at either start level
+        let term = Net { name: "term".into(), kind: Kind::Termination { r: 150.0, v_share: 0.0, series_r: 1.0, receiver_c: 1e-12 } };
+        assert_eq!(equivalents(&term).unwrap(), [(151.0, 0.0)]);
+        let line = Net { name: "line".into(), kind: Kind::IdealLine { series_r: 33.0, z0: 50.0, delay: 0.9e-9, receiver_c: 4e-12 } };
+        assert_eq!(equivalents(&line).unwrap(), [(83.0, 0.0), (83.0, 1.0)]);
+
+        let file = nets(vec![("line", line.kind)]);
+        for v_share in [0.1, 0.9] {
+            let message = format!("{:#}", check(&with_extra(100.0, v_share), &file).unwrap_err());
+            assert!(message.contains("net line (83 ohm"), "{message}");
+        }
+        assert!(check(&with_extra(100.0, 0.5), &file).is_ok());
+    }
+
+    #[test]
+    fn margins_of_151_ohm_to_ground() {
+        // 151 * 2 = 302 ohm and 151 / 2 = 75.5 ohm
+        let file = nets(vec![("term", Kind::Termination { r: 150.0, v_share: 0.0, series_r: 1.0, receiver_c: 1e-12 })]);
+        for (r_fixture, refused) in [(300.0, true), (303.0, false), (76.0, true), (75.0, false)] {
+            assert_eq!(check(&with_extra(r_fixture, 0.0), &file).is_err(), refused, "{r_fixture} ohm");
+        }
+
+        // 300 / 151 = 1.987
+        let message = format!("{:#}", check(&with_extra(300.0, 0.0), &file).unwrap_err());
+        for part in ["net term (151 ohm at 0 Vio)", "R ratio 1.987", "V difference 0.000 Vio"] {
+            assert!(message.contains(part), "{part}: {message}");
+        }
+    }
+
+    #[test]
     fn rc_conflicts_near_either_start_level() {
         let file = nets(vec![("rc", Kind::Rc { r: 1000.0, c: 20e-12, sections: 20, receiver_c: 2e-12 })]);
         assert!(check(&with_extra(800.0, 0.0), &file).is_err());
@@ -192,7 +223,7 @@ mod tests {
         }
         assert!(check(&[GROUND], &file).is_err());
         assert!(check(&[VIO, GROUND, with_extra(20.0, 0.5)[2]], &file).is_err());
-        let bad_net = nets(vec![("bad", Kind::Termination { r: f64::NAN, v_share: 0.5 })]);
+        let bad_net = nets(vec![("bad", Kind::Termination { r: f64::NAN, v_share: 0.5, series_r: 0.0, receiver_c: 0.0 })]);
         assert!(check(&with_extra(20.0, 0.5), &bad_net).is_err());
     }
 

@@ -31,10 +31,18 @@ pub struct Trace {
 }
 
 #[derive(Debug, Clone, Deserialize, PartialEq)]
-#[serde(tag = "kind", rename_all = "lowercase", deny_unknown_fields)]
+#[serde(tag = "kind", rename_all = "snake_case", deny_unknown_fields)]
 pub enum Kind {
-    Termination { r: f64, v_share: f64 },
+    Termination {
+        r:          f64,
+        v_share:    f64,
+        #[serde(default)]
+        series_r:   f64,
+        #[serde(default)]
+        receiver_c: f64,
+    },
     Line { series_r: f64, length_m: f64, z0: f64, receiver_c: f64 },
+    IdealLine { series_r: f64, z0: f64, delay: f64, receiver_c: f64 },
     Rc { r: f64, c: f64, sections: usize, receiver_c: f64 },
     Capacitor { c: f64 },
 }
@@ -78,6 +86,13 @@ fn positive(value: f64, what: &str) -> Result<()> {
     Ok(())
 }
 
+fn non_negative(value: f64, what: &str) -> Result<()> {
+    if !value.is_finite() || value < 0.0 {
+        bail!("{what} must be zero or positive and finite, got {value}");
+    }
+    Ok(())
+}
+
 impl NetsFile {
     pub fn read(path: &Path) -> Result<NetsFile> {
         let text = std::fs::read_to_string(path).with_context(|| format!("net configuration {} is missing", path.display()))?;
@@ -100,11 +115,13 @@ impl NetsFile {
             }
             let what = |field: &str| format!("net {} {field}", net.name);
             match &net.kind {
-                Kind::Termination { r, v_share } => {
+                Kind::Termination { r, v_share, series_r, receiver_c } => {
                     positive(*r, &what("r"))?;
                     if !(0.0..=1.0).contains(v_share) {
                         bail!("{} must lie between 0 and 1, got {v_share}", what("v_share"));
                     }
+                    non_negative(*series_r, &what("series_r"))?;
+                    non_negative(*receiver_c, &what("receiver_c"))?;
                 }
                 Kind::Line { series_r, length_m, z0, receiver_c } => {
                     if !series_r.is_finite() || *series_r < 0.0 {
@@ -112,6 +129,12 @@ impl NetsFile {
                     }
                     positive(*length_m, &what("length_m"))?;
                     positive(*z0, &what("z0"))?;
+                    positive(*receiver_c, &what("receiver_c"))?;
+                }
+                Kind::IdealLine { series_r, z0, delay, receiver_c } => {
+                    non_negative(*series_r, &what("series_r"))?;
+                    positive(*z0, &what("z0"))?;
+                    positive(*delay, &what("delay"))?;
                     positive(*receiver_c, &what("receiver_c"))?;
                 }
                 Kind::Rc { r, c, sections, receiver_c } => {
@@ -232,7 +255,9 @@ pub const INPUT_SOURCE_NODE: &str = "drv";
 /// Far-end node of an output net.
 pub fn far_end(net: &Net, trace: &Trace) -> String {
     match &net.kind {
+        Kind::Termination { series_r, .. } if *series_r > 0.0 => node(&net.name, "f"),
         Kind::Termination { .. } | Kind::Capacitor { .. } => node(&net.name, "0"),
+        Kind::IdealLine { .. } => node(&net.name, "f"),
         Kind::Line { length_m, z0, .. } => node(&net.name, &format!("{}", line_sections(trace, *length_m, *z0).len())),
         Kind::Rc { sections, .. } => node(&net.name, &format!("{sections}")),
     }
@@ -256,9 +281,16 @@ pub fn load_text(file: &NetsFile, package: (f64, f64, f64), vio: f64) -> Result<
         lines.push(format!("* net {name}"));
         lines.push(format!("RSEL_{name} PIN {start} {DESELECTED:e}"));
         match &net.kind {
-            Kind::Termination { r, v_share } => {
-                lines.push(format!("RT_{name} {start} {} {r:e}", node(name, "t")));
+            Kind::Termination { r, v_share, series_r, receiver_c } => {
+                let far = far_end(net, &file.trace);
+                if *series_r > 0.0 {
+                    lines.push(format!("RS_{name} {start} {far} {series_r:e}"));
+                }
+                lines.push(format!("RT_{name} {far} {} {r:e}", node(name, "t")));
                 lines.push(format!("VT_{name} {} 0 DC {:e}", node(name, "t"), v_share * vio));
+                if *receiver_c > 0.0 {
+                    lines.push(format!("CR_{name} {far} 0 {receiver_c:e}"));
+                }
             }
             Kind::Line { series_r, length_m, z0, receiver_c } => {
                 let mut from = start.clone();
@@ -267,6 +299,16 @@ pub fn load_text(file: &NetsFile, package: (f64, f64, f64), vio: f64) -> Result<
                     lines.push(format!("RS_{name} {start} {from} {series_r:e}"));
                 }
                 let end = ladder(&mut lines, name, &from, &line_sections(&file.trace, *length_m, *z0));
+                lines.push(format!("CR_{name} {end} 0 {receiver_c:e}"));
+            }
+            Kind::IdealLine { series_r, z0, delay, receiver_c } => {
+                let mut from = start.clone();
+                if *series_r > 0.0 {
+                    from = node(name, "s");
+                    lines.push(format!("RS_{name} {start} {from} {series_r:e}"));
+                }
+                let end = far_end(net, &file.trace);
+                lines.push(format!("T_{name} {from} 0 {end} 0 Z0={z0:e} TD={delay:e}"));
                 lines.push(format!("CR_{name} {end} 0 {receiver_c:e}"));
             }
             Kind::Rc { r, c, sections, receiver_c } => {
@@ -314,7 +356,7 @@ pub fn select_alters(file: &NetsFile, chosen: Option<&str>, input: bool) -> Vec<
 // ---------------------------------------------------------------------------
 
 /// Elmore delay of the package and net from a driver of `driver` ohm, and
-/// the one-way flight time of its ladder.
+/// the one-way flight time of its ladder or lossless line.
 pub fn time_constants(net: &Net, trace: &Trace, package: (f64, f64, f64), driver: f64) -> (f64, f64) {
     let (r_pkg, _, c_pkg) = package;
     let mut nodes: Vec<(f64, f64)> = vec![(driver, DIE_ESTIMATE), (driver + r_pkg, c_pkg)];
@@ -330,12 +372,19 @@ pub fn time_constants(net: &Net, trace: &Trace, package: (f64, f64, f64), driver
         nodes.push((r, receiver));
     };
     match &net.kind {
-        Kind::Termination { r, .. } => {
+        Kind::Termination { r, series_r, receiver_c, .. } => {
             // a resistive load is its own discharge path
+            nodes.push((upstream + series_r, *receiver_c));
             nodes.iter_mut().for_each(|n| n.0 = n.0.min(*r));
         }
         Kind::Line { series_r, length_m, z0, receiver_c } => {
             add_ladder(&mut nodes, upstream + series_r, &line_sections(trace, *length_m, *z0), *receiver_c)
+        }
+        Kind::IdealLine { series_r, z0, delay, receiver_c } => {
+            // the line's whole capacitance as one node
+            nodes.push((upstream + series_r, delay / z0));
+            nodes.push((upstream + series_r, *receiver_c));
+            flight = *delay;
         }
         Kind::Rc { r, c, sections, receiver_c } => {
             add_ladder(&mut nodes, upstream, &rc_sections(*r, *c, *sections), *receiver_c)
@@ -393,6 +442,31 @@ mod tests {
     }
 
     #[test]
+    fn elmore_of_a_termination_with_a_far_capacitor() {
+        // 1 ohm and 1 pF behind 26.2 ohm; r = 20 limits every node to 20 ohm
+        let trace = Trace { delay_per_m: 6e-9, r_per_m: 3.3, section_m: 0.005 };
+        let package = (0.2, 2.5e-9, 0.5e-12);
+        let term = |r| Net { name: "term".into(), kind: Kind::Termination { r, v_share: 0.0, series_r: 1.0, receiver_c: 1e-12 } };
+        for (r, hand) in [(150.0, 25.0 * 2e-12 + 25.2 * 0.5e-12 + 26.2 * 1e-12), (20.0, 20.0 * 2e-12 + 20.0 * 0.5e-12 + 20.0 * 1e-12)] {
+            let (elmore, flight) = time_constants(&term(r), &trace, package, crate::pad::window::DRIVER_ESTIMATE);
+            assert!((elmore - hand).abs() < 1e-18, "{r} ohm: {elmore} against {hand}");
+            assert_eq!(flight, 0.0);
+        }
+    }
+
+    #[test]
+    fn elmore_of_an_ideal_line() {
+        // 33 ohm, then 0.9 ns / 50 ohm = 18 pF of line and 4 pF at 58.2 ohm
+        let trace = Trace { delay_per_m: 6e-9, r_per_m: 3.3, section_m: 0.005 };
+        let net = Net { name: "line".into(), kind: Kind::IdealLine { series_r: 33.0, z0: 50.0, delay: 0.9e-9, receiver_c: 4e-12 } };
+        let (elmore, flight) = time_constants(&net, &trace, (0.2, 2.5e-9, 0.5e-12), crate::pad::window::DRIVER_ESTIMATE);
+        let hand = 25.0 * 2e-12 + 25.2 * 0.5e-12 + 58.2 * 18e-12 + 58.2 * 4e-12;
+        assert!((elmore - hand).abs() < 1e-18, "{elmore} against {hand}");
+        assert!((hand - 1343.0e-12).abs() < 1e-18, "{hand}");
+        assert_eq!(flight, 0.9e-9);
+    }
+
+    #[test]
     fn load_text_holds_every_net_deselected() {
         let f = file();
         let text = load_text(&f, (0.2, 2.5e-9, 0.5e-12), 3.3).unwrap();
@@ -406,6 +480,51 @@ mod tests {
         assert_eq!(far_end(f.net("rc_long").unwrap(), &f.trace), "rc_long_20");
         assert_eq!(far_end(f.net("cap_10p").unwrap(), &f.trace), "cap_10p_0");
         assert!(load_text(&f, (0.0, 2.5e-9, 0.5e-12), 3.3).is_err());
+    }
+
+    #[test]
+    fn load_text_of_the_termination_and_ideal_line_forms() {
+        let f = file();
+        let text = load_text(&f, (0.2, 2.5e-9, 0.5e-12), 3.3).unwrap();
+
+        // termination without the optional keys
+        let mid_term = ["* net mid_term", "RSEL_mid_term PIN mid_term_0 1e12", "RT_mid_term mid_term_0 mid_term_t 5e1", "VT_mid_term mid_term_t 0 DC 1.65e0", "* net series_10cm"];
+        assert!(text.contains(&mid_term.join("\n")), "{text}");
+        assert_eq!(far_end(f.net("mid_term").unwrap(), &f.trace), "mid_term_0");
+
+        // series resistor and far capacitor
+        let term = [
+            "* net term_150_1p",
+            "RSEL_term_150_1p PIN term_150_1p_0 1e12",
+            "RS_term_150_1p term_150_1p_0 term_150_1p_f 1e0",
+            "RT_term_150_1p term_150_1p_f term_150_1p_t 1.5e2",
+            "VT_term_150_1p term_150_1p_t 0 DC 0e0",
+            "CR_term_150_1p term_150_1p_f 0 1e-12",
+            "* net line_33_0p9ns",
+        ];
+        assert!(text.contains(&term.join("\n")), "{text}");
+        assert_eq!(far_end(f.net("term_150_1p").unwrap(), &f.trace), "term_150_1p_f");
+
+        // lossless line
+        let line = [
+            "* net line_33_0p9ns",
+            "RSEL_line_33_0p9ns PIN line_33_0p9ns_0 1e12",
+            "RS_line_33_0p9ns line_33_0p9ns_0 line_33_0p9ns_s 3.3e1",
+            "T_line_33_0p9ns line_33_0p9ns_s 0 line_33_0p9ns_f 0 Z0=5e1 TD=9e-10",
+            "CR_line_33_0p9ns line_33_0p9ns_f 0 4e-12",
+            "* input drive through series_10cm",
+        ];
+        assert!(text.contains(&line.join("\n")), "{text}");
+        assert_eq!(far_end(f.net("line_33_0p9ns").unwrap(), &f.trace), "line_33_0p9ns_f");
+
+        // far capacitor without a series resistor sits at the start
+        let mut near = f.clone();
+        near.nets = vec![Net { name: "near".into(), kind: Kind::Termination { r: 50.0, v_share: 0.5, series_r: 0.0, receiver_c: 2e-12 } }];
+        near.source.net = "series_10cm".into();
+        near.nets.push(f.net("series_10cm").unwrap().clone());
+        let text = load_text(&near, (0.2, 2.5e-9, 0.5e-12), 3.3).unwrap();
+        assert!(text.contains("RT_near near_0 near_t 5e1\nVT_near near_t 0 DC 1.65e0\nCR_near near_0 0 2e-12\n"), "{text}");
+        assert_eq!(far_end(&near.nets[0], &near.trace), "near_0");
     }
 
     #[test]
@@ -424,7 +543,7 @@ mod tests {
     fn net_choices() {
         let f = file();
         assert_eq!(f.select("ci", false).unwrap().iter().map(|n| n.name.as_str()).collect::<Vec<_>>(), ["series_10cm", "mid_term"]);
-        assert_eq!(f.select("all", false).unwrap().len(), 5);
+        assert_eq!(f.select("all", false).unwrap().len(), 7);
         assert!(f.select("ci", true).unwrap().is_empty(), "the CI sample plays the input model back on no net");
         assert_eq!(f.select("all", true).unwrap()[0].name, "series_10cm");
         assert!(f.select("rc_long", true).is_err(), "a list without the source net");
@@ -451,10 +570,60 @@ mod tests {
             good.replace("net = \"series_10cm\"", "net = \"rc_long\""),
             good.replace("[trace]", "[trace]\nspeed = 1"),
             good.replace("c    = 10e-12", "c    = 10e-12\ncolour = 1"),
+            good.replace("v_share = 0.5           # of Vio", "v_share = 0.5\nshunt_c = 1e-12"),
+            good.replace("series_r   = 1.0", "series_r   = -1.0"),
+            good.replace("receiver_c = 1e-12", "receiver_c = -1e-12"),
+            good.replace("series_r   = 33.0\nz0         = 50.0\ndelay", "series_r   = -33.0\nz0         = 50.0\ndelay"),
+            good.replace("delay      = 0.9e-9", "delay      = -0.9e-9"),
+            good.replace("delay      = 0.9e-9", "delay      = 0.0"),
+            good.replace("delay      = 0.9e-9", "delay      = nan"),
+            good.replace("delay      = 0.9e-9     # s\n", ""),
+            good.replace("delay      = 0.9e-9", "delay      = 0.9e-9\nlength_m   = 0.1"),
+            good.replace("kind       = \"ideal_line\"", "kind       = \"idealline\""),
+            good.replace("net = \"series_10cm\"", "net = \"line_33_0p9ns\""),
         ] {
+            assert_ne!(bad, good);
             std::fs::write(&path, &bad).unwrap();
             assert!(NetsFile::read(&path).is_err(), "accepted:\n{bad}");
         }
         assert!(NetsFile::read(&dir.join("absent.toml")).is_err());
+    }
+
+    #[test]
+    fn termination_keys_default_to_zero() {
+        let root = Path::new(env!("CARGO_MANIFEST_DIR"));
+        let good = std::fs::read_to_string(root.join("config/nets.toml")).unwrap();
+        let dir = std::env::temp_dir().join(format!("oblique-nets-default-{}", std::process::id()));
+        std::fs::create_dir_all(&dir).unwrap();
+        let path = dir.join("nets.toml");
+        let zeros = good.replace("v_share = 0.5           # of Vio", "v_share = 0.5\nseries_r = 0.0\nreceiver_c = 0.0");
+        assert_ne!(zeros, good);
+        std::fs::write(&path, &zeros).unwrap();
+        let written = NetsFile::read(&path).unwrap();
+        let f = file();
+        assert_eq!(written.net("mid_term").unwrap().kind, f.net("mid_term").unwrap().kind);
+        let package = (0.2, 2.5e-9, 0.5e-12);
+        assert_eq!(load_text(&written, package, 3.3).unwrap(), load_text(&f, package, 3.3).unwrap());
+    }
+
+    #[test]
+    fn draw_files_read() {
+        let folder = Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/draws");
+        let mut paths: Vec<_> = std::fs::read_dir(&folder).unwrap().map(|entry| entry.unwrap().path()).collect();
+        paths.sort();
+        let names: Vec<String> = paths.iter().map(|p| p.file_name().unwrap().to_string_lossy().into_owned()).collect();
+        assert!(names.contains(&"seed_20261222.toml".to_string()), "{names:?}");
+        for path in &paths {
+            let f = NetsFile::read(path).unwrap();
+            assert!(f.ci.input.is_empty(), "{}", path.display());
+            assert_eq!(f.select("ci", false).unwrap().len(), f.nets.len(), "{}", path.display());
+        }
+        let seed = NetsFile::read(&folder.join("seed_20261222.toml")).unwrap();
+        let kinds: Vec<_> = seed.nets.iter().map(|n| (n.name.as_str(), n.kind.clone())).collect();
+        assert_eq!(kinds, [
+            ("vtt70_third", Kind::Termination { r: 70.0, v_share: 0.33, series_r: 0.0, receiver_c: 0.0 }),
+            ("line_20_30cm", Kind::Line { series_r: 20.0, length_m: 0.30, z0: 55.0, receiver_c: 4e-12 }),
+        ]);
+        assert_eq!(seed.source.net, "line_20_30cm");
     }
 }

@@ -32,7 +32,7 @@ The two commands below build and run the project from its root.
 
 | Command | Effect |
 |---|---|
-| `make models` | builds the tool, characterises with the default configuration (`config/default.toml`), writes `models/sky130_gpio.ibs` and `models/sky130_gpio_m55.ibs`, measures the pad figures at tt on the reduced and the full extraction and on the extraction of `signoff` (method section 2.5), and plays both files back on all five nets at every corner with `signoff run --only spec`, which ranks the output models of `sky130_gpio.ibs` at tt; it fails unless that run ends in SIGNOFF PARTIAL |
+| `make models` | builds the tool, characterises with the default configuration (`config/default.toml`), writes `models/sky130_gpio.ibs` and `models/sky130_gpio_m55.ibs`, measures the pad figures at tt on the reduced and the full extraction and on the extraction of `signoff` (method section 2.5), and plays both files back on all seven nets at every corner with `signoff run --only spec`, which ranks the output models of `sky130_gpio.ibs` at tt; it fails unless that run ends in SIGNOFF PARTIAL |
 | `make test` | runs the unit and integration tests, characterises the CI sample into `build/models/` (both files at every corner with gpio_strong and gpio_input, and `sky130_gpio_rank.ibs` with gpio_strong and gpio_weak at tt for the load-line ranking), checks the three files, and runs `signoff run signoff/gpio.toml`; `JOBS=N` sets the worker processes of characterise and of each corner's playback bench |
 | `make draws` | plays the CI sample's files back on the nets of the review draws (`tests/cases/draws/`) at every corner with `signoff run --only spec`, and prints the bench's lines and its verdict without gating on it, because a draw is a score |
 | `.ci/run [--jobs N]` | CI from a clean clone: installs what is missing, runs `make test` with `JOBS=N` (default all), and prints the bench's figures, its histograms and the pending list |

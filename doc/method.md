@@ -542,6 +542,8 @@ The nets are listed in `config/nets.toml`, and each follows the package of the c
 | open_30cm | a 30 cm ladder of 60 ohm (60 sections), unterminated, then 3 pF |
 | rc_long | an RC ladder of 1 kohm and 20 pF in 20 sections, then 2 pF |
 | cap_10p | 10 pF |
+| term_150_1p | 1 ohm, then 150 ohm to ground with 1 pF at the far end |
+| line_33_0p9ns | 33 ohm, then a lossless line of 50 ohm and 0.9 ns (the ngspice T element), then 4 pF |
 
 All nets hang from the pin in one deck, each behind a selector resistor that `alter` sets to 1 mohm for the net in use and 1 Tohm for the rest. The transistor pad is loaded once a corner for every model and net, and each point sets OUT's edge, the input source and every selector, so no point depends on the one before. The input model is driven through series_10cm from a 50 ohm source that steps from 0 V to Vio, or back, in 100 ps, and its pad is the far end. Each net edge of the transistor pad is simulated in a fast run and solved at its final state. The fast run spans 20 ns plus four Elmore delays and four one-way flights of the net at a uniform 20 ps step with ngspice's default error control, and gives the crossing. A mode with SLOW = 1 takes 300 ns in place of 20 ns, because the far end of gpio_strong_slow on mid_term stood at 76% of its swing at the end of a 21 ns run at tt (`make models` of 2026-12-21). An edge driven through the weak legs takes its Elmore delays from a 10 kohm driver, and its step grows to a fiftieth of the Elmore delay from 2.5 kohm, below the weak legs' resistance at every corner, so that its slow edge takes hundreds of steps and not tens of thousands (`src/pad/window.rs`). The step of any run grows where the window would hold more than 20000 steps. The final level is the operating point with OUT, or the input source, held at its final value (`decks/final_op.sp`). The behavioural model is simulated over the same fast run. A full transient of each net over the window of section 5 was tried first. At the default error control with a 1 ns limit, one edge of open_30cm took 390 to 520 s, because the unterminated line rings for the whole window, and at tightened control one edge through series_10cm took 490 s (`signoff run` of 2026-12-20).
 
@@ -549,7 +551,7 @@ For each net and edge, three thresholds are taken: midway between the first samp
 
 The edge shape at the far end is measured on the same runs for output models. The swing runs from the transistor's first sample to its final level, and the same levels serve the model's run. The 20 to 80% time runs from the first crossing of 20% of the swing after OUT's 50% time to the first crossing of 80% after it, and its ratio has the form of crossing_ratio. It is printed by edge. far_slew_rise_ratio, the worst over rising edges, nets and output models, is held to 1 by a [[spec]] row of the locked specification (`signoff/gpio.limits.toml`). far_slew_fall_ratio is printed without a bound, because the unit pull-down legs switch later into lighter loads (PD_H[3] 405 ps later into 83 ohm than into 50 ohm to Vio at tt, section 5.1), which no table, coefficient or fixed delay of IBIS 5.1 follows. The receiver's timing of the falling edge is held by crossing_ratio at Vinl, Vinh and midway. The overshoot is the largest excursion beyond the final level after OUT's 50% time (zero where there is none), and overshoot_error_pct is the difference of the two runs in % of Vio, printed without a bound. Where a model that is not staged has more than two waveforms an edge, its ground and Vio pair is also played back alone, with Ku and Kd solved from those two waveforms, and pair_crossing_ratio is printed beside crossing_ratio for a simulator that reads two.
 
-`signoff` runs the bench at the four corners side by side. At each corner the bench plays back every file whose [Source] names the corner: both files at tt and ss, `sky130_gpio.ibs` alone at ff and `sky130_gpio_m55.ibs` alone at ff_m55. CI plays back series_10cm and mid_term for gpio_strong. open_30cm was played back in CI on the schematic netlist and moved to `make models` to keep CI within its budget on the extraction (`reports/extraction.md`), and so was series_10cm for gpio_input. `make models` plays back all five nets. mid_term was left out of the CI sample while gpio_strong missed it with two fixtures (section 5.1).
+`signoff` runs the bench at the four corners side by side. At each corner the bench plays back every file whose [Source] names the corner: both files at tt and ss, `sky130_gpio.ibs` alone at ff and `sky130_gpio_m55.ibs` alone at ff_m55. CI plays back series_10cm and mid_term for gpio_strong. open_30cm was played back in CI on the schematic netlist and moved to `make models` to keep CI within its budget on the extraction (`reports/extraction.md`), and so was series_10cm for gpio_input. `make models` plays back all seven nets. At ss the far end of term_150_1p settles a little above Vinh on the rising edge, so its Vinh crossing lies on the slow rise after the fast part of the edge. mid_term was left out of the CI sample while gpio_strong missed it with two fixtures (section 5.1).
 
 ### 7.4 Kit timing tables
 
