@@ -167,14 +167,14 @@ fn playback_keys_are_pinned() {
     assert_keys(&found, &[
         ("verify gpio_strong/off",                                 "8b44b71993c0e0b13d9265340576d63682b1cfa85af3b6f74f74370b36ef6b83"),
         ("verify gpio_strong/ramp",                                "705b3185fc50998a76b240ba912695d82e85be70ef6cdbe00593751cf0dee1e4"),
-        ("transistor gpio_strong/series_10cm_rise",                "520bf3b4f1edb8730d626c63e5bc8c5b1016b6de3e9af35634824249c8704955"),
-        ("transistor gpio_strong/series_10cm_rise_final",          "a88efdd8357c37e2ed3d3bad9204fea7c0ff74b406036db4f7157de3d9a99c8e"),
-        ("behavioural rise_waveform gpio_strong/series_10cm_rise", "1800115e5115a6ddb598a61ee18a57a56055d95747ba70f2011d06e171341bd0"),
-        ("behavioural rise_ramp gpio_strong/series_10cm_rise",     "84cc62bccf6046cf91ce99cc7bf17c31b24f622b6ff93c9fe5d12bbcc299337d"),
-        ("behavioural fall_waveform gpio_strong/series_10cm_fall", "05413849d71be31784d5d6d15dfcd03046caed352a56a1aecc0fd04c2a999da5"),
-        ("behavioural fall_ramp gpio_strong/series_10cm_fall",     "0dfea9467af8ab17aacc87dd255e23070edbfaece709903f1a7c5b9f06d2a7fc"),
-        ("transistor gpio_input/series_10cm_rise",                 "788ce18b7df78491c50acc7e128284703ba94ea26ea407c14f875c1ab967c13c"),
-        ("transistor gpio_input/series_10cm_rise_final",           "b6829ae0f945f5067cf1193c1a4a09f364826a2a575ca3924feb8d83bf4f3b83"),
-        ("behavioural input gpio_in/series_10cm_rise",             "a606c0f901d3c6fe6b85b9d31e7a0988a6dc8d39f86bf2f074aa171ef2969e9f"),
+        ("transistor gpio_strong/series_10cm_rise",                "841d5cb0a2e30d3f0e84ae8806528bf6110905d30bd086c96032101e61e506a4"),
+        ("transistor gpio_strong/series_10cm_rise_final",          "2dac465ac76fd84cad00f7b742f5c47ac3a56e05ac85fffa22cc0d7a3a4b47f1"),
+        ("behavioural rise_waveform gpio_strong/series_10cm_rise", "a9cec01e8b4cca699588feb399b6e7e635cffed31005a1710cecd039e7d41dc7"),
+        ("behavioural rise_ramp gpio_strong/series_10cm_rise",     "3c2f73ea0929d478a5f6af30f174a8ef890449d730d459e7062bfdd8b9bd79a9"),
+        ("behavioural fall_waveform gpio_strong/series_10cm_fall", "78a27519e7bcd1eda203cea1191060d873186249ee6cf17eef8bf42a0a529b22"),
+        ("behavioural fall_ramp gpio_strong/series_10cm_fall",     "00d415a5739e5cd4d198eddd1a6167efc4317ad989315adb8fb91a5eab597a19"),
+        ("transistor gpio_input/series_10cm_rise",                 "919d9d49986ba98b569eb16c4989a3488319276327ebea62cafd87b85639b13f"),
+        ("transistor gpio_input/series_10cm_rise_final",           "9cfea5c1c648b4e5d35b1f32e850ee0dee21a7a89346d23dd46a0006dbef0ebd"),
+        ("behavioural input gpio_in/series_10cm_rise",             "dc1cafebaa57c6f0da50a84b14e85944513ccf6739c9821aa3d7032cea4cd8d3"),
     ]);
 }

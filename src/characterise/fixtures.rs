@@ -46,7 +46,7 @@ fn check_fixture(number: usize, fixture: &Fixture) -> Result<()> {
 fn equivalents(net: &Net) -> Result<Vec<(f64, f64)>> {
     let pairs = match &net.kind {
         Kind::Termination { r, v_share, series_r, .. } => vec![(series_r + r, *v_share)],
-        Kind::Line { series_r, z0, .. } | Kind::IdealLine { series_r, z0, .. } => vec![(series_r + z0, 0.0), (series_r + z0, 1.0)],
+        Kind::Line { series_r, z0, .. } | Kind::LosslessLine { series_r, z0, .. } => vec![(series_r + z0, 0.0), (series_r + z0, 1.0)],
         Kind::Rc { r, .. } => vec![(*r, 0.0), (*r, 1.0)],
         Kind::Capacitor { .. } => Vec::new(),
     };
@@ -161,11 +161,11 @@ mod tests {
     }
 
     #[test]
-    fn series_termination_and_ideal_line_pairs() {
+    fn series_termination_and_lossless_line_pairs() {
         // 1 + 150 ohm to ground, 33 + 50 ohm at either start level
         let term = Net { name: "term".into(), kind: Kind::Termination { r: 150.0, v_share: 0.0, series_r: 1.0, receiver_c: 1e-12 } };
         assert_eq!(equivalents(&term).unwrap(), [(151.0, 0.0)]);
-        let line = Net { name: "line".into(), kind: Kind::IdealLine { series_r: 33.0, z0: 50.0, delay: 0.9e-9, receiver_c: 4e-12 } };
+        let line = Net { name: "line".into(), kind: Kind::LosslessLine { series_r: 33.0, z0: 50.0, delay: 0.9e-9, receiver_c: 4e-12 } };
         assert_eq!(equivalents(&line).unwrap(), [(83.0, 0.0), (83.0, 1.0)]);
 
         let file = nets(vec![("line", line.kind)]);

@@ -42,7 +42,7 @@ pub enum Kind {
         receiver_c: f64,
     },
     Line { series_r: f64, length_m: f64, z0: f64, receiver_c: f64 },
-    IdealLine { series_r: f64, z0: f64, delay: f64, receiver_c: f64 },
+    LosslessLine { series_r: f64, z0: f64, delay: f64, receiver_c: f64 },
     Rc { r: f64, c: f64, sections: usize, receiver_c: f64 },
     Capacitor { c: f64 },
 }
@@ -131,7 +131,7 @@ impl NetsFile {
                     positive(*z0, &what("z0"))?;
                     positive(*receiver_c, &what("receiver_c"))?;
                 }
-                Kind::IdealLine { series_r, z0, delay, receiver_c } => {
+                Kind::LosslessLine { series_r, z0, delay, receiver_c } => {
                     non_negative(*series_r, &what("series_r"))?;
                     positive(*z0, &what("z0"))?;
                     positive(*delay, &what("delay"))?;
@@ -213,6 +213,16 @@ pub fn line_sections(trace: &Trace, length_m: f64, z0: f64) -> Vec<Section> {
     vec![Section { r: trace.r_per_m * piece, l: z0 * delay, c: delay / z0 }; count]
 }
 
+/// A line of no loss as an LC ladder in sections of the trace's section
+/// delay. It is kept free of ngspice's T element, because a T element in the
+/// deck, even behind an open selector, makes ngspice cut the step of every
+/// run of that deck.
+pub fn lossless_sections(trace: &Trace, delay: f64, z0: f64) -> Vec<Section> {
+    let count = (delay / (trace.section_m * trace.delay_per_m)).round().max(1.0) as usize;
+    let piece = delay / count as f64;
+    vec![Section { r: 0.0, l: z0 * piece, c: piece / z0 }; count]
+}
+
 pub fn rc_sections(r: f64, c: f64, count: usize) -> Vec<Section> {
     vec![Section { r: r / count as f64, l: 0.0, c: c / count as f64 }; count]
 }
@@ -230,7 +240,9 @@ fn ladder(lines: &mut Vec<String>, prefix: &str, from: &str, sections: &[Section
     let mut previous = from.to_string();
     for (k, s) in sections.iter().enumerate() {
         let next = node(prefix, &format!("{}", k + 1));
-        if s.l > 0.0 {
+        if s.l > 0.0 && s.r == 0.0 {
+            lines.push(format!("L{prefix}_{} {previous} {next} {:e}", k + 1, s.l));
+        } else if s.l > 0.0 {
             let middle = node(prefix, &format!("{}m", k + 1));
             lines.push(format!("R{prefix}_{} {previous} {middle} {:e}", k + 1, s.r));
             lines.push(format!("L{prefix}_{} {middle} {next} {:e}", k + 1, s.l));
@@ -257,7 +269,7 @@ pub fn far_end(net: &Net, trace: &Trace) -> String {
     match &net.kind {
         Kind::Termination { series_r, .. } if *series_r > 0.0 => node(&net.name, "f"),
         Kind::Termination { .. } | Kind::Capacitor { .. } => node(&net.name, "0"),
-        Kind::IdealLine { .. } => node(&net.name, "f"),
+        Kind::LosslessLine { delay, z0, .. } => node(&net.name, &format!("{}", lossless_sections(trace, *delay, *z0).len())),
         Kind::Line { length_m, z0, .. } => node(&net.name, &format!("{}", line_sections(trace, *length_m, *z0).len())),
         Kind::Rc { sections, .. } => node(&net.name, &format!("{sections}")),
     }
@@ -301,14 +313,13 @@ pub fn load_text(file: &NetsFile, package: (f64, f64, f64), vio: f64) -> Result<
                 let end = ladder(&mut lines, name, &from, &line_sections(&file.trace, *length_m, *z0));
                 lines.push(format!("CR_{name} {end} 0 {receiver_c:e}"));
             }
-            Kind::IdealLine { series_r, z0, delay, receiver_c } => {
+            Kind::LosslessLine { series_r, z0, delay, receiver_c } => {
                 let mut from = start.clone();
                 if *series_r > 0.0 {
                     from = node(name, "s");
                     lines.push(format!("RS_{name} {start} {from} {series_r:e}"));
                 }
-                let end = far_end(net, &file.trace);
-                lines.push(format!("T_{name} {from} 0 {end} 0 Z0={z0:e} TD={delay:e}"));
+                let end = ladder(&mut lines, name, &from, &lossless_sections(&file.trace, *delay, *z0));
                 lines.push(format!("CR_{name} {end} 0 {receiver_c:e}"));
             }
             Kind::Rc { r, c, sections, receiver_c } => {
@@ -380,11 +391,8 @@ pub fn time_constants(net: &Net, trace: &Trace, package: (f64, f64, f64), driver
         Kind::Line { series_r, length_m, z0, receiver_c } => {
             add_ladder(&mut nodes, upstream + series_r, &line_sections(trace, *length_m, *z0), *receiver_c)
         }
-        Kind::IdealLine { series_r, z0, delay, receiver_c } => {
-            // the line's whole capacitance as one node
-            nodes.push((upstream + series_r, delay / z0));
-            nodes.push((upstream + series_r, *receiver_c));
-            flight = *delay;
+        Kind::LosslessLine { series_r, z0, delay, receiver_c } => {
+            add_ladder(&mut nodes, upstream + series_r, &lossless_sections(trace, *delay, *z0), *receiver_c)
         }
         Kind::Rc { r, c, sections, receiver_c } => {
             add_ladder(&mut nodes, upstream, &rc_sections(*r, *c, *sections), *receiver_c)
@@ -455,15 +463,15 @@ mod tests {
     }
 
     #[test]
-    fn elmore_of_an_ideal_line() {
+    fn elmore_of_a_lossless_line() {
         // 33 ohm, then 0.9 ns / 50 ohm = 18 pF of line and 4 pF at 58.2 ohm
         let trace = Trace { delay_per_m: 6e-9, r_per_m: 3.3, section_m: 0.005 };
-        let net = Net { name: "line".into(), kind: Kind::IdealLine { series_r: 33.0, z0: 50.0, delay: 0.9e-9, receiver_c: 4e-12 } };
+        let net = Net { name: "line".into(), kind: Kind::LosslessLine { series_r: 33.0, z0: 50.0, delay: 0.9e-9, receiver_c: 4e-12 } };
         let (elmore, flight) = time_constants(&net, &trace, (0.2, 2.5e-9, 0.5e-12), crate::pad::window::DRIVER_ESTIMATE);
         let hand = 25.0 * 2e-12 + 25.2 * 0.5e-12 + 58.2 * 18e-12 + 58.2 * 4e-12;
-        assert!((elmore - hand).abs() < 1e-18, "{elmore} against {hand}");
-        assert!((hand - 1343.0e-12).abs() < 1e-18, "{hand}");
-        assert_eq!(flight, 0.9e-9);
+        assert!((elmore - hand).abs() < 1e-17, "{elmore} against {hand}");
+        assert!((elmore - 1343.0e-12).abs() < 1e-17, "{elmore}");
+        assert!((flight - 0.9e-9).abs() < 1e-18, "{flight}");
     }
 
     #[test]
@@ -483,7 +491,7 @@ mod tests {
     }
 
     #[test]
-    fn load_text_of_the_termination_and_ideal_line_forms() {
+    fn load_text_of_the_termination_and_lossless_line_forms() {
         let f = file();
         let text = load_text(&f, (0.2, 2.5e-9, 0.5e-12), 3.3).unwrap();
 
@@ -505,17 +513,19 @@ mod tests {
         assert!(text.contains(&term.join("\n")), "{text}");
         assert_eq!(far_end(f.net("term_150_1p").unwrap(), &f.trace), "term_150_1p_f");
 
-        // lossless line
-        let line = [
-            "* net line_33_0p9ns",
-            "RSEL_line_33_0p9ns PIN line_33_0p9ns_0 1e12",
-            "RS_line_33_0p9ns line_33_0p9ns_0 line_33_0p9ns_s 3.3e1",
-            "T_line_33_0p9ns line_33_0p9ns_s 0 line_33_0p9ns_f 0 Z0=5e1 TD=9e-10",
-            "CR_line_33_0p9ns line_33_0p9ns_f 0 4e-12",
-            "* input drive through series_10cm",
-        ];
-        assert!(text.contains(&line.join("\n")), "{text}");
-        assert_eq!(far_end(f.net("line_33_0p9ns").unwrap(), &f.trace), "line_33_0p9ns_f");
+        // lossless line: 30 LC sections of 30 ps, no resistor and no T element
+        let start = ["* net line_33_0p9ns", "RSEL_line_33_0p9ns PIN line_33_0p9ns_0 1e12", "RS_line_33_0p9ns line_33_0p9ns_0 line_33_0p9ns_s 3.3e1"];
+        assert!(text.contains(&start.join("\n")), "{text}");
+        let net_lines: Vec<&str> = text.lines().skip_while(|l| *l != "* net line_33_0p9ns").skip(1).take_while(|l| !l.starts_with('*')).collect();
+        assert!(net_lines.iter().any(|l| l.starts_with("Lline_33_0p9ns_1 line_33_0p9ns_s line_33_0p9ns_1 ")), "{net_lines:?}");
+        assert_eq!(net_lines.iter().filter(|l| l.starts_with("Lline_33_0p9ns_")).count(), 30);
+        assert_eq!(net_lines.iter().filter(|l| l.starts_with("Cline_33_0p9ns_")).count(), 30);
+        assert!(!net_lines.iter().any(|l| l.starts_with("Rline_33_0p9ns_") || l.starts_with('T')), "{net_lines:?}");
+        assert_eq!(net_lines.last().copied(), Some("CR_line_33_0p9ns line_33_0p9ns_30 0 4e-12"));
+        assert_eq!(far_end(f.net("line_33_0p9ns").unwrap(), &f.trace), "line_33_0p9ns_30");
+        let sections = lossless_sections(&f.trace, 0.9e-9, 50.0);
+        let (l, c): (f64, f64) = (sections.iter().map(|x| x.l).sum(), sections.iter().map(|x| x.c).sum());
+        assert!(((l / c).sqrt() - 50.0).abs() < 1e-9 && ((l * c).sqrt() - 0.9e-9).abs() < 1e-18, "{l} {c}");
 
         // far capacitor without a series resistor sits at the start
         let mut near = f.clone();
@@ -579,7 +589,7 @@ mod tests {
             good.replace("delay      = 0.9e-9", "delay      = nan"),
             good.replace("delay      = 0.9e-9     # s\n", ""),
             good.replace("delay      = 0.9e-9", "delay      = 0.9e-9\nlength_m   = 0.1"),
-            good.replace("kind       = \"ideal_line\"", "kind       = \"idealline\""),
+            good.replace("kind       = \"lossless_line\"", "kind       = \"losslessline\""),
             good.replace("net = \"series_10cm\"", "net = \"line_33_0p9ns\""),
         ] {
             assert_ne!(bad, good);
