@@ -59,6 +59,11 @@ impl Lookup {
         Ok(y1 + (y2 - y1) * (x - x1) / (x2 - x1))
     }
 
+    /// The points of the table, in order
+    pub fn points(&self) -> &[(f64, f64)] {
+        &self.points
+    }
+
     /// The value at `x`, held at the first or last point beyond the ends
     pub fn held(&self, x: f64) -> f64 {
         let (first, last) = (self.points[0], self.points[self.points.len() - 1]);
@@ -133,11 +138,23 @@ pub struct Run<'a> {
     pub pad: &'a [f64],
 }
 
+/// Values a solved coefficient may take.
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum Range {
+    /// any value: the exact solve of two runs for two coefficients
+    Free,
+    /// zero or more: a side that is switched on never drives against its
+    /// own table, so a least-squares row that asks for a negative
+    /// coefficient takes the best row with that coefficient at zero
+    NonNegative,
+}
+
 /// The coefficients of `unknown` from runs of the whole driver on one time
 /// column, with the current of every `known` stage at its own coefficients
 /// taken off each fixture's current: weighted least squares over the runs
-/// by R_fixture, at the middle of each interval and at both ends.
-pub fn solve(time: &[f64], runs: &[Run], pad: &Pad, unknown: &Stage, known: &[(&Stage, &Switching)]) -> Result<Switching> {
+/// by R_fixture, at the middle of each interval and at both ends, within
+/// `range`.
+pub fn solve(time: &[f64], runs: &[Run], pad: &Pad, unknown: &Stage, known: &[(&Stage, &Switching)], range: Range) -> Result<Switching> {
     if time.len() < 2 || time.windows(2).any(|p| !(p[1] > p[0])) {
         bail!("the time column has {} rows or does not increase", time.len());
     }
@@ -201,22 +218,15 @@ pub fn solve(time: &[f64], runs: &[Run], pad: &Pad, unknown: &Stage, known: &[(&
             rows.iter().map(|r| if up_side { r.0 * r.0 } else { r.1 * r.1 }).sum()
         };
         figures.push(figure);
-        let (mut m00, mut m01, mut m11, mut c0, mut c1) = (0.0, 0.0, 0.0, 0.0, 0.0);
-        for &(up, down, rest, weight) in &rows {
-            m00 += weight * up * up;
-            m01 += weight * up * down;
-            m11 += weight * down * down;
-            c0 += weight * up * rest;
-            c1 += weight * down * rest;
+
+        // first pass by R_fixture, then by the pad voltage that each run's
+        // current error moves through the fixture and the model's own slope
+        let first = Normal::of(&rows).coefficients(unknowns, up_side, range);
+        for (row, (run, &(v, _))) in rows.iter_mut().zip(runs.iter().zip(states)) {
+            let slope = model_slope(pad, unknown, first, known, *t, v)?.max(0.0);
+            row.3 = (1.0 / (1.0 / run.r_fixture + slope)).powi(2);
         }
-        solved.push(Some(if unknowns == 2 {
-            let det = m00 * m11 - m01 * m01;
-            ((c0 * m11 - c1 * m01) / det, (m00 * c1 - m01 * c0) / det)
-        } else if up_side {
-            (c0 / m00, 0.0)
-        } else {
-            (0.0, c1 / m11)
-        }));
+        solved.push(Some(Normal::of(&rows).coefficients(unknowns, up_side, range)));
     }
     let largest = figures.iter().copied().fold(0.0, f64::max);
     if !largest.is_finite() || largest < FIGURE_FLOOR {
@@ -234,6 +244,90 @@ pub fn solve(time: &[f64], runs: &[Run], pad: &Pad, unknown: &Stage, known: &[(&
     let ku: Vec<(f64, f64)> = times.iter().zip(&patched).map(|(t, k)| (*t, k.0)).collect();
     let kd: Vec<(f64, f64)> = times.iter().zip(&patched).map(|(t, k)| (*t, k.1)).collect();
     Ok(Switching { ku: Lookup::new(&ku, "Ku")?, kd: Lookup::new(&kd, "Kd")?, patched_rows })
+}
+
+/// Weighted normal equations of one row: M = [[m00, m01], [m01, m11]] and
+/// c, for the residual sum S(ku, kd) = const - 2 c.k + k.M.k.
+struct Normal {
+    m00: f64,
+    m01: f64,
+    m11: f64,
+    c0: f64,
+    c1: f64,
+}
+
+impl Normal {
+    /// Sums of the rows (up, down, rest, weight).
+    fn of(rows: &[(f64, f64, f64, f64)]) -> Normal {
+        let mut normal = Normal { m00: 0.0, m01: 0.0, m11: 0.0, c0: 0.0, c1: 0.0 };
+        for &(up, down, rest, weight) in rows {
+            normal.m00 += weight * up * up;
+            normal.m01 += weight * up * down;
+            normal.m11 += weight * down * down;
+            normal.c0 += weight * up * rest;
+            normal.c1 += weight * down * rest;
+        }
+        normal
+    }
+
+    /// The coefficients of a stage with `unknowns` sides.
+    fn coefficients(&self, unknowns: usize, up_side: bool, range: Range) -> (f64, f64) {
+        if unknowns == 2 {
+            self.pair(range)
+        } else if up_side {
+            (self.single(true, range), 0.0)
+        } else {
+            (0.0, self.single(false, range))
+        }
+    }
+
+    /// The residual sum less its constant.
+    fn residual(&self, ku: f64, kd: f64) -> f64 {
+        self.m00 * ku * ku + 2.0 * self.m01 * ku * kd + self.m11 * kd * kd - 2.0 * (self.c0 * ku + self.c1 * kd)
+    }
+
+    /// One coefficient alone, the other side absent.
+    fn single(&self, up: bool, range: Range) -> f64 {
+        let value = if up { self.c0 / self.m00 } else { self.c1 / self.m11 };
+        match range {
+            Range::Free => value,
+            Range::NonNegative => value.max(0.0),
+        }
+    }
+
+    /// Both coefficients; within `NonNegative` the least residual of the
+    /// free solution, each coefficient alone with the other at zero, and
+    /// both at zero, among those that hold the range.
+    fn pair(&self, range: Range) -> (f64, f64) {
+        let det = self.m00 * self.m11 - self.m01 * self.m01;
+        let free = ((self.c0 * self.m11 - self.c1 * self.m01) / det, (self.m00 * self.c1 - self.m01 * self.c0) / det);
+        if range == Range::Free || (free.0 >= 0.0 && free.1 >= 0.0) || !free.0.is_finite() || !free.1.is_finite() {
+            return free;
+        }
+        let candidates = [(self.single(true, range), 0.0), (0.0, self.single(false, range)), (0.0, 0.0)];
+        candidates
+            .into_iter()
+            .filter(|(ku, kd)| ku.is_finite() && kd.is_finite())
+            .min_by(|a, b| self.residual(a.0, a.1).total_cmp(&self.residual(b.0, b.1)))
+            .unwrap_or((0.0, 0.0))
+    }
+}
+
+/// Step of the central difference of the model's slope
+pub const SLOPE_STEP: f64 = 5e-3;
+
+/// dI/dV of the model's current into the pad at `v`: the clamps, every known
+/// stage at its coefficients and the unknown stage at `coefficients`.
+fn model_slope(pad: &Pad, unknown: &Stage, coefficients: (f64, f64), known: &[(&Stage, &Switching)], t: f64, v: f64) -> Result<f64> {
+    let current = |v: f64| -> Result<f64> {
+        let (up, down) = unknown.sides(pad, v)?;
+        let mut total = pad.clamps(v)? + coefficients.0 * up + coefficients.1 * down;
+        for (stage, switching) in known {
+            total += switching.current(stage, pad, t, v)?;
+        }
+        Ok(total)
+    };
+    Ok((current(v + SLOPE_STEP)? - current(v - SLOPE_STEP)?) / (2.0 * SLOPE_STEP))
 }
 
 /// Linear in time between solved rows, held beyond the first and last.
@@ -386,7 +480,7 @@ mod tests {
         let time: Vec<f64> = (0..5).map(|k| k as f64 * 1e-9).collect();
         let pads: Vec<Vec<f64>> = fixtures.iter().map(|&f| vec![dc(&[(&a, 0.2, 0.7), (&b, 0.4, 0.9)], f); time.len()]).collect();
         let runs: Vec<Run> = fixtures.iter().zip(&pads).map(|(f, p)| Run { r_fixture: f.0, v_fixture: f.1, pad: p }).collect();
-        let solved = solve(&time, &runs, &pad(1e-12), &b, &[(&a, &known)]).unwrap();
+        let solved = solve(&time, &runs, &pad(1e-12), &b, &[(&a, &known)], Range::Free).unwrap();
         for t in [0.0, 1.5e-9, 4e-9] {
             assert!((solved.ku.at(t).unwrap() - 0.4).abs() < 1e-9, "{}", solved.ku.at(t).unwrap());
             assert!((solved.kd.at(t).unwrap() - 0.9).abs() < 1e-9, "{}", solved.kd.at(t).unwrap());
@@ -394,8 +488,88 @@ mod tests {
         assert_eq!(solved.patched_rows, 0);
 
         // without the known stage the same runs give other coefficients
-        let alone = solve(&time, &runs, &pad(1e-12), &b, &[]).unwrap();
+        let alone = solve(&time, &runs, &pad(1e-12), &b, &[], Range::Free).unwrap();
         assert!((alone.kd.at(0.0).unwrap() - 0.9).abs() > 0.05);
+    }
+
+    /// Static runs of stage `b` at (ku, kd) into three fixtures, solved
+    /// within `range` at the first row.
+    fn solved_at(ku: f64, kd: f64, range: Range) -> (f64, f64) {
+        let b = linear(60.0, 80.0);
+        let fixtures = [(50.0, 0.0), (50.0, VIO), (100.0, VIO / 2.0)];
+        let time: Vec<f64> = (0..3).map(|k| k as f64 * 1e-9).collect();
+        let pads: Vec<Vec<f64>> = fixtures.iter().map(|&f| vec![dc(&[(&b, ku, kd)], f); time.len()]).collect();
+        let runs: Vec<Run> = fixtures.iter().zip(&pads).map(|(f, p)| Run { r_fixture: f.0, v_fixture: f.1, pad: p }).collect();
+        let solved = solve(&time, &runs, &pad(1e-12), &b, &[], range).unwrap();
+        (solved.ku.at(0.0).unwrap(), solved.kd.at(0.0).unwrap())
+    }
+
+    /// The one-coefficient fit of the same runs by hand: sum(w x r) / sum(w x^2)
+    /// with x the side's table current and r the fixture's, first with
+    /// w = R_fixture^2, then with w = 1 / (1 / R_fixture + k / R_side)^2 at
+    /// the first coefficient k.
+    fn alone_by_hand(ku: f64, kd: f64, up: bool) -> f64 {
+        let b = linear(60.0, 80.0);
+        let side = if up { 80.0 } else { 60.0 };
+        let fit = |weight: &dyn Fn(f64) -> f64| {
+            let (mut top, mut bottom) = (0.0, 0.0);
+            for f in [(50.0, 0.0), (50.0, VIO), (100.0, VIO / 2.0)] {
+                let v = dc(&[(&b, ku, kd)], f);
+                let x = if up { -(VIO - v) / 80.0 } else { v / 60.0 };
+                let r = (f.1 - v) / f.0;
+                top += weight(f.0) * x * r;
+                bottom += weight(f.0) * x * x;
+            }
+            top / bottom
+        };
+        let first = fit(&|r| r * r);
+        fit(&|r| (1.0 / (1.0 / r + first / side)).powi(2))
+    }
+
+    #[test]
+    fn non_negative_range_holds_a_side_that_asks_to_drive_against_its_table() {
+        // a pull-down that sources current: free recovers it, the range sets it to zero
+        let (ku, kd) = solved_at(0.7, -0.05, Range::Free);
+        assert!((ku - 0.7).abs() < 1e-9 && (kd + 0.05).abs() < 1e-9, "{ku} {kd}");
+        let (ku, kd) = solved_at(0.7, -0.05, Range::NonNegative);
+        assert_eq!(kd, 0.0);
+        let hand = alone_by_hand(0.7, -0.05, true);
+        assert!((ku - hand).abs() < 1e-9, "{ku} against {hand}");
+        assert!((ku - 0.7).abs() > 0.01, "the fit moves Ku when Kd is held");
+
+        // the other side in the other order
+        let (ku, kd) = solved_at(-0.05, 0.7, Range::NonNegative);
+        assert_eq!(ku, 0.0);
+        let hand = alone_by_hand(-0.05, 0.7, false);
+        assert!((kd - hand).abs() < 1e-9, "{kd} against {hand}");
+
+        // just inside and just past zero
+        let (ku, kd) = solved_at(0.7, 1e-6, Range::NonNegative);
+        assert!((ku - 0.7).abs() < 1e-9 && (kd - 1e-6).abs() < 1e-12, "{ku} {kd}");
+        let (_, kd) = solved_at(0.7, -1e-6, Range::NonNegative);
+        assert_eq!(kd, 0.0);
+
+        // both sides asked negative: both at zero
+        let (ku, kd) = solved_at(-0.3, -0.2, Range::NonNegative);
+        assert_eq!((ku, kd), (0.0, 0.0));
+    }
+
+    #[test]
+    fn non_negative_pair_takes_the_least_residual_of_the_held_rows() {
+        // M = diag(1, 4), c = (-1, 1): free (-1, 0.25); ku at zero leaves
+        // S = 4 kd^2 - 2 kd, least -0.25 at kd 0.25; kd at zero leaves ku at 0
+        let normal = Normal { m00: 1.0, m01: 0.0, m11: 4.0, c0: -1.0, c1: 1.0 };
+        assert_eq!(normal.pair(Range::NonNegative), (0.0, 0.25));
+        assert_eq!(normal.pair(Range::Free), (-1.0, 0.25));
+        // the same with the sides exchanged
+        let normal = Normal { m00: 4.0, m01: 0.0, m11: 1.0, c0: 1.0, c1: -1.0 };
+        assert_eq!(normal.pair(Range::NonNegative), (0.25, 0.0));
+        // coupled rows: free (2, -1) from M = [[1, 1], [1, 2]], c = (1, 0);
+        // kd at zero gives ku = 1 (S = -1), ku at zero gives kd = 0 (S = 0)
+        let normal = Normal { m00: 1.0, m01: 1.0, m11: 2.0, c0: 1.0, c1: 0.0 };
+        let free = normal.pair(Range::Free);
+        assert!((free.0 - 2.0).abs() < 1e-12 && (free.1 + 1.0).abs() < 1e-12, "{free:?}");
+        assert_eq!(normal.pair(Range::NonNegative), (1.0, 0.0));
     }
 
     #[test]
@@ -404,13 +578,13 @@ mod tests {
         let time = [0.0, 1e-9];
         let one = [1.0, 1.0];
         let runs = [Run { r_fixture: 50.0, v_fixture: 0.0, pad: &one }];
-        assert!(solve(&time, &runs, &pad(1e-12), &b, &[]).is_err(), "one run for two coefficients");
+        assert!(solve(&time, &runs, &pad(1e-12), &b, &[], Range::Free).is_err(), "one run for two coefficients");
         let short = [1.0];
         let bad = [Run { r_fixture: 50.0, v_fixture: 0.0, pad: &short }, Run { r_fixture: 50.0, v_fixture: VIO, pad: &one }];
-        assert!(solve(&time, &bad, &pad(1e-12), &b, &[]).is_err());
+        assert!(solve(&time, &bad, &pad(1e-12), &b, &[], Range::Free).is_err());
         let alike = [Run { r_fixture: 50.0, v_fixture: 0.0, pad: &one }, Run { r_fixture: 50.0, v_fixture: 0.0, pad: &one }];
-        assert!(solve(&time, &alike, &pad(1e-12), &b, &[]).is_err(), "equal fixtures cannot separate");
-        assert!(solve(&[0.0, 0.0], &runs, &pad(1e-12), &b, &[]).is_err());
+        assert!(solve(&time, &alike, &pad(1e-12), &b, &[], Range::Free).is_err(), "equal fixtures cannot separate");
+        assert!(solve(&[0.0, 0.0], &runs, &pad(1e-12), &b, &[], Range::Free).is_err());
     }
 
     #[test]

@@ -148,17 +148,18 @@ C_comp is written with min holding the least and max the greatest value over the
 
 ## 5 Waveforms and [Ramp]
 
-Each output model gets a [Rising Waveform] and a [Falling Waveform] into each fixture of the table below, at the die pad, with C_fixture = 0, in its order. V_fixture_min and V_fixture_max follow the supplies of the min and max corners. The stages of a staged driver have their own fixtures (section 5.3), and the derivation of a derived stage runs the whole driver into a third fixture that is not written.
+Each output model gets a [Rising Waveform] and a [Falling Waveform] into each fixture of the table below, at the die pad, with C_fixture = 0, in its order. V_fixture_min and V_fixture_max follow the supplies of the min and max corners. The stages of a staged driver have their own fixtures (section 5.3), and the derivation of a derived stage runs the whole driver into a third fixture on each edge that is not written.
 
 | Fixture | R_fixture | V_fixture | Written | Purpose |
 |---|---|---|---|---|
 | gnd | 50 ohm | 0 V | yes | the customary pair |
 | vio | 50 ohm | Vio | yes | |
-| mid100 | 100 ohm | Vio/2 | no | the third run of the derivation of section 5.3, which samples the driver at mid-rail pad voltages |
+| q100 | 100 ohm | Vio/4 | no | the third rising run of the derivation of section 5.3, which settles the pad near two thirds of Vio, between the pair, where the receivers' upper thresholds lie |
+| mid100 | 100 ohm | Vio/2 | no | the third falling run of the derivation of section 5.3, which samples the pull-down at mid-rail pad voltages |
 
 The previous release wrote 100 ohm to Vio/2 and 25 ohm to Vio as third and fourth falling waveforms of gpio_strong (section 5.1). They are not written now, because the stages of section 5.3 carry the change of the pull-down's shape that those fixtures sampled.
 
-Every fixture after the first two, written or not, must differ from every net of `config/nets.toml` by at least a factor of two in R_fixture or by at least Vio/4 in V_fixture, so that no playback net becomes a seen load, and the characteriser fails otherwise (`src/characterise/fixtures.rs`). For this rule a termination is its resistance at its own level, a line is its series resistance plus Z0 at 0 V and at Vio (the start levels of its two edges), an RC net is its resistance at both levels, and a capacitor never conflicts. mid100 lies a factor of two from mid_term (50 ohm to Vio/2) and Vio/2 from every line and RC net. The [Notes] of each file name the fixtures. The waveforms include C_comp and exclude the package. They are simulated in one job for each corner, whose deck is the bias deck with OUT as a pulse source and the fixture (`decks/fixture.sp`) in place of the pad source. Each point sets the mode, the fixture and OUT's edge by `alter`. OUT switches at 1 ns with an edge of 100 ps, and every waveform is timed from OUT's 50% crossing.
+Every fixture after the first two, written or not, must differ from every net of `config/nets.toml` by at least a factor of two in R_fixture or by at least Vio/4 in V_fixture, so that no playback net becomes a seen load, and the characteriser fails otherwise (`src/characterise/fixtures.rs`). For this rule a termination is its resistance at its own level, a line is its series resistance plus Z0 at 0 V and at Vio (the start levels of its two edges), an RC net is its resistance at both levels, and a capacitor never conflicts. mid100 lies a factor of two from mid_term (50 ohm to Vio/2) and Vio/2 from every line and RC net. q100 lies a factor of two from mid_term and Vio/4 from every line, RC net and term_150_1p, and it meets the same rule against every net of the review draws under `tests/cases/draws/` but vtt70_third (70 ohm to 0.33 Vio), which lies a factor of 1.43 in resistance and 0.08 Vio from it. The [Notes] of each file name the fixtures. The waveforms include C_comp and exclude the package. They are simulated in one job for each corner, whose deck is the bias deck with OUT as a pulse source and the fixture (`decks/fixture.sp`) in place of the pad source. Each point sets the mode, the fixture and OUT's edge by `alter`. OUT switches at 1 ns with an edge of 100 ps, and every waveform is timed from OUT's 50% crossing.
 
 The window of a run is an allowance of 300 ns for the pad's own edge (600 ns for a mode with SLOW = 1), plus ten Elmore delays of the load from a 25 ohm driver (10 kohm for a mode with a resistive side) and twenty one-way flight times of its ladder. The allowance is long because the kit pad reaches about 80% of its swing into 50 ohm within 5 ns and the rest slowly. With SLOW = 1 the falling edge of gpio_strong_slow into 50 ohm to Vio at tt still moved by 3.5 mV over the last 5% of a 300 ns window, against a bound of 2.6 mV (the first characterisation of `make models` of 2026-12-21), so its modes take 600 ns. The falling edge into 50 ohm to Vio relaxes with a time constant near 30 ns at tt and 40 ns at ss (fitted to the runs of `oblique-trace characterise --config config/ci.toml` of 2026-12-20). An allowance of 150 ns, set from tt, failed the settle check at ss: the pad still moved by 2.6 mV over the last 5% of the window, against a bound of 2.0 mV. The settle check fails a run whose pad moves by more than 0.1% of its swing over the last 5% of the window.
 
@@ -176,7 +177,7 @@ Each edge into each fixture is simulated twice, and the two runs are joined. The
 
 The tightened full run lies within 0.07 mV of the 20 ps run at the join at 20 ns. It is not used for the fast part, because its samples are spaced unevenly, and the hand check of Ku and Kd (section 8) then gave 0.035 against 0.0035 at the uniform step. Breakpoints every 20 or 50 ps gave 0.024 and 0.147 in the same check, because ngspice restarts each breakpoint with small first-order steps.
 
-The typ, min and max columns of a waveform share one time column, and so do the fixtures of an edge. The runs of all fixtures at the three corners are merged from time zero onto the union of their samples and decimated together under the local bound of the I-V tables (0.5% of the value, with a floor of 0.5% of the smallest swing), at most 1000 rows. A shared column keeps the intervals of all waveforms aligned, which the solver of section 7.2 needs.
+The typ, min and max columns of a waveform share one time column, and so do the fixtures of an edge. The runs of all fixtures at the three corners are merged from time zero onto the union of their samples and decimated together under a local bound of 0.1% of the value, with a floor of 0.1% of the smallest swing, at most 1000 rows. The bound is tighter than the 0.5% of the I-V tables, because after the fast part of a rising edge the pad creeps by about 10 mV a nanosecond, where a receiver's Vinh can lie, and 0.5% of a level near 2 V moves such a crossing by about a nanosecond. A shared column keeps the intervals of all waveforms aligned, which the solver of section 7.2 needs.
 
 [Ramp] is taken from the same runs before decimation, at each corner: the rising edge into R_load to ground and the falling edge into R_load to Vio, between 20% and 80% of the swing from the first to the last sample, with R_load = 50 ohm. The slow part of the edge makes the 20 to 80% time long, so a [Ramp]-only model misplaces the fast part of the edge.
 
@@ -543,9 +544,9 @@ The nets are listed in `config/nets.toml`, and each follows the package of the c
 | rc_long | an RC ladder of 1 kohm and 20 pF in 20 sections, then 2 pF |
 | cap_10p | 10 pF |
 | term_150_1p | 1 ohm, then 150 ohm to ground with 1 pF at the far end |
-| line_33_0p9ns | 33 ohm, then a lossless line of 50 ohm and 0.9 ns (the ngspice T element), then 4 pF |
+| line_33_0p9ns | 33 ohm, then a lossless line of 50 ohm and 0.9 ns as an LC ladder of 30 sections of 30 ps, then 4 pF |
 
-All nets hang from the pin in one deck, each behind a selector resistor that `alter` sets to 1 mohm for the net in use and 1 Tohm for the rest. The transistor pad is loaded once a corner for every model and net, and each point sets OUT's edge, the input source and every selector, so no point depends on the one before. The input model is driven through series_10cm from a 50 ohm source that steps from 0 V to Vio, or back, in 100 ps, and its pad is the far end. Each net edge of the transistor pad is simulated in a fast run and solved at its final state. The fast run spans 20 ns plus four Elmore delays and four one-way flights of the net at a uniform 20 ps step with ngspice's default error control, and gives the crossing. A mode with SLOW = 1 takes 300 ns in place of 20 ns, because the far end of gpio_strong_slow on mid_term stood at 76% of its swing at the end of a 21 ns run at tt (`make models` of 2026-12-21). An edge driven through the weak legs takes its Elmore delays from a 10 kohm driver, and its step grows to a fiftieth of the Elmore delay from 2.5 kohm, below the weak legs' resistance at every corner, so that its slow edge takes hundreds of steps and not tens of thousands (`src/pad/window.rs`). The step of any run grows where the window would hold more than 20000 steps. The final level is the operating point with OUT, or the input source, held at its final value (`decks/final_op.sp`). The behavioural model is simulated over the same fast run. A full transient of each net over the window of section 5 was tried first. At the default error control with a 1 ns limit, one edge of open_30cm took 390 to 520 s, because the unterminated line rings for the whole window, and at tightened control one edge through series_10cm took 490 s (`signoff run` of 2026-12-20).
+A lossless line is an LC ladder and not ngspice's T element, because a T element in the deck, even behind an open selector, made every run of the deck cut its step: a behavioural run of 28 ns into series_10cm at ff passed 22527 time points at 9.87 ns, against 1724 points for the whole run with the T element replaced by a resistor (`tools/tran_profile.py` on the bench's job of 2026-12-22). All nets hang from the pin in one deck, each behind a selector resistor that `alter` sets to 1 mohm for the net in use and 1 Tohm for the rest. The transistor pad is loaded once a corner for every model and net, and each point sets OUT's edge, the input source and every selector, so no point depends on the one before. The input model is driven through series_10cm from a 50 ohm source that steps from 0 V to Vio, or back, in 100 ps, and its pad is the far end. Each net edge of the transistor pad is simulated in a fast run and solved at its final state. The fast run spans 20 ns plus four Elmore delays and four one-way flights of the net at a uniform 20 ps step with ngspice's default error control, and gives the crossing. A mode with SLOW = 1 takes 300 ns in place of 20 ns, because the far end of gpio_strong_slow on mid_term stood at 76% of its swing at the end of a 21 ns run at tt (`make models` of 2026-12-21). An edge driven through the weak legs takes its Elmore delays from a 10 kohm driver, and its step grows to a fiftieth of the Elmore delay from 2.5 kohm, below the weak legs' resistance at every corner, so that its slow edge takes hundreds of steps and not tens of thousands (`src/pad/window.rs`). The step of any run grows where the window would hold more than 20000 steps. The final level is the operating point with OUT, or the input source, held at its final value (`decks/final_op.sp`). The behavioural model is simulated over the same fast run. A full transient of each net over the window of section 5 was tried first. At the default error control with a 1 ns limit, one edge of open_30cm took 390 to 520 s, because the unterminated line rings for the whole window, and at tightened control one edge through series_10cm took 490 s (`signoff run` of 2026-12-20).
 
 For each net and edge, three thresholds are taken: midway between the first sample of the transistor's fast run and its final level at the far end, and the played model's Vinl and Vinh from its [Model] where they lie strictly between those two levels. A receiver reads the far end at Vinl and Vinh, and the midway threshold can sit on the shelf of a mid-rail load (design review R16). Both fast runs are timed from OUT's 50% time, or the source's for an input, to the first crossing of each threshold, and the same thresholds serve both runs. A model without Vinl or Vinh fails the bench before any run. A run that does not reach a threshold or level, the transistor's or the model's, is named on standard error with the figure that it belongs to, and that figure is not printed, so that `signoff` finds it missing and fails it, while the other figures are still printed. The planted fault swap_min_max is caught that way at ff: its model never reaches 80% of the transistor's swing on mid_term, so far_slew_ratio and overshoot_error_pct are not printed, and iv_error_pct and crossing_ratio catch the fault. crossing_ratio is abs(t_model - t_spice) / max(0.05 t_spice, 2 ps), the worst over thresholds, nets, edges and models. The midway crossing errors are printed as a histogram for the corner.
 
