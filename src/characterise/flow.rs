@@ -81,33 +81,19 @@ pub fn load_of(mode: &Mode) -> f64 {
     if mode.resistive() { R_RESISTIVE } else { R_FIXTURE }
 }
 
-/// The runs of the whole driver of a mode with a derived stage on each
-/// edge: the pair, which the top-level model writes, and a third run, so that
-/// the two coefficients of the derived stage have one fixture more than they
-/// need (architecture 3.9). The third run is not written. On the rising edge
-/// it settles the pad near two thirds of Vio, between the pair, where the
-/// receivers' upper thresholds lie; on the falling edge 100 ohm to Vio/2
-/// samples the pull-down at mid-rail pad voltages.
-pub const DERIVE_RISING: [(&str, Fixture); 3] = [
-    ("gnd",    Fixture { r_fixture: R_FIXTURE, v_share: 0.0  }),
-    ("vio",    Fixture { r_fixture: R_FIXTURE, v_share: 1.0  }),
-    ("q100",   Fixture { r_fixture: 100.0,     v_share: 0.25 }),
-];
-
-pub const DERIVE_FALLING: [(&str, Fixture); 3] = [
+/// The runs of the whole driver of a mode with a derived stage: the pair,
+/// which the top-level model writes, and 100 ohm to Vio/2, so that the two
+/// coefficients of the derived stage have one fixture more than they need
+/// (architecture 3.9). The third run is not written.
+pub const DERIVE_FIXTURES: [(&str, Fixture); 3] = [
     ("gnd",    Fixture { r_fixture: R_FIXTURE, v_share: 0.0 }),
     ("vio",    Fixture { r_fixture: R_FIXTURE, v_share: 1.0 }),
     ("mid100", Fixture { r_fixture: 100.0,     v_share: 0.5 }),
 ];
 
-/// The derivation's fixtures of one edge.
-pub fn derive_fixtures(rising: bool) -> &'static [(&'static str, Fixture)] {
-    if rising { &DERIVE_RISING } else { &DERIVE_FALLING }
-}
-
-/// The fixtures of the whole driver's runs of a mode on one edge.
-pub fn whole_fixtures(mode: &Mode, derived: bool, rising: bool) -> &'static [(&'static str, Fixture)] {
-    if derived { derive_fixtures(rising) } else { fixtures_of(mode) }
+/// The fixtures of the whole driver's runs of a mode.
+pub fn whole_fixtures(mode: &Mode, derived: bool) -> &'static [(&'static str, Fixture)] {
+    if derived { &DERIVE_FIXTURES } else { fixtures_of(mode) }
 }
 
 /// The fixtures of a stage by the sides it drives (pull-down, pull-up): a
@@ -307,7 +293,7 @@ fn edge_label(rising: bool) -> &'static str {
 
 /// One edge of a mode into every fixture of its whole driver at the die pad.
 pub fn edge_points(root: &Path, mode: &Mode, corner: &Corner, rising: bool, derived: bool) -> Result<Vec<Point>> {
-    fixture_points(root, mode, mode.name, corner, rising, whole_fixtures(mode, derived, rising))
+    fixture_points(root, mode, mode.name, corner, rising, whole_fixtures(mode, derived))
 }
 
 /// One edge of a mode into each of `fixtures`, labelled PREFIX/EDGE_FIXTURE
@@ -377,15 +363,7 @@ pub struct Edges {
     pub falling: Vec<EdgeRun>,
     pub ramp_rising: (f64, f64),
     pub ramp_falling: (f64, f64),
-    pub rising_fixtures: &'static [(&'static str, Fixture)],
-    pub falling_fixtures: &'static [(&'static str, Fixture)],
-}
-
-impl Edges {
-    /// The fixtures of one edge, in the order of its runs.
-    pub fn fixtures(&self, rising: bool) -> &'static [(&'static str, Fixture)] {
-        if rising { self.rising_fixtures } else { self.falling_fixtures }
-    }
+    pub fixtures: &'static [(&'static str, Fixture)],
 }
 
 pub struct Extracted {
@@ -427,30 +405,24 @@ pub type EdgeRun = (Vec<f64>, Vec<f64>, f64);
 /// The edge runs and [Ramp] of a mode from the results that hold its rising
 /// and falling runs.
 pub fn extract_edges(rise: &JobResult, fall: &JobResult, mode: &Mode, derived: bool) -> Result<Edges> {
-    fixture_edges(rise, fall, mode.name, whole_fixtures(mode, derived, true), whole_fixtures(mode, derived, false))
+    fixture_edges(rise, fall, mode.name, whole_fixtures(mode, derived))
 }
 
-/// The edge runs labelled PREFIX/EDGE_FIXTURE into the fixtures of each
-/// edge, and [Ramp]: rising into R_load to ground and falling into R_load
+/// The edge runs labelled PREFIX/EDGE_FIXTURE into `fixtures` on both
+/// edges, and [Ramp]: rising into R_load to ground and falling into R_load
 /// to Vio, or into the one fixture of a one-sided stage.
-pub fn fixture_edges(
-    rise: &JobResult,
-    fall: &JobResult,
-    prefix: &str,
-    rising_fixtures: &'static [(&'static str, Fixture)],
-    falling_fixtures: &'static [(&'static str, Fixture)],
-) -> Result<Edges> {
-    let runs = |result: &JobResult, rising: bool, fixtures: &[(&str, Fixture)]| -> Result<Vec<EdgeRun>> {
+pub fn fixture_edges(rise: &JobResult, fall: &JobResult, prefix: &str, fixtures: &'static [(&'static str, Fixture)]) -> Result<Edges> {
+    let runs = |result: &JobResult, rising: bool| -> Result<Vec<EdgeRun>> {
         let edge = edge_label(rising);
         fixtures.iter().map(|(fixture, _)| edge_run(result, &format!("{prefix}/{edge}_{fixture}"))).collect()
     };
-    let rising = runs(rise, true, rising_fixtures)?;
-    let falling = runs(fall, false, falling_fixtures)?;
-    let ground = rising_fixtures.iter().position(|(_, f)| f.v_share == 0.0).unwrap_or(0);
-    let vio = falling_fixtures.iter().position(|(_, f)| f.v_share == 1.0).unwrap_or(0);
+    let rising = runs(rise, true)?;
+    let falling = runs(fall, false)?;
+    let ground = fixtures.iter().position(|(_, f)| f.v_share == 0.0).unwrap_or(0);
+    let vio = fixtures.iter().position(|(_, f)| f.v_share == 1.0).unwrap_or(0);
     let ramp_rising = waveform::ramp(&rising[ground].0, &rising[ground].1).with_context(|| format!("rising [Ramp] of {prefix}"))?;
     let ramp_falling = waveform::ramp(&falling[vio].0, &falling[vio].1).with_context(|| format!("falling [Ramp] of {prefix}"))?;
-    Ok(Edges { rising, falling, ramp_rising, ramp_falling, rising_fixtures, falling_fixtures })
+    Ok(Edges { rising, falling, ramp_rising, ramp_falling, fixtures })
 }
 
 /// The on-delay of one edge of a stage: the earliest time over its columns
@@ -474,7 +446,7 @@ pub fn on_delay(edges: &[Option<&Edges>; 3], rising: bool) -> Result<f64> {
 fn edge_waveforms(columns: &Columns, edges: [Option<&Edges>; 3], rising: bool, delay: f64, written: usize) -> Result<Vec<Waveform>> {
     let mut runs: Vec<(&[f64], &[f64], f64)> = Vec::new();
     let mut present = Vec::new();
-    let all = edges.iter().flatten().next().ok_or_else(|| anyhow!("a waveform has no column"))?.fixtures(rising);
+    let all = edges.iter().flatten().next().ok_or_else(|| anyhow!("a waveform has no column"))?.fixtures;
     let fixtures = &all[..written.min(all.len())];
     for fixture in 0..fixtures.len() {
         for (k, e) in edges.iter().enumerate() {
@@ -719,7 +691,7 @@ fn extract_stages<'a>(
         edges_of.push(match stage.tables {
             gates::Tables::StageAlone => {
                 let result = result_of(&stage_edge_job(&corner.name, &stage.model))?;
-                Some(fixture_edges(result, result, &stage.model, stage_fixtures(*sides)?, stage_fixtures(*sides)?)?)
+                Some(fixture_edges(result, result, &stage.model, stage_fixtures(*sides)?)?)
             }
             gates::Tables::Derived => None,
         });
@@ -800,13 +772,13 @@ fn derive_stage(
         for (k, tables) in &known_tables {
             let edges = edges_of[*k].as_ref().ok_or_else(|| anyhow!("stage {} has no stage-alone edges", stages[*k].model))?;
             let runs = if rising { &edges.rising } else { &edges.falling };
-            let switching = solve_runs(runs, edges.fixtures(rising), corner.vio, &pad, tables, &[], derive::Range::Free)
+            let switching = solve_runs(runs, edges.fixtures, corner.vio, &pad, tables, &[], derive::Range::Free)
                 .with_context(|| format!("{edge} coefficients of {} at {}", stages[*k].model, corner.name))?;
             known.push((tables, switching));
         }
         let known_refs: Vec<(&derive::Stage, &derive::Switching)> = known.iter().map(|(t, s)| (*t, s)).collect();
         let runs = if rising { &whole_edges.rising } else { &whole_edges.falling };
-        let switching = solve_runs(runs, whole_edges.fixtures(rising), corner.vio, &pad, &unknown, &known_refs, derive::Range::NonNegative)
+        let switching = solve_runs(runs, whole_edges.fixtures, corner.vio, &pad, &unknown, &known_refs, derive::Range::NonNegative)
             .with_context(|| format!("derived {edge} coefficients of {name} at {}", corner.name))?;
         let span = |table: &derive::Lookup| {
             let values = table.points().iter().map(|(_, k)| *k);
@@ -841,7 +813,7 @@ fn derive_stage(
     let vio = fixtures.iter().position(|(_, f)| f.v_share == 1.0).unwrap_or(0);
     let ramp_rising = waveform::ramp(&rising[ground].0, &rising[ground].1).with_context(|| format!("rising [Ramp] of {name}"))?;
     let ramp_falling = waveform::ramp(&falling[vio].0, &falling[vio].1).with_context(|| format!("falling [Ramp] of {name}"))?;
-    Ok(Edges { rising, falling, ramp_rising, ramp_falling, rising_fixtures: fixtures, falling_fixtures: fixtures })
+    Ok(Edges { rising, falling, ramp_rising, ramp_falling, fixtures })
 }
 
 // ---------------------------------------------------------------------------
@@ -1228,7 +1200,7 @@ pub fn characterise(options: &Options) -> Result<Vec<PathBuf>> {
     }
     let nets = NetsFile::read(&options.root.join(&options.nets))?;
     for rising in [true, false] {
-        let fixture_list: Vec<Fixture> = derive_fixtures(rising).iter().map(|(_, fixture)| *fixture).collect();
+        let fixture_list: Vec<Fixture> = DERIVE_FIXTURES.iter().map(|(_, fixture)| *fixture).collect();
         fixtures::check(&fixture_list, &nets).with_context(|| {
             format!("the waveform fixtures of the {} edge against {}", if rising { "rising" } else { "falling" }, options.nets.display())
         })?;
@@ -1519,24 +1491,6 @@ fn column_notes(columns: &Columns, lowest_temperature: f64) -> Vec<String> {
     notes
 }
 
-/// The fixtures of a list as [Notes] names them.
-fn fixture_names(fixtures: &[(&str, Fixture)]) -> String {
-    fixtures
-        .iter()
-        .map(|(_, f)| {
-            let level = match f.v_share {
-                0.0 => "ground".to_string(),
-                1.0 => "Vio".to_string(),
-                0.5 => "Vio/2".to_string(),
-                0.25 => "Vio/4".to_string(),
-                share => format!("{share} Vio"),
-            };
-            format!("{} ohm to {level}", f.r_fixture)
-        })
-        .collect::<Vec<_>>()
-        .join(", ")
-}
-
 /// The notes that name the fixtures of each edge and the pair that a
 /// simulator which reads two waveforms should take.
 fn fixture_notes() -> Vec<String> {
@@ -1575,10 +1529,18 @@ pub fn staged_notes(modes_file: &ModesFile, mode: &str, unscheduled: Option<&str
                 stage.model
             ),
             gates::Tables::Derived => format!(
-                "The tables of {} are derived: its Ku and Kd are solved by least squares, each held at zero or above and weighted by the pad voltage that a current error moves, from runs of the whole driver into {} on the rising edge and {} on the falling edge, less the current of the stage-alone stages at their own coefficients, and its waveforms are its response alone at those coefficients, so that a simulator that solves them recovers the coefficients.",
+                "The tables of {} are derived: its Ku and Kd are solved by least squares, each held at zero or above and weighted by the pad voltage that a current error moves, from runs of the whole driver into {}, less the current of the stage-alone stages at their own coefficients, and its waveforms are its response alone at those coefficients, so that a simulator that solves them recovers the coefficients.",
                 stage.model,
-                fixture_names(&DERIVE_RISING),
-                fixture_names(&DERIVE_FALLING)
+                DERIVE_FIXTURES
+                    .iter()
+                    .map(|(_, f)| format!("{} ohm to {}", f.r_fixture, match f.v_share {
+                        0.0 => "ground".to_string(),
+                        1.0 => "Vio".to_string(),
+                        0.5 => "Vio/2".to_string(),
+                        share => format!("{share} Vio"),
+                    }))
+                    .collect::<Vec<_>>()
+                    .join(", ")
             ),
         });
     }
@@ -1713,8 +1675,8 @@ mod tests {
         let nets = NetsFile::read(&root.join("config/nets.toml")).unwrap();
         for mode in ["gpio_strong", "gpio_weak", "gpio_pullup_slow"] {
             let mode = modes::find(mode).unwrap();
-            for (derived, rising) in [(false, true), (false, false), (true, true), (true, false)] {
-                let named = whole_fixtures(&mode, derived, rising);
+            for derived in [false, true] {
+                let named = whole_fixtures(&mode, derived);
                 let list: Vec<Fixture> = named.iter().map(|(_, fixture)| *fixture).collect();
                 fixtures::check(&list, &nets).unwrap();
                 assert_eq!((named[0].0, named[1].0), ("gnd", "vio"), "the customary pair comes first");
@@ -1808,8 +1770,7 @@ mod tests {
             falling: runs,
             ramp_rising: (1.0, 1e-9),
             ramp_falling: (1.0, 1e-9),
-            rising_fixtures: &PAIR_FIXTURES,
-            falling_fixtures: &PAIR_FIXTURES,
+            fixtures: &PAIR_FIXTURES,
         };
         // departures after t0 = 1 ns: 3 ns and 2 ns in typ, 1.5 ns in max
         let typ = edges(vec![run(4e-9, 1e-9), run(3e-9, 1e-9)]);
@@ -1831,9 +1792,7 @@ mod tests {
             assert!(notes.contains(&format!("{} (", stage.model)), "{notes}");
         }
         assert!(notes.contains("does not read [Driver Schedule] plays gpio_strong"), "{notes}");
-        let rising = fixture_names(&DERIVE_RISING);
-        assert!(notes.contains(&format!("into {rising} on the rising edge and 50 ohm to ground, 50 ohm to Vio, 100 ohm to Vio/2 on the falling edge, less the current")), "{notes}");
-        assert!(rising.starts_with("50 ohm to ground, 50 ohm to Vio, "), "{rising}");
+        assert!(notes.contains("into 50 ohm to ground, 50 ohm to Vio, 100 ohm to Vio/2, less the current"), "{notes}");
         assert!(notes.contains("prints its crossing error as unscheduled_crossing_ratio"), "{notes}");
         assert!(notes.ends_with("unscheduled_crossing_ratio 1.5 in make models"), "{notes}");
         assert!(staged_notes(&modes_file, "gpio_input", None).unwrap().is_empty());

@@ -13,13 +13,8 @@ use crate::ibis::interp::pwl;
 
 pub const SETTLE_SHARE: f64 = 0.001;
 pub const SLOPE_WINDOW: f64 = 0.05;
-/// Decimation bound of a waveform: a share of its value, with a floor of a
-/// share of its swing. It is tighter than the 0.5% of the I-V tables,
-/// because the pad creeps by about 10 mV a nanosecond after the fast part
-/// of a rising edge, where a receiver's Vinh can lie, and 0.5% of a 2 V
-/// level moves such a crossing by a nanosecond.
-pub const WAVEFORM_RELATIVE: f64 = 0.001;
-pub const WAVEFORM_FLOOR_SHARE: f64 = 0.001;
+pub const WAVEFORM_RELATIVE: f64 = 0.005;
+pub const WAVEFORM_FLOOR_SHARE: f64 = 0.005;
 pub const MAX_WAVEFORM_ROWS: usize = 1000;
 
 /// Least edge swing, V
@@ -695,17 +690,16 @@ mod tests {
 
     #[test]
     fn floor_is_a_share_of_swing() {
-        // 0.5 to 2.5 V, relative bound off, floor a share of the 2 V swing
-        let floor = WAVEFORM_FLOOR_SHARE * 2.0;
+        // 0.5 to 2.5 V, relative bound off, floor 10 mV
         let time = grid(10.0, 1.0);
         let bump = |height: f64| -> Vec<f64> {
             let mut pad = edge(&time, 1.0, 1.0, 0.5, 2.5);
             pad[6] += height;
             pad
         };
-        let below = vt_rows(&time, &bump(0.99 * floor), 0.0, WAVEFORM_FLOOR_SHARE, 0.0, 10).unwrap();
+        let below = vt_rows(&time, &bump(0.0099), 0.0, WAVEFORM_FLOOR_SHARE, 0.0, 10).unwrap();
         assert_eq!(below.len(), 4, "rows {below:?}");
-        let above = vt_rows(&time, &bump(1.01 * floor), 0.0, WAVEFORM_FLOOR_SHARE, 0.0, 10).unwrap();
+        let above = vt_rows(&time, &bump(0.0101), 0.0, WAVEFORM_FLOOR_SHARE, 0.0, 10).unwrap();
         assert!(above.iter().any(|row| row.0 == 6.0), "rows {above:?}");
     }
 
