@@ -3,7 +3,7 @@ Design review findings
 
 The table below holds the findings of the design review of the architecture
 (R1 to R12), the cases of the second review of the plan that held for it
-(S1 to S5), the findings of its second round that this release covers (R13 to R17), the findings of its third round on staged drivers (R18 to R22), and the findings of the project's own runs (F1 to F16). Each row gives the failing case, its severity, the fix or the
+(S1 to S5), the findings of its second round that this release covers (R13 to R17), the findings of its third round on staged drivers (R18 to R22), and the findings of the project's own runs (F1 to F17). Each row gives the failing case, its severity, the fix or the
 reason for none, and the test or run that covers it. A part that is not built
 yet is named as such and stands on ``signoff/pending``.
 
@@ -515,3 +515,9 @@ yet is named as such and stands on ``signoff/pending``.
        fails, no cache entry and no process is left, the study tool counts
        the same points); ``make draws`` on the case at all four corners
        (``reports/transient_count.md``).
+   * - F17
+     - Least squares gave the derived unit stage a negative rising Kd, a
+       pull-down sourcing current.
+     - high
+     - Coefficients held at zero or above, weighted by pad voltage.
+     - term_150_1p, line_33_0p9ns; a miss at ss stays listed.

@@ -1,6 +1,6 @@
 # oblique-trace
 
-oblique-trace characterises the sky130 GPIO pad `sky130_fd_io__top_gpiov2` from a C-only extraction of the kit's layout in ngspice and writes IBIS 5.1 driver models for signing off board links. `sky130_gpio.ibs` holds the corners tt, ss and ff in its typ, min and max columns, and `sky130_gpio_m55.ibs` the same models with ff_m55 at -55 C in its max column. Both files hold gpio_strong, a staged driver under [Driver Schedule] with two stage models, and gpio_input. gpio_strong_slow is characterised as a staged driver in the same way and withheld from both files for its misses of crossing_ratio, far_slew_rise_ratio and kit_median_error_pct (method section 5.5). The resistive and mixed models gpio_weak, gpio_pullup and gpio_pulldown are characterised at every corner and left out of both files, because their clamp tables need more than 100 rows over three columns; [Notes] and the pending list name them with the rows they need, and one-column files at tt and ss (`config/single_corner.toml`) measure them. `sky130_gpio_m55.ibs` is an extrapolation below the kit's lowest corner temperature of -40 C. It drives ngspice in-process through the libngspice shared API, reads every written file back with its own parser and rule check, and plays the file back against the transistor pad.
+oblique-trace characterises the sky130 GPIO pad `sky130_fd_io__top_gpiov2` from a C-only extraction of the kit's layout in ngspice and writes IBIS 5.1 driver models for signing off board links. `sky130_gpio.ibs` holds the corners tt, ss and ff in its typ, min and max columns, and `sky130_gpio_m55.ibs` the same models with ff_m55 at -55 C in its max column. Both files hold gpio_strong, a staged driver under [Driver Schedule] with two stage models, and gpio_input. gpio_strong misses the crossing bound at ss on one of the seven playback nets (term_150_1p rising at Vinh, method section 5.3), which the pending list names. gpio_strong_slow is characterised as a staged driver in the same way and withheld from both files for its misses of crossing_ratio, far_slew_rise_ratio and kit_median_error_pct (method section 5.5). The resistive and mixed models gpio_weak, gpio_pullup and gpio_pulldown are characterised at every corner and left out of both files, because their clamp tables need more than 100 rows over three columns; [Notes] and the pending list name them with the rows they need, and one-column files at tt and ss (`config/single_corner.toml`) measure them. `sky130_gpio_m55.ibs` is an extrapolation below the kit's lowest corner temperature of -40 C. It drives ngspice in-process through the libngspice shared API, reads every written file back with its own parser and rule check, and plays the file back against the transistor pad.
 
 ## 1 Design
 
@@ -44,6 +44,8 @@ The specification's part of the sign-off (kind, kit, the four corners and the bo
 ## 3 Open items
 
 `signoff/pending` lists every figure not met yet and every mode, corner, fault and part not built yet, each with its reason. CI prints it, and no release is made while it holds a row.
+
+`make models` ends in SIGNOFF FAIL on one item, the crossing of gpio_strong at ss on term_150_1p (`brief:strong_term_150_ss`), so its last step fails while that row stands. The committed files are the ones its characterisation step wrote.
 
 The match of layout and schematic in `signoff extract` fails, so the netlist of the models is the project's own extraction, which `signoff` hands the playback bench as it is (`brief:signoff_extract`).
 

@@ -148,18 +148,17 @@ C_comp is written with min holding the least and max the greatest value over the
 
 ## 5 Waveforms and [Ramp]
 
-Each output model gets a [Rising Waveform] and a [Falling Waveform] into each fixture of the table below, at the die pad, with C_fixture = 0, in its order. V_fixture_min and V_fixture_max follow the supplies of the min and max corners. The stages of a staged driver have their own fixtures (section 5.3), and the derivation of a derived stage runs the whole driver into a third fixture on each edge that is not written.
+Each output model gets a [Rising Waveform] and a [Falling Waveform] into each fixture of the table below, at the die pad, with C_fixture = 0, in its order. V_fixture_min and V_fixture_max follow the supplies of the min and max corners. The stages of a staged driver have their own fixtures (section 5.3), and the derivation of a derived stage runs the whole driver into a third fixture that is not written.
 
 | Fixture | R_fixture | V_fixture | Written | Purpose |
 |---|---|---|---|---|
 | gnd | 50 ohm | 0 V | yes | the customary pair |
 | vio | 50 ohm | Vio | yes | |
-| q100 | 100 ohm | Vio/4 | no | the third rising run of the derivation of section 5.3, which settles the pad near two thirds of Vio, between the pair, where the receivers' upper thresholds lie |
-| mid100 | 100 ohm | Vio/2 | no | the third falling run of the derivation of section 5.3, which samples the pull-down at mid-rail pad voltages |
+| mid100 | 100 ohm | Vio/2 | no | the third run of the derivation of section 5.3, which samples the driver at mid-rail pad voltages |
 
 The previous release wrote 100 ohm to Vio/2 and 25 ohm to Vio as third and fourth falling waveforms of gpio_strong (section 5.1). They are not written now, because the stages of section 5.3 carry the change of the pull-down's shape that those fixtures sampled.
 
-Every fixture after the first two, written or not, must differ from every net of `config/nets.toml` by at least a factor of two in R_fixture or by at least Vio/4 in V_fixture, so that no playback net becomes a seen load, and the characteriser fails otherwise (`src/characterise/fixtures.rs`). For this rule a termination is its resistance at its own level, a line is its series resistance plus Z0 at 0 V and at Vio (the start levels of its two edges), an RC net is its resistance at both levels, and a capacitor never conflicts. mid100 lies a factor of two from mid_term (50 ohm to Vio/2) and Vio/2 from every line and RC net. q100 lies a factor of two from mid_term and Vio/4 from every line, RC net and term_150_1p, and it meets the same rule against every net of the review draws under `tests/cases/draws/` but vtt70_third (70 ohm to 0.33 Vio), which lies a factor of 1.43 in resistance and 0.08 Vio from it. The [Notes] of each file name the fixtures. The waveforms include C_comp and exclude the package. They are simulated in one job for each corner, whose deck is the bias deck with OUT as a pulse source and the fixture (`decks/fixture.sp`) in place of the pad source. Each point sets the mode, the fixture and OUT's edge by `alter`. OUT switches at 1 ns with an edge of 100 ps, and every waveform is timed from OUT's 50% crossing.
+Every fixture after the first two, written or not, must differ from every net of `config/nets.toml` by at least a factor of two in R_fixture or by at least Vio/4 in V_fixture, so that no playback net becomes a seen load, and the characteriser fails otherwise (`src/characterise/fixtures.rs`). For this rule a termination is its resistance at its own level, a line is its series resistance plus Z0 at 0 V and at Vio (the start levels of its two edges), an RC net is its resistance at both levels, and a capacitor never conflicts. mid100 lies a factor of two from mid_term (50 ohm to Vio/2) and Vio/2 from every line and RC net. The [Notes] of each file name the fixtures. The waveforms include C_comp and exclude the package. They are simulated in one job for each corner, whose deck is the bias deck with OUT as a pulse source and the fixture (`decks/fixture.sp`) in place of the pad source. Each point sets the mode, the fixture and OUT's edge by `alter`. OUT switches at 1 ns with an edge of 100 ps, and every waveform is timed from OUT's 50% crossing.
 
 The window of a run is an allowance of 300 ns for the pad's own edge (600 ns for a mode with SLOW = 1), plus ten Elmore delays of the load from a 25 ohm driver (10 kohm for a mode with a resistive side) and twenty one-way flight times of its ladder. The allowance is long because the kit pad reaches about 80% of its swing into 50 ohm within 5 ns and the rest slowly. With SLOW = 1 the falling edge of gpio_strong_slow into 50 ohm to Vio at tt still moved by 3.5 mV over the last 5% of a 300 ns window, against a bound of 2.6 mV (the first characterisation of `make models` of 2026-12-21), so its modes take 600 ns. The falling edge into 50 ohm to Vio relaxes with a time constant near 30 ns at tt and 40 ns at ss (fitted to the runs of `oblique-trace characterise --config config/ci.toml` of 2026-12-20). An allowance of 150 ns, set from tt, failed the settle check at ss: the pad still moved by 2.6 mV over the last 5% of the window, against a bound of 2.0 mV. The settle check fails a run whose pad moves by more than 0.1% of its swing over the last 5% of the window.
 
@@ -177,7 +176,7 @@ Each edge into each fixture is simulated twice, and the two runs are joined. The
 
 The tightened full run lies within 0.07 mV of the 20 ps run at the join at 20 ns. It is not used for the fast part, because its samples are spaced unevenly, and the hand check of Ku and Kd (section 8) then gave 0.035 against 0.0035 at the uniform step. Breakpoints every 20 or 50 ps gave 0.024 and 0.147 in the same check, because ngspice restarts each breakpoint with small first-order steps.
 
-The typ, min and max columns of a waveform share one time column, and so do the fixtures of an edge. The runs of all fixtures at the three corners are merged from time zero onto the union of their samples and decimated together under a local bound of 0.1% of the value, with a floor of 0.1% of the smallest swing, at most 1000 rows. The bound is tighter than the 0.5% of the I-V tables, because after the fast part of a rising edge the pad creeps by about 10 mV a nanosecond, where a receiver's Vinh can lie, and 0.5% of a level near 2 V moves such a crossing by about a nanosecond. A shared column keeps the intervals of all waveforms aligned, which the solver of section 7.2 needs.
+The typ, min and max columns of a waveform share one time column, and so do the fixtures of an edge. The runs of all fixtures at the three corners are merged from time zero onto the union of their samples and decimated together under the local bound of the I-V tables (0.5% of the value, with a floor of 0.5% of the smallest swing), at most 1000 rows. A shared column keeps the intervals of all waveforms aligned, which the solver of section 7.2 needs.
 
 [Ramp] is taken from the same runs before decimation, at each corner: the rising edge into R_load to ground and the falling edge into R_load to Vio, between 20% and 80% of the swing from the first to the last sample, with R_load = 50 ohm. The slow part of the edge makes the 20 to 80% time long, so a [Ramp]-only model misplaces the fast part of the edge.
 
@@ -431,18 +430,27 @@ The I-V tables of a stage are the mode's driver-low and driver-high sweeps on th
 
 The waveforms of gpio_strong_res are stage-alone: its own edges into its fixtures, with the unit legs held off. Its gates switch at a time that moves by at most a few picoseconds with the load (section 5.2), so its coefficients hold beside the other stage.
 
-The waveforms of gpio_strong_unit are derived, because its stage-alone tables put the falling edge late. Alone, the unit legs pull the pad down more slowly than the whole driver, and PD_H[3], whose switching follows the pad through its gate-drain capacitance, turns on later. With both stages stage-alone, the playback bench of the CI sample (`make ci-models` and `signoff run signoff/gpio.toml --only spec` of 2026-12-21, on the code of commit a91bb7c with `tables = "stage-alone"` for both stages) put mid_term falling late at every corner, with crossing_ratio 1.293 (tt), 2.002 (ss), 1.086 (ff) and 1.313 (ff_m55), worst at Vinl (at ss the model crossed 639 ps late, 7019.0 ps against 6380.3 ps from OUT). That is more than half the bound, which architecture section 3.9 sets as the limit of stage-alone tables. The derivation runs the whole driver into three fixtures on both edges (the ground and Vio pair and 100 ohm to Vio/2, `DERIVE_FIXTURES`), of which the top-level model writes the pair alone. On each edge and at each corner, the Ku and Kd of gpio_strong_res are solved from its own stage-alone waveforms and tables, and its current at those coefficients is taken off each run of the whole driver. The Ku and Kd of gpio_strong_unit are then solved from the three runs by least squares weighted by R_fixture, at the middle of every interval of their shared time column (`src/characterise/derive.rs`). Its waveforms are the response of the stage alone at those coefficients into its fixtures, with the pad's C_comp and clamp tables, from its DC level at OUT's crossing, by fourth-order Runge-Kutta at a 1 ps step. A simulator that solves the stage's coefficients from these waveforms and its own tables therefore recovers the solved ones. No row of the derivation fell below its conditioning figure at any corner of that run, and the coefficients run from 0 to 1 within 0.001.
+The waveforms of gpio_strong_unit are derived, because its stage-alone tables put the falling edge late. Alone, the unit legs pull the pad down more slowly than the whole driver, and PD_H[3], whose switching follows the pad through its gate-drain capacitance, turns on later. With both stages stage-alone, the playback bench of the CI sample (`make ci-models` and `signoff run signoff/gpio.toml --only spec` of 2026-12-21, on the code of commit a91bb7c with `tables = "stage-alone"` for both stages) put mid_term falling late at every corner, with crossing_ratio 1.293 (tt), 2.002 (ss), 1.086 (ff) and 1.313 (ff_m55), worst at Vinl (at ss the model crossed 639 ps late, 7019.0 ps against 6380.3 ps from OUT). That is more than half the bound, which architecture section 3.9 sets as the limit of stage-alone tables. The derivation runs the whole driver into three fixtures on both edges (the ground and Vio pair and 100 ohm to Vio/2, `DERIVE_FIXTURES`), of which the top-level model writes the pair alone. On each edge and at each corner, the Ku and Kd of gpio_strong_res are solved from its own stage-alone waveforms and tables, and its current at those coefficients is taken off each run of the whole driver. The Ku and Kd of gpio_strong_unit are then solved from the three runs by least squares at the middle of every interval of their shared time column (`src/characterise/derive.rs`), in two passes. The first pass weights each run by R_fixture squared. The second weights it by the square of 1/(1/R_fixture + dI/dV), where dI/dV is the slope of the model's current into the pad at the run's pad voltage with the coefficients of the first pass, so that each run counts by the pad voltage that its current error moves. Each coefficient is held at zero or above. A row whose free solution asks for a negative coefficient takes the least residual among the rows with that coefficient at zero, because no leg drives against its own table. Free, the fit buys the runs' agreement during the slow rise after the edge with a pull-down that sources current, because the partly-on unit pull-up does not have the shape of its table at the three runs' pad voltages. Its waveforms are the response of the stage alone at those coefficients into its fixtures, with the pad's C_comp and clamp tables, from its DC level at OUT's crossing, by fourth-order Runge-Kutta at a 1 ps step. A simulator that solves the stage's coefficients from these waveforms and its own tables therefore recovers the solved ones. In the characterisation of `make models` of 2026-12-22 no row of the derivation fell below its conditioning figure at any corner, and the held coefficients of gpio_strong_unit ran from 0 to at most 1.0208 (Kd rising at ss) and 1.0384 (Ku falling at ss).
 
-Each stage's on-delay on an edge is the earliest time after OUT's 50% crossing, over the file's three columns and the stage's fixtures, at which a waveform lies more than 0.1% of its swing from its level at OUT's crossing. Its tables start there, and the schedule gives the delay as Rise_on_dly and Fall_on_dly, with Rise_off_dly and Fall_off_dly NA. The schedule holds one delay for all three columns (section 5.4), so the slower columns keep the rest of their dead time in their tables. The table below gives the delays of that run.
+Each stage's on-delay on an edge is the earliest time after OUT's 50% crossing, over the file's three columns and the stage's fixtures, at which a waveform lies more than 0.1% of its swing from its level at OUT's crossing. Its tables start there, and the schedule gives the delay as Rise_on_dly and Fall_on_dly, with Rise_off_dly and Fall_off_dly NA. The schedule holds one delay for all three columns (section 5.4), so the slower columns keep the rest of their dead time in their tables. The table below gives the delays of the characterisation of `make models` of 2026-12-22.
 
 | File | Stage | Rise_on_dly | Fall_on_dly |
 |---|---|---|---|
 | `sky130_gpio.ibs` | gpio_strong_res | 689.1 ps | 691.3 ps |
-| `sky130_gpio.ibs` | gpio_strong_unit | 345.8 ps | 339.0 ps |
+| `sky130_gpio.ibs` | gpio_strong_unit | 312.7 ps | 334.7 ps |
 | `sky130_gpio_m55.ibs` | gpio_strong_res | 671.4 ps | 677.5 ps |
-| `sky130_gpio_m55.ibs` | gpio_strong_unit | 239.2 ps | 326.2 ps |
+| `sky130_gpio_m55.ibs` | gpio_strong_unit | 351.8 ps | 322.0 ps |
 
-Each stage model carries the pad's C_comp, the clamp tables and a [Ramp] from its own waveforms. The top-level model keeps the whole driver's [Pullup] and [Pulldown], the ground and Vio pair and [Ramp], so that a simulator that does not read [Driver Schedule] still has a complete model. The extra falling fixtures of the previous release (100 ohm to Vio/2 and 25 ohm to Vio, section 5.1) are no longer written, because the stages now carry the change of the pull-down's shape that they sampled. [Notes] name the stages, their legs, how their tables were made and what a simulator without [Driver Schedule] plays. In the bench of `make models` on all five playback nets (`reports/staged_driver.md`, section 4), the staged model gave far_slew_rise_ratio 0.349 (tt), 0.410 (ss), 0.996 (ff) and 0.853 (ff_m55), within its bound of 1 with little margin at ff, and far_slew_fall_ratio 2.024, 1.353, 1.924 and 2.089, printed without a bound for the reason of section 7.3. Its crossing_ratio was 0.617, 0.485, 0.964 and 0.930, and the top-level model alone gave unscheduled_crossing_ratio 1.644, 1.231, 2.881 and 2.973, worst on mid_term.
+Each stage model carries the pad's C_comp, the clamp tables and a [Ramp] from its own waveforms. The top-level model keeps the whole driver's [Pullup] and [Pulldown], the ground and Vio pair and [Ramp], so that a simulator that does not read [Driver Schedule] still has a complete model. The extra falling fixtures of the previous release (100 ohm to Vio/2 and 25 ohm to Vio, section 5.1) are no longer written, because the stages now carry the change of the pull-down's shape that they sampled. [Notes] name the stages, their legs, how their tables were made and what a simulator without [Driver Schedule] plays. The table below gives the worst figures of the staged model over both files and all seven playback nets in the bench of `make models` of 2026-12-22 (`signoff run --only spec`), with the bound of each.
+
+| Figure | Bound | tt | ss | ff | ff_m55 |
+|---|---|---|---|---|---|
+| crossing_ratio | 1 | 0.860 (line_33_0p9ns falling) | 1.974 (term_150_1p rising at Vinh) | 0.915 (mid_term falling) | 0.943 (mid_term falling) |
+| far_slew_rise_ratio | 1 | 0.807 (term_150_1p) | 0.703 (term_150_1p) | 0.612 (term_150_1p) | 0.590 (line_33_0p9ns) |
+| far_slew_fall_ratio | printed | 2.086 (series_10cm) | 1.667 (line_33_0p9ns) | 1.719 (line_33_0p9ns) | 1.863 (series_10cm) |
+| unscheduled_crossing_ratio | printed | 1.644 (mid_term falling) | 1.231 (mid_term falling) | 2.881 (mid_term falling) | 2.973 (mid_term falling) |
+
+The crossing of term_150_1p rising at ss misses its bound in both files, 1.974 in `sky130_gpio.ibs` (model 11575.1 ps against the transistor's 10535.1 ps at Vinh 1.958 V) and 1.390 in `sky130_gpio_m55.ibs` (10964.8 ps against 10252.4 ps at Vinh 1.952 V). Vinh lies at 93% of that net's settled level of 2.096 V at ss, where the transistor's far end rises by about 21 mV a nanosecond, so the bound of 527 ps is about 11 mV of level, and the model's far end lies that much low during the slow rise. The miss stands on `signoff/pending` (`brief:strong_term_150_ss`), and `make models` ends in SIGNOFF FAIL on it.
 
 ### 5.4 Reading of [Driver Schedule]
 
