@@ -151,9 +151,10 @@ pub enum Range {
 
 /// The coefficients of `unknown` from runs of the whole driver on one time
 /// column, with the current of every `known` stage at its own coefficients
-/// taken off each fixture's current: weighted least squares over the runs
-/// by R_fixture, at the middle of each interval and at both ends, within
-/// `range`.
+/// taken off each fixture's current: least squares over the runs at the
+/// middle of each interval and at both ends, within `range`, weighted first
+/// by R_fixture squared and then by the square of 1 / (1 / R_fixture + dI/dV)
+/// of the model at the first pass's coefficients.
 pub fn solve(time: &[f64], runs: &[Run], pad: &Pad, unknown: &Stage, known: &[(&Stage, &Switching)], range: Range) -> Result<Switching> {
     if time.len() < 2 || time.windows(2).any(|p| !(p[1] > p[0])) {
         bail!("the time column has {} rows or does not increase", time.len());

@@ -255,6 +255,18 @@ fn ladder(lines: &mut Vec<String>, prefix: &str, from: &str, sections: &[Section
     previous
 }
 
+/// A series resistor, where there is one, a ladder and the receiver.
+fn series_ladder(lines: &mut Vec<String>, name: &str, series_r: f64, sections: &[Section], receiver_c: f64) {
+    let start = node(name, "0");
+    let mut from = start.clone();
+    if series_r > 0.0 {
+        from = node(name, "s");
+        lines.push(format!("RS_{name} {start} {from} {series_r:e}"));
+    }
+    let end = ladder(lines, name, &from, sections);
+    lines.push(format!("CR_{name} {end} 0 {receiver_c:e}"));
+}
+
 /// The selector resistor of a net, as alters name it.
 pub fn selector(net: &str) -> String {
     format!("rsel_{net}")
@@ -305,22 +317,10 @@ pub fn load_text(file: &NetsFile, package: (f64, f64, f64), vio: f64) -> Result<
                 }
             }
             Kind::Line { series_r, length_m, z0, receiver_c } => {
-                let mut from = start.clone();
-                if *series_r > 0.0 {
-                    from = node(name, "s");
-                    lines.push(format!("RS_{name} {start} {from} {series_r:e}"));
-                }
-                let end = ladder(&mut lines, name, &from, &line_sections(&file.trace, *length_m, *z0));
-                lines.push(format!("CR_{name} {end} 0 {receiver_c:e}"));
+                series_ladder(&mut lines, name, *series_r, &line_sections(&file.trace, *length_m, *z0), *receiver_c)
             }
             Kind::LosslessLine { series_r, z0, delay, receiver_c } => {
-                let mut from = start.clone();
-                if *series_r > 0.0 {
-                    from = node(name, "s");
-                    lines.push(format!("RS_{name} {start} {from} {series_r:e}"));
-                }
-                let end = ladder(&mut lines, name, &from, &lossless_sections(&file.trace, *delay, *z0));
-                lines.push(format!("CR_{name} {end} 0 {receiver_c:e}"));
+                series_ladder(&mut lines, name, *series_r, &lossless_sections(&file.trace, *delay, *z0), *receiver_c)
             }
             Kind::Rc { r, c, sections, receiver_c } => {
                 let end = ladder(&mut lines, name, &start, &rc_sections(*r, *c, *sections));
