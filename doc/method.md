@@ -491,7 +491,7 @@ A resistive side drives the pad through the weak legs PU_H_N[0] and PD_H[0] of `
 
 The floor of the decimation bound of a model is that of its own driver (section 3), 1% of a peak near 0.7 mA for a weak leg. Under that floor the [GND Clamp] of gpio_weak, gpio_pullup and gpio_pulldown needs 127 rows over the columns tt, ss and ff and 129 over tt, ss and ff_m55, more than the 100 that IBIS allows, so all three are left out of both committed files, as architecture section 3.4 requires, and their [Notes] name the rows they need. Each fits in a file of one column, and `config/single_corner.toml` writes them with gpio_strong and gpio_strong_slow into one such file at tt and one at ss, which the playback bench measures and ranks (`reports/drive_modes.md`).
 
-gpio_strong_slow switches the legs of gpio_strong through a slower pre-driver. It takes the stages of gpio_strong, gpio_strong_slow_res (stage-alone) and gpio_strong_slow_unit (derived), with the same legs and forms of tables (section 5.3). The study of section 5.2 was not repeated for SLOW = 1, so the grouping and the choice of a derived unit stage rest on the study of gpio_strong. Its stage sums held within 0.197 of the local bound and its derived coefficients ran from 0 to 1 within 0.006 at every corner, but in the playback of `make models` it missed crossing_ratio at every corner (worst 3.467 at ff_m55), far_slew_rise_ratio at tt, ff and ff_m55, and kit_median_error_pct at tt (11.605, where the transistor pad itself lies 11.415 from the kit). It is left out of both files by `[[withheld]]` entries of `config/default.toml`, and its figures are given in `reports/drive_modes.md`. Its crossings on mid_term were not measured in that run, whose fast window of 21 ns ended before the far end reached 80% of its swing. The fast window of a mode with SLOW = 1 is 300 ns since (section 7.3), and no run with it was made. The strong sides of gpio_pullup and gpio_pulldown are written as one table pair each, not as a staged driver. Their stages would be one-sided, with the weak leg of the other side, and they were not built in this release. The one pair does not hold their strong edges on the playback nets: played back from one-column files, gpio_pullup missed crossing_ratio by 4.469 at tt and 10.553 at ss on its falling edge, and gpio_pulldown by 5.775 and 5.051 on its rising edge (`reports/drive_modes.md`, section 5).
+gpio_strong_slow switches the legs of gpio_strong through a slower pre-driver. It takes the stages of gpio_strong, gpio_strong_slow_res (stage-alone) and gpio_strong_slow_unit (derived), with the same legs and forms of tables (section 5.3). The study of section 5.2 was not repeated for SLOW = 1, so the grouping and the choice of a derived unit stage rest on the study of gpio_strong. Its stage sums held within 0.197 of the local bound at every corner, and the held coefficients of gpio_strong_slow_unit in the characterisation of `make models` of 2026-12-22 ran from 0 to at most 1.0384 (Ku falling at ss), with its falling Kd ending at 0.995 at ss. In the playback of `make models` of 2026-12-21, on the derivation of that release, it missed crossing_ratio at every corner (worst 3.467 at ff_m55), far_slew_rise_ratio at tt, ff and ff_m55, and kit_median_error_pct at tt (11.605, where the transistor pad itself lies 11.415 from the kit). It is left out of both files by `[[withheld]]` entries of `config/default.toml`, and its figures are given in `reports/drive_modes.md`. Its crossings on mid_term were not measured in that run, whose fast window of 21 ns ended before the far end reached 80% of its swing. The fast window of a mode with SLOW = 1 is 300 ns since (section 7.3), and no run with it was made. The strong sides of gpio_pullup and gpio_pulldown are written as one table pair each, not as a staged driver. Their stages would be one-sided, with the weak leg of the other side, and they were not built in this release. The one pair does not hold their strong edges on the playback nets: played back from one-column files, gpio_pullup missed crossing_ratio by 4.469 at tt and 10.553 at ss on its falling edge, and gpio_pulldown by 5.775 and 5.051 on its rising edge (`reports/drive_modes.md`, section 5).
 
 The SLOW = 1 models of the resistive and mixed modes (gpio_weak_slow, gpio_pullup_slow and gpio_pulldown_slow) are not characterised in this release and stand on `signoff/pending`.
 
