@@ -3,7 +3,7 @@ Design review findings
 
 The table below holds the findings of the design review of the architecture
 (R1 to R12), the cases of the second review of the plan that held for it
-(S1 to S5), the findings of its second round that this release covers (R13 to R17), the findings of its third round on staged drivers (R18 to R22), and the findings of the project's own runs (F1 to F17). Each row gives the failing case, its severity, the fix or the
+(S1 to S5), the findings of its second round that this release covers (R13 to R17), the findings of its third round on staged drivers (R18 to R22), and the findings of the project's own runs (F1 to F18). Each row gives the failing case, its severity, the fix or the
 reason for none, and the test or run that covers it. A part that is not built
 yet is named as such and stands on ``signoff/pending``.
 
@@ -295,20 +295,17 @@ yet is named as such and stands on ``signoff/pending``.
    * - S4
      - A single midpoint crossing passes a wrong edge rate and overshoot.
      - medium
-     - far_slew_ratio (far-end 20 to 80% time in the form of crossing_ratio)
-       and overshoot_error_pct (in % of Vio) against the transistor run,
+     - far_slew_rise_ratio and far_slew_fall_ratio (far-end 20 to 80% time
+       in the form of crossing_ratio) and overshoot_error_pct (in % of Vio) against the transistor run,
        and crossings at Vinl and Vinh beside the midway threshold. The
        crossing allowance stays 5% of the time from OUT's crossing.
      - Both figures are printed by the ``playback`` bench at every corner
-       (``crossing`` and ``timing`` unit tests). The bound of 1 on
-       far_slew_ratio is not applied: the models miss it on the falling
-       edge into the line nets (2.13 to 2.61 at the four corners,
-       ``reports/extraction.md``, section 9), and it stands on the pending
-       list (``brief:edge_shape``). The
-       die-pad study of method section 5.1 found the late pull-down gate
-       switching later into lighter loads, which time-only Ku and Kd
-       cannot follow, and no fixture set of eight that held the falling
-       edge into 83 ohm to Vio within 5%.
+       (``crossing`` and ``timing`` unit tests). far_slew_rise_ratio is
+       held to 1 by the locked specification. far_slew_fall_ratio is
+       printed without a bound: the die-pad study of method section 5.1
+       found the late pull-down gate switching later into lighter loads,
+       which time-only Ku and Kd cannot follow, and no fixture set of eight
+       that held the falling edge into 83 ohm to Vio within 5%.
    * - S5
      - Vinl and Vinh are written with no check.
      - medium
@@ -521,3 +518,9 @@ yet is named as such and stands on ``signoff/pending``.
      - high
      - Coefficients held at zero or above, weighted by pad voltage.
      - term_150_1p, line_33_0p9ns; a miss at ss stays listed.
+   * - F18
+     - Method called Vinl and Vinh guaranteed; they hold at the file's
+       three corners only. One far-end slew row kept a stale bound.
+     - low
+     - Reworded; one row a figure.
+     - Method sections 6 and 7.1 read.

@@ -1030,9 +1030,9 @@ fn build_model(mode: &Mode, columns: &Columns, extracted: [Option<&Extracted>; 3
         bail!("mode {}: C_comp needs the typ column alone or all three", mode.name);
     };
 
-    // guaranteed input levels over the corners
+    // input levels over the corners: lowest falling and highest rising trip
     let trips: Vec<thresholds::Trips> = extracted.iter().flatten().map(|e| e.trips).collect();
-    let (vinl, vinh) = thresholds::guaranteed_levels(&trips)?;
+    let (vinl, vinh) = thresholds::corner_levels(&trips)?;
 
     // waveforms and [Ramp], every column
     let (ramp, rising_waveforms, falling_waveforms) = if input {

@@ -1,5 +1,5 @@
 // ---------------------------------------------------------------------------
-// thresholds.rs : input trip points and guaranteed Vinl, Vinh
+// thresholds.rs : input trip points and Vinl, Vinh over corners
 // ---------------------------------------------------------------------------
 
 use anyhow::{Result, bail};
@@ -106,11 +106,11 @@ fn ends(out: &[f64], name: &str) -> Result<(f64, f64)> {
 }
 
 // ---------------------------------------------------------------------------
-// Guaranteed levels
+// Levels over corners
 // ---------------------------------------------------------------------------
 
 /// (Vinl, Vinh) over corners
-pub fn guaranteed_levels(trips: &[Trips]) -> Result<(f64, f64)> {
+pub fn corner_levels(trips: &[Trips]) -> Result<(f64, f64)> {
     if trips.is_empty() {
         bail!("no corner trip points");
     }
@@ -203,15 +203,15 @@ mod tests {
     }
 
     #[test]
-    fn hysteresis_corners_give_guaranteed_levels() {
+    fn hysteresis_corners_give_corner_levels() {
         let corners = [corner(1.80, 1.50), corner(1.70, 1.40), corner(1.90, 1.55)];
         assert!((corners[0].rising - 1.80).abs() < 0.01);
         assert!((corners[0].falling - 1.50).abs() < 0.01);
-        let (vinl, vinh) = guaranteed_levels(&corners).unwrap();
+        let (vinl, vinh) = corner_levels(&corners).unwrap();
         assert!((vinh - 1.90).abs() < 0.01, "Vinh {vinh}");
         assert!((vinl - 1.40).abs() < 0.01, "Vinl {vinl}");
         let reversed: Vec<Trips> = corners.iter().rev().copied().collect();
-        assert_eq!(guaranteed_levels(&reversed).unwrap(), (vinl, vinh));
+        assert_eq!(corner_levels(&reversed).unwrap(), (vinl, vinh));
     }
 
     #[test]
@@ -226,7 +226,7 @@ mod tests {
                 falling: 1.5,
             },
         ];
-        assert_eq!(guaranteed_levels(&low_first).unwrap(), (1.4, 1.9));
+        assert_eq!(corner_levels(&low_first).unwrap(), (1.4, 1.9));
         let high_first = [
             Trips {
                 rising: 1.9,
@@ -237,14 +237,14 @@ mod tests {
                 falling: 1.4,
             },
         ];
-        assert_eq!(guaranteed_levels(&high_first).unwrap(), (1.4, 1.9));
+        assert_eq!(corner_levels(&high_first).unwrap(), (1.4, 1.9));
     }
 
     #[test]
     fn empty_or_garbled_corners_rejected() {
-        assert!(guaranteed_levels(&[]).is_err());
+        assert!(corner_levels(&[]).is_err());
         assert!(
-            guaranteed_levels(&[Trips {
+            corner_levels(&[Trips {
                 rising: f64::NAN,
                 falling: 1.4
             }])

@@ -214,7 +214,7 @@ The characterisation of the CI sample is unchanged: gpio_strong and gpio_input a
 
 This section gives the previous release. The release before it wrote four waveforms an edge for gpio_strong (method section 5), plays the ground and Vio pair back alone beside them, and times every crossing at three thresholds. The figures below come from `make models` of 2026-12-20 on the commit "Four waveform fixtures an edge for output models, ...", whose characterisation simulated the 32 new points of the two mid-rail fixtures and found the rest in the cache, and whose bench played back the committed files on all five nets at every corner. Its bench shared the machine for part of its time with up to eight ngspice runs of the die-pad study of method section 5.1, so its seconds are not quoted.
 
-The table below gives the worst of each figure over files, models, nets and edges at each corner. far_slew_ratio is printed against no bound yet (`brief:edge_shape`).
+The table below gives the worst of each figure over files, models, nets and edges at each corner. That bench printed far_slew_ratio against no bound.
 
 | Figure | Bound | tt | ss | ff | ff_m55 |
 |---|---|---|---|---|---|
@@ -354,7 +354,7 @@ The largest misfit of Ku and Kd over the fixtures was 72.9 mV at tt, 45.4 mV at 
 | rc_long | 0.115, 0.152, 0.072, 0.066 | 0.243, 0.408, 0.123, 0.114 (falling) |
 | cap_10p | 0.469, 0.426, 0.566, 0.569 | 0.797, 0.643, 0.884, 0.994 (falling) |
 
-Every rising edge lies within 0.73 in crossing_ratio and within 0.75 in far_slew_ratio at every corner; open_30cm rising at ff, which was 5.754 in the previous release, is now the pair's edge. The falling edge into the line nets remains 7 to 13% short at the far end (series_10cm at ff: 2002.8 ps against 2303.6 ps), as method section 5.1 explains, and far_slew_ratio stays without a bound (`brief:edge_shape`). mid_term falling crosses within 0.217 at tt over its three thresholds, while the ground and Vio pair alone gives 1.313 at the midway threshold.
+Every rising edge lies within 0.73 in crossing_ratio and within 0.75 in far_slew_ratio at every corner; open_30cm rising at ff, which was 5.754 in the previous release, is now the pair's edge. The falling edge into the line nets remains 7 to 13% short at the far end (series_10cm at ff: 2002.8 ps against 2303.6 ps), as method section 5.1 explains, and that bench printed far_slew_ratio without a bound. mid_term falling crosses within 0.217 at tt over its three thresholds, while the ground and Vio pair alone gives 1.313 at the midway threshold.
 
 open_30cm falling at tt misses at the midway threshold of 1.650 V: the model crosses at 7580.8 ps against 7013.5 ps in `sky130_gpio.ibs` (1.618) and at 7581.8 ps in `sky130_gpio_m55.ibs` (1.621), and at Vinl and Vinh within 0.030 and 0.415. The die-level study without the package had put this set at 0.39 there, so the package moves the step of the line across the threshold. gpio_strong is therefore withheld from both committed files by the `[[withheld]]` entries of `config/default.toml`, whose reasons give these figures and which the characteriser writes into [Notes] (`brief:net_open_30cm`). The figures above are those of the files of that first run, which were not committed.
 

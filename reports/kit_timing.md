@@ -41,7 +41,7 @@ The grid itself gives the reading: the first index_2 value at tt, 1.12721 pF, is
 
 ## 4 Findings
 
-Into the kit's smallest loads the model's 20 to 80% time is shorter than the transistor pad's, while their delays agree within 2.7% at every load. At 0.01 pF the model's transition is 19.1% (tt, rising), 22.9% (tt, falling), 21.3% (ss, rising) and 23.1% (ss, falling) shorter than the pad's. At 2.345 pF the difference is 9.3 to 12.5%, and from 14.46 pF on it is below 10% on both edges at both corners. The model's waveforms are taken into 50 ohm fixtures, where the driver's own edge rate is hidden by the load, so the light-load edge rests on Ku and Kd alone. The figure that bounds this is far_slew_ratio, whose bound stands on the pending list (`brief:edge_shape`). Section 8 gives the same comparison for the files with four waveforms an edge.
+Into the kit's smallest loads the model's 20 to 80% time is shorter than the transistor pad's, while their delays agree within 2.7% at every load. At 0.01 pF the model's transition is 19.1% (tt, rising), 22.9% (tt, falling), 21.3% (ss, rising) and 23.1% (ss, falling) shorter than the pad's. At 2.345 pF the difference is 9.3 to 12.5%, and from 14.46 pF on it is below 10% on both edges at both corners. The model's waveforms are taken into 50 ohm fixtures, where the driver's own edge rate is hidden by the load, so the light-load edge rests on Ku and Kd alone. No figure bounds the 20 to 80% time at the kit's loads. On the playback nets far_slew_rise_ratio is held to 1, and far_slew_fall_ratio is printed without a bound (method section 7.3). Section 8 gives the same comparison for the files with four waveforms an edge.
 
 The transistor pad's falling transition at the four smallest loads lies 16.8 to 18.9% above the kit at tt, and its rising transition lies 4.8 to 8.9% below the kit at every load at ss. These are differences of the extraction from the kit's own netlist, which the models share.
 
