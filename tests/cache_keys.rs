@@ -167,14 +167,14 @@ fn playback_keys_are_pinned() {
     assert_keys(&found, &[
         ("verify gpio_strong/off",                                 "8b44b71993c0e0b13d9265340576d63682b1cfa85af3b6f74f74370b36ef6b83"),
         ("verify gpio_strong/ramp",                                "705b3185fc50998a76b240ba912695d82e85be70ef6cdbe00593751cf0dee1e4"),
-        ("transistor gpio_strong/series_10cm_rise",                "841d5cb0a2e30d3f0e84ae8806528bf6110905d30bd086c96032101e61e506a4"),
-        ("transistor gpio_strong/series_10cm_rise_final",          "2dac465ac76fd84cad00f7b742f5c47ac3a56e05ac85fffa22cc0d7a3a4b47f1"),
-        ("behavioural rise_waveform gpio_strong/series_10cm_rise", "a9cec01e8b4cca699588feb399b6e7e635cffed31005a1710cecd039e7d41dc7"),
-        ("behavioural rise_ramp gpio_strong/series_10cm_rise",     "3c2f73ea0929d478a5f6af30f174a8ef890449d730d459e7062bfdd8b9bd79a9"),
-        ("behavioural fall_waveform gpio_strong/series_10cm_fall", "78a27519e7bcd1eda203cea1191060d873186249ee6cf17eef8bf42a0a529b22"),
-        ("behavioural fall_ramp gpio_strong/series_10cm_fall",     "00d415a5739e5cd4d198eddd1a6167efc4317ad989315adb8fb91a5eab597a19"),
-        ("transistor gpio_input/series_10cm_rise",                 "919d9d49986ba98b569eb16c4989a3488319276327ebea62cafd87b85639b13f"),
-        ("transistor gpio_input/series_10cm_rise_final",           "9cfea5c1c648b4e5d35b1f32e850ee0dee21a7a89346d23dd46a0006dbef0ebd"),
-        ("behavioural input gpio_in/series_10cm_rise",             "dc1cafebaa57c6f0da50a84b14e85944513ccf6739c9821aa3d7032cea4cd8d3"),
+        ("transistor gpio_strong/series_10cm_rise",                "9c58679cbf922f72a12112887a5298cf257c64e6085a532e21482560e98f80be"),
+        ("transistor gpio_strong/series_10cm_rise_final",          "8f67a9d8bb30ee401160a6eb42e2822b803054a88bf9727f48b3763e65f03462"),
+        ("behavioural rise_waveform gpio_strong/series_10cm_rise", "22a3c76bc6132e2403e3354d76da0f5e1eed45fdad01747a7edb699d3e045a8a"),
+        ("behavioural rise_ramp gpio_strong/series_10cm_rise",     "0d76ecc01115cc44fbe3966a2c250f99d9e84629c489aa7019c92089f6b8b87e"),
+        ("behavioural fall_waveform gpio_strong/series_10cm_fall", "2e20ee9e647ab69c0a11f6a02124be2d4d65688986ee0ee2490f8237053c19e0"),
+        ("behavioural fall_ramp gpio_strong/series_10cm_fall",     "27cdedb4aa3910070bfdb8f2c9c6db4c87c2504bbd21fe8e981411b6cc0b6f45"),
+        ("transistor gpio_input/series_10cm_rise",                 "a133be7ab4effb3f635503a7176d65ae1f1013723489b261a74315a1e8a2cc77"),
+        ("transistor gpio_input/series_10cm_rise_final",           "047fdc580bd115313ddb5d22a9228f9df5fd1038f3e269ff47225e9cd661a5b1"),
+        ("behavioural input gpio_in/series_10cm_rise",             "1f93e422530fe1ca1dcddf6e7d058278afe39152f4e75c1503a95853f184ee04"),
     ]);
 }

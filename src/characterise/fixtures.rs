@@ -42,10 +42,15 @@ fn check_fixture(number: usize, fixture: &Fixture) -> Result<()> {
 // ---------------------------------------------------------------------------
 
 /// Resistance and level share a net shows the die; a line or RC net sits at
-/// the edge's start level, 0 for a rising edge and Vio for a falling one
+/// the edge's start level, 0 for a rising edge and Vio for a falling one, and
+/// a terminated line also at its termination's level, both as the line and
+/// as the termination behind the series resistor
 fn equivalents(net: &Net) -> Result<Vec<(f64, f64)>> {
     let pairs = match &net.kind {
         Kind::Termination { r, v_share, series_r, .. } => vec![(series_r + r, *v_share)],
+        Kind::LosslessLine { series_r, z0, term_r: Some(r), term_v_share: Some(share), .. } => {
+            vec![(series_r + z0, 0.0), (series_r + z0, 1.0), (series_r + z0, *share), (series_r + r, *share)]
+        }
         Kind::Line { series_r, z0, .. } | Kind::LosslessLine { series_r, z0, .. } => vec![(series_r + z0, 0.0), (series_r + z0, 1.0)],
         Kind::Rc { r, .. } => vec![(*r, 0.0), (*r, 1.0)],
         Kind::Capacitor { .. } => Vec::new(),
@@ -165,7 +170,7 @@ mod tests {
         // 1 + 150 ohm to ground, 33 + 50 ohm at either start level
         let term = Net { name: "term".into(), kind: Kind::Termination { r: 150.0, v_share: 0.0, series_r: 1.0, receiver_c: 1e-12 } };
         assert_eq!(equivalents(&term).unwrap(), [(151.0, 0.0)]);
-        let line = Net { name: "line".into(), kind: Kind::LosslessLine { series_r: 33.0, z0: 50.0, delay: 0.9e-9, receiver_c: 4e-12 } };
+        let line = Net { name: "line".into(), kind: Kind::LosslessLine { series_r: 33.0, z0: 50.0, delay: 0.9e-9, receiver_c: 4e-12, term_r: None, term_v_share: None } };
         assert_eq!(equivalents(&line).unwrap(), [(83.0, 0.0), (83.0, 1.0)]);
 
         let file = nets(vec![("line", line.kind)]);
@@ -174,6 +179,25 @@ mod tests {
             assert!(message.contains("net line (83 ohm"), "{message}");
         }
         assert!(check(&with_extra(100.0, 0.5), &file).is_ok());
+    }
+
+    #[test]
+    fn terminated_line_pairs() {
+        // 50 ohm line into 50 ohm to Vio/2: the line at both start levels
+        // and at Vio/2, and the termination at Vio/2
+        let line = Net {
+            name: "vtt".into(),
+            kind: Kind::LosslessLine { series_r: 10.0, z0: 50.0, delay: 0.7e-9, receiver_c: 2e-12, term_r: Some(40.0), term_v_share: Some(0.5) },
+        };
+        assert_eq!(equivalents(&line).unwrap(), [(60.0, 0.0), (60.0, 1.0), (60.0, 0.5), (50.0, 0.5)]);
+        let file = nets(vec![("vtt", line.kind)]);
+
+        // 100 ohm is a factor 1.667 from the line at Vio/2, 2 from the
+        // termination; 121 ohm lies past both
+        let message = format!("{:#}", check(&with_extra(100.0, 0.5), &file).unwrap_err());
+        assert!(message.contains("net vtt (60 ohm at 0.5 Vio)"), "{message}");
+        assert!(check(&with_extra(121.0, 0.5), &file).is_ok());
+        assert!(check(&with_extra(119.0, 0.5), &file).is_err());
     }
 
     #[test]

@@ -42,7 +42,18 @@ pub enum Kind {
         receiver_c: f64,
     },
     Line { series_r: f64, length_m: f64, z0: f64, receiver_c: f64 },
-    LosslessLine { series_r: f64, z0: f64, delay: f64, receiver_c: f64 },
+    /// A line of no loss, open at its far end or terminated there by `term_r`
+    /// to `term_v_share` of Vio
+    LosslessLine {
+        series_r:     f64,
+        z0:           f64,
+        delay:        f64,
+        receiver_c:   f64,
+        #[serde(default)]
+        term_r:       Option<f64>,
+        #[serde(default)]
+        term_v_share: Option<f64>,
+    },
     Rc { r: f64, c: f64, sections: usize, receiver_c: f64 },
     Capacitor { c: f64 },
 }
@@ -131,11 +142,21 @@ impl NetsFile {
                     positive(*z0, &what("z0"))?;
                     positive(*receiver_c, &what("receiver_c"))?;
                 }
-                Kind::LosslessLine { series_r, z0, delay, receiver_c } => {
+                Kind::LosslessLine { series_r, z0, delay, receiver_c, term_r, term_v_share } => {
                     non_negative(*series_r, &what("series_r"))?;
                     positive(*z0, &what("z0"))?;
                     positive(*delay, &what("delay"))?;
                     positive(*receiver_c, &what("receiver_c"))?;
+                    match (term_r, term_v_share) {
+                        (None, None) => {}
+                        (Some(r), Some(share)) => {
+                            positive(*r, &what("term_r"))?;
+                            if !(0.0..=1.0).contains(share) {
+                                bail!("{} must lie between 0 and 1, got {share}", what("term_v_share"));
+                            }
+                        }
+                        _ => bail!("{} and {} go together", what("term_r"), what("term_v_share")),
+                    }
                 }
                 Kind::Rc { r, c, sections, receiver_c } => {
                     positive(*r, &what("r"))?;
@@ -319,8 +340,13 @@ pub fn load_text(file: &NetsFile, package: (f64, f64, f64), vio: f64) -> Result<
             Kind::Line { series_r, length_m, z0, receiver_c } => {
                 series_ladder(&mut lines, name, *series_r, &line_sections(&file.trace, *length_m, *z0), *receiver_c)
             }
-            Kind::LosslessLine { series_r, z0, delay, receiver_c } => {
-                series_ladder(&mut lines, name, *series_r, &lossless_sections(&file.trace, *delay, *z0), *receiver_c)
+            Kind::LosslessLine { series_r, z0, delay, receiver_c, term_r, term_v_share } => {
+                series_ladder(&mut lines, name, *series_r, &lossless_sections(&file.trace, *delay, *z0), *receiver_c);
+                if let (Some(r), Some(share)) = (term_r, term_v_share) {
+                    let far = far_end(net, &file.trace);
+                    lines.push(format!("RT_{name} {far} {} {r:e}", node(name, "t")));
+                    lines.push(format!("VT_{name} {} 0 DC {:e}", node(name, "t"), share * vio));
+                }
             }
             Kind::Rc { r, c, sections, receiver_c } => {
                 let end = ladder(&mut lines, name, &start, &rc_sections(*r, *c, *sections));
@@ -391,7 +417,8 @@ pub fn time_constants(net: &Net, trace: &Trace, package: (f64, f64, f64), driver
         Kind::Line { series_r, length_m, z0, receiver_c } => {
             add_ladder(&mut nodes, upstream + series_r, &line_sections(trace, *length_m, *z0), *receiver_c)
         }
-        Kind::LosslessLine { series_r, z0, delay, receiver_c } => {
+        // a far-end termination is left out, which gives the longer time
+        Kind::LosslessLine { series_r, z0, delay, receiver_c, .. } => {
             add_ladder(&mut nodes, upstream + series_r, &lossless_sections(trace, *delay, *z0), *receiver_c)
         }
         Kind::Rc { r, c, sections, receiver_c } => {
@@ -466,7 +493,7 @@ mod tests {
     fn elmore_of_a_lossless_line() {
         // 33 ohm, then 0.9 ns / 50 ohm = 18 pF of line and 4 pF at 58.2 ohm
         let trace = Trace { delay_per_m: 6e-9, r_per_m: 3.3, section_m: 0.005 };
-        let net = Net { name: "line".into(), kind: Kind::LosslessLine { series_r: 33.0, z0: 50.0, delay: 0.9e-9, receiver_c: 4e-12 } };
+        let net = Net { name: "line".into(), kind: Kind::LosslessLine { series_r: 33.0, z0: 50.0, delay: 0.9e-9, receiver_c: 4e-12, term_r: None, term_v_share: None } };
         let (elmore, flight) = time_constants(&net, &trace, (0.2, 2.5e-9, 0.5e-12), crate::pad::window::DRIVER_ESTIMATE);
         let hand = 25.0 * 2e-12 + 25.2 * 0.5e-12 + 58.2 * 18e-12 + 58.2 * 4e-12;
         assert!((elmore - hand).abs() < 1e-17, "{elmore} against {hand}");
@@ -527,6 +554,17 @@ mod tests {
         let (l, c): (f64, f64) = (sections.iter().map(|x| x.l).sum(), sections.iter().map(|x| x.c).sum());
         assert!(((l / c).sqrt() - 50.0).abs() < 1e-9 && ((l * c).sqrt() - 0.9e-9).abs() < 1e-18, "{l} {c}");
 
+        // lossless line terminated at its far end: 50 ohm to Vio/2 behind
+        // 23 sections of 30.4 ps, and the far capacitor
+        let text_lines: Vec<&str> = text.lines().skip_while(|l| *l != "* net term_50_0p7ns").skip(1).take_while(|l| !l.starts_with('*')).collect();
+        assert_eq!(text_lines.iter().filter(|l| l.starts_with("Lterm_50_0p7ns_")).count(), 23, "{text_lines:?}");
+        let tail = ["CR_term_50_0p7ns term_50_0p7ns_23 0 2e-12", "RT_term_50_0p7ns term_50_0p7ns_23 term_50_0p7ns_t 5e1", "VT_term_50_0p7ns term_50_0p7ns_t 0 DC 1.65e0"];
+        assert_eq!(text_lines[text_lines.len() - 3..], tail, "{text_lines:?}");
+        assert_eq!(far_end(f.net("term_50_0p7ns").unwrap(), &f.trace), "term_50_0p7ns_23");
+        let open: Vec<&str> = text.lines().skip_while(|l| *l != "* net open_65_1p2ns").skip(1).take_while(|l| !l.starts_with('*')).collect();
+        assert_eq!(open.last().copied(), Some("CR_open_65_1p2ns open_65_1p2ns_40 0 3e-12"));
+        assert!(!open.iter().any(|l| l.starts_with("RT_") || l.starts_with("VT_")), "{open:?}");
+
         // far capacitor without a series resistor sits at the start
         let mut near = f.clone();
         near.nets = vec![Net { name: "near".into(), kind: Kind::Termination { r: 50.0, v_share: 0.5, series_r: 0.0, receiver_c: 2e-12 } }];
@@ -553,7 +591,7 @@ mod tests {
     fn net_choices() {
         let f = file();
         assert_eq!(f.select("ci", false).unwrap().iter().map(|n| n.name.as_str()).collect::<Vec<_>>(), ["series_10cm", "mid_term"]);
-        assert_eq!(f.select("all", false).unwrap().len(), 7);
+        assert_eq!(f.select("all", false).unwrap().len(), 11);
         assert!(f.select("ci", true).unwrap().is_empty(), "the CI sample plays the input model back on no net");
         assert_eq!(f.select("all", true).unwrap()[0].name, "series_10cm");
         assert!(f.select("rc_long", true).is_err(), "a list without the source net");
@@ -591,6 +629,12 @@ mod tests {
             good.replace("delay      = 0.9e-9", "delay      = 0.9e-9\nlength_m   = 0.1"),
             good.replace("kind       = \"lossless_line\"", "kind       = \"losslessline\""),
             good.replace("net = \"series_10cm\"", "net = \"line_33_0p9ns\""),
+            good.replace("term_r       = 50.0\n", ""),
+            good.replace("term_v_share = 0.5\n", ""),
+            good.replace("term_r       = 50.0", "term_r       = 0.0"),
+            good.replace("term_r       = 50.0", "term_r       = -50.0"),
+            good.replace("term_v_share = 0.5", "term_v_share = 1.01"),
+            good.replace("term_v_share = 0.5", "term_v_share = -0.01"),
         ] {
             assert_ne!(bad, good);
             std::fs::write(&path, &bad).unwrap();
