@@ -131,11 +131,13 @@ impl Switching {
 // Solution
 // ---------------------------------------------------------------------------
 
-/// One run of the whole driver on the shared time column.
+/// One run of the whole driver on the shared time column; `weight`
+/// multiplies the run's weight in both passes of the fit.
 pub struct Run<'a> {
     pub r_fixture: f64,
     pub v_fixture: f64,
     pub pad: &'a [f64],
+    pub weight: f64,
 }
 
 /// Values a solved coefficient may take.
@@ -154,7 +156,8 @@ pub enum Range {
 /// taken off each fixture's current: least squares over the runs at the
 /// middle of each interval and at both ends, within `range`, weighted first
 /// by R_fixture squared and then by the square of 1 / (1 / R_fixture + dI/dV)
-/// of the model at the first pass's coefficients.
+/// of the model at the first pass's coefficients, each times the run's own
+/// weight.
 pub fn solve(time: &[f64], runs: &[Run], pad: &Pad, unknown: &Stage, known: &[(&Stage, &Switching)], range: Range) -> Result<Switching> {
     if time.len() < 2 || time.windows(2).any(|p| !(p[1] > p[0])) {
         bail!("the time column has {} rows or does not increase", time.len());
@@ -173,6 +176,9 @@ pub fn solve(time: &[f64], runs: &[Run], pad: &Pad, unknown: &Stage, known: &[(&
         }
         if !(run.r_fixture > 0.0 && run.r_fixture.is_finite()) {
             bail!("run {} has R_fixture {}", k + 1, run.r_fixture);
+        }
+        if !(run.weight > 0.0 && run.weight.is_finite()) {
+            bail!("run {} has weight {}, which must be positive and finite", k + 1, run.weight);
         }
     }
 
@@ -205,7 +211,7 @@ pub fn solve(time: &[f64], runs: &[Run], pad: &Pad, unknown: &Stage, known: &[(&
             for (stage, switching) in known {
                 rest -= switching.current(stage, pad, *t, v)?;
             }
-            rows.push((up, down, rest, run.r_fixture * run.r_fixture));
+            rows.push((up, down, rest, run.r_fixture * run.r_fixture * run.weight));
         }
         let figure = if unknowns == 2 {
             let mut sum = 0.0;
@@ -225,7 +231,7 @@ pub fn solve(time: &[f64], runs: &[Run], pad: &Pad, unknown: &Stage, known: &[(&
         let first = Normal::of(&rows).coefficients(unknowns, up_side, range);
         for (row, (run, &(v, _))) in rows.iter_mut().zip(runs.iter().zip(states)) {
             let slope = model_slope(pad, unknown, first, known, *t, v)?.max(0.0);
-            row.3 = (1.0 / (1.0 / run.r_fixture + slope)).powi(2);
+            row.3 = (1.0 / (1.0 / run.r_fixture + slope)).powi(2) * run.weight;
         }
         solved.push(Some(Normal::of(&rows).coefficients(unknowns, up_side, range)));
     }
@@ -480,7 +486,7 @@ mod tests {
         let fixtures = [(50.0, 0.0), (50.0, VIO), (100.0, VIO / 2.0)];
         let time: Vec<f64> = (0..5).map(|k| k as f64 * 1e-9).collect();
         let pads: Vec<Vec<f64>> = fixtures.iter().map(|&f| vec![dc(&[(&a, 0.2, 0.7), (&b, 0.4, 0.9)], f); time.len()]).collect();
-        let runs: Vec<Run> = fixtures.iter().zip(&pads).map(|(f, p)| Run { r_fixture: f.0, v_fixture: f.1, pad: p }).collect();
+        let runs: Vec<Run> = fixtures.iter().zip(&pads).map(|(f, p)| Run { r_fixture: f.0, v_fixture: f.1, pad: p, weight: 1.0 }).collect();
         let solved = solve(&time, &runs, &pad(1e-12), &b, &[(&a, &known)], Range::Free).unwrap();
         for t in [0.0, 1.5e-9, 4e-9] {
             assert!((solved.ku.at(t).unwrap() - 0.4).abs() < 1e-9, "{}", solved.ku.at(t).unwrap());
@@ -496,11 +502,17 @@ mod tests {
     /// Static runs of stage `b` at (ku, kd) into three fixtures, solved
     /// within `range` at the first row.
     fn solved_at(ku: f64, kd: f64, range: Range) -> (f64, f64) {
+        solved_weighted(ku, kd, range, [1.0; 3])
+    }
+
+    /// The same with each run's weight.
+    fn solved_weighted(ku: f64, kd: f64, range: Range, weights: [f64; 3]) -> (f64, f64) {
         let b = linear(60.0, 80.0);
         let fixtures = [(50.0, 0.0), (50.0, VIO), (100.0, VIO / 2.0)];
         let time: Vec<f64> = (0..3).map(|k| k as f64 * 1e-9).collect();
         let pads: Vec<Vec<f64>> = fixtures.iter().map(|&f| vec![dc(&[(&b, ku, kd)], f); time.len()]).collect();
-        let runs: Vec<Run> = fixtures.iter().zip(&pads).map(|(f, p)| Run { r_fixture: f.0, v_fixture: f.1, pad: p }).collect();
+        let runs: Vec<Run> =
+            fixtures.iter().zip(&pads).zip(weights).map(|((f, p), weight)| Run { r_fixture: f.0, v_fixture: f.1, pad: p, weight }).collect();
         let solved = solve(&time, &runs, &pad(1e-12), &b, &[], range).unwrap();
         (solved.ku.at(0.0).unwrap(), solved.kd.at(0.0).unwrap())
     }
@@ -510,16 +522,21 @@ mod tests {
     /// w = R_fixture^2, then with w = 1 / (1 / R_fixture + k / R_side)^2 at
     /// the first coefficient k.
     fn alone_by_hand(ku: f64, kd: f64, up: bool) -> f64 {
+        alone_weighted_by_hand(ku, kd, up, [1.0; 3])
+    }
+
+    /// The same with each run's weight times both passes' weights.
+    fn alone_weighted_by_hand(ku: f64, kd: f64, up: bool, weights: [f64; 3]) -> f64 {
         let b = linear(60.0, 80.0);
         let side = if up { 80.0 } else { 60.0 };
         let fit = |weight: &dyn Fn(f64) -> f64| {
             let (mut top, mut bottom) = (0.0, 0.0);
-            for f in [(50.0, 0.0), (50.0, VIO), (100.0, VIO / 2.0)] {
+            for (f, share) in [(50.0, 0.0), (50.0, VIO), (100.0, VIO / 2.0)].into_iter().zip(weights) {
                 let v = dc(&[(&b, ku, kd)], f);
                 let x = if up { -(VIO - v) / 80.0 } else { v / 60.0 };
                 let r = (f.1 - v) / f.0;
-                top += weight(f.0) * x * r;
-                bottom += weight(f.0) * x * x;
+                top += share * weight(f.0) * x * r;
+                bottom += share * weight(f.0) * x * x;
             }
             top / bottom
         };
@@ -556,6 +573,35 @@ mod tests {
     }
 
     #[test]
+    fn run_weights_pull_the_fit_toward_their_run() {
+        // Kd held at zero leaves Ku alone to fit three runs that disagree:
+        // the weights of the fit by hand, and the 100 ohm run weighted down
+        // and up moves Ku to either side of the even fit
+        let even = solved_at(0.7, -0.05, Range::NonNegative).0;
+        let mut moved = Vec::new();
+        for weights in [[1.0, 1.0, 0.25], [1.0, 1.0, 8.0]] {
+            let (ku, kd) = solved_weighted(0.7, -0.05, Range::NonNegative, weights);
+            let hand = alone_weighted_by_hand(0.7, -0.05, true, weights);
+            assert_eq!(kd, 0.0);
+            assert!((ku - hand).abs() < 1e-9, "{weights:?}: {ku} against {hand}");
+            moved.push(ku - even);
+        }
+        assert!(moved[0] * moved[1] < 0.0 && moved.iter().all(|m| m.abs() > 1e-3), "{moved:?}");
+
+        // the other side, the weights in the other order
+        for weights in [[1.0, 8.0, 1.0], [8.0, 1.0, 0.25]] {
+            let (ku, kd) = solved_weighted(-0.05, 0.7, Range::NonNegative, weights);
+            let hand = alone_weighted_by_hand(-0.05, 0.7, false, weights);
+            assert_eq!(ku, 0.0);
+            assert!((kd - hand).abs() < 1e-9, "{weights:?}: {kd} against {hand}");
+        }
+
+        // runs that agree give the same coefficients under any weights
+        let (ku, kd) = solved_weighted(0.4, 0.6, Range::NonNegative, [1.0, 1.0, 8.0]);
+        assert!((ku - 0.4).abs() < 1e-9 && (kd - 0.6).abs() < 1e-9, "{ku} {kd}");
+    }
+
+    #[test]
     fn non_negative_pair_takes_the_least_residual_of_the_held_rows() {
         // M = diag(1, 4), c = (-1, 1): free (-1, 0.25); ku at zero leaves
         // S = 4 kd^2 - 2 kd, least -0.25 at kd 0.25; kd at zero leaves ku at 0
@@ -578,14 +624,18 @@ mod tests {
         let b = linear(60.0, 80.0);
         let time = [0.0, 1e-9];
         let one = [1.0, 1.0];
-        let runs = [Run { r_fixture: 50.0, v_fixture: 0.0, pad: &one }];
+        let runs = [Run { r_fixture: 50.0, v_fixture: 0.0, pad: &one, weight: 1.0 }];
         assert!(solve(&time, &runs, &pad(1e-12), &b, &[], Range::Free).is_err(), "one run for two coefficients");
         let short = [1.0];
-        let bad = [Run { r_fixture: 50.0, v_fixture: 0.0, pad: &short }, Run { r_fixture: 50.0, v_fixture: VIO, pad: &one }];
+        let bad = [Run { r_fixture: 50.0, v_fixture: 0.0, pad: &short, weight: 1.0 }, Run { r_fixture: 50.0, v_fixture: VIO, pad: &one, weight: 1.0 }];
         assert!(solve(&time, &bad, &pad(1e-12), &b, &[], Range::Free).is_err());
-        let alike = [Run { r_fixture: 50.0, v_fixture: 0.0, pad: &one }, Run { r_fixture: 50.0, v_fixture: 0.0, pad: &one }];
+        let alike = [Run { r_fixture: 50.0, v_fixture: 0.0, pad: &one, weight: 1.0 }, Run { r_fixture: 50.0, v_fixture: 0.0, pad: &one, weight: 1.0 }];
         assert!(solve(&time, &alike, &pad(1e-12), &b, &[], Range::Free).is_err(), "equal fixtures cannot separate");
         assert!(solve(&[0.0, 0.0], &runs, &pad(1e-12), &b, &[], Range::Free).is_err());
+        for weight in [0.0, -1.0, f64::NAN, f64::INFINITY] {
+            let weighted = [Run { r_fixture: 50.0, v_fixture: 0.0, pad: &one, weight: 1.0 }, Run { r_fixture: 50.0, v_fixture: VIO, pad: &one, weight }];
+            assert!(solve(&time, &weighted, &pad(1e-12), &b, &[], Range::Free).is_err(), "weight {weight}");
+        }
     }
 
     #[test]

@@ -91,6 +91,22 @@ pub const DERIVE_FIXTURES: [(&str, Fixture); 3] = [
     ("mid100", Fixture { r_fixture: 100.0,     v_share: 0.5 }),
 ];
 
+/// Weight of each run of `DERIVE_FIXTURES` in the fit of a derived stage,
+/// rising and falling, times the weights of the solve. Rising, 100 ohm to
+/// Vio/2 counts by a quarter, so that in the first pass its weight equals a
+/// 50 ohm fixture's and the unit pull-up's takeover from the first step is
+/// set by the three runs alike in current; falling, it counts eight times,
+/// so that the unit pull-down's takeover follows the lightest of the three
+/// loads, into which its late leg PD_H[3] switches later (method 5.3).
+pub const DERIVE_WEIGHTS: [(f64, f64); 3] = [(1.0, 1.0), (1.0, 1.0), (0.25, 8.0)];
+
+/// Local bound, as a share of the value with the same share of the least
+/// swing as its floor, of the shared time column on which a derived stage
+/// and the stages taken off it are solved: a tenth of the waveforms' bound,
+/// so that the rows follow the takeover of the unit legs from the first
+/// step, where the pad stands still for hundreds of picoseconds
+pub const DERIVE_RELATIVE: f64 = 1e-3;
+
 /// The fixtures of the whole driver's runs of a mode.
 pub fn whole_fixtures(mode: &Mode, derived: bool) -> &'static [(&'static str, Fixture)] {
     if derived { &DERIVE_FIXTURES } else { fixtures_of(mode) }
@@ -724,14 +740,34 @@ fn derive_stage_tables(sides: (bool, bool), tables: &iv::DriverTables, name: &st
     })
 }
 
-/// The switching coefficients of one edge from runs on one shared column.
-fn solve_runs(runs: &[EdgeRun], fixtures: &[(&str, Fixture)], vio: f64, pad: &derive::Pad, unknown: &derive::Stage, known: &[(&derive::Stage, &derive::Switching)], range: derive::Range) -> Result<derive::Switching> {
+/// The weights of the runs of a derived stage on one edge, by fixture name.
+pub fn derive_weights(fixtures: &[(&str, Fixture)], rising: bool) -> Result<Vec<f64>> {
+    fixtures
+        .iter()
+        .map(|(name, fixture)| {
+            DERIVE_FIXTURES
+                .iter()
+                .zip(DERIVE_WEIGHTS)
+                .find(|((known, f), _)| known == name && f == fixture)
+                .map(|(_, (rise, fall))| if rising { rise } else { fall })
+                .ok_or_else(|| anyhow!("fixture {name} is not a fixture of the derivation"))
+        })
+        .collect()
+}
+
+/// The switching coefficients of one edge from runs on one shared column,
+/// each run weighted by `weights`.
+fn solve_runs(runs: &[EdgeRun], fixtures: &[(&str, Fixture)], weights: &[f64], vio: f64, pad: &derive::Pad, unknown: &derive::Stage, known: &[(&derive::Stage, &derive::Switching)], range: derive::Range) -> Result<derive::Switching> {
+    if weights.len() != fixtures.len() || runs.len() != fixtures.len() {
+        bail!("{} runs, {} fixtures and {} weights", runs.len(), fixtures.len(), weights.len());
+    }
     let borrowed: Vec<(&[f64], &[f64], f64)> = runs.iter().map(|(t, v, t0)| (t.as_slice(), v.as_slice(), *t0)).collect();
-    let (time, values) = waveform::shared_rows(&borrowed, waveform::WAVEFORM_FLOOR_SHARE, waveform::WAVEFORM_RELATIVE, waveform::MAX_WAVEFORM_ROWS)?;
+    let (time, values) = waveform::shared_rows(&borrowed, DERIVE_RELATIVE, DERIVE_RELATIVE, waveform::MAX_WAVEFORM_ROWS)?;
     let list: Vec<derive::Run> = fixtures
         .iter()
         .zip(&values)
-        .map(|((_, f), pad)| derive::Run { r_fixture: f.r_fixture, v_fixture: f.v_share * vio, pad })
+        .zip(weights)
+        .map(|(((_, f), pad), &weight)| derive::Run { r_fixture: f.r_fixture, v_fixture: f.v_share * vio, pad, weight })
         .collect();
     derive::solve(&time, &list, pad, unknown, known, range)
 }
@@ -772,13 +808,14 @@ fn derive_stage(
         for (k, tables) in &known_tables {
             let edges = edges_of[*k].as_ref().ok_or_else(|| anyhow!("stage {} has no stage-alone edges", stages[*k].model))?;
             let runs = if rising { &edges.rising } else { &edges.falling };
-            let switching = solve_runs(runs, edges.fixtures, corner.vio, &pad, tables, &[], derive::Range::Free)
+            let switching = solve_runs(runs, edges.fixtures, &vec![1.0; edges.fixtures.len()], corner.vio, &pad, tables, &[], derive::Range::Free)
                 .with_context(|| format!("{edge} coefficients of {} at {}", stages[*k].model, corner.name))?;
             known.push((tables, switching));
         }
         let known_refs: Vec<(&derive::Stage, &derive::Switching)> = known.iter().map(|(t, s)| (*t, s)).collect();
         let runs = if rising { &whole_edges.rising } else { &whole_edges.falling };
-        let switching = solve_runs(runs, whole_edges.fixtures, corner.vio, &pad, &unknown, &known_refs, derive::Range::NonNegative)
+        let weights = derive_weights(whole_edges.fixtures, rising)?;
+        let switching = solve_runs(runs, whole_edges.fixtures, &weights, corner.vio, &pad, &unknown, &known_refs, derive::Range::NonNegative)
             .with_context(|| format!("derived {edge} coefficients of {name} at {}", corner.name))?;
         let span = |table: &derive::Lookup| {
             let values = table.points().iter().map(|(_, k)| *k);
@@ -1668,6 +1705,20 @@ fn build_file(
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    #[test]
+    fn derive_weights_by_edge_and_fixture() {
+        assert_eq!(derive_weights(&DERIVE_FIXTURES, true).unwrap(), [1.0, 1.0, 0.25]);
+        assert_eq!(derive_weights(&DERIVE_FIXTURES, false).unwrap(), [1.0, 1.0, 8.0]);
+        // in another order, the weights follow their fixtures
+        let reordered = [DERIVE_FIXTURES[2], DERIVE_FIXTURES[0]];
+        assert_eq!(derive_weights(&reordered, false).unwrap(), [8.0, 1.0]);
+        // a fixture that is not the derivation's, by name or by value
+        let renamed = [("mid50", DERIVE_FIXTURES[2].1)];
+        assert!(format!("{:#}", derive_weights(&renamed, true).unwrap_err()).contains("mid50"));
+        let moved = [("mid100", Fixture { r_fixture: 101.0, v_share: 0.5 })];
+        assert!(derive_weights(&moved, true).is_err());
+    }
 
     #[test]
     fn written_fixtures_keep_away_from_the_playback_nets() {
