@@ -82,23 +82,27 @@ pub fn load_of(mode: &Mode) -> f64 {
 }
 
 /// The runs of the whole driver of a mode with a derived stage: the pair,
-/// which the top-level model writes, and 100 ohm to Vio/2, so that the two
-/// coefficients of the derived stage have one fixture more than they need
-/// (architecture 3.9). The third run is not written.
-pub const DERIVE_FIXTURES: [(&str, Fixture); 3] = [
+/// which the top-level model writes, 100 ohm to Vio/2 and 250 ohm to Vio,
+/// so that the two coefficients of the derived stage have more fixtures
+/// than they need (architecture 3.9). The runs after the pair are not
+/// written.
+pub const DERIVE_FIXTURES: [(&str, Fixture); 4] = [
     ("gnd",    Fixture { r_fixture: R_FIXTURE, v_share: 0.0 }),
     ("vio",    Fixture { r_fixture: R_FIXTURE, v_share: 1.0 }),
     ("mid100", Fixture { r_fixture: 100.0,     v_share: 0.5 }),
+    ("vio250", Fixture { r_fixture: 250.0,     v_share: 1.0 }),
 ];
 
 /// Weight of each run of `DERIVE_FIXTURES` in the fit of a derived stage,
-/// rising and falling, times the weights of the solve. Rising, 100 ohm to
-/// Vio/2 counts by a quarter, so that in the first pass its weight equals a
-/// 50 ohm fixture's and the unit pull-up's takeover from the first step is
-/// set by the three runs alike in current; falling, it counts eight times,
-/// so that the unit pull-down's takeover follows the lightest of the three
-/// loads, into which its late leg PD_H[3] switches later (method 5.3).
-pub const DERIVE_WEIGHTS: [(f64, f64); 3] = [(1.0, 1.0), (1.0, 1.0), (0.25, 8.0)];
+/// rising and falling, times the weights of the solve; a run of weight zero
+/// is left out of that edge's fit. Rising, 100 ohm to Vio/2 counts by a
+/// quarter, so that in the first pass its weight equals a 50 ohm fixture's
+/// and the unit pull-up's takeover from the first step is set by the runs
+/// alike in current, and 250 ohm to Vio is left out; falling, both light
+/// runs count sixteen times, so that the unit pull-down's takeover follows
+/// the light loads, into which its late leg PD_H[3] switches later (method
+/// 5.3).
+pub const DERIVE_WEIGHTS: [(f64, f64); 4] = [(1.0, 1.0), (1.0, 1.0), (0.25, 16.0), (0.0, 16.0)];
 
 /// Local bound, as a share of the value with the same share of the least
 /// swing as its floor, of the shared time column on which a derived stage
@@ -740,6 +744,17 @@ fn derive_stage_tables(sides: (bool, bool), tables: &iv::DriverTables, name: &st
     })
 }
 
+/// A fixture in words, as [Notes] name it.
+fn fixture_words(f: &Fixture) -> String {
+    let level = match f.v_share {
+        0.0 => "ground".to_string(),
+        1.0 => "Vio".to_string(),
+        0.5 => "Vio/2".to_string(),
+        share => format!("{share} Vio"),
+    };
+    format!("{} ohm to {level}", f.r_fixture)
+}
+
 /// The weights of the runs of a derived stage on one edge, by fixture name.
 pub fn derive_weights(fixtures: &[(&str, Fixture)], rising: bool) -> Result<Vec<f64>> {
     fixtures
@@ -755,19 +770,28 @@ pub fn derive_weights(fixtures: &[(&str, Fixture)], rising: bool) -> Result<Vec<
         .collect()
 }
 
-/// The switching coefficients of one edge from runs on one shared column,
-/// each run weighted by `weights`.
-fn solve_runs(runs: &[EdgeRun], fixtures: &[(&str, Fixture)], weights: &[f64], vio: f64, pad: &derive::Pad, unknown: &derive::Stage, known: &[(&derive::Stage, &derive::Switching)], range: derive::Range) -> Result<derive::Switching> {
+/// The runs of weight above zero, with their fixtures and weights; a
+/// negative or non-finite weight fails.
+fn weighted_runs<'a>(runs: &'a [EdgeRun], fixtures: &[(&'a str, Fixture)], weights: &[f64]) -> Result<Vec<(&'a EdgeRun, Fixture, f64)>> {
     if weights.len() != fixtures.len() || runs.len() != fixtures.len() {
         bail!("{} runs, {} fixtures and {} weights", runs.len(), fixtures.len(), weights.len());
     }
-    let borrowed: Vec<(&[f64], &[f64], f64)> = runs.iter().map(|(t, v, t0)| (t.as_slice(), v.as_slice(), *t0)).collect();
+    if let Some(w) = weights.iter().find(|w| !(w.is_finite() && **w >= 0.0)) {
+        bail!("a run's weight {w} must be zero or positive and finite");
+    }
+    Ok(runs.iter().zip(fixtures).zip(weights).filter(|(_, w)| **w > 0.0).map(|((run, (_, f)), w)| (run, *f, *w)).collect())
+}
+
+/// The switching coefficients of one edge from runs on one shared column,
+/// each run weighted by `weights`; a run of weight zero takes no part.
+fn solve_runs(runs: &[EdgeRun], fixtures: &[(&str, Fixture)], weights: &[f64], vio: f64, pad: &derive::Pad, unknown: &derive::Stage, known: &[(&derive::Stage, &derive::Switching)], range: derive::Range) -> Result<derive::Switching> {
+    let taken = weighted_runs(runs, fixtures, weights)?;
+    let borrowed: Vec<(&[f64], &[f64], f64)> = taken.iter().map(|((t, v, t0), _, _)| (t.as_slice(), v.as_slice(), *t0)).collect();
     let (time, values) = waveform::shared_rows(&borrowed, DERIVE_RELATIVE, DERIVE_RELATIVE, waveform::MAX_WAVEFORM_ROWS)?;
-    let list: Vec<derive::Run> = fixtures
+    let list: Vec<derive::Run> = taken
         .iter()
         .zip(&values)
-        .zip(weights)
-        .map(|(((_, f), pad), &weight)| derive::Run { r_fixture: f.r_fixture, v_fixture: f.v_share * vio, pad, weight })
+        .map(|((_, f, weight), pad)| derive::Run { r_fixture: f.r_fixture, v_fixture: f.v_share * vio, pad, weight: *weight })
         .collect();
     derive::solve(&time, &list, pad, unknown, known, range)
 }
@@ -1566,18 +1590,16 @@ pub fn staged_notes(modes_file: &ModesFile, mode: &str, unscheduled: Option<&str
                 stage.model
             ),
             gates::Tables::Derived => format!(
-                "The tables of {} are derived: its Ku and Kd are solved by least squares, each held at zero or above and weighted by the pad voltage that a current error moves, from runs of the whole driver into {}, less the current of the stage-alone stages at their own coefficients, and its waveforms are its response alone at those coefficients, so that a simulator that solves them recovers the coefficients.",
+                "The tables of {} are derived: its Ku and Kd are solved by least squares, each held at zero or above and weighted by the pad voltage that a current error moves, from runs of the whole driver into {} (each run's weight rising and falling, 0 leaving it out: {}), less the current of the stage-alone stages at their own coefficients, on a time column that holds the runs within {}%, and its waveforms are its response alone at those coefficients, so that a simulator that solves them recovers the coefficients.",
                 stage.model,
+                DERIVE_FIXTURES.iter().map(|(_, f)| fixture_words(f)).collect::<Vec<_>>().join(", "),
                 DERIVE_FIXTURES
                     .iter()
-                    .map(|(_, f)| format!("{} ohm to {}", f.r_fixture, match f.v_share {
-                        0.0 => "ground".to_string(),
-                        1.0 => "Vio".to_string(),
-                        0.5 => "Vio/2".to_string(),
-                        share => format!("{share} Vio"),
-                    }))
+                    .zip(DERIVE_WEIGHTS)
+                    .map(|((_, f), (rise, fall))| format!("{} {rise} and {fall}", fixture_words(f)))
                     .collect::<Vec<_>>()
-                    .join(", ")
+                    .join(", "),
+                DERIVE_RELATIVE * 100.0
             ),
         });
     }
@@ -1708,16 +1730,31 @@ mod tests {
 
     #[test]
     fn derive_weights_by_edge_and_fixture() {
-        assert_eq!(derive_weights(&DERIVE_FIXTURES, true).unwrap(), [1.0, 1.0, 0.25]);
-        assert_eq!(derive_weights(&DERIVE_FIXTURES, false).unwrap(), [1.0, 1.0, 8.0]);
+        assert_eq!(derive_weights(&DERIVE_FIXTURES, true).unwrap(), [1.0, 1.0, 0.25, 0.0]);
+        assert_eq!(derive_weights(&DERIVE_FIXTURES, false).unwrap(), [1.0, 1.0, 16.0, 16.0]);
         // in another order, the weights follow their fixtures
-        let reordered = [DERIVE_FIXTURES[2], DERIVE_FIXTURES[0]];
-        assert_eq!(derive_weights(&reordered, false).unwrap(), [8.0, 1.0]);
+        let reordered = [DERIVE_FIXTURES[3], DERIVE_FIXTURES[2], DERIVE_FIXTURES[0]];
+        assert_eq!(derive_weights(&reordered, true).unwrap(), [0.0, 0.25, 1.0]);
         // a fixture that is not the derivation's, by name or by value
         let renamed = [("mid50", DERIVE_FIXTURES[2].1)];
         assert!(format!("{:#}", derive_weights(&renamed, true).unwrap_err()).contains("mid50"));
         let moved = [("mid100", Fixture { r_fixture: 101.0, v_share: 0.5 })];
         assert!(derive_weights(&moved, true).is_err());
+    }
+
+    #[test]
+    fn runs_of_weight_zero_take_no_part() {
+        let run = |level: f64| -> EdgeRun { (vec![0.0, 1e-9], vec![level, level + 1.0], 0.0) };
+        let runs = [run(0.0), run(1.0), run(2.0), run(3.0)];
+        let taken = weighted_runs(&runs, &DERIVE_FIXTURES, &[1.0, 1.0, 0.25, 0.0]).unwrap();
+        assert_eq!(taken.iter().map(|(r, f, w)| (r.1[0], f.r_fixture, *w)).collect::<Vec<_>>(), [(0.0, 50.0, 1.0), (1.0, 50.0, 1.0), (2.0, 100.0, 0.25)]);
+        let taken = weighted_runs(&runs, &DERIVE_FIXTURES, &[0.0, 1.0, 16.0, 16.0]).unwrap();
+        assert_eq!(taken.iter().map(|(r, _, _)| r.1[0]).collect::<Vec<_>>(), [1.0, 2.0, 3.0]);
+        for bad in [-1e-9, f64::NAN, f64::INFINITY] {
+            assert!(weighted_runs(&runs, &DERIVE_FIXTURES, &[1.0, 1.0, bad, 1.0]).is_err(), "{bad}");
+        }
+        assert!(weighted_runs(&runs, &DERIVE_FIXTURES, &[1.0, 1.0, 1.0]).is_err(), "a weight short");
+        assert!(weighted_runs(&runs[..3], &DERIVE_FIXTURES, &[1.0; 4]).is_err(), "a run short");
     }
 
     #[test]
@@ -1843,7 +1880,9 @@ mod tests {
             assert!(notes.contains(&format!("{} (", stage.model)), "{notes}");
         }
         assert!(notes.contains("does not read [Driver Schedule] plays gpio_strong"), "{notes}");
-        assert!(notes.contains("into 50 ohm to ground, 50 ohm to Vio, 100 ohm to Vio/2, less the current"), "{notes}");
+        assert!(notes.contains("into 50 ohm to ground, 50 ohm to Vio, 100 ohm to Vio/2, 250 ohm to Vio (each run's weight rising and falling, 0 leaving it out:"), "{notes}");
+        assert!(notes.contains("100 ohm to Vio/2 0.25 and 16, 250 ohm to Vio 0 and 16), less the current"), "{notes}");
+        assert!(notes.contains("on a time column that holds the runs within 0.1%,"), "{notes}");
         assert!(notes.contains("prints its crossing error as unscheduled_crossing_ratio"), "{notes}");
         assert!(notes.ends_with("unscheduled_crossing_ratio 1.5 in make models"), "{notes}");
         assert!(staged_notes(&modes_file, "gpio_input", None).unwrap().is_empty());
