@@ -431,7 +431,7 @@ The I-V tables of a stage are the mode's driver-low and driver-high sweeps on th
 
 The waveforms of gpio_strong_res are stage-alone: its own edges into its fixtures, with the unit legs held off. Its gates switch at a time that moves by at most a few picoseconds with the load (section 5.2), so its coefficients hold beside the other stage.
 
-The waveforms of gpio_strong_unit are derived, because its stage-alone tables put the falling edge late. Alone, the unit legs pull the pad down more slowly than the whole driver, and PD_H[3], whose switching follows the pad through its gate-drain capacitance, turns on later. With both stages stage-alone, the playback bench of the CI sample (`make ci-models` and `signoff run signoff/gpio.toml --only spec` of 2026-12-21, on the code of commit a91bb7c with `tables = "stage-alone"` for both stages) put mid_term falling late at every corner, with crossing_ratio 1.293 (tt), 2.002 (ss), 1.086 (ff) and 1.313 (ff_m55), worst at Vinl (at ss the model crossed 639 ps late, 7019.0 ps against 6380.3 ps from OUT). That is more than half the bound, which architecture section 3.9 sets as the limit of stage-alone tables. The derivation runs the whole driver into four fixtures on both edges (the ground and Vio pair, 100 ohm to Vio/2 and 250 ohm to Vio, `DERIVE_FIXTURES`), of which the top-level model writes the pair alone. On each edge and at each corner, the Ku and Kd of gpio_strong_res are solved from its own stage-alone waveforms and tables, and its current at those coefficients is taken off each run of the whole driver. The Ku and Kd of gpio_strong_unit are then solved from these runs by least squares at the middle of every interval of their shared time column (`src/characterise/derive.rs`), in two passes. The first pass weights each run by R_fixture squared. The second weights it by the square of 1/(1/R_fixture + dI/dV), where dI/dV is the slope of the model's current into the pad at the run's pad voltage with the coefficients of the first pass, so that each run counts by the pad voltage that its current error moves. Both passes multiply each run's weight by its weight for the edge (`DERIVE_WEIGHTS` in `src/characterise/flow.rs`), and a run of weight zero takes no part in that edge's fit or its time column. The ground and Vio runs weigh 1 on both edges. On the rising edge 100 ohm to Vio/2 weighs 0.25, which makes its first-pass weight that of a 50 ohm run, and 250 ohm to Vio takes no part. On the falling edge both light runs weigh 16, because the late unit leg PD_H[3] switches later into lighter loads (section 5.1): with 100 ohm to Vio/2 as the lightest run, line_47_26cm falling at ff stayed 1.25 to 1.32 times the crossing bound early over every weight tried. The weights and the fourth fixture were chosen from the playback figures of the eleven nets of section 7.3 (the runs of 2026-12-22 are named in the commit messages and were not kept), so for this choice those nets are not unseen loads. The shared time column holds the runs within 0.1% of the value, with 0.1% of the least swing as its floor (`DERIVE_RELATIVE`), and the stage-alone coefficients that are taken off are solved on a column of the same bound. With the waveforms' bound of 0.5% its rows lay 370 ps apart at tt while the pad stood on the first step of the rising edge, the coefficients between two rows followed the chord, and the model's unit pull-up drew 0.3 to 0.45 mA more than the transistor pad on open_65_1p2ns at tt while the transistor's unit legs were still off (the model's current with its pad forced to the transistor pad's voltage, ngspice runs of 2026-12-22 not kept). On the same falling run of line_47_26cm at tt the transistor's unit pull-down drew up to 20% less than the model's from 6.5 ns after OUT, which no coefficient of the stage follows on every load. Each coefficient is held at zero or above. A row whose free solution asks for a negative coefficient takes the least residual among the rows with that coefficient at zero, because no leg drives against its own table. Free, the fit buys the runs' agreement during the slow rise after the edge with a pull-down that sources current, because the partly-on unit pull-up does not have the shape of its table at the runs' pad voltages. Its waveforms are the response of the stage alone at those coefficients into its fixtures, with the pad's C_comp and clamp tables, from its DC level at OUT's crossing, by fourth-order Runge-Kutta at a 1 ps step. A simulator that solves the stage's coefficients from these waveforms and its own tables therefore recovers the solved ones. In the characterisation of `make models` of 2026-12-22 on commit 8581651 no row of the derivation fell below its conditioning figure at any corner, and the held coefficients of gpio_strong_unit ran from 0 to at most 1.0167 (Kd rising at ss) and 1.0448 (Ku falling at ss).
+The waveforms of gpio_strong_unit are derived, because its stage-alone tables put the falling edge late. Alone, the unit legs pull the pad down more slowly than the whole driver, and PD_H[3], whose switching follows the pad through its gate-drain capacitance, turns on later. With both stages stage-alone, the playback bench of the CI sample (`make ci-models` and `signoff run signoff/gpio.toml --only spec` of 2026-12-21, on the code of commit a91bb7c with `tables = "stage-alone"` for both stages) put mid_term falling late at every corner, with crossing_ratio 1.293 (tt), 2.002 (ss), 1.086 (ff) and 1.313 (ff_m55), worst at Vinl (at ss the model crossed 639 ps late, 7019.0 ps against 6380.3 ps from OUT). That is more than half the bound, which architecture section 3.9 sets as the limit of stage-alone tables. The derivation runs the whole driver into four fixtures on both edges (the ground and Vio pair, 100 ohm to Vio/2 and 250 ohm to Vio, `DERIVE_FIXTURES`), of which the top-level model writes the pair alone. On each edge and at each corner, the Ku and Kd of gpio_strong_res are solved from its own stage-alone waveforms and tables, and its current at those coefficients is taken off each run of the whole driver. The Ku and Kd of gpio_strong_unit are then solved from these runs by least squares at the middle of every interval of their shared time column (`src/characterise/derive.rs`), in two passes. The first pass weights each run by R_fixture squared. The second weights it by the square of 1/(1/R_fixture + dI/dV), where dI/dV is the slope of the model's current into the pad at the run's pad voltage with the coefficients of the first pass, so that each run counts by the pad voltage that its current error moves. Both passes multiply each run's weight by its weight for the edge (`DERIVE_WEIGHTS` in `src/characterise/flow.rs`), and a run of weight zero takes no part in that edge's fit or its time column. The ground and Vio runs weigh 1 on both edges. On the rising edge 100 ohm to Vio/2 weighs 0.25, which makes its first-pass weight that of a 50 ohm run, and 250 ohm to Vio takes no part. On the falling edge both light runs weigh 16, because the late unit leg PD_H[3] switches later into lighter loads (section 5.1), and the unseen line nets load the pad more lightly than the pair. The weights and the fourth fixture were chosen from the playback figures of the eleven nets of section 7.3 (the runs of 2026-12-22 are named in the commit messages and were not kept), so for this choice those nets are not unseen loads. The shared time column holds the runs within 0.1% of the value, with 0.1% of the least swing as its floor (`DERIVE_RELATIVE`), and the stage-alone coefficients that are taken off are solved on a column of the same bound. That is a tenth of the waveforms' bound, so that the rows follow the takeover of the unit legs from the first step of the edge, where the pad stands still for hundreds of picoseconds and the coefficients between two distant rows would follow their chord. Each coefficient is held at zero or above. A row whose free solution asks for a negative coefficient takes the least residual among the rows with that coefficient at zero, because no leg drives against its own table. Free, the fit buys the runs' agreement during the slow rise after the edge with a pull-down that sources current, because the partly-on unit pull-up does not have the shape of its table at the runs' pad voltages. Its waveforms are the response of the stage alone at those coefficients into its fixtures, with the pad's C_comp and clamp tables, from its DC level at OUT's crossing, by fourth-order Runge-Kutta at a 1 ps step. A simulator that solves the stage's coefficients from these waveforms and its own tables therefore recovers the solved ones. In the characterisation of `make models` of 2026-12-22 on commit 8581651 no row of the derivation fell below its conditioning figure at any corner, and the held coefficients of gpio_strong_unit ran from 0 to at most 1.0167 (Kd rising at ss) and 1.0448 (Ku falling at ss).
 
 Each stage's on-delay on an edge is the earliest time after OUT's 50% crossing, over the file's three columns and the stage's fixtures, at which a waveform lies more than 0.1% of its swing from its level at OUT's crossing. Its tables start there, and the schedule gives the delay as Rise_on_dly and Fall_on_dly, with Rise_off_dly and Fall_off_dly NA. The schedule holds one delay for all three columns (section 5.4), so the slower columns keep the rest of their dead time in their tables. The table below gives the delays of the characterisation of `make models` of 2026-12-22 on commit 8581651.
 
