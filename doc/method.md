@@ -431,16 +431,16 @@ The I-V tables of a stage are the mode's driver-low and driver-high sweeps on th
 
 The waveforms of gpio_strong_res are stage-alone: its own edges into its fixtures, with the unit legs held off. Its gates switch at a time that moves by at most a few picoseconds with the load (section 5.2), so its coefficients hold beside the other stage.
 
-The waveforms of gpio_strong_unit are derived, because its stage-alone tables put the falling edge late. Alone, the unit legs pull the pad down more slowly than the whole driver, and PD_H[3], whose switching follows the pad through its gate-drain capacitance, turns on later. With both stages stage-alone, the playback bench of the CI sample (`make ci-models` and `signoff run signoff/gpio.toml --only spec` of 2026-12-21, on the code of commit a91bb7c with `tables = "stage-alone"` for both stages) put mid_term falling late at every corner, with crossing_ratio 1.293 (tt), 2.002 (ss), 1.086 (ff) and 1.313 (ff_m55), worst at Vinl (at ss the model crossed 639 ps late, 7019.0 ps against 6380.3 ps from OUT). That is more than half the bound, which architecture section 3.9 sets as the limit of stage-alone tables. The derivation runs the whole driver into four fixtures on both edges (the ground and Vio pair, 100 ohm to Vio/2 and 250 ohm to Vio, `DERIVE_FIXTURES`), of which the top-level model writes the pair alone. On each edge and at each corner, the Ku and Kd of gpio_strong_res are solved from its own stage-alone waveforms and tables, and its current at those coefficients is taken off each run of the whole driver. The Ku and Kd of gpio_strong_unit are then solved from these runs by least squares at the middle of every interval of their shared time column (`src/characterise/derive.rs`), in two passes. The first pass weights each run by R_fixture squared. The second weights it by the square of 1/(1/R_fixture + dI/dV), where dI/dV is the slope of the model's current into the pad at the run's pad voltage with the coefficients of the first pass, so that each run counts by the pad voltage that its current error moves. Both passes multiply each run's weight by its weight for the edge (`DERIVE_WEIGHTS` in `src/characterise/flow.rs`), and a run of weight zero takes no part in that edge's fit or its time column. The ground and Vio runs weigh 1 on both edges. On the rising edge 100 ohm to Vio/2 weighs 0.25, which makes its first-pass weight that of a 50 ohm run, and 250 ohm to Vio takes no part. On the falling edge both light runs weigh 16, because the late unit leg PD_H[3] switches later into lighter loads (section 5.1), and the unseen line nets load the pad more lightly than the pair. The weights and the fourth fixture were chosen from the playback figures of the eleven nets of section 7.3 (the runs of 2026-12-22 are named in the commit messages and were not kept), so for this choice those nets are not unseen loads. The shared time column holds the runs within 0.1% of the value, with 0.1% of the least swing as its floor (`DERIVE_RELATIVE`), and the stage-alone coefficients that are taken off are solved on a column of the same bound. That is a tenth of the waveforms' bound, so that the rows follow the takeover of the unit legs from the first step of the edge, where the pad stands still for hundreds of picoseconds and the coefficients between two distant rows would follow their chord. Each coefficient is held at zero or above. A row whose free solution asks for a negative coefficient takes the least residual among the rows with that coefficient at zero, because no leg drives against its own table. Free, the fit buys the runs' agreement during the slow rise after the edge with a pull-down that sources current, because the partly-on unit pull-up does not have the shape of its table at the runs' pad voltages. Its waveforms are the response of the stage alone at those coefficients into its fixtures, with the pad's C_comp and clamp tables, from its DC level at OUT's crossing, by fourth-order Runge-Kutta at a 1 ps step. A simulator that solves the stage's coefficients from these waveforms and its own tables therefore recovers the solved ones. In the characterisation of `make models` of 2026-12-22 on commit 8581651 no row of the derivation fell below its conditioning figure at any corner, and the held coefficients of gpio_strong_unit ran from 0 to at most 1.0167 (Kd rising at ss) and 1.0448 (Ku falling at ss).
+The waveforms of gpio_strong_unit are derived, because its stage-alone tables put the falling edge late. Alone, the unit legs pull the pad down more slowly than the whole driver, and PD_H[3], whose switching follows the pad through its gate-drain capacitance, turns on later. With both stages stage-alone, the playback bench of the CI sample (`make ci-models` and `signoff run signoff/gpio.toml --only spec` of 2026-12-21, on the code of commit a91bb7c with `tables = "stage-alone"` for both stages) put mid_term falling late at every corner, with crossing_ratio 1.293 (tt), 2.002 (ss), 1.086 (ff) and 1.313 (ff_m55), worst at Vinl (at ss the model crossed 639 ps late, 7019.0 ps against 6380.3 ps from OUT). That is more than half the bound, which architecture section 3.9 sets as the limit of stage-alone tables. The derivation runs the whole driver into four fixtures on both edges (the ground and Vio pair, 100 ohm to Vio/2 and 250 ohm to Vio, `DERIVE_FIXTURES`), of which the top-level model writes the pair alone. On each edge and at each corner, the Ku and Kd of gpio_strong_res are solved from its own stage-alone waveforms and tables, and its current at those coefficients is taken off each run of the whole driver. The Ku and Kd of gpio_strong_unit are then solved from these runs by least squares at the middle of every interval of their shared time column (`src/characterise/derive.rs`), in two passes. The first pass weights each run by R_fixture squared. The second weights it by the square of 1/(1/R_fixture + dI/dV), where dI/dV is the slope of the model's current into the pad at the run's pad voltage with the coefficients of the first pass, so that each run counts by the pad voltage that its current error moves. Both passes multiply each run's weight by its weight for the edge (`DERIVE_WEIGHTS` in `src/characterise/flow.rs`), and a run of weight zero takes no part in that edge's fit or its time column. The ground and Vio runs weigh 1 on both edges. On the rising edge 100 ohm to Vio/2 weighs 0.25, which makes its first-pass weight that of a 50 ohm run, and 250 ohm to Vio takes no part. On the falling edge both light runs weigh 16, because the late unit leg PD_H[3] switches later into lighter loads (section 5.1), and the unseen line nets load the pad more lightly than the pair. The weights and the fourth fixture were chosen from the playback figures of the eleven nets of section 7.3 (the runs of 2026-12-22 are named in the commit messages and were not kept), so for this choice those nets are not unseen loads. The shared time column holds the runs within 0.1% of the value, with 0.1% of the least swing as its floor (`DERIVE_RELATIVE`), and the stage-alone coefficients that are taken off are solved on a column of the same bound. That is a tenth of the waveforms' bound, so that the rows follow the takeover of the unit legs from the first step of the edge, where the pad stands still for hundreds of picoseconds and the coefficients between two distant rows would follow their chord. Each coefficient is held at zero or above. A row whose free solution asks for a negative coefficient takes the least residual among the rows with that coefficient at zero, because no leg drives against its own table. Free, the fit buys the runs' agreement during the slow rise after the edge with a pull-down that sources current, because the partly-on unit pull-up does not have the shape of its table at the runs' pad voltages. Its waveforms are the response of the stage alone at those coefficients into its fixtures, with the pad's C_comp and clamp tables, from its DC level at OUT's crossing, by fourth-order Runge-Kutta at a 1 ps step. A simulator that solves the stage's coefficients from these waveforms and its own tables therefore recovers the solved ones. In the characterisation of `make models` of 2026-12-22 on commit 9f7b7e2 no row of the derivation fell below its conditioning figure at any corner, and the held coefficients of gpio_strong_unit ran from 0 to at most 1.0167 (Kd rising at ss) and 1.0377 (Ku falling at tt).
 
-Each stage's on-delay on an edge is the earliest time after OUT's 50% crossing, over the file's three columns and the stage's fixtures, at which a waveform lies more than 0.1% of its swing from its level at OUT's crossing. Its tables start there, and the schedule gives the delay as Rise_on_dly and Fall_on_dly, with Rise_off_dly and Fall_off_dly NA. The schedule holds one delay for all three columns (section 5.4), so the slower columns keep the rest of their dead time in their tables. The table below gives the delays of the characterisation of `make models` of 2026-12-22 on commit 8581651.
+Each stage's on-delay on an edge is the earliest time after OUT's 50% crossing, over the file's three columns and the stage's fixtures, at which a waveform lies more than 0.1% of its swing from its level at OUT's crossing. Its tables start there, and the schedule gives the delay as Rise_on_dly and Fall_on_dly, with Rise_off_dly and Fall_off_dly NA. The schedule holds one delay for all three columns (section 5.4), so the slower columns keep the rest of their dead time in their tables. The table below gives the delays of the characterisation of `make models` of 2026-12-22 on commit 9f7b7e2.
 
 | File | Stage | Rise_on_dly | Fall_on_dly |
 |---|---|---|---|
 | `sky130_gpio.ibs` | gpio_strong_res | 689.1 ps | 691.3 ps |
-| `sky130_gpio.ibs` | gpio_strong_unit | 570.7 ps | 382.0 ps |
+| `sky130_gpio.ibs` | gpio_strong_unit | 570.7 ps | 406.6 ps |
 | `sky130_gpio_m55.ibs` | gpio_strong_res | 671.4 ps | 677.5 ps |
-| `sky130_gpio_m55.ibs` | gpio_strong_unit | 577.4 ps | 380.3 ps |
+| `sky130_gpio_m55.ibs` | gpio_strong_unit | 577.4 ps | 404.4 ps |
 
 Each stage model carries the pad's C_comp, the clamp tables and a [Ramp] from its own waveforms. The top-level model keeps the whole driver's [Pullup] and [Pulldown], the ground and Vio pair and [Ramp], so that a simulator that does not read [Driver Schedule] still has a complete model. The extra falling fixtures of the previous release (100 ohm to Vio/2 and 25 ohm to Vio, section 5.1) are no longer written, because the stages now carry the change of the pull-down's shape that they sampled. [Notes] name the stages, their legs, how their tables were made and what a simulator without [Driver Schedule] plays. The table below gives the worst figures of the staged model over both files and all eleven playback nets in the bench of `make models` of 2026-12-22 on commit 9f7b7e2 (`signoff run --only spec`), with the bound of each.
 
@@ -494,7 +494,7 @@ A resistive side drives the pad through the weak legs PU_H_N[0] and PD_H[0] of `
 
 The floor of the decimation bound of a model is that of its own driver (section 3), 1% of a peak near 0.7 mA for a weak leg. Under that floor the [GND Clamp] of gpio_weak, gpio_pullup and gpio_pulldown needs 127 rows over the columns tt, ss and ff and 129 over tt, ss and ff_m55, more than the 100 that IBIS allows, so all three are left out of both committed files, as architecture section 3.4 requires, and their [Notes] name the rows they need. Each fits in a file of one column, and `config/single_corner.toml` writes them with gpio_strong and gpio_strong_slow into one such file at tt and one at ss, which the playback bench measures and ranks (`reports/drive_modes.md`).
 
-gpio_strong_slow switches the legs of gpio_strong through a slower pre-driver. It takes the stages of gpio_strong, gpio_strong_slow_res (stage-alone) and gpio_strong_slow_unit (derived), with the same legs and forms of tables (section 5.3). The study of section 5.2 was not repeated for SLOW = 1, so the grouping and the choice of a derived unit stage rest on the study of gpio_strong. Its stage sums held within 0.197 of the local bound at every corner, and the held coefficients of gpio_strong_slow_unit in the characterisation of `make models` of 2026-12-22 on commit 8581651 ran from 0 to at most 1.0447 (Ku falling at ss), with its falling Kd ending at 0.995 at ss. In the playback of `make models` of 2026-12-21, on the derivation of that release, it missed crossing_ratio at every corner (worst 3.467 at ff_m55), far_slew_rise_ratio at tt, ff and ff_m55, and kit_median_error_pct at tt (11.605, where the transistor pad itself lies 11.415 from the kit). It is left out of both files by `[[withheld]]` entries of `config/default.toml`, and its figures are given in `reports/drive_modes.md`. Its crossings on mid_term were not measured in that run, whose fast window of 21 ns ended before the far end reached 80% of its swing. The fast window of a mode with SLOW = 1 is 300 ns since (section 7.3), and no run with it was made. The strong sides of gpio_pullup and gpio_pulldown are written as one table pair each, not as a staged driver. Their stages would be one-sided, with the weak leg of the other side, and they were not built in this release. The one pair does not hold their strong edges on the playback nets: played back from one-column files, gpio_pullup missed crossing_ratio by 4.469 at tt and 10.553 at ss on its falling edge, and gpio_pulldown by 5.775 and 5.051 on its rising edge (`reports/drive_modes.md`, section 5).
+gpio_strong_slow switches the legs of gpio_strong through a slower pre-driver. It takes the stages of gpio_strong, gpio_strong_slow_res (stage-alone) and gpio_strong_slow_unit (derived), with the same legs and forms of tables (section 5.3). The study of section 5.2 was not repeated for SLOW = 1, so the grouping and the choice of a derived unit stage rest on the study of gpio_strong. Its stage sums held within 0.197 of the local bound at every corner, and the held coefficients of gpio_strong_slow_unit in the characterisation of `make models` of 2026-12-22 on commit 9f7b7e2 ran from 0 to at most 1.0376 (Ku falling at tt), with its falling Kd ending at 0.996 at ss. In the playback of `make models` of 2026-12-21, on the derivation of that release, it missed crossing_ratio at every corner (worst 3.467 at ff_m55), far_slew_rise_ratio at tt, ff and ff_m55, and kit_median_error_pct at tt (11.605, where the transistor pad itself lies 11.415 from the kit). It is left out of both files by `[[withheld]]` entries of `config/default.toml`, and its figures are given in `reports/drive_modes.md`. Its crossings on mid_term were not measured in that run, whose fast window of 21 ns ended before the far end reached 80% of its swing. The fast window of a mode with SLOW = 1 is 300 ns since (section 7.3), and no run with it was made. The strong sides of gpio_pullup and gpio_pulldown are written as one table pair each, not as a staged driver. Their stages would be one-sided, with the weak leg of the other side, and they were not built in this release. The one pair does not hold their strong edges on the playback nets: played back from one-column files, gpio_pullup missed crossing_ratio by 4.469 at tt and 10.553 at ss on its falling edge, and gpio_pulldown by 5.775 and 5.051 on its rising edge (`reports/drive_modes.md`, section 5).
 
 The SLOW = 1 models of the resistive and mixed modes (gpio_weak_slow, gpio_pullup_slow and gpio_pulldown_slow) are not characterised in this release and stand on `signoff/pending`.
 
