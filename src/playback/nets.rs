@@ -288,6 +288,12 @@ fn series_ladder(lines: &mut Vec<String>, name: &str, series_r: f64, sections: &
     lines.push(format!("CR_{name} {end} 0 {receiver_c:e}"));
 }
 
+/// A termination of `r` from `far` to a source of `level` volts.
+fn termination(lines: &mut Vec<String>, name: &str, far: &str, r: f64, level: f64) {
+    lines.push(format!("RT_{name} {far} {} {r:e}", node(name, "t")));
+    lines.push(format!("VT_{name} {} 0 DC {level:e}", node(name, "t")));
+}
+
 /// The selector resistor of a net, as alters name it.
 pub fn selector(net: &str) -> String {
     format!("rsel_{net}")
@@ -331,8 +337,7 @@ pub fn load_text(file: &NetsFile, package: (f64, f64, f64), vio: f64) -> Result<
                 if *series_r > 0.0 {
                     lines.push(format!("RS_{name} {start} {far} {series_r:e}"));
                 }
-                lines.push(format!("RT_{name} {far} {} {r:e}", node(name, "t")));
-                lines.push(format!("VT_{name} {} 0 DC {:e}", node(name, "t"), v_share * vio));
+                termination(&mut lines, name, &far, *r, *v_share * vio);
                 if *receiver_c > 0.0 {
                     lines.push(format!("CR_{name} {far} 0 {receiver_c:e}"));
                 }
@@ -343,9 +348,7 @@ pub fn load_text(file: &NetsFile, package: (f64, f64, f64), vio: f64) -> Result<
             Kind::LosslessLine { series_r, z0, delay, receiver_c, term_r, term_v_share } => {
                 series_ladder(&mut lines, name, *series_r, &lossless_sections(&file.trace, *delay, *z0), *receiver_c);
                 if let (Some(r), Some(share)) = (term_r, term_v_share) {
-                    let far = far_end(net, &file.trace);
-                    lines.push(format!("RT_{name} {far} {} {r:e}", node(name, "t")));
-                    lines.push(format!("VT_{name} {} 0 DC {:e}", node(name, "t"), share * vio));
+                    termination(&mut lines, name, &far_end(net, &file.trace), *r, share * vio);
                 }
             }
             Kind::Rc { r, c, sections, receiver_c } => {
