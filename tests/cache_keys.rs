@@ -167,14 +167,14 @@ fn playback_keys_are_pinned() {
     assert_keys(&found, &[
         ("verify gpio_strong/off",                                 "8b44b71993c0e0b13d9265340576d63682b1cfa85af3b6f74f74370b36ef6b83"),
         ("verify gpio_strong/ramp",                                "705b3185fc50998a76b240ba912695d82e85be70ef6cdbe00593751cf0dee1e4"),
-        ("transistor gpio_strong/series_10cm_rise",                "9c58679cbf922f72a12112887a5298cf257c64e6085a532e21482560e98f80be"),
-        ("transistor gpio_strong/series_10cm_rise_final",          "8f67a9d8bb30ee401160a6eb42e2822b803054a88bf9727f48b3763e65f03462"),
-        ("behavioural rise_waveform gpio_strong/series_10cm_rise", "22a3c76bc6132e2403e3354d76da0f5e1eed45fdad01747a7edb699d3e045a8a"),
-        ("behavioural rise_ramp gpio_strong/series_10cm_rise",     "0d76ecc01115cc44fbe3966a2c250f99d9e84629c489aa7019c92089f6b8b87e"),
-        ("behavioural fall_waveform gpio_strong/series_10cm_fall", "2e20ee9e647ab69c0a11f6a02124be2d4d65688986ee0ee2490f8237053c19e0"),
-        ("behavioural fall_ramp gpio_strong/series_10cm_fall",     "27cdedb4aa3910070bfdb8f2c9c6db4c87c2504bbd21fe8e981411b6cc0b6f45"),
-        ("transistor gpio_input/series_10cm_rise",                 "a133be7ab4effb3f635503a7176d65ae1f1013723489b261a74315a1e8a2cc77"),
-        ("transistor gpio_input/series_10cm_rise_final",           "047fdc580bd115313ddb5d22a9228f9df5fd1038f3e269ff47225e9cd661a5b1"),
-        ("behavioural input gpio_in/series_10cm_rise",             "1f93e422530fe1ca1dcddf6e7d058278afe39152f4e75c1503a95853f184ee04"),
+        ("transistor gpio_strong/series_10cm_rise",                "986a61676eec498f583bb029d79d51f00d38814b105f2f61cfbed682caee17f6"),
+        ("transistor gpio_strong/series_10cm_rise_final",          "fd3fac986f550fed8f419b32490f0ec9498801bafaa619fe080a4935eb9d907a"),
+        ("behavioural rise_waveform gpio_strong/series_10cm_rise", "243d151dacaa231ce434b19b2b4594f3f0986e728a38ef5d269f0567592718e6"),
+        ("behavioural rise_ramp gpio_strong/series_10cm_rise",     "1f7085efd64865f19e2e0f6c94e3f43cb02aff67bf3b0c494ce00a30eddb3249"),
+        ("behavioural fall_waveform gpio_strong/series_10cm_fall", "7c711470eba257a0a11a2014606cfaee1a3df58c42fab1388cf8d9688e20c3bb"),
+        ("behavioural fall_ramp gpio_strong/series_10cm_fall",     "b9bb28491d97e554cfbb2e63a850cc90d6c95a385a5b75a7c8d4e666e77f2102"),
+        ("transistor gpio_input/series_10cm_rise",                 "a51a9c60c7b3b656e979fa07db8b66e6b2116d238ddcf5a0714fc3119a27dba9"),
+        ("transistor gpio_input/series_10cm_rise_final",           "c5ca3a7102a694e688e7827e32c7d329685ac0cfd4f35c014dfda225ffc6f8b3"),
+        ("behavioural input gpio_in/series_10cm_rise",             "10665db9e28cc28cdaa0d67d5fb1a3d959372ac6893b6fff2026841f59a7c428"),
     ]);
 }

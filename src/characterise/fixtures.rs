@@ -252,10 +252,10 @@ mod tests {
     }
 
     #[test]
-    fn real_nets_pass_20_and_120_ohm_and_refuse_50_ohm() {
+    fn real_nets_pass_17_and_120_ohm_and_refuse_50_ohm() {
         let root = Path::new(env!("CARGO_MANIFEST_DIR"));
         let file = NetsFile::read(&root.join("config/nets.toml")).unwrap();
-        let extra = [Fixture { r_fixture: 20.0, v_share: 0.5 }, Fixture { r_fixture: 120.0, v_share: 0.5 }];
+        let extra = [Fixture { r_fixture: 17.0, v_share: 0.5 }, Fixture { r_fixture: 120.0, v_share: 0.5 }];
         assert!(check(&[GROUND, VIO, extra[0], extra[1]], &file).is_ok());
         assert!(check(&[GROUND, VIO, extra[1], extra[0]], &file).is_ok());
         let message = format!("{:#}", check(&with_extra(50.0, 0.45), &file).unwrap_err());

@@ -234,12 +234,18 @@ pub fn line_sections(trace: &Trace, length_m: f64, z0: f64) -> Vec<Section> {
     vec![Section { r: trace.r_per_m * piece, l: z0 * delay, c: delay / z0 }; count]
 }
 
-/// A line of no loss as an LC ladder in sections of the trace's section
-/// delay. It is kept free of ngspice's T element, because a T element in the
-/// deck, even behind an open selector, makes ngspice cut the step of every
-/// run of that deck.
-pub fn lossless_sections(trace: &Trace, delay: f64, z0: f64) -> Vec<Section> {
-    let count = (delay / (trace.section_m * trace.delay_per_m)).round().max(1.0) as usize;
+/// Delay of one section of the LC ladder of a line of no loss: a sixth of
+/// the 30 ps section of the board trace, so that the ladder's far-end 20 to
+/// 80% time at the bench's 20 ps step lies within a few picoseconds of the
+/// line's (method section 7.3)
+pub const LOSSLESS_SECTION_DELAY: f64 = 5e-12;
+
+/// A line of no loss as an LC ladder in sections of LOSSLESS_SECTION_DELAY.
+/// It is kept free of ngspice's T element, because a T element in the deck,
+/// even behind an open selector, makes ngspice cut the step of every run of
+/// that deck.
+pub fn lossless_sections(delay: f64, z0: f64) -> Vec<Section> {
+    let count = (delay / LOSSLESS_SECTION_DELAY).round().max(1.0) as usize;
     let piece = delay / count as f64;
     vec![Section { r: 0.0, l: z0 * piece, c: piece / z0 }; count]
 }
@@ -308,7 +314,7 @@ pub fn far_end(net: &Net, trace: &Trace) -> String {
     match &net.kind {
         Kind::Termination { series_r, .. } if *series_r > 0.0 => node(&net.name, "f"),
         Kind::Termination { .. } | Kind::Capacitor { .. } => node(&net.name, "0"),
-        Kind::LosslessLine { delay, z0, .. } => node(&net.name, &format!("{}", lossless_sections(trace, *delay, *z0).len())),
+        Kind::LosslessLine { delay, z0, .. } => node(&net.name, &format!("{}", lossless_sections(*delay, *z0).len())),
         Kind::Line { length_m, z0, .. } => node(&net.name, &format!("{}", line_sections(trace, *length_m, *z0).len())),
         Kind::Rc { sections, .. } => node(&net.name, &format!("{sections}")),
     }
@@ -321,6 +327,10 @@ pub fn load_text(file: &NetsFile, package: (f64, f64, f64), vio: f64) -> Result<
     positive(l_pkg, "L_pkg")?;
     positive(c_pkg, "C_pkg")?;
     let mut lines = vec![
+        "* KLU: with the sparse solver, the unselected LC ladders of the lossless".to_string(),
+        "* lines stopped behavioural runs with a time step too small and drove a".to_string(),
+        "* transistor run past its count".to_string(),
+        ".option klu".to_string(),
         "* package of the corner: R_pkg and L_pkg in series, C_pkg at the pin".to_string(),
         format!("RPKG PAD PKG_A {r_pkg:e}"),
         format!("LPKG PKG_A PIN {l_pkg:e}"),
@@ -346,7 +356,7 @@ pub fn load_text(file: &NetsFile, package: (f64, f64, f64), vio: f64) -> Result<
                 series_ladder(&mut lines, name, *series_r, &line_sections(&file.trace, *length_m, *z0), *receiver_c)
             }
             Kind::LosslessLine { series_r, z0, delay, receiver_c, term_r, term_v_share } => {
-                series_ladder(&mut lines, name, *series_r, &lossless_sections(&file.trace, *delay, *z0), *receiver_c);
+                series_ladder(&mut lines, name, *series_r, &lossless_sections(*delay, *z0), *receiver_c);
                 if let (Some(r), Some(share)) = (term_r, term_v_share) {
                     termination(&mut lines, name, &far_end(net, &file.trace), *r, share * vio);
                 }
@@ -422,7 +432,7 @@ pub fn time_constants(net: &Net, trace: &Trace, package: (f64, f64, f64), driver
         }
         // a far-end termination is left out, which gives the longer time
         Kind::LosslessLine { series_r, z0, delay, receiver_c, .. } => {
-            add_ladder(&mut nodes, upstream + series_r, &lossless_sections(trace, *delay, *z0), *receiver_c)
+            add_ladder(&mut nodes, upstream + series_r, &lossless_sections(*delay, *z0), *receiver_c)
         }
         Kind::Rc { r, c, sections, receiver_c } => {
             add_ladder(&mut nodes, upstream, &rc_sections(*r, *c, *sections), *receiver_c)
@@ -508,6 +518,7 @@ mod tests {
     fn load_text_holds_every_net_deselected() {
         let f = file();
         let text = load_text(&f, (0.2, 2.5e-9, 0.5e-12), 3.3).unwrap();
+        assert_eq!(text.lines().find(|l| l.starts_with('.')), Some(".option klu"), "{text}");
         for net in &f.nets {
             assert!(text.contains(&format!("RSEL_{} PIN {}_0 1e12", net.name, net.name)), "{}", net.name);
         }
@@ -543,29 +554,29 @@ mod tests {
         assert!(text.contains(&term.join("\n")), "{text}");
         assert_eq!(far_end(f.net("term_150_1p").unwrap(), &f.trace), "term_150_1p_f");
 
-        // lossless line: 30 LC sections of 30 ps, no resistor and no T element
+        // lossless line: 180 LC sections of 5 ps, no resistor and no T element
         let start = ["* net line_33_0p9ns", "RSEL_line_33_0p9ns PIN line_33_0p9ns_0 1e12", "RS_line_33_0p9ns line_33_0p9ns_0 line_33_0p9ns_s 3.3e1"];
         assert!(text.contains(&start.join("\n")), "{text}");
         let net_lines: Vec<&str> = text.lines().skip_while(|l| *l != "* net line_33_0p9ns").skip(1).take_while(|l| !l.starts_with('*')).collect();
         assert!(net_lines.iter().any(|l| l.starts_with("Lline_33_0p9ns_1 line_33_0p9ns_s line_33_0p9ns_1 ")), "{net_lines:?}");
-        assert_eq!(net_lines.iter().filter(|l| l.starts_with("Lline_33_0p9ns_")).count(), 30);
-        assert_eq!(net_lines.iter().filter(|l| l.starts_with("Cline_33_0p9ns_")).count(), 30);
+        assert_eq!(net_lines.iter().filter(|l| l.starts_with("Lline_33_0p9ns_")).count(), 180);
+        assert_eq!(net_lines.iter().filter(|l| l.starts_with("Cline_33_0p9ns_")).count(), 180);
         assert!(!net_lines.iter().any(|l| l.starts_with("Rline_33_0p9ns_") || l.starts_with('T')), "{net_lines:?}");
-        assert_eq!(net_lines.last().copied(), Some("CR_line_33_0p9ns line_33_0p9ns_30 0 4e-12"));
-        assert_eq!(far_end(f.net("line_33_0p9ns").unwrap(), &f.trace), "line_33_0p9ns_30");
-        let sections = lossless_sections(&f.trace, 0.9e-9, 50.0);
+        assert_eq!(net_lines.last().copied(), Some("CR_line_33_0p9ns line_33_0p9ns_180 0 4e-12"));
+        assert_eq!(far_end(f.net("line_33_0p9ns").unwrap(), &f.trace), "line_33_0p9ns_180");
+        let sections = lossless_sections(0.9e-9, 50.0);
         let (l, c): (f64, f64) = (sections.iter().map(|x| x.l).sum(), sections.iter().map(|x| x.c).sum());
         assert!(((l / c).sqrt() - 50.0).abs() < 1e-9 && ((l * c).sqrt() - 0.9e-9).abs() < 1e-18, "{l} {c}");
 
         // lossless line terminated at its far end: 50 ohm to Vio/2 behind
-        // 23 sections of 30.4 ps, and the far capacitor
+        // 140 sections of 5 ps, and the far capacitor
         let text_lines: Vec<&str> = text.lines().skip_while(|l| *l != "* net term_50_0p7ns").skip(1).take_while(|l| !l.starts_with('*')).collect();
-        assert_eq!(text_lines.iter().filter(|l| l.starts_with("Lterm_50_0p7ns_")).count(), 23, "{text_lines:?}");
-        let tail = ["CR_term_50_0p7ns term_50_0p7ns_23 0 2e-12", "RT_term_50_0p7ns term_50_0p7ns_23 term_50_0p7ns_t 5e1", "VT_term_50_0p7ns term_50_0p7ns_t 0 DC 1.65e0"];
+        assert_eq!(text_lines.iter().filter(|l| l.starts_with("Lterm_50_0p7ns_")).count(), 140, "{text_lines:?}");
+        let tail = ["CR_term_50_0p7ns term_50_0p7ns_140 0 2e-12", "RT_term_50_0p7ns term_50_0p7ns_140 term_50_0p7ns_t 5e1", "VT_term_50_0p7ns term_50_0p7ns_t 0 DC 1.65e0"];
         assert_eq!(text_lines[text_lines.len() - 3..], tail, "{text_lines:?}");
-        assert_eq!(far_end(f.net("term_50_0p7ns").unwrap(), &f.trace), "term_50_0p7ns_23");
+        assert_eq!(far_end(f.net("term_50_0p7ns").unwrap(), &f.trace), "term_50_0p7ns_140");
         let open: Vec<&str> = text.lines().skip_while(|l| *l != "* net open_65_1p2ns").skip(1).take_while(|l| !l.starts_with('*')).collect();
-        assert_eq!(open.last().copied(), Some("CR_open_65_1p2ns open_65_1p2ns_40 0 3e-12"));
+        assert_eq!(open.last().copied(), Some("CR_open_65_1p2ns open_65_1p2ns_240 0 3e-12"));
         assert!(!open.iter().any(|l| l.starts_with("RT_") || l.starts_with("VT_")), "{open:?}");
 
         // far capacitor without a series resistor sits at the start
@@ -594,7 +605,7 @@ mod tests {
     fn net_choices() {
         let f = file();
         assert_eq!(f.select("ci", false).unwrap().iter().map(|n| n.name.as_str()).collect::<Vec<_>>(), ["series_10cm", "mid_term"]);
-        assert_eq!(f.select("all", false).unwrap().len(), 11);
+        assert_eq!(f.select("all", false).unwrap().len(), 15);
         assert!(f.select("ci", true).unwrap().is_empty(), "the CI sample plays the input model back on no net");
         assert_eq!(f.select("all", true).unwrap()[0].name, "series_10cm");
         assert!(f.select("rc_long", true).is_err(), "a list without the source net");

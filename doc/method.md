@@ -556,19 +556,23 @@ The nets are listed in `config/nets.toml`, and each follows the package of the c
 | rc_long | an RC ladder of 1 kohm and 20 pF in 20 sections, then 2 pF |
 | cap_10p | 10 pF |
 | term_150_1p | 1 ohm, then 150 ohm to ground with 1 pF at the far end |
-| line_33_0p9ns | 33 ohm, then a lossless line of 50 ohm and 0.9 ns as an LC ladder of 30 sections of 30 ps, then 4 pF |
-| open_65_1p2ns | a lossless line of 65 ohm and 1.2 ns (40 sections), unterminated, then 3 pF |
-| term_50_0p7ns | a lossless line of 50 ohm and 0.7 ns (23 sections), then 2 pF and 50 ohm to Vio/2 at the far end |
+| line_33_0p9ns | 33 ohm, then a lossless line of 50 ohm and 0.9 ns as an LC ladder of 180 sections of 5 ps, then 4 pF |
+| open_65_1p2ns | a lossless line of 65 ohm and 1.2 ns (240 sections), unterminated, then 3 pF |
+| term_50_0p7ns | a lossless line of 50 ohm and 0.7 ns (140 sections), then 2 pF and 50 ohm to Vio/2 at the far end |
 | line_47_26cm | 47 ohm, then a 26 cm ladder of 58 ohm (52 sections), then 7.9 pF |
 | line_27_38cm | 27 ohm, then a 38 cm ladder of 63 ohm (76 sections), then 5.8 pF |
+| mid_term_40 | 40 ohm to Vio/2 |
+| mid_term_35 | 35 ohm to Vio/2 |
+| line_30_0p9ns | 30 ohm, then a lossless line of 50 ohm and 0.9 ns (180 sections), then 4 pF |
+| line_33_0p9ns_3p | 33 ohm, then a lossless line of 50 ohm and 0.9 ns (180 sections), then 3 pF |
 
-A lossless line is an LC ladder and not ngspice's T element, because a T element in the deck, even behind an open selector, made every run of the deck cut its step: a behavioural run of 28 ns into series_10cm at ff passed 22527 time points at 9.87 ns, against 1724 points for the whole run with the T element replaced by a resistor (`tools/tran_profile.py` on the bench's job of 2026-12-22). All nets hang from the pin in one deck, each behind a selector resistor that `alter` sets to 1 mohm for the net in use and 1 Tohm for the rest. The transistor pad is loaded once a corner for every model and net, and each point sets OUT's edge, the input source and every selector, so no point depends on the one before. The input model is driven through series_10cm from a 50 ohm source that steps from 0 V to Vio, or back, in 100 ps, and its pad is the far end. Each net edge of the transistor pad is simulated in a fast run and solved at its final state. The fast run spans 20 ns plus four Elmore delays and four one-way flights of the net (a far-end termination left out of the Elmore delay, which lengthens it) at a uniform 20 ps step with ngspice's default error control, and gives the crossing. A mode with SLOW = 1 takes 300 ns in place of 20 ns, because the far end of gpio_strong_slow on mid_term stood at 76% of its swing at the end of a 21 ns run at tt (`make models` of 2026-12-21). An edge driven through the weak legs takes its Elmore delays from a 10 kohm driver, and its step grows to a fiftieth of the Elmore delay from 2.5 kohm, below the weak legs' resistance at every corner, so that its slow edge takes hundreds of steps and not tens of thousands (`src/pad/window.rs`). The step of any run grows where the window would hold more than 20000 steps. The final level is the operating point with OUT, or the input source, held at its final value (`decks/final_op.sp`). The behavioural model is simulated over the same fast run. A full transient of each net over the window of section 5 was tried first. At the default error control with a 1 ns limit, one edge of open_30cm took 390 to 520 s, because the unterminated line rings for the whole window, and at tightened control one edge through series_10cm took 490 s (`signoff run` of 2026-12-20).
+A lossless line is an LC ladder of sections of 5 ps (`LOSSLESS_SECTION_DELAY` in `src/playback/nets.rs`) and not ngspice's T element, because a T element in the deck, even behind an open selector, made every run of the deck cut its step: a behavioural run of 28 ns into series_10cm at ff passed 22527 time points at 9.87 ns, against 1724 points for the whole run with the T element replaced by a resistor (`tools/tran_profile.py` on the bench's job of 2026-12-22). The ladder was checked against the line by `tools/line_ladder.py`, which runs a point of the bench's transistor job and of its staged model job once as the bench writes it and once with the net's ladder replaced by a T element, on the jobs of the bench of 2026-12-23 at ff_m55 before the solver change below: far_slew_rise_ratio on line_33_0p9ns was 0.833 as the ladder and 0.844 as the line (transistor 2070.4 and 2071.3 ps, model 1984.2 and 1983.8 ps), and on line_30_0p9ns 1.114 and 1.120. The runs of the transistor job at a 5 ps step gave these far-end 20 to 80% times within 1.5 ps of the 20 ps step. Sections of 30 ps, the board trace's, gave line_33_0p9ns 0.745 at ff_m55 in `make models` of 2026-12-22. Every deck of the bench sets ngspice's KLU solver with the nets (`load_text`), because with the default sparse solver the unselected ladders of 5 ps sections stopped the behavioural runs with a time step too small at 0.2 ps, and the transistor run of gpio_input on series_10cm falling at ff passed its count (467 s), where KLU completed the same point in 63 s with 2083 time points (single points of the bench's jobs run by `ngspice -b` on 2026-12-23, not kept). All nets hang from the pin in one deck, each behind a selector resistor that `alter` sets to 1 mohm for the net in use and 1 Tohm for the rest. The transistor pad is loaded once a corner for every model and net, and each point sets OUT's edge, the input source and every selector, so no point depends on the one before. The input model is driven through series_10cm from a 50 ohm source that steps from 0 V to Vio, or back, in 100 ps, and its pad is the far end. Each net edge of the transistor pad is simulated in a fast run and solved at its final state. The fast run spans 20 ns plus four Elmore delays and four one-way flights of the net (a far-end termination left out of the Elmore delay, which lengthens it) at a uniform 20 ps step with ngspice's default error control, and gives the crossing. A mode with SLOW = 1 takes 300 ns in place of 20 ns, because the far end of gpio_strong_slow on mid_term stood at 76% of its swing at the end of a 21 ns run at tt (`make models` of 2026-12-21). An edge driven through the weak legs takes its Elmore delays from a 10 kohm driver, and its step grows to a fiftieth of the Elmore delay from 2.5 kohm, below the weak legs' resistance at every corner, so that its slow edge takes hundreds of steps and not tens of thousands (`src/pad/window.rs`). The step of any run grows where the window would hold more than 20000 steps. The final level is the operating point with OUT, or the input source, held at its final value (`decks/final_op.sp`). The behavioural model is simulated over the same fast run. A full transient of each net over the window of section 5 was tried first. At the default error control with a 1 ns limit, one edge of open_30cm took 390 to 520 s, because the unterminated line rings for the whole window, and at tightened control one edge through series_10cm took 490 s (`signoff run` of 2026-12-20).
 
 For each net and edge, three thresholds are taken: midway between the first sample of the transistor's fast run and its final level at the far end, and the played model's Vinl and Vinh from its [Model] where they lie strictly between those two levels. A receiver reads the far end at Vinl and Vinh, and the midway threshold can sit on the shelf of a mid-rail load (design review R16). Both fast runs are timed from OUT's 50% time, or the source's for an input, to the first crossing of each threshold, and the same thresholds serve both runs. A model without Vinl or Vinh fails the bench before any run. A run that does not reach a threshold or level, the transistor's or the model's, is named on standard error with the figure that it belongs to, and that figure is not printed, so that `signoff` finds it missing and fails it, while the other figures are still printed. The planted fault swap_min_max is caught that way at ff: its model never reaches 80% of the transistor's swing on mid_term, so far_slew_rise_ratio, far_slew_fall_ratio and overshoot_error_pct are not printed, and iv_error_pct and crossing_ratio catch the fault. crossing_ratio is abs(t_model - t_spice) / max(0.05 t_spice, 2 ps), the worst over thresholds, nets, edges and models. The midway crossing errors are printed as a histogram for the corner.
 
 The edge shape at the far end is measured on the same runs for output models. The swing runs from the transistor's first sample to its final level, and the same levels serve the model's run. The 20 to 80% time runs from the first crossing of 20% of the swing after OUT's 50% time to the first crossing of 80% after it, and its ratio has the form of crossing_ratio. It is printed by edge. far_slew_rise_ratio, the worst over rising edges, nets and output models, is held to 1 by a [[spec]] row of the locked specification (`signoff/gpio.limits.toml`). far_slew_fall_ratio is printed without a bound, because the unit pull-down legs switch later into lighter loads (PD_H[3] 405 ps later into 83 ohm than into 50 ohm to Vio at tt, section 5.1), which no table, coefficient or fixed delay of IBIS 5.1 follows. The receiver's timing of the falling edge is held by crossing_ratio at Vinl, Vinh and midway. The overshoot is the largest excursion beyond the final level after OUT's 50% time (zero where there is none), and overshoot_error_pct is the difference of the two runs in % of Vio, printed without a bound. Where a model that is not staged has more than two waveforms an edge, its ground and Vio pair is also played back alone, with Ku and Kd solved from those two waveforms, and pair_crossing_ratio is printed beside crossing_ratio for a simulator that reads two.
 
-`signoff` runs the bench at the four corners side by side. At each corner the bench plays back every file whose [Source] names the corner: both files at tt and ss, `sky130_gpio.ibs` alone at ff and `sky130_gpio_m55.ibs` alone at ff_m55. CI plays back series_10cm and mid_term for gpio_strong. open_30cm was played back in CI on the schematic netlist and moved to `make models` to keep CI within its budget on the extraction (`reports/extraction.md`), and so was series_10cm for gpio_input. `make models` plays back all eleven nets. The last four came with the fault of the unit stage's takeover on line nets (section 5.3), line_47_26cm and line_27_38cm from the review draw of seed 20261221. At ss the far end of term_150_1p settles a little above Vinh on the rising edge, so its Vinh crossing lies on the slow rise after the fast part of the edge. mid_term was left out of the CI sample while gpio_strong missed it with two fixtures (section 5.1).
+`signoff` runs the bench at the four corners side by side. At each corner the bench plays back every file whose [Source] names the corner: both files at tt and ss, `sky130_gpio.ibs` alone at ff and `sky130_gpio_m55.ibs` alone at ff_m55. CI plays back series_10cm and mid_term for gpio_strong. open_30cm was played back in CI on the schematic netlist and moved to `make models` to keep CI within its budget on the extraction (`reports/extraction.md`), and so was series_10cm for gpio_input. `make models` plays back all fifteen nets. open_65_1p2ns, term_50_0p7ns, line_47_26cm and line_27_38cm came with the fault of the unit stage's takeover on line nets (section 5.3), the last two from the review draw of seed 20261221, and the last four of the table with the heavy mid-rail terminations and series-terminated lines on which that takeover misses (section 5.3). At ss the far end of term_150_1p settles a little above Vinh on the rising edge, so its Vinh crossing lies on the slow rise after the fast part of the edge. mid_term was left out of the CI sample while gpio_strong missed it with two fixtures (section 5.1).
 
 ### 7.4 Kit timing tables
 
