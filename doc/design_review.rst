@@ -3,7 +3,7 @@ Design review findings
 
 The table below holds the findings of the design review of the architecture
 (R1 to R12), the cases of the second review of the plan that held for it
-(S1 to S5), the findings of its second round that this release covers (R13 to R17), the findings of its third round on staged drivers (R18 to R22), and the findings of the project's own runs (F1 to F19). Each row gives the failing case, its severity, the fix or the
+(S1 to S5), the findings of its second round that this release covers (R13 to R17), the findings of its third round on staged drivers (R18 to R22), and the findings of the project's own runs (F1 to F20). Each row gives the failing case, its severity, the fix or the
 reason for none, and the test or run that covers it. A part that is not built
 yet is named as such and stands on ``signoff/pending``.
 
@@ -529,3 +529,9 @@ yet is named as such and stands on ``signoff/pending``.
      - high
      - Rows at 0.1%; a 250 ohm run; weights per edge.
      - Four line nets in make models; weights chosen on them.
+   * - F20
+     - Derived unit stage late on heavy mid-rail terminations at tt and
+       ss; series line short at ff_m55.
+     - high
+     - None holds all: fixed takeover; misses listed.
+     - Four nets in make models; lines at 5 ps sections.

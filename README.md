@@ -1,6 +1,6 @@
 # oblique-trace
 
-oblique-trace characterises the sky130 GPIO pad `sky130_fd_io__top_gpiov2` from a C-only extraction of the kit's layout in ngspice and writes IBIS 5.1 driver models for signing off board links. `sky130_gpio.ibs` holds the corners tt, ss and ff in its typ, min and max columns, and `sky130_gpio_m55.ibs` the same models with ff_m55 at -55 C in its max column. Both files hold gpio_strong, a staged driver under [Driver Schedule] with two stage models, and gpio_input. gpio_strong misses the crossing bound at ss on one of the eleven playback nets (term_150_1p rising at Vinh in `sky130_gpio.ibs`, method section 5.3), which the pending list names. gpio_strong_slow is characterised as a staged driver in the same way and withheld from both files for its misses of crossing_ratio, far_slew_rise_ratio and kit_median_error_pct (method section 5.5). The resistive and mixed models gpio_weak, gpio_pullup and gpio_pulldown are characterised at every corner and left out of both files, because their clamp tables need more than 100 rows over three columns; [Notes] and the pending list name them with the rows they need, and one-column files at tt and ss (`config/single_corner.toml`) measure them. `sky130_gpio_m55.ibs` is an extrapolation below the kit's lowest corner temperature of -40 C. It drives ngspice in-process through the libngspice shared API, reads every written file back with its own parser and rule check, and plays the file back against the transistor pad.
+oblique-trace characterises the sky130 GPIO pad `sky130_fd_io__top_gpiov2` from a C-only extraction of the kit's layout in ngspice and writes IBIS 5.1 driver models for signing off board links. `sky130_gpio.ibs` holds the corners tt, ss and ff in its typ, min and max columns, and `sky130_gpio_m55.ibs` the same models with ff_m55 at -55 C in its max column. Both files hold gpio_strong, a staged driver under [Driver Schedule] with two stage models, and gpio_input. gpio_strong misses the crossing bound at tt and ss on the heavy mid-rail terminations mid_term_35 and mid_term_40 and on term_150_1p, and far_slew_rise_ratio at ff_m55 on line_30_0p9ns, four of the fifteen playback nets (method section 5.3), which the pending list names. gpio_strong_slow is characterised as a staged driver in the same way and withheld from both files for its misses of crossing_ratio, far_slew_rise_ratio and kit_median_error_pct (method section 5.5). The resistive and mixed models gpio_weak, gpio_pullup and gpio_pulldown are characterised at every corner and left out of both files, because their clamp tables need more than 100 rows over three columns; [Notes] and the pending list name them with the rows they need, and one-column files at tt and ss (`config/single_corner.toml`) measure them. `sky130_gpio_m55.ibs` is an extrapolation below the kit's lowest corner temperature of -40 C. It drives ngspice in-process through the libngspice shared API, reads every written file back with its own parser and rule check, and plays the file back against the transistor pad.
 
 ## 1 Design
 
@@ -32,7 +32,7 @@ The two commands below build and run the project from its root.
 
 | Command | Effect |
 |---|---|
-| `make models` | builds the tool, characterises with the default configuration (`config/default.toml`), writes `models/sky130_gpio.ibs` and `models/sky130_gpio_m55.ibs`, measures the pad figures at tt on the reduced and the full extraction and on the extraction of `signoff` (method section 2.5), and plays both files back on all eleven nets at every corner with `signoff run --only spec`, which ranks the output models of `sky130_gpio.ibs` at tt; it fails unless that run ends in SIGNOFF PARTIAL |
+| `make models` | builds the tool, characterises with the default configuration (`config/default.toml`), writes `models/sky130_gpio.ibs` and `models/sky130_gpio_m55.ibs`, measures the pad figures at tt on the reduced and the full extraction and on the extraction of `signoff` (method section 2.5), and plays both files back on all fifteen nets at every corner with `signoff run --only spec`, which ranks the output models of `sky130_gpio.ibs` at tt; it fails unless that run ends in SIGNOFF PARTIAL |
 | `make test` | runs the unit and integration tests, characterises the CI sample into `build/models/` (both files at every corner with gpio_strong and gpio_input, and `sky130_gpio_rank.ibs` with gpio_strong and gpio_weak at tt for the load-line ranking), checks the three files, and runs `signoff run signoff/gpio.toml`; `JOBS=N` sets the worker processes of characterise and of each corner's playback bench |
 | `make draws` | plays the CI sample's files back on the nets of the review draws (`tests/cases/draws/`) at every corner with `signoff run --only spec`, and prints the bench's lines and its verdict without gating on it, because a draw is a score |
 | `.ci/run [--jobs N]` | CI from a clean clone: installs what is missing, runs `make test` with `JOBS=N` (default all), and prints the bench's figures, its histograms and the pending list |

@@ -431,7 +431,7 @@ The I-V tables of a stage are the mode's driver-low and driver-high sweeps on th
 
 The waveforms of gpio_strong_res are stage-alone: its own edges into its fixtures, with the unit legs held off. Its gates switch at a time that moves by at most a few picoseconds with the load (section 5.2), so its coefficients hold beside the other stage.
 
-The waveforms of gpio_strong_unit are derived, because its stage-alone tables put the falling edge late. Alone, the unit legs pull the pad down more slowly than the whole driver, and PD_H[3], whose switching follows the pad through its gate-drain capacitance, turns on later. With both stages stage-alone, the playback bench of the CI sample (`make ci-models` and `signoff run signoff/gpio.toml --only spec` of 2026-12-21, on the code of commit a91bb7c with `tables = "stage-alone"` for both stages) put mid_term falling late at every corner, with crossing_ratio 1.293 (tt), 2.002 (ss), 1.086 (ff) and 1.313 (ff_m55), worst at Vinl (at ss the model crossed 639 ps late, 7019.0 ps against 6380.3 ps from OUT). That is more than half the bound, which architecture section 3.9 sets as the limit of stage-alone tables. The derivation runs the whole driver into four fixtures on both edges (the ground and Vio pair, 100 ohm to Vio/2 and 250 ohm to Vio, `DERIVE_FIXTURES`), of which the top-level model writes the pair alone. On each edge and at each corner, the Ku and Kd of gpio_strong_res are solved from its own stage-alone waveforms and tables, and its current at those coefficients is taken off each run of the whole driver. The Ku and Kd of gpio_strong_unit are then solved from these runs by least squares at the middle of every interval of their shared time column (`src/characterise/derive.rs`), in two passes. The first pass weights each run by R_fixture squared. The second weights it by the square of 1/(1/R_fixture + dI/dV), where dI/dV is the slope of the model's current into the pad at the run's pad voltage with the coefficients of the first pass, so that each run counts by the pad voltage that its current error moves. Both passes multiply each run's weight by its weight for the edge (`DERIVE_WEIGHTS` in `src/characterise/flow.rs`), and a run of weight zero takes no part in that edge's fit or its time column. The ground and Vio runs weigh 1 on both edges. On the rising edge 100 ohm to Vio/2 weighs 0.25, which makes its first-pass weight that of a 50 ohm run, and 250 ohm to Vio takes no part. On the falling edge both light runs weigh 16, because the late unit leg PD_H[3] switches later into lighter loads (section 5.1), and the unseen line nets load the pad more lightly than the pair. The weights and the fourth fixture were chosen from the playback figures of the eleven nets of section 7.3 (the runs of 2026-12-22 are named in the commit messages and were not kept), so for this choice those nets are not unseen loads. The shared time column holds the runs within 0.1% of the value, with 0.1% of the least swing as its floor (`DERIVE_RELATIVE`), and the stage-alone coefficients that are taken off are solved on a column of the same bound. That is a tenth of the waveforms' bound, so that the rows follow the takeover of the unit legs from the first step of the edge, where the pad stands still for hundreds of picoseconds and the coefficients between two distant rows would follow their chord. Each coefficient is held at zero or above. A row whose free solution asks for a negative coefficient takes the least residual among the rows with that coefficient at zero, because no leg drives against its own table. Free, the fit buys the runs' agreement during the slow rise after the edge with a pull-down that sources current, because the partly-on unit pull-up does not have the shape of its table at the runs' pad voltages. Its waveforms are the response of the stage alone at those coefficients into its fixtures, with the pad's C_comp and clamp tables, from its DC level at OUT's crossing, by fourth-order Runge-Kutta at a 1 ps step. A simulator that solves the stage's coefficients from these waveforms and its own tables therefore recovers the solved ones. In the characterisation of `make models` of 2026-12-22 on commit 9f7b7e2 no row of the derivation fell below its conditioning figure at any corner, and the held coefficients of gpio_strong_unit ran from 0 to at most 1.0167 (Kd rising at ss) and 1.0377 (Ku falling at tt).
+The waveforms of gpio_strong_unit are derived, because its stage-alone tables put the falling edge late. Alone, the unit legs pull the pad down more slowly than the whole driver, and PD_H[3], whose switching follows the pad through its gate-drain capacitance, turns on later. With both stages stage-alone, the playback bench of the CI sample (`make ci-models` and `signoff run signoff/gpio.toml --only spec` of 2026-12-21, on the code of commit a91bb7c with `tables = "stage-alone"` for both stages) put mid_term falling late at every corner, with crossing_ratio 1.293 (tt), 2.002 (ss), 1.086 (ff) and 1.313 (ff_m55), worst at Vinl (at ss the model crossed 639 ps late, 7019.0 ps against 6380.3 ps from OUT). That is more than half the bound, which architecture section 3.9 sets as the limit of stage-alone tables. The derivation runs the whole driver into four fixtures on both edges (the ground and Vio pair, 100 ohm to Vio/2 and 250 ohm to Vio, `DERIVE_FIXTURES`), of which the top-level model writes the pair alone. On each edge and at each corner, the Ku and Kd of gpio_strong_res are solved from its own stage-alone waveforms and tables, and its current at those coefficients is taken off each run of the whole driver. The Ku and Kd of gpio_strong_unit are then solved from these runs by least squares at the middle of every interval of their shared time column (`src/characterise/derive.rs`), in two passes. The first pass weights each run by R_fixture squared. The second weights it by the square of 1/(1/R_fixture + dI/dV), where dI/dV is the slope of the model's current into the pad at the run's pad voltage with the coefficients of the first pass, so that each run counts by the pad voltage that its current error moves. Both passes multiply each run's weight by its weight for the edge (`DERIVE_WEIGHTS` in `src/characterise/flow.rs`), and a run of weight zero takes no part in that edge's fit or its time column. The ground and Vio runs weigh 1 on both edges. On the rising edge 100 ohm to Vio/2 weighs 0.25, which makes its first-pass weight that of a 50 ohm run, and 250 ohm to Vio takes no part. On the falling edge both light runs weigh 16, because the late unit leg PD_H[3] switches later into lighter loads (section 5.1), and the unseen line nets load the pad more lightly than the pair. The weights and the fourth fixture were chosen from the playback figures of the first eleven nets of section 7.3 (the runs of 2026-12-22 are named in the commit messages and were not kept), so for this choice those nets are not unseen loads. The shared time column holds the runs within 0.1% of the value, with 0.1% of the least swing as its floor (`DERIVE_RELATIVE`), and the stage-alone coefficients that are taken off are solved on a column of the same bound. That is a tenth of the waveforms' bound, so that the rows follow the takeover of the unit legs from the first step of the edge, where the pad stands still for hundreds of picoseconds and the coefficients between two distant rows would follow their chord. Each coefficient is held at zero or above. A row whose free solution asks for a negative coefficient takes the least residual among the rows with that coefficient at zero, because no leg drives against its own table. Free, the fit buys the runs' agreement during the slow rise after the edge with a pull-down that sources current, because the partly-on unit pull-up does not have the shape of its table at the runs' pad voltages. Its waveforms are the response of the stage alone at those coefficients into its fixtures, with the pad's C_comp and clamp tables, from its DC level at OUT's crossing, by fourth-order Runge-Kutta at a 1 ps step. A simulator that solves the stage's coefficients from these waveforms and its own tables therefore recovers the solved ones. In the characterisation of `make models` of 2026-12-22 on commit 9f7b7e2 no row of the derivation fell below its conditioning figure at any corner, and the held coefficients of gpio_strong_unit ran from 0 to at most 1.0167 (Kd rising at ss) and 1.0377 (Ku falling at tt).
 
 Each stage's on-delay on an edge is the earliest time after OUT's 50% crossing, over the file's three columns and the stage's fixtures, at which a waveform lies more than 0.1% of its swing from its level at OUT's crossing. Its tables start there, and the schedule gives the delay as Rise_on_dly and Fall_on_dly, with Rise_off_dly and Fall_off_dly NA. The schedule holds one delay for all three columns (section 5.4), so the slower columns keep the rest of their dead time in their tables. The table below gives the delays of the characterisation of `make models` of 2026-12-22 on commit 9f7b7e2.
 
@@ -442,18 +442,30 @@ Each stage's on-delay on an edge is the earliest time after OUT's 50% crossing, 
 | `sky130_gpio_m55.ibs` | gpio_strong_res | 671.4 ps | 677.5 ps |
 | `sky130_gpio_m55.ibs` | gpio_strong_unit | 577.4 ps | 404.4 ps |
 
-Each stage model carries the pad's C_comp, the clamp tables and a [Ramp] from its own waveforms. The top-level model keeps the whole driver's [Pullup] and [Pulldown], the ground and Vio pair and [Ramp], so that a simulator that does not read [Driver Schedule] still has a complete model. The extra falling fixtures of the previous release (100 ohm to Vio/2 and 25 ohm to Vio, section 5.1) are no longer written, because the stages now carry the change of the pull-down's shape that they sampled. [Notes] name the stages, their legs, how their tables were made and what a simulator without [Driver Schedule] plays. The table below gives the worst figures of the staged model over both files and all eleven playback nets in the bench of `make models` of 2026-12-22 on commit 9f7b7e2 (`signoff run --only spec`), with the bound of each.
+Each stage model carries the pad's C_comp, the clamp tables and a [Ramp] from its own waveforms. The top-level model keeps the whole driver's [Pullup] and [Pulldown], the ground and Vio pair and [Ramp], so that a simulator that does not read [Driver Schedule] still has a complete model. The extra falling fixtures of the previous release (100 ohm to Vio/2 and 25 ohm to Vio, section 5.1) are no longer written, because the stages now carry the change of the pull-down's shape that they sampled. [Notes] name the stages, their legs, how their tables were made and what a simulator without [Driver Schedule] plays. The table below gives the worst figures of the staged model over both files and all fifteen playback nets in the bench of `make models` of 2026-12-23 on commit 55b4355 (`signoff run --only spec`), with the bound of each. Its characterisation wrote the committed files again, unchanged but for [Date].
 
 | Figure | Bound | tt | ss | ff | ff_m55 |
 |---|---|---|---|---|---|
-| crossing_ratio | 1 | 0.504 (mid_term falling) | 1.181 (term_150_1p rising at Vinh) | 0.486 (mid_term falling) | 0.507 (mid_term falling) |
-| far_slew_rise_ratio | 1 | 0.907 (term_150_1p) | 0.766 (term_150_1p) | 0.843 (line_27_38cm) | 0.745 (line_33_0p9ns) |
-| far_slew_fall_ratio | printed | 1.330 (term_50_0p7ns) | 1.189 (mid_term) | 2.096 (open_30cm) | 1.835 (open_30cm) |
-| unscheduled_crossing_ratio | printed | 1.644 (mid_term falling) | 1.231 (mid_term falling) | 3.175 (term_50_0p7ns falling) | 3.142 (term_50_0p7ns falling) |
+| crossing_ratio | 1 | 1.899 (mid_term_35 falling at Vinl) | 4.171 (mid_term_35 rising at Vinh) | 0.809 (mid_term_35 falling at Vinl) | 0.523 (mid_term_40 falling at Vinl) |
+| far_slew_rise_ratio | 1 | 0.907 (term_150_1p) | 0.766 (term_150_1p) | 0.843 (line_27_38cm) | 1.117 (line_30_0p9ns) |
+| far_slew_fall_ratio | printed | 1.325 (term_50_0p7ns) | 1.189 (mid_term) | 2.095 (open_30cm) | 1.835 (open_30cm) |
+| unscheduled_crossing_ratio | printed | 1.675 (mid_term_35 falling) | 3.546 (mid_term_35 rising) | 5.638 (mid_term_35 rising) | 5.534 (mid_term_35 rising) |
 
-On the seven nets that the previous release played back, the files of that release gave far_slew_fall_ratio 2.086 at tt, 1.667 at ss, 1.719 at ff and 1.863 at ff_m55, and these give 1.310 at tt, 1.189 at ss, 2.096 at ff and 1.835 at ff_m55, worse at ff on open_30cm and better at the other three corners.
+The table below lists the items of that run over their bound. Every other crossing and far-end rising 20 to 80% time of the fifteen nets lies within its bound at the four corners.
 
-The crossing of term_150_1p rising at ss misses its bound in `sky130_gpio.ibs` with 1.181 (model 11157.4 ps against the transistor's 10535.1 ps at Vinh 1.958 V), and `sky130_gpio_m55.ibs` holds it with 0.870 (10698.2 ps against 10252.4 ps at Vinh 1.952 V). Vinh lies at 93% of that net's settled level of 2.096 V at ss, where the transistor's far end rises by about 21 mV a nanosecond, so the bound of 527 ps is about 11 mV of level, and the model's far end lies that much low during the slow rise. The miss stands on `signoff/pending` (`brief:strong_term_150_ss`), and `make models` ends in SIGNOFF FAIL on it.
+| Corner | Item | `sky130_gpio.ibs` | `sky130_gpio_m55.ibs` |
+|---|---|---|---|
+| tt | mid_term_35 falling at Vinl 1.185 V | 1.870 (model 6629.8 ps, transistor 6062.8 ps) | 1.899 (6638.5 ps) |
+| ss | mid_term_35 falling at Vinl 1.185 V | 3.042 (9631.8 ps, 8360.1 ps) | 2.961 (9597.7 ps) |
+| ss | mid_term_40 falling at Vinl 1.185 V | 1.689 (7762.2 ps, 7157.9 ps) | 1.652 (7749.2 ps) |
+| ss | mid_term_35 rising at Vinh | 4.171 (10654.3 ps, 8815.8 ps at 1.958 V) | 2.960 (9829.4 ps, 8562.3 ps at 1.952 V) |
+| ss | mid_term_40 rising at Vinh | 1.037 (7848.7 ps, 7461.6 ps at 1.958 V) | 0.949 |
+| ss | term_150_1p rising at Vinh | 1.181 (11157.4 ps, 10535.1 ps at 1.958 V) | 0.870 |
+| ff_m55 | line_30_0p9ns far-end rising 20 to 80% | | 1.117 (1807.0 ps, 1913.9 ps) |
+
+Each miss lies where the unit legs take over, and each model is late on the heavy terminations and short on the series-terminated line. On the falling edge into mid_term_35 at ss the model's far end lies 6 to 22 mV above the transistor's from 4 to 8 ns after OUT's crossing and 37 to 73 mV above it from 9 to 11 ns, so it leaves the shelf near 1.2 V and crosses Vinl 1.27 ns late (single points of the bench's jobs run by `ngspice -b` on 2026-12-23, not kept). The unit pull-down's Kd solved from each run of the derivation alone at ss gives 0.197 and 0.201 at 9 ns into 17 ohm to Vio/2 and into 25 ohm to Vio/4, two runs that are not written, against 0.166 into 250 ohm to Vio and 0.168 for the fit. PD_H[3] therefore takes over earlier into heavy loads (section 5.1). One coefficient against time of IBIS 5.1 cannot follow both, and the runs and weights of the fit trade the heavy terminations against the line nets. Fits with the heavy runs added, with every run of equal weight, and with each row weighted by its crossing-time error, chosen on five other loads that the bench does not play, mended mid_term_35 at tt and lost held rows of mid_term, term_50_0p7ns and line_47_26cm (the runs of 2026-12-23 are named in the commit messages and were not kept). The derivation of this section is therefore kept, and the misses stand on `signoff/pending` (`brief:strong_term_150_ss`, `brief:strong_heavy_mid_rail` and `brief:strong_series_line_ff_m55`), so `make models` ends in SIGNOFF FAIL.
+
+On the rising edge at ss the far end of term_150_1p, mid_term_40 and mid_term_35 settles a little above Vinh, so their Vinh crossings lie on the slow rise after the fast part of the edge. Vinh lies at 93% of the settled level of term_150_1p of 2.096 V at ss, where the transistor's far end rises by about 21 mV a nanosecond, so the bound of 527 ps is about 11 mV of level, and the model's far end lies that much low during the slow rise.
 
 ### 5.4 Reading of [Driver Schedule]
 
